@@ -1,0 +1,128 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst   review findings of the lubin-edge plan
+.. ------------------------------------------------------------------------------
+
+=========================
+lubin-edge design review
+=========================
+
+1 Findings of the plan review
+=============================
+
+The plan was read against the specification by reviewers who had no part in it.
+They worked concrete cases by hand at the worst corner and simulated nothing.
+Every fix below is part of the plan, and no limit was eased. The last column
+names the row, test or run that covers each finding, or the part of the project
+that will add it while that part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - tt, 5.0 GHz, 20 ps early, 1.0 ps steps: four-step moves against two
+       stale votes ring between about -7.6 and +5.4 ps, and skew settles
+       only near cycle 310 against 224.
+     - high
+     - One-cycle decision-to-code latency. Four steps a cycle until a code's
+       first reversal, one a cycle until its second, then one every second
+       cycle, never faster again until lock is lost.
+     - Rows lock_tt, lock and model_agreement (loop bench, every corner).
+       Verilator test tests/rtl of the gear settling 20 ps at 0.5 and
+       1.0 ps steps.
+   * - DR2
+     - ff, 3.2 GHz, 55 % input, inverting polarity: the fall code has to sit
+       31.25 ps plus distortion above the rise code, pins at its top, and
+       out_of_range rises in normal use.
+     - high
+     - Each fine span covers a coarse step, 31.25 ps, the largest distortion
+       and two steps, and two coarse steps plus two steps (7-bit codes).
+       Hand-off when either code reaches an end, both codes shift.
+     - Rows duty_capture_low and duty_capture_high (line bench, not built
+       yet) and duty_55 (model bench, not built yet).
+   * - DR3
+     - ff, 12 ps coarse step, 12.5 ps rise span: two adjacent lock points
+       are both reachable for about 4 % of insertion delays, so the counted
+       step is wrong.
+     - high
+     - Fine span of at least two coarse steps plus two fine steps.
+     - Logic-bench cases counting the step over one coarse step (logic
+       bench, built with the search).
+   * - DR4
+     - ff, 3.2 GHz, 45 % input, 172 ps inner span: one polarity's late window
+       exceeds the span, every probe reads late and out_of_range rises.
+     - high
+     - Inner span at ff of at least 184 ps and under 200 ps. The search
+       repeats in the other polarity before out_of_range.
+     - Rows lock_range_3g2 and lock_range_5g0 (line bench, not built yet);
+       a logic-bench case at the worst window (built with the search).
+   * - DR5
+     - ss, 45 % input, reload from an inverting 3.2 GHz entry to a 5.0 GHz
+       entry of the other polarity: the select flips before the fall offset
+       is removed, and the next coarse move leaves a runt.
+     - high
+     - A reload that changes pol walks fall to rise, flips pol, walks the
+       coarse code, then walks fall to its stored value.
+     - Row glitch_free (line bench, not built yet); runt count in the
+       model's DVFS sequence (model bench, not built yet).
+   * - DR6
+     - A point or mode change keeps lock set, so codes in transit overwrite
+       the new entry, relock takes over 600 cycles and loss_of_lock latches.
+     - high
+     - A point or mode change clears lock and suspends stores and
+       loss-of-lock counting. An empty entry runs the search under
+       tile_hold. Entries are written only when lock rises.
+     - Logic-bench cases and the relock row (built with the code table).
+   * - DR7
+     - ff, locked at 5.0 GHz: a restart replays the search and the first
+       probe cuts a tile phase to under 6 ps.
+     - high
+     - tile_hold is asserted from reset or restart until the first lock
+       after a search, and only the search makes multi-unit jumps.
+     - Logic-bench check of tile_hold during probes (built with the
+       search). tile_hold from reset is in tests/rtl.
+   * - DR8
+     - ss, 5.0 GHz, 1.5 ps steps: half a step on each edge, both detectors
+       and a toggle beating against the window give 3.5 to 4 ps of duty
+       error against 3 ps.
+     - medium
+     - Step at most 1.0 ps, locked moves every second cycle, 0.5 ps
+       systematic per detector, and both detectors' 3-sigma offsets added
+       in the datasheet.
+     - Rows duty_45 and skew (loop bench, every corner); the mismatch bench
+       prints both offsets (not built yet).
+   * - DR9
+     - A clock gate in the fall detector's clock path alone adds 6 to 9 ps
+       and 0.74 ps sigma, a +3 point duty error.
+     - high
+     - Both sampling clocks come from one matched true/complement pair with
+       equal stages; the fall detector is disabled at its tail.
+     - Rows duty_45 and skew (loop bench); fall_offset (mismatch bench, not
+       built yet).
+   * - DR10
+     - ff, 5.0 to 3.2 GHz with stored coarse codes 1 and 18: walk and four
+       reversals set lock at exactly 256 cycles.
+     - medium
+     - After a reload from a valid entry, lock on the first reversal of each
+       code.
+     - Row relock at every corner (model bench, built with the code table).
+   * - DR11
+     - The loop bench rebuilt full tables and ran a 25-minute deck in one
+       job, and tt came to about 190 minutes of CI.
+     - medium
+     - Sparse tables for the loop and model benches, one job per bench and
+       corner, the loop bench under 25 minutes.
+     - The time of each bench at tt and the instance count of the
+       transistor loop deck, recorded in the README.
+   * - DR12
+     - The tile buffer with 40 fF takes 230 to 390 uW, and the controller is
+       about 700 cells.
+     - low
+     - Power budget 1.08 mW, controller budget 800 cells.
+     - Row power at tt (power bench, not built yet); cell count from the
+       flow bench (not built yet).

@@ -1,0 +1,259 @@
+# ------------------------------------------------------------------------------
+# measure.py   edge, skew, duty, dither and settling measurements
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+SKEW_LIMIT   = 4e-12    # s, settled rising skew
+DUTY_LIMIT   = 1.5      # points, settled duty error
+WINDOW       = 96       # cycles averaged at the end of a run
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def _waveform(time, wave, name: str) -> tuple[np.ndarray, np.ndarray]:
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or wave.ndim != 1:
+        raise ValueError(f"{name}: time and values must be 1-D arrays")
+    if time.size == 0 or wave.size == 0:
+        raise ValueError(f"{name}: empty waveform")
+    if time.size != wave.size:
+        raise ValueError(f"{name}: {time.size} time points but {wave.size} values")
+    if time.size < 2:
+        raise ValueError(f"{name}: a single sample has no edges")
+    if not np.all(np.isfinite(time)):
+        raise ValueError(f"{name}: time holds NaN or infinity")
+    if not np.all(np.isfinite(wave)):
+        raise ValueError(f"{name}: values hold NaN or infinity")
+    if not np.all(np.diff(time) > 0):
+        index = int(np.argmin(np.diff(time) > 0))
+        raise ValueError(f"{name}: time not increasing at sample {index + 1}")
+    return time, wave
+
+
+def _positive(value, name: str) -> float:
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    return value
+
+
+def _edges(edges, name: str) -> np.ndarray:
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError(f"{name}: no edges")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name}: edge times hold NaN or infinity")
+    if not np.all(np.diff(edges) > 0):
+        raise ValueError(f"{name}: edge times not increasing")
+    return edges
+
+
+def _series(values, name: str) -> np.ndarray:
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{name}: empty series")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: holds NaN or infinity")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def crossings(time, wave, level, direction: str = "rise",
+              name: str = "waveform") -> np.ndarray:
+    time, wave = _waveform(time, wave, name)
+    level = float(level)
+    if not math.isfinite(level):
+        raise ValueError(f"{name}: level must be finite, got {level!r}")
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction must be 'rise' or 'fall', got {direction!r}")
+
+    above = wave >= level
+    if direction == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    if index.size == 0:
+        raise ValueError(f"{name}: never crosses {level:.4g} V ({direction})")
+
+    # Linear interpolation inside the crossing interval
+    v0, v1 = wave[index], wave[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pair_edges(ref_edges, tile_edges, period) -> np.ndarray:
+    ref_edges = _edges(ref_edges, "reference")
+    tile_edges = _edges(tile_edges, "tile clock")
+    period = _positive(period, "period")
+
+    right = np.clip(np.searchsorted(tile_edges, ref_edges), 0, tile_edges.size - 1)
+    left = np.clip(right - 1, 0, tile_edges.size - 1)
+    nearest = np.where(np.abs(tile_edges[left] - ref_edges)
+                       <= np.abs(tile_edges[right] - ref_edges),
+                       tile_edges[left], tile_edges[right])
+
+    missing = np.flatnonzero(np.abs(nearest - ref_edges) >= period / 2)
+    if missing.size:
+        edge = ref_edges[missing[0]]
+        raise ValueError(f"no tile clock edge within half a period of the "
+                         f"reference edge at {edge * 1e12:.1f} ps")
+    return nearest
+
+
+def skew_per_cycle(ref_edges, tile_edges, period) -> np.ndarray:
+    ref_edges = _edges(ref_edges, "reference")
+    return pair_edges(ref_edges, tile_edges, period) - ref_edges
+
+
+def duty_per_cycle(rises, falls) -> np.ndarray:
+    rises = _edges(rises, "rising edges")
+    falls = _edges(falls, "falling edges")
+    if rises.size < 2:
+        raise ValueError("duty needs at least two rising edges")
+
+    following = np.searchsorted(falls, rises[:-1], side="right")
+    if following[-1] >= falls.size:
+        raise ValueError(f"no falling edge after the rising edge at "
+                         f"{rises[-2] * 1e12:.1f} ps")
+    fall = falls[following]
+    if np.any(fall >= rises[1:]):
+        cycle = int(np.argmax(fall >= rises[1:]))
+        raise ValueError(f"no falling edge between the rising edges at "
+                         f"{rises[cycle] * 1e12:.1f} and "
+                         f"{rises[cycle + 1] * 1e12:.1f} ps")
+    return (fall - rises[:-1]) / np.diff(rises)
+
+
+# ------------------------------------------------------------------------------
+# Per-cycle table
+# ------------------------------------------------------------------------------
+
+def cycle_table(time, ref, tile, vdd, period, start: float | None = None) -> dict:
+    # Cycle k runs from reference rising edge k to k+1 of the whole record.
+    # Cycles before the first tile edge are skipped because the line is still
+    # filling, and so are cycles whose tile edges could fall past the record.
+    vdd = _positive(vdd, "vdd")
+    period = _positive(period, "period")
+    time, ref = _waveform(time, ref, "reference")
+    _, tile = _waveform(time, tile, "tile clock")
+    level = vdd / 2
+
+    ref_rise = crossings(time, ref, level, "rise", "reference")
+    ref_fall = crossings(time, ref, level, "fall", "reference")
+    tile_rise = crossings(time, tile, level, "rise", "tile clock")
+    tile_fall = crossings(time, tile, level, "fall", "tile clock")
+
+    # Measured cycles
+    begin = tile_rise[0] - period / 2
+    if start is not None:
+        begin = max(begin, float(start))
+    cycles = np.flatnonzero((ref_rise[:-1] >= begin)
+                            & (ref_rise[1:] + period / 2 <= time[-1]))
+    if cycles.size == 0:
+        raise ValueError("no complete reference cycle with the tile clock running")
+
+    # Reference duty and falling edge of each cycle
+    ref_duty = duty_per_cycle(ref_rise[cycles[0]:cycles[-1] + 2], ref_fall)
+    ref_fall_cycle = ref_fall[np.searchsorted(ref_fall, ref_rise[cycles], side="right")]
+
+    # Tile edges paired to the reference
+    tile_rise_cycle = pair_edges(ref_rise[cycles], tile_rise, period)
+    tile_fall_cycle = pair_edges(ref_fall_cycle, tile_fall, period)
+
+    # Tile duty from its own next edges
+    next_rise = np.searchsorted(tile_rise, tile_rise_cycle, side="right")
+    next_fall = np.searchsorted(tile_fall, tile_rise_cycle, side="right")
+    if next_rise[-1] >= tile_rise.size or next_fall[-1] >= tile_fall.size:
+        raise ValueError("tile clock stops before the end of the last measured cycle")
+    tile_high = tile_fall[next_fall] - tile_rise_cycle
+    tile_period = tile_rise[next_rise] - tile_rise_cycle
+    if np.any(tile_high >= tile_period):
+        raise ValueError("tile clock misses a falling edge inside a cycle")
+    tile_duty = tile_high / tile_period
+
+    return {
+        "cycle":      cycles,
+        "rise_skew":  tile_rise_cycle - ref_rise[cycles],
+        "fall_skew":  tile_fall_cycle - ref_fall_cycle,
+        "ref_duty":   ref_duty,
+        "tile_duty":  tile_duty,
+        "duty_error": 100 * (tile_duty - ref_duty),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def peak_to_peak(values) -> float:
+    values = _series(values, "peak-to-peak input")
+    return float(values.max() - values.min())
+
+
+def worst_dither(rise_skew, fall_skew) -> float:
+    return max(peak_to_peak(rise_skew), peak_to_peak(fall_skew))
+
+
+def settle_cycle(skew, duty_error=None, skew_limit: float = SKEW_LIMIT,
+                 duty_limit: float = DUTY_LIMIT) -> int:
+    skew = _series(skew, "skew")
+    good = np.abs(skew) <= skew_limit
+    if duty_error is not None:
+        duty_error = _series(duty_error, "duty error")
+        if duty_error.size != skew.size:
+            raise ValueError(f"{skew.size} skew values but "
+                             f"{duty_error.size} duty errors")
+        good &= np.abs(duty_error) <= duty_limit
+
+    bad = np.flatnonzero(~good)
+    return 0 if bad.size == 0 else int(bad[-1]) + 1
+
+
+def loop_figures(time, ref, tile, vdd, period, window: int = WINDOW,
+                 start: float | None = None) -> dict:
+    if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < 1:
+        raise ValueError(f"window must be a positive whole number of cycles, "
+                         f"got {window!r}")
+    table = cycle_table(time, ref, tile, vdd, period, start)
+    count = table["cycle"].size
+    if count < window:
+        raise ValueError(f"only {count} measured cycles, fewer than the "
+                         f"window of {window}")
+
+    last = slice(count - window, count)
+    rise_pp = peak_to_peak(table["rise_skew"][last])
+    fall_pp = peak_to_peak(table["fall_skew"][last])
+    first = int(table["cycle"][0])
+    settle = settle_cycle(table["rise_skew"], table["duty_error"])
+
+    return {
+        "skew_mean_ps":      float(np.mean(table["rise_skew"][last])) * 1e12,
+        "dither_pp_ps":      max(rise_pp, fall_pp) * 1e12,
+        "dither_rise_pp_ps": rise_pp * 1e12,
+        "dither_fall_pp_ps": fall_pp * 1e12,
+        "duty_error_pts":    float(np.mean(table["duty_error"][last])),
+        "settle_cycles":     first + settle,
+        "first_cycle":       first,
+        "cycles":            first + count,
+    }
+
+
+def agreement_pct(settle_model, settle_transistor) -> float:
+    model = float(settle_model)
+    transistor = _positive(settle_transistor, "transistor settling")
+    if not math.isfinite(model) or model < 0:
+        raise ValueError(f"model settling must be finite and not negative, "
+                         f"got {settle_model!r}")
+    return 100 * abs(model - transistor) / transistor

@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# test_rtl.py   Verilator build and run of the controller testbench
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+BUILD   = ROOT / "build" / "tests" / "rtl"
+SOURCES = [ROOT / "rtl" / "lubin_gear.sv",
+           ROOT / "rtl" / "lubin_ctrl.sv",
+           ROOT / "tests" / "rtl" / "lubin_ctrl_tb.sv"]
+TOP     = "lubin_ctrl_tb"
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def testbench():
+    verilator = shutil.which("verilator")
+    assert verilator, "verilator is not on PATH"
+
+    objects = BUILD / "obj"
+    if objects.exists():
+        shutil.rmtree(objects)
+    BUILD.mkdir(parents=True, exist_ok=True)
+
+    command = [verilator, "--binary", "--timing", "--timescale", "1ps/1ps",
+               "-j", "2", "--Mdir", str(objects), "--top-module", TOP,
+               "-o", TOP] + [str(source) for source in SOURCES]
+    build = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                           timeout=600)
+    (BUILD / "build.log").write_text(build.stdout + build.stderr)
+    assert build.returncode == 0, f"Verilator build failed:\n{build.stderr[-4000:]}"
+
+    binary = objects / TOP
+    assert binary.is_file(), f"no testbench binary at {binary}"
+    return binary
+
+
+@pytest.fixture(scope="module")
+def run(testbench):
+    result = subprocess.run([str(testbench)], cwd=BUILD, capture_output=True,
+                            text=True, timeout=300)
+    (BUILD / "run.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def test_testbench_exits_cleanly(run):
+    assert run.returncode == 0, run.stdout[-4000:] + run.stderr[-4000:]
+
+
+def test_testbench_summary(run):
+    summaries = SUMMARY.findall(run.stdout)
+    assert summaries, f"no summary line in testbench output:\n{run.stdout[-4000:]}"
+    passed, failed = (int(count) for count in summaries[-1])
+    failures = [line for line in run.stdout.splitlines() if line.startswith("FAIL")]
+    assert failed == 0 and not failures, "\n".join(failures)
+    assert passed > 0
+
+
+def test_summary_pattern_rejects_garbled_lines():
+    assert SUMMARY.findall("61 passed, 0 failed\n") == [("61", "0")]
+    assert not SUMMARY.findall("61 passed 0 failed\n")
+    assert not SUMMARY.findall("passed, failed\n")
