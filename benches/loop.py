@@ -7,6 +7,7 @@
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -17,18 +18,22 @@ FREQUENCY = 5.0e9
 DUTY      = 0.45
 CYCLES    = 320
 EARLY_PS  = 20.0
-MAXSTEP   = 0.5e-12
+MAXSTEP   = 1e-12       # s; 0.5 ps moved the open-loop delay by 0.3 ps and doubled the time
 
-# Sparse table: fine codes at the middle coarse code, and two more coarse codes
+# Sparse table: fine codes at the middle coarse code, and its two neighbours.
+# Each setting is unwrapped next to its parent, under half a period away.
 TABLE_COARSE = 8
 TABLE_FINE   = (0, 32, 64, 96, 127)
-TABLE_EXTRA  = (4, 12)
 
 
 def table_settings():
     settings = [(0, TABLE_COARSE, code, code) for code in TABLE_FINE]
-    settings += [(0, coarse, 64, 64) for coarse in TABLE_EXTRA]
-    return settings
+    parents = [0] + list(range(len(TABLE_FINE) - 1))
+    middle = TABLE_FINE.index(64)
+    for coarse in (TABLE_COARSE - 1, TABLE_COARSE + 1):
+        settings.append((0, coarse, 64, 64))
+        parents.append(middle)
+    return settings, parents
 
 
 # ------------------------------------------------------------------------------
@@ -41,8 +46,8 @@ def loop_deck(corner, stop):
     return "\n".join([
         f"lubin-edge transistor loop, {corner.name}, {FREQUENCY / 1e9:g} GHz, {100 * DUTY:g} % duty",
         path.includes(corner),
-        f"vsupply vdd 0 {corner.vdd}",
-        deck.reference_source(corner.vdd, FREQUENCY, DUTY, "ref", model.START),
+        path.supply(corner.vdd),
+        deck.reference_source(corner.vdd, FREQUENCY, DUTY, "ref", path.START),
         path.top_instance(),
         f"ctile tile 0 {path.TILE_LOAD}",
         "",
@@ -55,9 +60,17 @@ def loop_deck(corner, stop):
     ])
 
 
-def figures(data, vdd):
-    period = 1 / FREQUENCY
-    return measure.loop_figures(data.time, data["ref"], data["tile"], vdd, period)
+def measured_from(start):
+    """Two controller cycles after the preset codes land, so the preset jumps are left out.
+
+    The preset moves the coarse code by several units at once, which can swallow a pulse; that is
+    the start of the run, not part of its settling.
+    """
+    return start + model.first_control_edge(FREQUENCY, DUTY) - model.START + 6 * 8 / FREQUENCY
+
+
+def figures(time_axis, ref, tile, vdd, start):
+    return measure.loop_figures(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=measured_from(start))
 
 
 def main():
@@ -65,31 +78,38 @@ def main():
     started = time.monotonic()
 
     # Sparse line table and fit
-    table = path.line_table(corner, FREQUENCY, DUTY, table_settings())
+    table = path.line_table(corner, FREQUENCY, DUTY, *table_settings())
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
     params = model.fit_line(table)
     preset = model.preset_codes(params, FREQUENCY, DUTY, EARLY_PS, pol=0)
     (corner.folder / "preset.json").write_text(json.dumps(preset, indent=1))
     table_seconds = time.monotonic() - started
 
-    # Model from the preset
-    started = time.monotonic()
-    model_time, model_ref, model_tile = model.run_model(params, corner.name, FREQUENCY, DUTY, CYCLES, preset,
-                                                        corner.folder / "model")
-    model_figures = measure.loop_figures(model_time, model_ref, model_tile, corner.vdd, 1 / FREQUENCY)
-    model_seconds = time.monotonic() - started
-
-    # Transistors from the same preset
-    started = time.monotonic()
-    stop = model.START + CYCLES / FREQUENCY
+    # Model and transistors from the same preset, side by side
+    stop = path.START + CYCLES / FREQUENCY
     folder = corner.folder / "transistor"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "registers.txt").write_text(
-        deck.register_vectors(preset, model.first_control_edge(FREQUENCY, DUTY), 8 / FREQUENCY))
-    data = path.run_ngspice(loop_deck(corner, stop), folder, "loop", stop)
-    loop = figures(data, corner.vdd)
-    loop_seconds = time.monotonic() - started
+        deck.register_vectors(preset, model.first_control_edge(FREQUENCY, DUTY) + path.START - model.START,
+                              8 / FREQUENCY))
 
+    def run_model():
+        started = time.monotonic()
+        waves = model.run_model(params, corner.name, FREQUENCY, DUTY, CYCLES, preset, corner.folder / "model")
+        return figures(*waves, corner.vdd, model.START), time.monotonic() - started
+
+    def run_transistors():
+        started = time.monotonic()
+        data = path.run_ngspice(loop_deck(corner, stop), folder, "loop", stop)
+        return figures(data.time, data["ref"], data["tile"], corner.vdd, path.START), time.monotonic() - started
+
+    with ThreadPoolExecutor(2) as pool:
+        model_job, loop_job = pool.submit(run_model), pool.submit(run_transistors)
+        model_figures, model_seconds = model_job.result()
+        loop, loop_seconds = loop_job.result()
+
+    texts = [corner.netlist.read_text()] + [(path.ROOT / "circuits" / name).read_text()
+                                            for name in ("coarse_line.sp", "fine_line.sp", "lubin_edge.sp")]
     agreement = measure.agreement_pct(model_figures["settle_cycles"], loop["settle_cycles"])
     print(f"loop.settle_cycles = {loop['settle_cycles']}")
     print(f"loop.skew_mean_ps = {loop['skew_mean_ps']:.3f}")
@@ -97,7 +117,9 @@ def main():
     print(f"loop.duty_error_pts = {loop['duty_error_pts']:.3f}")
     print(f"loop.settle_agreement_pct = {agreement:.2f}")
     print(f"loop.model_settle_cycles = {model_figures['settle_cycles']}")
+    print(f"loop.measured_from_cycle = {loop['first_cycle']}")
     print(f"loop.model_skew_mean_ps = {model_figures['skew_mean_ps']:.3f}")
+    print(f"loop.instances = {path.device_count(texts)}")
     print(f"loop.preset_coarse = {preset['coarse']}")
     print(f"loop.preset_rise = {preset['rise']}")
     print(f"loop.preset_fall = {preset['fall']}")

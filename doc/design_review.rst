@@ -126,3 +126,71 @@ that will add it while that part is not built.
      - Power budget 1.08 mW, controller budget 800 cells.
      - Row power at tt (power bench, not built yet); cell count from the
        flow bench (not built yet).
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan raised five more cases. Each held for the plan as
+written. The table below gives each case in short, what the project does about
+it, and where it stands. A rule for a part not built yet is written here and
+the case is on the pending list until that part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Rule or fix
+     - State
+   * - R1
+     - ff, 3.2 GHz, 45 % input: the search finds an inverted-polarity lock
+       point just above coarse code 1, the fall code must then sit below its
+       end, and out_of_range is raised although a lock point of the other
+       polarity lies further up the line. The high end fails likewise at
+       55 %.
+     - When a fine code is at its end and no coarse move is left, the search
+       goes on to the next transition, which has the other polarity.
+       out_of_range is raised only when that fails too. The logic bench
+       tests lock points at both line ends.
+     - Not built yet (the search comes with the next controller release).
+       Listed as search_next_transition.
+   * - R2
+     - A first lock in the fallback mode writes a valid entry whose fall
+       field keeps its reset value, and a later double-edge reload walks the
+       fall code to it and leaves a runt on the tile clock.
+     - The fall code is stored as an offset from the rise code, with its own
+       valid bit that is cleared when the stored pol changes. Without a valid
+       offset, fall starts at the rise code.
+     - Not built yet (code table). Listed as table_fall_offset.
+   * - R3
+     - A coarse control that changes while its unit input is high makes the
+       return NAND pulse low for about two NAND delays, a runt on the live
+       clock. Codes reach the line at a phase that varies with corner and
+       frequency.
+     - Each coarse_unit retimes its control in a latch that is transparent
+       only while the unit input is low, so a unit changes only at its safe
+       level. The coarse line testbench sweeps the change instant over a
+       full reference period at an odd and an even unit, by one and by four
+       codes.
+     - Fixed in coarse_unit. The glitch_free row itself waits for the line
+       bench.
+   * - R4
+     - The order of a dvfs_point change and the frequency change is not
+       defined, and either order lets a relock overwrite the wrong table
+       entry.
+     - A freeze input, asserted before the frequency changes and released
+       once the new reference and dvfs_point are stable, suspends tracking,
+       lock and stores, and reloads on release. The logic bench tests both
+       orders.
+     - Not built yet (DVFS points). Listed as dvfs_freeze.
+   * - R5
+     - With the lock point between fine codes 63 and 64, all seven bits
+       switch at each toggle. A top bit 20 ps late briefly reads 0 or 127
+       and moves an edge by about 6 ps against a 4 ps dither limit. The loop
+       run's bridges switch all bits together and cannot show it.
+     - Retime the fine bits in matched flops beside the line, clocked while
+       the edge that they control is outside it, and apply the remaining
+       bit skew in the loop bench with a lock point at 63/64.
+     - Still open. The retiming flops do not fit the first loop's instance
+       budget. Listed as fine_bit_retiming.

@@ -6,6 +6,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +19,8 @@ COARSE_UNITS = 18
 FINE_BITS = 7
 FINE_CODES = 1 << FINE_BITS
 TILE_LOAD = "40f"
+START = 200e-12          # s, first reference edge, after the supply ramp
+RAMP = 50e-12            # s, supply ramp from zero
 SOURCE_OHMS = 200
 EDGE = 15e-12
 
@@ -63,12 +66,9 @@ def top_instance():
          bus("word_rise", 8), bus("word_fall", 8)]) + " vdd 0 lubin_edge")
 
 
-def reference(frequency, duty, vdd, delay=50e-12):
-    """Clock behind the bench's 200 ohm source with 15 ps edges; the ref pin is the DLL side."""
-    period = 1 / frequency
-    high = duty * period - EDGE
-    return (f"vref ref_source 0 pulse(0 {vdd} {delay:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {period:.6g})\n"
-            f"rref ref_source ref {SOURCE_OHMS}")
+def supply(vdd):
+    """Supply ramped from zero, so that every latch powers up into a definite state."""
+    return f"vsupply vdd 0 pwl(0 0 {RAMP:.3g} {vdd})"
 
 
 def thermometer(code):
@@ -119,12 +119,13 @@ def run_ngspice(deck_text, folder, name, stop):
 
 
 def transient(stop, step=0.5e-12, saved=("ref", "tile")):
+    """Trapezoidal transient from power-up; the latches and TSPC stages have no usable operating point."""
     names = " ".join(f"v({node})" for node in saved)
     return f""".options method=trap
 .control
 set filetype=binary
 save {names}
-tran {step:.3g} {stop:.6g} 0 {step:.3g}
+tran {step:.3g} {stop:.6g} 0 {step:.3g} uic
 write @RAW@ {names}
 .endc"""
 
@@ -133,40 +134,142 @@ write @RAW@ {names}
 # Sparse line table
 # ------------------------------------------------------------------------------
 
-def edge_delays(data, vdd, pol, skip=2):
-    """Delay from the launching ref edge to the tile rising and falling edges, absolute.
+def edge_delays(data, vdd, pol, period, until=None, cycles=3):
+    """Delays of the tile edges behind their launching ref edges over the last cycles, modulo the period.
 
-    The deck starts static with ref low, so the k-th launching edge makes the k-th tile edge of its
-    kind; edges before `skip` are start-up and left out.
+    Power-up leaves stale latch states in the coarse units beyond the turn-back point, so the first
+    few edges take longer paths and only the steady end of the run is used.
     """
     time, ref, tile = data.time, data["ref"], data["tile"]
-    ref_rise = measure.crossings(time, ref, vdd / 2, "rise")
-    ref_fall = measure.crossings(time, ref, vdd / 2, "fall")
-    tile_rise = measure.crossings(time, tile, vdd / 2, "rise")
-    tile_fall = measure.crossings(time, tile, vdd / 2, "fall")
-    launch_rise, launch_fall = (ref_rise, ref_fall) if pol == 0 else (ref_fall, ref_rise)
-    count = min(len(launch_rise), len(tile_rise), len(launch_fall), len(tile_fall))
-    if count <= skip:
-        raise ValueError(f"only {count} tile edges in the open-loop run")
-    rise = tile_rise[skip:count] - launch_rise[skip:count]
-    fall = tile_fall[skip:count] - launch_fall[skip:count]
-    if np.ptp(rise) > 2e-12 or np.ptp(fall) > 2e-12:
-        raise ValueError(f"open-loop delay not steady: rise spread {np.ptp(rise) * 1e12:.2f} ps, fall {np.ptp(fall) * 1e12:.2f} ps")
-    return float(np.mean(rise)), float(np.mean(fall))
+    launch = {"rise": measure.crossings(time, ref, vdd / 2, "rise" if pol == 0 else "fall"),
+              "fall": measure.crossings(time, ref, vdd / 2, "fall" if pol == 0 else "rise")}
+    delays = []
+    for edge in ("rise", "fall"):
+        tile_edges = measure.crossings(time, tile, vdd / 2, edge)
+        if until is not None:
+            tile_edges = tile_edges[tile_edges <= until]
+        if len(tile_edges) < cycles + 1:
+            raise ValueError(f"only {len(tile_edges)} tile {edge} edges in the open-loop run")
+        last = tile_edges[-cycles:]
+        before = [launch[edge][launch[edge] <= moment] for moment in last]
+        if any(len(edges) == 0 for edges in before):
+            raise ValueError(f"a tile {edge} edge comes before any launching ref edge")
+        values = np.array([moment - edges[-1] for moment, edges in zip(last, before)]) % period
+        values = values[0] + (values - values[0] + period / 2) % period - period / 2
+        if np.ptp(values) > 1e-12:
+            raise ValueError(f"open-loop {edge} delay not steady: spread {np.ptp(values) * 1e12:.2f} ps")
+        delays.append(float(np.mean(values)) % period)
+    return tuple(delays)
 
 
-def line_table(corner, frequency, duty, settings, cycles=5):
-    """Open-loop delays of the whole analog top at a few code settings, one short run each."""
-    stop = 50e-12 + cycles / frequency
-    points = []
-    for index, (pol, coarse, rise, fall) in enumerate(settings):
-        deck = "\n".join([f"* open-loop line point {index}", includes(corner),
-                          f"vsupply vdd 0 {corner.vdd}", reference(frequency, duty, corner.vdd),
+def first_delays(data, vdd, pol, after):
+    """Delays of the first tile edges behind one isolated launching edge at time after."""
+    time, ref, tile = data.time, data["ref"], data["tile"]
+    result = []
+    for edge, launch_direction in (("rise", "rise" if pol == 0 else "fall"), ("fall", "fall" if pol == 0 else "rise")):
+        launch = measure.crossings(time, ref, vdd / 2, launch_direction)
+        launch = launch[launch > after]
+        tile_edges = measure.crossings(time, tile, vdd / 2, edge)
+        if len(launch) == 0:
+            raise ValueError("no isolated launching edge in the run")
+        tile_edges = tile_edges[tile_edges > launch[0]]
+        if len(tile_edges) == 0:
+            raise ValueError(f"no tile {edge} edge after the isolated launching edge")
+        result.append(float(tile_edges[0] - launch[0]))
+    return tuple(result)
+
+
+def pulse_train(frequency, duty, vdd, cycles, gap=0.0):
+    """Clock of cycles periods, then low for gap, then one more pulse, behind the 200 ohm source."""
+    period = 1 / frequency
+    points, moment = [(0.0, 0.0)], START
+    starts = [START + index * period for index in range(cycles)]
+    if gap:
+        starts.append(starts[-1] + period + gap)
+    for begin in starts:
+        points += [(begin, 0.0), (begin + EDGE, vdd), (begin + duty * period, vdd), (begin + duty * period + EDGE, 0.0)]
+    text = " ".join(f"{moment:.6g} {level:g}" for moment, level in points)
+    return f"vref ref_source 0 pwl({text})\nrref ref_source ref {SOURCE_OHMS}", starts[-1]
+
+
+def unwrap(value, near, period):
+    """The value plus whole periods that lies nearest to near."""
+    return value + round((near - value) / period) * period
+
+
+def line_table(corner, frequency, duty, settings, parents, cycles=8, gap=1.0e-9, workers=3, step=1e-12):
+    """Open-loop delays of the whole analog top at a few code settings, one short run each.
+
+    Each run measures its delays modulo the period. The first setting also sends one isolated pulse
+    after a gap longer than the line, which fixes its whole number of periods. Every other setting
+    is unwrapped next to its parent setting, which must lie less than half a period away.
+    """
+    period = 1 / frequency
+
+    def point(index):
+        pol, coarse, rise, fall = settings[index]
+        source, last = pulse_train(frequency, duty, corner.vdd, cycles, gap if index == 0 else 0.0)
+        stop = last + (gap if index == 0 else period)
+        deck = "\n".join([f"* open-loop line point {index}", includes(corner), supply(corner.vdd), source,
                           static_codes(corner.vdd, pol, coarse, rise, fall), top_instance(),
-                          f"ctile tile 0 {TILE_LOAD}", transient(stop), ".end"])
+                          f"ctile tile 0 {TILE_LOAD}", transient(stop, step), ".end"])
         data = run_ngspice(deck, corner.folder / "line", f"point{index}", stop)
-        rise_delay, fall_delay = edge_delays(data, corner.vdd, pol)
-        points.append({"pol": pol, "coarse": coarse, "rise": rise, "fall": fall,
-                       "rise_delay_ps": rise_delay * 1e12, "fall_delay_ps": fall_delay * 1e12})
+        steady = edge_delays(data, corner.vdd, pol, period, until=last - period / 2 if index == 0 else stop)
+        first = first_delays(data, corner.vdd, pol, last - period / 2) if index == 0 else None
+        return steady, first
+
+    with ThreadPoolExecutor(workers) as pool:
+        runs = list(pool.map(point, range(len(settings))))
+
+    delays = [None] * len(settings)
+    steady, first = runs[0]
+    delays[0] = tuple(unwrap(value, near, period) for value, near in zip(steady, first))
+    for index in range(1, len(settings)):
+        parent = delays[parents[index]]
+        if parent is None:
+            raise ValueError(f"setting {index} is unwrapped next to setting {parents[index]}, which comes later")
+        delays[index] = tuple(unwrap(value, near, period) for value, near in zip(runs[index][0], parent))
+
+    points = [{"pol": pol, "coarse": coarse, "rise": rise, "fall": fall,
+               "rise_delay_ps": rise_delay * 1e12, "fall_delay_ps": fall_delay * 1e12}
+              for (pol, coarse, rise, fall), (rise_delay, fall_delay) in zip(settings, delays)]
     return {"corner": corner.name, "vdd": corner.vdd, "points": points}
 
+
+
+# ------------------------------------------------------------------------------
+# Instance count
+# ------------------------------------------------------------------------------
+
+def device_count(texts, top="lubin_edge"):
+    """BSIM-CMG instances under one subcircuit, every instance of a subcircuit counted again."""
+    bodies, current = {}, None
+    joined = re.sub(r"\n\+", " ", "\n".join(texts))
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] in "nx":
+            bodies[current].append(words)
+
+    def count(name, seen=()):
+        if name not in bodies:
+            raise ValueError(f"no subcircuit {name} to count")
+        if name in seen:
+            raise ValueError(f"subcircuit {name} holds itself")
+        total = 0
+        for words in bodies[name]:
+            if words[0][0] in "Nn":
+                total += 1
+            else:
+                model = next(word for word in reversed(words) if "=" not in word).lower()
+                total += count(model, (*seen, name))
+        return total
+
+    return count(top.lower())

@@ -1,0 +1,131 @@
+* ------------------------------------------------------------------
+* fine_line.sp   22 starved stages with rise and fall code DACs
+* ------------------------------------------------------------------
+
+.subckt fine_line in rise0 rise1 rise2 rise3 rise4 rise5 rise6
++ fall0 fall1 fall2 fall3 fall4 fall5 fall6 out vdd vss
+
+* ------------------------------------------------------------------
+* Delay stages
+* ------------------------------------------------------------------
+* The line output falls through the pull-down of the last stage and the
+* pull-up of the one before, so the rise code starves the pull-downs of
+* even stages and the pull-ups of odd stages. The fall code takes the
+* other side of every stage.
+
+Xstage1   in       bias_prise bias_nfall  stage1   vdd vss fine_stage
+Xstage2   stage1   bias_pfall bias_nrise  stage2   vdd vss fine_stage
+Xstage3   stage2   bias_prise bias_nfall  stage3   vdd vss fine_stage
+Xstage4   stage3   bias_pfall bias_nrise  stage4   vdd vss fine_stage
+Xstage5   stage4   bias_prise bias_nfall  stage5   vdd vss fine_stage
+Xstage6   stage5   bias_pfall bias_nrise  stage6   vdd vss fine_stage
+Xstage7   stage6   bias_prise bias_nfall  stage7   vdd vss fine_stage
+Xstage8   stage7   bias_pfall bias_nrise  stage8   vdd vss fine_stage
+Xstage9   stage8   bias_prise bias_nfall  stage9   vdd vss fine_stage
+Xstage10  stage9   bias_pfall bias_nrise  stage10  vdd vss fine_stage
+Xstage11  stage10  bias_prise bias_nfall  stage11  vdd vss fine_stage
+Xstage12  stage11  bias_pfall bias_nrise  stage12  vdd vss fine_stage
+Xstage13  stage12  bias_prise bias_nfall  stage13  vdd vss fine_stage
+Xstage14  stage13  bias_pfall bias_nrise  stage14  vdd vss fine_stage
+Xstage15  stage14  bias_prise bias_nfall  stage15  vdd vss fine_stage
+Xstage16  stage15  bias_pfall bias_nrise  stage16  vdd vss fine_stage
+Xstage17  stage16  bias_prise bias_nfall  stage17  vdd vss fine_stage
+Xstage18  stage17  bias_pfall bias_nrise  stage18  vdd vss fine_stage
+Xstage19  stage18  bias_prise bias_nfall  stage19  vdd vss fine_stage
+Xstage20  stage19  bias_pfall bias_nrise  stage20  vdd vss fine_stage
+Xstage21  stage20  bias_prise bias_nfall  stage21  vdd vss fine_stage
+Xstage22  stage21  bias_pfall bias_nrise  out      vdd vss fine_stage
+
+* ------------------------------------------------------------------
+* Reference current
+* ------------------------------------------------------------------
+* The stacked diodes each sit near vdd/2. Their current moves about 1.7x
+* from ss to ff, less than a gate delay does, so the span at ss stays
+* above the span at ff.
+
+Nrefp         ref_bias    ref_bias    vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ about 4.9 uA at tt
+Nrefn         ref_bias    ref_bias    vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ same current as the stack above
+Nmupper       ref_upper   ref_bias    vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy of the stack current
+Nupper        ref_upper   ref_upper   vdd        vdd  pmos_lvt nfin=11 asej={11*sd_area} adej={11*sd_area} psej={11*sd_perim} pdej={11*sd_perim}  $ 0.44 uA per upper fin at tt, sets the span
+Nmlower       ref_lower   ref_bias    vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy of the stack current
+Nlower        ref_lower   ref_lower   vdd        vdd  pmos_lvt nfin=98 asej={98*sd_area} adej={98*sd_area} psej={98*sd_perim} pdej={98*sd_perim}  $ 98 fins, not 88, offsets its lower drain bias
+
+* ------------------------------------------------------------------
+* Rise code DAC
+* ------------------------------------------------------------------
+* Every leg is on while its bit is low, so a higher code gives less
+* current and more delay. Bits 0 to 2 run from ref_lower and bits 3 to 6
+* from ref_upper at 8 LSB per fin, to keep the fin count and the settling
+* time of the leg nodes small. Each upper switch has the fins of its leg,
+* so every upper leg sees the same drain bias.
+
+Nlegrise0     leg_rise0   ref_lower   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1 LSB
+Nswrise0      bias_nrise  rise0       leg_rise0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
+Nlegrise1     leg_rise1   ref_lower   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 2 LSB
+Nswrise1      bias_nrise  rise1       leg_rise1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
+Nlegrise2     leg_rise2   ref_lower   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 LSB
+Nswrise2      bias_nrise  rise2       leg_rise2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
+Nlegrise3     leg_rise3   ref_upper   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 8 LSB
+Nswrise3      bias_nrise  rise3       leg_rise3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its leg
+Nlegrise4     leg_rise4   ref_upper   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 16 LSB
+Nswrise4      bias_nrise  rise4       leg_rise4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ fins of its leg
+Nlegrise5     leg_rise5   ref_upper   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 32 LSB
+Nswrise5      bias_nrise  rise5       leg_rise5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ fins of its leg
+Nlegrise6     leg_rise6   ref_upper   vdd        vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ 64 LSB
+Nswrise6      bias_nrise  rise6       leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its leg
+Nbaserise     bias_nrise  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*sd_area} adej={18*sd_area} psej={18*sd_perim} pdej={18*sd_perim}  $ 144 LSB, code 127 keeps 0.53 of code 0
+Ndioderise    bias_nrise  bias_nrise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
+Nmirrorrise   bias_prise  bias_nrise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy for the pull-up bias
+Npdioderise   bias_prise  bias_prise  vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
+
+* ------------------------------------------------------------------
+* Fall code DAC
+* ------------------------------------------------------------------
+
+Nlegfall0     leg_fall0   ref_lower   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1 LSB
+Nswfall0      bias_nfall  fall0       leg_fall0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
+Nlegfall1     leg_fall1   ref_lower   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 2 LSB
+Nswfall1      bias_nfall  fall1       leg_fall1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
+Nlegfall2     leg_fall2   ref_lower   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 LSB
+Nswfall2      bias_nfall  fall2       leg_fall2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
+Nlegfall3     leg_fall3   ref_upper   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 8 LSB
+Nswfall3      bias_nfall  fall3       leg_fall3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its leg
+Nlegfall4     leg_fall4   ref_upper   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 16 LSB
+Nswfall4      bias_nfall  fall4       leg_fall4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ fins of its leg
+Nlegfall5     leg_fall5   ref_upper   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 32 LSB
+Nswfall5      bias_nfall  fall5       leg_fall5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ fins of its leg
+Nlegfall6     leg_fall6   ref_upper   vdd        vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ 64 LSB
+Nswfall6      bias_nfall  fall6       leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its leg
+Nbasefall     bias_nfall  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*sd_area} adej={18*sd_area} psej={18*sd_perim} pdej={18*sd_perim}  $ 144 LSB, code 127 keeps 0.53 of code 0
+Ndiodefall    bias_nfall  bias_nfall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
+Nmirrorfall   bias_pfall  bias_nfall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy for the pull-up bias
+Npdiodefall   bias_pfall  bias_pfall  vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
+
+* ------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------
+* Stage outputs carry theirs inside fine_stage.
+
+Cw_ref_bias     ref_bias     vss  {0.15f*cap_scale*wire_scale}
+Cw_ref_upper    ref_upper    vss  {0.15f*cap_scale*wire_scale}
+Cw_ref_lower    ref_lower    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_rise0    leg_rise0    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_rise1    leg_rise1    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_rise2    leg_rise2    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_rise3    leg_rise3    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_rise4    leg_rise4    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_rise5    leg_rise5    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_rise6    leg_rise6    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_fall0    leg_fall0    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_fall1    leg_fall1    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_fall2    leg_fall2    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_fall3    leg_fall3    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_fall4    leg_fall4    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_fall5    leg_fall5    vss  {0.15f*cap_scale*wire_scale}
+Cw_leg_fall6    leg_fall6    vss  {0.15f*cap_scale*wire_scale}
+Cw_bias_nrise   bias_nrise   vss  {0.15f*cap_scale*wire_scale}
+Cw_bias_prise   bias_prise   vss  {0.15f*cap_scale*wire_scale}
+Cw_bias_nfall   bias_nfall   vss  {0.15f*cap_scale*wire_scale}
+Cw_bias_pfall   bias_pfall   vss  {0.15f*cap_scale*wire_scale}
+
+.ends fine_line
