@@ -8,7 +8,7 @@ COSIM       := build/cosim/lubin_ctrl_cosim.so
 LINE_OSDI   := build/model/lubin_line.osdi
 RTL         := rtl/lubin_gear.sv rtl/lubin_ctrl.sv
 
-.PHONY: all cosim model test tables signoff loop-tt plots clean
+.PHONY: all cosim model test tables signoff loop-tt plots steps clean
 
 all: cosim model
 
@@ -59,6 +59,15 @@ signoff: all
 
 loop-tt: all
 	signoff sim signoff/lubin_edge.toml loop --corner tt_0p700v_25c
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+# plots reads the loop runs that the last whole sign-off left; matplotlib is
+# needed here only.
+
+plots:
+	$(PYTHON) tools/plots.py build/signoff/lubin_edge/spec/loop/*_* --out doc/plots
 
 clean:
 	rm -rf build
