@@ -70,7 +70,10 @@ def measured_from(start):
 
 
 def figures(time_axis, ref, tile, vdd, start):
-    return measure.loop_figures(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=measured_from(start))
+    result = measure.loop_figures(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=measured_from(start))
+    table = measure.cycle_table(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=measured_from(start))
+    result["initial_skew_ps"] = float(table["rise_skew"][0] * 1e12)
+    return result
 
 
 def main():
@@ -111,21 +114,23 @@ def main():
     texts = [corner.netlist.read_text()] + [(path.ROOT / "circuits" / name).read_text()
                                             for name in ("coarse_line.sp", "fine_line.sp", "lubin_edge.sp")]
     agreement = measure.agreement_pct(model_figures["settle_cycles"], loop["settle_cycles"])
-    print(f"loop.settle_cycles = {loop['settle_cycles']}")
-    print(f"loop.skew_mean_ps = {loop['skew_mean_ps']:.3f}")
-    print(f"loop.dither_pp_ps = {loop['dither_pp_ps']:.3f}")
-    print(f"loop.duty_error_pts = {loop['duty_error_pts']:.3f}")
-    print(f"loop.settle_agreement_pct = {agreement:.2f}")
-    print(f"loop.model_settle_cycles = {model_figures['settle_cycles']}")
-    print(f"loop.measured_from_cycle = {loop['first_cycle']}")
-    print(f"loop.model_skew_mean_ps = {model_figures['skew_mean_ps']:.3f}")
-    print(f"loop.instances = {path.device_count(texts)}")
-    print(f"loop.preset_coarse = {preset['coarse']}")
-    print(f"loop.preset_rise = {preset['rise']}")
-    print(f"loop.preset_fall = {preset['fall']}")
-    print(f"loop.table_seconds = {table_seconds:.0f}")
-    print(f"loop.model_seconds = {model_seconds:.0f}")
-    print(f"loop.transistor_seconds = {loop_seconds:.0f}")
+    print(f"settle_cycles = {loop['settle_cycles']}")
+    print(f"skew_mean_ps = {loop['skew_mean_ps']:.3f}")
+    print(f"dither_pp_ps = {loop['dither_pp_ps']:.3f}")
+    print(f"duty_error_pts = {loop['duty_error_pts']:.3f}")
+    print(f"settle_agreement_pct = {agreement:.2f}")
+    print(f"model_settle_cycles = {model_figures['settle_cycles']}")
+    print(f"measured_from_cycle = {loop['first_cycle']}")
+    print(f"initial_skew_ps = {loop['initial_skew_ps']:.3f}")
+    print(f"model_initial_skew_ps = {model_figures['initial_skew_ps']:.3f}")
+    print(f"model_skew_mean_ps = {model_figures['skew_mean_ps']:.3f}")
+    print(f"instances = {path.device_count(texts)}")
+    print(f"preset_coarse = {preset['coarse']}")
+    print(f"preset_rise = {preset['rise']}")
+    print(f"preset_fall = {preset['fall']}")
+    print(f"table_seconds = {table_seconds:.0f}")
+    print(f"model_seconds = {model_seconds:.0f}")
+    print(f"transistor_seconds = {loop_seconds:.0f}")
 
 
 if __name__ == "__main__":

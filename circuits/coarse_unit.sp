@@ -24,9 +24,9 @@ Nkeep_nc  turn     in       keep_n   vss  nmos_lvt  nfin=1 asej={1*sd_area} adej
 Nkeep_nd  keep_n   pass     vss      vss  nmos_lvt  nfin=1 asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1 fin: keeper only
 
 * forward NAND
-Nfwd_pa   out      in       vdd      vdd  pmos_lvt  nfin=4 asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 fins: 12.9 ps step at ff into 1 fF
+Nfwd_pa   out      in       vdd      vdd  pmos_lvt  nfin=4 asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 fins: 12.9 ps step at ff into 1 fF (nand2_delay.csv, ff 4 fins 1 fF: 4.5/5.8 ps)
 Nfwd_pb   out      pass     vdd      vdd  pmos_lvt  nfin=1 asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1 fin: static hold while turned back
-Nfwd_na   out      in       fwd_s    vss  nmos_lvt  nfin=4 asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 fins: 12.9 ps step at ff into 1 fF
+Nfwd_na   out      in       fwd_s    vss  nmos_lvt  nfin=4 asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 fins: 12.9 ps step at ff into 1 fF (nand2_delay.csv, ff 4 fins 1 fF: 4.5/5.8 ps)
 Nfwd_nb   fwd_s    pass     vss      vss  nmos_lvt  nfin=4 asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 fins: series with the in device
 
 * turn NAND

@@ -7,7 +7,7 @@
 
 .subckt tile_buffer in out vdd vss
 
-Np1  buf1  in    vdd  vdd  pmos_lvt nfin=2  asej={2*sd_area}  adej={2*sd_area}  psej={2*sd_perim}  pdej={2*sd_perim}   $ light load on the last fine stage
+Np1  buf1  in    vdd  vdd  pmos_lvt nfin=2  asej={2*sd_area}  adej={2*sd_area}  psej={2*sd_perim}  pdej={2*sd_perim}   $ light load on the last fine stage (inv_delay.csv, tt 2 fins 0.5 fF: 5.7/5.3 ps)
 Nn1  buf1  in    vss  vss  nmos_lvt nfin=2  asej={2*sd_area}  adej={2*sd_area}  psej={2*sd_perim}  pdej={2*sd_perim}   $ matches the fine stage core
 Np2  buf2  buf1  vdd  vdd  pmos_lvt nfin=6  asej={6*sd_area}  adej={6*sd_area}  psej={6*sd_perim}  pdej={6*sd_perim}   $ taper 2.5
 Nn2  buf2  buf1  vss  vss  nmos_lvt nfin=5  asej={5*sd_area}  adej={5*sd_area}  psej={5*sd_perim}  pdej={5*sd_perim}   $ taper 2.5
