@@ -69,5 +69,10 @@ loop-tt: all
 plots:
 	$(PYTHON) tools/plots.py build/signoff/lubin_edge/spec/loop/*_* --out doc/plots
 
+# behavioural loop, then the lines, the detectors and the whole top as
+# transistors, at tt; about 45 minutes on two threads
+steps: all
+	$(PYTHON) tools/step_decks.py --run
+
 clean:
 	rm -rf build

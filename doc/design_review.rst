@@ -173,8 +173,12 @@ the case is on the pending list until that part and its test exist.
        level. The coarse line testbench sweeps the change instant over a
        full reference period at an odd and an even unit, by one and by four
        codes.
-     - Fixed in coarse_unit. The glitch_free row itself waits for the line
-       bench.
+     - Fixed in coarse_unit. The coarse line testbench gives no runt on any
+       one-unit change at tt, ss and ff (2 to 4 runts without the latches).
+       A four-unit drop still shortens one phase by the whole delay change,
+       so multi-unit moves stay under tile_hold, and tracking moves the
+       coarse code one unit at a time. The glitch_free row itself waits for
+       the line bench.
    * - R4
      - The order of a dvfs_point change and the frequency change is not
        defined, and either order lets a relock overwrite the wrong table
@@ -192,5 +196,8 @@ the case is on the pending list until that part and its test exist.
      - Retime the fine bits in matched flops beside the line, clocked while
        the edge that they control is outside it, and apply the remaining
        bit skew in the loop bench with a lock point at 63/64.
-     - Still open. The retiming flops do not fit the first loop's instance
-       budget. Listed as fine_bit_retiming.
+     - Still open. The case holds on transistors even with the bridges'
+       aligned bits: the tt loop run shows single-cycle skew spikes of
+       -6.7 ps (moving 62 to 66) and -4.4 ps (63 to 64), and the second one
+       sets the settling figure. The retiming flops do not fit the first
+       loop's instance budget. Listed as fine_bit_retiming.

@@ -32,7 +32,52 @@ Every device carries junction geometry from circuits/junction.inc, and every loc
 
 ## 2 Results
 
-@RESULTS@
+The first closed loop runs on transistors at all three corners. Every figure below comes from the loop bench of one whole sign-off run (`signoff run signoff/lubin_edge.toml -j 8`, started by `.ci/run` on a clean clone of commit 1bff76f, 2026-12-21). The loop run is the schematic (transistors, with the controller under d_cosim) at 5.0 GHz with a 45 % input, from codes preset 20 ps early, for 320 reference cycles. The model column is the behavioural loop from the same preset in the same bench. Skew, dither and duty are taken over the last 96 cycles.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| lock_tt, lock: settling (cycles) | at most 224 | 213 | 222 | 226 (missed) | schematic |
+| skew (ps) | -4 to 4 | -0.12 | -1.98 | 0.95 | schematic |
+| dither (ps peak to peak) | at most 4 | 2.80 | 1.68 | 3.51 | schematic |
+| duty_45 (points) | -1.5 to 1.5 | -0.08 | 0.41 | -0.41 | schematic |
+| model_agreement (%) | at most 20 | 11.7 | 18.5 | 19.5 | model against schematic |
+| Settling in the model (cycles) | | 188 | 181 | 182 | model |
+| Skew at the first measured cycle (ps) | | -20.1 | -20.5 | -20.1 | schematic |
+
+Cycles are counted from the first reference edge. The preset codes land in the controller's start-up wait, and the figures are taken from cycle 52, two controller cycles later, because the preset jumps the coarse code by several units at once. The settling at ff misses its row by two cycles and is on the pending list. Short steps of the fine line near code 0 (0.16 ps at ff) slow the four-step acquisition, and single-cycle skew spikes of 3 to 7 ps appear where a code move crosses a boundary at which many fine-code bits switch together (31 to 32, 63 to 64), which is the fine-bit skew case of the design review. The other rows of the specification have no bench yet and stand in signoff/pending.
+
+![Lock transient](doc/plots/lock_transient.png)
+
+The open-loop delay of the analog top at coarse code 8, measured at the start of the same runs, is plotted below. The fine span is 70 ps at tt, 72 ps at ss and 56 ps at ff, and the coarse step is 18.4 ps, 27.1 ps and 12.9 ps.
+
+![Fine tuning](doc/plots/fine_tuning.png)
+
+### 2.1 Simulation cost
+
+The transistor loop deck holds 1,090 BSIM-CMG instances (printed by the bench as `instances`). Each corner of the loop bench is one sign-off job, and each ngspice run uses one thread. The times below are from the same run, with the three corners running side by side on eight cores.
+
+| Part of the loop bench | tt | ss | ff |
+|---|---|---|---|
+| Sparse line table, 7 settings, three runs at a time (s) | 122 | 115 | 133 |
+| Behavioural loop, 320 cycles (s) | 51 | 55 | 53 |
+| Transistor loop, 320 cycles (s) | 1,283 | 1,218 | 1,459 |
+| Whole bench (minutes, model beside the transistor run) | 23.4 | 22.2 | 26.5 |
+
+The whole `.ci/run` took 27 minutes. The transistor loop at ff takes longer than 25 minutes on its own because the fast corner needs more time points at the 1 ps step limit.
+
+### 2.2 From the model to transistors
+
+The loop was first closed on behavioural blocks and then moved to transistors block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3). The decks of every step are kept under benches/steps/ and are written and run by `make steps`.
+
+| Step | Transistor blocks | Instances | Settling (cycles) | Skew (ps) | Dither (ps) | Duty (points) | Run time (s) |
+|---|---|---|---|---|---|---|---|
+| 1 | none (model) | 0 | 188 | 0.11 | 0.99 | -0.10 | 55 |
+| 2 | select, lines, tile buffer | 612 | 237 | 0.97 | 3.79 | -0.02 | 655 |
+| 3 | step 2 and detector clocks, sense flops | 682 | 213 | -0.94 | 1.88 | 0.33 | 717 |
+| 4 | the whole analog top | 1,090 | 213 | -0.12 | 2.80 | -0.08 | 1,319 |
+
+In steps 1 to 3 the detectors or the registers and divider are XSPICE blocks with explicit 1 ps or 0.5 ps delays.
+
 
 ## 3 Sign-off
 
@@ -54,4 +99,4 @@ make test
 
 ## 4 Tools
 
-ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim and its unit test, Yosys, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, so the build compiles a copy with a 64-bit shift under build/ (doc/notes/cosim-wide-vectors.md).
+ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim and its unit test, Yosys, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, so the build compiles a copy with a 64-bit shift under build/ (see the design note on d_cosim bits above 31).
