@@ -230,13 +230,18 @@ def _detectors(vdd: float) -> str:
         "adet_rise tile_sample clk_rise null null early_rise null flop",
         "adet_fall tile_sample clk_fall null null null tile_low flop",
         "afall_en [tile_low ctl_fall_en] early_fall and2",
-        "",
-        "* shift registers at the reference rate",
     ]
+    return "\n".join(lines + registers_and_divider())
+
+
+def registers_and_divider(suffix: str = "") -> list[str]:
+    """XSPICE shift and word registers and the divide-by-8, reading early_rise, early_fall,
+    clk_rise and clk_fall with suffix added (the models flop and toggle must exist)."""
+    lines = ["", "* shift registers at the reference rate"]
     for edge in EDGES:
-        source = f"early_{edge}"
+        source = f"early_{edge}{suffix}"
         for bit in range(deck.WORD_BITS):
-            lines.append(f"ashift_{edge}{bit} {source} clk_rise null null "
+            lines.append(f"ashift_{edge}{bit} {source} clk_rise{suffix} null null "
                          f"shift_{edge}{bit} null flop")
             source = f"shift_{edge}{bit}"
     lines += ["", "* word registers on ctl_clk"]
@@ -249,11 +254,11 @@ def _detectors(vdd: float) -> str:
         "* divide by 8 from the falling reference edge",
         "apull one pullup",
         ".model pullup d_pullup(load=1f)",
-        "adiv0 one clk_fall null null divide0 divide0_n toggle",
+        f"adiv0 one clk_fall{suffix} null null divide0 divide0_n toggle",
         "adiv1 one divide0_n null null divide1 divide1_n toggle",
         "adiv2 one divide1_n null null ctl_clk null toggle",
     ]
-    return "\n".join(lines)
+    return lines
 
 
 def first_control_edge(freq_hz, duty) -> float:

@@ -208,30 +208,8 @@ def digital_registers() -> list[str]:
         "detector_adc",
         f".model flop d_dff(clk_delay={model.LOGIC_DELAY:g} {delay} ic=0)",
         f".model toggle d_tff(clk_delay={model.LOGIC_DELAY:g} {delay} ic=0)",
-        "",
-        "* shift registers at the reference rate",
     ]
-    for edge in model.EDGES:
-        source = f"early_{edge}_d"
-        for bit in range(deck.WORD_BITS):
-            lines.append(f"ashift_{edge}{bit} {source} clk_rise_d null null "
-                         f"shift_{edge}{bit} null flop")
-            source = f"shift_{edge}{bit}"
-    lines += ["", "* word registers on ctl_clk"]
-    for edge in model.EDGES:
-        for bit in range(deck.WORD_BITS):
-            lines.append(f"aword_{edge}{bit} shift_{edge}{bit} ctl_clk null null "
-                         f"word_{edge}{bit} null flop")
-    lines += [
-        "",
-        "* divide by 8 from the falling reference edge",
-        "apull one pullup",
-        ".model pullup d_pullup(load=1f)",
-        "adiv0 one clk_fall_d null null divide0 divide0_n toggle",
-        "adiv1 one divide0_n null null divide1 divide1_n toggle",
-        "adiv2 one divide1_n null null ctl_clk null toggle",
-    ]
-    return lines
+    return lines + model.registers_and_divider("_d")
 
 
 def saved_nodes(step: Step) -> tuple:
