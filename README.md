@@ -32,7 +32,7 @@ Every device carries junction geometry from circuits/junction.inc, and every loc
 
 ## 2 Results
 
-The first closed loop runs on transistors at all three corners. Every figure below comes from the loop bench of one whole sign-off run (`signoff run signoff/lubin_edge.toml -j 8`, started by `.ci/run` on a clean clone of commit 1bff76f, 2026-12-21). The loop run is the schematic (transistors, with the controller under d_cosim) at 5.0 GHz with a 45 % input, from codes preset 20 ps early, for 320 reference cycles. The model column is the behavioural loop from the same preset in the same bench. Skew, dither and duty are taken over the last 96 cycles.
+The first closed loop runs on transistors at all three corners. Every figure below comes from the loop bench of one whole sign-off run (`signoff run signoff/lubin_edge.toml -j 8`, started by `.ci/run` on a clean clone of commit 1bff76f, 2026-12-21, and repeated with the same figures at commit 7cac295). The loop run is the schematic (transistors, with the controller under d_cosim) at 5.0 GHz with a 45 % input, from codes preset 20 ps early, for 320 reference cycles. The model column is the behavioural loop from the same preset in the same bench. Skew, dither and duty are taken over the last 96 cycles.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
