@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import math
-import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from lubin import deck, raw
+from lubin import deck, ngspice, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE_SOURCE = ROOT / "model" / "lubin_line.va"
@@ -343,10 +342,6 @@ def build_line(force: bool = False) -> Path:
     return LINE_OSDI
 
 
-FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
-                      r"|no such vector|cannot open|could not|unable to", re.I)
-
-
 def run_deck(text: str, folder, stop: float, files: dict | None = None,
              name: str = "model", raw_file: str = "model.raw") -> raw.Waveforms:
     folder = Path(folder)
@@ -355,25 +350,9 @@ def run_deck(text: str, folder, stop: float, files: dict | None = None,
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     for file_name, content in (files or {}).items():
         (folder / file_name).write_text(content)
-    deck_path, log_path, waves = folder / f"{name}.sp", folder / f"{name}.log", folder / raw_file
+    deck_path = folder / f"{name}.sp"
     deck_path.write_text(text)
-    waves.unlink(missing_ok=True)
-
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
-    bad = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-           if FAILURES.search(line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck_path} (exit {done.returncode}): "
-                           f"{bad[:3]}")
-    if not waves.is_file():
-        raise RuntimeError(f"ngspice wrote no waveforms; see {log_path}")
-    data = raw.read_raw(waves)
-    if data.time[-1] < stop * (1 - 1e-9):
-        raise RuntimeError(f"ngspice stopped at {data.time[-1]:.6g} s of {stop:.6g} s; "
-                           f"see {log_path}")
-    return data
+    return ngspice.run(deck_path.name, folder / f"{name}.log", folder / raw_file, stop, folder)
 
 
 def run_model(params: dict, corner: str, freq_hz, duty, cycles, preset, folder,

@@ -5,14 +5,13 @@
 
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from lubin import measure, raw
+from lubin import deck, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 COARSE_UNITS = 18
@@ -21,8 +20,6 @@ FINE_CODES = 1 << FINE_BITS
 TILE_LOAD = "40f"
 START = 200e-12          # s, first reference edge, after the supply ramp
 RAMP = 50e-12            # s, supply ramp from zero
-SOURCE_OHMS = 200
-EDGE = 15e-12
 
 
 # ------------------------------------------------------------------------------
@@ -97,25 +94,11 @@ def static_codes(vdd, pol, coarse, rise, fall, fall_enable=1):
 # ------------------------------------------------------------------------------
 
 def run_ngspice(deck_text, folder, name, stop):
-    """Run one deck; fail on any error line, a missing raw file or an early end."""
+    """Run one deck in its folder; see ngspice.run for what fails."""
     folder.mkdir(parents=True, exist_ok=True)
     deck, log, waves = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
     deck.write_text(deck_text.replace("@RAW@", str(waves)))
-    waves.unlink(missing_ok=True)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|cannot open", line, re.I)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:3]}; see {log}")
-    if not waves.is_file():
-        raise RuntimeError(f"ngspice wrote no waveforms for {deck.name}; see {log}")
-    data = raw.read_raw(waves)
-    time = data.time
-    if time[-1] < stop * 0.999:
-        raise RuntimeError(f"{deck.name} ended at {time[-1]:.4g} s, before {stop:.4g} s; see {log}")
-    return data
+    return ngspice.run(deck, log, waves, stop, folder)
 
 
 def transient(stop, step=0.5e-12, saved=("ref", "tile")):
@@ -187,9 +170,10 @@ def pulse_train(frequency, duty, vdd, cycles, gap=0.0):
     if gap:
         starts.append(starts[-1] + period + gap)
     for begin in starts:
-        points += [(begin, 0.0), (begin + EDGE, vdd), (begin + duty * period, vdd), (begin + duty * period + EDGE, 0.0)]
+        points += [(begin, 0.0), (begin + deck.REF_EDGE, vdd), (begin + duty * period, vdd),
+                   (begin + duty * period + deck.REF_EDGE, 0.0)]
     text = " ".join(f"{moment:.6g} {level:g}" for moment, level in points)
-    return f"vref ref_source 0 pwl({text})\nrref ref_source ref {SOURCE_OHMS}", starts[-1]
+    return f"vref ref_source 0 pwl({text})\nrref ref_source ref {deck.REF_OHMS}", starts[-1]
 
 
 def unwrap(value, near, period):

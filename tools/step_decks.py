@@ -7,7 +7,6 @@ import argparse
 import importlib.util
 import json
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lubin import deck, measure, model, path, raw  # noqa: E402
+from lubin import deck, measure, model, ngspice, path  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(_spec)
@@ -299,23 +298,10 @@ def run_step(step: Step) -> dict:
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
     started = time.monotonic()
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(DECKS / f"{step.name}.sp")], cwd=ROOT,
-                              env=environment, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    result = {"step": step.name, "seconds": round(seconds), "instances": instance_count(step)}
-
-    # ngspice can exit 0 after an abort, so the log and the end time decide
-    bad = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-           if model.FAILURES.search(line)]
+    result = {"step": step.name, "instances": instance_count(step)}
     try:
-        if done.returncode != 0 or bad:
-            raise RuntimeError(f"ngspice exit {done.returncode}: {bad[:3]}")
-        if not waves.is_file():
-            raise RuntimeError("no waveforms written")
-        data = raw.read_raw(waves)
-        if data.time[-1] < stop_time(step) * (1 - 1e-9):
-            raise RuntimeError(f"stopped at {data.time[-1]:.6g} s of {stop_time(step):.6g} s")
+        data = ngspice.run(DECKS / f"{step.name}.sp", log_path, waves, stop_time(step), ROOT, environment)
+        result["seconds"] = round(time.monotonic() - started)
         figures = measure.loop_figures(data.time, data["ref"], data["tile"], VDD,
                                        1 / FREQUENCY, start=loop.measured_from(step.start))
         result.update({key: figures[key] for key in
