@@ -48,7 +48,7 @@ Cycles are counted from the first reference edge. The preset codes land in the c
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The open-loop delay of the analog top at coarse code 8, measured at the start of the same runs, is plotted below. The fine span is 70 ps at tt, 72 ps at ss and 56 ps at ff, and the coarse step is 18.4 ps, 27.1 ps and 12.9 ps.
+The open-loop delay of the analog top at coarse code 8 (schematic), measured at the start of the same runs, is plotted below. The fine span is 70 ps at tt, 72 ps at ss and 56 ps at ff, and the coarse step is 18.4 ps, 27.1 ps and 12.9 ps.
 
 ![Fine tuning](doc/plots/fine_tuning.png)
 
@@ -67,7 +67,7 @@ The whole `.ci/run` took 27 minutes. The transistor loop at ff takes longer than
 
 ### 2.2 From the model to transistors
 
-The loop was first closed on behavioural blocks and then moved to transistors block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3). The decks of every step are kept under benches/steps/ and are written and run by `make steps`.
+The loop was first closed on behavioural blocks and then moved to transistors block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3). The decks of every step are kept under benches/steps/ and are written and run by `make steps`. The figures below come from one run of `python3 tools/step_decks.py --run` on 2026-12-21, two decks at a time on one thread each. Step 1 is the model, step 4 the schematic, and steps 2 and 3 mix the two.
 
 | Step | Transistor blocks | Instances | Settling (cycles) | Skew (ps) | Dither (ps) | Duty (points) | Run time (s) |
 |---|---|---|---|---|---|---|---|
