@@ -44,7 +44,7 @@ The first closed loop runs on transistors at all three corners. Every figure bel
 | Settling in the model (cycles) | | 188 | 181 | 182 | model |
 | Skew at the first measured cycle (ps) | | -20.1 | -20.5 | -20.1 | schematic |
 
-Cycles are counted from the first reference edge. The preset codes land in the controller's start-up wait, and the figures are taken from cycle 52, two controller cycles later, because the preset jumps the coarse code by several units at once. The settling at ff misses its row by two cycles and is on the pending list. Short steps of the fine line near code 0 (0.16 ps at ff) slow the four-step acquisition, and single-cycle skew spikes of 3 to 7 ps appear where a code move crosses a boundary at which many fine-code bits switch together (31 to 32, 63 to 64), which is the fine-bit skew case of the design review. The other rows of the specification have no bench yet and stand in signoff/pending.
+Cycles are counted from the first reference edge. The preset codes land in the controller's start-up wait, and the figures are taken from cycle 52, two controller cycles later, because the preset jumps the coarse code by several units at once. The settling at ff misses its row by two cycles and is on the pending list. Short steps of the fine line near code 0 (0.16 ps at ff in the fine line testbench, schematic) slow the four-step acquisition, and single-cycle skew spikes of 3 to 7 ps appear where a code move crosses a boundary at which many fine-code bits switch together (31 to 32, 63 to 64), which is the fine-bit skew case of the design review. The other rows of the specification have no bench yet and stand in signoff/pending.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
