@@ -6,9 +6,11 @@ PYTHON      ?= python3
 NGSPICE_SRC := /usr/local/share/ngspice/scripts/src
 COSIM       := build/cosim/lubin_ctrl_cosim.so
 LINE_OSDI   := build/model/lubin_line.osdi
-RTL         := rtl/lubin_gear.sv rtl/lubin_ctrl.sv
+RTL         := rtl/lubin_sync.sv rtl/lubin_gear.sv rtl/lubin_steps.sv \
+               rtl/lubin_table.sv rtl/lubin_search.sv rtl/lubin_ctrl.sv
+ASAP7_LIB   ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
 
-.PHONY: all cosim model test tables signoff loop-tt plots steps clean
+.PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps clean
 
 all: cosim model
 
@@ -27,7 +29,7 @@ $(COSIM): $(RTL) rtl/lubin_ctrl_cosim.sv
 	sed 's/(1 << /(1ULL << /' $(NGSPICE_SRC)/verilator_shim.cpp > build/cosim/src/verilator_shim.cpp
 	grep -q '1ULL << ' build/cosim/src/verilator_shim.cpp
 	ln -sf ../../rtl/lubin_ctrl_cosim.sv build/cosim/lubin_ctrl_cosim.v
-	cd build/cosim && ngspice vlnggen -- -sv ../../rtl/lubin_gear.sv ../../rtl/lubin_ctrl.sv lubin_ctrl_cosim.v > vlnggen.log 2>&1
+	cd build/cosim && ngspice vlnggen -- -sv $(addprefix ../../,$(RTL)) lubin_ctrl_cosim.v > vlnggen.log 2>&1
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
 # ------------------------------------------------------------------------------
@@ -41,6 +43,47 @@ $(LINE_OSDI): model/lubin_line.va
 	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
+# Controller synthesis and reset test
+# ------------------------------------------------------------------------------
+# Synthesis maps onto the slow-corner RVT Liberty of the kit's stock flow and
+# keeps out the cells that the flow marks dont_use, so the count matches the
+# cells that the flow will place. Two-input muxes are mapped onto AO22 before
+# the final ABC run, because the kit has no mux cell (rtl/asap7_mux2_map.v).
+
+SYNTH_LIBS  := $(addprefix $(ASAP7_LIB)/, \
+                 asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz \
+                 asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz \
+                 asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz \
+                 asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz \
+                 asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib)
+SYNTH_MAP   := $(addprefix -liberty ,$(SYNTH_LIBS)) \
+               -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
+SYNTH_GATES := AND,NAND,OR,NOR,XOR,XNOR,ANDNOT,ORNOT,MUX
+SYNTH_ABC   := +strash;&get,-n;&fraig,-x;&put;scorr;dc2;strash;&get,-n;&dch,-f;&nf,-R,1000;&put
+
+synth: build/synth/lubin_ctrl.v
+	@awk '/Number of cells:/ {n = $$NF} / cells$$/ {n = $$1} END {if (n == "") exit 1; print "cells = " n}' build/synth/stat.txt
+
+build/synth/lubin_ctrl.v: $(RTL) rtl/asap7_mux2_map.v
+	mkdir -p build/synth
+	yosys -l build/synth/yosys.log -q -p "$(foreach lib,$(SYNTH_LIBS),read_liberty -lib $(lib);) \
+	  read_slang $(RTL) --top lubin_ctrl; \
+	  synth -top lubin_ctrl -flatten; opt -full; share -aggressive; opt -full; \
+	  dfflibmap $(SYNTH_MAP); abc -g $(SYNTH_GATES); \
+	  techmap -map rtl/asap7_mux2_map.v; opt_merge; \
+	  abc $(SYNTH_MAP) -script \"$(SYNTH_ABC)\"; opt_clean; \
+	  tee -q -o build/synth/stat.txt stat $(addprefix -liberty ,$(SYNTH_LIBS)); \
+	  write_verilog -noattr $@"
+
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -o build/reset/lubin_reset_tb.vvp -s lubin_reset_tb \
+	  $(RTL) benches/logic/lubin_reset_tb.sv 2> build/reset/iverilog.log \
+	  || { cat build/reset/iverilog.log; exit 1; }
+	vvp -n build/reset/lubin_reset_tb.vvp | tee build/reset/run.log
+	grep -q '^unknown_outputs = [0-9]' build/reset/run.log
+
+# ------------------------------------------------------------------------------
 # Tests and tables
 # ------------------------------------------------------------------------------
 
@@ -49,6 +92,11 @@ test: all
 
 tables:
 	$(PYTHON) tools/device_tables.py --out tables
+
+# fast-corner line law of the logic bench, from transistor line tables;
+# about 11 minutes on two threads
+line-fit:
+	$(PYTHON) tools/line_fit.py --corners ff
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -12,6 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 from lubin import deck, measure, model, path  # noqa: E402
 
 FREQUENCY = 5.0e9
@@ -19,8 +21,10 @@ DUTY      = 0.45
 CYCLES    = 320
 EARLY_PS  = 20.0
 MAXSTEP   = 1e-12       # s; 0.5 ps moved the open-loop delay by 0.3 ps and doubled the time
+LANDING   = 5           # controller edge that takes the last preset code (CODE_COARSE)
 
-# Sparse table: fine codes at the middle coarse code, and its two neighbours.
+# Sparse table: fine codes at the middle coarse code, its two neighbours, and
+# one crossed setting that separates each code's pull on the other edge.
 # Each setting is unwrapped next to its parent, under half a period away.
 TABLE_COARSE = 8
 TABLE_FINE   = (0, 32, 64, 96, 127)
@@ -33,6 +37,8 @@ def table_settings():
     for coarse in (TABLE_COARSE - 1, TABLE_COARSE + 1):
         settings.append((0, coarse, 64, 64))
         parents.append(middle)
+    settings.append((0, TABLE_COARSE, 0, 127))
+    parents.append(0)
     return settings, parents
 
 
@@ -41,8 +47,9 @@ def table_settings():
 # ------------------------------------------------------------------------------
 
 def loop_deck(corner, stop):
-    saved = ("ref", "tile", "ctl_clk", "lock", "tile_hold") + tuple(f"rise{bit}" for bit in range(7)) \
-        + tuple(f"fall{bit}" for bit in range(7))
+    saved = ("ref", "tile", "ctl_clk", "lock", "tile_hold", "pol") \
+        + tuple(deck.bus("coarse", deck.COARSE_UNITS)) + tuple(deck.bus("rise", deck.FINE_BITS)) \
+        + tuple(deck.bus("fall", deck.FINE_BITS))
     return "\n".join([
         f"lubin-edge transistor loop, {corner.name}, {FREQUENCY / 1e9:g} GHz, {100 * DUTY:g} % duty",
         path.includes(corner),
@@ -69,10 +76,39 @@ def measured_from(start):
     return start + model.first_control_edge(FREQUENCY, DUTY) - model.START + 6 * 8 / FREQUENCY
 
 
-def figures(time_axis, ref, tile, vdd, start):
+def codes_time(start):
+    """When the last preset code leaves the controller's output cells."""
+    ctl_period = 8 / FREQUENCY
+    first_edge = start + model.first_control_edge(FREQUENCY, DUTY) - model.START
+    return first_edge + LANDING * ctl_period + deck.COSIM_DELAY + deck.OUTPUT_EDGE
+
+
+def check_preset_landed(data, vdd, preset, start):
+    """The code pins must hold the preset a quarter controller period after it lands."""
+    moment = codes_time(start) + 2 / FREQUENCY
+    index = int(np.searchsorted(data.time, moment))
+    level = {node: int(data[node][index] > vdd / 2)
+             for node in ("pol", *deck.bus("coarse", deck.COARSE_UNITS),
+                          *deck.bus("rise", deck.FINE_BITS), *deck.bus("fall", deck.FINE_BITS))}
+    seen = {"pol": level["pol"],
+            "coarse": sum(level[node] for node in deck.bus("coarse", deck.COARSE_UNITS)),
+            "rise": sum(level[f"rise{bit}"] << bit for bit in range(deck.FINE_BITS)),
+            "fall": sum(level[f"fall{bit}"] << bit for bit in range(deck.FINE_BITS))}
+    wanted = {key: preset[key] for key in seen}
+    if seen != wanted:
+        raise RuntimeError(f"preset codes not in place at {moment * 1e9:.3f} ns: {seen} against {wanted}")
+
+
+def figures(time_axis, ref, tile, vdd, start, launch_delay):
     result = measure.loop_figures(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=measured_from(start))
     table = measure.cycle_table(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=measured_from(start))
     result["initial_skew_ps"] = float(table["rise_skew"][0] * 1e12)
+
+    # Settling counted from the cycle at which the preset step lands
+    ref_rises = measure.crossings(time_axis, ref, vdd / 2, "rise", "reference")
+    result["landing_cycle"] = measure.landing_cycle(ref_rises, codes_time(start), launch_delay,
+                                                    table["rise_skew"][0])
+    result["settle_from_step"] = measure.settle_from(result["settle_cycles"], result["landing_cycle"])
     return result
 
 
@@ -87,6 +123,8 @@ def main():
     preset = model.preset_codes(params, FREQUENCY, DUTY, EARLY_PS, pol=0)
     (corner.folder / "preset.json").write_text(json.dumps(preset, indent=1))
     table_seconds = time.monotonic() - started
+    launch_delay = 1e-12 * float(model.line_delay(params, "rise", preset["pol"], preset["coarse"],
+                                                  preset["rise"]))
 
     # Model and transistors from the same preset, side by side
     stop = path.START + CYCLES / FREQUENCY
@@ -99,12 +137,14 @@ def main():
     def run_model():
         started = time.monotonic()
         waves = model.run_model(params, corner.name, FREQUENCY, DUTY, CYCLES, preset, corner.folder / "model")
-        return figures(*waves, corner.vdd, model.START), time.monotonic() - started
+        return figures(*waves, corner.vdd, model.START, launch_delay), time.monotonic() - started
 
     def run_transistors():
         started = time.monotonic()
         data = path.run_ngspice(loop_deck(corner, stop), folder, "loop", stop)
-        return figures(data.time, data["ref"], data["tile"], corner.vdd, path.START), time.monotonic() - started
+        check_preset_landed(data, corner.vdd, preset, path.START)
+        result = figures(data.time, data["ref"], data["tile"], corner.vdd, path.START, launch_delay)
+        return result, time.monotonic() - started
 
     with ThreadPoolExecutor(2) as pool:
         model_job, loop_job = pool.submit(run_model), pool.submit(run_transistors)
@@ -113,13 +153,17 @@ def main():
 
     texts = [corner.netlist.read_text()] + [(path.ROOT / "circuits" / name).read_text()
                                             for name in ("coarse_line.sp", "fine_line.sp", "lubin_edge.sp")]
-    agreement = measure.agreement_pct(model_figures["settle_cycles"], loop["settle_cycles"])
+    agreement = measure.agreement_pct(model_figures["settle_from_step"], loop["settle_from_step"])
     print(f"settle_cycles = {loop['settle_cycles']}")
     print(f"skew_mean_ps = {loop['skew_mean_ps']:.3f}")
     print(f"dither_pp_ps = {loop['dither_pp_ps']:.3f}")
     print(f"duty_error_pts = {loop['duty_error_pts']:.3f}")
     print(f"settle_agreement_pct = {agreement:.2f}")
     print(f"model_settle_cycles = {model_figures['settle_cycles']}")
+    print(f"landing_cycle = {loop['landing_cycle']}")
+    print(f"model_landing_cycle = {model_figures['landing_cycle']}")
+    print(f"settle_from_step = {loop['settle_from_step']}")
+    print(f"model_settle_from_step = {model_figures['settle_from_step']}")
     print(f"measured_from_cycle = {loop['first_cycle']}")
     print(f"initial_skew_ps = {loop['initial_skew_ps']:.3f}")
     print(f"model_initial_skew_ps = {model_figures['initial_skew_ps']:.3f}")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import numbers
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,8 +15,11 @@ WORD_BITS    = 8
 ADDR_BITS    = 4
 DATA_BITS    = 16
 
+CONTROL      = 0
 CODE_COARSE  = 2
 CODE_FINE    = 3
+STEP_RISE    = 12
+STEP_FALL    = 13
 
 BRIDGE_DELAY = 1e-12     # s, adc_bridge
 OUTPUT_EDGE  = 10e-12    # s, dac_bridge edges standing for output cells
@@ -48,12 +52,12 @@ def _positive(value, name: str) -> float:
 
 
 def _field(preset, key: str) -> int:
-    # A preset can be a mapping or any object with the five attributes
+    # A preset can be a mapping or any object with the same attributes
     try:
         value = preset[key] if isinstance(preset, dict) else getattr(preset, key)
     except (KeyError, AttributeError):
         raise ValueError(f"preset has no {key!r}") from None
-    if isinstance(value, bool) or int(value) != value:
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or int(value) != value:
         raise ValueError(f"preset {key} must be a whole number, got {value!r}")
     return int(value)
 
@@ -104,9 +108,59 @@ def reference_edges(freq_hz, duty, delay: float = 50e-12) -> tuple[float, float]
     return rise, rise + _number(duty, "duty") * period
 
 
+def _stepped_starts(steps, duty, delay):
+    duty = _number(duty, "duty")
+    moment = _number(delay, "delay")
+    if moment < 0:
+        raise ValueError(f"delay must not be negative, got {delay!r}")
+    if not steps:
+        raise ValueError("a stepped reference needs at least one step")
+    starts = []
+    for freq_hz, cycles in steps:
+        period = 1 / _positive(freq_hz, "freq_hz")
+        if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+            raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+        high = duty * period - REF_EDGE
+        if not 0 < duty < 1 or high <= 0 or period - high - 2 * REF_EDGE <= 0:
+            raise ValueError(f"duty {duty!r} leaves no flat phase at {freq_hz!r} Hz")
+        for _ in range(int(cycles)):
+            starts.append((moment, period))
+            moment += period
+    return starts
+
+
+def stepped_reference(vdd, steps, duty, node: str = "ref", delay: float = 50e-12) -> str:
+    """Reference whose frequency steps at cycle boundaries, steps as (freq_hz, cycles) pairs.
+
+    Each cycle has the 15 ps edges and duty of reference_source, behind the same 200 ohm source.
+    """
+    vdd = _positive(vdd, "vdd")
+    points = [(0.0, 0.0)]
+    for begin, period in _stepped_starts(steps, duty, delay):
+        fall = begin + float(duty) * period
+        points += [(begin, 0.0), (begin + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    if points[1][0] == 0.0:
+        points = points[1:]
+    words = [f"{moment:.10g} {level:g}" for moment, level in points]
+    return "\n".join([*_wrap([f"v{node}", f"{node}_drive", "0", "pwl(", *words, ")"]),
+                      f"r{node} {node}_drive {node} {REF_OHMS}"])
+
+
+def stepped_edges(steps, duty, delay: float = 50e-12) -> tuple[list[float], list[float]]:
+    """50 % crossings of stepped_reference, rising and falling."""
+    starts = _stepped_starts(steps, duty, delay)
+    rises = [begin + REF_EDGE / 2 for begin, _ in starts]
+    falls = [begin + REF_EDGE / 2 + float(duty) * period for begin, period in starts]
+    return rises, falls
+
+
 # ------------------------------------------------------------------------------
 # Controller under d_cosim
 # ------------------------------------------------------------------------------
+
+STIMULUS = ("rst_n", "reg_write", *bus("reg_addr", ADDR_BITS), *bus("reg_wdata", DATA_BITS),
+            "freeze", *bus("dvfs_point", 2))
+
 
 def controller_block(vdd, library=COSIM_LIBRARY, ctl_clk: str = "ctl_clk",
                      word_rise: str = "word_rise", word_fall: str = "word_fall",
@@ -129,9 +183,8 @@ def controller_block(vdd, library=COSIM_LIBRARY, ctl_clk: str = "ctl_clk",
         ]
         clock = [f"{ctl_clk}_d"]
         words = [f"{node}_d" for node in words]
-    registers = (["reg_write"] + bus("reg_addr", ADDR_BITS)
-                 + bus("reg_wdata", DATA_BITS))
-    inputs = clock + ["rst_n"] + words + registers
+    registers = ["reg_write"] + bus("reg_addr", ADDR_BITS) + bus("reg_wdata", DATA_BITS)
+    inputs = clock + ["rst_n"] + words + registers + ["freeze"] + bus("dvfs_point", 2)
 
     # Outputs, in the wrapper's bit order
     analog = ([pol] + bus(coarse, COARSE_UNITS) + bus(rise, FINE_BITS)
@@ -150,56 +203,109 @@ def controller_block(vdd, library=COSIM_LIBRARY, ctl_clk: str = "ctl_clk",
 
 
 # ------------------------------------------------------------------------------
-# Register stimulus
+# Register and DVFS stimulus
 # ------------------------------------------------------------------------------
 
-def register_words(preset) -> tuple[int, int]:
+def register_words(preset) -> list[tuple[int, int]]:
+    """Preset writes as (address, data), in the order the loop bench sends them.
+
+    The four step counts may be given one by one (step_rise_low, step_rise_high, step_fall_low,
+    step_fall_high) or as one step for all four.
+    """
     pol = _field(preset, "pol")
     coarse = _field(preset, "coarse")
-    step = _field(preset, "step")
     rise = _field(preset, "rise")
     fall = _field(preset, "fall")
-    limits = {"pol": (pol, 1), "coarse": (coarse, COARSE_UNITS - 1),
-              "step": (step, 127), "rise": (rise, 127), "fall": (fall, 127)}
+    counts = {}
+    for key in ("step_rise_low", "step_rise_high", "step_fall_low", "step_fall_high"):
+        try:
+            counts[key] = _field(preset, key)
+        except ValueError:
+            counts[key] = _field(preset, "step")
+    limits = {"pol": (pol, 1), "coarse": (coarse, COARSE_UNITS - 1), "rise": (rise, 127),
+              "fall": (fall, 127)}
+    limits.update({key: (value, 127) for key, value in counts.items()})
     for key, (value, top) in limits.items():
         if not 0 <= value <= top:
             raise ValueError(f"preset {key} {value} outside 0..{top}")
-    return (pol << 15) | (step << 8) | coarse, (fall << 8) | rise
+    return [(CODE_FINE, (fall << 8) | rise),
+            (CODE_COARSE, (pol << 15) | coarse),
+            (STEP_RISE, (counts["step_rise_high"] << 8) | counts["step_rise_low"]),
+            (STEP_FALL, (counts["step_fall_high"] << 8) | counts["step_fall_low"])]
+
+
+class Stimulus:
+    """Timed states of the controller's register port, freeze and dvfs_point for a d_source.
+
+    Times are given in controller periods from its first rising edge. Address and data move only
+    while reg_write is low, and every change sits a quarter period or more off an edge.
+    """
+
+    def __init__(self, first_edge, ctl_period):
+        self.first_edge = _number(first_edge, "first_edge")
+        self.ctl_period = _positive(ctl_period, "ctl_period")
+        if self.first_edge < 0:
+            raise ValueError(f"first_edge must not be negative, got {first_edge!r}")
+        self.state = {"rst_n": 0, "reg_write": 0, "reg_addr": 0, "reg_wdata": 0,
+                      "freeze": 0, "dvfs_point": 0}
+        self.rows = [(0.0, dict(self.state))]
+
+    def at(self, edge: float, **changes):
+        moment = self.first_edge + _number(edge, "edge") * self.ctl_period
+        if moment < self.rows[-1][0]:
+            raise ValueError(f"stimulus change at edge {edge} comes before the one before")
+        for key, value in changes.items():
+            if key not in self.state:
+                raise ValueError(f"no stimulus field {key!r}")
+            self.state[key] = int(value)
+        # Changes at one instant share a row
+        if moment == self.rows[-1][0]:
+            self.rows[-1] = (moment, dict(self.state))
+        else:
+            self.rows.append((moment, dict(self.state)))
+        return self
+
+    def write(self, edge: int, address: int, data: int, last: int | None = None):
+        """Write data to address at controller edge edge, held through edge last."""
+        if not 0 <= address < 1 << ADDR_BITS or not 0 <= data < 1 << DATA_BITS:
+            raise ValueError(f"register write {address}:{data} outside the port")
+        last = edge if last is None else last
+        if last < edge:
+            raise ValueError(f"write held from edge {edge} to {last}")
+        self.at(edge - 0.5, reg_addr=address, reg_wdata=data)
+        self.at(edge - 0.25, reg_write=1)
+        return self.at(last + 0.25, reg_write=0)
+
+    def text(self) -> str:
+        lines = []
+        for moment, state in self.rows:
+            bits = [state["rst_n"], state["reg_write"]]
+            bits += [(state["reg_addr"] >> bit) & 1 for bit in range(ADDR_BITS)]
+            bits += [(state["reg_wdata"] >> bit) & 1 for bit in range(DATA_BITS)]
+            bits += [state["freeze"]] + [(state["dvfs_point"] >> bit) & 1 for bit in range(2)]
+            lines.append(f"{moment:.6e} " + " ".join(f"{bit}s" for bit in bits))
+        return "\n".join(lines) + "\n"
+
+
+def preset_stimulus(preset, first_edge, ctl_period) -> Stimulus:
+    # Reset covers edges 0 and 1. CODE_FINE is held over edges 2 to 4, so it
+    # lands however long the reset synchronizer is, and the coarse code follows
+    # at edge 5. The step counts come last because they move no code.
+    stimulus = Stimulus(first_edge, ctl_period).at(1.5, rst_n=1)
+    writes = register_words(preset)
+    address, data = writes[0]
+    stimulus.write(2, address, data, last=4)
+    for edge, (address, data) in enumerate(writes[1:], start=5):
+        stimulus.write(edge, address, data)
+    return stimulus
 
 
 def register_vectors(preset, first_edge, ctl_period) -> str:
-    first_edge = _number(first_edge, "first_edge")
-    ctl_period = _positive(ctl_period, "ctl_period")
-    if first_edge < 0:
-        raise ValueError(f"first_edge must not be negative, got {first_edge!r}")
-    coarse_word, fine_word = register_words(preset)
-
-    # Reset covers edges 0 and 1. CODE_COARSE is written at edges 2 to 4 and
-    # CODE_FINE at 5 and 6, so both land inside the four-cycle wait however
-    # long the reset synchronizer is. Address and data only move while
-    # reg_write is low, and every change is a quarter period off an edge.
-    def state(reset, write, address, data):
-        bits = [reset, write]
-        bits += [(address >> bit) & 1 for bit in range(ADDR_BITS)]
-        bits += [(data >> bit) & 1 for bit in range(DATA_BITS)]
-        return " ".join(f"{bit}s" for bit in bits)
-
-    steps = [
-        (0.0,  state(0, 0, CODE_COARSE, coarse_word)),
-        (1.5,  state(1, 1, CODE_COARSE, coarse_word)),
-        (4.25, state(1, 0, CODE_COARSE, coarse_word)),
-        (4.5,  state(1, 0, CODE_FINE, fine_word)),
-        (4.75, state(1, 1, CODE_FINE, fine_word)),
-        (6.5,  state(1, 0, CODE_FINE, fine_word)),
-    ]
-    rows = [f"{0.0:.6e} {steps[0][1]}"]
-    rows += [f"{first_edge + offset * ctl_period:.6e} {text}" for offset, text in steps[1:]]
-    return "\n".join(rows) + "\n"
+    return preset_stimulus(preset, first_edge, ctl_period).text()
 
 
 def register_stimulus(vector_file: str) -> str:
-    nodes = ["rst_n", "reg_write"] + bus("reg_addr", ADDR_BITS) + bus("reg_wdata", DATA_BITS)
     return "\n".join([
         f'.model reg_source d_source(input_file="{vector_file}")',
-        *_wrap(["areg", _brackets(nodes), "reg_source"]),
+        *_wrap(["areg", _brackets(list(STIMULUS)), "reg_source"]),
     ])

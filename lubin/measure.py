@@ -185,6 +185,7 @@ def cycle_table(time, ref, tile, vdd, period, start: float | None = None) -> dic
 
     return {
         "cycle":      cycles,
+        "ref_rise":   ref_rise[cycles],
         "rise_skew":  tile_rise_cycle - ref_rise[cycles],
         "fall_skew":  tile_fall_cycle - ref_fall_cycle,
         "ref_duty":   ref_duty,
@@ -248,6 +249,32 @@ def loop_figures(time, ref, tile, vdd, period, window: int = WINDOW,
         "first_cycle":       first,
         "cycles":            first + count,
     }
+
+
+def landing_cycle(ref_rises, codes_time, launch_delay, skew: float = 0.0) -> int:
+    """First reference cycle whose tile rising edge was launched after the codes changed.
+
+    A tile edge paired with reference edge k left the line input launch_delay before it arrived,
+    at ref_rises[k] + skew - launch_delay, so that cycle is the first to show the new codes whole.
+    """
+    ref_rises = _edges(ref_rises, "reference rising edges")
+    codes_time = float(codes_time)
+    launch_delay = _positive(launch_delay, "launch delay")
+    skew = float(skew)
+    if not math.isfinite(codes_time) or not math.isfinite(skew):
+        raise ValueError("codes time and skew must be finite")
+    landed = np.flatnonzero(ref_rises + skew - launch_delay >= codes_time)
+    if landed.size == 0:
+        raise ValueError(f"no tile edge launched after the codes changed at "
+                         f"{codes_time * 1e12:.1f} ps")
+    return int(landed[0])
+
+
+def settle_from(settle, landing) -> int:
+    settle, landing = int(settle), int(landing)
+    if landing < 0 or settle < landing:
+        raise ValueError(f"settling at cycle {settle} comes before the step at cycle {landing}")
+    return settle - landing
 
 
 def agreement_pct(settle_model, settle_transistor) -> float:

@@ -6,7 +6,7 @@
 // bit index. The ngspice shim maps its first node to the leftmost bit.
 /* verilator lint_off ASCRANGE */
 module lubin_ctrl_cosim (
-  input  logic [0:38] cosim_in,
+  input  logic [0:41] cosim_in,
   output logic [0:53] cosim_out
 );
 /* verilator lint_on ASCRANGE */
@@ -15,6 +15,7 @@ module lubin_ctrl_cosim (
 
   logic [7:0]    word_rise;
   logic [7:0]    word_fall;
+  logic [1:0]    dvfs_point;
   logic [3:0]    reg_addr;
   logic [15:0]   reg_wdata;
   logic [15:0]   reg_rdata;
@@ -35,6 +36,8 @@ module lubin_ctrl_cosim (
       reg_addr[k] = cosim_in[19 + k];
     for (int k = 0; k < 16; k++)
       reg_wdata[k] = cosim_in[23 + k];
+    for (int k = 0; k < 2; k++)
+      dvfs_point[k] = cosim_in[40 + k];
   end
 
   lubin_ctrl #(.NC(NC)) ctrl (
@@ -42,6 +45,8 @@ module lubin_ctrl_cosim (
     .rst_n        (cosim_in[1]),
     .word_rise    (word_rise),
     .word_fall    (word_fall),
+    .dvfs_point   (dvfs_point),
+    .freeze       (cosim_in[39]),
     .reg_write    (cosim_in[18]),
     .reg_addr     (reg_addr),
     .reg_wdata    (reg_wdata),

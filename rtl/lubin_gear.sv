@@ -8,7 +8,10 @@ module lubin_gear (
   input  logic [7:0] word,
   input  logic       track,
   input  logic       restart,
+  input  logic       restart_one,
   input  logic       count_runs,
+  input  logic       handoff,
+  output logic       early,
   output logic       raise,
   output logic       lower,
   output logic       four_step,
@@ -27,7 +30,7 @@ module lubin_gear (
   logic       moved;
   logic       last_up;
   logic       hold;
-  logic [2:0] run;
+  logic [3:0] run;
 
   logic [3:0] ones;
   logic       active;
@@ -46,7 +49,8 @@ module lubin_gear (
 
   // After a move in the half-rate gear the next word is stale, so it is skipped.
   assign active = track && !(gear == GEAR_HALF && hold);
-  assign raise  = active && ones >= 4'd5;
+  assign early  = ones >= 4'd5;
+  assign raise  = active && early;
   assign lower  = active && ones <= 4'd3;
   assign move   = raise || lower;
 
@@ -66,8 +70,8 @@ module lubin_gear (
       gear_next = GEAR_HALF;
   end
 
-  // Eight moves one way while locked
-  assign runaway = count_runs && move && moved && !reversal && run == 3'd7;
+  // Sixteen moves one way while locked
+  assign runaway = count_runs && move && moved && !reversal && run == 4'd15;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -77,7 +81,10 @@ module lubin_gear (
       hold    <= 1'b0;
       run     <= '0;
     end else if (restart) begin
-      gear    <= GEAR_FOUR;
+      if (restart_one)
+        gear <= GEAR_ONE;
+      else
+        gear <= GEAR_FOUR;
       moved   <= 1'b0;
       hold    <= 1'b0;
       run     <= '0;
@@ -90,10 +97,10 @@ module lubin_gear (
         last_up <= raise;
       end
 
-      if (!count_runs)
+      if (!count_runs || handoff)
         run <= '0;
       else if (move)
-        run <= (reversal || !moved) ? 3'd1 : run + 3'd1;
+        run <= (reversal || !moved) ? 4'd1 : run + 4'd1;
     end
   end
 

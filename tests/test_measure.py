@@ -186,6 +186,40 @@ def test_worst_dither_both_orders():
     assert measure.worst_dither([-1.0, 1.0], [0.0, 2.5]) == 2.5
 
 
+def test_landing_cycle_known_answer():
+    # Edges every 200 ps from 50 ps; codes change at 4.95 ns and the path is
+    # 460 ps long, so the first edge launched after them is paired with the
+    # reference edge at 5.45 ns (cycle 27) when the tile is on time, and with
+    # the one at 5.65 ns (cycle 28) when it is 100 ps early
+    rises = 50 * PS + np.arange(60) * PERIOD
+    assert measure.landing_cycle(rises, 4.95e-9, 460 * PS) == 27
+    assert measure.landing_cycle(rises, 4.95e-9, 460 * PS, skew=-100 * PS) == 28
+    assert measure.landing_cycle(rises, 4.95e-9, 460 * PS, skew=+100 * PS) == 27
+    assert measure.landing_cycle(rises, 4.95e-9, 260 * PS) == 26
+    assert measure.landing_cycle(rises, 0.0, 10 * PS) == 0
+
+
+def test_landing_cycle_fails_without_a_landed_edge():
+    rises = 50 * PS + np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        measure.landing_cycle(rises, 5e-9, 460 * PS)
+    with pytest.raises(ValueError):
+        measure.landing_cycle(rises, 1e-9, -460 * PS)
+    with pytest.raises(ValueError):
+        measure.landing_cycle(rises[::-1], 1e-9, 460 * PS)
+    with pytest.raises(ValueError):
+        measure.landing_cycle(rises, float("nan"), 460 * PS)
+
+
+def test_settle_from_counts_after_the_step():
+    assert measure.settle_from(213, 43) == 170
+    assert measure.settle_from(43, 43) == 0
+    with pytest.raises(ValueError):
+        measure.settle_from(40, 43)
+    with pytest.raises(ValueError):
+        measure.settle_from(40, -1)
+
+
 def test_agreement_pct_both_orders():
     assert measure.agreement_pct(120, 100) == pytest.approx(20.0)
     assert measure.agreement_pct(80, 100) == pytest.approx(20.0)

@@ -11,9 +11,10 @@ import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
 BUILD   = ROOT / "build" / "tests" / "rtl"
-SOURCES = [ROOT / "rtl" / "lubin_gear.sv",
-           ROOT / "rtl" / "lubin_ctrl.sv",
-           ROOT / "tests" / "rtl" / "lubin_ctrl_tb.sv"]
+MODULES = ["lubin_sync", "lubin_gear", "lubin_steps", "lubin_table", "lubin_search",
+           "lubin_ctrl"]
+SOURCES = ([ROOT / "rtl" / f"{module}.sv" for module in MODULES]
+           + [ROOT / "tests" / "rtl" / "lubin_ctrl_tb.sv"])
 TOP     = "lubin_ctrl_tb"
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 

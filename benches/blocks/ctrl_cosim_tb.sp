@@ -17,14 +17,17 @@ vclk    clk 0 pulse(0 {vdd} 0.8n 15p 15p 785p 1.6n)
 vreset  rst 0 pwl(0 0 3n 0 3.015n {vdd})
 
 * Rise word votes early (five ones), fall word votes late (three ones),
-* and the read port is left on CODE_FINE.
+* the read port is left on CODE_FINE, and freeze and dvfs_point are held
+* low.
 aindigital
 + [ clk rst
 +   hi hi hi hi hi lo lo lo
 +   hi hi hi lo lo lo lo lo
 +   lo
 +   hi hi lo lo
-+   lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo ]
++   lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++   lo
++   lo lo ]
 + [ d_ctl_clk d_rst_n d_word_rise0 d_word_rise1 d_word_rise2 d_word_rise3
 +   d_word_rise4 d_word_rise5 d_word_rise6 d_word_rise7 d_word_fall0
 +   d_word_fall1 d_word_fall2 d_word_fall3 d_word_fall4 d_word_fall5
@@ -32,7 +35,8 @@ aindigital
 +   d_reg_addr2 d_reg_addr3 d_reg_wdata0 d_reg_wdata1 d_reg_wdata2
 +   d_reg_wdata3 d_reg_wdata4 d_reg_wdata5 d_reg_wdata6 d_reg_wdata7
 +   d_reg_wdata8 d_reg_wdata9 d_reg_wdata10 d_reg_wdata11 d_reg_wdata12
-+   d_reg_wdata13 d_reg_wdata14 d_reg_wdata15 ]
++   d_reg_wdata13 d_reg_wdata14 d_reg_wdata15 d_freeze d_dvfs_point0
++   d_dvfs_point1 ]
 + to_digital
 
 .model to_digital adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
@@ -49,7 +53,8 @@ actrl
 +   d_reg_addr2 d_reg_addr3 d_reg_wdata0 d_reg_wdata1 d_reg_wdata2
 +   d_reg_wdata3 d_reg_wdata4 d_reg_wdata5 d_reg_wdata6 d_reg_wdata7
 +   d_reg_wdata8 d_reg_wdata9 d_reg_wdata10 d_reg_wdata11 d_reg_wdata12
-+   d_reg_wdata13 d_reg_wdata14 d_reg_wdata15 ]
++   d_reg_wdata13 d_reg_wdata14 d_reg_wdata15 d_freeze d_dvfs_point0
++   d_dvfs_point1 ]
 + [ d_pol d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5
 +   d_coarse6 d_coarse7 d_coarse8 d_coarse9 d_coarse10 d_coarse11
 +   d_coarse12 d_coarse13 d_coarse14 d_coarse15 d_coarse16 d_coarse17
@@ -95,9 +100,10 @@ aoutanalog
 * ------------------------------------------------------------------
 * Checks
 * ------------------------------------------------------------------
-* Tracking starts at the 13.6 ns edge, after two reset synchronizer
-* cycles and four wait cycles, and moves each code four steps a cycle.
-* Eleven moves to 30 ns give rise 64 + 44 and fall 64 - 44.
+* The search starts at the 12.0 ns edge, after two reset synchronizer
+* cycles and four wait cycles, with both fine codes at 64. Every probe
+* votes early, so the coarse code takes the probes 1, 16, 8 and 4 for
+* three cycles each while tile_hold stays high and lock stays low.
 
 .control
 run
@@ -119,65 +125,75 @@ let read_fall = (v(reg_rdata8) + 2*v(reg_rdata9) + 4*v(reg_rdata10)
 + + 64*v(reg_rdata14)) / unit
 
 * Defaults stand if a measure fails, so that a failed one is caught
-let rise_start = -1
-let rise_moved = -1
-let fall_moved = -1
+let coarse_reset = -1
+let coarse_first = -1
+let coarse_second = -1
+let coarse_third = -1
+let coarse_end = -1
 let rise_end = -1
 let fall_end = -1
-let coarse_end = -1
 let read_rise_end = -1
 let read_fall_end = -1
 let hold_end = -1
+let lock_end = -1
 let enable_end = -1
 
-meas tran rise_start find rise_code at=13n
-meas tran rise_moved find rise_code at=16n
-meas tran fall_moved find fall_code at=16n
-meas tran rise_end   find rise_code at=29.9n
-meas tran fall_end   find fall_code at=29.9n
-meas tran coarse_end find coarse_code at=29.9n
+meas tran coarse_reset  find coarse_code at=11.9n
+meas tran coarse_first  find coarse_code at=13n
+meas tran coarse_second find coarse_code at=17.5n
+meas tran coarse_third  find coarse_code at=22.5n
+meas tran coarse_end    find coarse_code at=29.9n
+meas tran rise_end      find rise_code at=29.9n
+meas tran fall_end      find fall_code at=29.9n
 meas tran read_rise_end find read_rise at=29.9n
 meas tran read_fall_end find read_fall at=29.9n
-meas tran hold_end   find v(tile_hold) at=29.9n
-meas tran enable_end find v(fall_enable) at=29.9n
+meas tran hold_end      find v(tile_hold) at=29.9n
+meas tran lock_end      find v(lock) at=29.9n
+meas tran enable_end    find v(fall_enable) at=29.9n
 let end_time = time[length(time) - 1]
 
 let failures = 0
 if end_time < 29.99e-9
   let failures = failures + 1
 end
-if abs(rise_start - 64) > 0.1
+if abs(coarse_reset - 8) > 0.1
   let failures = failures + 1
 end
-if abs(rise_moved - 72) > 0.1
+if abs(coarse_first - 1) > 0.1
   let failures = failures + 1
 end
-if abs(fall_moved - 56) > 0.1
+if abs(coarse_second - 16) > 0.1
   let failures = failures + 1
 end
-if abs(rise_end - 108) > 0.1
+if abs(coarse_third - 8) > 0.1
   let failures = failures + 1
 end
-if abs(fall_end - 20) > 0.1
+if abs(coarse_end - 4) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_end - 8) > 0.1
+if abs(rise_end - 64) > 0.1
   let failures = failures + 1
 end
-if abs(read_rise_end - 108) > 0.1
+if abs(fall_end - 64) > 0.1
   let failures = failures + 1
 end
-if abs(read_fall_end - 20) > 0.1
+if abs(read_rise_end - 64) > 0.1
+  let failures = failures + 1
+end
+if abs(read_fall_end - 64) > 0.1
   let failures = failures + 1
 end
 if abs(hold_end - 0.7) > 0.01
+  let failures = failures + 1
+end
+if abs(lock_end) > 0.01
   let failures = failures + 1
 end
 if abs(enable_end - 0.7) > 0.01
   let failures = failures + 1
 end
 
-print rise_start rise_moved fall_moved rise_end fall_end coarse_end
+print coarse_reset coarse_first coarse_second coarse_third coarse_end rise_end fall_end
 if failures = 0
   echo ctrl_cosim: pass
 else
