@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from lubin import deck, ngspice, raw
+from lubin import deck, measure, ngspice, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE_SOURCE = ROOT / "model" / "lubin_line.va"
@@ -18,12 +20,32 @@ COARSE_UNITS = deck.COARSE_UNITS
 FINE_TOP     = (1 << deck.FINE_BITS) - 1
 CELLS        = 40           # line cells, each under 18 ps at 700 ps
 CELL_TRIM    = 0.002        # delay added by the overlap of a cell's two currents
+CELL_RAMP    = 1.2          # margin on the time a cell takes to reach its rail
+BOOST        = 4.0          # cell current past its threshold, for the long runs
+BOOST_TRIM   = -0.0059      # boosted cells settle their input sooner and run 0.8 % fast
+BOOST_CELLS  = 16           # fewest boosted cells, each under 50 ps
+
+# A tight charge tolerance keeps each cell's edge to a few femtoseconds. The
+# long runs take the loose one, which halves their time steps and leaves
+# edges within about 1 ps of the law.
+TOLERANCES   = "reltol=1e-4 chgtol=1e-18"
+LOOSE        = "reltol=1e-3 chgtol=1e-17"
 MAXSTEP      = 0.5e-12      # s, also the detectors' time resolution
 LOGIC_DELAY  = 0.5e-12      # s, half of each 1 ps XSPICE delay
 START        = 50e-12       # s, reference start
 
+KNOTS        = (0, 16, 32, 48, 64, 80, 96, 112, 127)   # fine codes of the law's curve
+
 EDGES = ("rise", "fall")
 SAVED = ("ref", "tile", "pol", "delay_rise", "delay_fall") + deck.FLAGS
+
+POINTS       = {3.2e9: 0, 4.0e9: 1, 5.0e9: 2}   # dvfs_point of each frequency
+CTL_LAG      = 1e-12 + 4 * 2 * LOGIC_DELAY      # s, ref fall to ctl_clk rise
+FREEZE_LEAD  = 3            # controller cycles of freeze before a frequency change
+FREEZE_HOLD  = 4            # controller cycles at the new frequency before release
+SEARCH_FINE  = 64           # fine code of the coarse probes
+SEARCH_ORDER = (1, 16, 8, 4, 12, 2, 6, 10, 14)   # coarse probes after reset
+FORCING_MARGIN = 5.0        # ps between a probe's tile edge and the ref edge
 
 
 # ------------------------------------------------------------------------------
@@ -69,44 +91,110 @@ def _points(table) -> list[dict]:
     return checked
 
 
+def _hermite_slopes(codes: np.ndarray, values: np.ndarray) -> np.ndarray:
+    # Monotone slopes (Fritsch and Carlson), so the curve never turns back
+    # between two measured codes
+    width = np.diff(codes)
+    secant = np.diff(values) / width
+    if codes.size == 2:
+        return np.array([secant[0], secant[0]])
+    slopes = np.zeros_like(values)
+    for index in range(1, codes.size - 1):
+        left, right = secant[index - 1], secant[index]
+        if left * right > 0:
+            weight_left = 2 * width[index] + width[index - 1]
+            weight_right = width[index] + 2 * width[index - 1]
+            slopes[index] = (weight_left + weight_right) / (weight_left / left
+                                                            + weight_right / right)
+
+    def end(near, far, near_secant, far_secant):
+        slope = ((2 * near + far) * near_secant - near * far_secant) / (near + far)
+        if slope * near_secant <= 0:
+            return 0.0
+        if near_secant * far_secant <= 0 and abs(slope) > abs(3 * near_secant):
+            return 3 * near_secant
+        return slope
+
+    slopes[0] = end(width[0], width[1], secant[0], secant[1])
+    slopes[-1] = end(width[-1], width[-2], secant[-1], secant[-2])
+    return slopes
+
+
+def hermite(codes, values, slopes, code, derivative: bool = False):
+    """Cubic Hermite curve through values and slopes at codes, straight beyond the ends."""
+    codes = np.asarray(codes, float)
+    values = np.asarray(values, float)
+    slopes = np.asarray(slopes, float)
+    code = np.asarray(code, float)
+    index = np.clip(np.searchsorted(codes, code, side="right") - 1, 0, codes.size - 2)
+    width = codes[index + 1] - codes[index]
+    t = (code - codes[index]) / width
+    y0, y1 = values[index], values[index + 1]
+    m0, m1 = slopes[index] * width, slopes[index + 1] * width
+    if derivative:
+        inside = ((6 * t * t - 6 * t) * y0 + (3 * t * t - 4 * t + 1) * m0
+                  + (6 * t - 6 * t * t) * y1 + (3 * t * t - 2 * t) * m1) / width
+    else:
+        inside = ((2 * t ** 3 - 3 * t * t + 1) * y0 + (t ** 3 - 2 * t * t + t) * m0
+                  + (3 * t * t - 2 * t ** 3) * y1 + (t ** 3 - t * t) * m1)
+    below, above = code < codes[0], code > codes[-1]
+    if derivative:
+        return np.where(below, slopes[0], np.where(above, slopes[-1], inside))
+    return np.where(below, values[0] + slopes[0] * (code - codes[0]),
+                    np.where(above, values[-1] + slopes[-1] * (code - codes[-1]), inside))
+
+
 def _fit_edge(points: list[dict], edge: str) -> dict:
+    other_edge = "fall" if edge == "rise" else "rise"
     pols = sorted({point["pol"] for point in points})
     coarse = np.array([point["coarse"] for point in points], float)
-    fine = np.array([point[edge] for point in points], float)
+    fine = np.array([point[edge] for point in points])
+    other = np.array([point[other_edge] for point in points], float)
     delay = np.array([point[f"{edge}_delay_ps"] for point in points])
+    codes = np.unique(fine)
 
     if np.unique(coarse).size < 2:
         raise ValueError(f"line table needs two coarse codes to fit the {edge} step")
-    degree = min(3, np.unique(fine).size - 1)
-    if degree < 1:
+    if codes.size < 2:
         raise ValueError(f"line table needs two {edge} codes to fit the fine curve")
 
-    # delay = base[pol] + step * c + a1 * x + a2 * x^2 + a3 * x^3, x = code / 127
-    x = fine / FINE_TOP
+    # delay = base[pol] + step * coarse + curve[code] + cross * other code, with the
+    # curve zero at the lowest measured code. The other code moves the delay
+    # through the bias that both code DACs share. A table whose rise and fall
+    # codes always match cannot tell the cross term from the curve, so it is
+    # left out there.
     columns = [np.array([point["pol"] == pol for point in points], float) for pol in pols]
-    columns += [coarse] + [x ** power for power in range(1, degree + 1)]
-    matrix = np.column_stack(columns)
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError(f"line table points do not separate the coarse and {edge} codes")
+    columns += [coarse] + [(fine == code).astype(float) for code in codes[1:]]
+    matrix = np.column_stack(columns + [other])
+    cross = np.linalg.matrix_rank(matrix) == matrix.shape[1]
+    if not cross:
+        matrix = matrix[:, :-1]
+        if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+            raise ValueError(f"line table points do not separate the coarse and {edge} codes")
     solution, *_ = np.linalg.lstsq(matrix, delay, rcond=None)
     residual = delay - matrix @ solution
 
     bases = dict(zip(pols, solution[:len(pols)]))
     step = float(solution[len(pols)])
-    curve = list(solution[len(pols) + 1:]) + [0.0] * (3 - degree)
-    coefficients = [curve[power] / FINE_TOP ** (power + 1) for power in range(3)]
-
-    codes = np.arange(FINE_TOP + 1)
-    span = np.polyval([*coefficients[::-1], 0.0], codes)
+    values = np.concatenate([[0.0], solution[len(pols) + 1:len(pols) + codes.size]])
     if step <= 0:
         raise ValueError(f"fitted coarse {edge} step {step:.3g} ps is not positive")
-    if np.any(np.diff(span) <= 0):
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"fitted {edge} delay does not rise with its code")
+
+    # The curve through the measured codes, resampled at the law's knots
+    slopes = _hermite_slopes(codes.astype(float), values)
+    knot_values = hermite(codes, values, slopes, KNOTS)
+    knot_slopes = hermite(codes, values, slopes, KNOTS, derivative=True)
+    if np.any(knot_slopes <= 0):
         raise ValueError(f"fitted {edge} delay does not rise with its code")
 
     fit = {f"base_{edge}{pol}": float(bases.get(pol, bases[pols[0]])) for pol in (0, 1)}
     fit[f"coarse_step_{edge}"] = step
-    for power, value in enumerate(coefficients, start=1):
-        fit[f"{edge}_a{power}"] = float(value)
+    fit[f"cross_{edge}"] = float(solution[-1]) if cross else 0.0
+    for index, (value, slope) in enumerate(zip(knot_values, knot_slopes)):
+        fit[f"{edge}_ps{index}"] = float(value)
+        fit[f"{edge}_slope{index}"] = float(slope)
     fit[f"{edge}_rms_ps"] = float(np.sqrt(np.mean(residual ** 2)))
     return fit
 
@@ -119,15 +207,52 @@ def fit_line(table) -> dict:
     return params
 
 
-def line_delay(params: dict, edge: str, pol, coarse, code):
-    """Delay in ps of the tile edge from its launching ref edge, as the line law gives it."""
+def _curve(params: dict, edge: str) -> tuple[list[float], list[float]]:
+    try:
+        return ([float(params[f"{edge}_ps{index}"]) for index in range(len(KNOTS))],
+                [float(params[f"{edge}_slope{index}"]) for index in range(len(KNOTS))])
+    except KeyError as missing:
+        raise ValueError(f"line parameters lack {missing}") from None
+
+
+def line_delay(params: dict, edge: str, pol, coarse, code, other=None):
+    """Delay in ps of the tile edge from its launching ref edge, as the line law gives it.
+
+    other is the code of the other edge, the same as code unless given.
+    """
     if edge not in EDGES:
         raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
-    code = np.asarray(code, float)
+    values, slopes = _curve(params, edge)
     base = params[f"base_{edge}{int(pol)}"]
-    curve = code * (params[f"{edge}_a1"] + code * (params[f"{edge}_a2"]
-                                                 + code * params[f"{edge}_a3"]))
-    return base + params[f"coarse_step_{edge}"] * coarse + curve
+    other = code if other is None else other
+    return (base + params[f"coarse_step_{edge}"] * np.asarray(coarse, float)
+            + hermite(KNOTS, values, slopes, code)
+            + params.get(f"cross_{edge}", 0.0) * np.asarray(other, float))
+
+
+def fine_step(params: dict, edge: str, code):
+    """Delay added by one code at code with the other code held, ps."""
+    values, slopes = _curve(params, edge)
+    code = np.asarray(code, float)
+    return hermite(KNOTS, values, slopes, code + 1) - hermite(KNOTS, values, slopes, code)
+
+
+def step_counts(params: dict, edge: str) -> tuple[int, int]:
+    """Fine codes that span one coarse step at the lower and at the upper end of a code,
+    with both codes moving together as they do at a hand-off."""
+    values, slopes = _curve(params, edge)
+    cross = params.get(f"cross_{edge}", 0.0)
+    codes = np.arange(FINE_TOP + 1)
+    curve = hermite(KNOTS, values, slopes, codes) + cross * codes
+    step = float(params[f"coarse_step_{edge}"])
+    if curve[-1] - curve[0] <= step:
+        raise ValueError(f"{edge} span {curve[-1] - curve[0]:.1f} ps is no more than "
+                         f"a coarse step of {step:.1f} ps")
+    fine = np.linspace(0, FINE_TOP, 20 * FINE_TOP + 1)
+    delay = hermite(KNOTS, values, slopes, fine) + cross * fine
+    low = float(np.interp(curve[0] + step, delay, fine))
+    high = FINE_TOP - float(np.interp(curve[-1] - step, delay, fine))
+    return int(round(low)), int(round(high))
 
 
 # ------------------------------------------------------------------------------
@@ -140,34 +265,46 @@ def _targets(period_ps: float, phase_ps: float, low: float, high: float) -> list
     return [phase_ps + count * period_ps for count in range(first, last + 1)]
 
 
-def _nearest(delays: np.ndarray, target: float) -> int | None:
-    # Only a code within one step of the target counts
-    index = int(np.argmin(np.abs(delays - target)))
+def _nearest(delays: np.ndarray, target: float, low: int, high: int) -> int | None:
+    # Only a code inside low..high and within one step of the target counts
+    index = low + int(np.argmin(np.abs(delays[low:high + 1] - target)))
     step = np.max(np.diff(delays))
     return index if abs(delays[index] - target) <= step else None
 
 
+def lock_phase(period_ps: float, duty: float, pol: int) -> dict:
+    """Delay of each lock point against its launching ref edge, modulo the period."""
+    if pol == 0:
+        return {"rise": 0.0, "fall": 0.0}
+    return {"rise": -duty * period_ps, "fall": duty * period_ps}
+
+
 def preset_codes(params: dict, freq_hz, duty, early_ps: float = 20.0, pol: int = 0,
                  aim: int = 64) -> dict:
-    """Codes that put both tile edges early_ps ahead of their ref edges."""
+    """Codes that put both tile edges early_ps ahead of their ref edges.
+
+    Start and lock codes keep one coarse step from both ends of either code, and the four
+    counts of fine codes per coarse step come with them.
+    """
     period = 1e12 / deck._positive(freq_hz, "freq_hz")
     duty = deck._number(duty, "duty")
     if pol not in (0, 1):
         raise ValueError(f"pol must be 0 or 1, got {pol!r}")
+    counts = {edge: step_counts(params, edge) for edge in EDGES}
 
-    # Phase of each edge's lock point against its launching ref edge
-    phase = {"rise": 0.0, "fall": 0.0} if pol == 0 else {"rise": -duty * period,
-                                                       "fall": duty * period}
+    phase = lock_phase(period, duty, pol)
     codes = np.arange(FINE_TOP + 1)
     best = None
     for coarse in range(1, COARSE_UNITS - 1):
         found = {}
         for edge in EDGES:
-            delays = line_delay(params, edge, pol, coarse, codes)
+            low, high = counts[edge][0], FINE_TOP - counts[edge][1]
+            other = codes if edge == "rise" or "rise" not in found else found["rise"][1]
+            delays = line_delay(params, edge, pol, coarse, codes, other)
             choices = []
-            for lock in _targets(period, phase[edge], delays[0], delays[-1]):
-                lock_code = _nearest(delays, lock)
-                start_code = _nearest(delays, lock - early_ps)
+            for lock in _targets(period, phase[edge], delays[low], delays[high]):
+                lock_code = _nearest(delays, lock, low, high)
+                start_code = _nearest(delays, lock - early_ps, low, high)
                 if lock_code is not None and start_code is not None:
                     choices.append((abs(lock_code - aim), start_code, lock_code))
             if not choices:
@@ -179,14 +316,15 @@ def preset_codes(params: dict, freq_hz, duty, early_ps: float = 20.0, pol: int =
         if best is None or score < best[0]:
             best = (score, coarse, found)
     if best is None:
-        raise ValueError("no coarse code puts both lock points inside the fine span")
+        raise ValueError("no coarse code puts both lock points a coarse step inside the fine span")
 
     _, coarse, found = best
     lock = found["rise"][2]
-    slope = float(np.diff(line_delay(params, "rise", pol, coarse, [lock, lock + 1]))[0]) \
-        if lock < FINE_TOP else float(params["rise_a1"])
+    slope = float(fine_step(params, "rise", lock))
     return {"pol": pol, "coarse": coarse,
             "step": int(round(params["coarse_step_rise"] / slope)),
+            "step_rise_low": counts["rise"][0], "step_rise_high": counts["rise"][1],
+            "step_fall_low": counts["fall"][0], "step_fall_high": counts["fall"][1],
             "rise": found["rise"][1], "fall": found["fall"][1],
             "rise_lock": found["rise"][2], "fall_lock": found["fall"][2]}
 
@@ -195,14 +333,18 @@ def preset_codes(params: dict, freq_hz, duty, early_ps: float = 20.0, pol: int =
 # Loop deck
 # ------------------------------------------------------------------------------
 
-def _law_model(params: dict, vdd: float) -> str:
+def _law_model(params: dict, vdd: float, extra_ps: float = 0.0) -> str:
     names = ["base_rise0", "base_rise1", "base_fall0", "base_fall1",
-             "coarse_step_rise", "coarse_step_fall",
-             "rise_a1", "rise_a2", "rise_a3", "fall_a1", "fall_a2", "fall_a3"]
+             "coarse_step_rise", "coarse_step_fall", "cross_rise", "cross_fall"]
+    names += [f"{edge}_{kind}{index}" for edge in EDGES for kind in ("ps", "slope")
+              for index in range(len(KNOTS))]
     missing = [name for name in names if name not in params]
     if missing:
         raise ValueError(f"line parameters lack {', '.join(missing)}")
-    values = [f"+ {name:<17}= {float(params[name]):.9g}" for name in names]
+    values = []
+    for name in names:
+        value = float(params[name]) + (extra_ps if name.startswith("base_") else 0.0)
+        values.append(f"+ {name:<17}= {value:.9g}")
     return "\n".join([f".model law line_law vdd={vdd:g}", *values])
 
 
@@ -267,38 +409,48 @@ def first_control_edge(freq_hz, duty) -> float:
     return fall + 3 / float(freq_hz) + 1e-12 + 4 * 2 * LOGIC_DELAY
 
 
-def model_deck(params: dict, corner: str, freq_hz, duty, cycles, preset,
-               library=deck.COSIM_LIBRARY, vector_file: str = "registers.txt",
-               cells: int = CELLS, maxstep: float = MAXSTEP,
-               raw_file: str = "model.raw") -> str:
+def cells_for(params: dict, shortest_phase_ps: float, extra_ps: float = 0.0,
+              boost: float = 1.0) -> int:
+    """Line cells whose edges each reach the rail within the shortest phase, with margin."""
+    longest = max(float(line_delay(params, edge, pol, COARSE_UNITS - 1, FINE_TOP))
+                  for edge in EDGES for pol in (0, 1)) + extra_ps
+    ramp = CELL_RAMP * (1 + 1 / deck._positive(boost, "boost"))
+    fewest = 4 if boost == 1 else BOOST_CELLS
+    return max(fewest, math.ceil(ramp * longest / deck._positive(shortest_phase_ps,
+                                                                 "shortest_phase_ps")))
+
+
+def loop_deck(params: dict, title: str, reference: str, stop: float,
+              library=deck.COSIM_LIBRARY, vector_file: str = "registers.txt",
+              cells: int = CELLS, maxstep: float = MAXSTEP, raw_file: str = "model.raw",
+              saved=SAVED, extra_ps: float = 0.0, boost: float = 1.0,
+              tolerances: str = TOLERANCES) -> str:
+    """Behavioural loop around any reference text that drives node ref."""
     vdd = deck._positive(params.get("vdd"), "params vdd")
-    freq_hz = deck._positive(freq_hz, "freq_hz")
-    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
-        raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
     if isinstance(cells, bool) or int(cells) != cells or cells < 2:
         raise ValueError(f"cells must be a whole number of at least 2, got {cells!r}")
-    deck.register_words(preset)
-    stop = START + int(cycles) / freq_hz
+    deck._number(extra_ps, "extra_ps")
+    trim = CELL_TRIM if boost == 1 else BOOST_TRIM
 
     chain = [f"Ncell{index} line{index - 1} line{index} delay_rise delay_fall cell"
              for index in range(1, cells)]
     chain.append(f"Ncell{cells} line{cells - 1} tile delay_rise delay_fall cell_out")
     law_ports = (["pol"] + deck.bus("coarse", COARSE_UNITS) + deck.bus("rise", deck.FINE_BITS)
                  + deck.bus("fall", deck.FINE_BITS) + ["delay_rise", "delay_fall"])
-    saved = " ".join(f"v({node})" for node in SAVED)
+    nodes = " ".join(f"v({node})" for node in saved)
 
     return "\n".join([
-        f"lubin-edge behavioural loop, {corner}, {freq_hz / 1e9:.3g} GHz, "
-        f"{100 * float(duty):.3g} % duty",
+        title,
         "",
         "* reference",
-        deck.reference_source(vdd, freq_hz, duty, "ref", START),
+        reference,
         "",
         "* line",
-        _law_model(params, vdd),
+        _law_model(params, vdd, extra_ps),
         f".model select line_select vdd={vdd:g}",
-        f".model cell delay_cell cells={cells} trim={CELL_TRIM:g}",
-        f".model cell_out delay_cell cells={cells} trim={CELL_TRIM:g} high={vdd:g} width=0.2",
+        f".model cell delay_cell cells={cells} trim={trim:g} boost={boost:g}",
+        f".model cell_out delay_cell cells={cells} trim={trim:g} boost={boost:g} "
+        f"high={vdd:g} width=0.2",
         *deck._wrap(["Nlaw", *law_ports, "law"]),
         "Nselect ref pol line0 select",
         *chain,
@@ -309,20 +461,35 @@ def model_deck(params: dict, corner: str, freq_hz, duty, cycles, preset,
         deck.controller_block(vdd, library, ctl_clk="ctl_clk", word_rise="word_rise",
                               word_fall="word_fall", digital_inputs=True),
         "",
-        "* reset and preset",
+        "* reset, registers and DVFS inputs",
         deck.register_stimulus(vector_file),
         "",
-        # A tight charge tolerance keeps each cell's edge to a few femtoseconds
-        ".options method=trap reltol=1e-4 chgtol=1e-18",
+        f".options method=trap {tolerances}",
         ".control",
         "set filetype=binary",
-        f"save {saved}",
+        f"save {nodes}",
         f"tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
-        f"write {raw_file} {saved}",
+        f"write {raw_file} {nodes}",
         ".endc",
         ".end",
         "",
     ])
+
+
+def model_deck(params: dict, corner: str, freq_hz, duty, cycles, preset,
+               library=deck.COSIM_LIBRARY, vector_file: str = "registers.txt",
+               cells: int = CELLS, maxstep: float = MAXSTEP,
+               raw_file: str = "model.raw") -> str:
+    vdd = deck._positive(params.get("vdd"), "params vdd")
+    freq_hz = deck._positive(freq_hz, "freq_hz")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+    deck.register_words(preset)
+    stop = START + int(cycles) / freq_hz
+    title = (f"lubin-edge behavioural loop, {corner}, {freq_hz / 1e9:.3g} GHz, "
+             f"{100 * float(duty):.3g} % duty")
+    return loop_deck(params, title, deck.reference_source(vdd, freq_hz, duty, "ref", START),
+                     stop, library, vector_file, cells, maxstep, raw_file)
 
 
 # ------------------------------------------------------------------------------
@@ -334,11 +501,16 @@ def build_line(force: bool = False) -> Path:
             and LINE_OSDI.stat().st_mtime >= LINE_SOURCE.stat().st_mtime):
         return LINE_OSDI
     LINE_OSDI.parent.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(["openvaf", str(LINE_SOURCE), "-o", str(LINE_OSDI)],
+
+    # Runs started side by side each compile to their own file, then rename
+    built = LINE_OSDI.with_name(f"{LINE_OSDI.stem}.{os.getpid()}.osdi")
+    done = subprocess.run(["openvaf", str(LINE_SOURCE), "-o", str(built)],
                           capture_output=True, text=True)
-    if done.returncode != 0 or not LINE_OSDI.is_file():
+    if done.returncode != 0 or not built.is_file():
+        built.unlink(missing_ok=True)
         raise RuntimeError(f"openvaf failed on {LINE_SOURCE.name}: "
                            f"{(done.stdout + done.stderr).strip()[-2000:]}")
+    os.replace(built, LINE_OSDI)
     return LINE_OSDI
 
 
@@ -375,3 +547,325 @@ def run_model_waves(params: dict, corner: str, freq_hz, duty, cycles, preset, fo
                                     8 / float(freq_hz))
     stop = START + int(cycles) / float(freq_hz)
     return run_deck(text, folder, stop, {"registers.txt": vectors})
+
+
+# ------------------------------------------------------------------------------
+# DVFS sequences
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Segment:
+    kind: str                   # "reset" or "step"
+    freq_hz: float
+    cycles: int
+    label: str = ""
+    change: float = 0.0         # s, first reference edge at this frequency
+    count_from: float = 0.0     # s, reset or freeze release
+    end: float = 0.0            # s, next freeze or reset, or the end of the run
+    preset: dict | None = None  # codes written after the release in place of a search
+
+
+@dataclass
+class Sequence:
+    """Reference, reset, mode and freeze timing of one run of several segments.
+
+    Each segment starts at a frequency change. A reset segment holds rst_n low across the change
+    and releases it two controller cycles later. A step segment raises freeze three controller
+    cycles before the change, moves dvfs_point one cycle after it and releases freeze four cycles
+    after it, as the DVFS controller would.
+    """
+    duty: float
+    segments: list
+    mode: int = 0
+    steps: list = field(default_factory=list)
+    stimulus: deck.Stimulus | None = None
+    stop: float = 0.0
+
+    def __post_init__(self):
+        if not self.segments or self.segments[0].kind != "reset":
+            raise ValueError("a sequence starts with a reset segment")
+        for segment in self.segments:
+            if segment.kind not in ("reset", "step"):
+                raise ValueError(f"segment kind must be reset or step, got {segment.kind!r}")
+            if segment.freq_hz not in POINTS:
+                raise ValueError(f"no DVFS point at {segment.freq_hz!r} Hz")
+        self.steps = [(segment.freq_hz, segment.cycles) for segment in self.segments]
+        rises, falls = deck.stepped_edges(self.steps, self.duty, START)
+        edges = np.array(falls[3::8]) + CTL_LAG
+        self.stimulus = deck.Stimulus(0.0, 1.0)
+
+        def edge_after(moment, count=0):
+            return int(np.searchsorted(edges, moment)) + count
+
+        def between(index, fraction=0.5):
+            return edges[index] + fraction * (edges[index + 1] - edges[index])
+
+        def write(index, address, data, last=None):
+            last = index if last is None else last
+            period = edges[index + 1] - edges[index]
+            self.stimulus.at(edges[index] - 0.5 * period, reg_addr=address, reg_wdata=data)
+            self.stimulus.at(edges[index] - 0.25 * period, reg_write=1)
+            self.stimulus.at(edges[last] + 0.25 * (edges[last + 1] - edges[last]), reg_write=0)
+
+        first = 0
+        for number, segment in enumerate(self.segments):
+            segment.change = rises[first] - deck.REF_EDGE / 2
+            point = POINTS[segment.freq_hz]
+            if number == 0:
+                self.stimulus.rows[0][1]["dvfs_point"] = point
+                self.stimulus.state["dvfs_point"] = point
+                release = between(1)
+                self.stimulus.at(release, rst_n=1)
+            elif segment.kind == "reset":
+                index = edge_after(segment.change)
+                self.stimulus.at(between(index - 3), rst_n=0)
+                self.segments[number - 1].end = edges[index - 3]
+                self.stimulus.at(between(index), dvfs_point=point)
+                release = between(index + 1)
+                self.stimulus.at(release, rst_n=1)
+            else:
+                index = edge_after(segment.change)
+                self.stimulus.at(between(index - FREEZE_LEAD), freeze=1)
+                self.segments[number - 1].end = edges[index - FREEZE_LEAD]
+                self.stimulus.at(between(index), dvfs_point=point)
+                release = between(index + FREEZE_HOLD - 1)
+                self.stimulus.at(release, freeze=0)
+            segment.count_from = release
+            if segment.kind == "reset" and self.mode:
+                write(edge_after(release, 1), deck.CONTROL, 1)
+            if segment.preset is not None:
+                if segment.kind == "reset":
+                    raise ValueError("a preset replaces the search of a step segment only")
+
+                # CODE_FINE is held over three edges, so it lands whatever the freeze
+                # synchronizer does, as in the preset stimulus of the loop bench
+                writes = deck.register_words(segment.preset)
+                index = edge_after(release, 1)
+                write(index, *writes[0], last=index + 2)
+                for offset, (address, data) in enumerate(writes[1:], start=3):
+                    write(index + offset, address, data)
+            first += segment.cycles
+        self.stop = rises[-1] - deck.REF_EDGE / 2 + 1 / self.segments[-1].freq_hz
+        self.segments[-1].end = self.stop
+
+    def reference(self, vdd) -> str:
+        return deck.stepped_reference(vdd, self.steps, self.duty, "ref", START)
+
+
+def early_decision(params: dict, freq_hz, duty, pol: int, coarse: int,
+                   extra_ps: float = 0.0, code: int = SEARCH_FINE) -> tuple[bool, float]:
+    """Rise detector decision at codes (early when the tile is high at the ref rising edge),
+    and the distance in ps from the nearer tile edge."""
+    period = 1e12 / float(freq_hz)
+    rise = float(line_delay(params, "rise", pol, coarse, code)) + extra_ps
+    fall = float(line_delay(params, "fall", pol, coarse, code)) + extra_ps
+    if pol == 0:
+        up, down = rise, duty * period + fall
+    else:
+        up, down = duty * period + rise, period + fall
+    since = (-up) % period
+    high = (down - up) % period
+    margin = min(since, period - since, abs(since - high))
+    return bool(since < high), float(margin)
+
+
+def search_polarity(params: dict, freq_hz, duty, extra_ps: float = 0.0,
+                    margin_ps: float = FORCING_MARGIN, present: int = 0) -> int | None:
+    """Polarity that the coarse search will find from the present one, or None when a probe
+    lies too close to a tile edge to tell.
+
+    The search probes codes 1 and 16 first. A late decision at 1 with an early one at 16 brackets
+    a lock point of the other polarity, and every other disagreement brackets one of the present
+    polarity.
+    """
+    decisions = []
+    for coarse in SEARCH_ORDER:
+        early, margin = early_decision(params, freq_hz, duty, present, coarse, extra_ps)
+        if margin < margin_ps:
+            return None
+        decisions.append(early)
+        if len(decisions) == 2 and decisions[1] != decisions[0]:
+            return present if decisions[0] else 1 - present
+        if len(decisions) > 2 and decisions[-1] != decisions[0]:
+            return present
+    return None
+
+
+def visit_polarities(params: dict, duty, order, extra_ps: float = 0.0,
+                     margin_ps: float = FORCING_MARGIN) -> tuple:
+    """Polarities that the searches find at each frequency of order in turn, from reset.
+
+    A search after a freeze starts from the polarity of the point before, so once one
+    forecast is unsure every later one is too.
+    """
+    present, found = 0, []
+    for freq in order:
+        pol = None if present is None else search_polarity(params, freq, duty, extra_ps,
+                                                             margin_ps, present)
+        found.append(pol)
+        present = pol
+    return tuple(found)
+
+
+def forcing_delays(params: dict, duty, orders, largest_ps: float = 400.0,
+                   resolution_ps: float = 2.0,
+                   margin_ps: float = FORCING_MARGIN) -> tuple[list, set]:
+    """An extra tile-path delay for each run, whose searches visit the frequencies of its
+    order, chosen so that the runs together find both polarities at as many frequencies as
+    possible, and the (frequency, pol) cases that none reaches.
+
+    The first run is given both polarities where it can, so that its reloads change the
+    select, ahead of the coverage, and among equal choices the smaller delays win.
+    """
+    extras = np.arange(0.0, largest_ps + resolution_ps / 2, resolution_ps)
+    cases = []
+    for order in orders:
+        reached = {}
+        for extra in extras:
+            pattern = visit_polarities(params, duty, order, float(extra), margin_ps)
+            found = frozenset((freq, pol) for freq, pol in zip(order, pattern) if pol is not None)
+            reached.setdefault(found, float(extra))
+        cases.append(reached)
+    wanted = {(freq, pol) for order in orders for freq in order for pol in (0, 1)}
+    best = None
+    for choice in _product([list(reached.items()) for reached in cases]):
+        covered = set().union(*(found for found, _ in choice))
+        mixed = len({pol for _, pol in choice[0][0]})
+        score = (mixed, len(covered), -max(extra for _, extra in choice))
+        if best is None or score > best[0]:
+            best = (score, [extra for _, extra in choice], wanted - covered)
+    return best[1], best[2]
+
+
+def _product(lists):
+    if not lists:
+        yield ()
+        return
+    for head in lists[0]:
+        for tail in _product(lists[1:]):
+            yield (head, *tail)
+
+
+def run_sequence(params: dict, title: str, sequence: Sequence, folder,
+                 library=deck.COSIM_LIBRARY, cells: int = CELLS, maxstep: float = MAXSTEP,
+                 extra_ps: float = 0.0, boost: float = 1.0,
+                 tolerances: str = TOLERANCES) -> raw.Waveforms:
+    library = Path(library)
+    if not library.is_file():
+        raise FileNotFoundError(f"controller library {library} is not built")
+    text = loop_deck(params, title, sequence.reference(params["vdd"]), sequence.stop, library,
+                     cells=cells, maxstep=maxstep, extra_ps=extra_ps, boost=boost,
+                     tolerances=tolerances)
+    return run_deck(text, folder, sequence.stop, {"registers.txt": sequence.stimulus.text()})
+
+
+# ------------------------------------------------------------------------------
+# Sequence figures
+# ------------------------------------------------------------------------------
+
+def _window(data, begin: float, end: float):
+    time = np.asarray(data.time)
+    keep = (time >= begin) & (time <= end)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"no samples between {begin * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return keep
+
+
+def last_rise(time, flag, level: float, after: float) -> float:
+    """Time at which flag last rises through level after after; it must stay high to the end."""
+    time = np.asarray(time, float)
+    flag = np.asarray(flag, float)
+    keep = time >= after
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("flag record ends before the window")
+    time, flag = time[keep], flag[keep]
+    if flag[-1] < level:
+        raise ValueError(f"flag is low at the end of the window ({time[-1] * 1e9:.3f} ns)")
+    if np.all(flag >= level):
+        return float(time[0])
+    return float(measure.crossings(time, flag, level, "rise", "flag")[-1])
+
+
+def lock_cycles(time, ref, tile, lock, vdd, period, count_from: float, end: float,
+                window: int, duty_limit: float | None = measure.DUTY_LIMIT) -> tuple[int, dict]:
+    """Reference cycles from count_from until lock is set and the rising skew, and the duty
+    unless duty_limit is None, stay inside their limits to end, which must leave window cycles
+    of settled record."""
+    time = np.asarray(time, float)
+    waves = [np.asarray(wave, float) for wave in (ref, tile, lock)]
+    if any(wave.shape != time.shape for wave in waves):
+        raise ValueError(f"{time.size} time points but {[wave.size for wave in waves]} values")
+    keep = (time >= count_from) & (time <= end)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"no samples between {count_from * 1e9:.3f} and {end * 1e9:.3f} ns")
+    time, ref, tile, lock = time[keep], *(wave[keep] for wave in waves)
+    locked = last_rise(time, lock, vdd / 2, count_from)
+    table = measure.cycle_table(time, ref, tile, vdd, period, start=locked)
+    duty = table["duty_error"] if duty_limit is not None else None
+    settle = measure.settle_cycle(table["rise_skew"], duty,
+                                  duty_limit=duty_limit if duty_limit is not None else 0.0)
+    if table["cycle"].size - settle < window:
+        raise ValueError(f"only {table['cycle'].size - settle} settled cycles before "
+                         f"{end * 1e9:.3f} ns, fewer than {window}")
+    ref_rises = measure.crossings(time, ref, vdd / 2, "rise", "reference")
+    settled_at = ref_rises[table["cycle"][settle]]
+    count = int(np.count_nonzero((ref_rises > count_from) & (ref_rises <= settled_at)))
+    last = slice(table["cycle"].size - window, table["cycle"].size)
+    return count, {"skew_ps": float(np.mean(table["rise_skew"][last])) * 1e12,
+                   "duty_error_pts": float(np.mean(table["duty_error"][last]))}
+
+
+def phases(time, wave, level: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Start and end of every whole phase between crossings, and whether it is high."""
+    rises = measure.crossings(time, wave, level, "rise")
+    falls = measure.crossings(time, wave, level, "fall")
+    edges = np.concatenate([rises, falls])
+    high = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(edges, kind="stable")
+    edges, high = edges[order], high[order]
+    if np.any(high[1:] == high[:-1]):
+        raise ValueError("crossings do not alternate")
+    return edges[:-1], edges[1:], high[:-1]
+
+
+def runt_pulses(time, tile, ref, hold, vdd, lookback: float) -> int:
+    """Tile phases shorter than half the shorter reference phase around them, counted only
+    while hold stays low for the whole phase.
+
+    Reference phases that start up to lookback before a tile phase, and during it, are compared,
+    so that a phase launched before a frequency change meets the period it was launched in.
+    """
+    time = np.asarray(time, float)
+    hold = np.asarray(hold, float)
+    if hold.shape != time.shape:
+        raise ValueError(f"{time.size} time points but {hold.size} hold values")
+    level = vdd / 2
+    tile_start, tile_end, _ = phases(time, tile, level)
+    ref_start, ref_end, _ = phases(time, ref, level)
+    ref_length = ref_end - ref_start
+
+    held = hold >= level
+    held_before = np.concatenate([[0], np.cumsum(held)])
+    count = 0
+    for begin, end in zip(tile_start, tile_end):
+        first, last = np.searchsorted(time, [begin, end])
+        first = max(first - 1, 0)
+        if held_before[min(last + 1, time.size)] - held_before[first] > 0:
+            continue
+        near = (ref_start >= begin - lookback) & (ref_start <= end)
+        if not np.any(near):
+            raise ValueError(f"no reference phase near the tile phase at {begin * 1e9:.3f} ns")
+        if end - begin < 0.5 * np.min(ref_length[near]):
+            count += 1
+    return count
+
+
+def worst(values: dict) -> tuple[str, float]:
+    """Key and value of the largest magnitude, keeping its sign."""
+    if not values:
+        raise ValueError("no values to pick the worst from")
+    for key, value in values.items():
+        if not math.isfinite(float(value)):
+            raise ValueError(f"{key} is not finite: {value!r}")
+    key = max(values, key=lambda name: abs(float(values[name])))
+    return key, float(values[key])

@@ -32,11 +32,13 @@ endmodule
 // Delay law of the whole path
 // -----------------------------------------------------------------------------
 //
-//   delay_rise = base_rise[pol] + coarse_step_rise * c + rise_a1 * r + rise_a2 * r^2 + rise_a3 * r^3
-//   delay_fall = base_fall[pol] + coarse_step_fall * c + fall_a1 * f + fall_a2 * f^2 + fall_a3 * f^3
+//   delay_rise = base_rise[pol] + coarse_step_rise * c + H_rise(r) + cross_rise * f
+//   delay_fall = base_fall[pol] + coarse_step_fall * c + H_fall(f) + cross_fall * r
 //
 // c counts the ones of coarse0..17, r and f are the binary rise and fall codes.
-// Outputs are in volts at 1 V per ns.
+// H is a cubic Hermite curve through the delay and slope at fine codes
+// 0, 16, 32, 48, 64, 80, 96, 112, 127, so it follows a starved line and a
+// near-linear one alike. Outputs are in volts at 1 V per ns.
 
 module line_law(pol,
                 coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
@@ -68,20 +70,65 @@ module line_law(pol,
     parameter real base_fall1       = 250;
     parameter real coarse_step_rise = 19;                   // ps per unit
     parameter real coarse_step_fall = 19;
-    parameter real rise_a1          = 0.63;                 // ps per code
-    parameter real rise_a2          = 0;
-    parameter real rise_a3          = 0;
-    parameter real fall_a1          = 0.63;
-    parameter real fall_a2          = 0;
-    parameter real fall_a3          = 0;
+    parameter real cross_rise       = 0;                    // ps per code of the other edge
+    parameter real cross_fall       = 0;
     parameter real least            = 20 from (0:inf);      // ps
 
-    real s, c, r, f, d_rise, d_fall;
+    // Fine curves, ps and ps per code at each knot
+    parameter real rise_ps0         = 0;
+    parameter real rise_ps1         = 10.08;
+    parameter real rise_ps2         = 20.16;
+    parameter real rise_ps3         = 30.24;
+    parameter real rise_ps4         = 40.32;
+    parameter real rise_ps5         = 50.4;
+    parameter real rise_ps6         = 60.48;
+    parameter real rise_ps7         = 70.56;
+    parameter real rise_ps8         = 80.01;
+    parameter real rise_slope0      = 0.63;
+    parameter real rise_slope1      = 0.63;
+    parameter real rise_slope2      = 0.63;
+    parameter real rise_slope3      = 0.63;
+    parameter real rise_slope4      = 0.63;
+    parameter real rise_slope5      = 0.63;
+    parameter real rise_slope6      = 0.63;
+    parameter real rise_slope7      = 0.63;
+    parameter real rise_slope8      = 0.63;
+    parameter real fall_ps0         = 0;
+    parameter real fall_ps1         = 10.08;
+    parameter real fall_ps2         = 20.16;
+    parameter real fall_ps3         = 30.24;
+    parameter real fall_ps4         = 40.32;
+    parameter real fall_ps5         = 50.4;
+    parameter real fall_ps6         = 60.48;
+    parameter real fall_ps7         = 70.56;
+    parameter real fall_ps8         = 80.01;
+    parameter real fall_slope0      = 0.63;
+    parameter real fall_slope1      = 0.63;
+    parameter real fall_slope2      = 0.63;
+    parameter real fall_slope3      = 0.63;
+    parameter real fall_slope4      = 0.63;
+    parameter real fall_slope5      = 0.63;
+    parameter real fall_slope6      = 0.63;
+    parameter real fall_slope7      = 0.63;
+    parameter real fall_slope8      = 0.63;
+
+    real s, c, r, f, rise_curve, fall_curve, d_rise, d_fall;
 
     analog function real level;
         input v, vdd, width;
         real v, vdd, width;
         level = 0.5 * (1 + tanh((v - vdd / 2) / width));
+    endfunction
+
+    analog function real hermite;
+        input x, x0, x1, y0, y1, m0, m1;
+        real x, x0, x1, y0, y1, m0, m1, h, t;
+        begin
+            h = x1 - x0;
+            t = (x - x0) / h;
+            hermite = (2 * t * t * t - 3 * t * t + 1) * y0 + (t * t * t - 2 * t * t + t) * h * m0
+                    + (3 * t * t - 2 * t * t * t) * y1 + (t * t * t - t * t) * h * m1;
+        end
     endfunction
 
     // A smooth max() keeps the cells finite while codes are undefined
@@ -112,11 +159,45 @@ module line_law(pol,
           + 16 * level(V(fall4), vdd, width) + 32 * level(V(fall5), vdd, width)
           + 64 * level(V(fall6), vdd, width);
 
+        // Fine curves
+        if (r < 16)
+            rise_curve = hermite(r, 0, 16, rise_ps0, rise_ps1, rise_slope0, rise_slope1);
+        else if (r < 32)
+            rise_curve = hermite(r, 16, 32, rise_ps1, rise_ps2, rise_slope1, rise_slope2);
+        else if (r < 48)
+            rise_curve = hermite(r, 32, 48, rise_ps2, rise_ps3, rise_slope2, rise_slope3);
+        else if (r < 64)
+            rise_curve = hermite(r, 48, 64, rise_ps3, rise_ps4, rise_slope3, rise_slope4);
+        else if (r < 80)
+            rise_curve = hermite(r, 64, 80, rise_ps4, rise_ps5, rise_slope4, rise_slope5);
+        else if (r < 96)
+            rise_curve = hermite(r, 80, 96, rise_ps5, rise_ps6, rise_slope5, rise_slope6);
+        else if (r < 112)
+            rise_curve = hermite(r, 96, 112, rise_ps6, rise_ps7, rise_slope6, rise_slope7);
+        else
+            rise_curve = hermite(r, 112, 127, rise_ps7, rise_ps8, rise_slope7, rise_slope8);
+        if (f < 16)
+            fall_curve = hermite(f, 0, 16, fall_ps0, fall_ps1, fall_slope0, fall_slope1);
+        else if (f < 32)
+            fall_curve = hermite(f, 16, 32, fall_ps1, fall_ps2, fall_slope1, fall_slope2);
+        else if (f < 48)
+            fall_curve = hermite(f, 32, 48, fall_ps2, fall_ps3, fall_slope2, fall_slope3);
+        else if (f < 64)
+            fall_curve = hermite(f, 48, 64, fall_ps3, fall_ps4, fall_slope3, fall_slope4);
+        else if (f < 80)
+            fall_curve = hermite(f, 64, 80, fall_ps4, fall_ps5, fall_slope4, fall_slope5);
+        else if (f < 96)
+            fall_curve = hermite(f, 80, 96, fall_ps5, fall_ps6, fall_slope5, fall_slope6);
+        else if (f < 112)
+            fall_curve = hermite(f, 96, 112, fall_ps6, fall_ps7, fall_slope6, fall_slope7);
+        else
+            fall_curve = hermite(f, 112, 127, fall_ps7, fall_ps8, fall_slope7, fall_slope8);
+
         // Delay of each tile edge, ps
-        d_rise = (1 - s) * base_rise0 + s * base_rise1 + coarse_step_rise * c
-               + r * (rise_a1 + r * (rise_a2 + r * rise_a3));
-        d_fall = (1 - s) * base_fall0 + s * base_fall1 + coarse_step_fall * c
-               + f * (fall_a1 + f * (fall_a2 + f * fall_a3));
+        d_rise = (1 - s) * base_rise0 + s * base_rise1 + coarse_step_rise * c + rise_curve
+               + cross_rise * f;
+        d_fall = (1 - s) * base_fall0 + s * base_fall1 + coarse_step_fall * c + fall_curve
+               + cross_fall * r;
 
         V(delay_rise) <+ 1e-3 * at_least(d_rise, least);
         V(delay_fall) <+ 1e-3 * at_least(d_fall, least);
@@ -127,7 +208,7 @@ endmodule
 // Line cell: a current into a capacitor
 // -----------------------------------------------------------------------------
 //
-//   C dx/dt = u * I_up * F(1 - x) - (1 - u) * I_dn * F(x)
+//   C dx/dt = u * I_up * F(1 - x) * B(x) - (1 - u) * I_dn * F(x) * B(1 - x)
 //   I_up    = C * (0.5 - x_rest) * (1 + trim) / (delay_rise / cells)
 //   I_dn    = C * (0.5 - x_rest) * (1 + trim) / (delay_fall / cells)
 //   out     = high * sigmoid((x - 0.5) / width)
@@ -135,6 +216,10 @@ endmodule
 // F is a smooth min(1, y / clamp) that stops the ramp at each rail, and
 // x_rest = clamp * knee^2 / 4 is where F reaches zero. Each edge is delayed
 // by delay / cells, provided x reaches its rail within a phase of the clock.
+// B raises the current by boost once x is past the output threshold, so a
+// cell is ready for the next edge after (1 + 1 / boost) of its delay and a
+// line needs fewer cells. B is one until well after the threshold, so it
+// leaves the delay alone.
 // While the input sigmoid switches, both currents flow for a moment and slow
 // the edge by about 0.2 % of the delay, which trim takes back.
 
@@ -148,10 +233,12 @@ module delay_cell(in, out, delay_rise, delay_fall);
     parameter real width = 0.01 from (0:inf);      // output sigmoid
     parameter real clamp = 0.05 from (0:0.5);      // rail knee, in swing
     parameter real knee  = 0.1 from (0:1);
-    parameter real trim  = 0.002 from [0:0.1];
+    parameter real trim  = 0.002 from [-0.1:0.1];
     parameter real cap   = 100f from (0:inf);
+    parameter real boost = 1 from [1:inf);
+    parameter real lead  = 0.05 from (0:0.5);       // boost starts past 0.5 + lead
 
-    real u, rest, drive;
+    real u, rest, drive, up, down;
 
     analog function real clamped;
         input y, clamp, knee;
@@ -166,11 +253,13 @@ module delay_cell(in, out, delay_rise, delay_fall);
         u     = V(in);
         rest  = clamp * knee * knee / 4;
         drive = cap * (0.5 - rest) * (1 + trim) * cells / 1e-9;
+        up    = 1 + (boost - 1) * 0.5 * (1 + tanh((V(x) - 0.5 - lead) / width));
+        down  = 1 + (boost - 1) * 0.5 * (1 + tanh((0.5 - lead - V(x)) / width));
 
         // The max() only guards the first Newton steps of the operating point
         I(x) <+ cap * ddt(V(x));
-        I(x) <+ -u * drive / max(V(delay_rise), 1e-3) * clamped(1 - V(x), clamp, knee);
-        I(x) <+ (1 - u) * drive / max(V(delay_fall), 1e-3) * clamped(V(x), clamp, knee);
+        I(x) <+ -u * drive / max(V(delay_rise), 1e-3) * clamped(1 - V(x), clamp, knee) * up;
+        I(x) <+ (1 - u) * drive / max(V(delay_fall), 1e-3) * clamped(V(x), clamp, knee) * down;
 
         V(out) <+ high * 0.5 * (1 + tanh((V(x) - 0.5) / width));
     end

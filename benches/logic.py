@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic.py   controller testbench under Verilator and the reset test
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parent.parent
+BENCH   = ROOT / "benches" / "logic"
+BUILD   = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+TOP     = "lubin_logic_tb"
+HANG    = 1800          # s, guard against a hung tool only; no figure depends on it
+
+CASE    = re.compile(r"^case\s+(\S+)\s+(\S+)\s+(PASS|FAIL)\s*$")
+SUMMARY = re.compile(r"^logic bench: (\d+) cases, (\d+) failed, out_of_range_raised ([01]), "
+                     r"(\d+) reference cycles$")
+UNKNOWN = re.compile(r"^unknown_outputs\s*=\s*(\d+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Output parsing
+# ------------------------------------------------------------------------------
+
+def parse_bench(text):
+    """Cases and summary of one testbench run; a missing or inconsistent summary raises."""
+    cases = []
+    reasons = []
+    summaries = []
+    for line in text.splitlines():
+        match = CASE.match(line)
+        if match:
+            cases.append((match[1], match[2], match[3] == "PASS"))
+        elif line.startswith("FAIL ") or line.startswith("  also "):
+            reasons.append(line.strip())
+        match = SUMMARY.match(line)
+        if match:
+            summaries.append(match)
+    if len(summaries) != 1:
+        raise BenchError(f"{len(summaries)} summary lines in the testbench output, expected 1")
+    summary = summaries[0]
+    count, failed = int(summary[1]), int(summary[2])
+    if count == 0 or count != len(cases):
+        raise BenchError(f"summary gives {count} cases but {len(cases)} case lines were printed")
+    if failed != sum(not passed for *_, passed in cases):
+        raise BenchError(f"summary gives {failed} failures but {sum(not p for *_, p in cases)} cases failed")
+    if failed and not reasons:
+        raise BenchError("failed cases without a FAIL line")
+    return {"cases": cases, "reasons": reasons, "failures": failed,
+            "out_of_range_raised": int(summary[3]), "reference_cycles": int(summary[4])}
+
+
+def parse_reset(text):
+    values = [int(match[1]) for match in map(UNKNOWN.match, text.splitlines()) if match]
+    if len(values) != 1:
+        raise BenchError(f"the reset test printed {len(values)} unknown_outputs lines, expected 1")
+    return values[0]
+
+
+# ------------------------------------------------------------------------------
+# Build and runs
+# ------------------------------------------------------------------------------
+
+def sources():
+    controller = sorted(path for path in (ROOT / "rtl").glob("*.sv") if not path.stem.endswith("_cosim"))
+    if not controller:
+        raise BenchError("no controller sources under rtl/")
+    return controller + [BENCH / f"{TOP}.sv"]
+
+
+def run(command, log, cwd):
+    try:
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=HANG)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{command[0]} still running after {HANG} s; see {log}") from None
+    log.write_text(done.stdout + done.stderr)
+    return done
+
+
+def build():
+    verilator = shutil.which("verilator")
+    if not verilator:
+        raise BenchError("verilator is not on PATH")
+    objects = BUILD / "obj"
+    if objects.exists():
+        shutil.rmtree(objects)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    command = [verilator, "--binary", "--timing", "--timescale", "1ps/1fs", "-j", "2", "-Wno-fatal",
+               "--Mdir", str(objects), "--top-module", TOP, "-o", TOP, f"-I{BENCH}",
+               *map(str, sources())]
+    done = run(command, BUILD / "build.log", ROOT)
+    binary = objects / TOP
+    if done.returncode != 0 or not binary.is_file():
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-15:])
+        raise BenchError(f"Verilator build failed (exit {done.returncode}):\n{tail}")
+    return binary
+
+
+def simulate(binary):
+    done = run([str(binary)], BUILD / "run.log", BUILD)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-15:])
+        raise BenchError(f"testbench exited with {done.returncode}:\n{tail}")
+    return parse_bench(done.stdout)
+
+
+def reset_test():
+    done = run(["make", "--no-print-directory", "reset-test"], BUILD / "reset.log", ROOT)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-10:])
+        raise BenchError(f"make reset-test failed (exit {done.returncode}):\n{tail}")
+    return parse_reset(done.stdout)
+
+
+def main():
+    started = time.monotonic()
+    status = 0
+    try:
+        result = simulate(build())
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    for identifier, name, passed in result["cases"]:
+        print(f"{identifier:<6} {name:<32} {'PASS' if passed else 'FAIL'}")
+    for reason in result["reasons"]:
+        print(reason)
+
+    print(f"failures = {result['failures']}")
+    print(f"cases = {len(result['cases'])}")
+    print(f"out_of_range_raised = {result['out_of_range_raised']}")
+    try:
+        print(f"unknown_outputs = {reset_test()}")
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        status = 1
+    print(f"seconds = {time.monotonic() - started:.0f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

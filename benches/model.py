@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py   behavioural loop from reset, DVFS steps and fallback
+# ------------------------------------------------------------------------------
+
+import json
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from lubin import deck, measure, model, path  # noqa: E402
+
+# Sparse table at 5.0 GHz: five matched fine codes, one crossed setting for
+# the pull of the other code, one coarse step and the other polarity. Each
+# setting is unwrapped next to the first, which every other one lies within
+# 100 ps of at every corner.
+TABLE_FREQUENCY = 5.0e9
+TABLE_DUTY      = 0.5
+TABLE_CYCLES    = 10        # the varactor line still drifts 0.5 ps a cycle at ss after 8
+TABLE_SETTINGS  = [(0, 8, 64, 64), (0, 8, 0, 0), (0, 8, 32, 32), (0, 8, 96, 96),
+                   (0, 8, 127, 127), (0, 8, 0, 127), (0, 5, 64, 64), (1, 10, 64, 64)]
+
+DUTY            = 0.55
+FALLBACK_DUTY   = 0.5
+RESET_CYCLES    = 1500      # a search that changes polarity locks after about 1,400
+SEARCH_CYCLES   = 1500
+RELOCK_CYCLES   = 336       # the relock limit, the window and two controller cycles
+WINDOW          = 64        # settled cycles averaged, two toggles of a locked code
+MAXSTEP         = 1e-12     # s
+LOOKBACK        = 1.5e-9    # s, longer than the line at every corner
+PRESET_EARLY_PS = 10.0
+
+GHZ = {3.2e9: "3g2", 4.0e9: "4g0", 5.0e9: "5g0"}
+
+
+# ------------------------------------------------------------------------------
+# Sequences
+# ------------------------------------------------------------------------------
+
+def dvfs_segments(first, second, third, relocks=()):
+    """Reset at first, first visits to second and third, then the reloads."""
+    segments = [model.Segment("reset", first, RESET_CYCLES, f"reset {first / 1e9:g}"),
+                model.Segment("step", second, SEARCH_CYCLES, f"search {second / 1e9:g}"),
+                model.Segment("step", third, SEARCH_CYCLES, f"search {third / 1e9:g}")]
+    before = third
+    for freq in relocks:
+        segments.append(model.Segment("step", freq, RELOCK_CYCLES,
+                                      f"relock {before / 1e9:g} to {freq / 1e9:g}"))
+        before = freq
+    return segments
+
+
+def shifted(params, extra_ps):
+    return {key: value + extra_ps if key.startswith("base_") else value
+            for key, value in params.items()}
+
+
+def runs(params):
+    """The two DVFS runs, the fallback run, and the cases that neither search reaches.
+
+    Each DVFS run takes its own extra tile-path delay, chosen so that the searches find both
+    polarities at as many frequencies as possible. A case that no extra delay reaches is
+    preset at its first visit in the run that has one, in place of the search there.
+    """
+    segments = {
+        # Every ordered step among the three points comes once in the first run. The
+        # second run finds the other polarities and locks from reset at 5.0 GHz.
+        "dvfs_a": dvfs_segments(3.2e9, 5.0e9, 4.0e9, (3.2e9, 5.0e9, 4.0e9, 5.0e9, 3.2e9, 4.0e9)),
+        "dvfs_b": dvfs_segments(5.0e9, 3.2e9, 4.0e9),
+    }
+    orders = [tuple(segment.freq_hz for segment in segments[name][:3]) for name in segments]
+    chosen, missed = model.forcing_delays(params, DUTY, orders)
+    extra = dict(zip(segments, chosen))
+    presets = []
+    for freq, pol in sorted(missed):
+        name = "dvfs_a" if freq == 5.0e9 else "dvfs_b"
+        visit = next(segment for segment in segments[name][1:3] if segment.freq_hz == freq)
+        visit.preset = model.preset_codes(shifted(params, extra[name]), freq, DUTY,
+                                          PRESET_EARLY_PS, pol)
+        visit.label = f"preset {freq / 1e9:g}"
+        presets.append((name, freq, pol))
+
+    planned = {name: (model.Sequence(DUTY, segments[name]), extra[name]) for name in segments}
+    planned["fallback"] = (model.Sequence(FALLBACK_DUTY, [
+        model.Segment("reset", 3.2e9, RESET_CYCLES, "fallback 3.2"),
+        model.Segment("reset", 5.0e9, RESET_CYCLES, "fallback 5"),
+    ], mode=1), 0.0)
+    shortest = 1e12 * min(min(DUTY, 1 - DUTY) / freq for freq in GHZ)
+    return planned, shortest, presets
+
+
+# ------------------------------------------------------------------------------
+# Figures of one run
+# ------------------------------------------------------------------------------
+
+def segment_figures(data, sequence, vdd, fallback=False):
+    results, errors = [], []
+    for segment in sequence.segments:
+        period = 1 / segment.freq_hz
+        entry = {"label": segment.label, "kind": segment.kind, "freq_hz": segment.freq_hz}
+        try:
+            cycles, settled = model.lock_cycles(
+                data.time, data["ref"], data["tile"], data["lock"], vdd, period,
+                segment.count_from, segment.end, WINDOW,
+                duty_limit=None if fallback else measure.DUTY_LIMIT)
+            index = int(np.searchsorted(data.time, segment.end)) - 1
+            entry.update(cycles=cycles, pol=int(data["pol"][index] > vdd / 2), **settled)
+        except ValueError as error:
+            errors.append(f"{segment.label}: {error}")
+            index = int(np.searchsorted(data.time, segment.end)) - 1
+            entry.update(pol_at_end=int(data["pol"][index] > vdd / 2),
+                         lock_at_end=int(data["lock"][index] > vdd / 2))
+        results.append(entry)
+    return results, errors
+
+
+def run_figures(name, data, sequence, vdd):
+    fallback = sequence.mode == 1
+    segments, errors = segment_figures(data, sequence, vdd, fallback)
+    runts = None
+    try:
+        runts = model.runt_pulses(data.time, data["tile"], data["ref"], data["tile_hold"], vdd,
+                                  LOOKBACK)
+    except ValueError as error:
+        errors.append(f"runt count: {error}")
+    return {"name": name, "segments": segments, "runts": runts, "errors": errors}
+
+
+def summarize(results):
+    """Row figures from the segments of the runs, and what could not be measured."""
+    figures, errors = {}, []
+
+    # Lock from reset, relock and runts in the two DVFS runs
+    relocks, duty = {}, {}
+    runts = 0
+    for name in ("dvfs_a", "dvfs_b"):
+        if name not in results:
+            continue
+        segments = results[name]["segments"]
+        first = segments[0]
+        if "cycles" in first:
+            figures[f"lock_cycles_{GHZ[first['freq_hz']]}"] = first["cycles"]
+        for number, segment in enumerate(segments):
+            # A reload that has not settled a window before the end of its segment
+            # took longer than the segment allows, which is past the relock limit
+            if number >= 3 and "cycles" not in segment:
+                relocks[segment["label"]] = RELOCK_CYCLES - WINDOW + 1
+            if "cycles" not in segment:
+                continue
+            if number >= 3:
+                relocks[segment["label"]] = segment["cycles"]
+            duty[(segment["freq_hz"], segment["pol"])] = max(
+                duty.get((segment["freq_hz"], segment["pol"]), 0.0), segment["duty_error_pts"],
+                key=abs)
+        if results[name]["runts"] is not None:
+            runts += results[name]["runts"]
+    for key in ("lock_cycles_3g2", "lock_cycles_5g0"):
+        if key not in figures:
+            errors.append(f"{key} not measured")
+    if len(relocks) == 6:
+        label = max(relocks, key=relocks.get)
+        figures["relock_cycles"] = relocks[label]
+        before, after = label.split()[1], label.split()[3]
+        figures["relock_from_ghz"] = float(before)
+        figures["relock_to_ghz"] = float(after)
+    else:
+        errors.append(f"relock measured on {len(relocks)} of 6 steps")
+    if all(name in results and results[name]["runts"] is not None for name in ("dvfs_a", "dvfs_b")):
+        figures["runt_pulses"] = runts
+    for (freq, pol), value in sorted(duty.items()):
+        figures[f"duty_error_55_{GHZ[freq]}_pol{pol}_pts"] = value
+    if len(duty) == 6:
+        figures["duty_error_55_pts"] = model.worst({str(key): value for key, value in duty.items()})[1]
+    else:
+        errors.append(f"55 % duty measured in {len(duty)} of 6 frequency and polarity cases")
+
+    # Fallback mode
+    if "fallback" in results:
+        segments = results["fallback"]["segments"]
+        cycles = [segment["cycles"] for segment in segments if "cycles" in segment]
+        for segment in segments:
+            if "cycles" in segment:
+                figures[f"fallback_lock_cycles_{GHZ[segment['freq_hz']]}"] = segment["cycles"]
+                figures[f"fallback_duty_error_{GHZ[segment['freq_hz']]}_pts"] = segment["duty_error_pts"]
+        if len(cycles) == 2:
+            figures["fallback_lock_cycles"] = max(cycles)
+        else:
+            errors.append("fallback lock measured at fewer than both frequencies")
+    return figures, errors
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    corner = path.Corner.from_environment()
+    started, cpu_started = time.monotonic(), cpu_seconds()
+    figures, errors, notes = {}, [], []
+
+    # Sparse line table and fit
+    parents = [0] * len(TABLE_SETTINGS)
+    table = path.line_table(corner, TABLE_FREQUENCY, TABLE_DUTY, TABLE_SETTINGS, parents,
+                            cycles=TABLE_CYCLES)
+    (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
+    params = model.fit_line(table)
+    (corner.folder / "line_fit.json").write_text(json.dumps(params, indent=1))
+    figures["table_seconds"] = time.monotonic() - started
+    figures["table_cpu_seconds"] = cpu_seconds() - cpu_started
+    for edge in model.EDGES:
+        low, high = model.step_counts(params, edge)
+        figures[f"fit_{edge}_rms_ps"] = params[f"{edge}_rms_ps"]
+        figures[f"coarse_step_{edge}_ps"] = params[f"coarse_step_{edge}"]
+        figures[f"cross_{edge}_ps"] = params[f"cross_{edge}"]
+        figures[f"fine_step_{edge}_low_ps"] = float(model.fine_step(params, edge, 0))
+        figures[f"fine_step_{edge}_high_ps"] = float(model.fine_step(params, edge, model.FINE_TOP - 1))
+        figures[f"step_count_{edge}_low"] = low
+        figures[f"step_count_{edge}_high"] = high
+
+    # Behavioural runs side by side
+    planned, shortest, presets = runs(params)
+    figures["preset_cases"] = len(presets)
+    figures["dvfs_input_duty_pct"] = 100 * DUTY
+    model.build_line()
+    cpu_runs = cpu_seconds()
+
+    def run(name):
+        sequence, extra = planned[name]
+        cells = model.cells_for(params, shortest, extra, model.BOOST)
+        begun = time.monotonic()
+        title = (f"lubin-edge behavioural loop, {corner.name}, {name}, "
+                 f"{100 * sequence.duty:g} % duty")
+        data = model.run_sequence(params, title, sequence, corner.folder / name, deck.COSIM_LIBRARY,
+                                  cells=cells, maxstep=MAXSTEP, extra_ps=extra,
+                                  boost=model.BOOST, tolerances=model.LOOSE)
+        result = run_figures(name, data, sequence, corner.vdd)
+        result.update(seconds=time.monotonic() - begun, cells=cells, extra_ps=extra)
+        return result
+
+    with ThreadPoolExecutor(3) as pool:
+        jobs = {name: pool.submit(run, name) for name in planned}
+    results = {}
+    for name, job in jobs.items():
+        try:
+            results[name] = job.result()
+        except (RuntimeError, ValueError) as error:
+            errors.append(f"{name}: {error}")
+    figures["runs_cpu_seconds"] = cpu_seconds() - cpu_runs
+    (corner.folder / "segments.json").write_text(json.dumps(results, indent=1, default=str))
+    for result in results.values():
+        for error in result["errors"]:
+            # A relock segment that does not settle is counted below, past the limit
+            relock = any(segment["label"] == error.split(":")[0] and segment["label"].startswith("relock")
+                         for segment in result["segments"])
+            (notes if relock else errors).append(f"{result['name']} {error}")
+        figures[f"{result['name']}_seconds"] = result["seconds"]
+        figures[f"{result['name']}_cells"] = result["cells"]
+        figures[f"{result['name']}_extra_ps"] = result["extra_ps"]
+
+    summary, summary_errors = summarize(results)
+    figures.update(summary)
+    errors += summary_errors
+
+    figures["seconds"] = time.monotonic() - started
+    figures["cpu_seconds"] = cpu_seconds() - cpu_started
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    for note in notes + errors:
+        print(f"model bench: {note}", file=sys.stderr)
+    if errors:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

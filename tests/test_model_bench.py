@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py   row figures of the model bench from its segments
+# ------------------------------------------------------------------------------
+
+import copy
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+_spec = importlib.util.spec_from_file_location(
+    "model_bench", Path(__file__).resolve().parent.parent / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+def segment(label, freq, cycles=None, pol=0, duty=0.1):
+    entry = {"label": label, "kind": "reset" if label.startswith(("reset", "fallback")) else "step",
+             "freq_hz": freq}
+    if cycles is not None:
+        entry.update(cycles=cycles, pol=pol, skew_ps=0.2, duty_error_pts=duty)
+    return entry
+
+
+def results():
+    relocks = [("relock 4 to 3.2", 3.2e9, 150, 0, 0.2), ("relock 3.2 to 5", 5e9, 90, 1, -0.3),
+               ("relock 5 to 4", 4e9, 120, 1, 0.1), ("relock 4 to 5", 5e9, 80, 1, 0.2),
+               ("relock 5 to 3.2", 3.2e9, 140, 0, 0.1), ("relock 3.2 to 4", 4e9, 170, 1, 0.1)]
+    return {
+        "dvfs_a": {"name": "dvfs_a", "runts": 0, "errors": [], "segments": [
+            segment("reset 3.2", 3.2e9, 600, 0, 0.3), segment("search 5", 5e9, 580, 1, -0.4),
+            segment("search 4", 4e9, 560, 1, 0.2),
+            *[segment(label, freq, cycles, pol, duty) for label, freq, cycles, pol, duty in relocks]]},
+        "dvfs_b": {"name": "dvfs_b", "runts": 1, "errors": [], "segments": [
+            segment("reset 5", 5e9, 650, 0, 0.5), segment("search 3.2", 3.2e9, 570, 1, -1.1),
+            segment("search 4", 4e9, 540, 0, 0.9)]},
+        "fallback": {"name": "fallback", "runts": 0, "errors": [], "segments": [
+            segment("fallback 3.2", 3.2e9, 610), segment("fallback 5", 5e9, 620)]},
+    }
+
+
+def test_summary_picks_the_worst_of_each_row():
+    figures, errors = bench.summarize(results())
+    assert errors == []
+    assert figures["lock_cycles_3g2"] == 600 and figures["lock_cycles_5g0"] == 650
+    assert figures["relock_cycles"] == 170
+    assert (figures["relock_from_ghz"], figures["relock_to_ghz"]) == (3.2, 4.0)
+    assert figures["duty_error_55_pts"] == -1.1
+    assert figures["duty_error_55_3g2_pol1_pts"] == -1.1
+    assert figures["duty_error_55_5g0_pol1_pts"] == -0.4
+    assert figures["runt_pulses"] == 1
+    assert figures["fallback_lock_cycles"] == 620
+
+
+def test_summary_worst_does_not_depend_on_order():
+    swapped = results()
+    relocks = swapped["dvfs_a"]["segments"][3:]
+    swapped["dvfs_a"]["segments"][3:] = relocks[::-1]
+    swapped["dvfs_b"]["segments"][1:] = swapped["dvfs_b"]["segments"][:0:-1]
+    swapped["fallback"]["segments"].reverse()
+    figures, errors = bench.summarize(swapped)
+    assert errors == []
+    assert figures["relock_cycles"] == 170 and figures["duty_error_55_pts"] == -1.1
+    assert figures["fallback_lock_cycles"] == 620
+
+
+def test_unsettled_relock_counts_past_the_limit():
+    late = results()
+    late["dvfs_a"]["segments"][5] = segment("relock 5 to 4", 4e9)
+    figures, errors = bench.summarize(late)
+    assert errors == []
+    assert figures["relock_cycles"] == bench.RELOCK_CYCLES - bench.WINDOW + 1 > 256
+    assert figures["relock_to_ghz"] == 4.0
+
+
+@pytest.mark.parametrize("change, missing", [
+    (lambda r: r["dvfs_a"]["segments"].__setitem__(0, segment("reset 3.2", 3.2e9)),
+     "lock_cycles_3g2"),
+    (lambda r: r["dvfs_b"]["segments"].__setitem__(2, segment("search 4", 4e9)), "55 %"),
+    (lambda r: r["fallback"]["segments"].pop(), "fallback"),
+    (lambda r: r.pop("dvfs_b"), "lock_cycles_5g0"),
+])
+def test_summary_reports_what_is_missing(change, missing):
+    broken = copy.deepcopy(results())
+    change(broken)
+    _, errors = bench.summarize(broken)
+    assert any(missing in error for error in errors)
+
+
+def test_summary_leaves_out_a_runt_count_that_failed():
+    broken = results()
+    broken["dvfs_a"]["runts"] = None
+    figures, _ = bench.summarize(broken)
+    assert "runt_pulses" not in figures

@@ -1,0 +1,408 @@
+# ------------------------------------------------------------------------------
+# test_model_sequence.py   DVFS timing, search forecast and sequence figures
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from lubin import deck, model
+
+VDD  = 0.7
+PS   = 1e-12
+STEP = 0.5e-12
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+def square(rises, falls, end, edge=2 * PS):
+    """Trapezoid through VDD/2 at the given crossings, sampled every STEP."""
+    corners = sorted([(moment, 1) for moment in rises] + [(moment, 0) for moment in falls])
+    times, levels = [0.0], [0.0]
+    for moment, high in corners:
+        times += [moment - edge / 2, moment + edge / 2]
+        levels += [VDD * (1 - high), VDD * high]
+    times.append(end)
+    levels.append(levels[-1])
+    time = np.arange(0.0, end, STEP)
+    return time, np.interp(time, times, levels)
+
+
+def clock_pair(cycles, period, duty, skew, tile_duty=None):
+    """Reference from 20 ps and a tile clock whose rising skew in cycle k is skew[k]."""
+    rises = 20 * PS + period * np.arange(cycles)
+    falls = rises + duty * period
+    tile_duty = duty if tile_duty is None else tile_duty
+    tile_rises = rises + np.asarray(skew, float)
+    tile_falls = tile_rises + np.broadcast_to(tile_duty, (cycles,)) * period
+    end = rises[-1] + period
+    time, ref = square(rises, falls, end)
+    _, tile = square(tile_rises, tile_falls, end)
+    return time, ref, tile, rises
+
+
+def step_flag(time, moment):
+    return np.where(time >= moment, VDD, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Stepped reference and sequence timing
+# ------------------------------------------------------------------------------
+
+def test_stepped_reference_edges_keep_period_and_duty():
+    rises, falls = deck.stepped_edges([(5e9, 3), (3.2e9, 2)], 0.55, 50 * PS)
+    assert np.allclose(np.diff(rises), [200 * PS, 200 * PS, 200 * PS, 312.5 * PS])
+    assert np.allclose(np.array(falls) - np.array(rises),
+                       0.55 * np.array([200, 200, 200, 312.5, 312.5]) * PS)
+    assert rises[0] == pytest.approx(57.5 * PS)
+    single = deck.reference_edges(5e9, 0.55, 50 * PS)
+    assert (rises[0], falls[0]) == pytest.approx(single)
+
+
+def test_stepped_reference_text_matches_edges():
+    text = deck.stepped_reference(VDD, [(5e9, 2), (4e9, 1)], 0.45)
+    words = text.replace("\n+ ", " ").split("pwl(")[1].split(")")[0].split()
+    points = np.array(words, float).reshape(-1, 2)
+    time = points[:, 0]
+    assert np.all(np.diff(time) > 0)
+    rises, falls = deck.stepped_edges([(5e9, 2), (4e9, 1)], 0.45)
+    middle = np.interp(np.array(rises), time, points[:, 1])
+    assert np.allclose(middle, VDD / 2)
+    assert np.allclose(np.interp(np.array(falls), time, points[:, 1]), VDD / 2)
+    assert "200" in text.splitlines()[-1]
+
+
+@pytest.mark.parametrize("steps", [[], [(5e9, 0)], [(0, 3)], [(5e9, 2.5)], [(5e9, True)]])
+def test_stepped_reference_rejects_bad_steps(steps):
+    with pytest.raises(ValueError):
+        deck.stepped_reference(VDD, steps, 0.5)
+
+
+def states(sequence):
+    rows = [line.split() for line in sequence.stimulus.text().splitlines()]
+    times = np.array([float(row[0]) for row in rows])
+    bits = [[int(word[0]) for word in row[1:]] for row in rows]
+    return times, bits
+
+
+def state_at(sequence, moment):
+    times, bits = states(sequence)
+    row = bits[np.searchsorted(times, moment, side="right") - 1]
+    return {"rst_n": row[0], "reg_write": row[1], "freeze": row[22],
+            "dvfs_point": row[23] + 2 * row[24],
+            "reg_addr": sum(bit << index for index, bit in enumerate(row[2:6])),
+            "reg_wdata": sum(bit << index for index, bit in enumerate(row[6:22]))}
+
+
+def test_step_segment_freezes_around_the_frequency_change():
+    sequence = model.Sequence(0.55, [model.Segment("reset", 3.2e9, 60),
+                                     model.Segment("step", 5.0e9, 80)])
+    first, second = sequence.segments
+    change = second.change
+    assert change == pytest.approx(50 * PS + 60 / 3.2e9)
+    assert state_at(sequence, change - 1e-12)["freeze"] == 1
+    assert state_at(sequence, first.end - 1e-12)["freeze"] == 0
+    assert state_at(sequence, change - 1e-12)["dvfs_point"] == 0
+    assert state_at(sequence, change + 3 * 8 / 5.0e9)["dvfs_point"] == 2
+    assert state_at(sequence, second.count_from - 1e-12)["freeze"] == 1
+    assert state_at(sequence, second.count_from + 1e-12)["freeze"] == 0
+
+    # The freeze lead and hold are counted in controller cycles at each side
+    assert change - first.end > (model.FREEZE_LEAD - 1) * 8 / 3.2e9
+    assert second.count_from - change > (model.FREEZE_HOLD - 1) * 8 / 5.0e9
+    assert second.count_from - change < (model.FREEZE_HOLD + 1) * 8 / 5.0e9
+    assert sequence.stop == pytest.approx(second.change + 80 / 5.0e9)
+
+
+def test_reset_segment_writes_fallback_mode_after_each_reset():
+    sequence = model.Sequence(0.5, [model.Segment("reset", 3.2e9, 60),
+                                    model.Segment("reset", 5.0e9, 60)], mode=1)
+    first, second = sequence.segments
+    assert state_at(sequence, first.count_from - 1e-12)["rst_n"] == 0
+    assert state_at(sequence, first.count_from + 1e-12)["rst_n"] == 1
+    assert state_at(sequence, second.change)["rst_n"] == 0
+    assert state_at(sequence, second.count_from + 1e-12) == {
+        "rst_n": 1, "reg_write": 0, "freeze": 0, "dvfs_point": 2, "reg_addr": 0,
+        "reg_wdata": 1}
+    times, bits = states(sequence)
+    writes = [moment for moment, row in zip(times, bits) if row[1] == 1]
+    assert len(writes) == 2
+    assert first.count_from < writes[0] < second.change < second.count_from < writes[1]
+
+
+@pytest.mark.parametrize("segments", [
+    [model.Segment("step", 3.2e9, 60)],
+    [model.Segment("reset", 3.3e9, 60)],
+    [model.Segment("reset", 3.2e9, 60), model.Segment("hold", 5e9, 60)],
+])
+def test_sequence_rejects_bad_segments(segments):
+    with pytest.raises(ValueError):
+        model.Sequence(0.5, segments)
+
+
+# ------------------------------------------------------------------------------
+# Search forecast
+# ------------------------------------------------------------------------------
+
+def flat_law(base, step=20.0):
+    params = {"vdd": VDD, "coarse_step_rise": step, "coarse_step_fall": step}
+    for edge in model.EDGES:
+        params[f"base_{edge}0"] = params[f"base_{edge}1"] = base
+        for index, knot in enumerate(model.KNOTS):
+            params[f"{edge}_ps{index}"] = 0.5 * knot
+            params[f"{edge}_slope{index}"] = 0.5
+    return params
+
+
+def test_early_decision_follows_the_tile_phase():
+    # 5 GHz, 50 %: the tile rises at 200 ps plus 20 ps per coarse code past base 168
+    params = flat_law(168.0 - 32.0)
+    early, margin = model.early_decision(params, 5e9, 0.5, 0, 1)
+    assert early and margin == pytest.approx(12.0)
+    early, margin = model.early_decision(params, 5e9, 0.5, 0, 2)
+    assert not early and margin == pytest.approx(8.0)
+    early, _ = model.early_decision(params, 5e9, 0.5, 0, 5)
+    assert not early
+    early, _ = model.early_decision(params, 5e9, 0.5, 0, 7)
+    assert early
+
+
+def test_search_forecast_picks_polarity_from_first_probes():
+    # Early at code 1 and late at 16 brackets a lock point of the present polarity
+    params = flat_law(100.0)
+    decisions = [model.early_decision(params, 5e9, 0.5, 0, code)[0] for code in (1, 16)]
+    expected = 0 if decisions[0] != decisions[1] and decisions[0] else None
+    forecast = model.search_polarity(params, 5e9, 0.5, margin_ps=1.0)
+    if expected is not None:
+        assert forecast == expected
+
+    # Late at code 1 and early at 16 brackets one of the other polarity
+    for extra in np.arange(0, 200, 2.0):
+        first = model.early_decision(params, 5e9, 0.5, 0, 1, extra)
+        last = model.early_decision(params, 5e9, 0.5, 0, 16, extra)
+        forecast = model.search_polarity(params, 5e9, 0.5, extra, margin_ps=1.0)
+        if min(first[1], last[1]) >= 1.0 and first[0] != last[0]:
+            assert forecast == (0 if first[0] else 1)
+
+
+ORDERS = [(3.2e9, 5.0e9, 4.0e9), (5.0e9, 3.2e9, 4.0e9)]
+
+
+def test_search_forecast_starts_from_the_present_polarity():
+    params = flat_law(100.0)
+    for extra in np.arange(0, 200, 2.0):
+        from_zero = model.search_polarity(params, 4e9, 0.5, extra, 1.0, present=0)
+        from_one = model.search_polarity(params, 4e9, 0.5, extra, 1.0, present=1)
+        if from_zero is not None and from_one is not None:
+            first = model.early_decision(params, 4e9, 0.5, 0, 1, extra)[0]
+            last = model.early_decision(params, 4e9, 0.5, 0, 16, extra)[0]
+            if first != last:
+                assert from_zero == (0 if first else 1)
+
+
+def test_visit_forecast_carries_polarity_from_point_to_point():
+    params = flat_law(150.0, step=18.0)
+    for extra in np.arange(0, 300, 6.0):
+        pattern = model.visit_polarities(params, 0.55, ORDERS[0], extra)
+        present = 0
+        for freq, pol in zip(ORDERS[0], pattern):
+            expected = model.search_polarity(params, freq, 0.55, extra, present=present) \
+                if present is not None else None
+            assert pol == expected
+            present = pol
+
+
+def test_forcing_delays_reach_both_polarities():
+    params = flat_law(150.0, step=18.0)
+    chosen, missed = model.forcing_delays(params, 0.55, ORDERS)
+    assert len(chosen) == 2 and missed == set()
+    reached = set()
+    for order, extra in zip(ORDERS, chosen):
+        reached |= set(zip(order, model.visit_polarities(params, 0.55, order, extra)))
+    assert reached == {(freq, pol) for freq in ORDERS[0] for pol in (0, 1)}
+
+    # The first run changes polarity between points, so its reloads flip the select
+    assert len(set(model.visit_polarities(params, 0.55, ORDERS[0], chosen[0]))) == 2
+
+
+def test_forcing_delays_report_cases_out_of_reach():
+    # The same run order twice, with an inner span within 12.5 ps of the 3.2 GHz period,
+    # cannot bracket the other polarity at 3.2 GHz from reset
+    params = flat_law(150.0, step=20.0)
+    _, missed = model.forcing_delays(params, 0.55, [ORDERS[0], ORDERS[0]], margin_ps=7.0)
+    assert (3.2e9, 1) in missed
+
+
+# ------------------------------------------------------------------------------
+# Lock cycles
+# ------------------------------------------------------------------------------
+
+PERIOD = 200 * PS
+
+
+def settling(cycles=160, settle=60, late_skew=-20 * PS, settled_skew=1 * PS):
+    skew = np.where(np.arange(cycles) < settle, late_skew, settled_skew)
+    return clock_pair(cycles, PERIOD, 0.5, skew)
+
+
+def test_lock_cycles_counts_from_release_to_settled_cycle():
+    time, ref, tile, rises = settling()
+    lock = step_flag(time, rises[50] + 5 * PS)
+    count, settled = model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, rises[0] - 10 * PS,
+                                       time[-1], window=32)
+    assert count == 61
+    assert settled["skew_ps"] == pytest.approx(1.0, abs=0.05)
+    assert settled["duty_error_pts"] == pytest.approx(0.0, abs=0.05)
+
+    # Counting from later shortens the count by exactly the cycles skipped
+    count, _ = model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, rises[10] + 10 * PS,
+                                 time[-1], window=32)
+    assert count == 50
+
+
+def test_lock_cycles_waits_for_the_lock_flag():
+    time, ref, tile, rises = settling(settle=20)
+    lock = step_flag(time, rises[70] + 5 * PS)
+    count, _ = model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, rises[0] - 10 * PS,
+                                 time[-1], window=32)
+    assert count == 72
+
+
+def test_lock_cycles_holds_skew_and_duty_to_their_limits():
+    time, ref, tile, rises = settling(settled_skew=5 * PS)
+    lock = step_flag(time, rises[50])
+    with pytest.raises(ValueError):
+        model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, 0.0, time[-1], window=32)
+
+    # Duty two points high fails unless the duty is left out, as in the fallback mode
+    skew = np.where(np.arange(160) < 60, -20 * PS, 1 * PS)
+    time, ref, tile, rises = clock_pair(160, PERIOD, 0.5, skew, tile_duty=0.52)
+    lock = step_flag(time, rises[50])
+    with pytest.raises(ValueError):
+        model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, 0.0, time[-1], window=32)
+    count, settled = model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, 0.0, time[-1],
+                                       window=32, duty_limit=None)
+    assert count == 61
+    assert settled["duty_error_pts"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_lock_cycles_skip_a_lock_left_over_from_before():
+    # Lock still high at the freeze release clears, then sets again at cycle 40
+    time, ref, tile, rises = settling(settle=30)
+    lock = np.where((time > rises[3]) & (time < rises[40]), 0.0, VDD)
+    count, _ = model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, rises[0] - 10 * PS,
+                                 time[-1], window=32)
+    assert count == 41
+
+
+def test_lock_cycles_fail_without_lock_or_settled_window():
+    time, ref, tile, rises = settling()
+    with pytest.raises(ValueError, match="low"):
+        model.lock_cycles(time, ref, tile, np.zeros_like(time), VDD, PERIOD, 0.0, time[-1], 32)
+    lock = step_flag(time, rises[50])
+    dropped = np.where(time > rises[150], 0.0, lock)
+    with pytest.raises(ValueError, match="low"):
+        model.lock_cycles(time, ref, tile, dropped, VDD, PERIOD, 0.0, time[-1], 32)
+    with pytest.raises(ValueError, match="settled cycles"):
+        model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, 0.0, time[-1], window=120)
+    with pytest.raises(ValueError):
+        model.lock_cycles(time, ref, tile[:-5], lock, VDD, PERIOD, 0.0, time[-1], 32)
+    garbled = tile.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(ValueError):
+        model.lock_cycles(time, ref, garbled, lock, VDD, PERIOD, 0.0, time[-1], 32)
+
+
+# ------------------------------------------------------------------------------
+# Runt pulses
+# ------------------------------------------------------------------------------
+
+def runt_case(short_high_ps, hold_from=None, cycles=12):
+    rises = 20 * PS + PERIOD * np.arange(cycles)
+    falls = rises + 0.5 * PERIOD
+    end = rises[-1] + PERIOD
+    time, ref = square(rises, falls, end)
+    tile_rises = rises + 30 * PS
+    tile_falls = tile_rises + 0.5 * PERIOD
+    tile_falls[5] = tile_rises[5] + short_high_ps * PS
+    _, tile = square(tile_rises, tile_falls, end)
+    hold = np.zeros_like(time) if hold_from is None else step_flag(time, hold_from)
+    return time, tile, ref, hold, tile_rises
+
+
+def test_runt_counts_a_short_high_phase():
+    time, tile, ref, hold, _ = runt_case(30)
+    assert model.runt_pulses(time, tile, ref, hold, VDD, 1e-9) == 1
+
+    # A 70 ps high phase is long, but it leaves a 130 ps low phase, which is not
+    time, tile, ref, hold, _ = runt_case(70)
+    assert model.runt_pulses(time, tile, ref, hold, VDD, 1e-9) == 0
+
+    # A short low phase counts too: 175 ps high leaves 25 ps low
+    time, tile, ref, hold, _ = runt_case(175)
+    assert model.runt_pulses(time, tile, ref, hold, VDD, 1e-9) == 1
+
+
+def test_runt_skipped_while_hold_is_high():
+    time, tile, ref, _, tile_rises = runt_case(30)
+    hold = np.where((time > tile_rises[4]) & (time < tile_rises[7]), VDD, 0.0)
+    assert model.runt_pulses(time, tile, ref, hold, VDD, 1e-9) == 0
+
+
+def test_runt_threshold_is_half_the_shorter_input_phase():
+    # A 45 ps phase is a runt against 100 ps phases; against 80 ps phases it is not
+    time, tile, ref, hold, _ = runt_case(45)
+    assert model.runt_pulses(time, tile, ref, hold, VDD, 1e-9) == 1
+    rises = 20 * PS + PERIOD * np.arange(12)
+    time, ref = square(rises, rises + 0.4 * PERIOD, rises[-1] + PERIOD)
+    assert model.runt_pulses(time, tile, ref, hold, VDD, 1e-9) == 0
+
+
+def test_runt_fails_on_garbled_input():
+    time, tile, ref, hold, _ = runt_case(30)
+    with pytest.raises(ValueError):
+        model.runt_pulses(time, tile, ref, hold[:-3], VDD, 1e-9)
+    with pytest.raises(ValueError):
+        model.runt_pulses(time, np.zeros_like(tile), ref, hold, VDD, 1e-9)
+    with pytest.raises(ValueError):
+        model.runt_pulses(time[::-1], tile, ref, hold, VDD, 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Worst of several
+# ------------------------------------------------------------------------------
+
+def test_worst_keeps_sign_in_either_order():
+    assert model.worst({"a": 0.4, "b": -1.2, "c": 1.1}) == ("b", -1.2)
+    assert model.worst({"c": 1.1, "b": -1.2, "a": 0.4}) == ("b", -1.2)
+    assert model.worst({"a": -0.4, "b": 1.3}) == ("b", 1.3)
+    assert model.worst({"b": 1.3, "a": -0.4}) == ("b", 1.3)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan")}, {"a": 1.0, "b": float("inf")}])
+def test_worst_fails_on_missing_values(values):
+    with pytest.raises(ValueError):
+        model.worst(values)
+
+
+def test_fit_recovers_a_cross_term():
+    # The other code pulls each delay by a fixed amount per code
+    points = []
+    for pol, coarse, rise, fall in [(0, 8, 64, 64), (0, 8, 0, 0), (0, 8, 32, 32), (0, 8, 96, 96),
+                                    (0, 8, 127, 127), (0, 8, 0, 127), (0, 5, 64, 64),
+                                    (1, 10, 64, 64)]:
+        points.append({"pol": pol, "coarse": coarse, "rise": rise, "fall": fall,
+                       "rise_delay_ps": 280 + 9 * pol + 18.3 * coarse + 0.6 * rise - 0.15 * fall,
+                       "fall_delay_ps": 290 + 4 * pol + 18.6 * coarse + 0.5 * fall + 0.05 * rise})
+    params = model.fit_line({"corner": "tt", "vdd": VDD, "points": points})
+    assert params["cross_rise"] == pytest.approx(-0.15, abs=1e-9)
+    assert params["cross_fall"] == pytest.approx(0.05, abs=1e-9)
+    assert model.line_delay(params, "rise", 1, 3, 100, 20) == pytest.approx(
+        280 + 9 + 18.3 * 3 + 60 - 3, abs=1e-6)
+    assert model.line_delay(params, "fall", 0, 3, 100, 20) == pytest.approx(
+        290 + 18.6 * 3 + 50 + 1, abs=1e-6)
+
+    # Both codes move together at a hand-off, so the counts use the sum of the two slopes
+    assert model.step_counts(params, "rise") == (round(18.3 / 0.45), round(18.3 / 0.45))
+    assert model.step_counts(params, "fall") == (round(18.6 / 0.55), round(18.6 / 0.55))

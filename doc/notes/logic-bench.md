@@ -1,0 +1,69 @@
+# Logic testbench
+
+## 1 Design
+
+The logic bench closes the controller's loops around a behavioural line and detector pair in SystemVerilog, and runs under Verilator (`python3 benches/logic.py`). It runs every case once, with no corner, because it simulates RTL. The script also runs the Icarus reset test (`make reset-test`) and passes its figure on.
+
+The line is event based. Each reference edge that passes the select launches one tile edge, whose delay behind its launching reference edge is base[pol] + insertion + coarse_step × coarse + fine(code). The rise code sets the tile rising edge and the fall code the tile falling edge, as in the line bench tables. The fine law is a table of 128 delays per code, filled for each case from a 1/(a - code) law, an even or linearly growing step, or the fit of the transistor line at ff. A launched edge can never pass one launched before it: it swallows the earlier one, and the runt watch counts that as a runt.
+
+Code changes follow the hardware. A new code set reaches every edge that has not yet passed the coarse unit that changes (the turn-back unit for a fine change), taking half a coarse step per unit as the forward delay. The fine codes travel with the coarse path, so the first edge through a new coarse path is the first to meet the new fine codes. The select releases the old path while its input is low and takes the new one while its input is low, so a change of pol lengthens one line phase.
+
+Each detector reads 1 (early) when its tile edge has passed at its reference edge. The shift register is clocked by the reference rising edge and takes the rise decision of the cycle before and the fall decision of the half cycle before, as the transistor flops do. ctl_clk is the reference divided by 8 from its falling edge, 15 ps late, the word register takes the shift register on its rising edge, and the codes reach the line 10 ps after that edge.
+
+## 2 Timing and limits
+
+The figures that the checks use are listed below.
+
+| Quantity | Value |
+|---|---|
+| Lock from reset | 2,048 reference cycles |
+| Relock from a stored entry | 256 reference cycles |
+| Settling of 20 ps from reset, preset 20 ps early | 224 reference cycles, skew within 4 ps, duty within 1.5 points |
+| Hand-off landing, after the first at that end | two fine steps at the landing code |
+| Step count against the line | two fine steps |
+| Runt | a tile phase under half the shorter reference phase while tile_hold is low |
+| Drift tracked without loss_of_lock | 10 ps over 400 ns |
+| loss_of_lock after a 20 ps step | within 96 controller cycles |
+
+Edges within 24 reference cycles of a preset write are not watched for runts, because a preset jumps the codes on a running clock by design. A multi-unit coarse move must leave tile_hold high after the edge that makes it. Every check that needs a lock point first computes it from the line law, and a case whose premise cannot be met fails as a setup miss rather than passing.
+
+## 3 Cases
+
+Each case is named by the review finding or specification row that it covers.
+
+| Id | Case | Line | What is checked |
+|---|---|---|---|
+| spec | lock_from_reset_pol0, _pol1 | ff fit, 3.2 GHz | one polarity's lock point alone in the inner span, lock in that polarity |
+| R1 | lock_point_low_end, _high_end | ff fit, or the narrowest span allowed | inverting point between the end probes with no fall code, lock further in, no out_of_range |
+| DR3 | count_low_ratio, count_high_ratio | 0.5 ps and 0.44 ps steps | four counts within two steps at five insertions over a coarse step |
+| DR4 | late_window_* | ff fit, ±8 ps distortion, 3.2 GHz, 45 % | late window next to probe 1, lock, no out_of_range |
+| DR4 | late_window_over_all_probes | ff fit with a 172 ps inner span | every probe of the starting polarity late, lock found by the search in the other polarity |
+| DR5 | reload_flips_pol | ss, 3.2 and 5.0 GHz, 45 % | fall code at the rise code when pol flips, no runt, relock |
+| DR6 | first_visit, return_visit, mode_change_while_locked, fallback_round_trip, mode_change_during_reload | tt | lock cleared, search under tile_hold for an empty entry, entries written only at lock, fall offset kept |
+| DR7 | restart_while_locked, restart_during_search | ff fit | tile_hold at the restart, lock after the new search |
+| DR1 | settle_0p23ps_1_over_i, settle_0p5ps, settle_1p0ps, settle_1p15ps_1_over_i | ff 1/I near code 0, even steps, ss 1/I near code 127 | settling of 20 ps from reset |
+| DR10 | relock_longest_walk | ff fit, 5.0 and 3.2 GHz | relock within the limit, lock at the first reversal |
+| R2 | fallback_then_double_edge | ss | no fall offset stored by a fallback lock, double-edge lock stores it |
+| R4 | point_before_frequency, frequency_before_point | tt | codes and entries frozen, relock at the new point |
+| V1/F1 | handoffs_both_ends | ss 1/I | hand-offs at both ends under a slow drift |
+| V4 | fallback_low_end_then_double | ff fit, 3.2 GHz, 45 % | fallback entry at coarse 1 searched afresh in double-edge, no out_of_range |
+| F7/V5 | drift_and_step_* | tt 1/I, 1.0 ps | no loss_of_lock over the drift, loss_of_lock after 20 ps, cleared by CONTROL |
+| spec | out_of_range_2g5 | ff fit, 2.5 GHz | no lock point in the inner span of either polarity, out_of_range raised |
+
+## 4 Figures
+
+The script prints the figures below, and exits non-zero when the build, the simulation or the reset test cannot run or prints no summary.
+
+| Figure | Meaning |
+|---|---|
+| failures | cases that failed |
+| cases | cases run |
+| out_of_range_raised | 1 when the 2.5 GHz case raised out_of_range |
+| unknown_outputs | from the Icarus reset test |
+| seconds | run time of the script |
+
+Each case prints its id, its name and PASS or FAIL, and each failed check a line that gives the rule, what the controller did and when. `+trace=NAME` on the testbench binary prints the codes, flags and skews of one case at every controller edge.
+
+## 5 Fast-corner fit
+
+`python3 tools/line_fit.py` runs the sparse line table at ff through lubin.path.line_table, with its own header and netlist of the leaf cells, and writes benches/logic/line_ff.svh. The fine law of each edge is fitted as offset + scale / (pole - code), and the coarse step by least squares over the largest set of settings that lie within 10 ps of one line. Settings off that line are named in the file. The file has to be made again whenever the line or the coarse line changes.
