@@ -1,0 +1,526 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# fine_line_decks.py   fine line testbench decks, runs and figures
+# ------------------------------------------------------------------------------
+"""Writes the fine line decks under benches/blocks, and with --run simulates them at a corner
+in build/fineline/CORNER and writes build/fineline/results_CORNER.json."""
+
+import argparse
+import json
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lubin import measure, ngspice  # noqa: E402
+from lubin.raw import read_raw  # noqa: E402
+
+COMMAND  = "python3 tools/fine_line_decks.py"
+DECKS    = ROOT / "benches" / "blocks"
+RUNS     = ROOT / "build" / "fineline"
+BSIMCMG  = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
+MODELS   = Path("/opt/pdk/asap7/models/ngspice")
+
+CORNERS = {
+    "tt": {"card": "7nm_TT.pm", "vdd": 0.700, "temp": 25,  "scale": 1.0},
+    "ss": {"card": "7nm_SS.pm", "vdd": 0.665, "temp": 125, "scale": 1.2},
+    "ff": {"card": "7nm_FF.pm", "vdd": 0.735, "temp": -40, "scale": 0.8},
+}
+
+BITS      = 7
+TOP       = (1 << BITS) - 1
+PERIOD    = 200e-12      # s, 5.0 GHz
+HIGH      = 75e-12       # s, flat top of the clock pulse (45 % at half swing)
+EDGE      = 15e-12       # s, clock edges
+CODE_EDGE = 10e-12       # s, code bit edges
+FIRST     = 1.0e-9       # s, first clock edge, after the line has settled
+MAXSTEP   = 1e-12        # s
+
+SWEEP_CYCLES = 3
+CHANGE       = {"rise": 160e-12, "fall": 60e-12, "cross": 60e-12, "pad": 60e-12}   # s into a window, just after a clock edge
+WARM         = 4         # cycles at the first codes before the first window
+MIDDLE       = 64
+STEP_HOLD    = 5         # cycles each code is held in the step deck
+CROSS_WINDOWS = [(MIDDLE, 0), (MIDDLE, TOP), (0, MIDDLE), (TOP, MIDDLE)]
+STEP_PAIRS   = ((31, 32), (63, 64), (95, 96))
+STEP_INSTANTS = 10
+SEEDS        = 20
+SIGMA_VT     = 0.015     # V
+REUSE        = False
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def corner_lines(name="tt"):
+    corner = CORNERS[name]
+    return (f".include {MODELS / corner['card']}\n"
+            f".param vdd={corner['vdd']:.3f} cap_scale={corner['scale']} res_scale={corner['scale']} wire_scale=1.0\n"
+            f".temp {corner['temp']}")
+
+
+CORNER_NOTE = """* corner: set the model file, .param line and .temp together
+*   tt   7nm_TT.pm   vdd 0.700   25 C   cap_scale 1.0   res_scale 1.0
+*   ss   7nm_SS.pm   vdd 0.665  125 C   cap_scale 1.2   res_scale 1.2
+*   ff   7nm_FF.pm   vdd 0.735  -40 C   cap_scale 0.8   res_scale 0.8"""
+
+
+def banner(name, description):
+    rule = "* " + "-" * 66
+    return f"{rule}\n* {name:<18}{description}\n{rule}"
+
+
+def clock_source():
+    return (f"Vclock   source 0  pulse(0 {{vdd}} {FIRST * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+            f"{HIGH * 1e12:g}p {PERIOD * 1e12:g}p)\n"
+            "Rsource  source in 200")
+
+
+def line_and_load():
+    return ("Xfine    in rise0 rise1 rise2 rise3 rise4 rise5 rise6\n"
+            "+        fall0 fall1 fall2 fall3 fall4 fall5 fall6 line vdd 0 fine_line\n"
+            "Xbuffer  line tile vdd_buffer 0 tile_buffer\n"
+            "Ctile    tile 0 {40f*cap_scale}")
+
+
+def code_sources(changes):
+    """PWL sources for both codes from a list of (time, rise, fall), every bit with 10 ps edges."""
+    lines = []
+    for code, column in (("rise", 1), ("fall", 2)):
+        for bit in range(BITS):
+            points = [(0.0, (changes[0][column] >> bit) & 1)]
+            for moment, *codes in changes[1:]:
+                level = (codes[column - 1] >> bit) & 1
+                if level != points[-1][1]:
+                    points += [(moment, points[-1][1]), (moment + CODE_EDGE, level)]
+            text = " ".join(f"{moment * 1e9:.4f}n {'{vdd}' if level else '0'}" for moment, level in points)
+            words, rows, row = text.split(" "), [], ""
+            for first, second in zip(words[0::2], words[1::2]):
+                pair = f"{first} {second}"
+                if len(row) + len(pair) > 84:
+                    rows.append(row)
+                    row = ""
+                row += (" " if row else "") + pair
+            rows.append(row)
+            body = "\n+ ".join(rows)
+            lines.append(f"V{code}{bit:<5} {code}{bit} 0 pwl({body})")
+    return "\n".join(lines)
+
+
+def analysis(stop, raw):
+    return f""".options method=trap
+.control
+set filetype=binary
+save v(in) v(line) v(tile) i(vsupply)
+tran 0.5p {stop * 1e9:.4f}n 0 {MAXSTEP * 1e12:g}p uic
+write {raw} v(in) v(line) v(tile) i(vsupply)
+.endc"""
+
+
+def transient_deck(title, name, description, notes, changes, stop, raw):
+    return "\n".join([
+        title,
+        banner(name, description),
+        f"* Generated by {COMMAND}. Edit the script, not this deck.",
+        notes,
+        "",
+        CORNER_NOTE,
+        corner_lines(),
+        "",
+        ".include ../../circuits/junction.inc",
+        ".include ../../circuits/fine_stage.sp",
+        ".include ../../circuits/fine_line.sp",
+        ".include ../../circuits/tile_buffer.sp",
+        "",
+        "* " + "-" * 66,
+        "* Clock path",
+        "* " + "-" * 66,
+        "* The supply ramps from zero with every node at zero, which sets",
+        "* the latches without an operating point. The clock starts at 1 ns.",
+        "Vsupply  vdd 0 pwl(0 0 50p {vdd})",
+        "* The buffer has its own supply, so that Vsupply gives the fine line's power.",
+        "Vbuffer  vdd_buffer 0 pwl(0 0 50p {vdd})",
+        clock_source(),
+        "",
+        line_and_load(),
+        "",
+        "* " + "-" * 66,
+        "* Code bits",
+        "* " + "-" * 66,
+        f"* generated by {COMMAND}",
+        code_sources(changes),
+        "",
+        "* " + "-" * 66,
+        "* Analysis",
+        "* " + "-" * 66,
+        analysis(stop, raw),
+        "",
+        ".end",
+        ""])
+
+
+def sweep_plan():
+    """Windows of SWEEP_CYCLES: rise 0 to 127 with fall at 64, fall 0 to 127 with rise at 64, then four
+    windows with the codes apart. Returns the windows as (swept code, rise, fall)."""
+    windows = ([("rise", code, MIDDLE) for code in range(TOP + 1)] + [("pad", MIDDLE, 0)]
+               + [("fall", MIDDLE, code) for code in range(TOP + 1)] + [("pad", *CROSS_WINDOWS[0])]
+               + [("cross", rise, fall) for rise, fall in CROSS_WINDOWS])
+    changes = [(0.0, *windows[0][1:])]
+    for index, (swept, rise, fall) in enumerate(windows[1:], start=1):
+        changes.append((window_start(index) + CHANGE[swept], rise, fall))
+    stop = window_start(len(windows))
+    return windows, changes, stop
+
+
+def window_start(index):
+    return FIRST + WARM * PERIOD + index * SWEEP_CYCLES * PERIOD
+
+
+def step_plan():
+    """Both codes cross each boundary up and back together, at ten instants spread over a period."""
+    events, changes = [], [(0.0, STEP_PAIRS[0][0], STEP_PAIRS[0][0])]
+    hold = STEP_HOLD * PERIOD
+    moment = FIRST + hold
+    for low, high in STEP_PAIRS:
+        if changes[-1][1] != low:
+            changes.append((moment + CHANGE["fall"], low, low))
+            moment += hold
+        for instant in range(STEP_INSTANTS):
+            offset = instant * PERIOD / STEP_INSTANTS
+            for old, new in ((low, high), (high, low)):
+                changes.append((moment + offset, new, new))
+                events.append({"old": old, "new": new, "instant_ps": offset * 1e12, "time": moment + offset})
+                moment += hold
+    stop = moment + hold
+    return events, changes, stop
+
+
+SWEEP_NOTES = """* After four cycles at code 0, windows of three cycles hold the rise
+* code at 0 to 127 with fall at 64, then the fall code at 0 to 127 with
+* rise at 64, then rise and fall at 64/0, 64/127, 0/64 and 127/64,
+* with one unread window before the fall sweep and the last four. A
+* rise code changes 160 ps into its window, just after the clock falls,
+* and a fall code 60 ps in, just after it rises, so that its latch takes
+* it at once. The edges of each window's second cycle are read. They
+* meet the new codes at every bank and reach the tile before the next
+* window's codes reach the line."""
+
+STEP_NOTES = """* Both codes cross 31/32, 63/64 and 95/96 upwards and back together,
+* every crossing at ten instants spread over one period, and each code
+* is held five cycles, the line delay and two more cycles at ss."""
+
+
+def write_decks():
+    windows, changes, stop = sweep_plan()
+    (DECKS / "fine_line_tb.sp").write_text(transient_deck(
+        "fine_line_tb code sweep of fine_line and tile_buffer at 5.0 GHz", "fine_line_tb.sp",
+        "code sweep through fine line and buffer", SWEEP_NOTES, changes, stop, "fine_line_tb.raw"))
+    events, changes, stop = step_plan()
+    (DECKS / "fine_line_step_tb.sp").write_text(transient_deck(
+        "fine_line_step_tb code steps across the carries of fine_line at 5.0 GHz", "fine_line_step_tb.sp",
+        "code steps across carries", STEP_NOTES, changes, stop, "fine_line_step_tb.raw"))
+    (DECKS / "fine_dac_tb.sp").write_text(dac_deck())
+
+
+# ------------------------------------------------------------------------------
+# DAC mismatch deck
+# ------------------------------------------------------------------------------
+
+def bank_devices():
+    """(name, bit, kind, fins) of one code's varactors, read from fine_line.sp."""
+    text = (ROOT / "circuits" / "fine_line.sp").read_text()
+    devices = []
+    for match in re.finditer(r"^(Nrise(\d)\S*)\s+rise_(?:low|high)\d\s+(\S+)\s+rise_(?:low|high)\d\s+(?:vss|vdd)\s+([np]mos_lvt)\s+nfin=(\d+)",
+                             text, re.M):
+        devices.append((match.group(1), int(match.group(2)), match.group(4), int(match.group(5))))
+    if not devices:
+        raise ValueError("no rise varactors found in circuits/fine_line.sp")
+    return devices
+
+
+def dac_deck(offsets=None):
+    """Every rise varactor between its edge's gate source and its own line source, read at DC."""
+    devices = bank_devices()
+    offsets = offsets if offsets is not None else [0.0] * len(devices)
+    rows = []
+    for (name, bit, kind, fins), offset in zip(devices, offsets):
+        line = "line" + name[1:]
+        if kind == "nmos_lvt":
+            gate, body, level = "gate_n", "0", "{vdd*(1-on)}"
+        else:
+            gate, body, level = "gate_p", "vdd", "{vdd*on}"
+        rows.append(f"{name:<11}{line:<15}{gate:<8}{line:<15}{body:<4}{kind} nfin={fins} "
+                    f"asej={{{fins}*sd_area}} adej={{{fins}*sd_area}} psej={{{fins}*sd_perim}} pdej={{{fins}*sd_perim}} "
+                    f"delvtrand={offset:.6f}")
+        rows.append(f"V{line:<15}{line:<15}0 dc {level}")
+    probes = " ".join(f"@{name.lower()}[qg]" for name, *_ in devices)
+    return "\n".join([
+        "fine_dac_tb gate charge of the rise varactor banks at DC",
+        banner("fine_dac_tb.sp", "gate charge of the rise varactor banks"),
+        f"* Generated by {COMMAND}. Edit the script, not this deck.",
+        "* Each varactor sits between the gate source of its edge and its own",
+        "* line source. An NMOS varactor gives up the charge between vdd and",
+        "* vdd/2 to a falling edge and a PMOS varactor takes the charge between",
+        "* zero and vdd/2 from a rising edge. Both are read with the lines on",
+        "* and off. The mismatch run copies this deck with DELVTRAND drawn for",
+        "* every device.",
+        "",
+        CORNER_NOTE,
+        corner_lines(),
+        ".param on=1 upper=1",
+        "",
+        ".include ../../circuits/junction.inc",
+        "",
+        "Vsupply  vdd    0 dc {vdd}",
+        "Vgate_n  gate_n 0 dc {vdd*(0.5+0.5*upper)}",
+        "Vgate_p  gate_p 0 dc {vdd*0.5*upper}",
+        *rows,
+        "",
+        ".control",
+        *[line for state in (1, 0) for level in (1, 0) for line in (
+            f"alterparam on={state}",
+            f"alterparam upper={level}",
+            "reset",
+            "op",
+            f"print {probes} > dac_charge_{state}-{level}.txt")],
+        ".endc",
+        "",
+        ".end",
+        ""])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def localise(text, corner):
+    """Deck text for one corner with absolute include paths."""
+    text = re.sub(r"^\.include \S+7nm_\w+\.pm$", f".include {MODELS / CORNERS[corner]['card']}", text, flags=re.M)
+    settings = CORNERS[corner]
+    text = re.sub(r"^\.param vdd=\S+ cap_scale=\S+ res_scale=\S+ wire_scale=\S+$",
+                  f".param vdd={settings['vdd']:.3f} cap_scale={settings['scale']} "
+                  f"res_scale={settings['scale']} wire_scale=1.0", text, flags=re.M)
+    text = re.sub(r"^\.temp \S+$", f".temp {settings['temp']}", text, flags=re.M)
+    return text.replace("../../circuits/", f"{ROOT / 'circuits'}/")
+
+
+def run_deck(name, corner, stop, reuse=False):
+    """Simulate one deck at a corner, or with reuse read the waveforms that the same deck left."""
+    folder = RUNS / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {BSIMCMG}\n")
+    deck = folder / name
+    text = localise((DECKS / name).read_text(), corner)
+    raw = folder / name.replace(".sp", ".raw")
+    if reuse and deck.is_file() and deck.read_text() == text and raw.is_file():
+        data = read_raw(raw)
+        if data.time[-1] < stop * (1 - 1e-9):
+            raise RuntimeError(f"{raw} ends at {data.time[-1]:.6g} s of {stop:.6g} s")
+        return data
+    deck.write_text(text)
+    return ngspice.run(deck, folder / name.replace(".sp", ".log"), raw, stop, folder)
+
+
+def edge_pairs(data, vdd):
+    """Input edges and the tile edges that they launch, per input direction."""
+    time = data.time
+    result = {}
+    for launch, answer in (("fall", "rise"), ("rise", "fall")):
+        launched = measure.crossings(time, data["in"], vdd / 2, launch)
+        launched = launched[launched > FIRST - PERIOD / 4]
+        tile = measure.crossings(time, data["tile"], vdd / 2, answer)
+        tile = tile[tile > launched[0]]
+        if len(tile) == 0:
+            raise ValueError(f"no tile {answer} edge after the first input {launch} edge")
+        result[answer] = (launched, tile)
+    return result
+
+
+def sweep_figures(corner):
+    windows, _, stop = sweep_plan()
+    data = run_deck("fine_line_tb.sp", corner, stop, REUSE)
+    vdd = CORNERS[corner]["vdd"]
+    pairs = edge_pairs(data, vdd)
+    delays = {"rise": [], "fall": []}
+    for index in range(len(windows)):
+        # the rising input edge and the falling input edge of each window's second cycle
+        for edge, start in (("fall", window_start(index) + PERIOD), ("rise", window_start(index) + 1.5 * PERIOD)):
+            launched, tile = pairs[edge]
+            pick = np.where((launched > start - PERIOD / 4) & (launched < start + 3 * PERIOD / 4))[0]
+            if len(pick) != 1 or pick[0] >= len(tile):
+                if windows[index][0] in ("rise", "fall"):
+                    raise ValueError(f"window {index}: no single tile {edge} edge for its launching edge")
+                delays[edge].append(None)
+                continue
+            delays[edge].append(float(tile[pick[0]] - launched[pick[0]]) * 1e12)
+    codes = TOP + 1
+    kinds = [kind for kind, _, _ in windows]
+    part = {kind: [index for index, name in enumerate(kinds) if name == kind] for kind in ("rise", "fall", "cross")}
+    pick_of = lambda edge, kind: [delays[edge][index] for index in part[kind]]
+    rise_delay = pick_of("rise", "rise")
+    fall_delay = pick_of("fall", "fall")
+    cross = {f"{windows[index][1]}/{windows[index][2]}": {"rise_delay_ps": delays["rise"][index],
+                                                         "fall_delay_ps": delays["fall"][index]}
+             for index in part["cross"]}
+    current = data["i(vsupply)"]
+    late = data.time > FIRST
+    return {
+        "codes": list(range(codes)),
+        "rise_delay_ps": rise_delay,
+        "fall_delay_ps": fall_delay,
+        "fall_delay_with_rise_code_ps": pick_of("fall", "rise"),
+        "rise_delay_with_fall_code_ps": pick_of("rise", "fall"),
+        "cross_ps": cross,
+        "distortion_ps": [fall - rise for rise, fall in zip(rise_delay, fall_delay)],
+        "distortion_equal_64_ps": pick_of("fall", "rise")[MIDDLE] - rise_delay[MIDDLE],
+        "supply_current_ua": float(-np.trapezoid(current[late], data.time[late]) / (data.time[-1] - FIRST)) * 1e6,
+    }
+
+
+def step_figures(corner, sweep):
+    """Edge errors after each code step. The settled delay is the last edge of the hold that the next
+    change cannot reach, and the step size is taken from the sweep."""
+    events, changes, stop = step_plan()
+    data = run_deck("fine_line_step_tb.sp", corner, stop, REUSE)
+    change_times = np.array([moment for moment, _, _ in changes[1:]])
+    vdd = CORNERS[corner]["vdd"]
+    pairs = edge_pairs(data, vdd)
+    rows = []
+    for event in events:
+        for edge in ("rise", "fall"):
+            launched, tile = pairs[edge]
+            step = abs(sweep[f"{edge}_delay_ps"][event["new"]] - sweep[f"{edge}_delay_ps"][event["old"]])
+            longest = max(sweep[f"{edge}_delay_ps"]) * 1e-12
+            # Edges still inside the line at the next change would mix in that change, so they are left out.
+            latest = event["time"] + STEP_HOLD * PERIOD - longest - PERIOD / 4
+            previous = change_times[change_times < event["time"] - 1e-15]
+            earliest = max(event["time"] - longest - PERIOD, previous[-1] + PERIOD if len(previous) else 0.0)
+            window = np.where((launched > earliest) & (launched < latest))[0]
+            if len(window) == 0 or window[-1] >= len(tile):
+                raise ValueError(f"step at {event['time'] * 1e9:.3f} ns: tile {edge} edges missing")
+            delays = (tile[window] - launched[window]) * 1e12
+            settled = delays[-1]
+            after = launched[window] >= event["time"] + PERIOD
+            direction = 1.0 if event["new"] > event["old"] else -1.0
+            rows.append({**{key: value for key, value in event.items() if key != "time"}, "edge": edge,
+                         "step_ps": step, "settled_ps": float(settled),
+                         "worst_error_after_ps": float(np.max(np.abs(delays[after] - settled))),
+                         "worst_overshoot_ps": float(np.max(direction * (delays - settled))),
+                         "delays_ps": [float(value) for value in delays]})
+    return rows
+
+
+def dac_figures(corner):
+    """Worst varactor-bank step at the bit boundaries over fixed seeds, in LSB."""
+    devices = bank_devices()
+    folder = RUNS / corner / "dac"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {BSIMCMG}\n")
+    generator = np.random.default_rng(20261222)
+    draws = generator.normal(0.0, SIGMA_VT, size=(SEEDS + 1, len(devices)))
+    draws[0] = 0.0
+    vdd = CORNERS[corner]["vdd"]
+
+    def one(seed):
+        sub = folder / f"seed{seed:02d}"
+        sub.mkdir(exist_ok=True)
+        (sub / ".spiceinit").write_text(f"set num_threads=1\nosdi {BSIMCMG}\n")
+        deck = localise(dac_deck(list(draws[seed])), corner)
+        (sub / "fine_dac_tb.sp").write_text(deck)
+        log = sub / "fine_dac_tb.log"
+        with open(log, "w") as out:
+            subprocess.run(["ngspice", "-b", "fine_dac_tb.sp"], cwd=sub, stdout=out, stderr=subprocess.STDOUT)
+        charge = {}
+        for level in (0, 1):
+            for gate in ("1", "0"):
+                path = sub / f"dac_charge_{level}-{gate}.txt"
+                values = re.findall(r"=\s*([-+0-9.eE]+)", path.read_text())
+                if len(values) != len(devices):
+                    raise RuntimeError(f"seed {seed}: {len(values)} charges of {len(devices)}; see {log}")
+                charge[(level, gate)] = np.array([float(value) for value in values])
+        on = charge[(1, "1")] - charge[(1, "0")]
+        off = charge[(0, "1")] - charge[(0, "0")]
+        return on - off
+
+    with ThreadPoolExecutor(3) as pool:
+        weights = list(pool.map(one, range(SEEDS + 1)))
+    bits = np.array([bit for _, bit, _, _ in devices])
+    nominal = weights[0]
+    lsb = float(np.sum(nominal) / TOP)
+    boundaries = [(2 ** bit - 1, 2 ** bit) for bit in range(1, BITS)] + [(95, 96), (47, 48), (111, 112)]
+    worst, rows = None, []
+    for seed in range(1, SEEDS + 1):
+        per_bit = np.array([np.sum(weights[seed][bits == bit]) for bit in range(BITS)])
+        charge = np.array([np.sum(per_bit[[(code >> bit) & 1 == 1 for bit in range(BITS)]]) for code in range(TOP + 1)])
+        steps = np.diff(charge) / lsb
+        boundary_steps = {f"{low}/{high}": float(steps[low]) for low, high in boundaries}
+        rows.append({"seed": seed, "min_step_lsb": float(np.min(steps)), "max_step_lsb": float(np.max(steps)),
+                     "boundary_steps_lsb": boundary_steps})
+        smallest = min(boundary_steps.items(), key=lambda item: item[1])
+        if worst is None or smallest[1] < worst[2]:
+            worst = (seed, smallest[0], smallest[1])
+    return {"lsb_charge_fc": lsb * 1e15, "seeds": rows,
+            "worst_boundary_step_lsb": worst[2], "worst_seed": worst[0], "worst_boundary": worst[1],
+            "min_step_any_lsb": min(row["min_step_lsb"] for row in rows),
+            "max_step_any_lsb": max(row["max_step_lsb"] for row in rows)}
+
+
+def summary(sweep):
+    figures = {}
+    for edge in ("rise", "fall"):
+        delay = np.array(sweep[f"{edge}_delay_ps"])
+        steps = np.diff(delay)
+        figures[edge] = {"span_ps": float(delay[-1] - delay[0]), "largest_step_ps": float(steps.max()),
+                         "smallest_step_ps": float(steps.min()), "negative_steps": int(np.sum(steps < 0)),
+                         "step_ratio": float(steps.max() / steps.min()) if steps.min() > 0 else None}
+    return figures
+
+
+def run(corner, parts):
+    RUNS.mkdir(parents=True, exist_ok=True)
+    result_path = RUNS / f"results_{corner}.json"
+    result = json.loads(result_path.read_text()) if result_path.is_file() else {}
+    result.update({"corner": corner, **{key: CORNERS[corner][key] for key in ("vdd", "temp", "scale")}})
+    if "sweep" in parts:
+        result["sweep"] = sweep_figures(corner)
+        result["summary"] = summary(result["sweep"])
+    if "step" in parts:
+        rows = step_figures(corner, result["sweep"])
+        result["steps"] = rows
+        result["step_worst_error_after_ps"] = max(row["worst_error_after_ps"] for row in rows)
+        result["step_worst_overshoot_ps"] = max(row["worst_overshoot_ps"] for row in rows)
+    if "dac" in parts:
+        result["dac"] = dac_figures(corner)
+    result_path.write_text(json.dumps(result, indent=1))
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", choices=sorted(CORNERS), help="simulate at this corner")
+    parser.add_argument("--parts", default="sweep,step,dac")
+    parser.add_argument("--reuse", action="store_true", help="measure the waveforms of an unchanged deck again")
+    arguments = parser.parse_args()
+    global REUSE
+    REUSE = arguments.reuse
+    write_decks()
+    if arguments.run:
+        result = run(arguments.run, arguments.parts.split(","))
+        print(json.dumps({key: value for key, value in result.items() if key in ("summary", "step_worst_error_after_ps",
+                                                                               "step_worst_overshoot_ps")}, indent=1))
+        if "sweep" in result:
+            print("distortion_ps =", round(min(result["sweep"]["distortion_ps"]), 2), round(max(result["sweep"]["distortion_ps"]), 2))
+        if "dac" in result:
+            print("dac worst boundary step (LSB) =", round(result["dac"]["worst_boundary_step_lsb"], 3),
+                  result["dac"]["worst_boundary"])
+
+
+if __name__ == "__main__":
+    main()
