@@ -1,21 +1,21 @@
 * ------------------------------------------------------------------
-* fine_stage.sp   inverter with both legs starved
+* fine_stage.sp   starved inverter with split rise and fall legs
 * ------------------------------------------------------------------
-* Both starving devices take the same bias node, which sits near vdd/2
-* between the reference diodes. The varactor banks on out set how much
-* charge each leg must move.
+* pbias starves the rising output edge and nbias the falling one
 
-.subckt fine_stage in bias out vdd vss
+.subckt fine_stage in pbias nbias out vdd vss
 
 * pull-up leg
-* 7 fins: seven times the reference diode, sets the span of each code
-Npstarve  up   bias   vdd  vdd  pmos_lvt nfin=7 asej={7*sd_area} adej={7*sd_area} psej={7*sd_perim} pdej={7*sd_perim}
-* 2 fins: light load on the bank node, still far stronger than the starving device
+* 2 fins: twice the 1-fin bias diode, so the code DAC runs at half the stage current
+Npstarve  up   pbias  vdd  vdd  pmos_lvt nfin=2 asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
+* 2 fins: drop small against the starving device, so the code sets most of the edge
 Npcore    out  in     up   vdd  pmos_lvt nfin=2 asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
 
 * pull-down leg
+* 2 fins: matches the pull-up core, so both edges load the previous stage alike
 Nncore    out  in     dn   vss  nmos_lvt nfin=2 asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
-Nnstarve  dn   bias   vss  vss  nmos_lvt nfin=7 asej={7*sd_area} adej={7*sd_area} psej={7*sd_perim} pdej={7*sd_perim}
+* 2 fins: twice the 1-fin bias diode, as on the pull-up side
+Nnstarve  dn   nbias  vss  vss  nmos_lvt nfin=2 asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
 
 * wire loads
 Cw_up     up   vss  {0.15f*cap_scale*wire_scale}
