@@ -37,8 +37,9 @@ def table_settings():
     for coarse in (TABLE_COARSE - 1, TABLE_COARSE + 1):
         settings.append((0, coarse, 64, 64))
         parents.append(middle)
-    settings.append((0, TABLE_COARSE, 0, 127))
-    parents.append(0)
+    # A wider cross collapses the shorter tile phase at ss
+    settings.append((0, TABLE_COARSE, 48, 80))
+    parents.append(middle)
     return settings, parents
 
 

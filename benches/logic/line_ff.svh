@@ -4,31 +4,31 @@
 // line_ff.svh   fitted line law at the ff corner
 // ----------------------------------------------------------------------------
 
-localparam real FF_RISE_BASE0       =   191.1387;   // ps, pol 0, coarse 0, code 0
-localparam real FF_RISE_BASE1       =   199.0893;   // ps, pol 1
-localparam real FF_RISE_COARSE_STEP =    12.8683;   // ps, rms 0.01 ps
-localparam real FF_RISE_POLE        = -5000.0000;   // codes
-localparam real FF_RISE_SCALE       = 15931657.3877;   // ps codes, rms 0.26 ps, span 78.9 ps, steps 0.64 to 0.61 ps
-localparam real FF_FALL_BASE0       =   192.7112;   // ps, pol 0, coarse 0, code 0
-localparam real FF_FALL_BASE1       =   198.3629;   // ps, pol 1
+localparam real FF_RISE_BASE0       =   223.7475;   // ps, pol 0, coarse 0, code 0
+localparam real FF_RISE_BASE1       =   231.7989;   // ps, pol 1
+localparam real FF_RISE_COARSE_STEP =    12.8690;   // ps, rms 0.01 ps
+localparam real FF_RISE_POLE        =   263.5000;   // codes
+localparam real FF_RISE_SCALE       = 15737.0504;   // ps codes, rms 0.13 ps, span 55.6 ps, steps 0.23 to 0.84 ps
+localparam real FF_FALL_BASE0       =   226.0462;   // ps, pol 0, coarse 0, code 0
+localparam real FF_FALL_BASE1       =   231.6195;   // ps, pol 1
 localparam real FF_FALL_COARSE_STEP =    12.8684;   // ps, rms 0.02 ps
-localparam real FF_FALL_POLE        = -5000.0000;   // codes
-localparam real FF_FALL_SCALE       = 15917990.4242;   // ps codes, rms 0.33 ps, span 78.9 ps, steps 0.64 to 0.61 ps
+localparam real FF_FALL_POLE        =   263.3000;   // codes
+localparam real FF_FALL_SCALE       = 15813.2604;   // ps codes, rms 0.12 ps, span 56.0 ps, steps 0.23 to 0.84 ps
 
 // points: pol coarse rise fall rise_delay_ps fall_delay_ps
-//   0  8  64  64   334.344   335.876
-//   0  8  32  32   314.837   316.576
-//   0  8  16  16   304.696   306.325
-//   0  8   0   0   294.853   296.569
-//   0  8  96  96   354.803   356.557
-//   0  8 112 112   364.719   366.393
-//   0  8 127 127   373.399   374.948
-//   0  6  64  64   308.616   310.174
-//   0  4  64  64   282.883   284.431
-//   0  2  64  64   257.151   258.680
-//   0 10  64  64   360.094   361.615
-//   0 12  64  64   385.830   387.365
-//   0 14  64  64   411.557   413.085
-//   0 16  64  64   437.311   438.867
-//   1  8  64  64   342.314   341.545
-//   1 12  64  64   393.770   393.019
+//   0  8  64  64   345.847   348.259
+//   0  8  32  32   334.968   337.236
+//   0  8  16  16   330.691   332.927
+//   0  8   0   0   326.986   329.200
+//   0  8  96  96   361.320   363.736
+//   0  8 112 112   370.970   373.470
+//   0  8 127 127   382.357   384.996
+//   0  6  64  64   320.123   322.564
+//   0  4  64  64   294.388   296.810
+//   0  2  64  64   268.646   271.070
+//   0 10  64  64   371.596   374.006
+//   0 12  64  64   397.331   399.756
+//   0 14  64  64   423.081   425.467
+//   0 16  64  64   448.810   451.253
+//   1  8  64  64   353.920   353.857
+//   1 12  64  64   405.376   405.322
