@@ -12,8 +12,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np  # noqa: E402
-
 from lubin import deck, measure, model, path  # noqa: E402
 
 FREQUENCY = 5.0e9
@@ -21,7 +19,7 @@ DUTY      = 0.45
 CYCLES    = 320
 EARLY_PS  = 20.0
 MAXSTEP   = 1e-12       # s; 0.5 ps moved the open-loop delay by 0.3 ps and doubled the time
-LANDING   = 5           # controller edge that takes the last preset code (CODE_COARSE)
+LANDING   = 5           # controller edge that takes CODE_COARSE in the model
 
 # Sparse table: fine codes at the middle coarse code, its two neighbours, and
 # one crossed setting that separates each code's pull on the other edge.
@@ -68,46 +66,41 @@ def loop_deck(corner, stop):
     ])
 
 
-def measured_from(start):
-    """Two controller cycles after the preset codes land, so the preset jumps are left out.
-
-    The preset moves the coarse code by several units at once, which can swallow a pulse; that is
-    the start of the run, not part of its settling.
-    """
-    return start + model.first_control_edge(FREQUENCY, DUTY) - model.START + 6 * 8 / FREQUENCY
-
-
-def codes_time(start):
-    """When the last preset code leaves the controller's output cells."""
-    ctl_period = 8 / FREQUENCY
+def expected_landing(start):
+    """When the coarse preset leaves the controller's output cells, with the model's divider phase."""
     first_edge = start + model.first_control_edge(FREQUENCY, DUTY) - model.START
-    return first_edge + LANDING * ctl_period + deck.COSIM_DELAY + deck.OUTPUT_EDGE
+    return first_edge + LANDING * 8 / FREQUENCY + deck.COSIM_DELAY + deck.OUTPUT_EDGE
 
 
-def check_preset_landed(data, vdd, preset, start):
-    """The code pins must hold the preset a quarter controller period after it lands."""
-    moment = codes_time(start) + 2 / FREQUENCY
-    index = int(np.searchsorted(data.time, moment))
-    level = {node: int(data[node][index] > vdd / 2)
-             for node in ("pol", *deck.bus("coarse", deck.COARSE_UNITS),
-                          *deck.bus("rise", deck.FINE_BITS), *deck.bus("fall", deck.FINE_BITS))}
-    seen = {"pol": level["pol"],
-            "coarse": sum(level[node] for node in deck.bus("coarse", deck.COARSE_UNITS)),
-            "rise": sum(level[f"rise{bit}"] << bit for bit in range(deck.FINE_BITS)),
-            "fall": sum(level[f"fall{bit}"] << bit for bit in range(deck.FINE_BITS))}
-    wanted = {key: preset[key] for key in seen}
-    if seen != wanted:
-        raise RuntimeError(f"preset codes not in place at {moment * 1e9:.3f} ns: {seen} against {wanted}")
+def measured_from(start):
+    """Start of the measured cycles when the preset lands as the model's divider takes it."""
+    return expected_landing(start) + 2 * 8 / FREQUENCY
 
 
-def figures(time_axis, ref, tile, vdd, start, launch_delay):
-    result = measure.loop_figures(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=measured_from(start))
-    table = measure.cycle_table(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=measured_from(start))
+def landed_codes(data, vdd, preset):
+    """When the transistor deck's code pins first hold the preset.
+
+    The TSPC divider starts at any of its phases, so the preset can land a controller cycle
+    later than the model's divider would take it.
+    """
+    nodes = ("pol", *deck.bus("coarse", deck.COARSE_UNITS), *deck.bus("rise", deck.FINE_BITS),
+             *deck.bus("fall", deck.FINE_BITS))
+    wanted = {key: preset[key] for key in ("pol", "coarse", "rise", "fall")}
+    return measure.codes_reached(data.time, {node: data[node] for node in nodes}, vdd, wanted)
+
+
+def figures(time_axis, ref, tile, vdd, landing, launch_delay):
+    # Measured from two controller cycles after the preset lands, because the preset moves the
+    # coarse code by several units at once and can swallow a pulse; cycle numbers still count
+    # from the first reference edge
+    start = landing + measured_from(0.0) - expected_landing(0.0)
+    result = measure.loop_figures(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=start)
+    table = measure.cycle_table(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=start)
     result["initial_skew_ps"] = float(table["rise_skew"][0] * 1e12)
 
     # Settling counted from the cycle at which the preset step lands
     ref_rises = measure.crossings(time_axis, ref, vdd / 2, "rise", "reference")
-    result["landing_cycle"] = measure.landing_cycle(ref_rises, codes_time(start), launch_delay,
+    result["landing_cycle"] = measure.landing_cycle(ref_rises, landing, launch_delay,
                                                     table["rise_skew"][0])
     result["settle_from_step"] = measure.settle_from(result["settle_cycles"], result["landing_cycle"])
     return result
@@ -138,13 +131,13 @@ def main():
     def run_model():
         started = time.monotonic()
         waves = model.run_model(params, corner.name, FREQUENCY, DUTY, CYCLES, preset, corner.folder / "model")
-        return figures(*waves, corner.vdd, model.START, launch_delay), time.monotonic() - started
+        return figures(*waves, corner.vdd, expected_landing(model.START), launch_delay), time.monotonic() - started
 
     def run_transistors():
         started = time.monotonic()
         data = path.run_ngspice(loop_deck(corner, stop), folder, "loop", stop)
-        check_preset_landed(data, corner.vdd, preset, path.START)
-        result = figures(data.time, data["ref"], data["tile"], corner.vdd, path.START, launch_delay)
+        landing = landed_codes(data, corner.vdd, preset)
+        result = figures(data.time, data["ref"], data["tile"], corner.vdd, landing, launch_delay)
         return result, time.monotonic() - started
 
     with ThreadPoolExecutor(2) as pool:

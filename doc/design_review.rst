@@ -33,8 +33,8 @@ that will add it while that part is not built.
        first reversal, one a cycle until its second, then one every second
        cycle, never faster again until lock is lost.
      - Rows lock_tt, lock and model_agreement (loop bench, every corner).
-       Verilator test tests/rtl of the gear settling 20 ps at 0.5 and
-       1.0 ps steps.
+       Logic-bench cases settle_0p23ps_1_over_i, settle_0p5ps, settle_1p0ps
+       and settle_1p15ps_1_over_i (row logic_bench).
    * - DR2
      - ff, 3.2 GHz, 55 % input, inverting polarity: the fall code has to sit
        31.25 ps plus distortion above the rise code, pins at its top, and
@@ -44,15 +44,15 @@ that will add it while that part is not built.
        and two steps, and two coarse steps plus two steps (7-bit codes).
        Hand-off when either code reaches an end, both codes shift.
      - Rows duty_capture_low and duty_capture_high (line bench, not built
-       yet) and duty_55 (model bench, not built yet).
+       yet) and duty_55 (model bench, both polarities forced in turn).
    * - DR3
      - ff, 12 ps coarse step, 12.5 ps rise span: two adjacent lock points
        are both reachable for about 4 % of insertion delays, so the counted
        step is wrong.
      - high
      - Fine span of at least two coarse steps plus two fine steps.
-     - Logic-bench cases counting the step over one coarse step (logic
-       bench, built with the search).
+     - Logic-bench cases count_low_ratio and count_high_ratio, five
+       insertion delays over one coarse step each (row logic_bench).
    * - DR4
      - ff, 3.2 GHz, 45 % input, 172 ps inner span: one polarity's late window
        exceeds the span, every probe reads late and out_of_range rises.
@@ -60,7 +60,8 @@ that will add it while that part is not built.
      - Inner span at ff of at least 184 ps and under 200 ps. The search
        repeats in the other polarity before out_of_range.
      - Rows lock_range_3g2 and lock_range_5g0 (line bench, not built yet);
-       a logic-bench case at the worst window (built with the search).
+       logic-bench cases late_window_* with distortion of both signs and
+       late_window_over_all_probes (row logic_bench).
    * - DR5
      - ss, 45 % input, reload from an inverting 3.2 GHz entry to a 5.0 GHz
        entry of the other polarity: the select flips before the fall offset
@@ -68,8 +69,10 @@ that will add it while that part is not built.
      - high
      - A reload that changes pol walks fall to rise, flips pol, walks the
        coarse code, then walks fall to its stored value.
-     - Row glitch_free (line bench, not built yet); runt count in the
-       model's DVFS sequence (model bench, not built yet).
+     - Row glitch_free (line bench, not built yet). Logic-bench case
+       reload_flips_pol with a runt watch (row logic_bench, and the planted
+       fault logic_early_pol_flip). Runt count of the model's DVFS sequence
+       (model bench).
    * - DR6
      - A point or mode change keeps lock set, so codes in transit overwrite
        the new entry, relock takes over 600 cycles and loss_of_lock latches.
@@ -77,15 +80,18 @@ that will add it while that part is not built.
      - A point or mode change clears lock and suspends stores and
        loss-of-lock counting. An empty entry runs the search under
        tile_hold. Entries are written only when lock rises.
-     - Logic-bench cases and the relock row (built with the code table).
+     - Logic-bench cases first_visit, return_visit, mode_change_while_locked,
+       fallback_round_trip and mode_change_during_reload (row logic_bench),
+       and the relock row (model bench).
    * - DR7
      - ff, locked at 5.0 GHz: a restart replays the search and the first
        probe cuts a tile phase to under 6 ps.
      - high
      - tile_hold is asserted from reset or restart until the first lock
        after a search, and only the search makes multi-unit jumps.
-     - Logic-bench check of tile_hold during probes (built with the
-       search). tile_hold from reset is in tests/rtl.
+     - Every logic-bench case checks that a coarse move of more than one
+       unit happens only under tile_hold, and restart_while_locked and
+       restart_during_search restart a running loop (row logic_bench).
    * - DR8
      - ss, 5.0 GHz, 1.5 ps steps: half a step on each edge, both detectors
        and a toggle beating against the window give 3.5 to 4 ps of duty
@@ -110,7 +116,8 @@ that will add it while that part is not built.
      - medium
      - After a reload from a valid entry, lock on the first reversal of each
        code.
-     - Row relock at every corner (model bench, built with the code table).
+     - Row relock at every corner (model bench) and the logic-bench case
+       relock_longest_walk (row logic_bench).
    * - DR11
      - The loop bench rebuilt full tables and ran a 25-minute deck in one
        job, and tt came to about 190 minutes of CI.
@@ -124,8 +131,9 @@ that will add it while that part is not built.
        about 700 cells.
      - low
      - Power budget 1.08 mW, controller budget 800 cells.
-     - Row power at tt (power bench, not built yet); cell count from the
-       flow bench (not built yet).
+     - Row power at tt (power bench, not built yet). make synth gives
+       2,052 cells for the calibrating controller, over the 800 of the
+       budget. The count stands on the pending list.
 
 2 Cases from the second review
 ==============================
@@ -153,8 +161,11 @@ the case is on the pending list until that part and its test exist.
        goes on to the next transition, which has the other polarity.
        out_of_range is raised only when that fails too. The logic bench
        tests lock points at both line ends.
-     - Not built yet (the search comes with the next controller release).
-       Listed as search_next_transition.
+     - Built in lubin_ctrl. Logic-bench cases lock_point_low_end and
+       lock_point_high_end lock at both line ends. Those cases find a lock
+       point of the starting polarity without the detour, so the
+       next-transition path itself is not reached by any logic-bench case,
+       which is listed.
    * - R2
      - A first lock in the fallback mode writes a valid entry whose fall
        field keeps its reset value, and a later double-edge reload walks the
@@ -162,7 +173,8 @@ the case is on the pending list until that part and its test exist.
      - The fall code is stored as an offset from the rise code, with its own
        valid bit that is cleared when the stored pol changes. Without a valid
        offset, fall starts at the rise code.
-     - Not built yet (code table). Listed as table_fall_offset.
+     - Built in lubin_table. Logic-bench cases fallback_then_double_edge
+       and fallback_low_end_then_double (row logic_bench).
    * - R3
      - A coarse control that changes while its unit input is high makes the
        return NAND pulse low for about two NAND delays, a runt on the live
@@ -187,7 +199,9 @@ the case is on the pending list until that part and its test exist.
        once the new reference and dvfs_point are stable, suspends tracking,
        lock and stores, and reloads on release. The logic bench tests both
        orders.
-     - Not built yet (DVFS points). Listed as dvfs_freeze.
+     - Built, with a two-flop synchronizer on freeze and dvfs_point.
+       Logic-bench cases point_before_frequency and frequency_before_point
+       (row logic_bench). The model's DVFS sequence uses freeze.
    * - R5
      - With the lock point between fine codes 63 and 64, all seven bits
        switch at each toggle. A top bit 20 ps late briefly reads 0 or 127
@@ -196,8 +210,127 @@ the case is on the pending list until that part and its test exist.
      - Retime the fine bits in matched flops beside the line, clocked while
        the edge that they control is outside it, and apply the remaining
        bit skew in the loop bench with a lock point at 63/64.
-     - Still open. The case holds on transistors even with the bridges'
-       aligned bits: the tt loop run shows single-cycle skew spikes of
-       -6.7 ps (moving 62 to 66) and -4.4 ps (63 to 64), and the second one
-       sets the settling figure. The retiming flops do not fit the first
-       loop's instance budget. Listed as fine_bit_retiming.
+     - Still open. The spikes come from the DAC itself (F3), not from bit
+       skew. A fine line with latched codes and varactor banks was built
+       and measured, but each code loaded the other edge and it was not
+       kept. Listed with F2 to F4 as fine_line_repair.
+
+3 Review of the first loop
+==========================
+
+The first closed loop was read as a design review, netlists, controller and
+the waveforms of one whole sign-off run. The table below gives each finding
+in short, what the project did, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - F1
+     - One coarse step is 53/70/47 fine codes near code 0 and 20/29/17 near
+       code 127 (tt/ss/ff), so a hand-off by one counted step jumps the
+       phase by up to 15 ps. At ff the preset put fall at 0 and the first
+       cycle handed off, which made the 226-cycle miss.
+     - Four counts (each code at each end), seeded by the search and
+       corrected after each hand-off. Presets keep a coarse step from both
+       ends where the span allows it, and an early start keeps at least
+       eight codes from the low end.
+     - Logic-bench case handoffs_both_ends with the measured 1/I law (row
+       logic_bench); rows lock and model_agreement at every corner.
+   * - F2
+     - Delay goes as 1/(a - code), so the step varies fourfold along the
+       code (0.28 to 1.09 ps at tt, 0.28 to 1.15 ps at ss).
+     - A varactor fine line was built and measured (steps 0.33 to 0.72 ps,
+       at most 2.08 to 1), but each code loaded the other edge by 42 to
+       58 % of its own span and it was not kept.
+     - Open, on the pending list as fine_line_repair. The controller's
+       four counts carry the hand-off meanwhile.
+   * - F3
+     - Idle DAC legs dump charge into the bias nodes at large carries:
+       -4.0, -10.9 and -6.2 ps of skew at ss across 63/64.
+     - Not fixed in the starved line. The varactor line had no bias node,
+       but its code lines kicked edges by up to 13.4 ps in the first cycle.
+     - Open, as fine_line_repair. The dither row holds at every corner in
+       the loop bench.
+   * - F4
+     - DAC legs in weak inversion, so 15 mV of threshold mismatch can make
+       the 63/64 step negative.
+     - The varactor line's DC mismatch run gave every step positive (0.66
+       to 1.40 LSB over 20 seeds), but that line was not kept.
+     - Open, as fine_line_repair.
+   * - F5
+     - The detectors' offset follows the tile edge rate, and block
+       testbenches and the loop deck loaded the tile differently.
+     - Identical first stages for ref and tile are part of the detector
+       work that follows. Every bench loads the tile with 40 fF times
+       cap_scale.
+     - Detector testbench and fall_offset row (mismatch bench, not built
+       yet).
+   * - F6
+     - Model agreement was counted from cycle 0, which hid misses of 22.9
+       and 24.9 % at ss and ff.
+     - The loop bench counts settling in both runs from the cycle at which
+       the preset step lands (known-answer test in tests/test_measure.py).
+       The model gained a cross term and a law from the measured codes.
+     - Row model_agreement at every corner.
+   * - F7
+     - 7 mV of supply moves the edge 8.6 ps at tt, about 20 one-way moves,
+       while loss_of_lock tripped after 8.
+     - loss_of_lock counts one-way moves since the last reversal, restarts
+       at a hand-off and trips at 16.
+     - Logic-bench cases drift_and_step_1_over_i and drift_and_step_1ps
+       (row logic_bench).
+
+4 Review of the revised plan
+============================
+
+The revised plan was read once more for faults between its parts. The table
+below gives each case and where it is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - V1
+     - ss, steps from 0.33 to 0.66 ps and one count of 40: hand-offs land
+       4.3 to 4.8 ps off and loss_of_lock latches.
+     - Four counts, corrected after each hand-off at that end, and
+       loss_of_lock restarts at a hand-off.
+     - Logic-bench case handoffs_both_ends, three hand-offs up and five
+       down on the ss 1/I law, each within two steps (row logic_bench).
+   * - V2
+     - At a hand-off the coarse unit takes its control at its low phase but
+       the fine codes change at once, so one tile cycle can be 20 ps short.
+     - Codes retimed at the line. The varactor line latched its codes at
+       its input, which still left edges in the coarse return path exposed,
+       and it was not kept.
+     - Open, as fine_line_repair, and the hand-off runs of the line bench
+       (not built yet).
+   * - V3
+     - The old reload order took 31 controller cycles in the worst case.
+     - The coarse walk starts in the reload's first cycle with the fine
+       walks beside it, 25 cycles at most.
+     - Logic-bench case relock_longest_walk (row logic_bench) and the
+       relock row (model bench).
+   * - V4
+     - A fallback entry reloaded in the double-edge mode with a fall code
+       that cannot reach its place raises out_of_range inside the range.
+     - An entry without a valid fall offset counts as empty in the
+       double-edge mode and is searched.
+     - Logic-bench case fallback_low_end_then_double (row logic_bench).
+   * - V5
+     - A 1 % supply ramp is 19 one-way moves at 0.45 ps, and the old rule
+       latched loss_of_lock after 3.6 ps of drift.
+     - Count since the last reversal, restart at a hand-off, trip at 16.
+     - Logic-bench drift and step cases (row logic_bench). Tripping after
+       eight moves instead of sixteen is not caught by them, because at
+       10 ps over 400 ns the loop reverses often and long one-way runs never
+       build up. That gap is listed.

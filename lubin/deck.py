@@ -289,14 +289,17 @@ class Stimulus:
 
 def preset_stimulus(preset, first_edge, ctl_period) -> Stimulus:
     # Reset covers edges 0 and 1. CODE_FINE is held over edges 2 to 4, so it
-    # lands however long the reset synchronizer is, and the coarse code follows
-    # at edge 5. The step counts come last because they move no code.
+    # lands however long the reset synchronizer is, the coarse code follows
+    # at edge 5, and the step counts, which move no code, come last. Each
+    # later write is held over two edges, because the TSPC divider of the
+    # transistor deck starts at any of its eight phases and its edges can sit
+    # up to a period off the ones assumed here.
     stimulus = Stimulus(first_edge, ctl_period).at(1.5, rst_n=1)
     writes = register_words(preset)
     address, data = writes[0]
     stimulus.write(2, address, data, last=4)
-    for edge, (address, data) in enumerate(writes[1:], start=5):
-        stimulus.write(edge, address, data)
+    for edge, (address, data) in zip(range(5, 11, 2), writes[1:]):
+        stimulus.write(edge, address, data, last=edge + 1)
     return stimulus
 
 

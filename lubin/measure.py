@@ -251,6 +251,35 @@ def loop_figures(time, ref, tile, vdd, period, window: int = WINDOW,
     }
 
 
+def codes_reached(time, pins: dict, vdd, wanted: dict) -> float:
+    """First time at which the code pins decode to wanted (pol, coarse, rise, fall).
+
+    pins maps pol, coarse0.., rise0.. and fall0.. to their waveforms; coarse is a thermometer
+    and the fine codes are binary, least significant bit first.
+    """
+    vdd = _positive(vdd, "vdd")
+    time = np.asarray(time, dtype=float)
+    groups = {"pol": ["pol"]}
+    for name in ("coarse", "rise", "fall"):
+        groups[name] = sorted((key for key in pins if key.startswith(name) and key[len(name):].isdigit()),
+                              key=lambda key: int(key[len(name):]))
+    if set(wanted) != set(groups):
+        raise ValueError(f"wanted codes must name {sorted(groups)}, got {sorted(wanted)}")
+    match = np.ones(time.size, dtype=bool)
+    for name, keys in groups.items():
+        if not keys or any(key not in pins for key in keys):
+            raise ValueError(f"no {name} pins")
+        levels = [(_waveform(time, pins[key], key)[1] > vdd / 2).astype(int) for key in keys]
+        if name == "coarse":
+            value = np.sum(levels, axis=0)
+        else:
+            value = sum(level << bit for bit, level in enumerate(levels))
+        match &= value == int(wanted[name])
+    if not match.any():
+        raise ValueError(f"the code pins never hold {wanted}")
+    return float(time[int(np.argmax(match))])
+
+
 def landing_cycle(ref_rises, codes_time, launch_delay, skew: float = 0.0) -> int:
     """First reference cycle whose tile rising edge was launched after the codes changed.
 

@@ -104,11 +104,21 @@ def test_preset_vectors_write_each_register_once_reset_is_over():
     assert all(len(row) == 26 for row in rows)
 
     words = deck.register_words(PRESET)
-    assert [state(edge)[0] for edge in range(9)] == [0, 0, 1, 1, 1, 1, 1, 1, 1]
+    assert [state(edge)[0] for edge in range(12)] == [0, 0] + [1] * 10
     assert [state(edge)[1:4] for edge in (2, 3, 4)] == [(1, *words[0])] * 3
-    assert [state(edge)[1:4] for edge in (5, 6, 7)] == [(1, *word) for word in words[1:]]
-    assert state(8)[1] == 0
-    assert all(state(edge)[4:] == (0, 0) for edge in range(9))
+    assert [state(edge)[1:4] for edge in (5, 6)] == [(1, *words[1])] * 2
+    assert [state(edge)[1:4] for edge in (7, 8)] == [(1, *words[2])] * 2
+    assert [state(edge)[1:4] for edge in (9, 10)] == [(1, *words[3])] * 2
+    assert state(11)[1] == 0
+    assert all(state(edge)[4:] == (0, 0) for edge in range(12))
+
+    # A write stays high for at least one and a half controller periods, so
+    # it takes at least one edge whatever the divider's phase
+    write = [(float(row[0]), row[2] == "1s") for row in rows]
+    starts = [moment for (_, before), (moment, now) in zip(write, write[1:]) if now and not before]
+    ends = [moment for (_, before), (moment, now) in zip(write, write[1:]) if before and not now]
+    assert len(starts) == len(ends) == 4
+    assert all(end - start >= 1.5 * period * (1 - 1e-9) for start, end in zip(starts, ends))
 
     # Address and data never move while reg_write is high
     for before, after in zip(rows, rows[1:]):

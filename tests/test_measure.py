@@ -186,6 +186,43 @@ def test_worst_dither_both_orders():
     assert measure.worst_dither([-1.0, 1.0], [0.0, 2.5]) == 2.5
 
 
+def code_pins(time, changes):
+    # changes: (moment, pol, coarse, rise, fall); each pin holds its level from its moment on
+    pins = {}
+    names = ["pol"] + [f"coarse{bit}" for bit in range(18)] + [f"rise{bit}" for bit in range(7)] \
+        + [f"fall{bit}" for bit in range(7)]
+    for name in names:
+        pins[name] = np.zeros(time.size)
+    for moment, pol, coarse, rise, fall in changes:
+        after = time >= moment
+        levels = {"pol": pol}
+        levels.update({f"coarse{bit}": int(bit < coarse) for bit in range(18)})
+        levels.update({f"rise{bit}": (rise >> bit) & 1 for bit in range(7)})
+        levels.update({f"fall{bit}": (fall >> bit) & 1 for bit in range(7)})
+        for name, level in levels.items():
+            pins[name][after] = VDD * level
+    return pins
+
+
+def test_codes_reached_known_answer():
+    time = np.arange(0, 20e-9, 10 * PS)
+    pins = code_pins(time, [(0, 0, 8, 64, 64), (7.2e-9, 0, 8, 51, 47), (8.8e-9, 0, 11, 51, 47),
+                            (10.4e-9, 0, 11, 55, 51)])
+    wanted = {"pol": 0, "coarse": 11, "rise": 51, "fall": 47}
+    assert measure.codes_reached(time, pins, VDD, wanted) == pytest.approx(8.8e-9, abs=20 * PS)
+    # A swapped fine pair, or the coarse code alone, is not the preset
+    assert measure.codes_reached(time, pins, VDD, {**wanted, "rise": 55, "fall": 51}) \
+        == pytest.approx(10.4e-9, abs=20 * PS)
+    with pytest.raises(ValueError):
+        measure.codes_reached(time, pins, VDD, {**wanted, "rise": 47, "fall": 51})
+    with pytest.raises(ValueError):
+        measure.codes_reached(time, pins, VDD, {"coarse": 11, "rise": 51, "fall": 47})
+    del pins["rise3"]
+    with pytest.raises(ValueError):
+        measure.codes_reached(time, {key: value for key, value in pins.items() if key != "pol"},
+                              VDD, wanted)
+
+
 def test_landing_cycle_known_answer():
     # Edges every 200 ps from 50 ps; codes change at 4.95 ns and the path is
     # 460 ps long, so the first edge launched after them is paired with the
