@@ -16,23 +16,28 @@ import numpy as np  # noqa: E402
 
 from lubin import deck, measure, model, path  # noqa: E402
 
-# Sparse table at 5.0 GHz: five matched fine codes, one crossed setting for
-# the pull of the other code, one coarse step and the other polarity. Each
-# setting is unwrapped next to the first, which every other one lies within
-# 100 ps of at every corner.
+# Sparse table at 5.0 GHz in four runs: four matched fine codes, one crossed
+# setting for the pull of the other code, one coarse step and the other
+# polarity. The settings that change only the fine codes share one run.
+# Each setting is unwrapped next to the first, which every other one lies
+# within 100 ps of at every corner.
 TABLE_FREQUENCY = 5.0e9
 TABLE_DUTY      = 0.5
-TABLE_CYCLES    = 10        # the varactor line still drifts 0.5 ps a cycle at ss after 8
-TABLE_SETTINGS  = [(0, 8, 64, 64), (0, 8, 0, 0), (0, 8, 32, 32), (0, 8, 96, 96),
-                   (0, 8, 127, 127), (0, 8, 0, 127), (0, 5, 64, 64), (1, 10, 64, 64)]
+TABLE_CYCLES    = 8         # from power-up
+TABLE_HOLD      = 7         # after a fine-code change, three of them measured
+TABLE_RUNS      = [[(0, 8, 48, 48)],
+                   [(0, 8, 0, 0), (0, 8, 96, 96), (0, 8, 127, 127), (0, 8, 0, 96)],
+                   [(0, 5, 48, 48)],
+                   [(1, 10, 48, 48)]]
 
 DUTY            = 0.55
 FALLBACK_DUTY   = 0.5
-RESET_CYCLES    = 1500      # a search that changes polarity locks after about 1,400
-SEARCH_CYCLES   = 1500
+RESET_CYCLES    = 1500      # a search that changes polarity locks after about 1,300
+SEARCH_CYCLES   = 1216      # the longest search, its acquisition and the window
 RELOCK_CYCLES   = 336       # the relock limit, the window and two controller cycles
 WINDOW          = 64        # settled cycles averaged, two toggles of a locked code
 MAXSTEP         = 1e-12     # s
+TOLERANCES      = "reltol=2e-3 chgtol=1e-17"
 LOOKBACK        = 1.5e-9    # s, longer than the line at every corner
 PRESET_EARLY_PS = 10.0
 
@@ -199,10 +204,10 @@ def summarize(results):
 # Bench
 # ------------------------------------------------------------------------------
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+def cpu_seconds(who=None):
+    """User and system seconds of this process and its finished ngspice runs, or of one."""
+    parts = [resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN] if who is None else [who]
+    return sum(usage.ru_utime + usage.ru_stime for usage in map(resource.getrusage, parts))
 
 
 def main():
@@ -211,9 +216,8 @@ def main():
     figures, errors, notes = {}, [], []
 
     # Sparse line table and fit
-    parents = [0] * len(TABLE_SETTINGS)
-    table = path.line_table(corner, TABLE_FREQUENCY, TABLE_DUTY, TABLE_SETTINGS, parents,
-                            cycles=TABLE_CYCLES)
+    table = model.shared_table(corner, TABLE_FREQUENCY, TABLE_DUTY, TABLE_RUNS,
+                               cycles=TABLE_CYCLES, hold=TABLE_HOLD)
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
     params = model.fit_line(table)
     (corner.folder / "line_fit.json").write_text(json.dumps(params, indent=1))
@@ -244,7 +248,7 @@ def main():
                  f"{100 * sequence.duty:g} % duty")
         data = model.run_sequence(params, title, sequence, corner.folder / name, deck.COSIM_LIBRARY,
                                   cells=cells, maxstep=MAXSTEP, extra_ps=extra,
-                                  boost=model.BOOST, tolerances=model.LOOSE)
+                                  boost=model.BOOST, tolerances=TOLERANCES)
         result = run_figures(name, data, sequence, corner.vdd)
         result.update(seconds=time.monotonic() - begun, cells=cells, extra_ps=extra)
         return result
@@ -274,6 +278,8 @@ def main():
     errors += summary_errors
 
     figures["seconds"] = time.monotonic() - started
+    figures["python_cpu_seconds"] = cpu_seconds(resource.RUSAGE_SELF)
+    figures["ngspice_cpu_seconds"] = cpu_seconds(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = cpu_seconds() - cpu_started
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

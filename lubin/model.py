@@ -5,12 +5,13 @@
 import math
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from lubin import deck, measure, ngspice, raw
+from lubin import deck, measure, ngspice, path, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE_SOURCE = ROOT / "model" / "lubin_line.va"
@@ -33,9 +34,11 @@ LOOSE        = "reltol=1e-3 chgtol=1e-17"
 MAXSTEP      = 0.5e-12      # s, also the detectors' time resolution
 LOGIC_DELAY  = 0.5e-12      # s, half of each 1 ps XSPICE delay
 START        = 50e-12       # s, reference start
+CODE_EDGE    = 10e-12       # s, code pin edges of the open-loop table
 
 KNOTS        = (0, 16, 32, 48, 64, 80, 96, 112, 127)   # fine codes of the law's curve
 
+START_FLOOR  = 8            # codes an early start keeps from the low end, two four-step moves
 EDGES = ("rise", "fall")
 SAVED = ("ref", "tile", "pol", "delay_rise", "delay_fall") + deck.FLAGS
 
@@ -284,7 +287,10 @@ def preset_codes(params: dict, freq_hz, duty, early_ps: float = 20.0, pol: int =
     """Codes that put both tile edges early_ps ahead of their ref edges.
 
     Start and lock codes keep one coarse step from both ends of either code, and the four
-    counts of fine codes per coarse step come with them.
+    counts of fine codes per coarse step come with them. Where the span holds no such pair (ss,
+    where two coarse steps and the 20 ps take more than the span), an early start keeps only
+    START_FLOOR codes from the low end, because its codes move up, away from that end, and where
+    that fails too, lock codes keep START_FLOOR codes from both ends.
     """
     period = 1e12 / deck._positive(freq_hz, "freq_hz")
     duty = deck._number(duty, "duty")
@@ -295,26 +301,33 @@ def preset_codes(params: dict, freq_hz, duty, early_ps: float = 20.0, pol: int =
     phase = lock_phase(period, duty, pol)
     codes = np.arange(FINE_TOP + 1)
     best = None
-    for coarse in range(1, COARSE_UNITS - 1):
-        found = {}
-        for edge in EDGES:
-            low, high = counts[edge][0], FINE_TOP - counts[edge][1]
-            other = codes if edge == "rise" or "rise" not in found else found["rise"][1]
-            delays = line_delay(params, edge, pol, coarse, codes, other)
-            choices = []
-            for lock in _targets(period, phase[edge], delays[low], delays[high]):
-                lock_code = _nearest(delays, lock, low, high)
-                start_code = _nearest(delays, lock - early_ps, low, high)
-                if lock_code is not None and start_code is not None:
-                    choices.append((abs(lock_code - aim), start_code, lock_code))
-            if not choices:
-                break
-            found[edge] = min(choices)
-        if len(found) < 2:
-            continue
-        score = found["rise"][0] + found["fall"][0]
-        if best is None or score < best[0]:
-            best = (score, coarse, found)
+    margins = [{edge: (*counts[edge], counts[edge][0]) for edge in EDGES},
+               {edge: (*counts[edge], START_FLOOR) for edge in EDGES},
+               {edge: (START_FLOOR, START_FLOOR, START_FLOOR) for edge in EDGES}]
+    for margin in margins:
+        for coarse in range(1, COARSE_UNITS - 1):
+            found = {}
+            for edge in EDGES:
+                low, high = margin[edge][0], FINE_TOP - margin[edge][1]
+                start_low = min(low, margin[edge][2])
+                other = codes if edge == "rise" or "rise" not in found else found["rise"][1]
+                delays = line_delay(params, edge, pol, coarse, codes, other)
+                choices = []
+                for lock in _targets(period, phase[edge], delays[low], delays[high]):
+                    lock_code = _nearest(delays, lock, low, high)
+                    start_code = _nearest(delays, lock - early_ps, start_low, high)
+                    if lock_code is not None and start_code is not None:
+                        choices.append((abs(lock_code - aim), start_code, lock_code))
+                if not choices:
+                    break
+                found[edge] = min(choices)
+            if len(found) < 2:
+                continue
+            score = found["rise"][0] + found["fall"][0]
+            if best is None or score < best[0]:
+                best = (score, coarse, found)
+        if best is not None:
+            break
     if best is None:
         raise ValueError("no coarse code puts both lock points a coarse step inside the fine span")
 
@@ -327,6 +340,107 @@ def preset_codes(params: dict, freq_hz, duty, early_ps: float = 20.0, pol: int =
             "step_fall_low": counts["fall"][0], "step_fall_high": counts["fall"][1],
             "rise": found["rise"][1], "fall": found["fall"][1],
             "rise_lock": found["rise"][2], "fall_lock": found["fall"][2]}
+
+
+# ------------------------------------------------------------------------------
+# Line table with several settings a run
+# ------------------------------------------------------------------------------
+
+def _code_sources(vdd: float, changes: list[float], settings: list) -> str:
+    """Code pins stepping through settings, each taking its codes at its change time."""
+    columns = [path.static_codes(1.0, *setting).splitlines() for setting in settings]
+    lines = []
+    for pin in range(len(columns[0])):
+        name, node, _, level = columns[0][pin].split()
+        levels = [float(column[pin].split()[3]) for column in columns]
+        if all(value == levels[0] for value in levels):
+            lines.append(f"{name} {node} 0 {vdd * levels[0]:g}")
+            continue
+        points = [(0.0, levels[0])]
+        for moment, before, after in zip(changes[1:], levels, levels[1:]):
+            if after != before:
+                points += [(moment, before), (moment + CODE_EDGE, after)]
+        text = " ".join(f"{moment:.6g} {vdd * value:g}" for moment, value in points)
+        lines.append(f"{name} {node} 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def _pulse_source(vdd: float, starts, duty: float, period: float) -> str:
+    points = [(0.0, 0.0)]
+    for begin in starts:
+        points += [(begin, 0.0), (begin + deck.REF_EDGE, vdd), (begin + duty * period, vdd),
+                   (begin + duty * period + deck.REF_EDGE, 0.0)]
+    text = " ".join(f"{moment:.6g} {level:g}" for moment, level in points)
+    return f"vref ref_source 0 pwl({text})\nrref ref_source ref {deck.REF_OHMS}"
+
+
+def shared_table(corner, frequency, duty, groups, cycles: int = 8, hold: int = 6,
+                 gap: float = 1.0e-9, workers: int = 3, step: float = 1e-12) -> dict:
+    """Open-loop delays of the analog top at code settings, several settings a run.
+
+    The first setting of each run holds for cycles periods from power-up (one more when others
+    follow), and each later one for hold periods after its codes change. Later settings may change only the fine codes, whose
+    edges in flight clear the line within hold - 3 periods. The first run holds one setting and
+    ends with an isolated pulse after a gap longer than the line, which fixes its whole number
+    of periods. Every other setting is unwrapped next to that one.
+    """
+    period = 1 / deck._positive(frequency, "frequency")
+    if not groups or any(not group for group in groups):
+        raise ValueError("every run of the table needs at least one setting")
+    if len(groups[0]) != 1:
+        # The first edges after the gap come out up to 20 ps late
+        raise ValueError("the first run of the table holds one setting")
+    if hold < 4:
+        raise ValueError(f"hold must leave three measured periods after a settling one, got {hold}")
+    for group in groups:
+        for setting in group[1:]:
+            if setting[:2] != group[0][:2]:
+                raise ValueError(f"setting {setting} changes pol or coarse inside a run")
+
+    def run(number):
+        group = groups[number]
+        starts, changes, ends = [], [0.0], []
+        begin = path.START
+        for index in range(len(group)):
+            # A first setting followed by others holds one period more, so that its
+            # measured edges come as late as in a run of its own
+            count = hold if index else cycles + (len(group) > 1)
+            if index:
+                changes.append(begin - period / 2)
+            starts += [begin + k * period for k in range(count)]
+            begin += count * period
+            ends.append(begin - period / 2)
+        stop = begin
+        ends[-1] = stop
+        if number == 0:
+            lone = begin + gap
+            starts.append(lone)
+            ends[-1] = lone - period / 2
+            stop = lone + gap
+        text = "\n".join([f"* open-loop line settings of run {number}", path.includes(corner),
+                          path.supply(corner.vdd), _pulse_source(corner.vdd, starts, duty, period),
+                          _code_sources(corner.vdd, changes, group), path.top_instance(),
+                          f"ctile tile 0 {path.TILE_LOAD}", path.transient(stop, step), ".end"])
+        data = path.run_ngspice(text, corner.folder / "line", f"run{number}", stop)
+        steady = [path.edge_delays(data, corner.vdd, setting[0], period, until=until)
+                  for setting, until in zip(group, ends)]
+        first = (path.first_delays(data, corner.vdd, group[0][0], lone - period / 2)
+                 if number == 0 else None)
+        return steady, first
+
+    with ThreadPoolExecutor(max(1, min(workers, len(groups)))) as pool:
+        runs = list(pool.map(run, range(len(groups))))
+
+    steady, first = runs[0]
+    anchor = tuple(path.unwrap(value, near, period) for value, near in zip(steady[0], first))
+    points = []
+    for group, (delays, _) in zip(groups, runs):
+        for setting, values in zip(group, delays):
+            rise, fall = (path.unwrap(value, near, period) for value, near in zip(values, anchor))
+            points.append({"pol": setting[0], "coarse": setting[1], "rise": setting[2],
+                           "fall": setting[3], "rise_delay_ps": rise * 1e12,
+                           "fall_delay_ps": fall * 1e12})
+    return {"corner": corner.name, "vdd": corner.vdd, "points": points}
 
 
 # ------------------------------------------------------------------------------

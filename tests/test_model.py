@@ -177,6 +177,26 @@ def test_preset_keeps_a_coarse_step_from_both_ends():
     assert words[deck.STEP_FALL] == (preset["step_fall_high"] << 8) | preset["step_fall_low"]
 
 
+def test_preset_starts_near_the_low_end_when_the_span_is_short():
+    # A 0.56 ps step over 127 codes against a 27 ps coarse step: lock codes
+    # keep a coarse step from both ends at coarse 8, but a start 20 ps below
+    # them cannot
+    points = []
+    for coarse in (2, 8, 14):
+        for code in CODES:
+            points.append({"pol": 0, "coarse": coarse, "rise": code, "fall": code,
+                           "rise_delay_ps": 348.5 + 27.0 * coarse + 0.56 * code,
+                           "fall_delay_ps": 342.5 + 27.2 * coarse + 0.57 * code})
+    params = model.fit_line({"corner": "ss", "vdd": 0.665, "points": points})
+    preset = model.preset_codes(params, 5e9, 0.45, early_ps=20, pol=0)
+    for edge in model.EDGES:
+        low, high = model.step_counts(params, edge)
+        assert low <= preset[f"{edge}_lock"] <= model.FINE_TOP - high
+        assert model.START_FLOOR <= preset[edge] < low
+        assert preset[f"{edge}_lock"] - preset[edge] == pytest.approx(20 / 0.565, abs=3)
+    assert preset["coarse"] == 8
+
+
 def test_preset_fails_without_lock_point():
     params = model.fit_line(table())
     for index in range(len(model.KNOTS)):
@@ -256,3 +276,29 @@ def test_run_deck_fails_on_early_end(tmp_path):
     broken = text.replace("r1 a 0 1k", "r1 a 0 1k\nq1 a b c nomodel")
     with pytest.raises(RuntimeError):
         model.run_deck(broken, tmp_path, 10e-12)
+
+
+# ------------------------------------------------------------------------------
+# Table runs with several settings
+# ------------------------------------------------------------------------------
+
+def test_code_sources_step_at_each_change():
+    text = model._code_sources(0.7, [0.0, 1e-9, 2e-9], [(0, 8, 64, 64), (0, 8, 0, 64), (0, 8, 1, 64)])
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["vrise6"] == f"vrise6 rise6 0 pwl(0 0.7 1e-09 0.7 {1e-9 + model.CODE_EDGE:.6g} 0)"
+    assert lines["vrise0"] == f"vrise0 rise0 0 pwl(0 0 2e-09 0 {2e-9 + model.CODE_EDGE:.6g} 0.7)"
+    assert lines["vfall6"] == "vfall6 fall6 0 0.7"
+    assert lines["vcoarse7"] == "vcoarse7 coarse7 0 0.7" and lines["vcoarse8"] == "vcoarse8 coarse8 0 0"
+
+
+@pytest.mark.parametrize("runs, hold", [
+    ([], 6),
+    ([[]], 6),
+    ([[(0, 8, 64, 64), (0, 9, 64, 64)]], 6),
+    ([[(0, 8, 64, 64), (1, 8, 64, 64)]], 6),
+    ([[(0, 8, 64, 64), (0, 8, 0, 0)]], 6),
+    ([[(0, 8, 64, 64)], [(0, 8, 0, 0), (0, 8, 96, 96)]], 3),
+])
+def test_shared_table_rejects_bad_runs(runs, hold, tmp_path):
+    with pytest.raises(ValueError):
+        model.shared_table(None, 5e9, 0.5, runs, hold=hold)

@@ -92,3 +92,21 @@ def test_summary_leaves_out_a_runt_count_that_failed():
     broken["dvfs_a"]["runts"] = None
     figures, _ = bench.summarize(broken)
     assert "runt_pulses" not in figures
+
+
+def test_table_settings_fit_a_starved_line():
+    # A starved rise law with the other code pulling it, as the line gives
+    def rise(pol, coarse, code, other):
+        scale = 1.2 * (258.0 - 127) ** 2
+        return 300 + 8 * pol + 18.3 * coarse + scale / (258.0 - code) - 0.154 * other
+
+    points = [{"pol": pol, "coarse": coarse, "rise": r, "fall": f,
+               "rise_delay_ps": rise(pol, coarse, r, f), "fall_delay_ps": 300 + 18.6 * coarse + 0.6 * f}
+              for run in bench.TABLE_RUNS for pol, coarse, r, f in run]
+    params = bench.model.fit_line({"corner": "tt", "vdd": 0.7, "points": points})
+    codes = list(range(128))
+    law = bench.model.line_delay(params, "rise", 0, 8, codes, 64)
+    exact = [rise(0, 8, code, 64) for code in codes]
+    assert max(abs(a - b) for a, b in zip(law, exact)) < 0.5
+    assert params["cross_rise"] == pytest.approx(-0.154, abs=0.01)
+    assert params["coarse_step_rise"] == pytest.approx(18.3, abs=0.05)
