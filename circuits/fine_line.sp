@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* fine_line.sp   22 starved stages with rise and fall code DACs
+* fine_line.sp   22 starved stages with steered rise and fall DACs
 * ------------------------------------------------------------------
 
 .subckt fine_line in rise0 rise1 rise2 rise3 rise4 rise5 rise6
@@ -100,6 +100,81 @@ Nbasefall     bias_nfall  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*
 Ndiodefall    bias_nfall  bias_nfall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
 Nmirrorfall   bias_pfall  bias_nfall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy for the pull-up bias
 Npdiodefall   bias_pfall  bias_pfall  vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
+
+* ------------------------------------------------------------------
+* Leg steering
+* ------------------------------------------------------------------
+* A leg whose bit is high is steered into a dummy diode instead of
+* being cut off. A cut-off leg drain rose to vdd and dumped its charge
+* into the bias node when the leg came back on, which moved the edges
+* by up to 4 ps for one cycle at every carry. The dummy diode matches
+* the bias diode, so the leg drain moves by tens of mV, not to vdd.
+
+* rise legs
+Nsteerrise0      steer_rise  rise0_b    leg_rise0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
+Nsteerrise1      steer_rise  rise1_b    leg_rise1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
+Nsteerrise2      steer_rise  rise2_b    leg_rise2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
+Nsteerrise3      steer_rise  rise3_b    leg_rise3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
+Nsteerrise4      steer_rise  rise4_b    leg_rise4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ fins of its switch
+Nsteerrise5      steer_rise  rise5_b    leg_rise5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ fins of its switch
+Nsteerrise6      steer_rise  rise6_b    leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its switch
+Ninvprise0       rise0_b    rise0       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnrise0       rise0_b    rise0       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvprise1       rise1_b    rise1       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnrise1       rise1_b    rise1       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvprise2       rise2_b    rise2       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnrise2       rise2_b    rise2       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvprise3       rise3_b    rise3       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnrise3       rise3_b    rise3       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvprise4       rise4_b    rise4       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnrise4       rise4_b    rise4       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvprise5       rise5_b    rise5       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnrise5       rise5_b    rise5       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvprise6       rise6_b    rise6       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnrise6       rise6_b    rise6       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ndummyrise    steer_rise  steer_rise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ same as the bias diode
+
+* fall legs
+Nsteerfall0      steer_fall  fall0_b    leg_fall0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
+Nsteerfall1      steer_fall  fall1_b    leg_fall1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
+Nsteerfall2      steer_fall  fall2_b    leg_fall2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
+Nsteerfall3      steer_fall  fall3_b    leg_fall3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
+Nsteerfall4      steer_fall  fall4_b    leg_fall4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ fins of its switch
+Nsteerfall5      steer_fall  fall5_b    leg_fall5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ fins of its switch
+Nsteerfall6      steer_fall  fall6_b    leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its switch
+Ninvpfall0       fall0_b    fall0       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnfall0       fall0_b    fall0       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvpfall1       fall1_b    fall1       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnfall1       fall1_b    fall1       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvpfall2       fall2_b    fall2       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnfall2       fall2_b    fall2       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvpfall3       fall3_b    fall3       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnfall3       fall3_b    fall3       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvpfall4       fall4_b    fall4       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnfall4       fall4_b    fall4       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvpfall5       fall5_b    fall5       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnfall5       fall5_b    fall5       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvpfall6       fall6_b    fall6       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ninvnfall6       fall6_b    fall6       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Ndummyfall    steer_fall  steer_fall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ same as the bias diode
+
+* wire loads
+Cw_steer_rise   steer_rise   vss  {0.15f*cap_scale*wire_scale}
+Cw_rise0_b       rise0_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_rise1_b       rise1_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_rise2_b       rise2_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_rise3_b       rise3_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_rise4_b       rise4_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_rise5_b       rise5_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_rise6_b       rise6_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_steer_fall   steer_fall   vss  {0.15f*cap_scale*wire_scale}
+Cw_fall0_b       fall0_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_fall1_b       fall1_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_fall2_b       fall2_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_fall3_b       fall3_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_fall4_b       fall4_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_fall5_b       fall5_b      vss  {0.15f*cap_scale*wire_scale}
+Cw_fall6_b       fall6_b      vss  {0.15f*cap_scale*wire_scale}
 
 * ------------------------------------------------------------------
 * Wire loads
