@@ -79,6 +79,7 @@ module lubin_ctrl #(
   logic [6:0]    rise_next;
   logic [6:0]    fall_next;
   logic          blank;
+  logic          blank_first;
   logic [2:0]    stuck_count;
   logic [NC-1:0] coarse_off;
 
@@ -511,13 +512,18 @@ module lubin_ctrl #(
       pol         <= 1'b0;
       rise        <= RESET_FINE;
       fall        <= RESET_FINE;
+      blank_first <= 1'b0;
       blank       <= 1'b0;
     end else begin
       coarse_code <= coarse_next;
       pol         <= pol_next;
       rise        <= rise_next;
       fall        <= fall_next;
-      blank       <= coarse_next != coarse_code || pol_next != pol;
+      // The analog word register takes its word a controller cycle before
+      // the vote, so both votes after a coarse move, a flip or a preset hold
+      // decisions made with the old codes and are ignored.
+      blank_first <= coarse_next != coarse_code || pol_next != pol || preset;
+      blank       <= blank_first || coarse_next != coarse_code || pol_next != pol || preset;
 
       // Thermometer is registered so that no control bit glitches
       for (int k = 0; k < NC; k++)
