@@ -252,10 +252,13 @@ in short, what the project did, and the test or run that covers it.
    * - F3
      - Idle DAC legs dump charge into the bias nodes at large carries:
        -4.0, -10.9 and -6.2 ps of skew at ss across 63/64.
-     - Not fixed in the starved line. The varactor line had no bias node,
-       but its code lines kicked edges by up to 13.4 ps in the first cycle.
-     - Open, as fine_line_repair. The dither row holds at every corner in
-       the loop bench.
+     - Each DAC leg is steered into a dummy diode matched to the bias
+       diode while its bit is high, so its drain no longer rises to vdd.
+       At tt with the loop's lock codes toggled open loop, the one-cycle
+       error fell from -3.8 ps to +1.4 ps.
+     - Dither row at every corner (loop bench). Code retiming and the
+       crossings 31/32, 63/64 and 95/96 in the fine line testbench remain
+       open, as fine_line_repair.
    * - F4
      - DAC legs in weak inversion, so 15 mV of threshold mismatch can make
        the 63/64 step negative.

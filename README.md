@@ -19,55 +19,82 @@ The analog blocks are hand-written SPICE subcircuits under circuits/, one block 
 |---|---|---|
 | ref_select | circuits/ref_select.sp | Glitch-free true or inverted reference. pol 0 takes the inverted path, which puts the tile clock in phase with the reference through the inverting buffer |
 | coarse_unit, coarse_line | circuits/coarse_unit.sp, circuits/coarse_line.sp | 18 NAND-NAND units with thermometer control, each control retimed by a latch that is transparent while the unit input is low |
-| fine_stage, fine_line | circuits/fine_stage.sp, circuits/fine_line.sp | 22 starved inverters, whose pull-ups and pull-downs are starved in turn by two 7-bit current DACs (rise and fall codes) |
+| fine_stage, fine_line | circuits/fine_stage.sp, circuits/fine_line.sp | 22 starved inverters, whose pull-ups and pull-downs are starved in turn by two 7-bit current DACs (rise and fall codes) with steered legs |
 | tile_buffer | circuits/tile_buffer.sp | Tapered five-stage inverter chain into 40 fF |
 | detector_clocks | circuits/detector_clocks.sp | Matched true and complement sampling clocks from ref, and a matched sense pair from the tile node |
 | sense_flop | circuits/sense_flop.sp | StrongARM sense amplifier and SR latch, disabled at its tail |
 | decision_shift | circuits/decision_shift.sp | 8-bit TSPC shift register at the reference rate and a word register on ctl_clk |
 | tspc_div8 | circuits/tspc_div8.sp | Self-starting divide-by-8, retimed to the reference falling edge |
 | lubin_edge | circuits/lubin_edge.sp | Analog top, included by the decks |
-| lubin_ctrl | rtl/lubin_ctrl.sv, rtl/lubin_gear.sv | Tracking controller with register port, under d_cosim in ngspice |
+| lubin_ctrl | rtl/lubin_ctrl.sv and the modules beside it | Calibrating controller (search, step counts, tracking, hand-off, code table, DVFS reloads) with register port, under d_cosim in ngspice |
 
 Every device carries junction geometry from circuits/junction.inc, and every local net carries a 0.15 fF wire load (1 fF on each coarse segment), scaled by cap_scale and wire_scale.
 
 ## 2 Results
 
-The first closed loop runs on transistors at all three corners. Every figure below comes from the loop bench of one whole sign-off run (`signoff run signoff/lubin_edge.toml -j 8`, started by `.ci/run` on a clean clone of commit 1bff76f, 2026-12-21, and repeated with the same figures at commit 7cac295). The loop run is the schematic (transistors, with the controller under d_cosim) at 5.0 GHz with a 45 % input, from codes preset 20 ps early, for 320 reference cycles. The model column is the behavioural loop from the same preset in the same bench. Skew, dither and duty are taken over the last 96 cycles.
+The controller now calibrates itself. After reset it holds tile_hold, searches the coarse code in both select polarities, counts the coarse step in fine codes at each end of each fine code, tracks both edges, hands the coarse code on between units, and stores the codes of each DVFS point for a reload after freeze. Its register map is in the architecture document, section 3.
+
+### 2.1 Closed loop on transistors
+
+The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. The figures below come from `signoff sim signoff/lubin_edge.toml loop --corner NAME` at commit b41c8ed on a clean clone, the three corners side by side (schematic, with the model column from the behavioural loop of the same runs).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_tt, lock: settling (cycles) | at most 224 | 213 | 222 | 226 (missed) | schematic |
-| skew (ps) | -4 to 4 | -0.12 | -1.98 | 0.95 | schematic |
-| dither (ps peak to peak) | at most 4 | 2.80 | 1.68 | 3.51 | schematic |
-| duty_45 (points) | -1.5 to 1.5 | -0.08 | 0.41 | -0.41 | schematic |
-| model_agreement (%) | at most 20 | 11.7 | 18.5 | 19.5 | model against schematic |
-| Settling in the model (cycles) | | 188 | 181 | 182 | model |
-| Skew at the first measured cycle (ps) | | -20.1 | -20.5 | -20.1 | schematic |
+| lock_tt, lock: settling from cycle 0 (cycles) | at most 224 | 164 | 293 (missed) | 178 | schematic |
+| skew (ps) | -4 to 4 | 0.37 | -1.58 | 1.00 | schematic |
+| dither (ps peak to peak) | at most 4 | 1.87 | 5.11 (missed) | 0.79 | schematic |
+| duty_45 (points) | -1.5 to 1.5 | -0.11 | 0.19 | -0.31 | schematic |
+| model_agreement, settling from the step (%) | at most 20 | 12.6 | 52.4 (missed) | 18.9 | model against schematic |
+| Step lands at cycle |  | 45 | 47 | 51 | schematic |
+| Settling from the step (cycles) |  | 119 | 246 | 127 | schematic |
+| Settling from the step in the model (cycles) |  | 134 | 117 | 103 | model |
+| Skew at the first measured cycle (ps) |  | -20.0 | -19.0 | -19.8 | schematic |
+| Preset coarse, rise, fall | | 3, 58, 55 | 13, 47, 45 | 11, 51, 47 | bench |
+| Line table (s, wall) |  | 290 | 282 | 328 | bench |
+| Transistor loop (s, wall) |  | 1752 | 1751 | 1982 | bench |
 
-Cycles are counted from the first reference edge. The preset codes land in the controller's start-up wait, and the figures are taken from cycle 52, two controller cycles later, because the preset jumps the coarse code by several units at once. The settling at ff misses its row by two cycles and is on the pending list. Short steps of the fine line near code 0 (0.16 ps at ff in the fine line testbench, schematic) slow the four-step acquisition, and single-cycle skew spikes of 3 to 7 ps appear where a code move crosses a boundary at which many fine-code bits switch together (31 to 32, 63 to 64), which is the fine-bit skew case of the design review. The other rows of the specification have no bench yet and stand in signoff/pending.
+At ss the loop misses three rows, which stand on the pending list. Late in the run the rise code crosses 79/80, where five bits switch, and the steered DAC still moves the rising edge by +2.9 ps for one cycle. That spike sets the dither (5.11 ps), the settling (293 cycles) and, through the settling, the model agreement (52.4 %). The first loop met these rows at ss from a preset at rise 10, which left no coarse step to the code's low end.
 
-![Lock transient](doc/plots/lock_transient.png)
+### 2.2 Model bench
 
-The open-loop delay of the analog top at coarse code 8 (schematic), measured at the start of the same runs, is plotted below. The fine span is 70 ps at tt, 72 ps at ss and 56 ps at ff, and the coarse step is 18.4 ps, 27.1 ps and 12.9 ps.
+The model bench takes its own sparse line table and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset and the DVFS steps use a 55 % input, and each select polarity is forced in turn by an extra delay in the tile path. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit 6c88dad (2026-12-22), before the controller ignored a second vote after each jump. At tt the model bench was run again at commit b41c8ed, which gave the same figures except relock, 189 cycles (3.2 to 4.0 GHz). All are model figures.
 
-![Fine tuning](doc/plots/fine_tuning.png)
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_time_3g2, lock from reset at 3.2 GHz (cycles) | at most 2,048 | 605 | 613 | 725 |
+| lock_time_5g0, lock from reset at 5.0 GHz (cycles) | at most 2,048 | 685 | 613 | 613 |
+| relock, worst of the six steps (cycles) | at most 256 | 181 (4.0 to 3.2 GHz) | 101 (3.2 to 4.0 GHz) | 109 (4.0 to 3.2 GHz) |
+| Runt pulses over the DVFS runs |  | 0 | 0 | 0 |
+| duty_55, worst of 3.2, 4.0, 5.0 GHz and both polarities (points) | -1.5 to 1.5 | 0.27 | 0.40 | -0.36 |
+| fallback_lock, worse of 3.2 and 5.0 GHz (cycles) | at most 2,048 | 621 | 613 | 637 |
 
-### 2.1 Simulation cost
+### 2.3 Controller
 
-The transistor loop deck holds 1,090 BSIM-CMG instances (printed by the bench as `instances`). Each corner of the loop bench is one sign-off job, and each ngspice run uses one thread. The times below are from the same run, with the three corners running side by side on eight cores.
+The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. All 32 cases pass at commit b41c8ed (`python3 benches/logic.py`): logic.failures = 0, logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case. Two gaps are listed on the pending list: no case reaches the search's next-transition path, and a loss_of_lock threshold of eight moves instead of sixteen is not caught.
 
-| Part of the loop bench | tt | ss | ff |
+`make synth` maps the controller to 2,052 ASAP7 cells (slow-corner Liberty of the stock flow), against a budget of 800 in the plan. The 255 flip-flops with their hold muxes and the table's read ports take about 640 cells before any logic, so the budget cannot be met without a change of the plan.
+
+### 2.4 Fine line
+
+The fine line is still the starved line with two current DACs. Its step varies from 0.28 to 1.15 ps along the code (fine line testbench, schematic, first loop), and its codes are not retimed at the line. A rework with MOS varactor banks was linear (0.33 to 0.72 ps) but each code loaded the other edge by 42 to 58 % of its own span, so the fall code could not hold a 55 % duty offset, and it was not kept (see the design note on the varactor fine line). The DAC legs are now steered into a dummy diode while off. In a one-off open-loop run of the analog top at tt with the lock codes of the loop run held and toggled (not kept in the repository), the one-cycle edge error at a code change fell from -3.8 ps to +1.4 ps, and the settled delays moved by less than 0.05 ps. The analog top holds 1,134 BSIM-CMG instances.
+
+### 2.5 Simulation cost
+
+The whole `.ci/run` of commit 6c88dad took 49 minutes on eight cores and 206 CPU-minutes (user 203.7, system 2.2 minutes), which is over the project's aim of 150. Each bench at each corner runs as its own job, so the jobs share the machine and their CPU times are inflated. The times below are from that run.
+
+| Bench | tt | ss | ff |
 |---|---|---|---|
-| Sparse line table, 7 settings, three runs at a time (s) | 122 | 115 | 133 |
-| Behavioural loop, 320 cycles (s) | 51 | 55 | 53 |
-| Transistor loop, 320 cycles (s) | 1,283 | 1,218 | 1,459 |
-| Whole bench (minutes, model beside the transistor run) | 23.4 | 22.2 | 26.5 |
+| loop, line table (s, wall) | 438 | 421 | not printed |
+| loop, behavioural loop (s, wall) | 107 | 59 | not printed |
+| loop, transistor loop (s, wall) | 1,997 | 1,938 | not printed |
+| model, CPU (s) | 1,386 | 1,173 | 1,473 |
+| logic (s, wall, no corner) | 178 | | |
 
-The whole `.ci/run` took 27 minutes. The transistor loop at ff takes longer than 25 minutes on its own because the fast corner needs more time points at the 1 ps step limit.
+The ff loop run of that sign-off stopped after its transistor run with no figures, because the preset was never seen whole on its code pins. That is fixed by the two ignored votes after a preset.
 
-### 2.2 From the model to transistors
+### 2.6 From the model to transistors
 
-The loop was first closed on behavioural blocks and then moved to transistors block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3). The decks of every step are kept under benches/steps/ and are written and run by `make steps`. The figures below come from one run of `python3 tools/step_decks.py --run` on 2026-12-21, two decks at a time on one thread each. Step 1 is the model, step 4 the schematic, and steps 2 and 3 mix the two.
+The loop was first closed on behavioural blocks and then moved to transistors block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3), with the tracking-only controller that came before the calibrating one. The decks of every step are kept under benches/steps/ and are written and run by `make steps`. The figures below come from one run of `python3 tools/step_decks.py --run` on 2026-12-21 and were not taken again with the calibrating controller. Step 1 is the model, step 4 the schematic, and steps 2 and 3 mix the two.
 
 | Step | Transistor blocks | Instances | Settling (cycles) | Skew (ps) | Dither (ps) | Duty (points) | Run time (s) |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +104,6 @@ The loop was first closed on behavioural blocks and then moved to transistors bl
 | 4 | the whole analog top | 1,090 | 213 | -0.12 | 2.80 | -0.08 | 1,319 |
 
 In steps 1 to 3 the detectors or the registers and divider are XSPICE blocks with explicit 1 ps or 0.5 ps delays.
-
 
 ## 3 Sign-off
 
@@ -89,7 +115,7 @@ The main job builds everything and runs the whole sign-off:
 make signoff
 ```
 
-The tests (measurements, line fit and model deck, controller under Verilator) run with:
+The tests (measurements, deck text, line fit and model, controller under Verilator, logic-bench parsing) run with:
 
 ```
 make test
@@ -97,6 +123,8 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
+The benches of the sign-off are loop and model (every corner) and logic (no corner), and the planted fault logic_early_pol_flip reruns the logic bench on a patched copy. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads) and `make steps`.
+
 ## 4 Tools
 
-ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim and its unit test, Yosys, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, so the build compiles a copy with a 64-bit shift under build/ (see the design note on d_cosim bits above 31).
+ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test, Yosys with the stock flow's ASAP7 Liberty for the cell count, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, so the build compiles a copy with a 64-bit shift under build/ (see the design note on d_cosim bits above 31).
