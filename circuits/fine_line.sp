@@ -41,13 +41,15 @@ Xstage22  stage21  bias_pfall bias_nrise  out      vdd vss fine_stage
 * ------------------------------------------------------------------
 * The stacked diodes each sit near vdd/2. Their current moves about 1.7x
 * from ss to ff, less than a gate delay does, so the span at ss stays
-* above the span at ff.
+* above the span at ff. The DAC runs at three times the stack current,
+* and the stages at two thirds of the DAC current, so that the bias
+* nodes recover from a code change within a cycle.
 
 Nrefp         ref_bias    ref_bias    vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ about 4.9 uA at tt
 Nrefn         ref_bias    ref_bias    vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ same current as the stack above
-Nmupper       ref_upper   ref_bias    vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy of the stack current
-Nupper        ref_upper   ref_upper   vdd        vdd  pmos_lvt nfin=11 asej={11*sd_area} adej={11*sd_area} psej={11*sd_perim} pdej={11*sd_perim}  $ 0.44 uA per upper fin at tt, sets the span
-Nmlower       ref_lower   ref_bias    vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy of the stack current
+Nmupper       ref_upper   ref_bias    vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3:1 copy of the stack current, see below
+Nupper        ref_upper   ref_upper   vdd        vdd  pmos_lvt nfin=11 asej={11*sd_area} adej={11*sd_area} psej={11*sd_perim} pdej={11*sd_perim}  $ 1.3 uA per upper fin at tt, sets the span
+Nmlower       ref_lower   ref_bias    vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3:1 copy of the stack current
 Nlower        ref_lower   ref_lower   vdd        vdd  pmos_lvt nfin=98 asej={98*sd_area} adej={98*sd_area} psej={98*sd_perim} pdej={98*sd_perim}  $ 98 fins, not 88, offsets its lower drain bias
 
 * ------------------------------------------------------------------
@@ -74,9 +76,9 @@ Nswrise5      bias_nrise  rise5       leg_rise5  vdd  pmos_lvt nfin=4  asej={4*s
 Nlegrise6     leg_rise6   ref_upper   vdd        vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ 64 LSB
 Nswrise6      bias_nrise  rise6       leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its leg
 Nbaserise     bias_nrise  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*sd_area} adej={18*sd_area} psej={18*sd_perim} pdej={18*sd_perim}  $ 144 LSB, code 127 keeps 0.53 of code 0
-Ndioderise    bias_nrise  bias_nrise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
-Nmirrorrise   bias_prise  bias_nrise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy for the pull-up bias
-Npdioderise   bias_prise  bias_prise  vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
+Ndioderise    bias_nrise  bias_nrise  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3 fins for three times the current at the same bias
+Nmirrorrise   bias_prise  bias_nrise  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 1:1 copy for the pull-up bias
+Npdioderise   bias_prise  bias_prise  vdd        vdd  pmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ same density as the n diode
 
 * ------------------------------------------------------------------
 * Fall code DAC
@@ -97,9 +99,9 @@ Nswfall5      bias_nfall  fall5       leg_fall5  vdd  pmos_lvt nfin=4  asej={4*s
 Nlegfall6     leg_fall6   ref_upper   vdd        vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ 64 LSB
 Nswfall6      bias_nfall  fall6       leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its leg
 Nbasefall     bias_nfall  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*sd_area} adej={18*sd_area} psej={18*sd_perim} pdej={18*sd_perim}  $ 144 LSB, code 127 keeps 0.53 of code 0
-Ndiodefall    bias_nfall  bias_nfall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
-Nmirrorfall   bias_pfall  bias_nfall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1:1 copy for the pull-up bias
-Npdiodefall   bias_pfall  bias_pfall  vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ stages run at twice the DAC current
+Ndiodefall    bias_nfall  bias_nfall  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3 fins for three times the current at the same bias
+Nmirrorfall   bias_pfall  bias_nfall  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 1:1 copy for the pull-up bias
+Npdiodefall   bias_pfall  bias_pfall  vdd        vdd  pmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ same density as the n diode
 
 * ------------------------------------------------------------------
 * Leg steering
@@ -107,8 +109,12 @@ Npdiodefall   bias_pfall  bias_pfall  vdd        vdd  pmos_lvt nfin=1  asej={1*s
 * A leg whose bit is high is steered into a dummy diode instead of
 * being cut off. A cut-off leg drain rose to vdd and dumped its charge
 * into the bias node when the leg came back on, which moved the edges
-* by up to 4 ps for one cycle at every carry. The dummy diode matches
-* the bias diode, so the leg drain moves by tens of mV, not to vdd.
+* by up to 4 ps for one cycle at every carry. The dummy diode has a
+* third of the bias diode's fins, so that near mid code, where the
+* steered current is about a third of the bias current, the leg drains
+* sit at the bias voltage in both states. A dummy matched to the bias
+* diode left them 40 mV apart, which still moved the edges by 3 to 5 ps
+* at ss when five bits changed at the 79/80 carry.
 
 * rise legs
 Nsteerrise0      steer_rise  rise0_b    leg_rise0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
@@ -128,11 +134,11 @@ Ninvprise3       rise3_b    rise3       vdd        vdd  pmos_lvt nfin=1  asej={1
 Ninvnrise3       rise3_b    rise3       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Ninvprise4       rise4_b    rise4       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Ninvnrise4       rise4_b    rise4       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvprise5       rise5_b    rise5       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnrise5       rise5_b    rise5       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvprise6       rise6_b    rise6       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnrise6       rise6_b    rise6       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ndummyrise    steer_rise  steer_rise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ same as the bias diode
+Ninvprise5       rise5_b    rise5       vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ drives the steering gate of a wide leg
+Ninvnrise5       rise5_b    rise5       vss        vss  nmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ drives the steering gate of a wide leg
+Ninvprise6       rise6_b    rise6       vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ drives the steering gate of a wide leg
+Ninvnrise6       rise6_b    rise6       vss        vss  nmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ drives the steering gate of a wide leg
+Ndummyrise    steer_rise  steer_rise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a third of the bias diode, see below
 
 * fall legs
 Nsteerfall0      steer_fall  fall0_b    leg_fall0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
@@ -152,11 +158,11 @@ Ninvpfall3       fall3_b    fall3       vdd        vdd  pmos_lvt nfin=1  asej={1
 Ninvnfall3       fall3_b    fall3       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Ninvpfall4       fall4_b    fall4       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Ninvnfall4       fall4_b    fall4       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvpfall5       fall5_b    fall5       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnfall5       fall5_b    fall5       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvpfall6       fall6_b    fall6       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnfall6       fall6_b    fall6       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ndummyfall    steer_fall  steer_fall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ same as the bias diode
+Ninvpfall5       fall5_b    fall5       vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ drives the steering gate of a wide leg
+Ninvnfall5       fall5_b    fall5       vss        vss  nmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ drives the steering gate of a wide leg
+Ninvpfall6       fall6_b    fall6       vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ drives the steering gate of a wide leg
+Ninvnfall6       fall6_b    fall6       vss        vss  nmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ drives the steering gate of a wide leg
+Ndummyfall    steer_fall  steer_fall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a third of the bias diode, see below
 
 * wire loads
 Cw_steer_rise   steer_rise   vss  {0.15f*cap_scale*wire_scale}
