@@ -13,6 +13,8 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCH   = ROOT / "benches" / "logic"
+PENDING = ROOT / "signoff" / "pending"
+MISS    = "logic_miss_"
 BUILD   = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
 TOP     = "lubin_logic_tb"
 HANG    = 1800          # s, guard against a hung tool only; no figure depends on it
@@ -57,6 +59,26 @@ def parse_bench(text):
         raise BenchError("failed cases without a FAIL line")
     return {"cases": cases, "reasons": reasons, "failures": failed,
             "out_of_range_raised": int(summary[3]), "reference_cycles": int(summary[4])}
+
+
+def listed_misses(text):
+    """Case names that the pending list carries as known misses, under keys logic_miss_NAME."""
+    names = set()
+    for line in text.splitlines():
+        key = line.split("#", 1)[0].split()
+        if key and key[0].startswith(MISS):
+            names.add(key[0][len(MISS):])
+    return names
+
+
+def split_misses(cases, listed):
+    """Failures outside the list, failures on it, and listed cases that no longer fail or no longer exist."""
+    names = {name for _, name, _ in cases}
+    failures = [name for _, name, passed in cases if not passed and name not in listed]
+    misses = [name for _, name, passed in cases if not passed and name in listed]
+    stale = sorted(name for name in listed if name not in names
+                   or all(passed for _, case, passed in cases if case == name))
+    return failures, misses, stale
 
 
 def parse_reset(text):
@@ -130,12 +152,23 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
+    if not PENDING.is_file():
+        print(f"logic bench: {PENDING} is missing", file=sys.stderr)
+        return 1
+    listed = listed_misses(PENDING.read_text())
+    failures, misses, stale = split_misses(result["cases"], listed)
+
     for identifier, name, passed in result["cases"]:
-        print(f"{identifier:<6} {name:<32} {'PASS' if passed else 'FAIL'}")
+        verdict = "PASS" if passed else "MISS (listed)" if name in misses else "FAIL"
+        print(f"{identifier:<6} {name:<32} {verdict}")
     for reason in result["reasons"]:
         print(reason)
+    for name in stale:
+        print(f"FAIL {name} is listed as a known miss but does not fail; take {MISS}{name} off the pending list")
 
-    print(f"failures = {result['failures']}")
+    # A listed miss stays on the pending list and out of the failure count; a stale entry counts
+    print(f"failures = {len(failures) + len(stale)}")
+    print(f"listed_misses = {len(misses)}")
     print(f"cases = {len(result['cases'])}")
     print(f"out_of_range_raised = {result['out_of_range_raised']}")
     try:

@@ -460,12 +460,6 @@ module lubin_ctrl #(
     rise_next   = rise;
     fall_next   = fall;
 
-    if (search_load) begin
-      coarse_next = search_coarse;
-      rise_next   = search_rise;
-      fall_next   = search_rise;
-    end
-
     if (search_flip || (next_search && search_start))
       pol_next = !pol;
 
@@ -478,6 +472,14 @@ module lubin_ctrl #(
         rise_next = rise_moved;
       if (fall_raise || fall_lower)
         fall_next = fall_moved;
+    end
+
+    // A search sent on to the next transition loads its codes in the cycle
+    // that tracking pushes the pinned code, and the load wins
+    if (search_load) begin
+      coarse_next = search_coarse;
+      rise_next   = search_rise;
+      fall_next   = search_rise;
     end
 
     if (walking && !reload_done) begin

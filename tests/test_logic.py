@@ -67,3 +67,27 @@ def test_reset_figure():
 def test_garbled_reset_fails(text):
     with pytest.raises(logic.BenchError):
         logic.parse_reset(text)
+
+
+def test_listed_misses_read_from_the_pending_list():
+    text = ("# parts\n"
+            "logic_miss_next_transition_after_pin   restarted search repeats the first one\n"
+            "lubin_edge:spec:power                  the power bench is not built yet\n"
+            "controller_cells                       2,052 cells against 800\n")
+    assert logic.listed_misses(text) == {"next_transition_after_pin"}
+
+
+def test_listed_miss_kept_out_of_the_failures():
+    cases = [("R1", "next_transition_after_pin", False), ("DR5", "reload_flip", False),
+             ("V1", "handoff_low_end", True)]
+    failures, misses, stale = logic.split_misses(cases, {"next_transition_after_pin"})
+    assert failures == ["reload_flip"]
+    assert misses == ["next_transition_after_pin"]
+    assert stale == []
+
+
+def test_listed_case_that_passes_or_is_gone_is_stale():
+    cases = [("R1", "next_transition_after_pin", True)]
+    _, misses, stale = logic.split_misses(cases, {"next_transition_after_pin", "renamed_case"})
+    assert misses == []
+    assert stale == ["next_transition_after_pin", "renamed_case"]

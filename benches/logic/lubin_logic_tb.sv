@@ -21,12 +21,16 @@ module lubin_logic_tb;
   localparam int  WATCHDOG   = 4_000_000; // reference cycles in the whole run
 
   localparam logic [3:0] CONTROL      = 4'd0;
+  localparam logic [3:0] STATUS       = 4'd1;
   localparam logic [3:0] CODE_COARSE  = 4'd2;
   localparam logic [3:0] CODE_FINE    = 4'd3;
   localparam logic [3:0] TABLE_COARSE = 4'd4;
   localparam logic [3:0] TABLE_FINE   = 4'd8;
   localparam logic [3:0] STEP_RISE    = 4'd12;
   localparam logic [3:0] STEP_FALL    = 4'd13;
+
+  localparam logic [3:0] STATE_TRACK  = 4'd1;
+  localparam logic [3:0] STATE_COUNT  = 4'd3;
 
   // ---------------------------------------------------------------
   // Controller
@@ -1107,6 +1111,85 @@ module lubin_logic_tb;
     end_case();
   endtask
 
+  // Every insertion on a 1 ps grid, from reset. A code at its end that
+  // sends the search on shows as a change of pol out of tracking or the
+  // count with that code still at the end. The search must then lock in the
+  // other polarity wherever that one has a lock point in the inner span.
+  task automatic next_transition();
+    real distortions [2];
+    real duties [2];
+    int  paths;
+    int  judged;
+    begin_case("R1", "next_transition_after_pin");
+    distortions = '{8.0, -8.0};
+    duties      = '{0.45, 0.55};
+    paths       = 0;
+    judged      = 0;
+    for (int line = 0; line < 2; line++)
+      for (int ps = 0; ps < 313; ps++) begin
+        int   taken;
+        bit   sent;
+        bit   pinned_pol;
+        int   pinned_coarse;
+        int   pinned_rise;
+        int   pinned_fall;
+        int   other;
+        logic [15:0] status;
+        line_ff(1'b1, distortions[line]);
+        period    = 312.5;
+        duty      = duties[line];
+        insertion = ps;
+        reset_controller(0, period, duty, 1'b0);
+        sent  = 1'b0;
+        taken = -1;
+        for (int k = 0; k < LOCK_LIMIT / 8 && taken < 0; k++) begin
+          bit pol_was;
+          int coarse_was;
+          int rise_was;
+          int fall_was;
+          read_register(STATUS, status);
+          pol_was    = pol;
+          coarse_was = $countones(coarse);
+          rise_was   = rise;
+          fall_was   = fall;
+          @(posedge ctl_clk);
+          #2;
+          if (!sent && pol != pol_was && (status[8:5] == STATE_TRACK || status[8:5] == STATE_COUNT)
+              && (rise_was == 0 || rise_was == TOP || fall_was == 0 || fall_was == TOP)) begin
+            sent          = 1'b1;
+            pinned_pol    = pol_was;
+            pinned_coarse = coarse_was;
+            pinned_rise   = rise_was;
+            pinned_fall   = fall_was;
+          end
+          if (lock) taken = ref_cycles - case_start;
+        end
+        if (!sent) continue;
+
+        // Judged only where the other polarity can lock
+        paths++;
+        other = feasible(!pinned_pol, period, duty, INNER_LOW, INNER_HIGH);
+        if (tracing || other > 0)
+          $display("  ff fit %0.0f ps, %0.0f %%, insertion %0d ps: pinned in pol %0d at coarse %0d rise %0d fall %0d, pol %0d can lock at %0d coarse codes, then %0s",
+                   distortions[line], 100.0 * duty, ps, pinned_pol, pinned_coarse, pinned_rise, pinned_fall,
+                   !pinned_pol, other, taken >= 0 ? codes_text() : out_of_range ? "out_of_range" : "no lock");
+        if (other == 0) continue;
+        judged++;
+        check(!out_of_range, $sformatf("insertion %0d ps, %0.0f ps distortion: out_of_range after a code pinned in pol %0d at coarse %0d (rise %0d fall %0d), although pol %0d can lock at %0d coarse codes",
+                                       ps, distortions[line], pinned_pol, pinned_coarse, pinned_rise, pinned_fall,
+                                       !pinned_pol, other));
+        check(taken >= 0 && pol != pinned_pol,
+              $sformatf("insertion %0d ps, %0.0f ps distortion: after the pin in pol %0d, %0s within %0d reference cycles of reset (%s)",
+                        ps, distortions[line], pinned_pol, taken < 0 ? "no lock" : "lock in the same polarity",
+                        LOCK_LIMIT, codes_text()));
+        if (taken >= 0 && pol != pinned_pol)
+          check_locked($sformatf("insertion %0d ps", ps), 1'b1);
+      end
+    $display("  %0d insertions sent the search on, %0d of them with a lock point of the other polarity", paths, judged);
+    check(judged > 0, "setup: no insertion sends the search on where the other polarity can lock");
+    end_case();
+  endtask
+
   // ---------------------------------------------------------------
   // DR3: step count
   // ---------------------------------------------------------------
@@ -1838,6 +1921,101 @@ module lubin_logic_tb;
     end_case();
   endtask
 
+  // Ramp of the insertion by amount ps at rate ps/ns, then held. The longest
+  // one-way run of either code while locked is counted as the controller
+  // counts it, and a hand-off restarts it.
+  task automatic one_way_run(input string name, input real amount, input real rate,
+                             input bit expect_loss);
+    bit ok;
+    int taken;
+    int run_rise;
+    int run_fall;
+    int last_rise;
+    int last_fall;
+    int longest;
+    int run_at_loss;
+    int lost_at;
+    bit unlocked;
+    begin_case("F7/V5", name);
+    line_linear(1.0, 18.4, 2.0);
+    period = 200.0;
+    duty   = 0.45;
+    place(1'b0, 8, fine_rise[64]);
+    reset_controller(0, 200.0, 0.45, 1'b0);
+    preset_early(1'b0, 8, 4.0, ok);
+    check(ok, "setup: no preset codes 4 ps early");
+    wait_lock(LOCK_LIMIT, taken);
+    check(taken >= 0, $sformatf("setup: no lock after the preset (%s)", codes_text()));
+    run_cycles(64);
+
+    // Falling insertion moves both codes up
+    insertion   = insertion_at($realtime);
+    drift_start = $realtime;
+    drift_rate  = -rate / 1000.0;
+    drift_stop  = drift_start + 1000.0 * amount / rate;
+    run_rise    = 0;
+    run_fall    = 0;
+    last_rise   = 0;
+    last_fall   = 0;
+    longest     = 0;
+    run_at_loss = -1;
+    lost_at     = -1;
+    unlocked    = 1'b0;
+    for (int k = 0; k < int'(amount / rate / 1.6) + 64; k++) begin
+      int  coarse_was;
+      int  rise_was;
+      int  fall_was;
+      bit  lock_was;
+      coarse_was = $countones(coarse);
+      rise_was   = rise;
+      fall_was   = fall;
+      lock_was   = lock;
+      @(posedge ctl_clk);
+      #2;
+      if ($countones(coarse) != coarse_was || !lock_was) begin
+        run_rise  = 0;
+        run_fall  = 0;
+        last_rise = 0;
+        last_fall = 0;
+      end else begin
+        if (int'(rise) != rise_was) begin
+          run_rise  = (int'(rise) > rise_was ? 1 : -1) == last_rise ? run_rise + 1 : 1;
+          last_rise = int'(rise) > rise_was ? 1 : -1;
+        end
+        if (int'(fall) != fall_was) begin
+          run_fall  = (int'(fall) > fall_was ? 1 : -1) == last_fall ? run_fall + 1 : 1;
+          last_fall = int'(fall) > fall_was ? 1 : -1;
+        end
+      end
+      if (run_rise > longest) longest = run_rise;
+      if (run_fall > longest) longest = run_fall;
+      if (loss_of_lock && lost_at < 0) begin
+        lost_at     = k;
+        run_at_loss = run_rise > run_fall ? run_rise : run_fall;
+      end
+      if (!lock && lost_at < 0) unlocked = 1'b1;
+    end
+    insertion  = insertion_at($realtime);
+    drift_rate = 0.0;
+    $display("  ramp of %0.1f ps at %0.2f ps/ns: longest one-way run %0d, loss_of_lock %0s",
+             amount, rate, longest, lost_at < 0 ? "low" : $sformatf("at run %0d", run_at_loss));
+
+    if (expect_loss) begin
+      check(amount >= 17.0, $sformatf("setup: a ramp of %0.1f steps cannot drive 17 one-way moves", amount));
+      check(lost_at >= 0, $sformatf("loss_of_lock not set by a ramp of %0.1f ps at %0.2f ps/ns, longest one-way run %0d",
+                                    amount, rate, longest));
+      check(lost_at < 0 || run_at_loss == 16,
+            $sformatf("loss_of_lock set at one-way move %0d, expected the 16th", run_at_loss));
+    end else begin
+      check(lost_at >= 0 || (longest >= 9 && longest <= 15),
+            $sformatf("setup: longest one-way run %0d while locked, outside 9 to 15", longest));
+      check(lost_at < 0, $sformatf("loss_of_lock set at one-way move %0d, under the limit of 16", run_at_loss));
+      check(!unlocked, $sformatf("lock dropped during a ramp of %0.1f ps at %0.2f ps/ns", amount, rate));
+      check_locked("after the ramp", 1'b1);
+    end
+    end_case();
+  endtask
+
   // ---------------------------------------------------------------
   // Mode change during a reload
   // ---------------------------------------------------------------
@@ -1960,6 +2138,7 @@ module lubin_logic_tb;
     lock_from_reset(1'b1);
     line_end(1'b0);
     line_end(1'b1);
+    next_transition();
     step_count("count_low_ratio", 0.5, 31.25);
     step_count("count_high_ratio", 0.44, 12.9);
     late_window(8.0, 1'b1);
@@ -1982,6 +2161,8 @@ module lubin_logic_tb;
     fallback_low_end();
     drift_case("drift_and_step_1_over_i", 1'b0);
     drift_case("drift_and_step_1ps", 1'b1);
+    one_way_run("one_way_run_under_limit", 11.0, 0.4, 1'b0);
+    one_way_run("one_way_run_over_limit", 24.0, 0.4, 1'b1);
     mode_in_reload();
     restart_searching();
     slow_reference();

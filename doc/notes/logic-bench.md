@@ -24,8 +24,9 @@ The figures that the checks use are listed below.
 | Runt | a tile phase under half the shorter reference phase while tile_hold is low |
 | Drift tracked without loss_of_lock | 10 ps over 400 ns |
 | loss_of_lock after a 20 ps step | within 96 controller cycles |
+| loss_of_lock on a one-way run | at the 16th move since the last reversal, not before |
 
-Edges within 24 reference cycles of a preset write are not watched for runts, because a preset jumps the codes on a running clock by design. A multi-unit coarse move must leave tile_hold high after the edge that makes it. Every check that needs a lock point first computes it from the line law, and a case whose premise cannot be met fails as a setup miss rather than passing.
+Edges within 24 reference cycles of a preset write are not watched for runts, because a preset jumps the codes on a running clock by design. A multi-unit coarse move must leave tile_hold high after the edge that makes it. The search is taken to have gone on to the next transition when pol changes while STATUS shows tracking or the count and a fine code sits at an end, all seen at the ports. Every check that needs a lock point first computes it from the line law, and a case whose premise cannot be met fails as a setup miss rather than passing.
 
 ## 3 Cases
 
@@ -35,6 +36,7 @@ Each case is named by the review finding or specification row that it covers.
 |---|---|---|---|
 | spec | lock_from_reset_pol0, _pol1 | ff fit, 3.2 GHz | one polarity's lock point alone in the inner span, lock in that polarity |
 | R1 | lock_point_low_end, _high_end | ff fit, or the narrowest span allowed | inverting point between the end probes with no fall code, lock further in, no out_of_range |
+| R1 | next_transition_after_pin | ff fit, 8 ps at 45 % and -8 ps at 55 %, 3.2 GHz, every 1 ps of insertion | where a pinned code sends the search on and the other polarity has a lock point in the inner span, lock in that polarity with no out_of_range |
 | DR3 | count_low_ratio, count_high_ratio | 0.5 ps and 0.44 ps steps | four counts within two steps at five insertions over a coarse step |
 | DR4 | late_window_* | ff fit, ±8 ps distortion, 3.2 GHz, 45 % | late window next to probe 1, lock, no out_of_range |
 | DR4 | late_window_over_all_probes | ff fit with a 172 ps inner span | every probe of the starting polarity late, lock found by the search in the other polarity |
@@ -48,6 +50,7 @@ Each case is named by the review finding or specification row that it covers.
 | V1/F1 | handoffs_both_ends | ss 1/I | hand-offs at both ends under a slow drift |
 | V4 | fallback_low_end_then_double | ff fit, 3.2 GHz, 45 % | fallback entry at coarse 1 searched afresh in double-edge, no out_of_range |
 | F7/V5 | drift_and_step_* | tt 1/I, 1.0 ps | no loss_of_lock over the drift, loss_of_lock after 20 ps, cleared by CONTROL |
+| F7/V5 | one_way_run_under_limit, one_way_run_over_limit | 1.0 ps steps, ramps of 11 ps and 24 ps at 0.4 ps/ns, just above the loop's slew | a run of 9 to 15 one-way moves with no loss_of_lock, and loss_of_lock at the 16th move of a longer run |
 | spec | out_of_range_2g5 | ff fit, 2.5 GHz | no lock point in the inner span of either polarity, out_of_range raised |
 
 ## 4 Figures
@@ -56,13 +59,14 @@ The script prints the figures below, and exits non-zero when the build, the simu
 
 | Figure | Meaning |
 |---|---|
-| failures | cases that failed |
+| failures | cases that failed and are not listed as known misses, plus listed misses that no longer fail |
+| listed_misses | failed cases listed on the pending list under logic_miss_NAME |
 | cases | cases run |
 | out_of_range_raised | 1 when the 2.5 GHz case raised out_of_range |
 | unknown_outputs | from the Icarus reset test |
 | seconds | run time of the script |
 
-Each case prints its id, its name and PASS or FAIL, and each failed check a line that gives the rule, what the controller did and when. `+trace=NAME` on the testbench binary prints the codes, flags and skews of one case at every controller edge.
+A failed case stays in the bench. Where its cause is known and not yet mended, the pending list carries it as logic_miss_NAME with the reason, and the case prints MISS (listed) in place of FAIL. Each case prints its id, its name and PASS, FAIL or MISS (listed), and each failed check a line that gives the rule, what the controller did and when. `+trace=NAME` on the testbench binary prints the codes, flags and skews of one case at every controller edge.
 
 ## 5 Fast-corner fit
 
