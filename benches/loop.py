@@ -110,10 +110,14 @@ def main():
     corner = path.Corner.from_environment()
     started = time.monotonic()
 
-    # Sparse line table and fit
-    table = path.line_table(corner, FREQUENCY, DUTY, *table_settings())
+    # Sparse line table, detector thresholds and fit
+    with ThreadPoolExecutor(1) as pool:
+        detectors = pool.submit(path.detector_thresholds, corner, FREQUENCY, DUTY)
+        table = path.line_table(corner, FREQUENCY, DUTY, *table_settings())
+        thresholds = detectors.result()
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
     params = model.fit_line(table)
+    params.update(thresholds)
     preset = model.preset_codes(params, FREQUENCY, DUTY, EARLY_PS, pol=0)
     (corner.folder / "preset.json").write_text(json.dumps(preset, indent=1))
     table_seconds = time.monotonic() - started
@@ -162,6 +166,8 @@ def main():
     print(f"initial_skew_ps = {loop['initial_skew_ps']:.3f}")
     print(f"model_initial_skew_ps = {model_figures['initial_skew_ps']:.3f}")
     print(f"model_skew_mean_ps = {model_figures['skew_mean_ps']:.3f}")
+    print(f"detector_rise_ps = {params['detector_rise_ps']:.3f}")
+    print(f"detector_fall_ps = {params['detector_fall_ps']:.3f}")
     print(f"instances = {path.device_count(texts)}")
     print(f"preset_coarse = {preset['coarse']}")
     print(f"preset_rise = {preset['rise']}")

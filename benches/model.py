@@ -32,14 +32,17 @@ TABLE_RUNS      = [[(0, 8, 48, 48)],
 
 DUTY            = 0.55
 FALLBACK_DUTY   = 0.5
-RESET_CYCLES    = 1500      # a search that changes polarity locks after about 1,300
-SEARCH_CYCLES   = 1216      # the longest search, its acquisition and the window
+RESET_CYCLES    = 1100      # the slowest lock from reset, the window and a third more
+SEARCH_CYCLES   = 1024      # the slowest first visit, the window and a third more
 RELOCK_CYCLES   = 336       # the relock limit, the window and two controller cycles
 WINDOW          = 64        # settled cycles averaged, two toggles of a locked code
 MAXSTEP         = 1e-12     # s
-TOLERANCES      = "reltol=2e-3 chgtol=1e-17"
 LOOKBACK        = 1.5e-9    # s, longer than the line at every corner
 PRESET_EARLY_PS = 10.0
+
+# ngspice cuts trtol to 1 once any XSPICE device is present, which held the
+# line to a third of its time step. xtrtol=3 gives back most of that step.
+TOLERANCES      = "reltol=2e-3 chgtol=1e-17 xtrtol=3"
 
 GHZ = {3.2e9: "3g2", 4.0e9: "4g0", 5.0e9: "5g0"}
 
@@ -215,15 +218,20 @@ def main():
     started, cpu_started = time.monotonic(), cpu_seconds()
     figures, errors, notes = {}, [], []
 
-    # Sparse line table and fit
-    table = model.shared_table(corner, TABLE_FREQUENCY, TABLE_DUTY, TABLE_RUNS,
-                               cycles=TABLE_CYCLES, hold=TABLE_HOLD)
+    # Sparse line table, detector thresholds and fit
+    with ThreadPoolExecutor(1) as pool:
+        detectors = pool.submit(path.detector_thresholds, corner, TABLE_FREQUENCY, DUTY)
+        table = model.shared_table(corner, TABLE_FREQUENCY, TABLE_DUTY, TABLE_RUNS,
+                                   cycles=TABLE_CYCLES, hold=TABLE_HOLD)
+        thresholds = detectors.result()
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
     params = model.fit_line(table)
+    params.update(thresholds)
     (corner.folder / "line_fit.json").write_text(json.dumps(params, indent=1))
     figures["table_seconds"] = time.monotonic() - started
     figures["table_cpu_seconds"] = cpu_seconds() - cpu_started
     for edge in model.EDGES:
+        figures[f"detector_{edge}_ps"] = params[f"detector_{edge}_ps"]
         low, high = model.step_counts(params, edge)
         figures[f"fit_{edge}_rms_ps"] = params[f"{edge}_rms_ps"]
         figures[f"coarse_step_{edge}_ps"] = params[f"coarse_step_{edge}"]

@@ -22,9 +22,11 @@ FINE_TOP     = (1 << deck.FINE_BITS) - 1
 CELLS        = 40           # line cells, each under 18 ps at 700 ps
 CELL_TRIM    = 0.002        # delay added by the overlap of a cell's two currents
 CELL_RAMP    = 1.2          # margin on the time a cell takes to reach its rail
+CELL_SWITCH  = 0.01         # output sigmoid of an inner cell, in swing
 BOOST        = 4.0          # cell current past its threshold, for the long runs
-BOOST_TRIM   = -0.0059      # boosted cells settle their input sooner and run 0.8 % fast
+BOOST_TRIM   = -0.0041      # boosted cells with the wide sigmoid run 0.4 % fast
 BOOST_CELLS  = 16           # fewest boosted cells, each under 50 ps
+BOOST_SWITCH = 0.05         # wider sigmoid of a boosted inner cell, fewer Newton steps
 
 # A tight charge tolerance keeps each cell's edge to a few femtoseconds. The
 # long runs take the loose one, which halves their time steps and leaves
@@ -462,9 +464,18 @@ def _law_model(params: dict, vdd: float, extra_ps: float = 0.0) -> str:
     return "\n".join([f".model law line_law vdd={vdd:g}", *values])
 
 
-def _detectors(vdd: float) -> str:
+def _detectors(vdd: float, params: dict) -> str:
+    # A fit with detector thresholds from the transistor detectors flips each detector at its
+    # own tile skew, by a longer clock or tile path, and one without them flips at zero skew
     delay = f"rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g}"
     flop = f"clk_delay={LOGIC_DELAY:g} {delay}"
+    paths = []
+    for edge in EDGES:
+        threshold = deck._number(params.get(f"detector_{edge}_ps", 0.0), f"detector_{edge}_ps") * 1e-12
+        for name, extra in (("clock", max(threshold, 0.0)), ("tile", max(-threshold, 0.0))):
+            late = LOGIC_DELAY + extra
+            paths.append(f".model {name}_{edge} d_{'inverter' if (name, edge) == ('clock', 'fall') else 'buffer'}"
+                         f"(rise_delay={late:g} fall_delay={late:g})")
     lines = [
         "* detector inputs",
         f".model edge_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} "
@@ -472,18 +483,20 @@ def _detectors(vdd: float) -> str:
         "aedge_adc [ref tile] [ref_d tile_d] edge_adc",
         f".model buffer d_buffer({delay})",
         f".model inverter d_inverter({delay})",
+        *paths,
         f".model and2 d_and({delay})",
         f".model flop d_dff({flop} ic=0)",
         f".model toggle d_tff({flop} ic=0)",
         "",
         "* rise and fall detectors",
-        # The tile buffer matches the clock buffer and inverter, so that each
-        # detector samples at its ref edge with no offset
         "aclk_rise ref_d clk_rise buffer",
         "aclk_fall ref_d clk_fall inverter",
-        "atile tile_d tile_sample buffer",
-        "adet_rise tile_sample clk_rise null null early_rise null flop",
-        "adet_fall tile_sample clk_fall null null null tile_low flop",
+        "asample_rise ref_d sample_rise clock_rise",
+        "asample_fall ref_d sample_fall clock_fall",
+        "atile_rise tile_d tile_rise tile_rise",
+        "atile_fall tile_d tile_fall tile_fall",
+        "adet_rise tile_rise sample_rise null null early_rise null flop",
+        "adet_fall tile_fall sample_fall null null null tile_low flop",
         "afall_en [tile_low ctl_fall_en] early_fall and2",
     ]
     return "\n".join(lines + registers_and_divider())
@@ -544,7 +557,7 @@ def loop_deck(params: dict, title: str, reference: str, stop: float,
     if isinstance(cells, bool) or int(cells) != cells or cells < 2:
         raise ValueError(f"cells must be a whole number of at least 2, got {cells!r}")
     deck._number(extra_ps, "extra_ps")
-    trim = CELL_TRIM if boost == 1 else BOOST_TRIM
+    trim, switch = (CELL_TRIM, CELL_SWITCH) if boost == 1 else (BOOST_TRIM, BOOST_SWITCH)
 
     chain = [f"Ncell{index} line{index - 1} line{index} delay_rise delay_fall cell"
              for index in range(1, cells)]
@@ -562,14 +575,14 @@ def loop_deck(params: dict, title: str, reference: str, stop: float,
         "* line",
         _law_model(params, vdd, extra_ps),
         f".model select line_select vdd={vdd:g}",
-        f".model cell delay_cell cells={cells} trim={trim:g} boost={boost:g}",
+        f".model cell delay_cell cells={cells} trim={trim:g} boost={boost:g} width={switch:g}",
         f".model cell_out delay_cell cells={cells} trim={trim:g} boost={boost:g} "
         f"high={vdd:g} width=0.2",
         *deck._wrap(["Nlaw", *law_ports, "law"]),
         "Nselect ref pol line0 select",
         *chain,
         "",
-        _detectors(vdd),
+        _detectors(vdd, params),
         "",
         "* controller",
         deck.controller_block(vdd, library, ctl_clk="ctl_clk", word_rise="word_rise",

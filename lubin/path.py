@@ -225,6 +225,98 @@ def line_table(corner, frequency, duty, settings, parents, cycles=8, gap=1.0e-9,
 # Instance count
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Detector threshold
+# ------------------------------------------------------------------------------
+
+DETECTOR_SPAN   = 9e-12     # s, tile skews swept, centred on the buffer's own delay
+DETECTOR_CYCLES = 30
+
+
+def detector_deck(corner, frequency, duty, lead, step, cycles=DETECTOR_CYCLES):
+    """Detectors as in the analog top, with a tile clock that slides later by step every cycle.
+
+    The tile buffer is driven from an ideal source, so that each detector sees the tile edge that
+    the buffer and its 40 fF make. The buffer inverts, so its source idles high. The divider
+    and shift registers stay, because their loads set the detector clock edges.
+    """
+    period = 1 / frequency
+    tile_period = period + step
+    ref_source, _ = pulse_train(frequency, duty, corner.vdd, cycles)
+    tile = (f"vtile_in tile_in 0 pulse({corner.vdd:g} 0 {START - lead:.6g} {deck.REF_EDGE:.3g} "
+            f"{deck.REF_EDGE:.3g} {duty * tile_period - deck.REF_EDGE:.6g} {tile_period:.6g})")
+    stop = START + (cycles + 1) * period
+    return "\n".join([
+        f"* detector thresholds, {corner.name}",
+        includes(corner),
+        supply(corner.vdd),
+        ref_source,
+        tile,
+        "vpol pol 0 0",
+        f"vfall_en fall_en 0 {corner.vdd:g}",
+        "xselect ref pol line_in vdd 0 ref_select",
+        "xdivider ref ctl_clk vdd 0 tspc_div8",
+        "xbuffer tile_in tile vdd 0 tile_buffer",
+        "xshift_rise clk_rise early_rise ctl_clk " + bus("word_rise", 8) + " vdd 0 decision_shift",
+        "xshift_fall clk_rise early_fall ctl_clk " + bus("word_fall", 8) + " vdd 0 decision_shift",
+        f"ctile tile 0 {TILE_LOAD}",
+        "xclocks ref tile clk_rise clk_fall sense sense_b vdd 0 detector_clocks",
+        "xdetect_rise clk_rise sense sense_b vdd early_rise late_rise vdd 0 sense_flop",
+        "xdetect_fall clk_fall sense sense_b fall_en late_fall early_fall vdd 0 sense_flop",
+        transient(stop, 1e-12, ("ref", "tile", "tile_in", "early_rise", "early_fall")),
+        ".end",
+    ]), stop
+
+
+def threshold(skews, early):
+    """Skew at which a detector turns from early to late, between the two decisions around it."""
+    skews, early = np.asarray(skews, float), np.asarray(early, bool)
+    order = np.argsort(skews)
+    skews, early = skews[order], early[order]
+    if early.all() or not early.any():
+        raise ValueError(f"the detector never flips between {skews[0] * 1e12:.2f} and {skews[-1] * 1e12:.2f} ps")
+    last_early = skews[np.flatnonzero(early)[-1]]
+    first_late = skews[np.flatnonzero(~early)[0]]
+    if first_late < last_early:
+        raise ValueError(f"the detector flips more than once, late at {first_late * 1e12:.2f} ps "
+                         f"and early at {last_early * 1e12:.2f} ps")
+    return float((last_early + first_late) / 2)
+
+
+def detector_thresholds(corner, frequency, duty):
+    """Tile skews at which the rise and fall detectors flip, in ps, from one sliding run."""
+    period = 1 / frequency
+    folder = corner.folder / "detector"
+
+    # Buffer delay first, so that the slide is centred on the reference edges
+    text, stop = detector_deck(corner, frequency, duty, 0.0, 0.0, cycles=4)
+    data = run_ngspice(text, folder, "buffer", stop)
+    inputs = measure.crossings(data.time, data["tile_in"], corner.vdd / 2, "fall", "tile input")
+    outputs = measure.crossings(data.time, data["tile"], corner.vdd / 2, "rise", "tile clock")
+    lag = float(np.median([outputs[outputs > moment][0] - moment for moment in inputs[1:-1]]))
+
+    step = DETECTOR_SPAN / DETECTOR_CYCLES
+    text, stop = detector_deck(corner, frequency, duty, lag + DETECTOR_SPAN / 2, step)
+    data = run_ngspice(text, folder, "slide", stop)
+    level = corner.vdd / 2
+    result = {}
+    for edge in ("rise", "fall"):
+        refs = measure.crossings(data.time, data["ref"], level, edge, "reference")
+        tiles = measure.crossings(data.time, data["tile"], level, edge, "tile clock")
+        skews, early = [], []
+        for moment in refs[2:-1]:
+            nearest = tiles[np.argmin(np.abs(tiles - moment))]
+            if abs(nearest - moment) > period / 4:
+                continue
+            sample = np.searchsorted(data.time, moment + 0.4 * period)
+            skews.append(nearest - moment)
+            early.append(data[f"early_{edge}"][sample] > level)
+        if len(skews) < DETECTOR_CYCLES // 2:
+            raise ValueError(f"only {len(skews)} {edge} decisions in the sliding run")
+        result[f"detector_{edge}_ps"] = threshold(skews, early) * 1e12
+    return result
+
+
 def device_count(texts, top="lubin_edge"):
     """BSIM-CMG instances under one subcircuit, every instance of a subcircuit counted again."""
     bodies, current = {}, None

@@ -226,10 +226,22 @@ def test_every_xspice_model_has_its_delay():
               if line.startswith(".model") and any(kind in line for kind in
               ("adc_bridge", "dac_bridge", "d_dff", "d_tff", "d_and", "d_buffer",
                "d_inverter", "d_cosim"))]
-    assert len(models) == 8
+    assert len(models) == 12
     for line in models:
         assert "1e-09" not in line
         assert re.search(r"(delay|t_rise)=", line)
+
+
+def test_detector_thresholds_set_clock_and_tile_paths():
+    params = model.fit_line(table())
+    params.update(detector_rise_ps=-2.0, detector_fall_ps=0.5)
+    preset = model.preset_codes(params, 5e9, 0.45)
+    text = model.model_deck(params, "tt", 5e9, 0.45, 20, preset)
+    delays = dict(re.findall(r"^\.model (\w+) d_\w+\(rise_delay=(\S+) ", text, re.M))
+    assert float(delays["tile_rise"]) == pytest.approx(model.LOGIC_DELAY + 2e-12)
+    assert float(delays["clock_rise"]) == pytest.approx(model.LOGIC_DELAY)
+    assert float(delays["clock_fall"]) == pytest.approx(model.LOGIC_DELAY + 0.5e-12)
+    assert float(delays["tile_fall"]) == pytest.approx(model.LOGIC_DELAY)
 
 
 def test_model_deck_nodes_are_driven():
@@ -245,6 +257,17 @@ def test_model_deck_nodes_are_driven():
     assert set(inputs[2:18]) == produced
     assert inputs[0] == "ctl_clk" and any(" ctl_clk null toggle" in line for line in lines)
     assert "tran 5e-13 4.05e-09" in text
+
+
+def test_boosted_cells_take_their_own_trim_and_switch():
+    params = model.fit_line(table())
+    plain = model.loop_deck(params, "plain", "vref ref 0 0", 1e-9, cells=8)
+    boosted = model.loop_deck(params, "boosted", "vref ref 0 0", 1e-9, cells=8, boost=4.0)
+    cell = [next(line for line in text.splitlines() if line.startswith(".model cell "))
+            for text in (plain, boosted)]
+    assert f"trim={model.CELL_TRIM:g}" in cell[0] and f"width={model.CELL_SWITCH:g}" in cell[0]
+    assert f"trim={model.BOOST_TRIM:g}" in cell[1] and f"width={model.BOOST_SWITCH:g}" in cell[1]
+    assert all("width=0.2" in text for text in (plain, boosted))
 
 
 def test_model_run_lands_preset_early(tmp_path):

@@ -124,3 +124,15 @@ def test_device_count_fails_on_a_missing_or_looping_subcircuit():
     looping = ".subckt lubin_edge a\nxself a lubin_edge\n.ends\n"
     with pytest.raises(ValueError, match="holds itself"):
         path.device_count([looping])
+
+
+def test_detector_threshold_between_the_decisions_around_the_flip():
+    skews = [-2e-12, -1e-12, 0.0, 1e-12, 2e-12]
+    assert path.threshold(skews, [1, 1, 0, 0, 0]) == pytest.approx(-0.5e-12)
+    assert path.threshold(skews[::-1], [0, 0, 0, 1, 1]) == pytest.approx(-0.5e-12)
+
+
+@pytest.mark.parametrize("early", [[1, 1, 1, 1, 1], [0, 0, 0, 0, 0], [1, 0, 1, 0, 0]])
+def test_detector_threshold_needs_one_flip(early):
+    with pytest.raises(ValueError):
+        path.threshold([-2e-12, -1e-12, 0.0, 1e-12, 2e-12], early)
