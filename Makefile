@@ -10,7 +10,7 @@ RTL         := rtl/lubin_sync.sv rtl/lubin_gear.sv rtl/lubin_steps.sv \
                rtl/lubin_table.sv rtl/lubin_search.sv rtl/lubin_ctrl.sv
 ASAP7_LIB   ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
 
-.PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps clean
+.PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps fine-line-records clean
 
 all: cosim model
 
@@ -121,6 +121,11 @@ plots:
 # transistors, at tt; about 45 minutes on two threads
 steps: all
 	$(PYTHON) tools/step_decks.py --run
+
+# fine line steps, code changes and DAC mismatch at tt, ss and ff, written to
+# doc/records/fine_line.md; about 13 minutes on three threads
+fine-line-records:
+	$(PYTHON) benches/blocks/fine_line_records.py
 
 clean:
 	rm -rf build
