@@ -21,24 +21,20 @@ EARLY_PS  = 20.0
 MAXSTEP   = 1e-12       # s; 0.5 ps moved the open-loop delay by 0.3 ps and doubled the time
 LANDING   = 5           # controller edge that takes CODE_COARSE in the model
 
-# Sparse table: fine codes at the middle coarse code, its two neighbours, and
-# one crossed setting that separates each code's pull on the other edge.
-# Each setting is unwrapped next to its parent, under half a period away.
+# Sparse table at the loop's own frequency and duty: nine fine codes at the
+# middle coarse code, its two neighbours, and one crossed setting that
+# separates each code's pull on the other edge. The fine settings share runs.
+# Five fine codes left the law up to 1 ps off near code 96 at ss and 5 ps off
+# above code 108 at ff, where the step grows fastest.
 TABLE_COARSE = 8
-TABLE_FINE   = (0, 32, 64, 96, 127)
-
-
-def table_settings():
-    settings = [(0, TABLE_COARSE, code, code) for code in TABLE_FINE]
-    parents = [0] + list(range(len(TABLE_FINE) - 1))
-    middle = TABLE_FINE.index(64)
-    for coarse in (TABLE_COARSE - 1, TABLE_COARSE + 1):
-        settings.append((0, coarse, 64, 64))
-        parents.append(middle)
-    # A wider cross collapses the shorter tile phase at ss
-    settings.append((0, TABLE_COARSE, 48, 80))
-    parents.append(middle)
-    return settings, parents
+TABLE_CYCLES = 8
+TABLE_HOLD   = 7
+TABLE_RUNS   = [[(0, TABLE_COARSE, 64, 64)],
+                # A wider cross collapses the shorter tile phase at ss
+                [(0, TABLE_COARSE, code, code) for code in (0, 16, 32, 48)] + [(0, TABLE_COARSE, 48, 80)],
+                [(0, TABLE_COARSE, code, code) for code in (80, 96, 112, 127)],
+                [(0, TABLE_COARSE - 1, 64, 64)],
+                [(0, TABLE_COARSE + 1, 64, 64)]]
 
 
 # ------------------------------------------------------------------------------
@@ -113,7 +109,8 @@ def main():
     # Sparse line table, detector thresholds and fit
     with ThreadPoolExecutor(1) as pool:
         detectors = pool.submit(path.detector_thresholds, corner, FREQUENCY, DUTY)
-        table = path.line_table(corner, FREQUENCY, DUTY, *table_settings())
+        table = model.shared_table(corner, FREQUENCY, DUTY, TABLE_RUNS, cycles=TABLE_CYCLES,
+                                   hold=TABLE_HOLD)
         thresholds = detectors.result()
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
     params = model.fit_line(table)

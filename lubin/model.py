@@ -466,14 +466,15 @@ def _law_model(params: dict, vdd: float, extra_ps: float = 0.0) -> str:
 
 def _detectors(vdd: float, params: dict) -> str:
     # A fit with detector thresholds from the transistor detectors flips each detector at its
-    # own tile skew, by a longer clock or tile path, and one without them flips at zero skew
+    # own tile skew, by a longer clock or tile path, and one without them flips at zero skew.
+    # XSPICE warns below 1 ps, so these paths start from 1 ps.
     delay = f"rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g}"
     flop = f"clk_delay={LOGIC_DELAY:g} {delay}"
     paths = []
     for edge in EDGES:
         threshold = deck._number(params.get(f"detector_{edge}_ps", 0.0), f"detector_{edge}_ps") * 1e-12
         for name, extra in (("clock", max(threshold, 0.0)), ("tile", max(-threshold, 0.0))):
-            late = LOGIC_DELAY + extra
+            late = 1e-12 + extra
             paths.append(f".model {name}_{edge} d_{'inverter' if (name, edge) == ('clock', 'fall') else 'buffer'}"
                          f"(rise_delay={late:g} fall_delay={late:g})")
     lines = [

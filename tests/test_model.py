@@ -238,10 +238,10 @@ def test_detector_thresholds_set_clock_and_tile_paths():
     preset = model.preset_codes(params, 5e9, 0.45)
     text = model.model_deck(params, "tt", 5e9, 0.45, 20, preset)
     delays = dict(re.findall(r"^\.model (\w+) d_\w+\(rise_delay=(\S+) ", text, re.M))
-    assert float(delays["tile_rise"]) == pytest.approx(model.LOGIC_DELAY + 2e-12)
-    assert float(delays["clock_rise"]) == pytest.approx(model.LOGIC_DELAY)
-    assert float(delays["clock_fall"]) == pytest.approx(model.LOGIC_DELAY + 0.5e-12)
-    assert float(delays["tile_fall"]) == pytest.approx(model.LOGIC_DELAY)
+    assert float(delays["tile_rise"]) == pytest.approx(3e-12)
+    assert float(delays["clock_rise"]) == pytest.approx(1e-12)
+    assert float(delays["clock_fall"]) == pytest.approx(1.5e-12)
+    assert float(delays["tile_fall"]) == pytest.approx(1e-12)
 
 
 def test_model_deck_nodes_are_driven():

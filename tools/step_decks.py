@@ -113,11 +113,11 @@ def line_preset(fresh: bool) -> tuple[dict, dict]:
     saved = ROOT / RUNS / "line_table.json"
     if fresh or not saved.is_file():
         started = time.monotonic()
-        settings, parents = loop.table_settings()
-        table = path.line_table(table_corner(), FREQUENCY, DUTY, settings, parents,
-                                workers=2, step=MAXSTEP)
+        table = model.shared_table(table_corner(), FREQUENCY, DUTY, loop.TABLE_RUNS,
+                                   cycles=loop.TABLE_CYCLES, hold=loop.TABLE_HOLD, workers=2,
+                                   step=MAXSTEP)
         saved.write_text(json.dumps(table, indent=1))
-        print(f"line table: {len(settings)} points in {time.monotonic() - started:.0f} s")
+        print(f"line table: {len(table['points'])} points in {time.monotonic() - started:.0f} s")
     table = json.loads(saved.read_text())
     params = model.fit_line(table)
     preset = model.preset_codes(params, FREQUENCY, DUTY, loop.EARLY_PS, pol=0)
