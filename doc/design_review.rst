@@ -162,10 +162,15 @@ the case is on the pending list until that part and its test exist.
        out_of_range is raised only when that fails too. The logic bench
        tests lock points at both line ends.
      - Built in lubin_ctrl. Logic-bench cases lock_point_low_end and
-       lock_point_high_end lock at both line ends. Those cases find a lock
-       point of the starting polarity without the detour, so the
-       next-transition path itself is not reached by any logic-bench case,
-       which is listed.
+       lock_point_high_end lock at both line ends. Case
+       next_transition_after_pin sweeps 626 insertions on the ff fit at
+       3.2 GHz with 8 ps of distortion and reaches the next-transition path
+       at 8 of them, all of which end in out_of_range: each code moves by
+       the count of the pinned end at a hand-off, so a wide spread between
+       the codes leaves no room, and the search sent on flips back to the
+       polarity of the first search. The case is a listed miss
+       (logic_miss_next_transition_after_pin). A tracking push that
+       overwrote the codes of the restarted search was fixed.
    * - R2
      - A first lock in the fallback mode writes a valid entry whose fall
        field keeps its reset value, and a later double-edge reload walks the
@@ -247,24 +252,34 @@ in short, what the project did, and the test or run that covers it.
      - A varactor fine line was built and measured (steps 0.33 to 0.72 ps,
        at most 2.08 to 1), but each code loaded the other edge by 42 to
        58 % of its own span and it was not kept.
-     - Open, on the pending list as fine_line_repair. The controller's
-       four counts carry the hand-off meanwhile.
+     - Open, on the pending list as fine_line_repair. The fine line
+       records give steps of 0.28 to 1.09 ps at tt, 0.14 to 1.31 ps at ss
+       (codes up to 122 and 126, where the tile clock still swings) and
+       0.21 to 0.90 ps at ff. The controller's four counts carry the
+       hand-off meanwhile.
    * - F3
      - Idle DAC legs dump charge into the bias nodes at large carries:
        -4.0, -10.9 and -6.2 ps of skew at ss across 63/64.
-     - Each DAC leg is steered into a dummy diode matched to the bias
-       diode while its bit is high, so its drain no longer rises to vdd.
-       At tt with the loop's lock codes toggled open loop, the one-cycle
-       error fell from -3.8 ps to +1.4 ps.
-     - Dither row at every corner (loop bench). Code retiming and the
-       crossings 31/32, 63/64 and 95/96 in the fine line testbench remain
-       open, as fine_line_repair.
+     - Each DAC leg is steered into a dummy diode while its bit is high,
+       so its drain no longer rises to vdd. The DAC runs at three times the
+       stack current and the dummy diode has a third of the bias diode's
+       fins, so the idle drains sit near the bias voltage at mid code. The
+       steered DAC with a matched dummy still gave +2.9 ps at the 79/80
+       carry at ss in the loop.
+     - Rows lock and dither at every corner (loop bench). The fine line
+       records step each code across 31/32, 63/64 and 95/96 at ten
+       instants: the worst edge error from the second cycle on is 1.69 to
+       2.40 ps at tt and ss and 1.01 to 1.25 ps at ff, over one step, so
+       the target stays open as fine_line_repair. Code retiming (V2) is
+       not built.
    * - F4
      - DAC legs in weak inversion, so 15 mV of threshold mismatch can make
        the 63/64 step negative.
      - The varactor line's DC mismatch run gave every step positive (0.66
        to 1.40 LSB over 20 seeds), but that line was not kept.
-     - Open, as fine_line_repair.
+     - Open, as fine_line_repair. The fine line records' DC run of the
+       starved line's DAC over 20 seeds of 15 mV gives negative steps at
+       every boundary from 1/2 up, worst -63 ps at 63/64 at tt.
    * - F5
      - The detectors' offset follows the tile edge rate, and block
        testbenches and the loop deck loaded the tile differently.
@@ -279,14 +294,18 @@ in short, what the project did, and the test or run that covers it.
      - The loop bench counts settling in both runs from the cycle at which
        the preset step lands (known-answer test in tests/test_measure.py).
        The model gained a cross term and a law from the measured codes.
-     - Row model_agreement at every corner.
+     - Row model_agreement at every corner. The model's detectors now flip
+       at the thresholds of the transistor detectors, measured at the
+       corner by a sliding-edge run, and the loop bench's table has nine
+       fine codes. The attempts on this row are recorded under runs/.
    * - F7
      - 7 mV of supply moves the edge 8.6 ps at tt, about 20 one-way moves,
        while loss_of_lock tripped after 8.
      - loss_of_lock counts one-way moves since the last reversal, restarts
        at a hand-off and trips at 16.
-     - Logic-bench cases drift_and_step_1_over_i and drift_and_step_1ps
-       (row logic_bench).
+     - Logic-bench cases drift_and_step_1_over_i, drift_and_step_1ps,
+       one_way_run_under_limit and one_way_run_over_limit (row
+       logic_bench).
 
 4 Review of the revised plan
 ============================
@@ -333,7 +352,8 @@ below gives each case and where it is covered.
      - A 1 % supply ramp is 19 one-way moves at 0.45 ps, and the old rule
        latched loss_of_lock after 3.6 ps of drift.
      - Count since the last reversal, restart at a hand-off, trip at 16.
-     - Logic-bench drift and step cases (row logic_bench). Tripping after
-       eight moves instead of sixteen is not caught by them, because at
-       10 ps over 400 ns the loop reverses often and long one-way runs never
-       build up. That gap is listed.
+     - Logic-bench drift and step cases, and cases
+       one_way_run_under_limit (a run of 12 one-way moves with no
+       loss_of_lock) and one_way_run_over_limit (loss_of_lock at the 16th
+       move). A copy of the controller that trips at eight moves fails both
+       (row logic_bench).

@@ -70,13 +70,24 @@ The model bench takes its own sparse line table and fit at each corner and runs 
 
 ### 2.3 Controller
 
-The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. All 32 cases pass at commit b41c8ed (`python3 benches/logic.py`): logic.failures = 0, logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case. Two gaps are listed on the pending list: no case reaches the search's next-transition path, and a loss_of_lock threshold of eight moves instead of sixteen is not caught.
+The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. At commit 671a5f4 it runs 35 cases (`python3 benches/logic.py`): 34 pass, and case R1 next_transition_after_pin is a listed miss, so logic.failures = 0, logic.listed_misses = 1, logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0. That case sweeps 626 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and reaches the search's next-transition path at 8 of them. Each ends in out_of_range, because at a hand-off each code moves by the count of the pinned end, so a wide spread between the codes leaves no room, and the search sent on flips back to the polarity of the first search. Both causes stand on the pending list. The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock to the sixteenth one-way move, and a copy of the controller that trips at eight moves failed both. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case.
 
 `make synth` maps the controller to 2,052 ASAP7 cells (slow-corner Liberty of the stock flow), against a budget of 800 in the plan. The 255 flip-flops with their hold muxes and the table's read ports take about 640 cells before any logic, so the budget cannot be met without a change of the plan.
 
 ### 2.4 Fine line
 
-The fine line is still the starved line with two current DACs. Its step varies from 0.28 to 1.15 ps along the code (fine line testbench, schematic, first loop), and its codes are not retimed at the line. A rework with MOS varactor banks was linear (0.33 to 0.72 ps) but each code loaded the other edge by 42 to 58 % of its own span, so the fall code could not hold a 55 % duty offset, and it was not kept (see the design note on the varactor fine line). The DAC legs are now steered into a dummy diode while off. In a one-off open-loop run of the analog top at tt with the lock codes of the loop run held and toggled (not kept in the repository), the one-cycle edge error at a code change fell from -3.8 ps to +1.4 ps, and the settled delays moved by less than 0.05 ps. The analog top holds 1,134 BSIM-CMG instances.
+The fine line is the starved line with two current DACs whose idle legs are steered into a dummy diode. The DAC runs at three times the stack current, and the dummy diode has a third of the bias diode's fins, so that near mid code the idle leg drains sit at the bias voltage and a carry no longer dumps charge into the bias node (see the design note on the steered DAC at ss). The fine line records (`make fine-line-records`, doc/records/fine_line.md, run of 2026-12-22 on commit 46f8e03's circuits, schematic) give the figures below. The run exits non-zero, because at ss the tile clock collapses at rise codes 123 to 127 and fall code 127 with the other code held at 64.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Largest step, rise / fall (ps) | 1.08 / 1.09 | 1.24 / 1.31 | 0.90 / 0.90 |
+| Smallest step, rise / fall (ps) | 0.28 / 0.28 | 0.25 / 0.14 | 0.23 / 0.21 |
+| Negative steps | none | none | none |
+| Worst edge error after a code step, first cycle (ps) | 1.53 | 1.88 | 1.22 |
+| Worst edge error from the second cycle on (ps) | 1.90 | 2.40 | 1.25 |
+| Worst step over 20 seeds of 15 mV DAC mismatch (ps) | -63.2 | -42.0 | -70.4 |
+
+None of the fine line targets is met (step at most 1.0 ps and twice the smallest, one step of error after a code change, positive steps under mismatch), and the codes are not retimed at the line. They stand on the pending list as fine_line_repair. The static current of the fine line at tt is 194 uA (136 uW, operating point at code 64), above the plan's 80 uW. The analog top holds 1,134 BSIM-CMG instances.
 
 ### 2.5 Simulation cost
 
