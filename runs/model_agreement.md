@@ -6,10 +6,13 @@ The row compares the settling of the behavioural loop with the transistor loop, 
 |---|---|---|---|---|---|
 | 1 | b41c8ed | Steered DAC legs into a dummy diode matched to the bias diode | 12.6 % (119 / 134) | 52.4 % (246 / 117) | 18.9 % (127 / 103) |
 | 2 | 46f8e03 | DAC at three times the stack current, dummy diode a third of the bias diode | 0.85 % (117 / 116) | 28.2 % (110 / 79) | 21.6 % (111 / 87) |
-| 3 | 83cabe5 (circuits as 46f8e03) | Model detectors flipping at the thresholds of the transistor detectors, from a sliding-edge run of the transistor detectors at the corner: tt +0.19 / -0.07 ps, ss -1.57 / -0.94 ps, ff +0.73 / +0.44 ps (rise / fall) | 0.85 % (117 / 116) | 28.2 % (110 / 79) | 21.6 % (111 / 87) |
+| 3 | 83cabe5, loop bench and model as committed there (circuits as 46f8e03) | Model detectors flipping at the thresholds of the transistor detectors, from a sliding-edge run of the transistor detectors at the corner: tt +0.19 / -0.07 ps, ss -1.57 / -0.94 ps, ff +0.73 / +0.44 ps (rise / fall) | 0.85 % (117 / 116) | 28.2 % (110 / 79) | 21.6 % (111 / 87) |
+| 4 | d50929d | The loop bench's table with nine fine codes (0 to 127 in steps of 16) in shared runs, in place of five | 34.9 % (109 / 71) | 18.4 % (125 / 102) | 8.1 % (111 / 120) |
 
 Attempt 2 removed the DAC kick at the 79/80 carry that set the transistor figure in attempt 1. In attempt 2 the two loops follow the same codes at the same cycles until the rise code's first reversal (cycle 139 at ss). There the transistor loop takes the rise code back down, while the model's rise code moves up once more before it reverses, and on transistors the fall code runs on for one more four-step move, so the duty error of the transistor loop reaches +3.6 points for two controller cycles and its settling ends 31 cycles later than the model's. At ff the same happens with a smaller excursion.
 
-Attempt 3 moved the model's lock point to the transistor detectors' thresholds (model skew at ss -1.36 ps against -1.98 ps on transistors, +0.16 ps before), but it did not change either settling count, so the earlier reversal is not the detectors' threshold. The words that the controller votes on at that reversal were not saved in either run, so the cause of the extra move in the model is not known yet. A difference in decision latency between the transistor shift and word registers and their XSPICE stand-ins is the next suspect. The row stays on the pending list with its best figures, 28.2 % at ss and 21.6 % at ff.
+Attempt 3 moved the model's lock point to the transistor detectors' thresholds (model skew at ss -1.36 ps against -1.98 ps on transistors, +0.16 ps before), but it did not change either settling count, so the earlier reversal is not the detectors' threshold. At ss the transistor loop sat 1.0 ps later than the model at rise code 93, right at its detector's threshold (-1.56 ps against -1.57 ps), so its votes there were already late, while the model, at -2.56 ps, still voted early and moved up once more. A latency difference was ruled out: in a transistor run of the detectors with their shift registers and divider at ss, the word register changes 60 ps after ctl_clk rises, so the controller votes on the word of the edge before in the transistor deck as in the model. The model's line law near the lock point was the suspect that attempt 4 took up.
 
 A 2 ps step limit in place of 1 ps for the transistor run (tried to cut its time, tt only) changed the transistor settling from 117 to 94 cycles and the agreement at tt to 23.4 %, so the transistor run keeps its 1 ps limit.
+
+Attempt 4 came from the finding that the transistor loop ran 0.3 ps longer than the model at the preset and 1.0 ps longer near code 97 at ss, and up to 5.5 ps longer above code 108 at ff, where five table codes left too few knots for the steepening step. With nine codes the model's lock point at ff lies within 0.07 ps of the transistors' and ss and ff meet the row. The preset changes with the fit, so each corner's transistor run moves too (tt preset rise 77 in place of 76). At tt the rise code's first reversal at cycle 139 again finds the transistor loop's fall code taking one more four-step move, which puts the duty error at +2.75 points for eight cycles and sets the transistor figure (109 cycles from the step against 71 in the model). The same pattern set the ss figure in attempt 2. The model does not reproduce that extra fall move, and the cause is not found yet. The row stays on the pending list with its best figures, 34.9 % at tt in this attempt, or 0.85 % at tt with 28.2 % at ss and 21.6 % at ff in attempts 2 and 3.
