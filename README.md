@@ -36,41 +36,43 @@ The controller now calibrates itself. After reset it holds tile_hold, searches t
 
 ### 2.1 Closed loop on transistors
 
-The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. The figures below come from `signoff sim signoff/lubin_edge.toml loop --corner NAME` at commit b41c8ed on a clean clone, the three corners side by side (schematic, with the model column from the behavioural loop of the same runs).
+The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit 68fa838 with an empty HOME (2026-12-22), schematic, with the model rows from the behavioural loop of the same runs.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_tt, lock: settling from cycle 0 (cycles) | at most 224 | 164 | 293 (missed) | 178 | schematic |
-| skew (ps) | -4 to 4 | 0.37 | -1.58 | 1.00 | schematic |
-| dither (ps peak to peak) | at most 4 | 1.87 | 5.11 (missed) | 0.79 | schematic |
-| duty_45 (points) | -1.5 to 1.5 | -0.11 | 0.19 | -0.31 | schematic |
-| model_agreement, settling from the step (%) | at most 20 | 12.6 | 52.4 (missed) | 18.9 | model against schematic |
-| Step lands at cycle |  | 45 | 47 | 51 | schematic |
-| Settling from the step (cycles) |  | 119 | 246 | 127 | schematic |
-| Settling from the step in the model (cycles) |  | 134 | 117 | 103 | model |
-| Skew at the first measured cycle (ps) |  | -20.0 | -19.0 | -19.8 | schematic |
-| Preset coarse, rise, fall | | 3, 58, 55 | 13, 47, 45 | 11, 51, 47 | bench |
-| Line table (s, wall) |  | 290 | 282 | 328 | bench |
-| Transistor loop (s, wall) |  | 1752 | 1751 | 1982 | bench |
+| lock_tt, lock: settling from cycle 0 (cycles) | at most 224 | 155 | 171 | 162 | schematic |
+| skew (ps) | -4 to 4 | -0.21 | -1.98 | 0.84 | schematic |
+| dither (ps peak to peak) | at most 4 | 1.28 | 1.94 | 0.77 | schematic |
+| duty_45 (points) | -1.5 to 1.5 | 0.16 | 0.28 | -0.09 | schematic |
+| model_agreement, settling from the step (%) | at most 20 | 34.9 (missed) | 18.4 | 8.1 | model against schematic |
+| Step lands at cycle |  | 46 | 46 | 51 | schematic |
+| Settling from the step (cycles) |  | 109 | 125 | 111 | schematic |
+| Settling from the step in the model (cycles) |  | 71 | 102 | 120 | model |
+| Mean skew in the model (ps) |  | 0.01 | -1.44 | 0.77 | model |
+| Detector thresholds, rise / fall (ps) |  | 0.19 / -0.07 | -1.57 / -0.94 | 0.73 / 0.44 | schematic |
+| Preset coarse, rise, fall | | 13, 77, 74 | 5, 66, 67 | 10, 72, 68 | bench |
+| Line table and detector thresholds (s, wall) |  | 627 | 611 | 675 | bench |
+| Transistor loop (s, wall) |  | 1,834 | 1,685 | 1,980 | bench |
 
-At ss the loop misses three rows, which stand on the pending list. Late in the run the rise code crosses 79/80, where five bits switch, and the steered DAC still moves the rising edge by +2.9 ps for one cycle. That spike sets the dither (5.11 ps), the settling (293 cycles) and, through the settling, the model agreement (52.4 %). The first loop met these rows at ss from a preset at rise 10, which left no coarse step to the code's low end.
+The loop meets lock, skew, dither and duty_45 at every corner. Model agreement misses at tt, where the transistor loop's fall code takes one more four-step move than its rise code at the rise code's first reversal and the duty error stays at +2.75 points for eight cycles, which the model does not show. The four attempts on this row are recorded in runs/model_agreement.md. The lock transient of these runs is plotted in doc/plots/lock_transient.png and their line tables in doc/plots/fine_tuning.png.
 
 ### 2.2 Model bench
 
-The model bench takes its own sparse line table and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset and the DVFS steps use a 55 % input, and each select polarity is forced in turn by an extra delay in the tile path. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit 6c88dad (2026-12-22), before the controller ignored a second vote after each jump. At tt the model bench was run again at commit b41c8ed, which gave the same figures except relock, 189 cycles (3.2 to 4.0 GHz). All are model figures.
+The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. The figures come from the same sign-off run of commit 68fa838. All are model figures.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time_3g2, lock from reset at 3.2 GHz (cycles) | at most 2,048 | 605 | 613 | 725 |
-| lock_time_5g0, lock from reset at 5.0 GHz (cycles) | at most 2,048 | 685 | 613 | 613 |
-| relock, worst of the six steps (cycles) | at most 256 | 181 (4.0 to 3.2 GHz) | 101 (3.2 to 4.0 GHz) | 109 (4.0 to 3.2 GHz) |
+| lock_time_3g2, lock from reset at 3.2 GHz (cycles) | at most 2,048 | 637 | 621 | 725 |
+| lock_time_5g0, lock from reset at 5.0 GHz (cycles) | at most 2,048 | 669 | 621 | 621 |
+| relock, worst of the six steps (cycles) | at most 256 | 189 (4.0 to 3.2 GHz) | 101 (4.0 to 3.2 GHz) | 109 (3.2 to 4.0 GHz) |
 | Runt pulses over the DVFS runs |  | 0 | 0 | 0 |
-| duty_55, worst of 3.2, 4.0, 5.0 GHz and both polarities (points) | -1.5 to 1.5 | 0.27 | 0.40 | -0.36 |
-| fallback_lock, worse of 3.2 and 5.0 GHz (cycles) | at most 2,048 | 621 | 613 | 637 |
+| duty_55, worst of 3.2, 4.0, 5.0 GHz and both polarities (points) | -1.5 to 1.5 | -0.35 | 0.51 | -0.42 |
+| fallback_lock, worse of 3.2 and 5.0 GHz (cycles) | at most 2,048 | 621 | 597 | 629 |
+| CPU time (s) |  | 936 | 905 | 982 |
 
 ### 2.3 Controller
 
-The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. At commit 671a5f4 it runs 35 cases (`python3 benches/logic.py`): 34 pass, and case R1 next_transition_after_pin is a listed miss, so logic.failures = 0, logic.listed_misses = 1, logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0. That case sweeps 626 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and reaches the search's next-transition path at 8 of them. Each ends in out_of_range, because at a hand-off each code moves by the count of the pinned end, so a wide spread between the codes leaves no room, and the search sent on flips back to the polarity of the first search. Both causes stand on the pending list. The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock to the sixteenth one-way move, and a copy of the controller that trips at eight moves failed both. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case.
+The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. In the sign-off run of commit 68fa838 it runs 35 cases (`python3 benches/logic.py`, 226 s): 34 pass, and case R1 next_transition_after_pin is a listed miss, so logic.failures = 0, logic.listed_misses = 1, logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0. That case sweeps 626 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and reaches the search's next-transition path at 8 of them. Each ends in out_of_range, because at a hand-off each code moves by the count of the pinned end, so a wide spread between the codes leaves no room, and the search sent on flips back to the polarity of the first search. Both causes stand on the pending list. The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock to the sixteenth one-way move, and a copy of the controller that trips at eight moves failed both. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case.
 
 `make synth` maps the controller to 2,052 ASAP7 cells (slow-corner Liberty of the stock flow), against a budget of 800 in the plan. The 255 flip-flops with their hold muxes and the table's read ports take about 640 cells before any logic, so the budget cannot be met without a change of the plan.
 
@@ -91,17 +93,7 @@ None of the fine line targets is met (step at most 1.0 ps and twice the smallest
 
 ### 2.5 Simulation cost
 
-The whole `.ci/run` of commit 6c88dad took 49 minutes on eight cores and 206 CPU-minutes (user 203.7, system 2.2 minutes), which is over the project's aim of 150. Each bench at each corner runs as its own job, so the jobs share the machine and their CPU times are inflated. The times below are from that run.
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop, line table (s, wall) | 438 | 421 | not printed |
-| loop, behavioural loop (s, wall) | 107 | 59 | not printed |
-| loop, transistor loop (s, wall) | 1,997 | 1,938 | not printed |
-| model, CPU (s) | 1,386 | 1,173 | 1,473 |
-| logic (s, wall, no corner) | 178 | | |
-
-The ff loop run of that sign-off stopped after its transistor run with no figures, because the preset was never seen whole on its code pins. That is fixed by the two ignored votes after a preset.
+The whole `.ci/run` of commit 68fa838 took 45.8 minutes on eight cores and 189 CPU-minutes (user 187.7, system 1.3 minutes), which is over the project's aim of 150 and stands on the pending list. Each bench at each corner runs as its own job, so the jobs share the machine and their times are inflated. The loop bench prints wall times only. Its transistor loop runs 1,685 to 1,980 s on one thread at each corner, with nearly every time point at its 1 ps step limit, and its table and detector runs 611 to 675 s on up to four threads. The model bench used 905 to 982 CPU seconds a corner, of which its transistor table and detector runs took 576 to 646. The logic bench took 226 s, and the planted fault's rerun of it 36 s.
 
 ### 2.6 From the model to transistors
 
