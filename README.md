@@ -126,7 +126,7 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop and model (every corner) and logic (no corner), and the planted fault logic_early_pol_flip reruns the logic bench on a patched copy. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads) and `make steps`.
+The benches of the sign-off are loop and model (every corner) and logic (no corner), and the planted fault logic_early_pol_flip reruns the logic bench on a patched copy. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, about 34 CPU-minutes on three threads) and `make steps`.
 
 ## 4 Tools
 
