@@ -4,7 +4,7 @@ The project's aim is a whole `.ci/run` under 150 CPU-minutes (user plus system t
 
 | Attempt | Commit | What was tried | What it gave |
 |---|---|---|---|
-| 1 | 83cabe5 | Model bench: lock from reset at the start of each DVFS sequence, shorter segments, xtrtol=3 and a wider switch of the boosted cells (design note on the model bench's run time) | Behavioural runs from about 570 to 270 to 340 CPU s a corner, figures within their noise |
+| 1 | 83cabe5 | Model bench: lock from reset at the start of each DVFS sequence, shorter segments, xtrtol=3 and a wider switch of the boosted cells (design note on the model bench's run time) | Behavioural runs from 538 to 666 CPU s a corner to 268 to 336 (328 to 336 in the sign-off run of 68fa838), figures within their noise |
 | 2 | d50929d | Loop bench table in shared runs (nine fine codes in two runs in place of five in five) | Table and detector runs 224 to 252 s wall a corner beside each other, against 264 to 317 s for the five-code table with the detector run |
 | 3 | tt only, not kept | Transistor loop at a 2 ps step in place of 1 ps | Time of the transistor run about halved, but the settling at tt moved from 117 to 94 cycles and the model agreement to 23.4 %, so the step stays at 1 ps |
 | 4 | tt only, not kept | Transistor loop with reltol 2e-3 | Identical figures and identical time points, because every point sits at the 1 ps step limit |
