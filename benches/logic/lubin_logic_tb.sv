@@ -786,6 +786,20 @@ module lubin_logic_tb;
     write_register(STEP_FALL, {1'b0, 7'(count_high(1)), 1'b0, 7'(count_low(1))});
   endtask
 
+  // Lock at 5.0 GHz and 45 % from a preset early_ps ahead of the pol 0 point at coarse 8
+  task automatic lock_from_preset(input int place_code, input real early_ps, output int taken);
+    bit ok;
+    period = 200.0;
+    duty   = 0.45;
+    place(1'b0, 8, fine_rise[place_code]);
+    reset_controller(0, 200.0, 0.45, 1'b0);
+    preset_early(1'b0, 8, early_ps, ok);
+    check(ok, $sformatf("setup: no preset codes %0.0f ps early", early_ps));
+    wait_lock(LOCK_LIMIT, taken);
+    check(taken >= 0, $sformatf("setup: no lock after the preset (%s)", codes_text()));
+    run_cycles(64);
+  endtask
+
   // Preset both codes early_ps ahead of the lock point of one polarity
   task automatic preset_early(input bit select, input int coarse_code, input real early_ps,
                               output bit ok);
@@ -1743,22 +1757,13 @@ module lubin_logic_tb;
   // ---------------------------------------------------------------
 
   task automatic handoffs();
-    bit ok;
     int taken;
     int count_up;
     int count_down;
     bit lost;
     begin_case("V1/F1", "handoffs_both_ends");
     line_ss(2.0);
-    period = 200.0;
-    duty   = 0.45;
-    place(1'b0, 8, fine_rise[64]);
-    reset_controller(0, 200.0, 0.45, 1'b0);
-    preset_early(1'b0, 8, 6.0, ok);
-    check(ok, "setup: no preset codes 6 ps early");
-    wait_lock(LOCK_LIMIT, taken);
-    check(taken >= 0, $sformatf("setup: no lock after the preset (%s)", codes_text()));
-    run_cycles(64);
+    lock_from_preset(64, 6.0, taken);
 
     count_up = 0;
     count_down = 0;
@@ -1867,22 +1872,13 @@ module lubin_logic_tb;
   // ---------------------------------------------------------------
 
   task automatic drift_case(input string name, input bit linear);
-    bit ok;
     int taken;
     bit lost;
     bit unlocked;
     begin_case("F7/V5", name);
     if (linear) line_linear(1.0, 18.4, 2.0);
     else        line_tt(2.0);
-    period = 200.0;
-    duty   = 0.45;
-    place(1'b0, 8, fine_rise[linear ? 64 : 40]);
-    reset_controller(0, 200.0, 0.45, 1'b0);
-    preset_early(1'b0, 8, 4.0, ok);
-    check(ok, "setup: no preset codes 4 ps early");
-    wait_lock(LOCK_LIMIT, taken);
-    check(taken >= 0, $sformatf("setup: no lock after the preset (%s)", codes_text()));
-    run_cycles(64);
+    lock_from_preset(linear ? 64 : 40, 4.0, taken);
 
     // 10 ps over 400 ns each way, 200 ns apart
     lost = 1'b0;
@@ -1926,7 +1922,6 @@ module lubin_logic_tb;
   // counts it, and a hand-off restarts it.
   task automatic one_way_run(input string name, input real amount, input real rate,
                              input bit expect_loss);
-    bit ok;
     int taken;
     int run_rise;
     int run_fall;
@@ -1938,15 +1933,7 @@ module lubin_logic_tb;
     bit unlocked;
     begin_case("F7/V5", name);
     line_linear(1.0, 18.4, 2.0);
-    period = 200.0;
-    duty   = 0.45;
-    place(1'b0, 8, fine_rise[64]);
-    reset_controller(0, 200.0, 0.45, 1'b0);
-    preset_early(1'b0, 8, 4.0, ok);
-    check(ok, "setup: no preset codes 4 ps early");
-    wait_lock(LOCK_LIMIT, taken);
-    check(taken >= 0, $sformatf("setup: no lock after the preset (%s)", codes_text()));
-    run_cycles(64);
+    lock_from_preset(64, 4.0, taken);
 
     // Falling insertion moves both codes up
     insertion   = insertion_at($realtime);
