@@ -54,7 +54,7 @@ The loop bench runs the whole analog top on transistors, with the controller und
 | Line table and detector thresholds (s, wall) |  | 627 | 611 | 675 | bench |
 | Transistor loop (s, wall) |  | 1,834 | 1,685 | 1,980 | bench |
 
-The loop meets lock, skew, dither and duty_45 at every corner. Model agreement misses at tt, where the transistor loop's fall code takes one more four-step move than its rise code at the rise code's first reversal and the duty error stays at +2.75 points for eight cycles, which the model does not show. The four attempts on this row are recorded in runs/model_agreement.md. The lock transient is plotted in doc/plots/lock_transient.png and the line tables in doc/plots/fine_tuning.png, both made by `make plots` from the loop bench runs of commit d50929d, which gave the same figures as this sign-off run.
+The loop meets lock, skew, dither and duty_45 at every corner. Model agreement misses at tt, where the transistor loop's fall code takes one more four-step move than its rise code at the rise code's first reversal and the duty error stays at +2.75 points for eight cycles, which the model does not show. The four attempts on this row are recorded in runs/model_agreement.md. The lock transient is plotted in doc/plots/lock_transient.png and the line tables in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`) from the loop bench runs of commit d50929d, which gave the same figures as this sign-off run.
 
 ### 2.2 Model bench
 

@@ -30,7 +30,7 @@ The shorter segments take 18 % off the simulated time of the three runs.
 
 ## CPU time and figures
 
-Transistor loop benches and other sessions shared the machine during every run below, and its load moved the CPU time of the same table by up to 40 % between runs. The runs are therefore compared against the table of the same run, which these changes leave alone.
+Transistor loop benches and other jobs shared the machine during every run below, and its load moved the CPU time of the same table by up to 40 % between runs. The runs are therefore compared against the table of the same run, which these changes leave alone.
 
 | Run | Table CPU s | Runs CPU s | Bench CPU s |
 |---|---|---|---|
