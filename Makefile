@@ -10,7 +10,8 @@ RTL         := rtl/lubin_sync.sv rtl/lubin_gear.sv rtl/lubin_steps.sv \
                rtl/lubin_table.sv rtl/lubin_search.sv rtl/lubin_ctrl.sv
 ASAP7_LIB   ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
 
-.PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps fine-line-records clean
+.PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps fine-line-records \
+        crossings wire-loads clean
 
 all: cosim model
 
@@ -126,6 +127,16 @@ steps: all
 # doc/records/fine_line.md; about 13 minutes on three threads
 fine-line-records:
 	$(PYTHON) benches/blocks/fine_line_records.py
+
+# line, detector and divider benches at the four crossings, written to
+# doc/records/crossings.md; about 30 CPU-minutes
+crossings: all
+	$(PYTHON) tools/corner_runs.py crossings -j 4
+
+# line, detector and loop benches at ss with the wire loads as drawn and
+# doubled, written to doc/records/wire_loads.md; about 90 CPU-minutes
+wire-loads: all
+	$(PYTHON) tools/corner_runs.py wire-loads -j 6
 
 clean:
 	rm -rf build

@@ -1,13 +1,13 @@
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * fine_line.sp   22 starved stages with steered rise and fall DACs
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 
 .subckt fine_line in rise0 rise1 rise2 rise3 rise4 rise5 rise6
 + fall0 fall1 fall2 fall3 fall4 fall5 fall6 out vdd vss
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Delay stages
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The line output falls through the pull-down of the last stage and the
 * pull-up of the one before, so the rise code starves the pull-downs of
 * even stages and the pull-ups of odd stages. The fall code takes the
@@ -36,9 +36,9 @@ Xstage20  stage19  bias_pfall bias_nrise  stage20  vdd vss fine_stage
 Xstage21  stage20  bias_prise bias_nfall  stage21  vdd vss fine_stage
 Xstage22  stage21  bias_pfall bias_nrise  out      vdd vss fine_stage
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Reference current
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The stacked diodes each sit near vdd/2. Their current moves about 1.7x
 * from ss to ff, less than a gate delay does, so the span at ss stays
 * above the span at ff. The DAC runs at three times the stack current,
@@ -52,9 +52,9 @@ Nupper        ref_upper   ref_upper   vdd        vdd  pmos_lvt nfin=11 asej={11*
 Nmlower       ref_lower   ref_bias    vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3:1 copy of the stack current
 Nlower        ref_lower   ref_lower   vdd        vdd  pmos_lvt nfin=98 asej={98*sd_area} adej={98*sd_area} psej={98*sd_perim} pdej={98*sd_perim}  $ 98 fins, not 88, offsets its lower drain bias
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Rise code DAC
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Every leg is on while its bit is low, so a higher code gives less
 * current and more delay. Bits 0 to 2 run from ref_lower and bits 3 to 6
 * from ref_upper at 8 LSB per fin, to keep the fin count and the settling
@@ -68,21 +68,21 @@ Nswrise1      bias_nrise  rise1       leg_rise1  vdd  pmos_lvt nfin=1  asej={1*s
 Nlegrise2     leg_rise2   ref_lower   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 LSB
 Nswrise2      bias_nrise  rise2       leg_rise2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
 Nlegrise3     leg_rise3   ref_upper   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 8 LSB
-Nswrise3      bias_nrise  rise3       leg_rise3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its leg
+Nswrise3      bias_nrise  rise3       leg_rise3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Nlegrise4     leg_rise4   ref_upper   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 16 LSB
-Nswrise4      bias_nrise  rise4       leg_rise4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ fins of its leg
+Nswrise4      bias_nrise  rise4       leg_rise4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
 Nlegrise5     leg_rise5   ref_upper   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 32 LSB
-Nswrise5      bias_nrise  rise5       leg_rise5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ fins of its leg
+Nswrise5      bias_nrise  rise5       leg_rise5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
 Nlegrise6     leg_rise6   ref_upper   vdd        vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ 64 LSB
-Nswrise6      bias_nrise  rise6       leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its leg
+Nswrise6      bias_nrise  rise6       leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}
 Nbaserise     bias_nrise  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*sd_area} adej={18*sd_area} psej={18*sd_perim} pdej={18*sd_perim}  $ 144 LSB, code 127 keeps 0.53 of code 0
 Ndioderise    bias_nrise  bias_nrise  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3 fins for three times the current at the same bias
 Nmirrorrise   bias_prise  bias_nrise  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 1:1 copy for the pull-up bias
 Npdioderise   bias_prise  bias_prise  vdd        vdd  pmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ same density as the n diode
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Fall code DAC
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 
 Nlegfall0     leg_fall0   ref_lower   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1 LSB
 Nswfall0      bias_nfall  fall0       leg_fall0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
@@ -91,21 +91,21 @@ Nswfall1      bias_nfall  fall1       leg_fall1  vdd  pmos_lvt nfin=1  asej={1*s
 Nlegfall2     leg_fall2   ref_lower   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 LSB
 Nswfall2      bias_nfall  fall2       leg_fall2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
 Nlegfall3     leg_fall3   ref_upper   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 8 LSB
-Nswfall3      bias_nfall  fall3       leg_fall3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its leg
+Nswfall3      bias_nfall  fall3       leg_fall3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Nlegfall4     leg_fall4   ref_upper   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 16 LSB
-Nswfall4      bias_nfall  fall4       leg_fall4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ fins of its leg
+Nswfall4      bias_nfall  fall4       leg_fall4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
 Nlegfall5     leg_fall5   ref_upper   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 32 LSB
-Nswfall5      bias_nfall  fall5       leg_fall5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ fins of its leg
+Nswfall5      bias_nfall  fall5       leg_fall5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
 Nlegfall6     leg_fall6   ref_upper   vdd        vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ 64 LSB
-Nswfall6      bias_nfall  fall6       leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its leg
+Nswfall6      bias_nfall  fall6       leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}
 Nbasefall     bias_nfall  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*sd_area} adej={18*sd_area} psej={18*sd_perim} pdej={18*sd_perim}  $ 144 LSB, code 127 keeps 0.53 of code 0
 Ndiodefall    bias_nfall  bias_nfall  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3 fins for three times the current at the same bias
 Nmirrorfall   bias_pfall  bias_nfall  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 1:1 copy for the pull-up bias
 Npdiodefall   bias_pfall  bias_pfall  vdd        vdd  pmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ same density as the n diode
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Leg steering
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * A leg whose bit is high is steered into a dummy diode instead of
 * being cut off. A cut-off leg drain rose to vdd and dumped its charge
 * into the bias node when the leg came back on, which moved the edges
@@ -117,13 +117,13 @@ Npdiodefall   bias_pfall  bias_pfall  vdd        vdd  pmos_lvt nfin=3  asej={3*s
 * at ss when five bits changed at the 79/80 carry.
 
 * rise legs
-Nsteerrise0      steer_rise  rise0_b    leg_rise0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
-Nsteerrise1      steer_rise  rise1_b    leg_rise1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
-Nsteerrise2      steer_rise  rise2_b    leg_rise2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
-Nsteerrise3      steer_rise  rise3_b    leg_rise3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
-Nsteerrise4      steer_rise  rise4_b    leg_rise4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ fins of its switch
-Nsteerrise5      steer_rise  rise5_b    leg_rise5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ fins of its switch
-Nsteerrise6      steer_rise  rise6_b    leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its switch
+Nsteerrise0      steer_rise  rise0_b    leg_rise0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nsteerrise1      steer_rise  rise1_b    leg_rise1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nsteerrise2      steer_rise  rise2_b    leg_rise2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nsteerrise3      steer_rise  rise3_b    leg_rise3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nsteerrise4      steer_rise  rise4_b    leg_rise4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
+Nsteerrise5      steer_rise  rise5_b    leg_rise5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
+Nsteerrise6      steer_rise  rise6_b    leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}
 Ninvprise0       rise0_b    rise0       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Ninvnrise0       rise0_b    rise0       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Ninvprise1       rise1_b    rise1       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
@@ -141,13 +141,13 @@ Ninvnrise6       rise6_b    rise6       vss        vss  nmos_lvt nfin=4  asej={4
 Ndummyrise    steer_rise  steer_rise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a third of the bias diode, see below
 
 * fall legs
-Nsteerfall0      steer_fall  fall0_b    leg_fall0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
-Nsteerfall1      steer_fall  fall1_b    leg_fall1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
-Nsteerfall2      steer_fall  fall2_b    leg_fall2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
-Nsteerfall3      steer_fall  fall3_b    leg_fall3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ fins of its switch
-Nsteerfall4      steer_fall  fall4_b    leg_fall4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ fins of its switch
-Nsteerfall5      steer_fall  fall5_b    leg_fall5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ fins of its switch
-Nsteerfall6      steer_fall  fall6_b    leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ fins of its switch
+Nsteerfall0      steer_fall  fall0_b    leg_fall0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nsteerfall1      steer_fall  fall1_b    leg_fall1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nsteerfall2      steer_fall  fall2_b    leg_fall2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nsteerfall3      steer_fall  fall3_b    leg_fall3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nsteerfall4      steer_fall  fall4_b    leg_fall4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
+Nsteerfall5      steer_fall  fall5_b    leg_fall5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
+Nsteerfall6      steer_fall  fall6_b    leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}
 Ninvpfall0       fall0_b    fall0       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Ninvnfall0       fall0_b    fall0       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 Ninvpfall1       fall1_b    fall1       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
@@ -182,9 +182,9 @@ Cw_fall4_b       fall4_b      vss  {0.15f*cap_scale*wire_scale}
 Cw_fall5_b       fall5_b      vss  {0.15f*cap_scale*wire_scale}
 Cw_fall6_b       fall6_b      vss  {0.15f*cap_scale*wire_scale}
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Wire loads
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Stage outputs carry theirs inside fine_stage.
 
 Cw_ref_bias     ref_bias     vss  {0.15f*cap_scale*wire_scale}

@@ -1,16 +1,16 @@
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * tile_buffer.sp   tapered five-stage clock buffer for the tile
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The buffer inverts, so the rising tile edge follows the falling edge
 * of in. Each stage is about 2.3x the one before, and the pull-ups are
 * 1.2x the pull-downs to balance the two edges.
 
 .subckt tile_buffer in out vdd vss
 
-Np1  buf1  in    vdd  vdd  pmos_lvt nfin=2  asej={2*sd_area}  adej={2*sd_area}  psej={2*sd_perim}  pdej={2*sd_perim}   $ light load on the last fine stage (inv_delay.csv, tt 2 fins 0.5 fF: 5.7/5.3 ps)
-Nn1  buf1  in    vss  vss  nmos_lvt nfin=2  asej={2*sd_area}  adej={2*sd_area}  psej={2*sd_perim}  pdej={2*sd_perim}   $ matches the fine stage core
-Np2  buf2  buf1  vdd  vdd  pmos_lvt nfin=6  asej={6*sd_area}  adej={6*sd_area}  psej={6*sd_perim}  pdej={6*sd_perim}   $ taper 2.5
-Nn2  buf2  buf1  vss  vss  nmos_lvt nfin=5  asej={5*sd_area}  adej={5*sd_area}  psej={5*sd_perim}  pdej={5*sd_perim}   $ taper 2.5
+Np1  buf1  in    vdd  vdd  pmos_lvt nfin=2  asej={2*sd_area}  adej={2*sd_area}  psej={2*sd_perim}  pdej={2*sd_perim}  $ light load on the last fine stage (inv_delay.csv, tt 2 fins 0.5 fF: 5.7/5.3 ps)
+Nn1  buf1  in    vss  vss  nmos_lvt nfin=2  asej={2*sd_area}  adej={2*sd_area}  psej={2*sd_perim}  pdej={2*sd_perim}  $ matches the fine stage core
+Np2  buf2  buf1  vdd  vdd  pmos_lvt nfin=6  asej={6*sd_area}  adej={6*sd_area}  psej={6*sd_perim}  pdej={6*sd_perim}  $ taper 2.5
+Nn2  buf2  buf1  vss  vss  nmos_lvt nfin=5  asej={5*sd_area}  adej={5*sd_area}  psej={5*sd_perim}  pdej={5*sd_perim}  $ taper 2.5
 Np3  buf3  buf2  vdd  vdd  pmos_lvt nfin=14 asej={14*sd_area} adej={14*sd_area} psej={14*sd_perim} pdej={14*sd_perim}  $ taper 2.4
 Nn3  buf3  buf2  vss  vss  nmos_lvt nfin=12 asej={12*sd_area} adej={12*sd_area} psej={12*sd_perim} pdej={12*sd_perim}  $ taper 2.4
 Np4  buf4  buf3  vdd  vdd  pmos_lvt nfin=32 asej={32*sd_area} adej={32*sd_area} psej={32*sd_perim} pdej={32*sd_perim}  $ taper 2.2

@@ -9,56 +9,56 @@
 * rises one flop delay after a falling edge of ref at every corner.
 
 * reference inverter
-Nnrefin       ref_b        ref          vss          vss  nmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: clocks two flops
-Nprefin       ref_b        ref          vdd          vdd  pmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: clocks two flops
+Nnrefin       ref_b        ref          vss          vss  nmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
+Nprefin       ref_b        ref          vdd          vdd  pmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
 
 * divide-by-2 stage 1
-Npdiv1a       div1_up      div1_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: precharge half a period
-Npdiv1b       div1_x       ref_b        div1_up      vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: as Npdiv1a
-Nndiv1a       div1_x       div1_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: input stage
-Npdiv1c       div1_y       ref_b        vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: precharge
-Nndiv1b       div1_y       div1_x       div1_ydown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: evaluate
-Nndiv1c       div1_ydown   ref_b        vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: evaluate
-Npdiv1d       div1_z       div1_y       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
-Nndiv1d       div1_z       ref_b        div1_zdown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
-Nndiv1e       div1_zdown   div1_y       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
+Npdiv1a       div1_up      div1_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv1b       div1_x       ref_b        div1_up      vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv1a       div1_x       div1_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv1c       div1_y       ref_b        vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv1b       div1_y       div1_x       div1_ydown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv1c       div1_ydown   ref_b        vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv1d       div1_z       div1_y       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv1d       div1_z       ref_b        div1_zdown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv1e       div1_zdown   div1_y       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 
 * divide-by-2 stage 2
-Npdiv2a       div2_up      div2_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: precharge half a period
-Npdiv2b       div2_x       div1_z       div2_up      vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: as Npdiv2a
-Nndiv2a       div2_x       div2_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: input stage
-Npdiv2c       div2_y       div1_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: precharge
-Nndiv2b       div2_y       div2_x       div2_ydown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: evaluate
-Nndiv2c       div2_ydown   div1_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: evaluate
-Npdiv2d       div2_z       div2_y       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
-Nndiv2d       div2_z       div1_z       div2_zdown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
-Nndiv2e       div2_zdown   div2_y       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
+Npdiv2a       div2_up      div2_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv2b       div2_x       div1_z       div2_up      vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv2a       div2_x       div2_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv2c       div2_y       div1_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv2b       div2_y       div2_x       div2_ydown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv2c       div2_ydown   div1_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv2d       div2_z       div2_y       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv2d       div2_z       div1_z       div2_zdown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv2e       div2_zdown   div2_y       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 
 * divide-by-2 stage 3
-Npdiv3a       div3_up      div3_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: precharge half a period
-Npdiv3b       div3_x       div2_z       div3_up      vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: as Npdiv3a
-Nndiv3a       div3_x       div3_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: input stage
-Npdiv3c       div3_y       div2_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: precharge
-Nndiv3b       div3_y       div3_x       div3_ydown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: evaluate
-Nndiv3c       div3_ydown   div2_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: evaluate
-Npdiv3d       div3_z       div3_y       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
-Nndiv3d       div3_z       div2_z       div3_zdown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
-Nndiv3e       div3_zdown   div3_y       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
+Npdiv3a       div3_up      div3_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv3b       div3_x       div2_z       div3_up      vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv3a       div3_x       div3_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv3c       div3_y       div2_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv3b       div3_y       div3_x       div3_ydown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv3c       div3_ydown   div2_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npdiv3d       div3_z       div3_y       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv3d       div3_z       div2_z       div3_zdown   vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nndiv3e       div3_zdown   div3_y       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 
 * retiming flop
-Npretimea     retime_up    div3_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: precharge half a period
-Npretimeb     retime_x     ref_b        retime_up    vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: as Npretimea
-Nnretimea     retime_x     div3_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: input stage
-Npretimec     retime_y     ref_b        vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: precharge
-Nnretimeb     retime_y     retime_x     retime_ydown vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: evaluate
-Nnretimec     retime_ydown ref_b        vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: evaluate
-Npretimed     retime_z     retime_y     vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
-Nnretimed     retime_z     ref_b        retime_zdown vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
-Nnretimee     retime_zdown retime_y     vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: output stage
+Npretimea     retime_up    div3_z       vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npretimeb     retime_x     ref_b        retime_up    vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nnretimea     retime_x     div3_z       vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npretimec     retime_y     ref_b        vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nnretimeb     retime_y     retime_x     retime_ydown vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nnretimec     retime_ydown ref_b        vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Npretimed     retime_z     retime_y     vdd          vdd  pmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nnretimed     retime_z     ref_b        retime_zdown vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
+Nnretimee     retime_zdown retime_y     vss          vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
 
 * output inverter
-Nnout         ctl_clk      retime_z     vss          vss  nmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: two word-clock buffers and the bridge
-Npout         ctl_clk      retime_z     vdd          vdd  pmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: two word-clock buffers and the bridge
+Nnout         ctl_clk      retime_z     vss          vss  nmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ two word-clock buffers and the bridge
+Npout         ctl_clk      retime_z     vdd          vdd  pmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ two word-clock buffers and the bridge
 
 * wire loads
 Cref_b         ref_b        vss  {0.15f*cap_scale*wire_scale}

@@ -1,6 +1,6 @@
-// ------------------------------------------------------------------
+// -----------------------------------------------------------------------------
 // asap7_mux2_map.v   two-input multiplexer onto AO22 for synthesis
-// ------------------------------------------------------------------
+// -----------------------------------------------------------------------------
 
 // ASAP7 has no multiplexer cell, and ABC cannot tie one select to both
 // halves of an AO22, so every mux would cost two cells. Mapped here, the

@@ -1,6 +1,6 @@
-// ------------------------------------------------------------------
+// -----------------------------------------------------------------------------
 // lubin_ctrl_cosim.sv   d_cosim wrapper with one port each way
-// ------------------------------------------------------------------
+// -----------------------------------------------------------------------------
 
 // Both vectors ascend, so the node order of the d_cosim instance is the
 // bit index. The ngspice shim maps its first node to the leftmost bit.

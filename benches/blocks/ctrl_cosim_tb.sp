@@ -1,15 +1,15 @@
 lubin_ctrl under d_cosim at 625 MHz
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * ctrl_cosim_tb.sp   d_cosim load and clock check of lubin_ctrl
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Run from the repository root (ngspice -b benches/blocks/ctrl_cosim_tb.sp)
 * because d_cosim opens its library relative to the working directory.
 
 .param vdd = 0.7
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Stimulus
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 
 vsupply hi  0 {vdd}
 vground lo  0 0
@@ -41,9 +41,9 @@ aindigital
 
 .model to_digital adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Controller
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 
 actrl
 + [ d_ctl_clk d_rst_n d_word_rise0 d_word_rise1 d_word_rise2 d_word_rise3
@@ -68,9 +68,9 @@ actrl
 
 .model lubin_ctrl_model d_cosim simulation="build/cosim/lubin_ctrl_cosim.so" delay=10p
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Output bridges
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 
 aoutanalog
 + [ d_pol d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5
@@ -97,9 +97,9 @@ aoutanalog
 .options method=trap noinit
 .tran 1p 30n
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Checks
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The search starts at the 12.0 ns edge, after two reset synchronizer
 * cycles and four wait cycles, with both fine codes at 64. Every probe
 * votes early, so the coarse code takes the probes 1, 16, 8 and 4 for

@@ -1,7 +1,7 @@
 fine_line_tb code sweep of fine_line and tile_buffer at 5.0 GHz
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * fine_line_tb.sp   code sweep through fine line and tile buffer
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Codes step every 6 reference cycles and change 20 ps into a window.
 * Windows 0 to 127 hold both codes at the window number, and windows 128
 * to 133 hold rise and fall at 64/64, 0/64, 127/64, 64/0, 64/127 and
@@ -22,9 +22,9 @@ fine_line_tb code sweep of fine_line and tile_buffer at 5.0 GHz
 .param vdd=0.700 cap_scale=1.0 res_scale=1.0 wire_scale=1.0
 .temp 25
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Clock path
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 Vsupply  vdd  0    {vdd}
 Vclock   src  0    pulse(0 {vdd} 50p 15p 15p 75p 200p)
 Rsource  src  in   200
@@ -34,9 +34,9 @@ Xfine    in rise0 rise1 rise2 rise3 rise4 rise5 rise6
 Xbuffer  line tile vdd 0 tile_buffer
 Ctile    tile 0    {40f*cap_scale}
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Code bits
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 Vrise0   rise0 0 pwl(0 0 1.220n 0 1.230n {vdd} 2.420n {vdd} 2.430n 0 3.620n 0 3.630n {vdd} 
 + 4.820n {vdd} 4.830n 0 6.020n 0 6.030n {vdd} 7.220n {vdd} 7.230n 0 8.420n 0 8.430n {vdd} 
 + 9.620n {vdd} 9.630n 0 10.820n 0 10.830n {vdd} 12.020n {vdd} 12.030n 0 13.220n 0 13.230n {vdd} 
@@ -196,9 +196,9 @@ Vfall5   fall5 0 pwl(0 0 38.420n 0 38.430n {vdd} 76.820n {vdd} 76.830n 0 115.220
 + 153.620n {vdd} 153.630n 0 158.420n 0 158.430n {vdd} 159.620n {vdd} 159.630n 0)
 Vfall6   fall6 0 pwl(0 0 76.820n 0 76.830n {vdd} 157.220n {vdd} 157.230n 0 158.420n 0 158.430n {vdd})
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Analysis
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The nodeset is needed at ff, where the operating point of the long
 * starved chain fails from a zero start.
 .nodeset v(in)=0 v(line)=0 v(tile)={vdd} v(xbuffer.buf1)={vdd} v(xbuffer.buf2)=0

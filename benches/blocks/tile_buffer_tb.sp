@@ -1,7 +1,7 @@
 tile_buffer_tb delay, edge and power of tile_buffer into 40 fF at 5.0 GHz
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * tile_buffer_tb.sp   delay, edges and power of the tile buffer
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The deck is set up for tt. For ss use 7nm_SS.pm, vdd 0.665, 125 C and
 * cap_scale and res_scale 1.2, and for ff use 7nm_FF.pm, vdd 0.735,
 * -40 C and 0.8.
@@ -13,9 +13,9 @@ tile_buffer_tb delay, edge and power of tile_buffer into 40 fF at 5.0 GHz
 .param vdd=0.700 cap_scale=1.0 res_scale=1.0 wire_scale=1.0
 .temp 25
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Clock path
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 Vsupply  vdd  0    {vdd}
 Vclock   src  0    pulse(0 {vdd} 50p 15p 15p 75p 200p)
 Rsource  src  in   200
@@ -23,9 +23,9 @@ Rsource  src  in   200
 Xbuffer  in tile vdd 0 tile_buffer
 Ctile    tile 0    {40f*cap_scale}
 
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Analysis
-* ------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The buffer inverts, so the rising tile edge follows the falling input.
 * Measures are taken in the fifth cycle.
 
