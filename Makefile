@@ -11,7 +11,7 @@ RTL         := rtl/lubin_sync.sv rtl/lubin_gear.sv rtl/lubin_steps.sv \
 ASAP7_LIB   ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
 
 .PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps fine-line-records \
-        crossings wire-loads clean
+        crossings wire-loads detector-records clean
 
 all: cosim model
 
@@ -127,6 +127,11 @@ steps: all
 # doc/records/fine_line.md; about 13 minutes on three threads
 fine-line-records:
 	$(PYTHON) benches/blocks/fine_line_records.py
+
+# detector thresholds at tt, ss and ff over three tile loads, written to
+# doc/records/detector.md; about 8 minutes on two threads
+detector-records:
+	$(PYTHON) benches/blocks/detector_records.py
 
 # line, detector and divider benches at the four crossings, written to
 # doc/records/crossings.md; about 30 CPU-minutes

@@ -5,6 +5,7 @@
 """Started by signoff at each corner; prints loop.* figures as name = number."""
 
 import json
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -23,18 +24,20 @@ LANDING   = 5           # controller edge that takes CODE_COARSE in the model
 
 # Sparse table at the loop's own frequency and duty: nine fine codes at the
 # middle coarse code, its two neighbours, and one crossed setting that
-# separates each code's pull on the other edge. The fine settings share runs.
+# separates each code's pull on the other edge. The fine settings share the
+# run that ends with the isolated pulse, with code 64 last as the anchor.
 # Five fine codes left the law up to 1 ps off near code 96 at ss and 5 ps off
 # above code 108 at ff, where the step grows fastest.
-TABLE_COARSE = 8
-TABLE_CYCLES = 8
-TABLE_HOLD   = 7
-TABLE_RUNS   = [[(0, TABLE_COARSE, 64, 64)],
-                # A wider cross collapses the shorter tile phase at ss
-                [(0, TABLE_COARSE, code, code) for code in (0, 16, 32, 48)] + [(0, TABLE_COARSE, 48, 80)],
-                [(0, TABLE_COARSE, code, code) for code in (80, 96, 112, 127)],
-                [(0, TABLE_COARSE - 1, 64, 64)],
-                [(0, TABLE_COARSE + 1, 64, 64)]]
+TABLE_COARSE   = 8
+TABLE_CYCLES   = 7
+TABLE_HOLD     = 6
+TABLE_MEASURED = 2
+TABLE_RUNS     = [[(0, TABLE_COARSE, code, code) for code in (0, 16, 32, 48)]
+                  # A wider cross collapses the shorter tile phase at ss
+                  + [(0, TABLE_COARSE, 48, 80)]
+                  + [(0, TABLE_COARSE, code, code) for code in (80, 96, 112, 127, 64)],
+                  [(0, TABLE_COARSE - 1, 64, 64)],
+                  [(0, TABLE_COARSE + 1, 64, 64)]]
 
 
 # ------------------------------------------------------------------------------
@@ -102,15 +105,21 @@ def figures(time_axis, ref, tile, vdd, landing, launch_delay):
     return result
 
 
+def cpu_seconds():
+    """User and system seconds of this process and its finished ngspice runs."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
+
+
 def main():
     corner = path.Corner.from_environment()
-    started = time.monotonic()
+    started, cpu_started = time.monotonic(), cpu_seconds()
 
     # Sparse line table, detector thresholds and fit
     with ThreadPoolExecutor(1) as pool:
         detectors = pool.submit(path.detector_thresholds, corner, FREQUENCY, DUTY)
         table = model.shared_table(corner, FREQUENCY, DUTY, TABLE_RUNS, cycles=TABLE_CYCLES,
-                                   hold=TABLE_HOLD)
+                                   hold=TABLE_HOLD, measured=TABLE_MEASURED)
         thresholds = detectors.result()
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
     params = model.fit_line(table)
@@ -118,6 +127,7 @@ def main():
     preset = model.preset_codes(params, FREQUENCY, DUTY, EARLY_PS, pol=0)
     (corner.folder / "preset.json").write_text(json.dumps(preset, indent=1))
     table_seconds = time.monotonic() - started
+    table_cpu_seconds = cpu_seconds() - cpu_started
     launch_delay = 1e-12 * float(model.line_delay(params, "rise", preset["pol"], preset["coarse"],
                                                   preset["rise"]))
 
@@ -172,6 +182,8 @@ def main():
     print(f"table_seconds = {table_seconds:.0f}")
     print(f"model_seconds = {model_seconds:.0f}")
     print(f"transistor_seconds = {loop_seconds:.0f}")
+    print(f"table_cpu_seconds = {table_cpu_seconds:.0f}")
+    print(f"cpu_seconds = {cpu_seconds() - cpu_started:.0f}")
 
 
 if __name__ == "__main__":

@@ -16,17 +16,16 @@ import numpy as np  # noqa: E402
 
 from lubin import deck, measure, model, path  # noqa: E402
 
-# Sparse table at 5.0 GHz in four runs: four matched fine codes, one crossed
-# setting for the pull of the other code, one coarse step and the other
-# polarity. The settings that change only the fine codes share one run.
-# Each setting is unwrapped next to the first, which every other one lies
-# within 100 ps of at every corner.
+# Sparse table at 5.0 GHz: four matched fine codes, one crossed setting for
+# the pull of the other code, one coarse step and the other polarity. The fine
+# settings share the run that ends with the isolated pulse, and the last of
+# them anchors the whole periods of every other setting within 100 ps of it.
 TABLE_FREQUENCY = 5.0e9
 TABLE_DUTY      = 0.5
-TABLE_CYCLES    = 8         # from power-up
-TABLE_HOLD      = 7         # after a fine-code change, three of them measured
-TABLE_RUNS      = [[(0, 8, 48, 48)],
-                   [(0, 8, 0, 0), (0, 8, 96, 96), (0, 8, 127, 127), (0, 8, 0, 96)],
+TABLE_CYCLES    = 7         # from power-up
+TABLE_HOLD      = 6         # after a fine-code change
+TABLE_MEASURED  = 2         # last tile edges of each setting
+TABLE_RUNS      = [[(0, 8, 0, 0), (0, 8, 96, 96), (0, 8, 127, 127), (0, 8, 0, 96), (0, 8, 48, 48)],
                    [(0, 5, 48, 48)],
                    [(1, 10, 48, 48)]]
 
@@ -222,7 +221,7 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         detectors = pool.submit(path.detector_thresholds, corner, TABLE_FREQUENCY, DUTY)
         table = model.shared_table(corner, TABLE_FREQUENCY, TABLE_DUTY, TABLE_RUNS,
-                                   cycles=TABLE_CYCLES, hold=TABLE_HOLD)
+                                   cycles=TABLE_CYCLES, hold=TABLE_HOLD, measured=TABLE_MEASURED)
         thresholds = detectors.result()
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
     params = model.fit_line(table)

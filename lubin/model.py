@@ -348,6 +348,39 @@ def preset_codes(params: dict, freq_hz, duty, early_ps: float = 20.0, pol: int =
 # Line table with several settings a run
 # ------------------------------------------------------------------------------
 
+TABLE_TOP = "lubin_edge_table"
+
+
+def table_top(source: Path | None = None) -> str:
+    """The analog top without its two decision shift registers, as subcircuit TABLE_TOP.
+
+    The registers hang on the sense flop outputs and the divided clock, so they load neither ref
+    nor tile. Left out, they took a third off every table run and moved no delay by 0.001 ps.
+    """
+    source = path.ROOT / "circuits" / "lubin_edge.sp" if source is None else Path(source)
+    text = source.read_text().replace("\n+", " ")
+    lines, dropped, inside = [], 0, False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and words[1].lower() == "lubin_edge":
+            inside = True
+            line = line.replace(words[1], TABLE_TOP, 1)
+        elif keyword == ".ends" and inside:
+            lines.append(f".ends {TABLE_TOP}")
+            break
+        elif inside and keyword.startswith("x") and words[-1].lower() == "decision_shift":
+            dropped += 1
+            continue
+        if inside:
+            lines.append(line)
+    else:
+        raise ValueError(f"no complete subcircuit lubin_edge in {source}")
+    if dropped != 2:
+        raise ValueError(f"expected the two decision shift registers in lubin_edge, found {dropped}")
+    return "\n".join(lines)
+
+
 def _code_sources(vdd: float, changes: list[float], settings: list) -> str:
     """Code pins stepping through settings, each taking its codes at its change time."""
     columns = [path.static_codes(1.0, *setting).splitlines() for setting in settings]
@@ -376,24 +409,35 @@ def _pulse_source(vdd: float, starts, duty: float, period: float) -> str:
     return f"vref ref_source 0 pwl({text})\nrref ref_source ref {deck.REF_OHMS}"
 
 
-def shared_table(corner, frequency, duty, groups, cycles: int = 8, hold: int = 6,
-                 gap: float = 1.0e-9, workers: int = 3, step: float = 1e-12) -> dict:
+def _quiet_before(data, vdd, moment, quiet):
+    """Fail unless the tile clock made no edge for quiet seconds before moment."""
+    edges = np.concatenate([measure.crossings(data.time, data["tile"], vdd / 2, direction)
+                            for direction in EDGES])
+    earlier = edges[edges < moment - 1e-15]
+    if earlier.size and moment - earlier.max() < quiet:
+        raise ValueError(f"tile edge {(moment - earlier.max()) * 1e12:.0f} ps before the isolated "
+                         f"pulse's edge, so the line still held edges of the train")
+
+
+def shared_table(corner, frequency, duty, groups, cycles: int = 7, hold: int = 6,
+                 measured: int = 2, gap: float = 0.8e-9, tail: float = 0.9e-9,
+                 workers: int = 1, step: float = 1e-12) -> dict:
     """Open-loop delays of the analog top at code settings, several settings a run.
 
-    The first setting of each run holds for cycles periods from power-up (one more when others
-    follow), and each later one for hold periods after its codes change. Later settings may change only the fine codes, whose
-    edges in flight clear the line within hold - 3 periods. The first run holds one setting and
-    ends with an isolated pulse after a gap longer than the line, which fixes its whole number
-    of periods. Every other setting is unwrapped next to that one.
+    The first setting of each run holds for cycles periods from power-up, and each later one for
+    hold periods after its codes change, of which the last measured tile edges are used. Later
+    settings may change only the fine codes. The first run ends with an isolated pulse, gap after
+    its last clock pulse, which fixes the whole number of periods of its last setting. Every other
+    setting is unwrapped next to that one and must lie within half a period of it.
     """
     period = 1 / deck._positive(frequency, "frequency")
     if not groups or any(not group for group in groups):
         raise ValueError("every run of the table needs at least one setting")
-    if len(groups[0]) != 1:
-        # The first edges after the gap come out up to 20 ps late
-        raise ValueError("the first run of the table holds one setting")
-    if hold < 4:
-        raise ValueError(f"hold must leave three measured periods after a settling one, got {hold}")
+    if measured < 2:
+        raise ValueError(f"at least two measured edges are needed to see a steady delay, got {measured}")
+    if hold < measured + 3 or cycles < measured + 3:
+        raise ValueError(f"hold {hold} and cycles {cycles} must leave {measured} measured periods "
+                         "after three settling ones")
     for group in groups:
         for setting in group[1:]:
             if setting[:2] != group[0][:2]:
@@ -404,9 +448,7 @@ def shared_table(corner, frequency, duty, groups, cycles: int = 8, hold: int = 6
         starts, changes, ends = [], [0.0], []
         begin = path.START
         for index in range(len(group)):
-            # A first setting followed by others holds one period more, so that its
-            # measured edges come as late as in a run of its own
-            count = hold if index else cycles + (len(group) > 1)
+            count = hold if index else cycles
             if index:
                 changes.append(begin - period / 2)
             starts += [begin + k * period for k in range(count)]
@@ -415,26 +457,29 @@ def shared_table(corner, frequency, duty, groups, cycles: int = 8, hold: int = 6
         stop = begin
         ends[-1] = stop
         if number == 0:
-            lone = begin + gap
+            lone = begin - period + gap
             starts.append(lone)
             ends[-1] = lone - period / 2
-            stop = lone + gap
+            stop = lone + tail
         text = "\n".join([f"* open-loop line settings of run {number}", path.includes(corner),
                           path.supply(corner.vdd), _pulse_source(corner.vdd, starts, duty, period),
-                          _code_sources(corner.vdd, changes, group), path.top_instance(),
+                          _code_sources(corner.vdd, changes, group), table_top(),
+                          path.top_instance().rsplit(" ", 1)[0] + f" {TABLE_TOP}",
                           f"ctile tile 0 {path.TILE_LOAD}", path.transient(stop, step), ".end"])
         data = path.run_ngspice(text, corner.folder / "line", f"run{number}", stop)
-        steady = [path.edge_delays(data, corner.vdd, setting[0], period, until=until)
+        steady = [path.edge_delays(data, corner.vdd, setting[0], period, until=until, cycles=measured)
                   for setting, until in zip(group, ends)]
-        first = (path.first_delays(data, corner.vdd, group[0][0], lone - period / 2)
-                 if number == 0 else None)
+        first = None
+        if number == 0:
+            first = path.first_delays(data, corner.vdd, group[-1][0], lone - period / 2)
+            _quiet_before(data, corner.vdd, lone + min(first), 2 * period)
         return steady, first
 
     with ThreadPoolExecutor(max(1, min(workers, len(groups)))) as pool:
         runs = list(pool.map(run, range(len(groups))))
 
     steady, first = runs[0]
-    anchor = tuple(path.unwrap(value, near, period) for value, near in zip(steady[0], first))
+    anchor = tuple(path.unwrap(value, near, period) for value, near in zip(steady[-1], first))
     points = []
     for group, (delays, _) in zip(groups, runs):
         for setting, values in zip(group, delays):

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COARSE_UNITS = 18
 FINE_BITS = 7
 FINE_CODES = 1 << FINE_BITS
-TILE_LOAD = "40f"
+TILE_LOAD = "{40f*cap_scale}"
 START = 200e-12          # s, first reference edge, after the supply ramp
 RAMP = 50e-12            # s, supply ramp from zero
 
@@ -233,12 +233,20 @@ DETECTOR_SPAN   = 9e-12     # s, tile skews swept, centred on the buffer's own d
 DETECTOR_CYCLES = 30
 
 
-def detector_deck(corner, frequency, duty, lead, step, cycles=DETECTOR_CYCLES):
+def tile_load(scale=1.0):
+    """Tile load as a capacitor value, scale times 40 fF times cap_scale."""
+    if not scale > 0:
+        raise ValueError(f"tile load scale {scale} must be positive")
+    return TILE_LOAD if scale == 1.0 else f"{{{scale:g}*40f*cap_scale}}"
+
+
+def detector_deck(corner, frequency, duty, lead, step, cycles=DETECTOR_CYCLES, load=1.0):
     """Detectors as in the analog top, with a tile clock that slides later by step every cycle.
 
     The tile buffer is driven from an ideal source, so that each detector sees the tile edge that
-    the buffer and its 40 fF make. The buffer inverts, so its source idles high. The divider
-    and shift registers stay, because their loads set the detector clock edges.
+    the buffer and its load make, load times 40 fF times cap_scale. The buffer inverts, so its
+    source idles high. The divider and shift registers stay, because their loads set the detector
+    clock edges.
     """
     period = 1 / frequency
     tile_period = period + step
@@ -259,7 +267,7 @@ def detector_deck(corner, frequency, duty, lead, step, cycles=DETECTOR_CYCLES):
         "xbuffer tile_in tile vdd 0 tile_buffer",
         "xshift_rise clk_rise early_rise ctl_clk " + bus("word_rise", 8) + " vdd 0 decision_shift",
         "xshift_fall clk_rise early_fall ctl_clk " + bus("word_fall", 8) + " vdd 0 decision_shift",
-        f"ctile tile 0 {TILE_LOAD}",
+        f"ctile tile 0 {tile_load(load)}",
         "xclocks ref tile clk_rise clk_fall sense sense_b vdd 0 detector_clocks",
         "xdetect_rise clk_rise sense sense_b vdd early_rise late_rise vdd 0 sense_flop",
         "xdetect_fall clk_fall sense sense_b fall_en late_fall early_fall vdd 0 sense_flop",
@@ -283,20 +291,23 @@ def threshold(skews, early):
     return float((last_early + first_late) / 2)
 
 
-def detector_thresholds(corner, frequency, duty):
-    """Tile skews at which the rise and fall detectors flip, in ps, from one sliding run."""
+def detector_thresholds(corner, frequency, duty, load=1.0):
+    """Tile skews at which the rise and fall detectors flip, in ps, from one sliding run.
+
+    load scales the 40 fF times cap_scale on the tile, and each load other than 1 runs in its own folder.
+    """
     period = 1 / frequency
-    folder = corner.folder / "detector"
+    folder = corner.folder / ("detector" if load == 1.0 else f"detector_{load:g}x")
 
     # Buffer delay first, so that the slide is centred on the reference edges
-    text, stop = detector_deck(corner, frequency, duty, 0.0, 0.0, cycles=4)
+    text, stop = detector_deck(corner, frequency, duty, 0.0, 0.0, cycles=4, load=load)
     data = run_ngspice(text, folder, "buffer", stop)
     inputs = measure.crossings(data.time, data["tile_in"], corner.vdd / 2, "fall", "tile input")
     outputs = measure.crossings(data.time, data["tile"], corner.vdd / 2, "rise", "tile clock")
     lag = float(np.median([outputs[outputs > moment][0] - moment for moment in inputs[1:-1]]))
 
     step = DETECTOR_SPAN / DETECTOR_CYCLES
-    text, stop = detector_deck(corner, frequency, duty, lag + DETECTOR_SPAN / 2, step)
+    text, stop = detector_deck(corner, frequency, duty, lag + DETECTOR_SPAN / 2, step, load=load)
     data = run_ngspice(text, folder, "slide", stop)
     level = corner.vdd / 2
     result = {}

@@ -314,14 +314,54 @@ def test_code_sources_step_at_each_change():
     assert lines["vcoarse7"] == "vcoarse7 coarse7 0 0.7" and lines["vcoarse8"] == "vcoarse8 coarse8 0 0"
 
 
-@pytest.mark.parametrize("runs, hold", [
-    ([], 6),
-    ([[]], 6),
-    ([[(0, 8, 64, 64), (0, 9, 64, 64)]], 6),
-    ([[(0, 8, 64, 64), (1, 8, 64, 64)]], 6),
-    ([[(0, 8, 64, 64), (0, 8, 0, 0)]], 6),
-    ([[(0, 8, 64, 64)], [(0, 8, 0, 0), (0, 8, 96, 96)]], 3),
+@pytest.mark.parametrize("runs, hold, measured", [
+    ([], 6, 2),
+    ([[]], 6, 2),
+    ([[(0, 8, 64, 64), (0, 9, 64, 64)]], 6, 2),
+    ([[(0, 8, 64, 64), (1, 8, 64, 64)]], 6, 2),
+    ([[(0, 8, 64, 64)], [(0, 8, 0, 0), (0, 8, 96, 96)]], 4, 2),
+    ([[(0, 8, 64, 64)]], 6, 1),
 ])
-def test_shared_table_rejects_bad_runs(runs, hold, tmp_path):
+def test_shared_table_rejects_bad_runs(runs, hold, measured, tmp_path):
     with pytest.raises(ValueError):
-        model.shared_table(None, 5e9, 0.5, runs, hold=hold)
+        model.shared_table(None, 5e9, 0.5, runs, hold=hold, measured=measured)
+
+
+def test_table_top_leaves_out_only_the_shift_registers(tmp_path):
+    text = model.table_top()
+    assert text.splitlines()[0].startswith(f".subckt {model.TABLE_TOP} ref tile pol")
+    assert text.splitlines()[-1] == f".ends {model.TABLE_TOP}"
+    assert "decision_shift" not in text
+    for name in ("xselect", "xcoarse", "xfine", "xbuffer", "xclocks", "xdetect_rise", "xdetect_fall", "xdivider"):
+        assert re.search(rf"^{name} ", text, re.M), name
+
+    source = (model.path.ROOT / "circuits" / "lubin_edge.sp").read_text()
+    one = tmp_path / "one_register.sp"
+    one.write_text(re.sub(r"^xshift_fall .*$", "", source, flags=re.M))
+    with pytest.raises(ValueError, match="found 1"):
+        model.table_top(one)
+    cut = tmp_path / "no_ends.sp"
+    cut.write_text(source.replace(".ends lubin_edge", ""))
+    with pytest.raises(ValueError, match="no complete subcircuit"):
+        model.table_top(cut)
+
+
+class Tile:
+    # Tile clock with rising edges at the given times, each 20 ps wide
+    def __init__(self, rises):
+        self.time = np.arange(0, 2000, 0.5) * 1e-12
+        self.wave = np.zeros_like(self.time)
+        for moment in rises:
+            self.wave[(self.time >= moment * 1e-12) & (self.time < (moment + 20) * 1e-12)] = 0.7
+
+    def __getitem__(self, name):
+        assert name == "tile"
+        return self.wave
+
+
+def test_quiet_before_the_isolated_pulse():
+    model._quiet_before(Tile([100, 1000]), 0.7, 999.75e-12, 400e-12)
+    with pytest.raises(ValueError, match="still held edges"):
+        model._quiet_before(Tile([100, 800, 1000]), 0.7, 999.75e-12, 400e-12)
+    with pytest.raises(ValueError, match="still held edges"):
+        model._quiet_before(Tile([100, 1000, 1300]), 0.7, 1299.75e-12, 400e-12)

@@ -136,3 +136,18 @@ def test_detector_threshold_between_the_decisions_around_the_flip():
 def test_detector_threshold_needs_one_flip(early):
     with pytest.raises(ValueError):
         path.threshold([-2e-12, -1e-12, 0.0, 1e-12, 2e-12], early)
+
+
+def test_tile_load_scales_40_ff_and_cap_scale():
+    assert path.TILE_LOAD == "{40f*cap_scale}"
+    assert path.tile_load() == path.TILE_LOAD
+    assert path.tile_load(1.5) == "{1.5*40f*cap_scale}"
+    text, _ = path.detector_deck(path.Corner("tt", 0.7, path.ROOT / "Makefile", path.ROOT / "Makefile", path.ROOT),
+                                 5e9, 0.45, 0.0, 0.0, cycles=2, load=0.5)
+    assert "ctile tile 0 {0.5*40f*cap_scale}" in text.splitlines()
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0])
+def test_tile_load_must_be_positive(scale):
+    with pytest.raises(ValueError):
+        path.tile_load(scale)

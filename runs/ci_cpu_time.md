@@ -8,5 +8,6 @@ The project's aim is a whole `.ci/run` under 150 CPU-minutes (user plus system t
 | 2 | d50929d | Loop bench table in shared runs (nine fine codes in two runs in place of five in five) | Table and detector runs 224 to 252 s wall a corner beside each other, against 264 to 317 s for the five-code table with the detector run |
 | 3 | tt only, not kept | Transistor loop at a 2 ps step in place of 1 ps | Time of the transistor run about halved, but the settling at tt moved from 117 to 94 cycles and the model agreement to 23.4 %, so the step stays at 1 ps |
 | 4 | tt only, not kept | Transistor loop with reltol 2e-3 | Identical figures and identical time points, because every point sits at the 1 ps step limit |
+| 5 | after 06385e1 | Line tables without the decision shift registers, fine settings in the run of the isolated pulse, seven periods from power-up, six after a fine-code change and two measured edges (design note on line tables in fewer and lighter runs) | Loop table 625 to 353 CPU s at tt, 510 to 257 at ss and 661 to 314 at ff on one shared core, fitted delays within 0.07 ps of the old tables. Table and detector runs 275 to 284 CPU s a corner in the model bench and 342 to 386 in the loop bench on a loaded machine, so the aim of 180 is not reached |
 
 The whole run of commit 68fa838 took 189 CPU-minutes (206 at 6c88dad). The three transistor loops take about 92 of them, and the model bench about 47. The item stays on the pending list as ci_cpu_time.

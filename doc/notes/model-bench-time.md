@@ -47,4 +47,4 @@ On the present line the figures stayed within the spread that any change to the 
 
 ## What was tried and left out
 
-A maximum step of 2 ps with the wider switch cut the CPU time by another quarter, but spread the open-loop edges by up to 3.3 ps from cycle to cycle, against 0.8 ps at 1 ps. Twelve and thirteen boosted cells in place of sixteen saved a further 20 to 25 % of the run time, but ran about 2 ps fast at 697 ps, and a trim for them would have to hold at every cell count that the corners call for. A relative tolerance of 5e-3 saved about 5 % on top of xtrtol=7 and doubled the spread of the falling edges. The table is left as it was, because it has no redundant setting and its hold and power-up lengths are set by the settling at ss.
+A maximum step of 2 ps with the wider switch cut the CPU time by another quarter, but spread the open-loop edges by up to 3.3 ps from cycle to cycle, against 0.8 ps at 1 ps. Twelve and thirteen boosted cells in place of sixteen saved a further 20 to 25 % of the run time, but ran about 2 ps fast at 697 ps, and a trim for them would have to hold at every cell count that the corners call for. A relative tolerance of 5e-3 saved about 5 % on top of xtrtol=7 and doubled the spread of the falling edges. The table was left as it was at the time, because it has no redundant setting and its hold and power-up lengths are set by the settling at ss. It was cut later by sharing its runs and leaving the decision shift registers out of its decks (design note on line tables in fewer and lighter runs).

@@ -12,3 +12,5 @@ Settings that differ only in their fine codes now share one run. The codes chang
 | 3 | (1, 10, 48, 48) | 8 cycles |
 
 A 2 ps maximum time step in the table runs halved their time, but moved every delay by 1.1 ps and the crossed setting by 2.1 ps against 1 ps steps, so the table keeps 1 ps.
+
+The runs were later regrouped, with the fine settings in the run of the isolated pulse and shorter holds (design note on line tables in fewer and lighter runs).
