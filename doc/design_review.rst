@@ -43,8 +43,12 @@ that will add it while that part is not built.
      - Each fine span covers a coarse step, 31.25 ps, the largest distortion
        and two steps, and two coarse steps plus two steps (7-bit codes).
        Hand-off when either code reaches an end, both codes shift.
-     - Rows duty_capture_low and duty_capture_high (line bench, not built
-       yet) and duty_55 (model bench, both polarities forced in turn).
+     - Rows duty_capture_low and duty_capture_high (line bench, every
+       corner, both polarities at 3.2 and 5.0 GHz with the rise code at
+       both ends of its window, met) and duty_55 (model bench, both
+       polarities forced in turn). The planted fault
+       circuit_line_upper_mirror halves the fine span and fails
+       duty_capture_low.
    * - DR3
      - ff, 12 ps coarse step, 12.5 ps rise span: two adjacent lock points
        are both reachable for about 4 % of insertion delays, so the counted
@@ -59,8 +63,9 @@ that will add it while that part is not built.
      - high
      - Inner span at ff of at least 184 ps and under 200 ps. The search
        repeats in the other polarity before out_of_range.
-     - Rows lock_range_3g2 and lock_range_5g0 (line bench, not built yet);
-       logic-bench cases late_window_* with distortion of both signs and
+     - Rows lock_range_3g2 and lock_range_5g0 (line bench, every corner,
+       met; the inner span at ff is 193.5 ps); logic-bench cases
+       late_window_* with distortion of both signs and
        late_window_over_all_probes (row logic_bench).
    * - DR5
      - ss, 45 % input, reload from an inverting 3.2 GHz entry to a 5.0 GHz
@@ -69,7 +74,10 @@ that will add it while that part is not built.
      - high
      - A reload that changes pol walks fall to rise, flips pol, walks the
        coarse code, then walks fall to its stored value.
-     - Row glitch_free (line bench, not built yet). Logic-bench case
+     - Row glitch_free (line bench, every corner), whose glitch runs walk
+       this reload in the controller's order: open at ss, where one-unit
+       coarse steps down leave high phases of 44.6 to 44.9 ps against
+       45 ps. Logic-bench case
        reload_flips_pol with a runt watch (row logic_bench, and the planted
        fault logic_early_pol_flip). Runt count of the model's DVFS sequence
        (model bench).
@@ -101,15 +109,17 @@ that will add it while that part is not built.
        systematic per detector, and both detectors' 3-sigma offsets added
        in the datasheet.
      - Rows duty_45 and skew (loop bench, every corner); the mismatch bench
-       prints both offsets (not built yet).
+       prints both detectors' offsets (fall_offset, and rise_offset as a
+       stretch row).
    * - DR9
      - A clock gate in the fall detector's clock path alone adds 6 to 9 ps
        and 0.74 ps sigma, a +3 point duty error.
      - high
      - Both sampling clocks come from one matched true/complement pair with
        equal stages; the fall detector is disabled at its tail.
-     - Rows duty_45 and skew (loop bench); fall_offset (mismatch bench, not
-       built yet).
+     - Rows duty_45 and skew (loop bench); fall_offset (mismatch bench,
+       every corner, with both sampling clocks and the tile sense pair
+       under mismatch): open at ss, see the pending list.
    * - DR10
      - ff, 5.0 to 3.2 GHz with stored coarse codes 1 and 18: walk and four
        reversals set lock at exactly 256 cycles.
@@ -283,11 +293,14 @@ in short, what the project did, and the test or run that covers it.
    * - F5
      - The detectors' offset follows the tile edge rate, and block
        testbenches and the loop deck loaded the tile differently.
-     - Identical first stages for ref and tile are part of the detector
-       work that follows. Every bench loads the tile with 40 fF times
-       cap_scale.
-     - Detector testbench and fall_offset row (mismatch bench, not built
-       yet).
+     - Every bench loads the tile with 40 fF times cap_scale. Identical
+       armed first stages held every threshold within 1.2 ps over 0.5 to
+       1.5 times the tile load, but delayed the fall decision at ss, so the
+       loop missed model_agreement there and the first design was kept.
+     - Detector threshold records (make detector-records, every corner,
+       three tile loads) and row fall_offset (mismatch bench). Open as
+       detector_offset: the kept design's thresholds follow the tile load
+       by up to 3.6 ps at ss.
    * - F6
      - Model agreement was counted from cycle 0, which hid misses of 22.9
        and 24.9 % at ss and ff.
@@ -334,8 +347,12 @@ below gives each case and where it is covered.
      - Codes retimed at the line. The varactor line latched its codes at
        its input, which still left edges in the coarse return path exposed,
        and it was not kept.
-     - Open, as fine_line_repair, and the hand-off runs of the line bench
-       (not built yet).
+     - The line bench hands off up and down at low, middle and high coarse
+       codes and changes the fine-code pins just before the first edge of
+       the new coarse path reaches the fine line. The project's own row
+       handoff_error (two fine steps) is open at 37 to 53 steps, because
+       the edges already inside the fine line take the new codes through
+       the shared DAC bias. Open as fine_line_repair.
    * - V3
      - The old reload order took 31 controller cycles in the worst case.
      - The coarse walk starts in the reload's first cycle with the fine
