@@ -134,12 +134,12 @@ detector-records:
 	$(PYTHON) benches/blocks/detector_records.py
 
 # line, detector and divider benches at the four crossings, written to
-# doc/records/crossings.md; about 30 CPU-minutes
+# doc/records/crossings.md; about 65 CPU-minutes
 crossings: all
 	$(PYTHON) tools/corner_runs.py crossings -j 4
 
 # line, detector and loop benches at ss with the wire loads as drawn and
-# doubled, written to doc/records/wire_loads.md; about 90 CPU-minutes
+# doubled, written to doc/records/wire_loads.md; about 120 CPU-minutes
 wire-loads: all
 	$(PYTHON) tools/corner_runs.py wire-loads -j 6
 

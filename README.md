@@ -36,47 +36,87 @@ The controller now calibrates itself. After reset it holds tile_hold, searches t
 
 ### 2.1 Closed loop on transistors
 
-The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit 68fa838 with an empty HOME (2026-12-22), schematic, with the model rows from the behavioural loop of the same runs.
+The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The tile is loaded with 40 fF times cap_scale. The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit e6e6dcc with an empty HOME (2026-12-22), schematic, with the model rows from the behavioural loop of the same runs.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_tt, lock: settling from cycle 0 (cycles) | at most 224 | 155 | 171 | 162 | schematic |
-| skew (ps) | -4 to 4 | -0.21 | -1.98 | 0.84 | schematic |
-| dither (ps peak to peak) | at most 4 | 1.28 | 1.94 | 0.77 | schematic |
-| duty_45 (points) | -1.5 to 1.5 | 0.16 | 0.28 | -0.09 | schematic |
-| model_agreement, settling from the step (%) | at most 20 | 34.9 (missed) | 18.4 | 8.1 | model against schematic |
+| lock_tt, lock: settling from cycle 0 (cycles) | at most 224 | 155 | 164 | 169 | schematic |
+| skew (ps) | -4 to 4 | -0.21 | -2.57 | 0.77 | schematic |
+| dither (ps peak to peak) | at most 4 | 1.28 | 0.84 | 0.89 | schematic |
+| duty_45 (points) | -1.5 to 1.5 | 0.16 | 0.33 | 0.18 | schematic |
+| model_agreement, settling from the step (%) | at most 20 | 34.9 (missed) | 12.7 | 13.6 | model against schematic |
 | Step lands at cycle |  | 46 | 46 | 51 | schematic |
-| Settling from the step (cycles) |  | 109 | 125 | 111 | schematic |
-| Settling from the step in the model (cycles) |  | 71 | 102 | 120 | model |
-| Mean skew in the model (ps) |  | 0.01 | -1.44 | 0.77 | model |
-| Detector thresholds, rise / fall (ps) |  | 0.19 / -0.07 | -1.57 / -0.94 | 0.73 / 0.44 | schematic |
-| Preset coarse, rise, fall | | 13, 77, 74 | 5, 66, 67 | 10, 72, 68 | bench |
-| Line table and detector thresholds (s, wall) |  | 627 | 611 | 675 | bench |
-| Transistor loop (s, wall) |  | 1,834 | 1,685 | 1,980 | bench |
+| Settling from the step (cycles) |  | 109 | 118 | 118 | schematic |
+| Settling from the step in the model (cycles) |  | 71 | 103 | 134 | model |
+| Mean skew in the model (ps) |  | 0.01 | -2.23 | 0.71 | model |
+| Detector thresholds, rise / fall (ps) |  | 0.19 / -0.07 | -2.17 / -1.66 | 1.03 / 0.96 | schematic |
+| Preset coarse, rise, fall | | 13, 77, 74 | 5, 62, 64 | 10, 74, 70 | bench |
+| Line table and detector thresholds (CPU s) |  | 420 | 406 | 451 | bench |
+| Transistor loop (s, wall) |  | 1,696 | 1,605 | 1,841 | bench |
+| Whole bench (CPU s) |  | 2,095 | 1,986 | 2,270 | bench |
 
-The loop meets lock, skew, dither and duty_45 at every corner. Model agreement misses at tt, where the transistor loop's fall code takes one more four-step move than its rise code at the rise code's first reversal and the duty error stays at +2.75 points for eight cycles, which the model does not show. The four attempts on this row are recorded in runs/model_agreement.md. The lock transient is plotted in doc/plots/lock_transient.png and the line tables in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`) from the loop bench runs of commit d50929d, which gave the same figures as this sign-off run.
+The loop meets lock, skew, dither and duty_45 at every corner. At ss and ff the 48 fF and 32 fF tile loads moved the detector thresholds and the skew against the earlier run with a fixed 40 fF. Model agreement misses at tt, where the transistor loop's fall code takes one more four-step move than its rise code at the rise code's first reversal and the duty error stays at +2.75 points for eight cycles, which the model does not show. The four attempts on this row are recorded in runs/model_agreement.md. The lock transient is plotted in doc/plots/lock_transient.png and the line tables in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`) from the loop bench runs of commit d50929d, before the tile load followed cap_scale.
 
 ### 2.2 Model bench
 
-The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. The figures come from the same sign-off run of commit 68fa838. All are model figures.
+The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. The figures come from the same sign-off run of commit e6e6dcc. All are model figures.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time_3g2, lock from reset at 3.2 GHz (cycles) | at most 2,048 | 637 | 621 | 725 |
-| lock_time_5g0, lock from reset at 5.0 GHz (cycles) | at most 2,048 | 669 | 621 | 621 |
-| relock, worst of the six steps (cycles) | at most 256 | 189 (4.0 to 3.2 GHz) | 101 (4.0 to 3.2 GHz) | 109 (3.2 to 4.0 GHz) |
+| lock_time_3g2, lock from reset at 3.2 GHz (cycles) | at most 2,048 | 605 | 741 | 725 |
+| lock_time_5g0, lock from reset at 5.0 GHz (cycles) | at most 2,048 | 669 | 653 | 597 |
+| relock, worst of the six steps (cycles) | at most 256 | 189 (4.0 to 3.2 GHz) | 141 (4.0 to 3.2 GHz) | 101 (5.0 to 4.0 GHz) |
 | Runt pulses over the DVFS runs |  | 0 | 0 | 0 |
-| duty_55, worst of 3.2, 4.0, 5.0 GHz and both polarities (points) | -1.5 to 1.5 | -0.35 | 0.51 | -0.42 |
-| fallback_lock, worse of 3.2 and 5.0 GHz (cycles) | at most 2,048 | 621 | 597 | 629 |
-| CPU time (s) |  | 936 | 905 | 982 |
+| duty_55, worst of 3.2, 4.0, 5.0 GHz and both polarities (points) | -1.5 to 1.5 | 0.44 | 0.72 | -0.41 |
+| fallback_lock, worse of 3.2 and 5.0 GHz (cycles) | at most 2,048 | 621 | 597 | 613 |
+| Transistor table and detector runs (CPU s) |  | 280 | 268 | 298 |
+| Whole bench (CPU s) | 480 (plan) | 560 | 549 | 603 |
 
-### 2.3 Controller
+### 2.3 Line bench
 
-The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. In the sign-off run of commit 68fa838 it runs 35 cases (`python3 benches/logic.py`, 226 s): 34 pass, and case R1 next_transition_after_pin is a listed miss, so logic.failures = 0, logic.listed_misses = 1, logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0. That case sweeps 626 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and reaches the search's next-transition path at 8 of them. Each ends in out_of_range, because at a hand-off each code moves by the count of the pinned end, so a wide spread between the codes leaves no room, and the search sent on flips back to the polarity of the first search. Both causes stand on the pending list. The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock to the sixteenth one-way move, and a copy of the controller that trips at eight moves failed both. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case.
+The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step, which moved the delays it compares by less than 0.1 ps against 1 ps at tt. The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit e6e6dcc (2026-12-22), schematic.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_range_3g2, spare coarse steps at each end at 3.2 GHz | at least 1 | 3 | 5 | 1 |
+| lock_range_5g0, spare coarse steps at each end at 5.0 GHz | at least 1 | 5 | 6 | 4 |
+| Inner coarse span, codes 1 to 16 (ps) | 184 to 200 at ff (plan) | 276.3 | 407.1 | 193.4 |
+| Coarse step, smallest to largest (ps) |  | 17.8 to 19.2 | 26.2 to 28.3 | 12.3 to 13.5 |
+| fine_overlap, fine codes beyond the largest coarse step | at least 2 | 76 | 59 | 80 |
+| Fine span, rise / fall (ps) |  | 75.2 / 75.6 | 78.1 / 78.8 | 60.1 / 60.4 |
+| duty_capture_low (%) | at most 45 | 40.97 | 41.33 | 42.62 |
+| duty_capture_high (%) | at least 55 | 58.51 | 56.92 | 57.16 |
+| Worst duty error of the spot runs at the capture limits (points) |  | -0.56 | -3.73 | -0.63 |
+| glitch_free, runt pulses | 0 | 0 | 3 (missed) | 0 |
+| handoff_error, edge error around a hand-off (fine steps) | at most 2 (project row) | 44.6 (missed) | 52.9 (missed) | 35.2 (missed) |
+| Delay sensitivity to supply at mid codes (ps per mV) |  | 1.34 | 1.57 | 1.05 |
+| CPU time (s) | 480 (plan) | 668 | 627 | 693 |
+
+The line covers the lock range with spare coarse steps at every corner, and each fine code spans a coarse step with wide overlap. The duty capture rows are taken from the swept code law. At ss the transistor spot runs at those limits leave the tile duty up to 3.7 points off, so that corner's capture figures rest on the law until the spot runs settle longer. The three runts at ss are high phases of 44.6 to 44.9 ps against 45 ps after one-unit coarse steps down at unit 8 late in the period; their cause is open (see the design note on the short high phase at ss). The hand-off error misses everywhere, because all 22 fine stages share the DAC bias, so a code change moves the edges already inside the fine line by most of a coarse step (see the design note on the edge in flight). The bench changes the fine-code pins just before the first edge of the new coarse path reaches the fine line, as retimed codes would, and the fine line does not yet retime its codes itself. The supply sensitivity enters the datasheet, design review F7.
+
+### 2.4 Detectors
+
+The detector threshold records (`make detector-records`, doc/records/detector.md, run of 2026-12-22 on the circuits of commit e6e6dcc, schematic) slide the tile edge past the reference at 5.0 GHz with the tile loaded by 0.5, 1 and 1.5 times 40 fF times cap_scale. At the bench load the systematic offsets are +0.19/-0.07 ps (rise/fall) at tt, -2.17/-1.66 ps at ss and +1.03/+0.96 ps at ff, and over the load spread they move by up to 3.6 ps at ss, against the plan's 0.5 ps. Identical armed first stages on ref and tile held every threshold within 1.2 ps, but delayed the fall decision at ss so much that the transistor loop settled slower than the model and model_agreement missed at ss. That design was not kept, and the attempts are recorded in runs/detector_offset.md.
+
+The mismatch bench draws DELVTRAND from a normal distribution of 15 mV sigma for every device of detector_clocks and both sense_flops, for 40 fixed seeds, and finds each detector's offset by bisecting the tile edge to 0.19 ps, all 40 samples in one deck. The figures below, in ps, come from the sign-off run of commit e6e6dcc, schematic and untrimmed.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| fall_offset, mean plus three sigma | at most 3 | 2.57 | 5.42 (missed) | 2.39 |
+| Fall offset mean / sigma |  | -0.27 / 0.77 | -2.04 / 1.13 | +0.85 / 0.51 |
+| rise_offset, mean plus three sigma (stretch) | at most 3 | 2.79 | 6.14 | 3.02 |
+| Rise offset mean / sigma |  | +0.17 / 0.87 | -2.21 / 1.31 | +1.25 / 0.59 |
+| CPU time (s) | 300 (plan) | 243 | 249 | 219 |
+
+At ss the mean offset of both detectors is about -2 ps, because the slower tile edge at 48 fF delays the tile pair's first stage, so fall_offset misses there. Six attempts on this row are recorded in runs/fall_offset.md. The datasheet will add both detectors' offsets to the nominal skew and duty as an estimate (design review DR8).
+
+### 2.5 Controller
+
+The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. In the sign-off run of commit e6e6dcc it runs 35 cases (`python3 benches/logic.py`, 80 s): 34 pass, and case R1 next_transition_after_pin is a listed miss, so logic.failures = 0, logic.listed_misses = 1, logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0. That case sweeps 626 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and reaches the search's next-transition path at 8 of them. Each ends in out_of_range, because at a hand-off each code moves by the count of the pinned end, so a wide spread between the codes leaves no room, and the search sent on flips back to the polarity of the first search. Both causes stand on the pending list. The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock to the sixteenth one-way move, and a copy of the controller that trips at eight moves failed both. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case.
 
 `make synth` maps the controller to 2,052 ASAP7 cells (slow-corner Liberty of the stock flow), against a budget of 800 in the plan. The 255 flip-flops with their hold muxes and the table's read ports take about 640 cells before any logic, so the budget cannot be met without a change of the plan.
 
-### 2.4 Fine line
+### 2.6 Fine line
 
 The fine line is the starved line with two current DACs whose idle legs are steered into a dummy diode. The DAC runs at three times the stack current, and the dummy diode has a third of the bias diode's fins, so that near mid code the idle leg drains sit at the bias voltage and a carry no longer dumps charge into the bias node (see the design note on the steered DAC at ss). The fine line records (`make fine-line-records`, doc/records/fine_line.md, run of 2026-12-22 on commit 46f8e03's circuits, schematic) give the figures below. The run exits non-zero, because at ss the tile clock collapses at rise codes 123 to 127 and fall code 127 with the other code held at 64.
 
@@ -91,11 +131,55 @@ The fine line is the starved line with two current DACs whose idle legs are stee
 
 None of the fine line targets is met (step at most 1.0 ps and twice the smallest, one step of error after a code change, positive steps under mismatch), and the codes are not retimed at the line. They stand on the pending list as fine_line_repair. The static current of the fine line at tt is 194 uA (136 uW, operating point at code 64), above the plan's 80 uW. The analog top holds 1,134 BSIM-CMG instances.
 
-### 2.5 Simulation cost
+### 2.7 Doubled wire loads
 
-The whole `.ci/run` of commit 68fa838 took 45.8 minutes on eight cores and 189 CPU-minutes (user 187.7, system 1.3 minutes), which is over the project's aim of 150 and stands on the pending list. Each bench at each corner runs as its own job, so the jobs share the machine and their times are inflated. The loop bench prints wall times only. Its transistor loop runs 1,685 to 1,980 s on one thread at each corner, with nearly every time point at its 1 ps step limit, and its table and detector runs 611 to 675 s on up to four threads. The model bench used 905 to 982 CPU seconds a corner, of which its transistor table and detector runs took 576 to 646. The logic bench took 226 s, and the planted fault's rerun of it 36 s.
+Nothing analog is drawn on this kit, so the layout step is a run at the slow corner with every wire load doubled (wire_scale = 2). `make wire-loads` (tools/corner_runs.py) runs the line bench, the detector threshold run and the loop bench at ss with the wire loads as drawn and doubled, and writes doc/records/wire_loads.md. The runs started on 2026-12-22 at 22:20 on the circuits of commit e6e6dcc, schematic, with the loop's model figures from the behavioural loop.
 
-### 2.6 From the model to transistors
+| Figure | Limit | ss, wires as drawn | ss, wires doubled |
+|---|---|---|---|
+| lock_range_3g2 / lock_range_5g0 (spare steps) | at least 1 | 5 / 6 | 6 / 7 |
+| Inner coarse span (ps) |  | 407.1 | 581.4 |
+| Largest coarse step (ps) |  | 28.3 | 39.9 |
+| fine_overlap (fine codes) | at least 2 | 59 | 48 |
+| duty_capture_low / duty_capture_high (%) | 45 / 55 | 41.33 / 56.92 | 41.54 / 57.00 |
+| glitch_free (runts) | 0 | 3 | 1 |
+| Detector thresholds, rise / fall (ps) |  | -2.17 / -1.66 | -3.08 / -1.82 |
+| Loop settling, skew, dither, duty_45 | 224, 4, 4, 1.5 | 164 cycles, -2.57 ps, 0.84 ps, 0.33 points | not measured |
+| model_agreement (%) | at most 20 | 12.7 | not measured |
+
+Doubling the wires lengthens the coarse step by 41 %, so the range margin grows and the fine overlap shrinks from 59 to 48 codes, still far above two. The duty capture margins hardly move. The rise detector's offset grows by 0.9 ps as the tile edge slows. The loop bench stopped in its line table, where the fall delay of one setting had not settled (spread 6.8 ps) within the periods that the table allows, and the line bench stopped before its hand-off figure on a 1.7 ps spread of the coarse output's fall lag at code 7. The skew and duty margins with doubled wires are therefore not measured yet, and the case stands on the pending list (wire_loads_loop).
+
+### 2.8 Crossings
+
+`make crossings` (tools/corner_runs.py) runs each block's shortest bench once outside sign-off at the crossings that the specification's ranges allow: the line bench for the select, lines and tile buffer, the loop bench's detector threshold run for the detectors and decision registers, and a start-up run of the divider. The record is doc/records/crossings.md, from runs started on 2026-12-22 at 22:33 on the circuits of commit e6e6dcc, schematic. Its main figures follow.
+
+| Figure | Limit | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.8 | ff, passives 1.2 |
+|---|---|---|---|---|---|
+| Line bench | runs | stopped | ran | stopped after its figures | ran |
+| lock_range_3g2 / lock_range_5g0 (spare steps) | at least 1 |  | 3 / 5 | 4 / 6 | 2 / 4 |
+| fine_overlap (fine codes) | at least 2 |  | 58 | 62 | 80 |
+| duty_capture_low / duty_capture_high (%) | 45 / 55 |  | 44.90 / 54.38 (missed) | 41.76 / 56.59 | 42.32 / 57.69 |
+| glitch_free (runts) | 0 |  | 0 | 0 | 0 |
+| handoff_error (fine steps) | at most 2 |  | 58.6 (missed) | 57.9 (missed) | 36.5 (missed) |
+| Detector thresholds, rise / fall (ps) | 0.5 (plan) | -0.96 / -1.33 | +0.46 / +0.26 | -0.37 / -0.09 | +0.44 / +0.18 |
+| Divider ratio after start-up | 8 | 8 | 8 | 8 | 8 |
+
+Two line bench runs stopped. At slow and cold no tile edge followed one edge of the coarse sweep within a quarter period, and with low passives at ss the coarse output's rise lag spread by 1.57 ps at code 12, more than the bench accepts, after every figure had been printed. At fast and hot with low supply the fine span falls to 48 ps and the highest duty that the fall code restores is 54.38 %. None of these is mended yet, and each stands on the pending list (crossing_line_bench, crossing_duty_capture).
+
+### 2.9 Simulation cost
+
+The whole `.ci/run` of commit e6e6dcc took 46.0 minutes on eight cores and 208 CPU-minutes (user 207.2, system 1.3 minutes), which is over the project's aim of 150 and stands on the pending list. Each bench at each corner runs as its own job, so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner from the same run, in seconds.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (transistor loop wall time in brackets) | 2,095 (1,696) | 1,986 (1,605) | 2,270 (1,841) |
+| model | 560 | 549 | 603 |
+| line | 668 | 627 | 693 |
+| mismatch | 243 | 249 | 219 |
+
+The logic bench took 80 s, and the two planted faults 282 s of wall time together, with the line fault's reruns of the line bench at the three corners side by side. The transistor loops run with nearly every time point at their 1 ps step limit. The line bench and the model bench stay above their plan of 8 CPU-minutes a corner (line_bench_time and model_bench_time).
+
+### 2.10 From the model to transistors
 
 The loop was first closed on behavioural blocks and then moved to transistors block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3), with the tracking-only controller that came before the calibrating one. The decks of every step are kept under benches/steps/ and are written and run by `make steps`. The figures below come from one run of `python3 tools/step_decks.py --run` on 2026-12-21 and were not taken again with the calibrating controller. Step 1 is the model, step 4 the schematic, and steps 2 and 3 mix the two.
 
@@ -126,7 +210,7 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop and model (every corner) and logic (no corner), and the planted fault logic_early_pol_flip reruns the logic bench on a patched copy. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, about 34 CPU-minutes on three threads) and `make steps`.
+The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Two planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_upper_mirror, a 6-fin upper mirror diode in the fine line that halves the fine span and must fail duty_capture_low (the line bench at every corner). The planted fault that must move a model row is not built yet. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, about 34 CPU-minutes on three threads), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 65 CPU-minutes), `make wire-loads` (about 120 CPU-minutes) and `make steps`.
 
 ## 4 Tools
 

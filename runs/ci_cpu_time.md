@@ -10,4 +10,4 @@ The project's aim is a whole `.ci/run` under 150 CPU-minutes (user plus system t
 | 4 | tt only, not kept | Transistor loop with reltol 2e-3 | Identical figures and identical time points, because every point sits at the 1 ps step limit |
 | 5 | after 06385e1 | Line tables without the decision shift registers, fine settings in the run of the isolated pulse, seven periods from power-up, six after a fine-code change and two measured edges (design note on line tables in fewer and lighter runs) | Loop table 625 to 353 CPU s at tt, 510 to 257 at ss and 661 to 314 at ff on one shared core, fitted delays within 0.07 ps of the old tables. Table and detector runs 275 to 284 CPU s a corner in the model bench and 342 to 386 in the loop bench on a loaded machine, so the aim of 180 is not reached |
 
-The whole run of commit 68fa838 took 189 CPU-minutes (206 at 6c88dad). The three transistor loops take about 92 of them, and the model bench about 47. The item stays on the pending list as ci_cpu_time.
+The whole run of commit 68fa838 took 189 CPU-minutes (206 at 6c88dad). The whole run of commit e6e6dcc, with attempt 5 and with the line and mismatch benches and the line fault added, took 208 CPU-minutes (user 207.2, system 1.3) in 46.0 minutes on eight cores. Its three loop benches used 106 CPU-minutes (86 of them in the transistor loops), the model bench 28, the line bench 33 and the mismatch bench 12, and the remaining 28 or so went to the two faults' reruns, the logic bench, the build and the tests. The item stays on the pending list as ci_cpu_time.
