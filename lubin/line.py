@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 from lubin import deck, measure, path
+from lubin.model import phases
 
 CODE_EDGE    = 10e-12    # s, code pins as the controller's output cells drive them
 FINE_TOP     = path.FINE_CODES - 1
@@ -362,19 +363,6 @@ def fall_code_for(rise, fall, rise_code, delta):
 # ------------------------------------------------------------------------------
 # Runts and edge errors
 # ------------------------------------------------------------------------------
-
-def phases(time, wave, level):
-    """Start, end and level (True for high) of every whole phase between crossings."""
-    rises = measure.crossings(time, wave, level, "rise")
-    falls = measure.crossings(time, wave, level, "fall")
-    edges = np.concatenate([rises, falls])
-    high = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
-    order = np.argsort(edges, kind="stable")
-    edges, high = edges[order], high[order]
-    if np.any(high[1:] == high[:-1]):
-        raise ValueError("crossings do not alternate")
-    return edges[:-1], edges[1:], high[:-1]
-
 
 def runts(time, wave, level, shortest, begin, end):
     """Start times of whole phases inside begin..end that last less than half of shortest."""
