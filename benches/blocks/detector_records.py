@@ -14,24 +14,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
+import corner_runs  # noqa: E402
 from lubin import path  # noqa: E402
 
 SCRIPT    = "benches/blocks/detector_records.py"
 COMMAND   = "make detector-records"
 RUNS      = ROOT / "build" / "records" / "detector"
 RECORD    = ROOT / "doc" / "records" / "detector.md"
-MODELS    = Path("/opt/pdk/asap7/models/ngspice")
 BSIMCMG   = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
-LEAVES    = ("ref_select.sp", "coarse_unit.sp", "fine_stage.sp", "tile_buffer.sp",
-             "detector_clocks.sp", "sense_flop.sp", "decision_shift.sp", "tspc_div8.sp")
 SIMULATED = ("junction.inc", "ref_select.sp", "tile_buffer.sp", "detector_clocks.sp",
              "sense_flop.sp", "decision_shift.sp", "tspc_div8.sp")
 
 CORNERS = {
-    "tt": {"name": "tt_0p700v_25c",  "card": "7nm_TT.pm", "vdd": 0.700, "temp": 25,  "scale": 1.0},
-    "ss": {"name": "ss_0p665v_125c", "card": "7nm_SS.pm", "vdd": 0.665, "temp": 125, "scale": 1.2},
-    "ff": {"name": "ff_0p735v_m40c", "card": "7nm_FF.pm", "vdd": 0.735, "temp": -40, "scale": 0.8},
+    "tt": {"name": "tt_0p700v_25c",  "vdd": 0.700, "temp": 25,  "scale": 1.0},
+    "ss": {"name": "ss_0p665v_125c", "vdd": 0.665, "temp": 125, "scale": 1.2},
+    "ff": {"name": "ff_0p735v_m40c", "vdd": 0.735, "temp": -40, "scale": 0.8},
 }
 
 LOADS     = (0.5, 1.0, 1.5)    # of 40 fF times cap_scale
@@ -45,32 +44,16 @@ EDGES     = ("rise", "fall")
 # Corner files
 # ------------------------------------------------------------------------------
 
-def ruled(title):
-    rule = "* " + "-" * 78
-    return "\n".join([rule, f"* {title}", rule])
-
-
 def corner_for(key, load):
+    """Header and leaf cells written as tools/corner_runs.py writes them for a bench."""
     settings = CORNERS[key]
     folder = RUNS / f"{key}_{load:g}x"
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = folder / f"header_{key}.sp", folder / f"cells_{key}.sp"
-    header.write_text("\n".join([
-        ruled(f"header_{key}.sp   {key} kit and corner for the detector records"),
-        f".include {MODELS / settings['card']}",
-        f".include {ROOT / 'circuits' / 'junction.inc'}",
-        f".param vdd        = {settings['vdd']:.3f}",
-        f".param cap_scale  = {settings['scale']}",
-        f".param res_scale  = {settings['scale']}",
-        ".param wire_scale = 1.0",
-        f".temp {settings['temp']}",
-        "",
-    ]))
-    cells.write_text("\n".join([
-        ruled(f"cells_{key}.sp   leaf cells for the detector records"),
-        *[f".include {ROOT / 'circuits' / leaf}" for leaf in LEAVES],
-        "",
-    ]))
+    corner = corner_runs.Corner(settings["name"], key, settings["vdd"], settings["temp"], settings["scale"],
+                                settings["scale"], 1.0, "detector records")
+    header.write_text(corner_runs.header_text(corner))
+    cells.write_text("\n".join(f".include {file}" for file in corner_runs.cell_files()) + "\n")
     return path.Corner(settings["name"], settings["vdd"], header, cells, folder)
 
 
