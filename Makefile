@@ -18,17 +18,22 @@ all: cosim model
 # ------------------------------------------------------------------------------
 # Controller under d_cosim
 # ------------------------------------------------------------------------------
-# vlnggen's shim selects port bits with a plain int shift, so bits from 32 up
-# alias onto the low ones. A copy with a 64-bit shift is built in its place.
+# vlnggen's shim selects port bits with a plain int shift, which aliases bits
+# from 32 up and does not compile for the wrapper's 308-bit output. A copy that
+# reads and writes bits through accessors for any width is built in its place,
+# and the build stops if any plain shift is left.
+
+SHIM        := build/cosim/src/verilator_shim.cpp
 
 cosim: $(COSIM)
 
-$(COSIM): $(RTL) rtl/lubin_ctrl_cosim.sv
+$(COSIM): $(RTL) rtl/lubin_ctrl_cosim.sv rtl/verilator_shim.patch
 	rm -rf build/cosim
 	mkdir -p build/cosim/src
 	cp -r $(NGSPICE_SRC)/ngspice $(NGSPICE_SRC)/verilator_main.cpp build/cosim/src/
-	sed 's/(1 << /(1ULL << /' $(NGSPICE_SRC)/verilator_shim.cpp > build/cosim/src/verilator_shim.cpp
-	grep -q '1ULL << ' build/cosim/src/verilator_shim.cpp
+	patch -s -F 0 -r - -o $(SHIM) $(NGSPICE_SRC)/verilator_shim.cpp rtl/verilator_shim.patch
+	test "$$(grep -c 'port_bit(topp->name' $(SHIM))" -eq 6
+	! grep -n '(1 << ' $(SHIM)
 	ln -sf ../../rtl/lubin_ctrl_cosim.sv build/cosim/lubin_ctrl_cosim.v
 	cd build/cosim && ngspice vlnggen -- -sv $(addprefix ../../,$(RTL)) lubin_ctrl_cosim.v > vlnggen.log 2>&1
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }

@@ -11,6 +11,7 @@ COSIM_LIBRARY = ROOT / "build" / "cosim" / "lubin_ctrl_cosim.so"
 
 COARSE_UNITS = 18
 FINE_BITS    = 7
+FINE_LINES   = 127     # thermometer lines of each fine code
 WORD_BITS    = 8
 ADDR_BITS    = 4
 DATA_BITS    = 16
@@ -166,9 +167,12 @@ def controller_block(vdd, library=COSIM_LIBRARY, ctl_clk: str = "ctl_clk",
                      word_rise: str = "word_rise", word_fall: str = "word_fall",
                      digital_inputs: bool = False, pol: str = "pol",
                      coarse: str = "coarse", rise: str = "rise", fall: str = "fall",
-                     fall_en: str = "fall_en") -> str:
+                     fall_en: str = "fall_en", rise_t: str | None = None,
+                     fall_t: str | None = None) -> str:
     vdd = _positive(vdd, "vdd")
     library = Path(library)
+    if rise_t and rise_t == fall_t:
+        raise ValueError(f"rise_t and fall_t share the prefix {rise_t!r}")
 
     # Inputs
     clock = [ctl_clk]
@@ -178,8 +182,8 @@ def controller_block(vdd, library=COSIM_LIBRARY, ctl_clk: str = "ctl_clk",
         lines += [
             f".model ctl_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} "
             f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})",
-            *_wrap(["actl_adc", _brackets(clock + words),
-                    _brackets([f"{node}_d" for node in clock + words]), "ctl_adc"]),
+            *_wrap(["actl_adc", "[", *clock, *words, "]",
+                    "[", *[f"{node}_d" for node in clock + words], "]", "ctl_adc"]),
         ]
         clock = [f"{ctl_clk}_d"]
         words = [f"{node}_d" for node in words]
@@ -192,13 +196,26 @@ def controller_block(vdd, library=COSIM_LIBRARY, ctl_clk: str = "ctl_clk",
     digital = [f"ctl_{node}" for node in analog]
     outputs = digital + bus("ctl_rdata", DATA_BITS)
 
+    bridges = [("actl_dac", digital, analog)]
+
+    # Thermometer lines without a name still need their place in the output
+    # vector, so they end on digital nodes that nothing reads. Named lines get
+    # a bridge of their own for each code, because ngspice 45 fails on a
+    # bridge of 200 ports or more.
+    for prefix, default in ((rise_t, "rise_t"), (fall_t, "fall_t")):
+        nodes = bus(prefix or default, FINE_LINES)
+        outputs += [f"ctl_{node}" for node in nodes]
+        if prefix:
+            bridges.append((f"actl_dac_{default}", [f"ctl_{node}" for node in nodes], nodes))
+
     lines += [
         f'.model lubin_ctrl d_cosim(simulation="{library}" delay={COSIM_DELAY:g})',
-        *_wrap(["actl", _brackets(inputs), _brackets(outputs), "lubin_ctrl"]),
+        *_wrap(["actl", "[", *inputs, "]", "[", *outputs, "]", "lubin_ctrl"]),
         f".model ctl_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         f"t_rise={OUTPUT_EDGE:g} t_fall={OUTPUT_EDGE:g})",
-        *_wrap(["actl_dac", _brackets(digital), _brackets(analog), "ctl_dac"]),
     ]
+    for name, sources, targets in bridges:
+        lines += _wrap([name, "[", *sources, "]", "[", *targets, "]", "ctl_dac"])
     return "\n".join(lines)
 
 

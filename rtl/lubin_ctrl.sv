@@ -23,6 +23,8 @@ module lubin_ctrl #(
   output logic [NC-1:0] coarse,
   output logic [6:0]    rise,
   output logic [6:0]    fall,
+  output logic [126:0]  rise_t,
+  output logic [126:0]  fall_t,
   output logic          fall_enable,
   output logic          tile_hold,
   output logic          lock,
@@ -47,6 +49,11 @@ module lubin_ctrl #(
   // Reset values
   localparam logic [CW-1:0] RESET_COARSE = CW'(8);
   localparam logic [6:0]    RESET_FINE   = 7'd64;
+
+  // Fine line leg polarity. Line k of a code carries code > k, inverted where
+  // the line drives an NMOS leg (set bits), whose pin is low to switch it on.
+  localparam logic [126:0]  RISE_NMOS_LEGS = {1'b0, {63{2'b10}}};
+  localparam logic [126:0]  FALL_NMOS_LEGS = {1'b1, {63{2'b01}}};
 
   // SEQ_COUNT is only reported in STATUS while the search counts the coarse
   // step. The sequencer itself stays in SEQ_SEARCH until the count is done.
@@ -536,6 +543,39 @@ module lubin_ctrl #(
   // The thermometer is held as the units switched off, so the kit's
   // inverting flop drives each port without an inverter.
   assign coarse = ~coarse_off;
+
+  // ---------------------------------------------------------------
+  // Fine thermometer outputs
+  // ---------------------------------------------------------------
+
+  function automatic logic [126:0] thermometer(input logic [6:0] code);
+    logic [126:0] lines;
+    for (int k = 0; k < 127; k++)
+      lines[k] = code > 7'(k);
+    return lines;
+  endfunction
+
+  logic [126:0] rise_t_n;
+  logic [126:0] fall_t_n;
+
+  // Decoded from the next codes, so the lines move at the same edge as the
+  // binary codes and the loop latency is unchanged. The lines are held
+  // inverted, as the coarse thermometer is, so the kit's inverting flop
+  // drives each pin without an inverter.
+  always_ff @(posedge ctl_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      rise_t_n <= ~(thermometer(RESET_FINE) ^ RISE_NMOS_LEGS);
+      fall_t_n <= ~(thermometer(RESET_FINE) ^ FALL_NMOS_LEGS);
+    end else begin
+      if (rise_next != rise)
+        rise_t_n <= ~(thermometer(rise_next) ^ RISE_NMOS_LEGS);
+      if (fall_next != fall)
+        fall_t_n <= ~(thermometer(fall_next) ^ FALL_NMOS_LEGS);
+    end
+  end
+
+  assign rise_t = ~rise_t_n;
+  assign fall_t = ~fall_t_n;
 
   // ---------------------------------------------------------------
   // Sequencer

@@ -7,7 +7,7 @@
 /* verilator lint_off ASCRANGE */
 module lubin_ctrl_cosim (
   input  logic [0:41] cosim_in,
-  output logic [0:53] cosim_out
+  output logic [0:307] cosim_out
 );
 /* verilator lint_on ASCRANGE */
 
@@ -22,6 +22,8 @@ module lubin_ctrl_cosim (
   logic [NC-1:0] coarse;
   logic [6:0]    rise;
   logic [6:0]    fall;
+  logic [126:0]  rise_t;
+  logic [126:0]  fall_t;
 
   // ---------------------------------------------------------------
   // Input unpacking
@@ -55,6 +57,8 @@ module lubin_ctrl_cosim (
     .coarse       (coarse),
     .rise         (rise),
     .fall         (fall),
+    .rise_t       (rise_t),
+    .fall_t       (fall_t),
     .fall_enable  (cosim_out[33]),
     .tile_hold    (cosim_out[34]),
     .lock         (cosim_out[35]),
@@ -75,6 +79,10 @@ module lubin_ctrl_cosim (
     end
     for (int k = 0; k < 16; k++)
       cosim_out[38 + k] = reg_rdata[k];
+    for (int k = 0; k < 127; k++) begin
+      cosim_out[54 + k]  = rise_t[k];
+      cosim_out[181 + k] = fall_t[k];
+    end
   end
 
 endmodule

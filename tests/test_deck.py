@@ -26,7 +26,7 @@ PRESET = {"pol": 1, "coarse": 6, "rise": 24, "fall": 90, "step_rise_low": 30,
 
 def test_controller_vectors_follow_wrapper_layout():
     inputs, outputs = ports(deck.controller_block(0.7), "actl")
-    assert len(inputs) == 42 and len(outputs) == 54
+    assert len(inputs) == 42 and len(outputs) == 308
     assert inputs[:3] == ["ctl_clk_d", "rst_n", "word_rise0_d"]
     assert inputs[9] == "word_rise7_d" and inputs[10] == "word_fall0_d"
     assert inputs[18] == "reg_write" and inputs[19] == "reg_addr0"
@@ -38,6 +38,9 @@ def test_controller_vectors_follow_wrapper_layout():
     assert outputs[34:38] == ["ctl_tile_hold", "ctl_lock", "ctl_loss_of_lock",
                               "ctl_out_of_range"]
     assert outputs[38] == "ctl_rdata0" and outputs[53] == "ctl_rdata15"
+    assert outputs[54:181] == [f"ctl_rise_t{line}" for line in range(127)]
+    assert outputs[181:] == [f"ctl_fall_t{line}" for line in range(127)]
+    assert len(set(outputs)) == len(outputs)
 
 
 def test_controller_bridges_carry_codes():
@@ -48,6 +51,22 @@ def test_controller_bridges_carry_codes():
     assert digital == [f"ctl_{node}" for node in analog]
     assert "out_high=0.7" in text and "t_rise=1e-11" in text
     assert "actl_adc" not in text
+
+    # Unnamed thermometer lines end on digital nodes with no bridge
+    assert "rise_t" not in " ".join(analog) and "actl_dac_rise_t" not in text
+
+
+def test_controller_bridges_carry_named_thermometer_lines():
+    text = deck.controller_block(0.7, rise_t="fine_rise_t", fall_t="fine_fall_t")
+    _, outputs = ports(text, "actl")
+    assert outputs[54] == "ctl_fine_rise_t0" and outputs[307] == "ctl_fine_fall_t126"
+    for code in ("rise", "fall"):
+        digital, analog = ports(text, f"actl_dac_{code}_t")
+        assert analog == [f"fine_{code}_t{line}" for line in range(127)]
+        assert digital == [f"ctl_{node}" for node in analog]
+    assert max(len(line) for line in text.splitlines() if not line.startswith(".model")) <= 100
+    with pytest.raises(ValueError):
+        deck.controller_block(0.7, rise_t="code_t", fall_t="code_t")
 
 
 def test_stimulus_source_drives_every_controller_input():

@@ -11,6 +11,8 @@ import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
 BUILD   = ROOT / "build" / "tests" / "rtl"
+COSIM   = ROOT / "build" / "cosim" / "lubin_ctrl_cosim.so"
+DECK    = ROOT / "benches" / "blocks" / "ctrl_cosim_tb.sp"
 MODULES = ["lubin_sync", "lubin_gear", "lubin_steps", "lubin_table", "lubin_search",
            "lubin_ctrl"]
 SOURCES = ([ROOT / "rtl" / f"{module}.sv" for module in MODULES]
@@ -29,8 +31,10 @@ def testbench():
         shutil.rmtree(objects)
     BUILD.mkdir(parents=True, exist_ok=True)
 
+    # The unit testbench leaves the thermometer pins open, and the logic
+    # bench checks them at every controller edge.
     command = [verilator, "--binary", "--timing", "--timescale", "1ps/1ps",
-               "-j", "2", "--Mdir", str(objects), "--top-module", TOP,
+               "-j", "2", "-Wno-PINMISSING", "--Mdir", str(objects), "--top-module", TOP,
                "-o", TOP] + [str(source) for source in SOURCES]
     build = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                            timeout=600)
@@ -67,3 +71,19 @@ def test_summary_pattern_rejects_garbled_lines():
     assert SUMMARY.findall("61 passed, 0 failed\n") == [("61", "0")]
     assert not SUMMARY.findall("61 passed 0 failed\n")
     assert not SUMMARY.findall("passed, failed\n")
+
+
+# ------------------------------------------------------------------------------
+# Controller under d_cosim
+# ------------------------------------------------------------------------------
+
+def test_cosim_deck_passes():
+    assert COSIM.is_file(), f"no d_cosim library at {COSIM}; run make cosim"
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    run = subprocess.run([ngspice, "-b", str(DECK.relative_to(ROOT))], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    (BUILD / "ctrl_cosim.log").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stdout[-4000:] + run.stderr[-4000:]
+    assert "ctrl_cosim: pass" in run.stdout.splitlines(), run.stdout[-4000:]

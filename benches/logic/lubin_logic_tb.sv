@@ -50,6 +50,8 @@ module lubin_logic_tb;
   logic [NC-1:0] coarse;
   logic [6:0]    rise;
   logic [6:0]    fall;
+  logic [126:0]  rise_t;
+  logic [126:0]  fall_t;
   logic          fall_enable;
   logic          tile_hold;
   logic          lock;
@@ -71,6 +73,8 @@ module lubin_logic_tb;
     .coarse       (coarse),
     .rise         (rise),
     .fall         (fall),
+    .rise_t       (rise_t),
+    .fall_t       (fall_t),
     .fall_enable  (fall_enable),
     .tile_hold    (tile_hold),
     .lock         (lock),
@@ -646,6 +650,39 @@ module lubin_logic_tb;
       last_bad = ref_cycles;
   endfunction
 
+  // Fine thermometer pins against the binary codes of the same edge. Line k
+  // carries code > k, inverted on the NMOS-leg lines (odd rise lines, even
+  // fall lines).
+  int    line_errors = 0;
+  string first_line_error = "";
+
+  function automatic logic [126:0] leg_pins(logic [6:0] code, bit nmos_on_odd);
+    logic [126:0] pins;
+    for (int k = 0; k < 127; k++)
+      pins[k] = (int'(code) > k) ^ (nmos_on_odd ? k % 2 == 1 : k % 2 == 0);
+    return pins;
+  endfunction
+
+  function automatic int first_difference(logic [126:0] pins, logic [126:0] wanted);
+    for (int k = 0; k < 127; k++)
+      if (pins[k] !== wanted[k]) return k;
+    return -1;
+  endfunction
+
+  always @(posedge ctl_clk) begin
+    int rise_line;
+    int fall_line;
+    #1;
+    rise_line = first_difference(rise_t, leg_pins(rise, 1'b1));
+    fall_line = first_difference(fall_t, leg_pins(fall, 1'b0));
+    if (rise_line >= 0 || fall_line >= 0) begin
+      line_errors++;
+      if (first_line_error == "")
+        first_line_error = $sformatf("rise %0d with rise_t[%0d] wrong, fall %0d with fall_t[%0d] wrong (-1: none) at %s",
+                                     rise, rise_line, fall, fall_line, now_text());
+    end
+  end
+
   // Multi-unit coarse moves outside tile_hold, preset writes aside
   logic [NC-1:0] coarse_before;
   bit            hold_before;
@@ -700,6 +737,8 @@ module lubin_logic_tb;
     hold_moves  = 0;
     first_hold_move = "";
     thermometer_errors = 0;
+    line_errors = 0;
+    first_line_error = "";
     monitor_on  = 1'b1;
   endfunction
 
@@ -719,6 +758,8 @@ module lubin_logic_tb;
                                      hold_moves, first_hold_move));
     check(thermometer_errors == 0, $sformatf("coarse output not a thermometer code at %0d line edges",
                                              thermometer_errors));
+    check(line_errors == 0, $sformatf("fine thermometer pins differ from the binary codes at %0d controller edges, first: %s",
+                                      line_errors, first_line_error));
     cases++;
     if (case_failed) failures++;
     $display("case %-5s %-28s %s", case_id, case_name, case_failed ? "FAIL" : "PASS");
@@ -1588,6 +1629,93 @@ module lubin_logic_tb;
   endtask
 
   // ---------------------------------------------------------------
+  // L2: two-value toggle in lock
+  // ---------------------------------------------------------------
+
+  // ff 1/I near code 12 (smallest steps) or ss 1/I near code 120 (largest),
+  // lock point halfway between two rise codes, both codes preset four codes
+  // above their lock codes so that acquisition stays off both ends
+  task automatic lock_toggle(input string name, input bit largest);
+    int rise_lock;
+    int fall_lock;
+    int taken;
+    begin_case("L2", name);
+    if (largest) line_ss(2.0);
+    else         line_ff_measured(-2.0);
+    period = 200.0;
+    duty   = 0.45;
+    rise_lock = largest ? 120 : 12;
+    // place() sets the lock point 0.1 ps below the delay it is given
+    place(1'b0, 8, 0.5 * (fine_rise[rise_lock] + fine_rise[rise_lock + 1]) + 0.1);
+    fall_lock = lock_code(1, 1'b0, 8, period, duty);
+    check(fall_lock >= 8 && fall_lock <= TOP - 8, $sformatf("setup: fall lock code %0d within 8 of an end", fall_lock));
+    $display("  %s: rise lock between %0d and %0d (step %0.2f ps), fall lock near %0d (step %0.2f ps)",
+             law_name, rise_lock, rise_lock + 1, fine_step(0, rise_lock), fall_lock, fine_step(1, fall_lock));
+
+    reset_controller(0, 200.0, 0.45, 1'b0);
+    preset(1'b0, 8, rise_lock + 4, fall_lock < 0 ? rise_lock + 4 : fall_lock + 4);
+    wait_lock(LOCK_LIMIT, taken);
+    check(taken >= 0, $sformatf("no lock within %0d reference cycles of the preset (%s)", LOCK_LIMIT, codes_text()));
+    check(taken < 0 || ($countones(coarse) == 8 && rise >= rise_lock - 1 && rise <= rise_lock + 2),
+          $sformatf("setup: locked at %s, away from the lock point at coarse 8", codes_text()));
+
+    // From the lock edge on, each code holds each of its two values for
+    // exactly 16 reference cycles
+    if (taken >= 0) begin
+      int rise_low, rise_high, fall_low, fall_high;
+      int rise_changes, fall_changes;
+      int rise_last, fall_last;
+      int rise_held, fall_held;
+      int coarse_at_lock;
+      bit unlocked;
+      rise_low = rise;  rise_high = rise;
+      fall_low = fall;  fall_high = fall;
+      rise_changes = 0; fall_changes = 0;
+      rise_last = ref_cycles; fall_last = ref_cycles;
+      rise_held = 0;    fall_held = 0;
+      coarse_at_lock = $countones(coarse);
+      unlocked = 1'b0;
+      for (int cycle = 0; cycle < 64; cycle++) begin
+        int rise_was;
+        int fall_was;
+        rise_was = rise;
+        fall_was = fall;
+        @(posedge ctl_clk);
+        #2;
+        if (!lock) unlocked = 1'b1;
+        if (int'(rise) < rise_low)  rise_low  = rise;
+        if (int'(rise) > rise_high) rise_high = rise;
+        if (int'(fall) < fall_low)  fall_low  = fall;
+        if (int'(fall) > fall_high) fall_high = fall;
+        if (int'(rise) != rise_was) begin
+          if (rise_changes > 0 && ref_cycles - rise_last != 16 && rise_held == 0)
+            rise_held = ref_cycles - rise_last;
+          rise_changes++;
+          rise_last = ref_cycles;
+        end
+        if (int'(fall) != fall_was) begin
+          if (fall_changes > 0 && ref_cycles - fall_last != 16 && fall_held == 0)
+            fall_held = ref_cycles - fall_last;
+          fall_changes++;
+          fall_last = ref_cycles;
+        end
+      end
+      check(!unlocked, $sformatf("lock dropped in the 64 controller cycles after lock (%s)", codes_text()));
+      check($countones(coarse) == coarse_at_lock, $sformatf("coarse moved from %0d to %0d after lock",
+                                                            coarse_at_lock, $countones(coarse)));
+      check(rise_high - rise_low == 1 && fall_high - fall_low == 1,
+            $sformatf("after lock rise took %0d to %0d and fall %0d to %0d, expected two adjacent values each",
+                      rise_low, rise_high, fall_low, fall_high));
+      check(rise_held == 0 && fall_held == 0 && rise_changes >= 31 && fall_changes >= 31,
+            $sformatf("after lock rise changed %0d times and fall %0d times in 64 controller cycles, first hold other than 16 reference cycles rise %0d fall %0d (0 for none), where a 32-cycle toggle changes every 16",
+                      rise_changes, fall_changes, rise_held, fall_held));
+      $display("  lock after %0d reference cycles, then rise %0d/%0d with %0d changes, fall %0d/%0d with %0d changes in 64 controller cycles",
+               taken, rise_low, rise_high, rise_changes, fall_low, fall_high, fall_changes);
+    end
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------
   // DR10: relock on the first reversal
   // ---------------------------------------------------------------
 
@@ -2140,6 +2268,8 @@ module lubin_logic_tb;
     settling("settle_0p5ps", 1);
     settling("settle_1p0ps", 2);
     settling("settle_1p15ps_1_over_i", 3);
+    lock_toggle("toggle_smallest_step", 1'b0);
+    lock_toggle("toggle_largest_step", 1'b1);
     first_reversal();
     fallback_first();
     freeze_order(1'b1);

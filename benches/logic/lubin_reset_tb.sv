@@ -24,6 +24,8 @@ module lubin_reset_tb;
   logic [NC-1:0] coarse;
   logic [6:0]    rise;
   logic [6:0]    fall;
+  logic [126:0]  rise_t;
+  logic [126:0]  fall_t;
   logic          fall_enable;
   logic          tile_hold;
   logic          lock;
@@ -45,6 +47,8 @@ module lubin_reset_tb;
     .coarse       (coarse),
     .rise         (rise),
     .fall         (fall),
+    .rise_t       (rise_t),
+    .fall_t       (fall_t),
     .fall_enable  (fall_enable),
     .tile_hold    (tile_hold),
     .lock         (lock),
@@ -58,11 +62,12 @@ module lubin_reset_tb;
   // Output scan
   // ---------------------------------------------------------------
 
-  localparam int OUTPUTS = 10;
+  localparam int OUTPUTS = 12;
 
   bit    unknown [OUTPUTS];
   string names   [OUTPUTS] = '{"pol", "coarse", "rise", "fall", "fall_enable", "tile_hold",
-                               "lock", "loss_of_lock", "out_of_range", "reg_rdata"};
+                               "lock", "loss_of_lock", "out_of_range", "reg_rdata",
+                               "rise_t", "fall_t"};
 
   task automatic scan();
     unknown[0]  |= $isunknown(pol);
@@ -75,6 +80,8 @@ module lubin_reset_tb;
     unknown[7]  |= $isunknown(loss_of_lock);
     unknown[8]  |= $isunknown(out_of_range);
     unknown[9]  |= $isunknown(reg_rdata);
+    unknown[10] |= $isunknown(rise_t);
+    unknown[11] |= $isunknown(fall_t);
   endtask
 
   // Every read address, since reg_rdata is combinational

@@ -50,3 +50,16 @@ Several of the reductions considered cost more cells than they save once a mux i
 ## 5 Distance to the budget
 
 The design stays 1,252 cells above 800. The 255 flip-flops with their hold muxes take about 500 cells and the two read ports of the table about 140, so 640 of the 800 are spent before the search, the step corrections, the gears, the code datapath and the register read port add any logic. The register map fixes 23 stored bits for each of the four points, and the four step counts need 28 more. Meeting 800 cells needs a change to the architecture, for example fewer stored bits per point or a single count per code, and that change needs the same design review as any other. Until then the count is reported as it stands.
+
+## 6 Thermometer output registers
+
+The fine codes now also leave the controller as two 127-line thermometer codes, each from an output register that loads the thermometer of the next code when that code changes. With the Yosys 0.69 installed here, `make synth` gives 2,095 cells (256 flip-flops, 289.5 square micrometres) for the RTL of commit 3eb0947 before the change, 43 cells more than the count in section 1. The counts below come from the same script on the RTL with the thermometer outputs.
+
+| RTL | Cells | Flip-flops | Area (square micrometres) |
+|---|---|---|---|
+| Before the thermometer outputs | 2,095 | 256 | 289.5 |
+| Thermometer registers as written first | 3,249 | 510 | 462.1 |
+| Thermometer registers held inverted (the RTL as it stands) | 3,047 | 510 | 452.7 |
+| Held inverted, loading at every edge (not adopted) | 2,796 | 509 | 424.8 |
+
+The 254 registers have an asynchronous reset, so they map onto the inverting DFFASRHQNx1. Held inverted, as the coarse thermometer is, each register's QN pin drives its port, which saved 202 cells. The load enable still costs a hold multiplexer in front of every flip-flop, because the kit has no enable flop. It changes nothing at the pins, since the next thermometer equals the one held whenever the code does not change, so dropping it would save another 251 cells at the price of clocking all 254 registers every cycle. The enable is kept because the architecture asks for registers that load only on a change. The controller now stands 2,247 cells above the budget of 800.

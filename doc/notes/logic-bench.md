@@ -8,6 +8,8 @@ The line is event based. Each reference edge that passes the select launches one
 
 Code changes follow the hardware. A new code set reaches every edge that has not yet passed the coarse unit that changes (the turn-back unit for a fine change), taking half a coarse step per unit as the forward delay. The fine codes travel with the coarse path, so the first edge through a new coarse path is the first to meet the new fine codes. The select releases the old path while its input is low and takes the new one while its input is low, so a change of pol lengthens one line phase.
 
+The line takes the binary codes, and the fine thermometer pins (rise_t and fall_t) are checked against them. After every controller edge of every case, each of the 254 lines must equal the thermometer bit code > k of the binary code that left at that edge, inverted on the lines that drive NMOS legs (odd rise lines and even fall lines). Any difference fails the case, so a thermometer that lags the binary code by a cycle fails every case.
+
 Each detector reads 1 (early) when its tile edge has passed at its reference edge. The shift register is clocked by the reference rising edge and takes the rise decision of the cycle before and the fall decision of the half cycle before, as the transistor flops do. ctl_clk is the reference divided by 8 from its falling edge, 15 ps late, the word register takes the shift register on its rising edge, and the codes reach the line 10 ps after that edge.
 
 ## 2 Timing and limits
@@ -25,6 +27,8 @@ The figures that the checks use are listed below.
 | Drift tracked without loss_of_lock | 10 ps over 400 ns |
 | loss_of_lock after a 20 ps step | within 96 controller cycles |
 | loss_of_lock on a one-way run | at the 16th move since the last reversal, not before |
+| Fine thermometer pins | equal to the polarity-adjusted thermometer of the binary codes at every controller edge |
+| Toggle in lock | two adjacent values per code, each held exactly 16 reference cycles, over 64 controller cycles from the lock edge |
 
 Edges within 24 reference cycles of a preset write are not watched for runts, because a preset jumps the codes on a running clock by design. A multi-unit coarse move must leave tile_hold high after the edge that makes it. The search is taken to have gone on to the next transition when pol changes while STATUS shows tracking or the count and a fine code sits at an end, all seen at the ports. Every check that needs a lock point first computes it from the line law, and a case whose premise cannot be met fails as a setup miss rather than passing.
 
@@ -44,6 +48,7 @@ Each case is named by the review finding or specification row that it covers.
 | DR6 | first_visit, return_visit, mode_change_while_locked, fallback_round_trip, mode_change_during_reload | tt | lock cleared, search under tile_hold for an empty entry, entries written only at lock, fall offset kept |
 | DR7 | restart_while_locked, restart_during_search | ff fit | tile_hold at the restart, lock after the new search |
 | DR1 | settle_0p23ps_1_over_i, settle_0p5ps, settle_1p0ps, settle_1p15ps_1_over_i | ff 1/I near code 0, even steps, ss 1/I near code 127 | settling of 20 ps from reset |
+| L2 | toggle_smallest_step, toggle_largest_step | ff 1/I with the rise lock point between codes 12 and 13 (0.25 ps steps), ss 1/I between 120 and 121 (1.04 ps), 5.0 GHz, 45 %, coarse 8 | lock from a preset four codes late, then a toggle of each code between two values with a period of 32 reference cycles, no coarse move |
 | DR10 | relock_longest_walk | ff fit, 5.0 and 3.2 GHz | relock within the limit, lock at the first reversal |
 | R2 | fallback_then_double_edge | ss | no fall offset stored by a fallback lock, double-edge lock stores it |
 | R4 | point_before_frequency, frequency_before_point | tt | codes and entries frozen, relock at the new point |
