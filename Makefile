@@ -109,7 +109,7 @@ line-fit:
 # ------------------------------------------------------------------------------
 
 signoff: all
-	signoff run signoff/lubin_edge.toml -j 8
+	signoff run signoff/lubin_edge.toml -j $(shell nproc)
 
 loop-tt: all
 	signoff sim signoff/lubin_edge.toml loop --corner tt_0p700v_25c

@@ -18,8 +18,8 @@ within SPOT_TOLERANCE of it, and the run fails otherwise. inner_span_ps is D(16)
 
 Fine span. Both fine codes are swept together from 0 to 127, one code per 5.0 GHz cycle, in a
 deck whose coarse line is cut to its first unit, turned back (coarse code 0). An edge in the fine
-line while its code moves sees the next code in its later stages, so each code reads a fixed
-fraction of a code high, and the DAC transient at a carry shows in the steps next to it. For
+line while its code moves meets the next code's leg in its later stages, so each code reads a
+fixed fraction of a code high. For
 each of the rise and fall codes, n_up is the first code with D(n) - D(0) at least the largest
 coarse step, and n_down the first count with D(127) - D(127 - n_down) at least that step.
 fine_overlap_lsb is the smaller of 127 - n_up and 127 - n_down, worse of the two codes. n_up and
@@ -48,9 +48,10 @@ lubin_ctrl walks them, and the six hand-offs. Moves that only set up a case are 
 
 Hand-offs. Up at coarse 2, 8 and 15 (both fine codes at 127, coarse up one, fine codes down by
 n_down of each code) and down at coarse 3, 9 and 16 (fine codes at 0, coarse down one, fine
-codes up by n_up). handoff_error_steps is the largest error of a tile edge launched around a
-hand-off against the settled delay of its own path (old or new setting, from edges launched
-later or earlier in the same run), in fine steps at the codes of that setting.
+codes up by n_up). The coarse and fine pins move together at the controller's edge, as its
+output registers and cells drive them. handoff_error_steps is the largest error of a tile edge
+launched around a hand-off against the settled delay of its own path (old or new setting, from
+edges launched later or earlier in the same run), in fine steps at the codes of that setting.
 
 delay_per_mv_ps is the tile rising-edge delay added per mV of supply drop at coarse 8 and fine
 codes 64, from a 1 % drop at 5.0 GHz.
@@ -239,7 +240,7 @@ def coarse_sweep(corner):
                                  for code in range(path.COARSE_UNITS)])
         result[f"{edge}_units"] = units
     spots = spot_delays(corner, data, reference, measured, result)
-    return result, spots, data, reference, lags, corner.vdd * SUPPLY_DROP * 1e3
+    return result, spots, lags, corner.vdd * SUPPLY_DROP * 1e3
 
 
 def spot_delays(corner, data, reference, measured, coarse):
@@ -277,20 +278,6 @@ def coarse_timing(corner, data, reference, launch_cycle):
         launch = getattr(reference, edge)(launch_cycle)
         lags[edge] = np.concatenate([[0.0], line.forward_lags(launch, segments, 1 / LOW)])
     return lags
-
-
-def output_lags(corner, data, reference, coarse):
-    """Lag from each launch to the coarse line output at every code of the sweep."""
-    result = {}
-    cycles = coarse["cycles"]
-    for edge, direction in (("rise", "fall"), ("fall", "rise")):
-        launches = [getattr(reference, edge)(cycle) for cycle in cycles]
-        outputs = measure.crossings(data.time, data["coarse_out"], corner.vdd / 2, direction, "coarse_out")
-        values = line.launch_delays(launches, outputs, 1 / LOW)
-        units = coarse[f"{edge}_units"]
-        result[edge] = np.array([settled(values[units == code], f"coarse_out {edge} lag at {code}")
-                                 for code in range(path.COARSE_UNITS)])
-    return result
 
 
 # ------------------------------------------------------------------------------
@@ -436,7 +423,7 @@ def glitches(corner, coarse, fine, dist):
     return counts, {"entry_rise": entry_rise, "entry_fall": entry_fall, "mode_fall": mode_fall}
 
 
-def handoffs(corner, name, lows, kept, coarse, fine, counts, lags, out_lags):
+def handoffs(corner, name, lows, kept, coarse, fine, counts, lags):
     """Hand-offs up and down at the given coarse codes, with the errors of their edges."""
     period = 1 / HIGH
     top = line.FINE_TOP
@@ -464,9 +451,10 @@ def handoffs(corner, name, lows, kept, coarse, fine, counts, lags, out_lags):
         run.cycles(old_cycle + 1 - prep)
         first = old_cycle - 1
 
-        # Coarse pin at controller timing; the unit takes it while its input is low
+        # Coarse and fine pins move together, as the controller's output registers launch them;
+        # each coarse unit takes its control while its input is low
         change = run.reference.fall(first + 2) + CONTROL_LAG
-        run.codes.set(change, coarse=new[0])
+        run.codes.set(change, coarse=new[0], rise=new[1], fall=new[2])
         # The edge that rises at this unit's input first after the change goes through the new
         # path. Its launch kind follows the unit's parity, because each forward NAND inverts.
         kind = "rise" if unit % 2 else "fall"
@@ -475,13 +463,6 @@ def handoffs(corner, name, lows, kept, coarse, fine, counts, lags, out_lags):
         arrivals = [moment + lags[kind][unit] for moment in launches]
         index = next(number for number, moment in enumerate(arrivals) if moment > change + CODE_SETTLE)
         first_new = launches[index]
-        other = "fall" if kind == "rise" else "rise"
-        before = max(getattr(run.reference, other)(cycle) for cycle in range(first, first + 6)
-                     if getattr(run.reference, other)(cycle) < first_new)
-        # The line does not retime its fine codes yet, so the bench changes the fine pins in the
-        # line input's phase just before the first edge through the new coarse path reaches it
-        moment = 0.5 * (before + out_lags[other][old[0]] + first_new + out_lags[kind][new[0]])
-        run.codes.set(moment - line.CODE_EDGE / 2, rise=new[1], fall=new[2])
         settle = run.cycles(1)
         # The next preparing move waits until this settled edge has left the fine line
         run.cycles(max(int(np.ceil(expected(new, "rise") / period - 0.75)), 0))
@@ -547,8 +528,7 @@ def main():
         fine_job = pool.submit(fine_sweep, corner)
         coarse_job = pool.submit(coarse_sweep, corner)
         fine = fine_job.result()
-        coarse, spots, coarse_data, coarse_reference, lags, drop_mv = coarse_job.result()
-    out_lags = output_lags(corner, coarse_data, coarse_reference, coarse)
+        coarse, spots, lags, drop_mv = coarse_job.result()
 
     # Coarse span
     rise_coarse = coarse["rise"] * 1e12
@@ -587,7 +567,7 @@ def main():
                      (HIGH, 0.5, 1, line.FINE_MID, line.FINE_MID), (LOW, 0.5, 1, line.FINE_MID, line.FINE_MID)]
     with ThreadPoolExecutor(WORKERS) as pool:
         dist_job = pool.submit(duty_runs, corner, "distortion", dist_settings, fine)
-        handoff_jobs = [pool.submit(handoffs, corner, name, lows, kept, coarse, fine, counts, lags, out_lags)
+        handoff_jobs = [pool.submit(handoffs, corner, name, lows, kept, coarse, fine, counts, lags)
                         for name, lows, kept in (("handoffs_low", HANDOFF_UNITS[:2], CUT_HANDOFFS),
                                                  ("handoffs_high", HANDOFF_UNITS[2:], None))]
         dist = {(pol, frequency): error / 100 / frequency

@@ -57,7 +57,7 @@ def loop_deck(corner, stop):
         f"ctile tile 0 {path.TILE_LOAD}",
         "",
         "* controller and its output cells",
-        deck.controller_block(corner.vdd, deck.COSIM_LIBRARY),
+        deck.controller_block(corner.vdd, deck.COSIM_LIBRARY, rise_t="rise_t", fall_t="fall_t"),
         deck.register_stimulus("registers.txt"),
         "",
         path.transient(stop, MAXSTEP, saved),
@@ -101,8 +101,21 @@ def figures(time_axis, ref, tile, vdd, landing, launch_delay):
     ref_rises = measure.crossings(time_axis, ref, vdd / 2, "rise", "reference")
     result["landing_cycle"] = measure.landing_cycle(ref_rises, landing, launch_delay,
                                                     table["rise_skew"][0])
-    result["settle_from_step"] = measure.settle_from(result["settle_cycles"], result["landing_cycle"])
+    # The agreement row counts rising skew alone; the figure that also waits for the duty is printed
+    # beside it
+    result["settle_from_step"] = measure.settle_from(result["skew_settle_cycles"], result["landing_cycle"])
+    result["duty_settle_from_step"] = measure.settle_from(result["settle_cycles"], result["landing_cycle"])
     return result
+
+
+def code_sequence(data, vdd):
+    """Codes on the pins half a controller cycle after each controller clock edge."""
+    nodes = ("pol", *deck.bus("coarse", deck.COARSE_UNITS), *deck.bus("rise", deck.FINE_BITS),
+             *deck.bus("fall", deck.FINE_BITS))
+    edges = measure.crossings(data.time, data["ctl_clk"], vdd / 2, "rise", "ctl_clk")
+    moments = edges + 4 / FREQUENCY
+    moments = moments[moments < data.time[-1]]
+    return measure.code_sequence(data.time, {node: data[node] for node in nodes}, vdd, moments)
 
 
 def cpu_seconds():
@@ -149,6 +162,7 @@ def main():
         data = path.run_ngspice(loop_deck(corner, stop), folder, "loop", stop)
         landing = landed_codes(data, corner.vdd, preset)
         result = figures(data.time, data["ref"], data["tile"], corner.vdd, landing, launch_delay)
+        result["codes"] = code_sequence(data, corner.vdd)
         return result, time.monotonic() - started
 
     with ThreadPoolExecutor(2) as pool:
@@ -159,16 +173,21 @@ def main():
     texts = [corner.netlist.read_text()] + [(path.ROOT / "circuits" / name).read_text()
                                             for name in ("coarse_line.sp", "fine_line.sp", "lubin_edge.sp")]
     agreement = measure.agreement_pct(model_figures["settle_from_step"], loop["settle_from_step"])
+    duty_agreement = measure.agreement_pct(model_figures["duty_settle_from_step"],
+                                           loop["duty_settle_from_step"])
     print(f"settle_cycles = {loop['settle_cycles']}")
     print(f"skew_mean_ps = {loop['skew_mean_ps']:.3f}")
     print(f"dither_pp_ps = {loop['dither_pp_ps']:.3f}")
     print(f"duty_error_pts = {loop['duty_error_pts']:.3f}")
     print(f"settle_agreement_pct = {agreement:.2f}")
+    print(f"duty_settle_agreement_pct = {duty_agreement:.2f}")
     print(f"model_settle_cycles = {model_figures['settle_cycles']}")
     print(f"landing_cycle = {loop['landing_cycle']}")
     print(f"model_landing_cycle = {model_figures['landing_cycle']}")
     print(f"settle_from_step = {loop['settle_from_step']}")
     print(f"model_settle_from_step = {model_figures['settle_from_step']}")
+    print(f"duty_settle_from_step = {loop['duty_settle_from_step']}")
+    print(f"model_duty_settle_from_step = {model_figures['duty_settle_from_step']}")
     print(f"measured_from_cycle = {loop['first_cycle']}")
     print(f"initial_skew_ps = {loop['initial_skew_ps']:.3f}")
     print(f"model_initial_skew_ps = {model_figures['initial_skew_ps']:.3f}")
@@ -176,6 +195,15 @@ def main():
     print(f"detector_rise_ps = {params['detector_rise_ps']:.3f}")
     print(f"detector_fall_ps = {params['detector_fall_ps']:.3f}")
     print(f"instances = {path.device_count(texts)}")
+    window = measure.WINDOW // 8
+    for edge in ("rise", "fall"):
+        values = measure.toggle_values(loop["codes"], edge, window)
+        print(f"code_values_{edge} = {len(values)}")
+    (folder / "code_sequence.csv").write_text("cycle,pol,coarse,rise,fall\n" + "".join(
+        f"{index},{entry['pol']},{entry['coarse']},{entry['rise']},{entry['fall']}\n"
+        for index, entry in enumerate(loop["codes"])))
+    print("code sequence, controller cycles from the first, coarse/rise/fall: " + " ".join(
+        f"{entry['coarse']}/{entry['rise']}/{entry['fall']}" for entry in loop["codes"]))
     print(f"preset_coarse = {preset['coarse']}")
     print(f"preset_rise = {preset['rise']}")
     print(f"preset_fall = {preset['fall']}")

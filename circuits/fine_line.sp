@@ -1,212 +1,122 @@
 * ------------------------------------------------------------------------------
-* fine_line.sp   22 starved stages with steered rise and fall DACs
+* fine_line.sp   16 digitally starved stages with thermometer legs
 * ------------------------------------------------------------------------------
+* Line k of a code drives one leg of stage k mod 16, leg k div 16. The rise
+* code takes the side that carries the line's falling output edge, which the
+* inverting tile buffer turns into the tile's rising edge: the pull-ups of
+* even stages and the pull-downs of odd stages. The fall code takes the
+* other side. Stage 15 has seven legs a side, and its eighth is held off so
+* that every stage is alike.
 
-.subckt fine_line in rise0 rise1 rise2 rise3 rise4 rise5 rise6
-+ fall0 fall1 fall2 fall3 fall4 fall5 fall6 out vdd vss
-
-* ------------------------------------------------------------------------------
-* Delay stages
-* ------------------------------------------------------------------------------
-* The line output falls through the pull-down of the last stage and the
-* pull-up of the one before, so the rise code starves the pull-downs of
-* even stages and the pull-ups of odd stages. The fall code takes the
-* other side of every stage.
-
-Xstage1   in       bias_prise bias_nfall  stage1   vdd vss fine_stage
-Xstage2   stage1   bias_pfall bias_nrise  stage2   vdd vss fine_stage
-Xstage3   stage2   bias_prise bias_nfall  stage3   vdd vss fine_stage
-Xstage4   stage3   bias_pfall bias_nrise  stage4   vdd vss fine_stage
-Xstage5   stage4   bias_prise bias_nfall  stage5   vdd vss fine_stage
-Xstage6   stage5   bias_pfall bias_nrise  stage6   vdd vss fine_stage
-Xstage7   stage6   bias_prise bias_nfall  stage7   vdd vss fine_stage
-Xstage8   stage7   bias_pfall bias_nrise  stage8   vdd vss fine_stage
-Xstage9   stage8   bias_prise bias_nfall  stage9   vdd vss fine_stage
-Xstage10  stage9   bias_pfall bias_nrise  stage10  vdd vss fine_stage
-Xstage11  stage10  bias_prise bias_nfall  stage11  vdd vss fine_stage
-Xstage12  stage11  bias_pfall bias_nrise  stage12  vdd vss fine_stage
-Xstage13  stage12  bias_prise bias_nfall  stage13  vdd vss fine_stage
-Xstage14  stage13  bias_pfall bias_nrise  stage14  vdd vss fine_stage
-Xstage15  stage14  bias_prise bias_nfall  stage15  vdd vss fine_stage
-Xstage16  stage15  bias_pfall bias_nrise  stage16  vdd vss fine_stage
-Xstage17  stage16  bias_prise bias_nfall  stage17  vdd vss fine_stage
-Xstage18  stage17  bias_pfall bias_nrise  stage18  vdd vss fine_stage
-Xstage19  stage18  bias_prise bias_nfall  stage19  vdd vss fine_stage
-Xstage20  stage19  bias_pfall bias_nrise  stage20  vdd vss fine_stage
-Xstage21  stage20  bias_prise bias_nfall  stage21  vdd vss fine_stage
-Xstage22  stage21  bias_pfall bias_nrise  out      vdd vss fine_stage
+.subckt fine_line in out vdd vss rise_t0 rise_t1 rise_t2 rise_t3 rise_t4 rise_t5 rise_t6 rise_t7
++ rise_t8 rise_t9 rise_t10 rise_t11 rise_t12 rise_t13 rise_t14 rise_t15 rise_t16 rise_t17 rise_t18
++ rise_t19 rise_t20 rise_t21 rise_t22 rise_t23 rise_t24 rise_t25 rise_t26 rise_t27 rise_t28 rise_t29
++ rise_t30 rise_t31 rise_t32 rise_t33 rise_t34 rise_t35 rise_t36 rise_t37 rise_t38 rise_t39 rise_t40
++ rise_t41 rise_t42 rise_t43 rise_t44 rise_t45 rise_t46 rise_t47 rise_t48 rise_t49 rise_t50 rise_t51
++ rise_t52 rise_t53 rise_t54 rise_t55 rise_t56 rise_t57 rise_t58 rise_t59 rise_t60 rise_t61 rise_t62
++ rise_t63 rise_t64 rise_t65 rise_t66 rise_t67 rise_t68 rise_t69 rise_t70 rise_t71 rise_t72 rise_t73
++ rise_t74 rise_t75 rise_t76 rise_t77 rise_t78 rise_t79 rise_t80 rise_t81 rise_t82 rise_t83 rise_t84
++ rise_t85 rise_t86 rise_t87 rise_t88 rise_t89 rise_t90 rise_t91 rise_t92 rise_t93 rise_t94 rise_t95
++ rise_t96 rise_t97 rise_t98 rise_t99 rise_t100 rise_t101 rise_t102 rise_t103 rise_t104 rise_t105
++ rise_t106 rise_t107 rise_t108 rise_t109 rise_t110 rise_t111 rise_t112 rise_t113 rise_t114
++ rise_t115 rise_t116 rise_t117 rise_t118 rise_t119 rise_t120 rise_t121 rise_t122 rise_t123
++ rise_t124 rise_t125 rise_t126 fall_t0 fall_t1 fall_t2 fall_t3 fall_t4 fall_t5 fall_t6 fall_t7
++ fall_t8 fall_t9 fall_t10 fall_t11 fall_t12 fall_t13 fall_t14 fall_t15 fall_t16 fall_t17 fall_t18
++ fall_t19 fall_t20 fall_t21 fall_t22 fall_t23 fall_t24 fall_t25 fall_t26 fall_t27 fall_t28 fall_t29
++ fall_t30 fall_t31 fall_t32 fall_t33 fall_t34 fall_t35 fall_t36 fall_t37 fall_t38 fall_t39 fall_t40
++ fall_t41 fall_t42 fall_t43 fall_t44 fall_t45 fall_t46 fall_t47 fall_t48 fall_t49 fall_t50 fall_t51
++ fall_t52 fall_t53 fall_t54 fall_t55 fall_t56 fall_t57 fall_t58 fall_t59 fall_t60 fall_t61 fall_t62
++ fall_t63 fall_t64 fall_t65 fall_t66 fall_t67 fall_t68 fall_t69 fall_t70 fall_t71 fall_t72 fall_t73
++ fall_t74 fall_t75 fall_t76 fall_t77 fall_t78 fall_t79 fall_t80 fall_t81 fall_t82 fall_t83 fall_t84
++ fall_t85 fall_t86 fall_t87 fall_t88 fall_t89 fall_t90 fall_t91 fall_t92 fall_t93 fall_t94 fall_t95
++ fall_t96 fall_t97 fall_t98 fall_t99 fall_t100 fall_t101 fall_t102 fall_t103 fall_t104 fall_t105
++ fall_t106 fall_t107 fall_t108 fall_t109 fall_t110 fall_t111 fall_t112 fall_t113 fall_t114
++ fall_t115 fall_t116 fall_t117 fall_t118 fall_t119 fall_t120 fall_t121 fall_t122 fall_t123
++ fall_t124 fall_t125 fall_t126
 
 * ------------------------------------------------------------------------------
-* Reference current
+* Stages
 * ------------------------------------------------------------------------------
-* The stacked diodes each sit near vdd/2. Their current moves about 1.7x
-* from ss to ff, less than a gate delay does, so the span at ss stays
-* above the span at ff. The DAC runs at three times the stack current,
-* and the stages at two thirds of the DAC current, so that the bias
-* nodes recover from a code change within a cycle.
+* pins: pull-up legs p0..p7, then pull-down legs n0..n7
 
-Nrefp         ref_bias    ref_bias    vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ about 4.9 uA at tt
-Nrefn         ref_bias    ref_bias    vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ same current as the stack above
-Nmupper       ref_upper   ref_bias    vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3:1 copy of the stack current, see below
-Nupper        ref_upper   ref_upper   vdd        vdd  pmos_lvt nfin=11 asej={11*sd_area} adej={11*sd_area} psej={11*sd_perim} pdej={11*sd_perim}  $ 1.3 uA per upper fin at tt, sets the span
-Nmlower       ref_lower   ref_bias    vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3:1 copy of the stack current
-Nlower        ref_lower   ref_lower   vdd        vdd  pmos_lvt nfin=98 asej={98*sd_area} adej={98*sd_area} psej={98*sd_perim} pdej={98*sd_perim}  $ 98 fins, not 88, offsets its lower drain bias
+Xstage0   in       stage0
++ rise_t0    rise_t16   rise_t32   rise_t48   rise_t64   rise_t80   rise_t96   rise_t112
++ fall_t0    fall_t16   fall_t32   fall_t48   fall_t64   fall_t80   fall_t96   fall_t112
++ vdd vss fine_stage
 
-* ------------------------------------------------------------------------------
-* Rise code DAC
-* ------------------------------------------------------------------------------
-* Every leg is on while its bit is low, so a higher code gives less
-* current and more delay. Bits 0 to 2 run from ref_lower and bits 3 to 6
-* from ref_upper at 8 LSB per fin, to keep the fin count and the settling
-* time of the leg nodes small. Each upper switch has the fins of its leg,
-* so every upper leg sees the same drain bias.
+Xstage1   stage0   stage1
++ fall_t1    fall_t17   fall_t33   fall_t49   fall_t65   fall_t81   fall_t97   fall_t113
++ rise_t1    rise_t17   rise_t33   rise_t49   rise_t65   rise_t81   rise_t97   rise_t113
++ vdd vss fine_stage
 
-Nlegrise0     leg_rise0   ref_lower   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1 LSB
-Nswrise0      bias_nrise  rise0       leg_rise0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
-Nlegrise1     leg_rise1   ref_lower   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 2 LSB
-Nswrise1      bias_nrise  rise1       leg_rise1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
-Nlegrise2     leg_rise2   ref_lower   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 LSB
-Nswrise2      bias_nrise  rise2       leg_rise2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
-Nlegrise3     leg_rise3   ref_upper   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 8 LSB
-Nswrise3      bias_nrise  rise3       leg_rise3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nlegrise4     leg_rise4   ref_upper   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 16 LSB
-Nswrise4      bias_nrise  rise4       leg_rise4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
-Nlegrise5     leg_rise5   ref_upper   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 32 LSB
-Nswrise5      bias_nrise  rise5       leg_rise5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
-Nlegrise6     leg_rise6   ref_upper   vdd        vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ 64 LSB
-Nswrise6      bias_nrise  rise6       leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}
-Nbaserise     bias_nrise  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*sd_area} adej={18*sd_area} psej={18*sd_perim} pdej={18*sd_perim}  $ 144 LSB, code 127 keeps 0.53 of code 0
-Ndioderise    bias_nrise  bias_nrise  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3 fins for three times the current at the same bias
-Nmirrorrise   bias_prise  bias_nrise  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 1:1 copy for the pull-up bias
-Npdioderise   bias_prise  bias_prise  vdd        vdd  pmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ same density as the n diode
+Xstage2   stage1   stage2
++ rise_t2    rise_t18   rise_t34   rise_t50   rise_t66   rise_t82   rise_t98   rise_t114
++ fall_t2    fall_t18   fall_t34   fall_t50   fall_t66   fall_t82   fall_t98   fall_t114
++ vdd vss fine_stage
 
-* ------------------------------------------------------------------------------
-* Fall code DAC
-* ------------------------------------------------------------------------------
+Xstage3   stage2   stage3
++ fall_t3    fall_t19   fall_t35   fall_t51   fall_t67   fall_t83   fall_t99   fall_t115
++ rise_t3    rise_t19   rise_t35   rise_t51   rise_t67   rise_t83   rise_t99   rise_t115
++ vdd vss fine_stage
 
-Nlegfall0     leg_fall0   ref_lower   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 1 LSB
-Nswfall0      bias_nfall  fall0       leg_fall0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
-Nlegfall1     leg_fall1   ref_lower   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 2 LSB
-Nswfall1      bias_nfall  fall1       leg_fall1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
-Nlegfall2     leg_fall2   ref_lower   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 4 LSB
-Nswfall2      bias_nfall  fall2       leg_fall2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a lower leg carries 4 LSB at most
-Nlegfall3     leg_fall3   ref_upper   vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ 8 LSB
-Nswfall3      bias_nfall  fall3       leg_fall3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nlegfall4     leg_fall4   ref_upper   vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ 16 LSB
-Nswfall4      bias_nfall  fall4       leg_fall4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
-Nlegfall5     leg_fall5   ref_upper   vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ 32 LSB
-Nswfall5      bias_nfall  fall5       leg_fall5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
-Nlegfall6     leg_fall6   ref_upper   vdd        vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}  $ 64 LSB
-Nswfall6      bias_nfall  fall6       leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}
-Nbasefall     bias_nfall  ref_upper   vdd        vdd  pmos_lvt nfin=18 asej={18*sd_area} adej={18*sd_area} psej={18*sd_perim} pdej={18*sd_perim}  $ 144 LSB, code 127 keeps 0.53 of code 0
-Ndiodefall    bias_nfall  bias_nfall  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 3 fins for three times the current at the same bias
-Nmirrorfall   bias_pfall  bias_nfall  vss        vss  nmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ 1:1 copy for the pull-up bias
-Npdiodefall   bias_pfall  bias_pfall  vdd        vdd  pmos_lvt nfin=3  asej={3*sd_area} adej={3*sd_area} psej={3*sd_perim} pdej={3*sd_perim}  $ same density as the n diode
+Xstage4   stage3   stage4
++ rise_t4    rise_t20   rise_t36   rise_t52   rise_t68   rise_t84   rise_t100  rise_t116
++ fall_t4    fall_t20   fall_t36   fall_t52   fall_t68   fall_t84   fall_t100  fall_t116
++ vdd vss fine_stage
 
-* ------------------------------------------------------------------------------
-* Leg steering
-* ------------------------------------------------------------------------------
-* A leg whose bit is high is steered into a dummy diode instead of
-* being cut off. A cut-off leg drain rose to vdd and dumped its charge
-* into the bias node when the leg came back on, which moved the edges
-* by up to 4 ps for one cycle at every carry. The dummy diode has a
-* third of the bias diode's fins, so that near mid code, where the
-* steered current is about a third of the bias current, the leg drains
-* sit at the bias voltage in both states. A dummy matched to the bias
-* diode left them 40 mV apart, which still moved the edges by 3 to 5 ps
-* at ss when five bits changed at the 79/80 carry.
+Xstage5   stage4   stage5
++ fall_t5    fall_t21   fall_t37   fall_t53   fall_t69   fall_t85   fall_t101  fall_t117
++ rise_t5    rise_t21   rise_t37   rise_t53   rise_t69   rise_t85   rise_t101  rise_t117
++ vdd vss fine_stage
 
-* rise legs
-Nsteerrise0      steer_rise  rise0_b    leg_rise0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nsteerrise1      steer_rise  rise1_b    leg_rise1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nsteerrise2      steer_rise  rise2_b    leg_rise2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nsteerrise3      steer_rise  rise3_b    leg_rise3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nsteerrise4      steer_rise  rise4_b    leg_rise4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
-Nsteerrise5      steer_rise  rise5_b    leg_rise5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
-Nsteerrise6      steer_rise  rise6_b    leg_rise6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}
-Ninvprise0       rise0_b    rise0       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnrise0       rise0_b    rise0       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvprise1       rise1_b    rise1       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnrise1       rise1_b    rise1       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvprise2       rise2_b    rise2       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnrise2       rise2_b    rise2       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvprise3       rise3_b    rise3       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnrise3       rise3_b    rise3       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvprise4       rise4_b    rise4       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnrise4       rise4_b    rise4       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvprise5       rise5_b    rise5       vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ drives the steering gate of a wide leg
-Ninvnrise5       rise5_b    rise5       vss        vss  nmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ drives the steering gate of a wide leg
-Ninvprise6       rise6_b    rise6       vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ drives the steering gate of a wide leg
-Ninvnrise6       rise6_b    rise6       vss        vss  nmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ drives the steering gate of a wide leg
-Ndummyrise    steer_rise  steer_rise  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a third of the bias diode, see below
+Xstage6   stage5   stage6
++ rise_t6    rise_t22   rise_t38   rise_t54   rise_t70   rise_t86   rise_t102  rise_t118
++ fall_t6    fall_t22   fall_t38   fall_t54   fall_t70   fall_t86   fall_t102  fall_t118
++ vdd vss fine_stage
 
-* fall legs
-Nsteerfall0      steer_fall  fall0_b    leg_fall0  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nsteerfall1      steer_fall  fall1_b    leg_fall1  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nsteerfall2      steer_fall  fall2_b    leg_fall2  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nsteerfall3      steer_fall  fall3_b    leg_fall3  vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Nsteerfall4      steer_fall  fall4_b    leg_fall4  vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}
-Nsteerfall5      steer_fall  fall5_b    leg_fall5  vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
-Nsteerfall6      steer_fall  fall6_b    leg_fall6  vdd  pmos_lvt nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}
-Ninvpfall0       fall0_b    fall0       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnfall0       fall0_b    fall0       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvpfall1       fall1_b    fall1       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnfall1       fall1_b    fall1       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvpfall2       fall2_b    fall2       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnfall2       fall2_b    fall2       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvpfall3       fall3_b    fall3       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnfall3       fall3_b    fall3       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvpfall4       fall4_b    fall4       vdd        vdd  pmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvnfall4       fall4_b    fall4       vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}
-Ninvpfall5       fall5_b    fall5       vdd        vdd  pmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ drives the steering gate of a wide leg
-Ninvnfall5       fall5_b    fall5       vss        vss  nmos_lvt nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}  $ drives the steering gate of a wide leg
-Ninvpfall6       fall6_b    fall6       vdd        vdd  pmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ drives the steering gate of a wide leg
-Ninvnfall6       fall6_b    fall6       vss        vss  nmos_lvt nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}  $ drives the steering gate of a wide leg
-Ndummyfall    steer_fall  steer_fall  vss        vss  nmos_lvt nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}  $ a third of the bias diode, see below
+Xstage7   stage6   stage7
++ fall_t7    fall_t23   fall_t39   fall_t55   fall_t71   fall_t87   fall_t103  fall_t119
++ rise_t7    rise_t23   rise_t39   rise_t55   rise_t71   rise_t87   rise_t103  rise_t119
++ vdd vss fine_stage
 
-* wire loads
-Cw_steer_rise   steer_rise   vss  {0.15f*cap_scale*wire_scale}
-Cw_rise0_b       rise0_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_rise1_b       rise1_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_rise2_b       rise2_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_rise3_b       rise3_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_rise4_b       rise4_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_rise5_b       rise5_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_rise6_b       rise6_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_steer_fall   steer_fall   vss  {0.15f*cap_scale*wire_scale}
-Cw_fall0_b       fall0_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_fall1_b       fall1_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_fall2_b       fall2_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_fall3_b       fall3_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_fall4_b       fall4_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_fall5_b       fall5_b      vss  {0.15f*cap_scale*wire_scale}
-Cw_fall6_b       fall6_b      vss  {0.15f*cap_scale*wire_scale}
+Xstage8   stage7   stage8
++ rise_t8    rise_t24   rise_t40   rise_t56   rise_t72   rise_t88   rise_t104  rise_t120
++ fall_t8    fall_t24   fall_t40   fall_t56   fall_t72   fall_t88   fall_t104  fall_t120
++ vdd vss fine_stage
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* Stage outputs carry theirs inside fine_stage.
+Xstage9   stage8   stage9
++ fall_t9    fall_t25   fall_t41   fall_t57   fall_t73   fall_t89   fall_t105  fall_t121
++ rise_t9    rise_t25   rise_t41   rise_t57   rise_t73   rise_t89   rise_t105  rise_t121
++ vdd vss fine_stage
 
-Cw_ref_bias     ref_bias     vss  {0.15f*cap_scale*wire_scale}
-Cw_ref_upper    ref_upper    vss  {0.15f*cap_scale*wire_scale}
-Cw_ref_lower    ref_lower    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_rise0    leg_rise0    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_rise1    leg_rise1    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_rise2    leg_rise2    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_rise3    leg_rise3    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_rise4    leg_rise4    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_rise5    leg_rise5    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_rise6    leg_rise6    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_fall0    leg_fall0    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_fall1    leg_fall1    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_fall2    leg_fall2    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_fall3    leg_fall3    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_fall4    leg_fall4    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_fall5    leg_fall5    vss  {0.15f*cap_scale*wire_scale}
-Cw_leg_fall6    leg_fall6    vss  {0.15f*cap_scale*wire_scale}
-Cw_bias_nrise   bias_nrise   vss  {0.15f*cap_scale*wire_scale}
-Cw_bias_prise   bias_prise   vss  {0.15f*cap_scale*wire_scale}
-Cw_bias_nfall   bias_nfall   vss  {0.15f*cap_scale*wire_scale}
-Cw_bias_pfall   bias_pfall   vss  {0.15f*cap_scale*wire_scale}
+Xstage10  stage9   stage10
++ rise_t10   rise_t26   rise_t42   rise_t58   rise_t74   rise_t90   rise_t106  rise_t122
++ fall_t10   fall_t26   fall_t42   fall_t58   fall_t74   fall_t90   fall_t106  fall_t122
++ vdd vss fine_stage
+
+Xstage11  stage10  stage11
++ fall_t11   fall_t27   fall_t43   fall_t59   fall_t75   fall_t91   fall_t107  fall_t123
++ rise_t11   rise_t27   rise_t43   rise_t59   rise_t75   rise_t91   rise_t107  rise_t123
++ vdd vss fine_stage
+
+Xstage12  stage11  stage12
++ rise_t12   rise_t28   rise_t44   rise_t60   rise_t76   rise_t92   rise_t108  rise_t124
++ fall_t12   fall_t28   fall_t44   fall_t60   fall_t76   fall_t92   fall_t108  fall_t124
++ vdd vss fine_stage
+
+Xstage13  stage12  stage13
++ fall_t13   fall_t29   fall_t45   fall_t61   fall_t77   fall_t93   fall_t109  fall_t125
++ rise_t13   rise_t29   rise_t45   rise_t61   rise_t77   rise_t93   rise_t109  rise_t125
++ vdd vss fine_stage
+
+Xstage14  stage13  stage14
++ rise_t14   rise_t30   rise_t46   rise_t62   rise_t78   rise_t94   rise_t110  rise_t126
++ fall_t14   fall_t30   fall_t46   fall_t62   fall_t78   fall_t94   fall_t110  fall_t126
++ vdd vss fine_stage
+
+Xstage15  stage14  out
++ fall_t15   fall_t31   fall_t47   fall_t63   fall_t79   fall_t95   fall_t111  vdd
++ rise_t15   rise_t31   rise_t47   rise_t63   rise_t79   rise_t95   rise_t111  vss
++ vdd vss fine_stage
 
 .ends fine_line

@@ -60,8 +60,8 @@ class Reference:
 def pin_levels(pol, coarse, rise, fall):
     levels = {"pol": pol}
     levels.update({f"coarse{bit}": level for bit, level in enumerate(path.thermometer(coarse))})
-    levels.update({f"rise{bit}": level for bit, level in enumerate(path.binary(rise))})
-    levels.update({f"fall{bit}": level for bit, level in enumerate(path.binary(fall))})
+    levels.update({f"rise_t{line}": level for line, level in enumerate(path.fine_lines("rise", rise))})
+    levels.update({f"fall_t{line}": level for line, level in enumerate(path.fine_lines("fall", fall))})
     return levels
 
 
@@ -166,8 +166,8 @@ def line_deck(title, corner, reference, codes, stop, step, saved=("ref", "tile")
         codes.sources(),
         "xselect ref pol line_in vdd 0 ref_select",
         coarse,
-        "xfine coarse_out " + path.bus("rise", path.FINE_BITS) + " " + path.bus("fall", path.FINE_BITS)
-        + " fine_out vdd 0 fine_line",
+        *deck._wrap(["xfine", "coarse_out", "fine_out", "vdd", "0", path.bus("rise_t", path.FINE_LINES),
+                     path.bus("fall_t", path.FINE_LINES), "fine_line"]),
         "xbuffer fine_out tile vdd 0 tile_buffer",
         f"ctile tile 0 {path.TILE_LOAD}",
         "xclocks ref tile clk_rise clk_fall sense sense_b vdd 0 detector_clocks",

@@ -238,6 +238,7 @@ def loop_figures(time, ref, tile, vdd, period, window: int = WINDOW,
     fall_pp = peak_to_peak(table["fall_skew"][last])
     first = int(table["cycle"][0])
     settle = settle_cycle(table["rise_skew"], table["duty_error"])
+    skew_settle = settle_cycle(table["rise_skew"])
 
     return {
         "skew_mean_ps":      float(np.mean(table["rise_skew"][last])) * 1e12,
@@ -246,13 +247,14 @@ def loop_figures(time, ref, tile, vdd, period, window: int = WINDOW,
         "dither_fall_pp_ps": fall_pp * 1e12,
         "duty_error_pts":    float(np.mean(table["duty_error"][last])),
         "settle_cycles":     first + settle,
+        "skew_settle_cycles": first + skew_settle,
         "first_cycle":       first,
         "cycles":            first + count,
     }
 
 
-def codes_reached(time, pins: dict, vdd, wanted: dict) -> float:
-    """First time at which the code pins decode to wanted (pol, coarse, rise, fall).
+def _decoded_codes(time, pins: dict, vdd) -> dict:
+    """pol, coarse, rise and fall at every time point of the code pins.
 
     pins maps pol, coarse0.., rise0.. and fall0.. to their waveforms; coarse is a thermometer
     and the fine codes are binary, least significant bit first.
@@ -263,21 +265,51 @@ def codes_reached(time, pins: dict, vdd, wanted: dict) -> float:
     for name in ("coarse", "rise", "fall"):
         groups[name] = sorted((key for key in pins if key.startswith(name) and key[len(name):].isdigit()),
                               key=lambda key: int(key[len(name):]))
-    if set(wanted) != set(groups):
-        raise ValueError(f"wanted codes must name {sorted(groups)}, got {sorted(wanted)}")
-    match = np.ones(time.size, dtype=bool)
+    codes = {}
     for name, keys in groups.items():
         if not keys or any(key not in pins for key in keys):
             raise ValueError(f"no {name} pins")
+        if name != "pol" and keys != [f"{name}{bit}" for bit in range(len(keys))]:
+            raise ValueError(f"{name} pins are not numbered 0 to {len(keys) - 1}")
         levels = [(_waveform(time, pins[key], key)[1] > vdd / 2).astype(int) for key in keys]
         if name == "coarse":
-            value = np.sum(levels, axis=0)
+            codes[name] = np.sum(levels, axis=0)
         else:
-            value = sum(level << bit for bit, level in enumerate(levels))
+            codes[name] = sum(level << bit for bit, level in enumerate(levels))
+    return codes
+
+
+def codes_reached(time, pins: dict, vdd, wanted: dict) -> float:
+    """First time at which the code pins decode to wanted (pol, coarse, rise, fall)."""
+    codes = _decoded_codes(time, pins, vdd)
+    if set(wanted) != set(codes):
+        raise ValueError(f"wanted codes must name {sorted(codes)}, got {sorted(wanted)}")
+    match = np.ones(np.asarray(time).size, dtype=bool)
+    for name, value in codes.items():
         match &= value == int(wanted[name])
     if not match.any():
         raise ValueError(f"the code pins never hold {wanted}")
-    return float(time[int(np.argmax(match))])
+    return float(np.asarray(time, dtype=float)[int(np.argmax(match))])
+
+
+def code_sequence(time, pins: dict, vdd, moments) -> list[dict]:
+    """pol, coarse, rise and fall held by the code pins at each of the moments."""
+    codes = _decoded_codes(time, pins, vdd)
+    time = np.asarray(time, dtype=float)
+    moments = _edges(moments, "sample moments")
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise ValueError("sample moments outside the record")
+    index = np.searchsorted(time, moments, side="right") - 1
+    return [{name: int(value[at]) for name, value in codes.items()} for at in index]
+
+
+def toggle_values(sequence, edge: str, last: int) -> list[int]:
+    """Distinct values of one code over the last entries of a code sequence."""
+    if isinstance(last, bool) or not isinstance(last, int) or last < 1:
+        raise ValueError(f"last must be a positive whole number, got {last!r}")
+    if len(sequence) < last:
+        raise ValueError(f"only {len(sequence)} entries, fewer than {last}")
+    return sorted({entry[edge] for entry in sequence[-last:]})
 
 
 def landing_cycle(ref_rises, codes_time, launch_delay, skew: float = 0.0) -> int:

@@ -165,7 +165,7 @@ def _fit_edge(points: list[dict], edge: str) -> dict:
 
     # delay = base[pol] + step * coarse + curve[code] + cross * other code, with the
     # curve zero at the lowest measured code. The other code moves the delay
-    # through the bias that both code DACs share. A table whose rise and fall
+    # through the legs that share each stage's nodes. A table whose rise and fall
     # codes always match cannot tell the cross term from the curve, so it is
     # left out there.
     columns = [np.array([point["pol"] == pol for point in points], float) for pol in pols]

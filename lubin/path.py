@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COARSE_UNITS = 18
 FINE_BITS = 7
 FINE_CODES = 1 << FINE_BITS
+FINE_LINES = FINE_CODES - 1
 TILE_LOAD = "{40f*cap_scale}"
 START = 200e-12          # s, first reference edge, after the supply ramp
 RAMP = 50e-12            # s, supply ramp from zero
@@ -58,9 +59,11 @@ def bus(name, width):
 
 
 def top_instance():
-    return ("xdll ref tile pol fall_en ctl_clk " + " ".join(
-        [bus("coarse", COARSE_UNITS), bus("rise", FINE_BITS), bus("fall", FINE_BITS),
-         bus("word_rise", 8), bus("word_fall", 8)]) + " vdd 0 lubin_edge")
+    # Supply ahead of the code lines: ngspice turns a node that shares its name with a .param
+    # (vdd) into that parameter when it stands past about the hundredth node of an X line
+    return ("xdll ref tile pol fall_en ctl_clk vdd 0 " + " ".join(
+        [bus("coarse", COARSE_UNITS), bus("rise_t", FINE_LINES), bus("fall_t", FINE_LINES),
+         bus("word_rise", 8), bus("word_fall", 8)]) + " lubin_edge")
 
 
 def supply(vdd):
@@ -74,18 +77,44 @@ def thermometer(code):
     return [1 if bit < code else 0 for bit in range(COARSE_UNITS)]
 
 
-def binary(code):
+def nmos_leg(edge, line):
+    """Whether fine line line of edge's code drives an NMOS leg.
+
+    Line k sits on stage k mod 16. The rise code takes the pull-ups of even stages and the
+    pull-downs of odd ones, the fall code the other sides.
+    """
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    if not 0 <= line < FINE_LINES:
+        raise ValueError(f"fine line {line} outside 0..{FINE_LINES - 1}")
+    return line % 2 == (1 if edge == "rise" else 0)
+
+
+def fine_lines(edge, code):
+    """Pin levels of one code's 127 lines: bit k is code > k, inverted on the NMOS-leg lines."""
     if not 0 <= code < FINE_CODES:
         raise ValueError(f"fine code {code} outside 0..{FINE_CODES - 1}")
-    return [(code >> bit) & 1 for bit in range(FINE_BITS)]
+    return [int(code > line) ^ int(nmos_leg(edge, line)) for line in range(FINE_LINES)]
+
+
+def fine_code(edge, levels):
+    """Code that edge's 127 pin levels carry; fails on anything but a thermometer."""
+    levels = [int(level) for level in levels]
+    if len(levels) != FINE_LINES or any(level not in (0, 1) for level in levels):
+        raise ValueError(f"{edge} lines must be {FINE_LINES} levels of 0 or 1")
+    bits = [level ^ int(nmos_leg(edge, line)) for line, level in enumerate(levels)]
+    code = sum(bits)
+    if bits != [1] * code + [0] * (FINE_LINES - code):
+        raise ValueError(f"{edge} lines carry no thermometer code")
+    return code
 
 
 def static_codes(vdd, pol, coarse, rise, fall, fall_enable=1):
     """Code pins held by sources, for open-loop decks only."""
     levels = [("pol", pol), ("fall_en", fall_enable)]
     levels += [(f"coarse{bit}", level) for bit, level in enumerate(thermometer(coarse))]
-    levels += [(f"rise{bit}", level) for bit, level in enumerate(binary(rise))]
-    levels += [(f"fall{bit}", level) for bit, level in enumerate(binary(fall))]
+    levels += [(f"rise_t{line}", level) for line, level in enumerate(fine_lines("rise", rise))]
+    levels += [(f"fall_t{line}", level) for line, level in enumerate(fine_lines("fall", fall))]
     return "\n".join(f"v{node} {node} 0 {vdd * level:g}" for node, level in levels)
 
 

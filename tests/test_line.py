@@ -302,8 +302,10 @@ def test_codes_drive_only_changed_pins_with_ten_ps_edges():
     text = codes.sources()
     assert "vcoarse3 coarse3 0 pwl( 0 0 1e-09 0 1.01e-09 0.7 )" in text
     assert "vcoarse5 coarse5 0 0" in text
-    assert "vrise0 rise0 0 pwl(" in text
-    assert "vfall0 fall0 0 0" in text
+    # Rise code 64 to 65 moves line 64 alone, a PMOS leg, which goes high
+    assert "vrise_t64 rise_t64 0 pwl( 0 0 1e-09 0 1.01e-09 0.7 )" in text
+    assert "vrise_t63 rise_t63 0 0" in text and "vrise_t65 rise_t65 0 0.7" in text
+    assert "vfall_t0 fall_t0 0 0" in text and "vfall_t1 fall_t1 0 0.7" in text
 
 
 def test_codes_refuse_changes_out_of_order_or_range():

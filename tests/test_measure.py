@@ -152,6 +152,23 @@ def test_settling_from_phase_step_after_silent_start():
     assert figures["skew_mean_ps"] == pytest.approx(0.5, abs=1e-6)
 
 
+def test_skew_settling_leaves_the_duty_out():
+    # Rising skew inside 4 ps from cycle 10, the falling edge 4 ps late (2 points) to cycle 29
+    cycles = 140
+    rise = np.where(np.arange(cycles) < 10, -10.0, 0.0) * PS
+    fall = rise + np.where(np.arange(cycles) < 30, 4.0, 0.0) * PS
+    time, ref, tile = record(cycles, rise, fall)
+    figures = measure.loop_figures(time, ref, tile, VDD, PERIOD)
+    assert figures["skew_settle_cycles"] == 10
+    assert figures["settle_cycles"] == 30
+
+    # Duty right throughout and skew late: both counts end at cycle 25
+    late = np.where(np.arange(cycles) < 25, -10.0, 0.0) * PS
+    time, ref, tile = record(cycles, late, late)
+    figures = measure.loop_figures(time, ref, tile, VDD, PERIOD)
+    assert figures["skew_settle_cycles"] == figures["settle_cycles"] == 25
+
+
 def test_start_time_skips_early_cycles():
     time, ref, tile = record(120, 3 * PS, 5 * PS)
     figures = measure.loop_figures(time, ref, tile, VDD, PERIOD, start=1e-9)
@@ -432,3 +449,85 @@ def test_empty_wrdata_fails(tmp_path):
     empty.write_text(" time v(a)\n")
     with pytest.raises(ValueError, match="no data rows"):
         read_wrdata(empty)
+
+
+# ------------------------------------------------------------------------------
+# Code sequence
+# ------------------------------------------------------------------------------
+
+def stepped_pins(time, changes):
+    """Pins of pol, coarse (thermometer) and binary rise and fall, stepping at the given moments."""
+    pins = {name: np.zeros(time.size) for name in
+            ["pol"] + [f"coarse{bit}" for bit in range(18)] + [f"rise{bit}" for bit in range(7)]
+            + [f"fall{bit}" for bit in range(7)]}
+    for moment, codes in changes:
+        after = time >= moment
+        pins["pol"][after] = 0.7 * codes["pol"]
+        for bit in range(18):
+            pins[f"coarse{bit}"][after] = 0.7 * (bit < codes["coarse"])
+        for edge in ("rise", "fall"):
+            for bit in range(7):
+                pins[f"{edge}{bit}"][after] = 0.7 * ((codes[edge] >> bit) & 1)
+    return pins
+
+
+def test_code_sequence_reads_each_moment():
+    time = np.linspace(0, 10e-9, 1001)
+    pins = stepped_pins(time, [(0.0, {"pol": 0, "coarse": 8, "rise": 64, "fall": 70}),
+                            (4e-9, {"pol": 1, "coarse": 9, "rise": 65, "fall": 3})])
+    sequence = measure.code_sequence(time, pins, 0.7, [1e-9, 3.9e-9, 4.1e-9])
+    assert sequence[0] == {"pol": 0, "coarse": 8, "rise": 64, "fall": 70}
+    assert sequence[1]["rise"] == 64 and sequence[2] == {"pol": 1, "coarse": 9, "rise": 65, "fall": 3}
+    with pytest.raises(ValueError, match="outside"):
+        measure.code_sequence(time, pins, 0.7, [1e-9, 11e-9])
+    del pins["fall3"]
+    with pytest.raises(ValueError, match="fall pins are not numbered"):
+        measure.code_sequence(time, pins, 0.7, [1e-9])
+
+
+def test_toggle_values_counts_only_the_last_entries():
+    sequence = [{"rise": value, "fall": 9} for value in (50, 60, 64, 65, 64, 65)]
+    assert measure.toggle_values(sequence, "rise", 4) == [64, 65]
+    assert measure.toggle_values(sequence, "rise", 6) == [50, 60, 64, 65]
+    assert measure.toggle_values(sequence, "fall", 2) == [9]
+    with pytest.raises(ValueError):
+        measure.toggle_values(sequence, "rise", 7)
+    with pytest.raises(ValueError):
+        measure.toggle_values(sequence, "rise", 0)
+
+
+# ------------------------------------------------------------------------------
+# Settling from the step on a recorded run
+# ------------------------------------------------------------------------------
+
+def recorded_cycles():
+    rows = np.loadtxt(CASES / "loop_cycles_tt.csv", delimiter=",", comments="#", skiprows=5)
+    return rows[:, 0].astype(int), rows[:, 1] * PS, rows[:, 2]
+
+
+def test_settling_from_the_step_on_a_recorded_run():
+    # The last cycle outside 4 ps is 139 (+5.27 ps after the overshoot to +5.93 ps), and the duty
+    # stays inside 1.5 points, so both counts end at cycle 140, 94 cycles after the step at 46
+    cycles, skew, duty = recorded_cycles()
+    first = int(cycles[0])
+    assert first + measure.settle_cycle(skew) == 140
+    assert first + measure.settle_cycle(skew, duty) == 140
+    assert measure.settle_from(first + measure.settle_cycle(skew), 46) == 94
+
+    # The same run with the duty error held at 2.75 points to cycle 150: the skew count does not
+    # move, the count that waits for the duty ends at 151
+    late = duty.copy()
+    late[cycles <= 150] = 2.75
+    assert first + measure.settle_cycle(skew) == 140
+    assert first + measure.settle_cycle(skew, late) == 151
+    assert first + measure.settle_cycle(skew, -late) == 151
+
+
+def test_settling_count_fails_on_a_garbled_record():
+    cycles, skew, duty = recorded_cycles()
+    garbled = skew.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.settle_cycle(garbled)
+    with pytest.raises(ValueError):
+        measure.settle_cycle(skew, duty[:-1])

@@ -308,9 +308,13 @@ def test_run_deck_fails_on_early_end(tmp_path):
 def test_code_sources_step_at_each_change():
     text = model._code_sources(0.7, [0.0, 1e-9, 2e-9], [(0, 8, 64, 64), (0, 8, 0, 64), (0, 8, 1, 64)])
     lines = {line.split()[0]: line for line in text.splitlines()}
-    assert lines["vrise6"] == f"vrise6 rise6 0 pwl(0 0.7 1e-09 0.7 {1e-9 + model.CODE_EDGE:.6g} 0)"
-    assert lines["vrise0"] == f"vrise0 rise0 0 pwl(0 0 2e-09 0 {2e-9 + model.CODE_EDGE:.6g} 0.7)"
-    assert lines["vfall6"] == "vfall6 fall6 0 0.7"
+    edge = model.CODE_EDGE
+    # Line 63 drives an NMOS leg, so its pin rises when the code drops below 64
+    assert lines["vrise_t63"] == f"vrise_t63 rise_t63 0 pwl(0 0 1e-09 0 {1e-9 + edge:.6g} 0.7)"
+    assert lines["vrise_t0"] == (f"vrise_t0 rise_t0 0 pwl(0 0.7 1e-09 0.7 {1e-9 + edge:.6g} 0 "
+                                 f"2e-09 0 {2e-9 + edge:.6g} 0.7)")
+    assert lines["vrise_t64"] == "vrise_t64 rise_t64 0 0"
+    assert lines["vfall_t0"] == "vfall_t0 fall_t0 0 0"
     assert lines["vcoarse7"] == "vcoarse7 coarse7 0 0.7" and lines["vcoarse8"] == "vcoarse8 coarse8 0 0"
 
 

@@ -89,11 +89,34 @@ def test_first_delays_of_an_isolated_pulse():
 
 def test_codes_map_to_pins():
     assert path.thermometer(3)[:5] == [1, 1, 1, 0, 0]
-    assert path.binary(6) == [0, 1, 1, 0, 0, 0, 0]
     with pytest.raises(ValueError):
-        path.binary(128)
+        path.fine_lines("rise", 128)
     with pytest.raises(ValueError):
         path.thermometer(18)
+
+
+def test_fine_lines_carry_the_leg_polarity():
+    # Rise lines drive PMOS legs at even k and NMOS legs at odd k, fall lines the other way round
+    assert path.fine_lines("rise", 2)[:4] == [1, 0, 0, 1]
+    assert path.fine_lines("fall", 2)[:4] == [0, 1, 1, 0]
+    assert path.fine_lines("rise", 0) == [line % 2 for line in range(127)]
+    assert path.fine_lines("rise", 127) == [1 - line % 2 for line in range(127)]
+    assert path.nmos_leg("rise", 15) and not path.nmos_leg("fall", 15)
+
+
+def test_fine_code_reads_back_both_edges():
+    for edge in ("rise", "fall"):
+        for code in (0, 1, 63, 64, 126, 127):
+            assert path.fine_code(edge, path.fine_lines(edge, code)) == code
+    assert path.fine_code("rise", path.fine_lines("fall", 0)) == 127
+    levels = path.fine_lines("rise", 40)
+    levels[70] ^= 1
+    with pytest.raises(ValueError, match="no thermometer"):
+        path.fine_code("rise", levels)
+    with pytest.raises(ValueError):
+        path.fine_code("rise", levels[:-1])
+    with pytest.raises(ValueError):
+        path.fine_code("side", path.fine_lines("rise", 3))
 
 
 NETLIST = """
