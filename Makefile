@@ -11,7 +11,7 @@ RTL         := rtl/lubin_sync.sv rtl/lubin_gear.sv rtl/lubin_steps.sv \
 ASAP7_LIB   ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
 
 .PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps fine-line-records \
-        crossings wire-loads detector-records clean
+        crossings wire-loads detector-records worst-seed-loop clean
 
 all: cosim model
 
@@ -137,6 +137,11 @@ fine-line-records:
 # doc/records/detector.md; about 8 minutes on two threads
 detector-records:
 	$(PYTHON) benches/blocks/detector_records.py
+
+# transistor loop at tt with the worst seed of the fine line records, written
+# to doc/records/worst_seed_loop.md; about 35 CPU-minutes
+worst-seed-loop: all
+	$(PYTHON) tools/worst_seed_loop.py
 
 # line, detector and divider benches at the four crossings, written to
 # doc/records/crossings.md; about 65 CPU-minutes

@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------------------
 """Started by signoff at each corner; prints loop.* figures as name = number."""
 
+import hashlib
 import json
+import os
 import resource
 import sys
 import time
@@ -40,11 +42,34 @@ TABLE_RUNS     = [[(0, TABLE_COARSE, code, code) for code in (0, 16, 32, 48)]
                   [(0, TABLE_COARSE + 1, 64, 64)]]
 
 
+# The fine line records write the offsets of their worst mismatch seed; a
+# study outside sign-off names that file here to run the loop with it
+MISMATCH_FILE = "LUBIN_FINE_MISMATCH"
+
+
 # ------------------------------------------------------------------------------
 # Transistor loop deck
 # ------------------------------------------------------------------------------
 
-def loop_deck(corner, stop):
+def fine_mismatch(file):
+    """alter lines that give each fine-line device of the top its recorded DELVTRAND.
+
+    The file must have been written for the fine line that is in circuits/ now.
+    """
+    record = json.loads(Path(file).read_text())
+    for name, digest in record["circuits_sha256"].items():
+        text = (path.ROOT / "circuits" / name).read_bytes()
+        if hashlib.sha256(text).hexdigest() != digest:
+            raise ValueError(f"{file} was written for another circuits/{name}")
+    devices = record["devices"]
+    if not devices:
+        raise ValueError(f"{file} holds no devices")
+    lines = [f"alter @n.xdll.xfine.{entry['device']}[delvtrand]={float(entry['delvtrand_v']):.6e}"
+             for entry in devices]
+    return int(record["seed"]), lines
+
+
+def loop_deck(corner, stop, alterations=()):
     saved = ("ref", "tile", "ctl_clk", "lock", "tile_hold", "pol") \
         + tuple(deck.bus("coarse", deck.COARSE_UNITS)) + tuple(deck.bus("rise", deck.FINE_BITS)) \
         + tuple(deck.bus("fall", deck.FINE_BITS))
@@ -60,7 +85,8 @@ def loop_deck(corner, stop):
         deck.controller_block(corner.vdd, deck.COSIM_LIBRARY, rise_t="rise_t", fall_t="fall_t"),
         deck.register_stimulus("registers.txt"),
         "",
-        path.transient(stop, MAXSTEP, saved),
+        path.transient(stop, MAXSTEP, saved).replace("\ntran ", "\n" + "".join(
+            f"{line}\n" for line in alterations) + "tran ", 1),
         ".end",
     ])
 
@@ -157,9 +183,13 @@ def main():
         waves = model.run_model(params, corner.name, FREQUENCY, DUTY, CYCLES, preset, corner.folder / "model")
         return figures(*waves, corner.vdd, expected_landing(model.START), launch_delay), time.monotonic() - started
 
+    seed, alterations = None, ()
+    if os.environ.get(MISMATCH_FILE):
+        seed, alterations = fine_mismatch(os.environ[MISMATCH_FILE])
+
     def run_transistors():
         started = time.monotonic()
-        data = path.run_ngspice(loop_deck(corner, stop), folder, "loop", stop)
+        data = path.run_ngspice(loop_deck(corner, stop, alterations), folder, "loop", stop)
         landing = landed_codes(data, corner.vdd, preset)
         result = figures(data.time, data["ref"], data["tile"], corner.vdd, landing, launch_delay)
         result["codes"] = code_sequence(data, corner.vdd)
@@ -195,6 +225,9 @@ def main():
     print(f"detector_rise_ps = {params['detector_rise_ps']:.3f}")
     print(f"detector_fall_ps = {params['detector_fall_ps']:.3f}")
     print(f"instances = {path.device_count(texts)}")
+    if seed is not None:
+        print(f"fine_mismatch_seed = {seed}")
+        print(f"fine_mismatch_devices = {len(alterations)}")
     window = measure.WINDOW // 8
     for edge in ("rise", "fall"):
         values = measure.toggle_values(loop["codes"], edge, window)
