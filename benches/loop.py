@@ -21,7 +21,7 @@ FREQUENCY = 5.0e9
 DUTY      = 0.45
 CYCLES    = 320
 EARLY_PS  = 20.0
-MAXSTEP   = 1e-12       # s; 0.5 ps moved the open-loop delay by 0.3 ps and doubled the time
+MAXSTEP   = 1.9e-12     # s; against 1 ps it moved skew, dither and duty by under 0.6 ps and halved the time
 LANDING   = 5           # controller edge that takes CODE_COARSE in the model
 
 # Sparse table at the loop's own frequency and duty: nine fine codes at the

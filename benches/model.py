@@ -25,7 +25,9 @@ TABLE_DUTY      = 0.5
 TABLE_CYCLES    = 7         # from power-up
 TABLE_HOLD      = 6         # after a fine-code change
 TABLE_MEASURED  = 2         # last tile edges of each setting
-TABLE_RUNS      = [[(0, 8, 0, 0), (0, 8, 96, 96), (0, 8, 127, 127), (0, 8, 0, 96), (0, 8, 48, 48)],
+# The crossed setting spans 48 codes, because a 96-code cross did not settle
+# at ss with the thermometer line (16 ps spread over its last edges).
+TABLE_RUNS      = [[(0, 8, 0, 0), (0, 8, 96, 96), (0, 8, 127, 127), (0, 8, 48, 96), (0, 8, 48, 48)],
                    [(0, 5, 48, 48)],
                    [(1, 10, 48, 48)]]
 

@@ -119,4 +119,13 @@ Xstage15  stage14  out
 + rise_t15   rise_t31   rise_t47   rise_t63   rise_t79   rise_t95   rise_t111  vss
 + vdd vss fine_stage
 
+* ------------------------------------------------------------------------------
+* Output load
+* ------------------------------------------------------------------------------
+* The tile buffer's 2-fin input is a light load, so stage 15 gets gate
+* capacitance that brings its leg steps to those of the other stages.
+
+Nloadp    vdd   out   vdd   vdd  pmos_lvt   nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
+Nloadn    vss   out   vss   vss  nmos_lvt   nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}
+
 .ends fine_line

@@ -47,8 +47,8 @@ that will add it while that part is not built.
        corner, both polarities at 3.2 and 5.0 GHz with the rise code at
        both ends of its window, met) and duty_55 (model bench, both
        polarities forced in turn). The planted fault
-       circuit_line_upper_mirror halves the fine span and fails
-       duty_capture_low.
+       circuit_line_pmos_base (a 15-fin PMOS base in every fine stage)
+       shrinks the fine span and fails duty_capture_high.
    * - DR3
      - ff, 12 ps coarse step, 12.5 ps rise span: two adjacent lock points
        are both reachable for about 4 % of insertion delays, so the counted
@@ -348,11 +348,11 @@ below gives each case and where it is covered.
        its input, which still left edges in the coarse return path exposed,
        and it was not kept.
      - The line bench hands off up and down at low, middle and high coarse
-       codes and changes the fine-code pins just before the first edge of
-       the new coarse path reaches the fine line. The project's own row
-       handoff_error (two fine steps) is open at 37 to 53 steps, because
-       the edges already inside the fine line take the new codes through
-       the shared DAC bias. Open as fine_line_repair.
+       codes with the coarse and fine pins moved together, as the
+       controller's output registers drive them (finding F10). The
+       project's own row handoff_error (two fine steps) stays open until
+       the change travels behind the boundary edge, which the plan puts
+       after every row of the specification.
    * - V3
      - The old reload order took 31 controller cycles in the worst case.
      - The coarse walk starts in the reload's first cycle with the fine
@@ -374,3 +374,112 @@ below gives each case and where it is covered.
        loss_of_lock) and one_way_run_over_limit (loss_of_lock at the 16th
        move). A copy of the controller that trips at eight moves fails both
        (row logic_bench).
+
+5 Review of the calibrating loop
+================================
+
+The landed calibrating loop was read as a designer would read it, with an own
+DC mismatch run of the old fine DAC. The digitally starved fine line of the
+plan answers F8 and F9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - F8
+     - tt, 15 mV per device, 20 seeds: the old DAC's 63/64 step was
+       negative in 12 seeds (worst -43 LSB) and its span 0.55 to 1.75 of
+       nominal.
+     - A digitally starved line of unary legs driven rail to rail, one
+       thermometer line a leg, so a leg's offset moves only its own step.
+     - Fine line records (make fine-line-records, 20 fixed seeds of 15 mV
+       on every fine-line device at tt, every code of each code), and the
+       transistor loop at tt with the worst seed (make worst-seed-loop,
+       doc/records/worst_seed_loop.md).
+   * - F9
+     - The fine line was current-starved from two analog bias nodes: 194 uA
+       at tt with no clock, 1.05 to 1.57 ps per mV, and a tile clock that
+       collapsed at ss at rise codes 123 to 127.
+     - fine_stage is a digitally starved inverter (always-on base and
+       unit legs on each side, no analog node, no static current) and
+       fine_line chains 16 of them.
+     - Fine line records at tt, ss and ff (steps, span, insertion delay,
+       static current, switching power, supply sensitivity, full swing at
+       the duty-capture code pairs at ss), the line bench's
+       delay_per_mv_ps, and the power bench once it is built.
+   * - F10
+     - handoff_error was measured with the fine pins moved at an instant
+       that the controller never produces.
+     - The line bench moves the coarse and fine pins together at the
+       controller's edge, as its output registers and cells drive them.
+     - Row handoff_error (line bench, every corner), open until the change
+       travels behind the boundary edge.
+   * - F11
+     - model_agreement counted the duty as well as the skew, and missed at
+       tt on an extra four-step move of the fall code.
+     - The row counts rising-skew settling from the step in both runs,
+       and the bench prints the figure that also waits for the duty beside
+       it (duty_settle_agreement_pct).
+     - Known-answer tests on a recorded skew and duty sequence
+       (tests/cases/loop_cycles_tt.csv in tests/test_measure.py), and row
+       model_agreement at every corner.
+   * - F12
+     - The plan estimated the controller at 800 cells and make synth gives
+       over 2,000.
+     - The controller is held to its power budget, and its cell count and
+       area are reported.
+     - make synth (3,047 cells with the thermometer output registers), the
+       flow bench and the power bench once they are built.
+
+6 Review of the digitally starved fine line
+===========================================
+
+A reading of the revised fine-line plan for faults between its parts found
+four cases, all fixed in the plan that the line now follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - L1
+     - With a segment leg on one stage and binary legs on others, an edge
+       between them at a 63/64 change sees code 48 or 79.
+     - Unary legs, one thermometer line a leg, spread round-robin over the
+       stage sides of their edge.
+     - Fine line records: 63/64, a four-step move and a hand-off-sized
+       move and back, at ten instants of a period at tt and ss, each edge
+       within one nominal step of its settled old and new places.
+   * - L2
+     - A retiming register at the line either adds a cycle of latency or
+       samples while the bits arrive.
+     - No register at the line. The controller sends the thermometer
+       codes from output registers loaded from the next code state.
+     - Logic-bench check on every cycle of every case that the lines
+       carry the codes that leave at the same edge, the cases
+       toggle_smallest_step and toggle_largest_step (the second a listed
+       miss, a 48-cycle toggle at ss), the block testbench
+       ctrl_cosim_tb.sp, and the code sequence that the transistor loop
+       prints.
+   * - L3
+     - A span set at ff gives about 1.2 ps steps at ss.
+     - The step budget is 1.0 ps at tt and ff and 1.2 ps at ss, and the
+       span is kept at ff.
+     - Fine line records (the ff span beside the ss largest step), rows
+       fine_overlap and duty_capture at ff.
+   * - L4
+     - The old loop deck already took 28 to 31 minutes a corner, and a
+       line with capture flops and group latches would add 350 to 450
+       instances.
+     - A fine line of at most 600 instances with no register, a loop deck
+       of at most 1,600, and the loop's largest time step set from a
+       recorded comparison of 1 ps and 2 ps (runs/loop_time_step.md).
+     - The loop bench prints its instance count and time at every corner.
+

@@ -8,7 +8,8 @@ The analog blocks are hand-written SPICE subcircuits under circuits/, one block 
 
 ```
  ref ──┬─► ref_select ──► coarse_line ──► fine_line ──► tile_buffer ──┬─► tile (40 fF)
-       │       ▲ pol          ▲ coarse[18]    ▲ rise[7] fall[7]       │
+       │       ▲ pol          ▲ coarse[18]    ▲ rise_t[127]           │
+       │       │              │               ▲ fall_t[127]           │
        ├─► detector_clocks ─► rise sense_flop ◄┼──────────────────────┤
        │                   └► fall sense_flop ◄┼──────────────────────┘
        │      │ decision_shift: word_rise[8] word_fall[8]
@@ -19,14 +20,14 @@ The analog blocks are hand-written SPICE subcircuits under circuits/, one block 
 |---|---|---|
 | ref_select | circuits/ref_select.sp | Glitch-free true or inverted reference. pol 0 takes the inverted path, which puts the tile clock in phase with the reference through the inverting buffer |
 | coarse_unit, coarse_line | circuits/coarse_unit.sp, circuits/coarse_line.sp | 18 NAND-NAND units with thermometer control, each control retimed by a latch that is transparent while the unit input is low |
-| fine_stage, fine_line | circuits/fine_stage.sp, circuits/fine_line.sp | 22 starved inverters, whose pull-ups and pull-downs are starved in turn by two 7-bit current DACs (rise and fall codes) with steered legs |
+| fine_stage, fine_line | circuits/fine_stage.sp, circuits/fine_line.sp | 16 digitally starved inverters. Each side of a stage puts an always-on base device and eight unit legs in series with its inverter device. Each code arrives as 127 thermometer lines from the controller's output registers, and line k switches one leg of stage k mod 16 on the side that carries its edge, so the NMOS and PMOS legs take separate codes |
 | tile_buffer | circuits/tile_buffer.sp | Tapered five-stage inverter chain into 40 fF |
 | detector_clocks | circuits/detector_clocks.sp | Matched true and complement sampling clocks from ref, and a matched sense pair from the tile node |
 | sense_flop | circuits/sense_flop.sp | StrongARM sense amplifier and SR latch, disabled at its tail |
 | decision_shift | circuits/decision_shift.sp | 8-bit TSPC shift register at the reference rate and a word register on ctl_clk |
 | tspc_div8 | circuits/tspc_div8.sp | Self-starting divide-by-8, retimed to the reference falling edge |
 | lubin_edge | circuits/lubin_edge.sp | Analog top, included by the decks |
-| lubin_ctrl | rtl/lubin_ctrl.sv and the modules beside it | Calibrating controller (search, step counts, tracking, hand-off, code table, DVFS reloads) with register port, under d_cosim in ngspice |
+| lubin_ctrl | rtl/lubin_ctrl.sv and the modules beside it | Calibrating controller (search, step counts, tracking, hand-off, code table, DVFS reloads) with register port, under d_cosim in ngspice. The fine codes are kept in binary and leave as thermometer codes from output registers that load when a code changes |
 
 Every device carries junction geometry from circuits/junction.inc, and every local net carries a 0.15 fF wire load (1 fF on each coarse segment), scaled by cap_scale and wire_scale.
 
@@ -74,25 +75,25 @@ The model bench takes its own sparse line table, detector thresholds and fit at 
 
 ### 2.3 Line bench
 
-The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step, which moved the delays it compares by less than 0.1 ps against 1 ps at tt. The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit e6e6dcc (2026-12-22), schematic.
+The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from `signoff sim signoff/lubin_edge.toml line` at each corner on 2026-12-23, on the circuits of commit @COMMIT@ with the thermometer fine line, schematic.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | lock_range_3g2, spare coarse steps at each end at 3.2 GHz | at least 1 | 3 | 5 | 1 |
 | lock_range_5g0, spare coarse steps at each end at 5.0 GHz | at least 1 | 5 | 6 | 4 |
-| Inner coarse span, codes 1 to 16 (ps) | 184 to 200 at ff (plan) | 276.3 | 407.1 | 193.4 |
-| Coarse step, smallest to largest (ps) |  | 17.8 to 19.2 | 26.2 to 28.3 | 12.3 to 13.5 |
-| fine_overlap, fine codes beyond the largest coarse step | at least 2 | 76 | 59 | 80 |
-| Fine span, rise / fall (ps) |  | 75.2 / 75.6 | 78.1 / 78.8 | 60.1 / 60.4 |
-| duty_capture_low (%) | at most 45 | 40.97 | 41.33 | 42.62 |
-| duty_capture_high (%) | at least 55 | 58.51 | 56.92 | 57.16 |
-| Worst duty error of the spot runs at the capture limits (points) |  | -0.56 | -3.73 | -0.63 |
-| glitch_free, runt pulses | 0 | 0 | 3 (missed) | 0 |
-| handoff_error, edge error around a hand-off (fine steps) | at most 2 (project row) | 44.6 (missed) | 52.9 (missed) | 35.2 (missed) |
-| Delay sensitivity to supply at mid codes (ps per mV) |  | 1.34 | 1.57 | 1.05 |
-| CPU time (s) | 480 (plan) | 668 | 627 | 693 |
+| Inner coarse span, codes 1 to 16 (ps) | 184 to 200 at ff (plan) | 276.3 | 407.0 | 193.4 |
+| Coarse step, smallest to largest (ps) |  | 17.8 to 19.2 | 26.2 to 28.1 | 12.3 to 13.6 |
+| fine_overlap, fine codes beyond the largest coarse step | at least 2 | 96 | 90 | 98 |
+| Fine span in the sweep, rise / fall (ps) |  | 78.6 / 78.5 | 102.4 / 102.1 | 63.8 / 63.9 |
+| duty_capture_low (%) | at most 45 | 39.83 | 37.00 | 41.44 |
+| duty_capture_high (%) | at least 55 | 58.42 | 60.35 | 57.22 |
+| Worst duty error of the spot runs at the capture limits (points) |  | -1.47 | -1.96 | -1.72 |
+| glitch_free, runt pulses | 0 | 0 | 0 | 0 |
+| handoff_error, edge error around a hand-off (fine steps) | at most 2 (project row) | 38.9 (missed) | 41.7 (missed) | 37.3 (missed) |
+| Delay sensitivity to supply at mid codes (ps per mV) |  | 0.64 | 0.96 | 0.38 |
+| CPU time (s) | 480 (plan) | 1,208 | 1,187 | 1,218 |
 
-The line covers the lock range with spare coarse steps at every corner, and each fine code spans a coarse step with wide overlap. The duty capture rows are taken from the swept code law. At ss the transistor spot runs at those limits leave the tile duty up to 3.7 points off, so that corner's capture figures rest on the law until the spot runs settle longer. The three runts at ss are high phases of 44.6 to 44.9 ps against 45 ps after one-unit coarse steps down at unit 8 late in the period; their cause is open (see the design note on the short high phase at ss). The hand-off error misses everywhere, because all 22 fine stages share the DAC bias, so a code change moves the edges already inside the fine line by most of a coarse step (see the design note on the edge in flight). The bench changes the fine-code pins just before the first edge of the new coarse path reaches the fine line, as retimed codes would, and the fine line does not yet retime its codes itself. The supply sensitivity enters the datasheet, design review F7.
+The line covers the lock range with spare coarse steps at every corner, each fine code spans a coarse step with wide overlap, and the glitch runs give no runt at any corner (the three runts that the current-starved line gave at ss are gone). The duty capture rows are taken from the swept code law; the transistor spot runs at those limits leave the tile duty up to 2 points off, so they rest on the law until the spot runs settle longer. The hand-off error misses everywhere, because a change launched at the controller's edge reaches edges that are already inside the lines, and the plan moves the change behind the boundary edge only after every row of the specification stands. The bench's largest fine step in the sweep (up to 1.65 ps at ss) is larger than the fine line records give, because an edge in flight meets the next leg in its later stages; the records measure each code settled. The supply sensitivity enters the datasheet, design review F7.
 
 ### 2.4 Detectors
 
@@ -118,18 +119,25 @@ The logic bench closes the controller's loops around a behavioural line with the
 
 ### 2.6 Fine line
 
-The fine line is the starved line with two current DACs whose idle legs are steered into a dummy diode. The DAC runs at three times the stack current, and the dummy diode has a third of the bias diode's fins, so that near mid code the idle leg drains sit at the bias voltage and a carry no longer dumps charge into the bias node (see the design note on the steered DAC at ss). The fine line records (`make fine-line-records`, doc/records/fine_line.md, run of 2026-12-22 on commit 46f8e03's circuits, schematic) give the figures below. The run exits non-zero, because at ss the tile clock collapses at rise codes 123 to 127 and fall code 127 with the other code held at 64.
+The fine line is a chain of 16 digitally starved inverters with no analog node and no register. Each side of a stage puts an always-on base device (5 fins, slvt on the pull-up and rvt on the pull-down) and eight unit legs in parallel, in series with the inverter device (18 and 15 LVT fins). The legs are graded from two fins down to a stack of two one-fin devices in the order in which the code turns them off, because each step grows as the side current falls, and the grading holds the largest step within 1.8 times the smallest at every corner. Each code arrives as 127 thermometer lines, and line k switches one leg of stage k mod 16 on the side that carries its tile edge, so a move of any size switches only the legs between the old and the new code. The line holds 546 BSIM-CMG instances, and the analog top 1,506.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Largest step, rise / fall (ps) | 1.08 / 1.09 | 1.24 / 1.31 | 0.90 / 0.90 |
-| Smallest step, rise / fall (ps) | 0.28 / 0.28 | 0.25 / 0.14 | 0.23 / 0.21 |
-| Negative steps | none | none | none |
-| Worst edge error after a code step, first cycle (ps) | 1.53 | 1.88 | 1.22 |
-| Worst edge error from the second cycle on (ps) | 1.90 | 2.40 | 1.25 |
-| Worst step over 20 seeds of 15 mV DAC mismatch (ps) | -63.2 | -42.0 | -70.4 |
+The fine line records (`make fine-line-records`, doc/records/fine_line.md, schematic) give the figures below. They come from the run that started on 2026-12-23 at 05:57 on copies of the fine-line circuits whose device lines are those committed; only comments and the order of the supply ports have changed since, so the checksums in the record differ from the committed files.
 
-None of the fine line targets is met (step at most 1.0 ps and twice the smallest, one step of error after a code change, positive steps under mismatch), and the codes are not retimed at the line. They stand on the pending list as fine_line_repair. The static current of the fine line at tt is 194 uA (136 uW, operating point at code 64), above the plan's 80 uW. The analog top holds 1,134 BSIM-CMG instances.
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Span, rise / fall (ps) |  | 75.5 / 75.2 | 101.6 / 103.4 | 60.8 / 60.7 |
+| Largest step, rise / fall (ps) | 1.0 (1.2 at ss) | 0.71 / 0.71 | 1.00 / 1.09 | 0.58 / 0.60 |
+| Largest over smallest step, rise / fall | at most 2 | 1.47 / 1.60 | 1.53 / 1.75 | 1.57 / 1.77 |
+| Negative steps |  | none | none | none |
+| Insertion delay at codes 64/64, rise / fall (ps) |  | 184.1 / 182.8 | 254.3 / 251.5 | 140.3 / 139.5 |
+| Static current with no clock (nA) |  | 38.9 | 1,070 | 2.3 |
+| Switching power at 5.0 GHz, codes 64/64 (uW) | 250 (plan, tt) | 155.5 | 137.5 | 188.8 |
+| Supply sensitivity of the whole path, rise / fall (ps per mV) |  | 0.63 / 0.64 | 0.95 / 0.96 | 0.39 / 0.40 |
+| Worst edge after a code change, beyond its settled places (nominal steps) | at most 1 | 0.37 | 0.90 |  |
+
+The code changes are 63 to 64, 64 to 96 (a hand-off-sized move), 64 to 60 and back, each at ten instants of a 5.0 GHz period. Over 20 fixed seeds of 15 mV threshold offset on every fine-line device at tt, every step of either code stays between +0.71 and +1.48 nominal steps (limit -0.5 to +2), and the span within 2.6 % of nominal (limit 10 %). The worst seed is 16.
+
+The records also held the extreme code pairs rise 0 / fall 127 and rise 127 / fall 0 at ss. At 3.2 GHz both tile edges keep full swing at both input duties. At 5.0 GHz the tile clock does not run at those pairs, because a 102 ps offset between the edges leaves no low phase of a 200 ps period. Those pairs lie far outside what the duty capture needs at 5.0 GHz (a tenth of the period plus distortion, under 30 ps), so the record's full-swing check is set wider than the row it stands for, and the pairs that the capture rows use are still to be held on their own (fine_line_swing on the pending list).
 
 ### 2.7 Doubled wire loads
 
