@@ -233,7 +233,7 @@ def transistor_text(step: Step, preset: dict) -> str:
     digital = step.name != "step4_transistors"
 
     if step.name == "step2_lines":
-        blocks = [*line_instances(), "", model._detectors(VDD)]
+        blocks = [*line_instances(), "", model._detectors(VDD, {})]
     elif step.name == "step3_detectors":
         blocks = [*line_instances(), "", *detector_instances(), "", *digital_registers()]
     else:

@@ -113,9 +113,11 @@ At ss the mean offset of both detectors is about -2 ps, because the slower tile 
 
 ### 2.5 Controller
 
-The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. In the sign-off run of commit e6e6dcc it runs 35 cases (`python3 benches/logic.py`, 80 s): 34 pass, and case R1 next_transition_after_pin is a listed miss, so logic.failures = 0, logic.listed_misses = 1, logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0. That case sweeps 626 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and reaches the search's next-transition path at 8 of them. Each ends in out_of_range, because at a hand-off each code moves by the count of the pinned end, so a wide spread between the codes leaves no room, and the search sent on flips back to the polarity of the first search. Both causes stand on the pending list. The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock to the sixteenth one-way move, and a copy of the controller that trips at eight moves failed both. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case.
+The logic bench closes the controller's loops around a behavioural line with the measured 1/I law (and, for the 2.5 GHz case, the law fitted to the fast-corner line table in benches/logic/line_ff.svh, made by `make line-fit`) and a detector with the real latency. On every controller cycle of every case it also checks that the 254 thermometer lines carry the codes that leave at the same edge. A run of `python3 benches/logic.py` on 2026-12-23 on the controller with the thermometer output registers (38 s) gives 37 cases: 35 pass and two are listed misses, so logic.failures = 0, logic.listed_misses = 2 and logic.out_of_range_raised = 1, and the Icarus reset test gives logic.unknown_outputs = 0 with the thermometer lines included.
 
-`make synth` maps the controller to 2,052 ASAP7 cells (slow-corner Liberty of the stock flow), against a budget of 800 in the plan. The 255 flip-flops with their hold muxes and the table's read ports take about 640 cells before any logic, so the budget cannot be met without a change of the plan.
+The first listed miss is case R1 next_transition_after_pin. It sweeps 626 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and reaches the search's next-transition path at 8 of them. Each ends in out_of_range, because at a hand-off each code moves by the count of the pinned end, so a wide spread between the codes leaves no room, and the search sent on flips back to the polarity of the first search. The second is case L2 toggle_largest_step (ss 1/I law, 1.04 ps steps at rise code 120/121, 5.0 GHz, 45 % input). After lock the rise code holds each of its two values for 24 reference cycles, a 48-cycle toggle against 32. With a tile delay of about three reference periods the first word voted after each move holds four decisions on edges launched with the old code and ties, and a tie makes no move. The fall word, sampled half a cycle later, keeps its majority and toggles every 32 cycles, and case toggle_smallest_step (ff, 0.25 ps steps) toggles every 32 cycles on both codes. Both misses stand on the pending list. The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock to the sixteenth one-way move, and a copy of the controller that trips at eight moves failed both. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case.
+
+`make synth` maps the controller to 3,047 ASAP7 cells (slow-corner Liberty of the stock flow; 2,095 before the thermometer output registers with the same Yosys), 452.7 um2 of cell area, against a budget of 800 cells in the plan. Its 510 flip-flops with their hold and load multiplexers and the table's read ports take most of them.
 
 ### 2.6 Fine line
 
@@ -189,7 +191,7 @@ The logic bench took 80 s, and the two planted faults 282 s of wall time togethe
 
 ### 2.10 From the model to transistors
 
-The loop was first closed on behavioural blocks and then moved to transistors block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3), with the tracking-only controller that came before the calibrating one. The decks of every step are kept under benches/steps/ and are written and run by `make steps`. The figures below come from one run of `python3 tools/step_decks.py --run` on 2026-12-21 and were not taken again with the calibrating controller. Step 1 is the model, step 4 the schematic, and steps 2 and 3 mix the two.
+The loop was first closed on behavioural blocks and then moved to transistors block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3), with the tracking-only controller that came before the calibrating one. The decks of every step are kept under benches/steps/ and are written and run by `make steps`. The figures below come from one run of `python3 tools/step_decks.py --run` on 2026-12-21 with the current-starved fine line, and were not taken again with the calibrating controller. The decks are now written for the thermometer fine line (2026-12-23, preset pol 0, coarse 8, rise 61, fall 65) and have not been run in that form. Step 1 is the model, step 4 the schematic, and steps 2 and 3 mix the two.
 
 | Step | Transistor blocks | Instances | Settling (cycles) | Skew (ps) | Dither (ps) | Duty (points) | Run time (s) |
 |---|---|---|---|---|---|---|---|
@@ -218,8 +220,8 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Two planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_upper_mirror, a 6-fin upper mirror diode in the fine line that halves the fine span and must fail duty_capture_low (the line bench at every corner). The planted fault that must move a model row is not built yet. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, about 34 CPU-minutes on three threads), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 65 CPU-minutes), `make wire-loads` (about 120 CPU-minutes) and `make steps`.
+The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Two planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows). The planted fault that must move a model row is not built yet. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, about 180 CPU-minutes on three threads, most of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, about 40 CPU-minutes), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 65 CPU-minutes), `make wire-loads` (about 120 CPU-minutes) and `make steps`.
 
 ## 4 Tools
 
-ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test, Yosys with the stock flow's ASAP7 Liberty for the cell count, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, so the build compiles a copy with a 64-bit shift under build/ (see the design note on d_cosim bits above 31).
+ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test, Yosys with the stock flow's ASAP7 Liberty for the cell count, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, which neither reaches bits above 31 nor compiles for Verilator's wide ports, so the build patches a copy under build/ with bit accessors for plain and wide ports (rtl/verilator_shim.patch; see the design note on d_cosim bits above 31). ngspice 45 fails on an XSPICE bridge of 200 ports or more, so each thermometer code has a dac_bridge of its own (design note on the bridge port limit).
