@@ -128,8 +128,9 @@ plots:
 steps: all
 	$(PYTHON) tools/step_decks.py --run
 
-# fine line steps, code changes and DAC mismatch at tt, ss and ff, written to
-# doc/records/fine_line.md; about 13 minutes on three threads
+# fine line delay law, duty-capture pairs, power, supply sensitivity, code
+# changes and mismatch at tt, ss and ff, written to doc/records/fine_line.md;
+# about 77 CPU-minutes, 26 minutes on three threads
 fine-line-records:
 	$(PYTHON) benches/blocks/fine_line_records.py
 

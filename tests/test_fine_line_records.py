@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_fine_line_records.py   step, edge and schedule checks of the records
+# test_fine_line_records.py   measurements and schedules of the fine line records
 # ------------------------------------------------------------------------------
 
 import importlib.util
@@ -15,323 +15,425 @@ _spec = importlib.util.spec_from_file_location(
 records = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(records)
 
+CASES  = Path(__file__).resolve().parent / "cases"
 PS     = 1e-12
 PERIOD = 200e-12
+VDD    = 0.7
+
+
+def delays_from(steps, start=300.0):
+    return (start + np.concatenate([[0.0], np.cumsum(steps)])) * PS
+
+
+def timing(line=100.0, longest=150.0):
+    return records.Timing(5 * PS, {side: (line * PS, (line + 60) * PS) for side in records.SIDES}, longest * PS)
+
+
+# ------------------------------------------------------------------------------
+# Thermometer pins
+# ------------------------------------------------------------------------------
+
+def test_pin_levels_follow_the_leg_polarity():
+    # rise: PMOS legs on even lines, fall: PMOS legs on odd lines
+    assert records.pin_high("rise", 0, 1) and not records.pin_high("rise", 0, 0)
+    assert records.pin_high("rise", 1, 1) and not records.pin_high("rise", 1, 2)
+    assert not records.pin_high("fall", 0, 1) and records.pin_high("fall", 0, 0)
+    assert records.pin_high("fall", 1, 2) and not records.pin_high("fall", 1, 1)
+    with pytest.raises(ValueError):
+        records.pin_high("rise", 127, 0)
+    with pytest.raises(ValueError):
+        records.pin_high("rise", 0, 128)
+
+
+def test_a_move_toggles_only_the_lines_between_the_codes():
+    schedule = records.Schedule(60, 64)
+    schedule.move("rise", 400 * PS, 64)
+    assert sorted(line for side, line in schedule.toggles if side == "rise") == [60, 61, 62, 63]
+    assert [level for _, level in schedule.points("rise", 60)] == [False, False, False, True]
+    assert [level for _, level in schedule.points("rise", 61)] == [False, True, True, False]
+    assert schedule.points("rise", 60)[-1] == (pytest.approx(410 * PS), True)
+    assert schedule.points("rise", 58) == [(0.0, False), (records.RAMP, True)]
+
+
+def test_a_pin_moved_again_inside_its_edge_fails():
+    schedule = records.Schedule(0, 64)
+    schedule.move("rise", 400 * PS, 1)
+    schedule.move("rise", 405 * PS, 0)
+    with pytest.raises(ValueError, match="inside its last edge"):
+        schedule.points("rise", 0)
+    with pytest.raises(ValueError):
+        records.Schedule(0, 64).move("fall", 400 * PS, 128)
+
+
+def test_moves_land_on_the_whole_ps_grid():
+    schedule = records.Schedule(0, 64)
+    schedule.move("rise", 400.4 * PS, 1)
+    assert schedule.moves[0][0] == pytest.approx(400 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Schedules
+# ------------------------------------------------------------------------------
+
+def test_a_step_is_timed_a_quarter_period_before_its_stage():
+    moment = records.step_time(timing(), "rise", 10, 1)
+    reach = 5 + 0.5 / 16 * (100 + 60 / 127)
+    expected = records.source_edge("rise", 10) + (reach - 50 - 5) * PS
+    assert moment == pytest.approx(expected)
+    later = records.step_time(timing(), "fall", 10, 17)
+    assert later - records.source_edge("fall", 10) == pytest.approx(
+        (5 + 0.5 / 16 * (100 + 60 * 17 / 127) - 55) * PS)
+
+
+def test_the_sweep_holds_the_other_code_at_64_and_steps_one_code_a_cycle():
+    schedule, windows, power, stop = records.sweep_schedule(timing())
+    assert len(windows) == 2 * records.CODES
+    assert [window["code"] for window in windows[:3]] == [0, 1, 2]
+    assert all(windows[index + 1]["cycle"] == windows[index]["cycle"] + 1 for index in range(127))
+    assert windows[0]["other"] == windows[0]["cycle"]
+    assert windows[128]["other"] == windows[128]["cycle"] + 1
+    assert power[1] - power[0] == pytest.approx(records.POWER_CYCLES * PERIOD)
+    assert power[1] < min(moment for moment, *_ in schedule.moves)
+    assert stop > records.source_edge("rise", windows[-1]["other"])
+    fall_moves = [move for move in schedule.moves if move[1] == "fall"]
+    assert all(old == MIDDLE for _, _, old, _ in fall_moves[:1])
+    assert schedule.code == {"rise": 64, "fall": 64}
+
+
+MIDDLE = 64
+
+
+def test_mismatch_runs_step_both_codes_together():
+    schedule, windows, stop = records.mismatch_schedule(timing())
+    assert len(windows) == 2 * records.CODES
+    assert schedule.start == {"rise": 0, "fall": 0}
+    assert schedule.code == {"rise": 127, "fall": 127}
+    assert windows[2]["cycle"] == windows[0]["cycle"] + 1
+
+
+def test_code_changes_cover_each_move_at_ten_instants():
+    schedule, events, stop = records.change_schedule(timing(longest=250.0))
+    assert len(events) == 2 * len(records.MOVES) * records.INSTANTS
+    phases = {round((event["time"] - records.START) / PS) % 200 for event in events}
+    assert phases == {20 * instant for instant in range(records.INSTANTS)}
+    for event in events:
+        assert event["end"] - event["time"] >= 2 * PERIOD - 1e-15
+    assert {event["side"] for event in events[:60]} == {"rise"}
+    assert (events[0]["old"], events[0]["new"]) == (63, 64)
+
+
+def test_the_duty_pairs_are_judged_after_the_line_has_settled():
+    schedule, windows, stop = records.extreme_schedule(timing(), 1 / 3.2e9)
+    assert [(window["rise"], window["fall"]) for window in windows] == [(0, 127), (127, 0)]
+    for window in windows:
+        assert window["end"] - window["begin"] > 2 / 3.2e9
+    assert windows[1]["begin"] > schedule.moves[0][0] + 150 * PS
 
 
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
 
-def delays_from(steps, start=300.0):
-    return (start + np.concatenate([[0.0], np.cumsum(steps)])) * PS
-
-
 def test_steps_of_an_even_line():
-    figures = records.step_figures(delays_from([0.5] * 127))
+    figures = records.step_figures(delays_from([0.5] * 127), 1.0 * PS)
     assert figures["largest"][1] == pytest.approx(0.5 * PS)
-    assert figures["smallest"][1] == pytest.approx(0.5 * PS)
-    assert figures["ratio"] == pytest.approx(1.0)
     assert figures["span"] == pytest.approx(63.5 * PS)
-    assert figures["negative"] == []
-    assert figures["met"]
+    assert figures["mean"] == pytest.approx(0.5 * PS)
+    assert figures["ratio"] == pytest.approx(1.0)
+    assert figures["largest_met"] and figures["ratio_met"] and figures["negative_met"]
 
 
-def test_largest_and_smallest_steps_are_named_by_their_upper_code():
+def test_largest_and_smallest_are_named_by_their_upper_code_in_either_order():
     steps = [0.6] * 127
-    steps[9] = 1.2       # 9/10
-    steps[100] = 0.3     # 100/101
-    figures = records.step_figures(delays_from(steps))
+    steps[9], steps[100] = 1.2, 0.3
+    figures = records.step_figures(delays_from(steps), 1.0 * PS)
     assert figures["largest"] == (10, pytest.approx(1.2 * PS))
     assert figures["smallest"] == (101, pytest.approx(0.3 * PS))
     assert figures["ratio"] == pytest.approx(4.0)
-    assert not figures["met"]
+    assert not figures["largest_met"] and not figures["ratio_met"]
+    steps[9], steps[100] = 0.3, 1.2
+    figures = records.step_figures(delays_from(steps), 1.0 * PS)
+    assert (figures["largest"][0], figures["smallest"][0]) == (101, 10)
 
 
-def test_order_of_largest_and_smallest_does_not_matter():
-    steps = [0.6] * 127
-    steps[9] = 0.3
-    steps[100] = 1.2
-    figures = records.step_figures(delays_from(steps))
-    assert figures["largest"][0] == 101
-    assert figures["smallest"][0] == 10
+def test_a_twofold_law_meets_the_ratio_and_a_wider_one_misses():
+    assert records.step_figures(delays_from(np.linspace(0.4, 0.79, 127)), 1.0 * PS)["ratio_met"]
+    assert not records.step_figures(delays_from(np.linspace(0.4, 0.81, 127)), 1.0 * PS)["ratio_met"]
 
 
-def test_every_negative_step_is_listed_with_its_code_and_size():
+def test_negative_steps_are_listed():
     steps = [0.5] * 127
-    steps[31] = -0.25    # 31/32
-    steps[63] = -1.5     # 63/64
-    figures = records.step_figures(delays_from(steps))
-    assert [code for code, _ in figures["negative"]] == [32, 64]
-    assert [value for _, value in figures["negative"]] == pytest.approx([-0.25 * PS, -1.5 * PS])
-    assert figures["smallest"] == (64, pytest.approx(-1.5 * PS))
-    assert math.isinf(figures["ratio"])
-    assert not figures["met"]
-
-
-def test_a_step_over_the_limit_misses_even_when_even():
-    assert not records.step_figures(delays_from([1.1] * 127))["met"]
+    steps[63] = -0.2
+    figures = records.step_figures(delays_from(steps), 1.0 * PS)
+    assert figures["negative"] == [(64, pytest.approx(-0.2 * PS))]
+    assert math.isinf(figures["ratio"]) and not figures["negative_met"]
 
 
 def test_garbled_delays_fail():
     with pytest.raises(ValueError):
-        records.step_figures([300 * PS, float("nan"), 301 * PS])
+        records.step_figures(delays_from([0.5] * 126), 1.0 * PS)
+    delays = delays_from([0.5] * 127)
+    delays[5] = np.nan
     with pytest.raises(ValueError):
-        records.step_figures([300 * PS])
-    with pytest.raises(ValueError):
-        records.step_figures(np.zeros((2, 64)))
-
-
-def test_worst_keeps_the_sign_of_the_largest_magnitude():
-    assert records.worst([(0.5, "a"), (-0.9, "b"), (0.7, "c")]) == (-0.9, "b")
-    assert records.worst([(-0.9, "b"), (0.95, "c")]) == (0.95, "c")
-    with pytest.raises(ValueError):
-        records.worst([])
+        records.step_figures(delays, 1.0 * PS)
 
 
 # ------------------------------------------------------------------------------
-# Edge pairing
+# Edges
 # ------------------------------------------------------------------------------
 
 def test_edges_pair_by_count_past_a_whole_period():
     launches = 100 * PS + PERIOD * np.arange(6)
     delays = np.array([290.0, 290.5, 291.0, 291.5, 292.0]) * PS
-    arrivals = launches[:5] + delays
-    assert records.paired_delays(launches, arrivals, PERIOD) == pytest.approx(delays)
+    assert records.paired_delays(launches, launches[:5] + delays, PERIOD) == pytest.approx(delays)
 
 
-def test_a_lost_tile_edge_leaves_a_gap_and_the_rest_still_pair():
+def test_a_lost_tile_edge_leaves_a_gap():
     launches = 100 * PS + PERIOD * np.arange(8)
-    arrivals = np.delete(launches + 290 * PS, [3, 4])
-    delays = records.paired_delays(launches, arrivals, PERIOD)
-    assert np.flatnonzero(np.isnan(delays)).tolist() == [3, 4]
-    assert np.delete(delays, [3, 4]) == pytest.approx(np.full(6, 290 * PS))
-    assert records.lost_edges(launches, delays) == pytest.approx(launches[[3, 4]])
+    delays = records.paired_delays(launches, np.delete(launches + 290 * PS, [3]), PERIOD)
+    assert np.flatnonzero(np.isnan(delays)).tolist() == [3]
 
 
-def test_launches_after_the_last_tile_edge_are_not_lost():
+def test_an_extra_or_early_tile_edge_fails():
     launches = 100 * PS + PERIOD * np.arange(8)
-    delays = records.paired_delays(launches, launches[:5] + 290 * PS, PERIOD)
-    assert delays.size == 5
-    assert records.lost_edges(launches, delays).size == 0
-
-
-def test_an_extra_tile_edge_fails():
-    launches = 100 * PS + PERIOD * np.arange(8)
-    arrivals = np.sort(np.append(launches[:6] + 290 * PS, launches[2] + 390 * PS))
+    extra = np.sort(np.append(launches[:6] + 290 * PS, launches[2] + 390 * PS))
     with pytest.raises(ValueError, match="added"):
-        records.paired_delays(launches, arrivals, PERIOD)
-
-
-def test_a_tile_edge_before_the_first_launch_fails():
-    launches = 100 * PS + PERIOD * np.arange(4)
-    arrivals = np.concatenate([[50 * PS], launches[:3] + 290 * PS])
+        records.paired_delays(launches, extra, PERIOD)
     with pytest.raises(ValueError, match="before the first"):
-        records.paired_delays(launches, arrivals, PERIOD)
+        records.paired_delays(launches, np.concatenate([[50 * PS], launches[:3] + 290 * PS]), PERIOD)
 
 
-def test_unordered_edges_fail():
-    launches = 100 * PS + PERIOD * np.arange(4)
-    with pytest.raises(ValueError, match="not increasing"):
-        records.paired_delays(launches[::-1], launches + 290 * PS, PERIOD)
+def square(time, edges, start_high):
+    """Square wave with 10 ps ramps that toggles at the listed 50 % crossings."""
+    wave = np.full_like(time, VDD if start_high else 0.0)
+    level = start_high
+    for edge in edges:
+        ramp = np.clip((time - edge) / (10 * PS) + 0.5, 0.0, 1.0)
+        wave = np.where(time >= edge - 5 * PS, (1 - ramp) * VDD if level else ramp * VDD, wave)
+        level = not level
+    return wave
 
 
-# ------------------------------------------------------------------------------
-# Schedules and fit
-# ------------------------------------------------------------------------------
-
-def test_sweep_windows_hold_each_code_from_change_to_change():
-    changes, windows, stop = records.sweep_schedule(3)
-    assert len(windows) == 2 * records.CODES
-    assert changes[0][0] == 0
-    assert [change[1:] for change in changes[:2]] == [(0, 64), (1, 64)]
-    assert changes[records.CODES][1:] == (64, 0)
-    for entry in windows:
-        assert entry["end"] - entry["launch"] >= 3 * PERIOD - records.SETTLE - 1e-15
-    assert stop == pytest.approx(windows[-1]["end"])
-
-
-def test_code_changes_cross_each_boundary_both_ways_at_every_instant():
-    changes, events, _ = records.step_schedule(2)
-    assert len(events) == 2 * len(records.BOUNDARIES) * records.INSTANTS * 2
-    phases = {round((event["time"] - records.START) / PS) % 200 for event in events}
-    assert phases == {20 * instant for instant in range(records.INSTANTS)}
-    for event in events:
-        assert abs(event["new"] - event["old"]) == 1
-        assert event["end"] - event["time"] >= 2 * PERIOD - 1e-15
+def test_tile_edges_are_keyed_by_their_own_sense():
+    time = np.arange(0, 1400 * PS, 0.5 * PS)
+    line_input = square(time, [300 * PS, 390 * PS, 500 * PS, 590 * PS, 700 * PS, 790 * PS], True)
+    tile = square(time, [400 * PS, 520 * PS, 600 * PS, 720 * PS, 800 * PS, 920 * PS], False)
+    table = records.edge_table(time, line_input, tile, VDD, after=250 * PS)
+    assert table["rise"]["delays"] == pytest.approx([100 * PS] * 3, abs=0.05 * PS)
+    assert table["fall"]["delays"] == pytest.approx([130 * PS] * 3, abs=0.05 * PS)
+    assert records.launch_delay(table, "fall", 1, 590 * PS) == pytest.approx(130 * PS, abs=0.05 * PS)
+    with pytest.raises(ValueError, match="expected near"):
+        records.launch_delay(table, "fall", 1, 390 * PS)
+    with pytest.raises(ValueError, match="no tile"):
+        records.launch_delay(table, "fall", 5, 1190 * PS)
 
 
-def test_fit_recovers_a_known_law():
-    sums = np.linspace(1.0, 2.0, 20)
-    offset, scale, rms = records.delay_fit(5.0 + 3.0 * sums, sums)
-    assert (offset, scale) == pytest.approx((5.0, 3.0))
-    assert rms == pytest.approx(0.0, abs=1e-12)
+def test_a_line_output_pairs_with_the_same_sense():
+    time = np.arange(0, 1000 * PS, 0.5 * PS)
+    line_input = square(time, [300 * PS, 390 * PS, 500 * PS, 590 * PS], True)
+    line = square(time, [380 * PS, 460 * PS, 580 * PS, 660 * PS], True)
+    table = records.edge_table(time, line_input, line, VDD, after=250 * PS, inverted=False)
+    assert table["rise"]["delays"] == pytest.approx([80 * PS, 80 * PS], abs=0.05 * PS)
+    assert table["fall"]["delays"] == pytest.approx([70 * PS, 70 * PS], abs=0.05 * PS)
+
+
+def test_swings_of_whole_phases_and_of_a_runt():
+    time = np.arange(0, 1000 * PS, 0.5 * PS)
+    tile = square(time, [100 * PS, 300 * PS, 500 * PS, 700 * PS], False)
+    swings = records.phase_swings(time, tile, VDD, 50 * PS, 950 * PS)
+    assert (swings["high"], swings["low"]) == pytest.approx((1.0, 1.0))
+    runt = np.where((time > 250 * PS) & (time < 550 * PS), np.maximum(tile, 0.4 * VDD), tile)
+    swings = records.phase_swings(time, runt, VDD, 50 * PS, 950 * PS)
+    assert swings["low"] == pytest.approx(0.6, abs=1e-6)
+    assert swings["high"] == pytest.approx(1.0)
+    held = records.phase_swings(time, np.full_like(time, 0.7 * VDD), VDD, 50 * PS, 950 * PS)
+    assert held["phases"] == 0
+    assert (held["high"], held["low"]) == pytest.approx((0.7, 0.3))
+    assert records.held(held) == "none, the tile stays high"
     with pytest.raises(ValueError):
-        records.delay_fit(5.0 - 3.0 * sums, sums)
+        records.phase_swings(time, tile, VDD, 2000 * PS, 3000 * PS)
 
 
-# ------------------------------------------------------------------------------
-# Collapse of the tile clock
-# ------------------------------------------------------------------------------
-
-def steps_with_gaps():
-    delays = delays_from([0.5] * 127)
-    delays[[40, 125, 126, 127]] = np.nan
-    return delays
-
-
-def test_steps_skip_collapsed_codes():
-    delays = steps_with_gaps()
-    delays[41:] += 3 * PS    # a jump across code 40 must not count
-    figures = records.step_figures(delays, [40, 125, 126, 127])
-    assert figures["collapsed"] == [40, 125, 126, 127]
-    assert figures["codes"] == [*range(40), *range(41, 125)]
-    assert 41 not in figures["upper"] and 40 not in figures["upper"]
-    assert len(figures["upper"]) == 39 + 83
-    assert figures["largest"][1] == pytest.approx(0.5 * PS)
-    assert figures["negative"] == []
-    assert not figures["met"]
-
-
-def test_a_nan_at_a_code_that_did_not_collapse_fails():
-    delays = steps_with_gaps()
-    with pytest.raises(ValueError, match="did not collapse"):
-        records.step_figures(delays, [125, 126, 127])
-
-
-def test_a_delay_at_a_collapsed_code_fails():
+def test_average_over_a_window():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert records.average(time, np.array([0.0, 2.0, 2.0, 0.0]), 0.5, 2.5) == pytest.approx(1.75)
     with pytest.raises(ValueError):
-        records.step_figures(delays_from([0.5] * 127), [127])
+        records.average(time, time, 1.0, 4.0)
+
+
+def test_a_moving_path_delay_is_not_steady():
+    assert records.steady_delay(np.array([330.0, 325.0, 324.0, 324.0, 324.01, 324.0]) * PS, "path") == \
+        pytest.approx(324.0025 * PS)
+    with pytest.raises(ValueError, match="not steady"):
+        records.steady_delay(np.array([330.0, 324.0, 324.1, 324.0, 324.0]) * PS, "path")
+
+
+# ------------------------------------------------------------------------------
+# Code changes
+# ------------------------------------------------------------------------------
+
+def test_excursion_outside_the_settled_places():
+    assert records.excursion(300.2, 300.0, 301.0, 0.5) == 0.0
+    assert records.excursion(302.0, 301.0, 300.0, 0.5) == pytest.approx(2.0)
+    assert records.excursion(299.5, 300.0, 301.0, 0.5) == pytest.approx(-1.0)
     with pytest.raises(ValueError):
-        records.step_figures(delays_from([0.5] * 127), [128])
+        records.excursion(300.0, 300.0, 301.0, 0.0)
 
 
-def test_no_two_neighbours_with_edges_fails():
-    delays = np.full(4, np.nan)
-    delays[[0, 2]] = [300 * PS, 301 * PS]
-    with pytest.raises(ValueError, match="neighbouring"):
-        records.step_figures(delays, [1, 3])
+def change_case(first, second):
+    """Two rise moves, 63 to 64 and 64 to 96, with one tile edge of each sense after each."""
+    launches = np.array([1000.0, 1200.0]) * PS
+    table = {"rise": {"launches": launches, "delays": np.array([first, second]) * PS},
+             "fall": {"launches": launches - 50 * PS, "delays": np.array([100.0, 100.0]) * PS}}
+    events = [{"side": "rise", "old": 63, "new": 64, "instant": 0, "time": 1000 * PS, "end": 1200 * PS},
+              {"side": "rise", "old": 64, "new": 96, "instant": 3, "time": 1200 * PS, "end": 1600 * PS}]
+    rise = np.full(records.CODES, np.nan)
+    rise[[63, 64, 96]] = np.array([100.0, 101.0, 133.0]) * PS
+    settled = {"rise": {"rise": rise, "fall": np.full(records.CODES, 100 * PS)}}
+    return table, events, settled, {"rise": 0.5 * PS, "fall": 0.5 * PS}
 
 
-def test_code_ranges_read_as_runs():
-    assert records.code_ranges([]) == "none"
-    assert records.code_ranges([127]) == "127"
-    assert records.code_ranges([126, 123, 124, 125]) == "123 to 126"
-    assert records.code_ranges([0, 1, 2, 40, 120, 121]) == "0 to 2, 40 and 120 to 121"
+def test_the_worst_change_is_found_in_either_order():
+    figures = records.change_figures(*change_case(102.0, 133.5))
+    assert "launched 0 ps after the rise move 63 to 64" in records.change_text(figures["worst"])
+    assert figures["worst"][0] == pytest.approx(2.0)
+    assert figures["worst"][1]["new"] == 64 and figures["worst"][2] == "rise"
+    assert not figures["met"] and figures["edges"] == 4
+    figures = records.change_figures(*change_case(100.5, 134.5))
+    assert figures["worst"][0] == pytest.approx(3.0)
+    assert figures["worst"][1]["new"] == 96
+    assert records.change_figures(*change_case(100.5, 133.4))["met"]
 
 
-VDD = 0.7
+def test_an_edge_launched_before_its_move_reads_so():
+    event = {"side": "rise", "old": 64, "new": 96, "instant": 7}
+    assert "fall edge launched 32 ps before the rise move 64 to 96" in \
+        records.change_text((0.9, event, "fall", -32 * PS))
 
 
-def pulse_train(pulses, step=0.5 * PS, stop=1000 * PS):
-    """Tile held low with trapezoid high pulses of (start, width at half swing, peak), 10 ps edges."""
-    time = np.arange(0.0, stop, step)
-    tile = np.zeros_like(time)
-    for start, width, peak in pulses:
-        rise = np.clip((time - start) / (10 * PS), 0.0, 1.0)
-        fall = np.clip((time - start - width) / (10 * PS), 0.0, 1.0)
-        tile = np.maximum(tile, peak * np.minimum(rise, 1.0 - fall))
-    return time, tile
-
-
-def measured(time, tile, side, near):
-    polarity = "fall" if side == "rise" else "rise"
-    opposite = records.measure.crossings(time, tile, VDD / 2, polarity)
-    edges = records.measure.crossings(time, tile, VDD / 2, side)
-    arrival = edges[np.argmin(np.abs(edges - near))]
-    return records.tile_pulse(time, tile, opposite, arrival, side)
-
-
-def test_a_whole_pulse_does_not_collapse():
-    time, tile = pulse_train([(100 * PS, 100 * PS, VDD), (300 * PS, 100 * PS, VDD)])
-    left, reached, width = measured(time, tile, "rise", 305 * PS)
-    assert (left, reached) == pytest.approx((0.0, VDD))
-    assert width == pytest.approx(100 * PS, abs=1 * PS)
-    assert records.collapse_of("rise", 64, left, reached, width, VDD) is None
-
-
-def test_a_runt_that_crosses_half_swing_collapses():
-    time, tile = pulse_train([(100 * PS, 100 * PS, VDD), (300 * PS, 30 * PS, 0.45)])
-    left, reached, width = measured(time, tile, "rise", 310 * PS)
-    entry = records.collapse_of("rise", 125, left, reached, width, VDD)
-    assert entry["kind"] == "swing"
-    assert entry["reached"] == pytest.approx(0.45)
-    assert "0.450 V" in records.collapse_text(entry)
-
-
-def test_a_narrow_full_swing_pulse_collapses():
-    time, tile = pulse_train([(100 * PS, 100 * PS, VDD), (300 * PS, 14 * PS, VDD)])
-    left, reached, width = measured(time, tile, "rise", 305 * PS)
-    entry = records.collapse_of("rise", 124, left, reached, width, VDD)
-    assert entry["kind"] == "width"
-    assert entry["width"] == pytest.approx(14 * PS, abs=1 * PS)
-    assert records.collapse_text(entry).startswith("high pulse of 1")
-
-
-def test_a_shallow_low_pulse_collapses_on_the_fall_side():
-    time = np.arange(0.0, 600 * PS, 0.5 * PS)
-    tile = VDD - (VDD - 0.12) * np.clip(1 - np.abs(time - 300 * PS) / (25 * PS), 0.0, 1.0)
-    left, reached, width = measured(time, tile, "fall", 290 * PS)
-    entry = records.collapse_of("fall", 127, left, reached, width, VDD)
-    assert entry["kind"] == "swing"
-    assert (entry["left"], entry["reached"]) == pytest.approx((VDD, 0.12), abs=1e-3)
-
-
-def test_code_steps_refuse_a_collapsed_settled_code():
-    settled = {side: np.full(records.CODES, 300 * PS) for side in records.SIDES}
-    settled["rise"][96] = np.nan
-    with pytest.raises(ValueError, match="collapsed codes 96"):
-        records.code_steps("tt", None, 2, settled)
+def test_a_change_with_no_edge_after_it_fails():
+    table, events, settled, nominal = change_case(100.5, 133.0)
+    events[1]["end"] = events[1]["time"] + 1 * PS
+    with pytest.raises(ValueError, match="no tile"):
+        records.change_figures(table, events, settled, nominal)
 
 
 # ------------------------------------------------------------------------------
-# Shortfalls and the record
+# Mismatch
 # ------------------------------------------------------------------------------
 
-def collapsed_result(corner):
-    delays = {side: np.asarray(delays_from([0.5] * 127)) for side in records.SIDES}
-    delays["rise"][[125, 126, 127]] = np.nan
-    collapsed = [{"side": "rise", "code": 125, "kind": "width", "width": 9.3 * PS},
-                 {"side": "rise", "code": 126, "kind": "swing", "left": 0.0, "reached": 0.3},
-                 {"side": "rise", "code": 127, "kind": "edge"}]
-    figures = {side: records.step_figures(delays[side], [entry["code"] for entry in collapsed
-                                                         if entry["side"] == side]) for side in records.SIDES}
-    sweep = {"delays": delays, "collapsed": collapsed, "slack": 40 * PS, "window": 3, "figures": figures}
-    return {"corner": corner, "cpu": {"probe": 1.0, "every_code": 500.0, "code_steps": 0.0},
-            "failures": {"code_steps": "ValueError: made-up failure",
-                         "mismatch": "RuntimeError: made-up failure"},
-            "devices": 86, "longest": 450 * PS, "sweep": sweep, "steps": None, "mismatch": None}
+def nominal_line():
+    return {side: delays_from([0.5] * 127) for side in records.SIDES}
 
 
-def test_shortfalls_name_each_collapse_and_failure():
-    lines = records.shortfalls(collapsed_result("ss"))
-    assert lines[0] == "At ss the tile clock collapsed at 3 rise codes (125 to 127)."
-    assert any("code steps did not complete" in line for line in lines)
-    assert any("DAC mismatch did not complete" in line for line in lines)
+def seeded(code, step, span=1.0):
+    steps = np.array([0.5 * span] * 127)
+    steps[code - 1] = step
+    return {side: delays_from(steps) for side in records.SIDES}
 
 
-def test_a_failed_probe_stops_the_later_parts(monkeypatch):
-    def broken():
-        raise FileNotFoundError("circuits/fine_line.sp")
-
-    monkeypatch.setattr(records, "line_netlist", broken)
-    result = records.record_corner("tt")
-    assert list(result["failures"]) == list(records.PARTS)
-    assert "fine_line.sp" in result["failures"]["probe"]
-    assert all(result["failures"][part].startswith("not run") for part in list(records.PARTS)[1:])
+def test_mismatch_steps_are_counted_in_nominal_steps_and_the_worst_seed_is_kept():
+    found = records.mismatch_figures(nominal_line(), {3: seeded(40, -0.5), 7: seeded(90, 0.75)})
+    assert found["lowest"][:2] == (pytest.approx(-1.0), 3) and found["lowest"][3] == 40
+    assert found["highest"][:2] == (pytest.approx(1.5), 7)
+    assert found["worst_seed"] == 3 and not found["steps_met"]
+    found = records.mismatch_figures(nominal_line(), {3: seeded(90, 0.75), 7: seeded(40, -0.5)})
+    assert found["worst_seed"] == 7
 
 
-def test_the_record_is_written_with_its_shortfalls_first(monkeypatch, tmp_path):
+def test_the_span_against_nominal_and_its_limit():
+    found = records.mismatch_figures(nominal_line(), {1: seeded(10, 0.5, span=1.12), 2: seeded(10, 0.5, span=0.95)})
+    assert found["span"][:2] == (pytest.approx((126 * 0.56 + 0.5) / 63.5 - 1), 1)
+    assert not found["span_met"] and found["worst_seed"] == 1
+    assert records.mismatch_figures(nominal_line(), {2: seeded(10, 0.5, span=0.95)})["span_met"]
+
+
+def test_mismatch_inputs_that_cannot_be_judged_fail():
+    with pytest.raises(ValueError):
+        records.mismatch_figures(nominal_line(), {})
+    flat = nominal_line()
+    flat["rise"][50] = flat["rise"][49]
+    with pytest.raises(ValueError, match="do not rise"):
+        records.mismatch_figures(flat, {1: seeded(10, 0.5)})
+    broken = seeded(10, 0.5)
+    broken["fall"] = broken["fall"][:100]
+    with pytest.raises(ValueError):
+        records.mismatch_figures(nominal_line(), {1: broken})
+
+
+def test_draws_come_from_the_seed_alone():
+    devices = [((f"x{index}", "n"), "nmos_lvt") for index in range(300)]
+    first, again = records.draws(devices, 5), records.draws(devices, 5)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, records.draws(devices, 6))
+    assert np.std(first) == pytest.approx(records.SIGMA_VT, rel=0.15)
+
+
+def test_step_check_compares_steps_code_by_code():
+    one = delays_from([0.5] * 47)
+    two = one + 0.7 * PS
+    two[20:] += 0.03 * PS
+    check = records.step_check(one, two)
+    assert check["step"] == pytest.approx(0.03 * PS) and check["code"] == 20 and check["met"]
+    two[30:] += 0.05 * PS
+    assert not records.step_check(one, two)["met"]
+    with pytest.raises(ValueError):
+        records.step_check(one, two[:40])
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def test_devices_are_listed_by_instance_path():
+    netlist = records.line_devices((CASES / "fine_line_small.sp").read_text())
+    assert netlist["ports"] == records.expected_ports()
+    assert netlist["devices"] == [(("xstage0", "npcore"), "pmos_lvt"), (("xstage0", "nnleg0"), "nmos_sram"),
+                                  (("xstage1", "npcore"), "pmos_lvt"), (("xstage1", "nnleg0"), "nmos_sram"),
+                                  (("nkeep",), "nmos_lvt")]
+    assert records.alterations(netlist["devices"][:1], [0.01]) == [
+        "alter @n.xfine.xstage0.npcore[delvtrand]=1.000000e-02"]
+    with pytest.raises(ValueError):
+        records.alterations(netlist["devices"], [0.01])
+
+
+def test_a_line_with_the_old_ports_or_no_stage_fails():
+    text = (CASES / "fine_line_small.sp").read_text()
+    with pytest.raises(ValueError, match="ports"):
+        records.line_devices(text.replace(" fall_t126", ""))
+    with pytest.raises(ValueError, match="no subcircuit fine_stage"):
+        records.line_devices(text.replace(".subckt fine_stage", ".subckt other_stage"))
+    with pytest.raises(ValueError, match="no .ends"):
+        records.line_devices(text.replace(".ends fine_line", ""))
+
+
+# ------------------------------------------------------------------------------
+# Limits and the record
+# ------------------------------------------------------------------------------
+
+def test_a_part_that_did_not_run_counts_as_missed():
+    result = {"figures": {}, "failures": {"changes": "RuntimeError: made-up failure"}}
+    rows = records.limits("ss", result)
+    assert not any(flag for _, _, flag in rows)
+    assert any("made-up failure" in value for _, value, _ in rows)
+
+
+def test_the_record_marks_every_miss(monkeypatch, tmp_path):
     monkeypatch.setattr(records, "RECORD", tmp_path / "fine_line.md")
-    results = [collapsed_result(corner) for corner in records.CORNERS]
+    steps = [0.5] * 127
+    steps[20] = 0.6
+    delays = {side: delays_from(steps) for side in records.SIDES}
+    good = {"figures": {"codes": records.code_figures("tt", {"delays": delays}), "delays": delays},
+            "failures": {}}
+    results = {"tt": good, "ss": {"figures": {}, "failures": {"codes": "not run: made up"}},
+               "ff": {"figures": {}, "failures": {}}}
     sums = {name: "0" * 64 for name in records.CIRCUITS}
-    missing = records.write_record(results, sums, records.datetime.datetime(2026, 1, 2, 3, 4))
+    state = {"commit": "abc1234", "changed": ["fine_line.sp"]}
+    misses = records.write_record(results, sums, state, records.datetime.datetime(2026, 1, 2, 3, 4), None)
     text = records.RECORD.read_text()
-    first = text.splitlines()[0]
-    assert first.startswith(f"Generated by {records.SCRIPT} via `{records.COMMAND}`.")
-    assert "did not complete" in first and "125 to 127" in first
-    assert len(missing) == 3 * 3
-    assert "| rise | 125 | high pulse of 9.3 ps |" in text
-    assert "| rise | 127 | no tile edge |" in text
-    assert "| Codes with edges, over which the steps are taken | 0 to 124 | 0 to 127 |" in text
-    assert "schematic" in text and "2026-01-02" in text
+    assert text.startswith(f"Generated by {records.SCRIPT} via `{records.COMMAND}`.")
+    assert "uncommitted circuits of the fine-line work" in text and "2026-01-02" in text
+    assert "| tt | Largest rise step, at most 1.0 ps | 0.60 ps at 20/21 | met |" in text
+    assert any(corner == "ss" and "not run: made up" in value for corner, _, value in misses)
+    assert not any(corner == "tt" and name.startswith(("Largest", "Negative")) for corner, name, _ in misses)
+    assert any(corner == "tt" and name.startswith("Mismatch step") for corner, name, _ in misses)

@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# fine_line_records.py   fine line steps, code changes and DAC mismatch
+# fine_line_records.py   digitally starved fine line records at three corners
 # ------------------------------------------------------------------------------
 
 import argparse
 import datetime
 import hashlib
+import json
 import math
 import os
 import re
-import resource
+import shutil
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,13 +25,18 @@ sys.path.insert(0, str(ROOT))
 
 from lubin import measure, ngspice, raw  # noqa: E402
 
-SCRIPT    = "benches/blocks/fine_line_records.py"
-COMMAND   = "make fine-line-records"
-RUNS      = ROOT / "build" / "records" / "fine_line"
-RECORD    = ROOT / "doc" / "records" / "fine_line.md"
-MODELS    = Path("/opt/pdk/asap7/models/ngspice")
-BSIMCMG   = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
-CIRCUITS  = ("junction.inc", "fine_stage.sp", "fine_line.sp", "tile_buffer.sp")
+SCRIPT     = "benches/blocks/fine_line_records.py"
+COMMAND    = "make fine-line-records"
+RUNS       = ROOT / "build" / "fine_line_records"
+RECORD     = ROOT / "doc" / "records" / "fine_line.md"
+WORST_SEED = RUNS / "worst_seed.json"
+PDK        = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+MODELS     = PDK / "ngspice"
+BSIMCMG    = PDK / "osdi" / "bsimcmg.osdi"
+LINE_FILES = ("junction.inc", "fine_stage.sp", "fine_line.sp", "tile_buffer.sp")
+PATH_FILES = ("junction.inc", "ref_select.sp", "coarse_unit.sp", "coarse_line.sp",
+              "fine_stage.sp", "fine_line.sp", "tile_buffer.sp")
+CIRCUITS   = tuple(dict.fromkeys(LINE_FILES + PATH_FILES))
 
 CORNERS = {
     "tt": {"card": "7nm_TT.pm", "vdd": 0.700, "temp": 25,  "scale": 1.0},
@@ -36,59 +44,274 @@ CORNERS = {
     "ff": {"card": "7nm_FF.pm", "vdd": 0.735, "temp": -40, "scale": 0.8},
 }
 
-SIDES      = ("rise", "fall")
-BITS       = 7
-CODES      = 1 << BITS
-MIDDLE     = 64
-PS         = 1e-12
-
-LINE_PORTS = {"in": "in", "out": "line", "vdd": "vdd", "vss": "0",
-              **{f"{side}{bit}": f"{side}{bit}" for side in SIDES for bit in range(BITS)}}
+SIDES   = ("rise", "fall")
+LINES   = 127
+CODES   = LINES + 1
+STAGES  = 16
+MIDDLE  = 64
+PS      = 1e-12
+WORKERS = 3
 
 # stimulus
-PERIOD     = 200e-12    # s, 5.0 GHz reference at 50 % duty
-EDGE       = 15e-12     # s, reference edges
-START      = 250e-12    # s, first reference edge, after power-up
-SOURCE     = 200        # ohm
-TILE_LOAD  = "40f"      # before cap_scale
-CODE_EDGE  = 10e-12     # s, code bits, as from output cells
-MAXSTEP    = 1e-12      # s
-RAMP       = 50e-12     # s, supply ramp from zero
-WARMUP     = 3          # cycles before the first window
-PROBE      = 8          # cycles of the longest-delay probe
+FREQUENCY    = 5.0e9
+PERIOD       = 1 / FREQUENCY
+DUTY         = 0.45
+REF_EDGE     = 15e-12     # s
+SOURCE_OHMS  = 200
+START        = 250e-12    # s, first reference edge, after the supply ramp
+RAMP         = 50e-12     # s, supply and code pins from zero
+CODE_EDGE    = 10e-12     # s, as from the controller's output cells
+DRIVER_FINS  = 4          # inverter in place of the coarse line's last NAND
+MARGIN       = 20e-12     # s
+POWER_CYCLES = 2
 
-# windows
-SETTLE     = 120e-12    # s, code change to the measured launch
-MARGIN     = 20e-12     # s, measured tile edge to the next change
+# integration
+MAXSTEP      = 1e-12      # s
+LONG_STEP    = 2e-12      # s, compared with MAXSTEP on the first rise codes at tt
+CHECK_CODES  = 48
+STEP_AGREES  = 0.05e-12   # s
+
+# limits
+STEP_LIMIT     = {"tt": 1.0e-12, "ss": 1.2e-12, "ff": 1.0e-12}
+STEP_RATIO     = 2.0
+FULL_SWING     = 0.95     # of the supply, reached by every tile phase
+BAND_STEPS     = 1.0
+MISMATCH_STEPS = (-0.5, 2.0)
+SPAN_TOLERANCE = 0.10
+
+# duty-capture code pairs at ss
+EXTREME_CORNER = "ss"
+EXTREME_PAIRS  = ((0, LINES), (LINES, 0))
+EXTREME_CLOCKS = ((3.2e9, 0.45), (3.2e9, 0.55), (5.0e9, 0.45), (5.0e9, 0.55))
+
+# static current
+STATIC_CODES  = (0, MIDDLE, LINES)
+STATIC_FLOOR  = 0.1e-9    # A, resolution of the supply current at an operating point
+
+# supply sensitivity
+SUPPLY_STEP   = 0.010     # V
+COARSE_UNITS  = 18
+COARSE_CODE   = 8
+WAKE          = 150e-12   # s, one reference pulse that writes the select latches
+QUIET         = 1.0e-9    # s, first clock edge, after the wake pulse has left the path
+SUPPLY_CYCLES = 10
+STEADY_EDGES  = 4
+STEADY        = 0.05e-12  # s
 
 # code changes
-BOUNDARIES = (31, 63, 95)
-INSTANTS   = 10
+CHANGE_CORNERS = ("tt", "ss")
+MOVES          = ((63, 64), (64, 96), (96, 64), (64, 60), (60, 64), (64, 63))
+INSTANTS       = 10
 
 # mismatch
-SEEDS      = tuple(range(1, 21))
-SIGMA_VT   = 0.015      # V
-BIT_STEPS  = (0, 1, 3, 7, 15, 31, 63)
-PROBE_FINS = 2          # the starving devices of fine_stage
-CHECK_GAIN = 0.01       # least current change from one sigma
-DWELL      = 2e-9       # s, settling time of each code
-DC_MAXSTEP = 100e-12    # s
-SETTLED    = 1e-5       # largest relative drift over the last quarter of a dwell
-
-# targets
-STEP_LIMIT = 1.0e-12    # s
-STEP_RATIO = 2.0
-
-# collapse of the tile clock
-SWING      = 0.1        # of the supply, the most a whole edge stops short of either rail
-NARROWEST  = 20e-12     # s, narrowest whole tile pulse, a tenth of the period
+MISMATCH_CORNER = "tt"
+SEEDS           = tuple(range(1, 21))
+SIGMA_VT        = 0.015   # V
+CHECK_GAIN      = 0.01    # least current change from one sigma
 
 
 # ------------------------------------------------------------------------------
-# Steps and edges
+# Thermometer pins
 # ------------------------------------------------------------------------------
 
-def _series(values, name, length=None):
+def pin(side, line):
+    return f"{side}_t{line}"
+
+
+def pmos_leg(side, line):
+    return (line % 2 == 0) == (side == "rise")
+
+
+def pin_high(side, line, code):
+    """Level of a code line: a PMOS-leg line is high when code > line, an NMOS-leg line low."""
+    if not 0 <= line < LINES or not 0 <= code < CODES:
+        raise ValueError(f"line {line} or code {code} out of range")
+    return (code > line) == pmos_leg(side, line)
+
+
+class Schedule:
+    """Code moves of both sides, turned into one PWL source a code line."""
+
+    def __init__(self, rise, fall):
+        self.start = {"rise": int(rise), "fall": int(fall)}
+        self.code = dict(self.start)
+        self.toggles = {}
+        self.moves = []
+
+    def move(self, side, moment, code):
+        # Moves on the whole-ps grid put every cycle's time points alike, which keeps the
+        # integration error out of the steps.
+        moment = round(moment / PS) * PS
+        old, code = self.code[side], int(code)
+        if not 0 <= code < CODES:
+            raise ValueError(f"{side} code {code} out of range")
+        for line in range(min(old, code), max(old, code)):
+            self.toggles.setdefault((side, line), []).append((float(moment), pin_high(side, line, code)))
+        self.code[side] = code
+        self.moves.append((float(moment), side, old, code))
+
+    def points(self, side, line):
+        level = pin_high(side, line, self.start[side])
+        points = [(0.0, False), (RAMP, level)]
+        for moment, high in sorted(self.toggles.get((side, line), [])):
+            if high == level:
+                raise ValueError(f"{pin(side, line)} set twice to the same level at {moment / PS:.1f} ps")
+            if moment < points[-1][0] + 1e-15:
+                raise ValueError(f"{pin(side, line)} moves at {moment / PS:.1f} ps, inside its last edge")
+            points += [(moment, level), (moment + CODE_EDGE, high)]
+            level = high
+        return points
+
+    def sources(self):
+        lines = []
+        for side in SIDES:
+            for line in range(LINES):
+                words = [f"{moment / PS:.4f}p {'{vdd}' if high else '0'}"
+                         for moment, high in self.points(side, line)]
+                lines += wrap(f"V{pin(side, line):<9} {pin(side, line):<9} 0 pwl(", words, ")")
+        return "\n".join(lines)
+
+
+def wrap(head, words, tail, width=100):
+    lines, line = [], head
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += ("" if line.endswith("(") else " ") + word
+    return lines + [line + tail]
+
+
+# ------------------------------------------------------------------------------
+# Timing and schedules
+# ------------------------------------------------------------------------------
+
+def source_edge(side, cycle, period=PERIOD, duty=DUTY):
+    """Half-supply crossing of the reference edge that launches a tile edge of the side."""
+    return START + REF_EDGE / 2 + cycle * period + (0.0 if side == "rise" else duty * period)
+
+
+class Timing:
+    """Driver delay, line delays at codes 0 and 127, and the longest tile delay of a corner."""
+
+    def __init__(self, driver, line, longest):
+        self.driver = float(driver)
+        self.line = {side: tuple(float(value) for value in line[side]) for side in SIDES}
+        self.longest = float(longest)
+        values = [self.driver, self.longest, *(value for side in SIDES for value in self.line[side])]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ValueError("timing estimates must be positive")
+
+    def line_delay(self, side, code):
+        low, high = self.line[side]
+        return low + (high - low) * code / LINES
+
+    def fill(self, period=PERIOD):
+        return math.ceil((self.longest + MARGIN) / period) + 1
+
+
+def step_time(timing, side, cycle, code):
+    """Start of the pin edge that takes a side one code up before its edge of the cycle.
+
+    The one leg that moves is met by that edge a quarter period later, and by the edge before
+    it three quarters of a period earlier, so no edge sees it half switched. The opposite edge
+    passes that stage near the half period.
+    """
+    stage = (code - 1) % STAGES
+    reach = timing.driver + (stage + 0.5) / STAGES * timing.line_delay(side, code)
+    return source_edge(side, cycle) + reach - PERIOD / 4 - CODE_EDGE / 2
+
+
+def quiet_time(cycle):
+    """A time for a move of many legs, a quarter period before a rising reference edge."""
+    return source_edge("rise", cycle) - PERIOD / 4
+
+
+def sweep_schedule(timing):
+    """Each code from 0 to 127, one cycle a code, with the other code at 64."""
+    schedule = Schedule(MIDDLE, MIDDLE)
+    fill = timing.fill()
+    power = (source_edge("rise", fill) - REF_EDGE / 2, source_edge("rise", fill + POWER_CYCLES) - REF_EDGE / 2)
+    windows, cycle = [], fill + POWER_CYCLES + 1
+    for side in SIDES:
+        schedule.move(side, quiet_time(cycle), 0)
+        first = cycle + fill
+        for code in range(CODES):
+            if code:
+                schedule.move(side, step_time(timing, side, first + code, code), code)
+            other = first + code + (0 if side == "rise" else 1)
+            windows.append({"side": side, "code": code, "cycle": first + code, "other": other})
+        cycle = first + CODES + fill
+        schedule.move(side, quiet_time(cycle), MIDDLE)
+        windows[-1]["before"] = quiet_time(cycle)
+    stop = source_edge("rise", cycle) + timing.longest + MARGIN
+    return schedule, windows, power, stop
+
+
+def mismatch_schedule(timing):
+    """Both codes from 0 to 127 together, one cycle a code, each timed to its own edges."""
+    schedule = Schedule(0, 0)
+    first = timing.fill()
+    windows = []
+    for code in range(CODES):
+        for side in SIDES:
+            if code:
+                schedule.move(side, step_time(timing, side, first + code, code), code)
+            windows.append({"side": side, "code": code, "cycle": first + code})
+    stop = source_edge("fall", first + LINES) + timing.longest + MARGIN
+    return schedule, windows, stop
+
+
+def change_schedule(timing):
+    """Each move of MOVES at ten instants of a period, rise code first, the other code at 64."""
+    hold = math.ceil((timing.longest + MARGIN) / PERIOD)
+    schedule = Schedule(MOVES[0][0], MIDDLE)
+    cycle, events, changes = timing.fill(), [], []
+    for side in SIDES:
+        if schedule.code[side] != MOVES[0][0]:
+            moment = events[-1]["time"] + hold * PERIOD
+            schedule.move("rise", moment, MIDDLE)
+            schedule.move(side, moment, MOVES[0][0])
+            changes.append(moment)
+            cycle = math.ceil((moment - START) / PERIOD) + hold
+        for instant in range(INSTANTS):
+            for old, new in MOVES:
+                if schedule.code[side] != old:
+                    raise ValueError(f"move {old} to {new} starts from {schedule.code[side]}")
+                moment = START + cycle * PERIOD + instant * PERIOD / INSTANTS
+                schedule.move(side, moment, new)
+                events.append({"side": side, "old": old, "new": new, "instant": instant, "time": moment})
+                changes.append(moment)
+                cycle += hold
+    stop = events[-1]["time"] + hold * PERIOD
+    for event in events:
+        later = [moment for moment in changes if moment > event["time"]]
+        event["end"] = later[0] if later else stop
+    return schedule, events, stop
+
+
+def extreme_schedule(timing, period):
+    """The two duty-capture pairs one after the other, each held for a few whole periods."""
+    hold = math.ceil((timing.longest + MARGIN) / period) + 4
+    schedule = Schedule(*EXTREME_PAIRS[0])
+    windows, cycle = [], 0
+    for index, (rise, fall) in enumerate(EXTREME_PAIRS):
+        begin = START + cycle * period
+        if index:
+            begin -= period / 4
+            schedule.move("rise", begin, rise)
+            schedule.move("fall", begin, fall)
+        cycle += hold
+        windows.append({"rise": rise, "fall": fall, "begin": begin + timing.longest + period,
+                        "end": START + cycle * period - period / 4})
+    return schedule, windows, START + cycle * period
+
+
+# ------------------------------------------------------------------------------
+# Steps, edges and swings
+# ------------------------------------------------------------------------------
+
+def finite_series(values, name, length=None):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < 2:
         raise ValueError(f"{name}: needs a 1-D series of at least two values")
@@ -99,71 +322,34 @@ def _series(values, name, length=None):
     return values
 
 
-def step_figures(delays, collapsed=(), limit=STEP_LIMIT, ratio_limit=STEP_RATIO):
-    """Steps between neighbouring codes that both have edges; a step is named by its upper code.
-
-    A collapsed code has no delay, so the steps on either side of it are left out and the
-    target counts as missed.
-    """
-    delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 1 or delays.size < 2:
-        raise ValueError("delays: needs a 1-D series of at least two values")
-    collapsed = sorted({int(code) for code in collapsed})
-    if any(code < 0 or code >= delays.size for code in collapsed):
-        raise ValueError("collapsed: code out of range")
-    if np.any(np.isinf(delays)) or np.any(np.isfinite(delays[collapsed])):
-        raise ValueError("delays: infinity, or a delay at a collapsed code")
-    unexplained = [int(code) for code in np.flatnonzero(np.isnan(delays)) if code not in collapsed]
-    if unexplained:
-        raise ValueError(f"delays: NaN at codes {code_ranges(unexplained)}, which did not collapse")
-
-    measured = [code for code in range(delays.size) if code not in collapsed]
-    upper = np.array([code for code in range(1, delays.size)
-                      if code in measured and code - 1 in measured], dtype=int)
-    if upper.size == 0:
-        raise ValueError("no two neighbouring codes have edges")
-    steps = delays[upper] - delays[upper - 1]
+def step_figures(delays, limit, ratio_limit=STEP_RATIO):
+    """Steps of one code's delay law, each named by its upper code."""
+    delays = finite_series(delays, "delays", CODES)
+    steps = np.diff(delays)
     largest, smallest = int(np.argmax(steps)), int(np.argmin(steps))
     ratio = steps[largest] / steps[smallest] if steps[smallest] > 0 else math.inf
-    negative = [(int(code), float(step)) for code, step in zip(upper, steps) if step < 0]
+    negative = [(int(code) + 1, float(steps[code])) for code in np.flatnonzero(steps < 0)]
     return {"steps": steps,
-            "upper": [int(code) for code in upper],
-            "codes": measured,
-            "collapsed": collapsed,
-            "largest": (int(upper[largest]), float(steps[largest])),
-            "smallest": (int(upper[smallest]), float(steps[smallest])),
+            "largest": (largest + 1, float(steps[largest])),
+            "smallest": (smallest + 1, float(steps[smallest])),
             "ratio": float(ratio),
             "negative": negative,
-            "span": float(delays[measured[-1]] - delays[measured[0]]),
-            "met": bool(not collapsed and steps[largest] <= limit and steps[smallest] > 0
-                        and ratio <= ratio_limit)}
-
-
-def code_ranges(codes):
-    """Codes as runs, such as 0 to 122 and 125."""
-    runs = []
-    for code in sorted(int(code) for code in codes):
-        if runs and code == runs[-1][1] + 1:
-            runs[-1][1] = code
-        else:
-            runs.append([code, code])
-    if not runs:
-        return "none"
-    words = [f"{low}" if low == high else f"{low} to {high}" for low, high in runs]
-    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+            "span": float(delays[-1] - delays[0]),
+            "mean": float((delays[-1] - delays[0]) / LINES),
+            "largest_met": bool(steps[largest] <= limit),
+            "ratio_met": bool(ratio <= ratio_limit),
+            "negative_met": not negative}
 
 
 def paired_delays(launches, arrivals, period):
-    """Delay of the tile edge that each launching input edge of a polarity sends, NaN where none came.
+    """Delay of the tile edge that each launching edge sends, NaN where none came.
 
-    Before the first launch the tile sits at the level that the low input sets, so the first
-    edges pair. A collapsed pulse takes a tile edge of each polarity with it, so edges cannot
-    pair by count after that. The delay moves by far less than half a period from one launch
-    to the next, so each launch takes the next tile edge within half a period of the last delay.
-    The list ends at the last launch that has a tile edge.
+    The delay moves by far less than half a period from one launch to the next, so each launch
+    takes the next tile edge within half a period of the last delay. The list ends at the last
+    launch that has a tile edge.
     """
-    launches = _series(launches, "launches")
-    arrivals = _series(arrivals, "arrivals")
+    launches = finite_series(launches, "launches")
+    arrivals = finite_series(arrivals, "arrivals")
     for values, name in ((launches, "launches"), (arrivals, "arrivals")):
         if not np.all(np.diff(values) > 0):
             raise ValueError(f"{name}: edge times not increasing")
@@ -185,153 +371,483 @@ def paired_delays(launches, arrivals, period):
     return delays[:last + 1]
 
 
-def lost_edges(launches, delays):
-    """Launch times whose tile edge is missing."""
-    return launches[:delays.size][np.isnan(delays)]
+def edge_table(time, line_input, output, vdd, after=START, inverted=True):
+    """Launches and delays of the edges behind both tile edges, keyed by the tile edge.
+
+    The tile buffer inverts and the line does not, so the tile inverts the line input.
+    """
+    table = {}
+    for side, launch in (("rise", "fall"), ("fall", "rise")):
+        launches = measure.crossings(time, line_input, vdd / 2, launch, "line input")
+        arrivals = measure.crossings(time, output, vdd / 2, side if inverted else launch, "output")
+        launches, arrivals = launches[launches > after], arrivals[arrivals > after]
+        delays = paired_delays(launches, arrivals, PERIOD)
+        table[side] = {"launches": launches, "delays": delays}
+    return table
 
 
-def nearest_edge(edges, moment, period):
-    index = int(np.argmin(np.abs(edges - moment)))
-    if abs(edges[index] - moment) > period / 4:
-        raise ValueError(f"no launching edge near {moment / PS:.1f} ps")
-    return index
+def launch_delay(table, side, cycle, nominal, period=PERIOD):
+    """Delay of the tile edge of one cycle, whose launch must lie near its nominal time."""
+    launches, delays = table[side]["launches"], table[side]["delays"]
+    if cycle >= delays.size or math.isnan(delays[cycle]):
+        raise ValueError(f"no tile {side} edge for the launch of cycle {cycle}")
+    if abs(launches[cycle] - nominal) > period / 4:
+        raise ValueError(f"{side} launch of cycle {cycle} at {launches[cycle] / PS:.1f} ps, "
+                         f"expected near {nominal / PS:.1f} ps")
+    return float(delays[cycle])
 
 
-def worst(values):
+def phase_swings(time, tile, vdd, begin, end):
+    """Lowest peak of the whole high phases and shallowest low phase, as supply fractions.
+
+    A tile that never crosses half the supply in the window has collapsed, and its highest and
+    lowest levels stand for the two phases.
+    """
+    time, tile = np.asarray(time, float), np.asarray(tile, float)
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("the swing window holds no waveform")
+    window, level = tile[inside], tile[inside] > vdd / 2
+    turns = np.flatnonzero(level[1:] != level[:-1]) + 1
+    highs, lows = [], []
+    for first, last in zip(turns[:-1], turns[1:]):
+        phase = window[first:last]
+        if level[first]:
+            highs.append(phase.max() / vdd)
+        else:
+            lows.append(1 - phase.min() / vdd)
+    if not highs or not lows:
+        return {"high": float(window.max() / vdd), "low": float(1 - window.min() / vdd), "phases": 0}
+    return {"high": float(min(highs)), "low": float(min(lows)), "phases": len(highs) + len(lows)}
+
+
+def tile_duty(time, tile, vdd, begin, end):
+    rises = measure.crossings(time, tile, vdd / 2, "rise", "tile")
+    falls = measure.crossings(time, tile, vdd / 2, "fall", "tile")
+    rises = rises[(rises >= begin) & (rises <= end)]
+    if rises.size < 2:
+        raise ValueError("fewer than two tile rising edges in the duty window")
+    return float(np.mean(measure.duty_per_cycle(rises, falls)))
+
+
+def average(time, values, begin, end):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if begin < time[0] or end > time[-1] or end <= begin:
+        raise ValueError("averaging window outside the run")
+    grid = np.concatenate([[begin], time[(time > begin) & (time < end)], [end]])
+    samples = np.interp(grid, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (end - begin))
+
+
+def steady_delay(delays, name):
+    delays = finite_series(delays, name)
+    last = delays[-STEADY_EDGES:]
+    if np.ptp(last) > STEADY:
+        raise ValueError(f"{name} not steady: spread {np.ptp(last) / PS:.3f} ps over the last edges")
+    return float(np.mean(last))
+
+
+# ------------------------------------------------------------------------------
+# Code changes and mismatch figures
+# ------------------------------------------------------------------------------
+
+def excursion(delay, old, new, step):
+    """Distance of a delay outside its settled old and new places, in nominal steps."""
+    if not step > 0:
+        raise ValueError("nominal step must be positive")
+    low, high = min(old, new), max(old, new)
+    if delay > high:
+        return (delay - high) / step
+    if delay < low:
+        return (delay - low) / step
+    return 0.0
+
+
+def worst(entries, key=lambda entry: entry[0]):
     """Entry of largest magnitude, keeping its sign."""
-    if not values:
+    entries = list(entries)
+    if not entries:
         raise ValueError("nothing to take the worst of")
-    return max(values, key=lambda entry: abs(entry[0]))
+    return max(entries, key=lambda entry: abs(key(entry)))
+
+
+def change_figures(table, events, settled, nominal):
+    """Worst excursion of every tile edge that arrives between a change and the next one.
+
+    settled[moved][edge] holds the delays of one tile edge along the moved code, with the other
+    code at 64, and nominal[edge] the mean step of the edge's own code.
+    """
+    results = []
+    for event in events:
+        for edge in SIDES:
+            launches, delays = table[edge]["launches"], table[edge]["delays"]
+            arrivals = launches[:delays.size] + delays
+            chosen = np.flatnonzero((arrivals >= event["time"]) & (arrivals < event["end"]))
+            if chosen.size == 0:
+                raise ValueError(f"no tile {edge} edge after the change at {event['time'] / PS:.1f} ps")
+            old, new = (settled[event["side"]][edge][code] for code in (event["old"], event["new"]))
+            for index in chosen:
+                results.append((excursion(delays[index], old, new, nominal[edge]), event, edge,
+                                float(launches[index] - event["time"])))
+    if not results:
+        raise ValueError("no code change to judge")
+    return {"worst": worst(results), "edges": len(results),
+            "met": all(abs(entry[0]) <= BAND_STEPS for entry in results)}
+
+
+def mismatch_figures(nominal, seeds):
+    """Steps of every seed in nominal steps and spans against nominal, with the worst seed.
+
+    nominal maps each side to its 128 delays without mismatch, and seeds maps a seed to the same.
+    A seed's use of the limits is the largest of its lowest step, highest step and span error,
+    each as a share of its limit, and the worst seed uses the most.
+    """
+    if not seeds:
+        raise ValueError("no seeds")
+    low, high = MISMATCH_STEPS
+    steps, spans, own, use = [], [], [], {}
+    for side in SIDES:
+        reference = finite_series(nominal[side], f"nominal {side} delays", CODES)
+        unit = (reference[-1] - reference[0]) / LINES
+        if not unit > 0 or not np.all(np.diff(reference) > 0):
+            raise ValueError(f"nominal {side} delays do not rise at every code")
+        for seed, delays in seeds.items():
+            delays = finite_series(delays[side], f"seed {seed} {side} delays", CODES)
+            normal = np.diff(delays) / unit
+            ratio = np.diff(delays) / np.diff(reference)
+            own += [(float(ratio.min()), seed, side, int(ratio.argmin()) + 1),
+                    (float(ratio.max()), seed, side, int(ratio.argmax()) + 1)]
+            error = (delays[-1] - delays[0]) / (reference[-1] - reference[0]) - 1
+            lowest, highest = int(np.argmin(normal)), int(np.argmax(normal))
+            steps += [(float(normal[lowest]), seed, side, lowest + 1),
+                      (float(normal[highest]), seed, side, highest + 1)]
+            spans.append((float(error), seed, side))
+            share = max((1 - normal[lowest]) / (1 - low), (normal[highest] - 1) / (high - 1),
+                        abs(error) / SPAN_TOLERANCE)
+            use[seed] = max(use.get(seed, -math.inf), float(share))
+    lowest = min(steps, key=lambda entry: entry[0])
+    highest = max(steps, key=lambda entry: entry[0])
+    span = worst(spans)
+    seed = max(use, key=lambda key: (use[key], -key))
+    return {"lowest": lowest, "highest": highest, "span": span, "worst_seed": seed, "use": use[seed],
+            "own": (min(own, key=lambda entry: entry[0]), max(own, key=lambda entry: entry[0])),
+            "steps_met": lowest[0] >= low and highest[0] <= high,
+            "span_met": abs(span[0]) <= SPAN_TOLERANCE}
+
+
+def step_check(fine, coarse):
+    """How far the steps and delays of the first codes move with a longer integration step."""
+    one = finite_series(fine, "delays at the shorter step")
+    two = finite_series(coarse, "delays at the longer step", one.size)
+    moves = np.abs(np.diff(two) - np.diff(one))
+    worst_code = int(np.argmax(moves)) + 1
+    return {"step": float(moves.max()), "code": worst_code, "delay": float(np.mean(two - one)),
+            "codes": one.size, "met": bool(moves.max() < STEP_AGREES)}
+
+
+def draws(devices, seed):
+    return np.random.default_rng(seed).normal(0.0, SIGMA_VT, len(devices))
 
 
 # ------------------------------------------------------------------------------
 # Circuit files
 # ------------------------------------------------------------------------------
 
-def subcircuit(text, name):
-    """Statement words of one subcircuit, continuations joined and comments cut."""
+def statements(text):
+    """Word lists of a netlist, continuations joined and comments cut."""
     joined = re.sub(r"\n\+", " ", text)
-    body, inside = [], False
+    result = []
     for line in joined.splitlines():
         words = re.split(r"\s[$;]", " " + line)[0].split()
-        if not words or words[0].startswith("*"):
-            continue
+        if words and not words[0].startswith("*"):
+            result.append(words)
+    return result
+
+
+def subcircuits(text):
+    found, current = {}, None
+    for words in statements(text):
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-            body.append(words)
-        elif keyword == ".ends" and inside:
-            return body
-        elif inside:
-            body.append(words)
-    raise ValueError(f"no subcircuit {name}")
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"subcircuit {current} has no .ends")
+            current = words[1].lower()
+            found[current] = {"ports": [word.lower() for word in words[2:] if "=" not in word], "body": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            found[current]["body"].append(words)
+    if current is not None:
+        raise ValueError(f"subcircuit {current} has no .ends")
+    return found
 
 
-def line_netlist():
-    body = subcircuit((ROOT / "circuits" / "fine_line.sp").read_text(), "fine_line")
-    ports = [port.lower() for port in body[0][2:]]
-    devices = [words[0] for words in body[1:] if words[0][0] in "Nn"]
-    if sorted(ports) != sorted(LINE_PORTS) or not devices:
-        raise ValueError("fine_line: unexpected ports, or no DAC devices")
+def expected_ports():
+    return ["in", *(pin("rise", line) for line in range(LINES)), *(pin("fall", line) for line in range(LINES)),
+            "out", "vdd", "vss"]
+
+
+def line_devices(text, top="fine_line"):
+    """Ports of the line and every BSIM-CMG device under it, as instance paths with models."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise ValueError(f"no subcircuit {top}")
+    ports = cells[top]["ports"]
+    if sorted(ports) != sorted(expected_ports()):
+        missing = sorted(set(expected_ports()) - set(ports))
+        raise ValueError(f"{top} ports differ from the thermometer interface (missing {missing[:4]})")
+
+    def walk(name, prefix, seen):
+        if name not in cells:
+            raise ValueError(f"no subcircuit {name}")
+        if name in seen:
+            raise ValueError(f"subcircuit {name} holds itself")
+        devices = []
+        for words in cells[name]["body"]:
+            kind = words[0][0].lower()
+            if kind == "n":
+                if len(words) < 6:
+                    raise ValueError(f"device line too short: {' '.join(words)}")
+                devices.append(((*prefix, words[0].lower()), words[5].lower()))
+            elif kind == "x":
+                model = next(word for word in reversed(words) if "=" not in word).lower()
+                devices += walk(model, (*prefix, words[0].lower()), (*seen, name))
+        return devices
+
+    devices = walk(top, (), ())
+    if not devices:
+        raise ValueError(f"{top} holds no devices")
     return {"ports": ports, "devices": devices}
 
 
-def checksums():
-    return {name: hashlib.sha256((ROOT / "circuits" / name).read_bytes()).hexdigest()
-            for name in CIRCUITS}
+def snapshot():
+    """Copies of the circuit files, so that every run of this record simulates the same text."""
+    folder = RUNS / "circuits"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    sums = {}
+    for name in CIRCUITS:
+        source = ROOT / "circuits" / name
+        if not source.is_file():
+            raise FileNotFoundError(f"circuit file missing: {source}")
+        shutil.copyfile(source, folder / name)
+        sums[name] = hashlib.sha256((folder / name).read_bytes()).hexdigest()
+    return folder, sums
+
+
+def circuit_state(sums):
+    """Commit of the run and whether the simulated circuit files match it."""
+    def git(*arguments):
+        done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else None
+
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    changed = []
+    for name, digest in sums.items():
+        committed = subprocess.run(["git", "show", f"HEAD:circuits/{name}"], cwd=ROOT, capture_output=True)
+        if committed.returncode != 0 or hashlib.sha256(committed.stdout).hexdigest() != digest:
+            changed.append(name)
+    return {"commit": commit, "changed": changed}
 
 
 # ------------------------------------------------------------------------------
 # Deck text
 # ------------------------------------------------------------------------------
 
-def ps(value):
-    return f"{value / PS:.3f}p"
+def junction(fins):
+    return f"asej={{{fins}*sd_area}} adej={{{fins}*sd_area}} psej={{{fins}*sd_perim}} pdej={{{fins}*sd_perim}}"
 
 
-STAGE_STUB = """\
-* The stages load the bias nodes only through gate leakage at DC, under
-* 0.1 uV at tt, so the DC decks put this stub in their place and settle
-* half the devices.
-.subckt fine_stage in pbias nbias out vdd vss
-Rstub  out  vss  1g
-.ends fine_stage"""
-
-
-def header(corner, title, stages=True):
+def header(corner, title, folder, files, vdd=None):
     settings = CORNERS[corner]
-    files = [MODELS / settings["card"]]
-    files += [ROOT / "circuits" / name for name in CIRCUITS]
-    for file in files:
-        if not file.is_file():
-            raise FileNotFoundError(f"deck input missing: {file}")
-    includes = [f".include {file}" for file in files
-                if stages or file.name not in ("fine_stage.sp", "tile_buffer.sp")]
+    card = MODELS / settings["card"]
+    if not card.is_file():
+        raise FileNotFoundError(f"model file missing: {card}")
     return "\n".join([
         title,
-        *includes,
-        *([] if stages else [STAGE_STUB]),
-        f".param vdd        = {settings['vdd']:.3f}",
+        f".include {card}",
+        *(f".include {folder / name}" for name in files),
+        f".param vdd        = {settings['vdd'] if vdd is None else vdd:.4f}",
         f".param cap_scale  = {settings['scale']}",
         f".param res_scale  = {settings['scale']}",
         ".param wire_scale = 1.0",
         f".temp {settings['temp']}",
         "",
-        f"Vsupply  vdd  0  pwl(0 0 {ps(RAMP)} {{vdd}})" if stages else "Vsupply  vdd  0  {vdd}",
     ])
 
 
-def line_instance(netlist):
-    return "Xfine    " + " ".join(LINE_PORTS[port] for port in netlist["ports"]) + " fine_line"
+def line_instance(ports, line_input, output, supply):
+    nodes = {"in": line_input, "out": output, "vdd": supply, "vss": "0"}
+    return wrap("Xfine", [nodes.get(port, port) for port in ports], " fine_line")
 
 
-def code_sources(changes):
-    """Code bits as PWL sources from (time, rise, fall) changes, the first at time 0."""
-    times = [change[0] for change in changes]
-    if times[0] != 0 or any(later - earlier <= CODE_EDGE for earlier, later in zip(times, times[1:])):
-        raise ValueError("code changes must start at 0 and lie more than one bit edge apart")
-    lines = []
-    for column, side in enumerate(SIDES, start=1):
-        for bit in range(BITS):
-            level = (changes[0][column] >> bit) & 1
-            points = [("0", 0), (ps(RAMP), level)]
-            for change in changes[1:]:
-                new = (change[column] >> bit) & 1
-                if new != level:
-                    points += [(ps(change[0]), level), (ps(change[0] + CODE_EDGE), new)]
-                    level = new
-            values = [f"{moment} " + ("{vdd}" if value else "0") for moment, value in points]
-            text, row = [], f"V{side}{bit:<4} {side}{bit} 0 pwl("
-            for value in values:
-                if len(row) + len(value) > 96:
-                    text.append(row)
-                    row = "+"
-                row += (" " if row[-1] != "(" else "") + value
-            lines.append("\n".join([*text, row + ")"]))
-    return "\n".join(lines)
+def clock(frequency, duty, first, amplitude="{vdd}"):
+    period = 1 / frequency
+    return (f"Vclock   src  0  pulse(0 {amplitude} {first / PS:.3f}p {REF_EDGE / PS:g}p {REF_EDGE / PS:g}p "
+            f"{(duty * period - REF_EDGE) / PS:.3f}p {period / PS:.3f}p)")
 
 
-def transient_deck(corner, netlist, changes, stop, waves, title):
+def reference(amplitude, starts, period=PERIOD, duty=DUTY):
+    """Reference pulses of the given starts, as PWL."""
+    points = [(0.0, 0.0)]
+    for begin in starts:
+        points += [(begin, 0.0), (begin + REF_EDGE, amplitude), (begin + duty * period, amplitude),
+                   (begin + duty * period + REF_EDGE, 0.0)]
+    return "\n".join(wrap("Vclock   src  0  pwl(", [f"{moment / PS:.3f}p {level:g}" for moment, level in points], ")"))
+
+
+def alterations(devices, offsets):
+    if offsets is None:
+        return []
+    if len(offsets) != len(devices):
+        raise ValueError(f"{len(offsets)} offsets for {len(devices)} devices")
+    return [f"alter @n.xfine.{'.'.join(path)}[delvtrand]={value:.6e}"
+            for (path, _), value in zip(devices, offsets)]
+
+
+def padded(stop, step):
+    """Stop time half a step past the step grid; a stop on the grid can end in a too small step."""
+    return (math.ceil(stop / step - 1e-6) + 0.5) * step
+
+
+def line_deck(job, schedule, stop, frequency=FREQUENCY, duty=DUTY, step=MAXSTEP, offsets=None,
+              saved=("in", "tile")):
+    """The line behind an inverter on the 200 ohm reference, into the tile buffer and its load.
+
+    The line has a supply source of its own, so that its current can be read apart. Its node
+    must not be called vdd (see supply_deck).
+    """
+    netlist = job.netlist
+    names = " ".join([*(f"v({node})" for node in saved), "i(vline)"])
     return "\n".join([
-        header(corner, title),
-        f"Vclock   src  0  pulse(0 {{vdd}} {ps(START)} {ps(EDGE)} {ps(EDGE)} "
-        f"{ps(PERIOD / 2 - EDGE)} {ps(PERIOD)})",
-        f"Rsource  src  in  {SOURCE}",
-        line_instance(netlist),
+        header(job.corner, f"* fine line records: {job.name} at {job.corner}", job.circuits, LINE_FILES),
+        f"Vsupply  vdd       0  pwl(0 0 {RAMP / PS:g}p {{vdd}})",
+        f"Vline    vdd_line  0  pwl(0 0 {RAMP / PS:g}p {{vdd}})",
+        clock(frequency, duty, START),
+        f"Rsource  src  ref  {SOURCE_OHMS}",
+        f"Ndriver_p  in  ref  vdd  vdd  pmos_lvt nfin={DRIVER_FINS} {junction(DRIVER_FINS)}",
+        f"Ndriver_n  in  ref  0    0    nmos_lvt nfin={DRIVER_FINS} {junction(DRIVER_FINS)}",
+        "Cw_in    in   0  {0.15f*cap_scale*wire_scale}",
+        *line_instance(netlist["ports"], "in", "line", "vdd_line"),
         "Xbuffer  line tile vdd 0 tile_buffer",
-        f"Ctile    tile 0  {{{TILE_LOAD}*cap_scale}}",
+        "Ctile    tile 0    {40f*cap_scale}",
         "",
-        code_sources(changes),
+        schedule.sources(),
         "",
-        "* The operating point of the line with the buffer fails at ff at some codes,",
-        "* with or without a nodeset, so the run starts from zero with the supply",
-        "* and the code bits ramped together.",
         ".options method=trap",
         ".control",
         "set filetype=binary",
-        "save v(in) v(tile)",
-        f"tran {ps(MAXSTEP)} {ps(stop)} 0 {ps(MAXSTEP)} uic",
-        f"write {waves} v(in) v(tile)",
+        f"save {names}",
+        *alterations(netlist["devices"], offsets),
+        f"tran {step / PS:g}p {padded(stop, step) / PS:.3f}p 0 {step / PS:g}p uic",
+        f"write {job.waves} {names}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def static_deck(job):
+    """Operating points of the line with its input held, at three code pairs and both levels."""
+    netlist = job.netlist
+    sources = []
+    for side in SIDES:
+        for line in range(LINES):
+            high, low = ("vdd", "0") if pmos_leg(side, line) else ("0", "vdd")
+            sources.append(f"V{pin(side, line):<9} {pin(side, line):<9} 0 {{(code_{side} > {line}) ? {high} : {low}}}")
+    control = []
+    for level in (0, 1):
+        for code in STATIC_CODES:
+            control += [f"alterparam level={level}", f"alterparam code_rise={code}",
+                        f"alterparam code_fall={code}", "reset", "op", f"write {job.waves} i(vline)"]
+    return "\n".join([
+        header(job.corner, f"* fine line records: {job.name} at {job.corner}", job.circuits, LINE_FILES),
+        ".param level = 0",
+        ".param code_rise = 0",
+        ".param code_fall = 0",
+        "Vsupply  vdd       0  {vdd}",
+        "Vline    vdd_line  0  {vdd}",
+        "Vin      in   0  {level*vdd}",
+        *line_instance(netlist["ports"], "in", "line", "vdd_line"),
+        "Xbuffer  line tile vdd 0 tile_buffer",
+        "Ctile    tile 0    {40f*cap_scale}",
+        "",
+        *sources,
+        "",
+        "* Leakage at ff is near the default current tolerance.",
+        ".options abstol=1e-15 gmin=1e-15",
+        ".control",
+        "set filetype=binary",
+        "set appendwrite",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def supply_deck(job, vdd, stop):
+    """ref_select, the coarse line at code 8, the fine line at 64/64 and the tile buffer on one supply.
+
+    The select's enable latches power up either way, so one reference pulse writes them and
+    leaves the tile low before the clock starts. The reference keeps the corner's supply as its
+    swing in both runs, because it comes from outside the block. The supply node is not called
+    vdd, because ngspice puts the parameter vdd in place of a node of that name that stands
+    at the hundredth node or later of an instance line.
+    """
+    settings = CORNERS[job.corner]
+    coarse = [f"Vcoarse{unit:<3} coarse{unit:<3} 0 {'{vdd}' if unit < COARSE_CODE else '0'}"
+              for unit in range(COARSE_UNITS)]
+    return "\n".join([
+        header(job.corner, f"* fine line records: {job.name} at {job.corner}", job.circuits, PATH_FILES, vdd),
+        f"Vsupply  supply  0  pwl(0 0 {RAMP / PS:g}p {{vdd}})",
+        reference(settings["vdd"], [WAKE, *(QUIET + cycle * PERIOD for cycle in range(SUPPLY_CYCLES))]),
+        f"Rsource  src  ref  {SOURCE_OHMS}",
+        "Vpol     pol  0  0",
+        *coarse,
+        "Xselect  ref pol line_in supply 0 ref_select",
+        *wrap("Xcoarse", ["line_in", *(f"coarse{unit}" for unit in range(COARSE_UNITS)), "coarse_out", "supply",
+                          "0"], " coarse_line"),
+        *line_instance(job.netlist["ports"], "coarse_out", "line", "supply"),
+        "Xbuffer  line tile supply 0 tile_buffer",
+        "Ctile    tile 0    {40f*cap_scale}",
+        "",
+        Schedule(MIDDLE, MIDDLE).sources(),
+        "",
+        ".options method=trap",
+        ".control",
+        "set filetype=binary",
+        "save v(ref) v(tile)",
+        f"tran {MAXSTEP / PS:g}p {padded(stop, MAXSTEP) / PS:.3f}p 0 {MAXSTEP / PS:g}p uic",
+        f"write {job.waves} v(ref) v(tile)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def check_deck(job, models):
+    """One device of each model of the line, without and with one sigma of DELVTRAND."""
+    devices, sources, names = [], [], []
+    for index, model in enumerate(models):
+        rail = "0" if model.startswith("n") else "vdd"
+        devices.append(f"Ncheck{index}  drain{index} gate {rail} {rail} {model} nfin=1 {junction(1)}")
+        sources.append(f"Vcheck{index}  drain{index} 0 {{vdd/2}}")
+        names.append(f"i(vcheck{index})")
+    return "\n".join([
+        header(job.corner, f"* fine line records: {job.name} at {job.corner}", job.circuits, ("junction.inc",)),
+        "Vsupply  vdd  0  {vdd}",
+        "Vgate    gate 0  {vdd/2}",
+        *devices,
+        *sources,
+        ".control",
+        "set filetype=binary",
+        "set appendwrite",
+        "op",
+        f"write {job.waves} {' '.join(names)}",
+        *(f"alter @ncheck{index}[delvtrand]={SIGMA_VT:g}" for index in range(len(models))),
+        "op",
+        f"write {job.waves} {' '.join(names)}",
         ".endc",
         ".end",
         "",
@@ -342,577 +858,556 @@ def transient_deck(corner, netlist, changes, stop, waves, title):
 # ngspice runs
 # ------------------------------------------------------------------------------
 
-def folder_for(corner):
-    folder = RUNS / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "\n".join(["set num_threads=1", "set ng_nomodcheck", f"osdi {BSIMCMG}", ""]))
-    return folder
+class Ledger:
+    """CPU seconds of each part at each corner, ngspice and Python together."""
+
+    def __init__(self):
+        self.seconds, self.lock = {}, threading.Lock()
+
+    def add(self, corner, part, seconds):
+        with self.lock:
+            self.seconds[(corner, part)] = self.seconds.get((corner, part), 0.0) + seconds
+
+    def get(self, corner, part):
+        return self.seconds.get((corner, part))
 
 
-def environment(folder):
-    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+LEDGER = Ledger()
 
 
-def run_transient(corner, name, netlist, changes, stop):
-    folder = folder_for(corner)
-    deck, log, waves = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
-    deck.write_text(transient_deck(corner, netlist, changes, stop, waves,
-                                   f"fine_line_records {name} at {corner}"))
-    return ngspice.run(deck, log, waves, stop, folder, environment(folder))
+class Job:
+    def __init__(self, corner, part, name, circuits, netlist):
+        self.corner, self.part, self.name = corner, part, name
+        self.circuits, self.netlist = circuits, netlist
+        self.folder = RUNS / corner / name
+        self.waves = self.folder / f"{name}.raw"
 
 
-def run_batch(corner, name, text, outputs):
-    """Run a deck that writes the listed raw files; ngspice can exit 0 after a failed analysis."""
-    folder = folder_for(corner)
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
+def simulate(job, text, stop=None):
+    """Run one deck in its own folder and return its raw plots; ngspice can exit 0 after a failure."""
+    folder = job.folder
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", f"osdi {BSIMCMG}", ""]))
+    deck, log = folder / f"{job.name}.sp", folder / f"{job.name}.log"
     deck.write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
-                              stdout=out, stderr=subprocess.STDOUT)
-    bad = [line.strip() for line in log.read_text(errors="replace").splitlines()
-           if ngspice.FAILURES.search(line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:3]}; see {log}")
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if missing:
-        raise RuntimeError(f"{deck.name} wrote no {', '.join(missing)}; see {log}")
-    return [folder / output for output in outputs]
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    LEDGER.add(job.corner, job.part, usage.ru_utime + usage.ru_stime)
+
+    bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if ngspice.FAILURES.search(line)]
+    if process.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {job.corner}/{job.name} (exit {process.returncode}): {bad[:3]}")
+    if not job.waves.is_file():
+        raise RuntimeError(f"ngspice wrote no waveforms for {job.corner}/{job.name}")
+    plots = raw.read_raw_plots(job.waves)
+    if stop is not None and plots[-1].time[-1] < stop * (1 - 1e-9):
+        raise RuntimeError(f"{job.corner}/{job.name} stopped at {plots[-1].time[-1] / PS:.1f} ps "
+                           f"of {stop / PS:.1f} ps")
+    return plots
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-# ------------------------------------------------------------------------------
-# Tile edges
-# ------------------------------------------------------------------------------
-
-def codes_for(side, code):
-    return (code, MIDDLE) if side == "rise" else (MIDDLE, code)
-
-
-def launch_time(side, cycle):
-    """Nominal source crossing of the input edge that launches a tile edge of the side."""
-    offset = PERIOD / 2 if side == "rise" else 0.0
-    return START + EDGE / 2 + offset + cycle * PERIOD
-
-
-def edge_delays(data, vdd, lost_allowed=False):
-    """Launches, arrivals and delays of both tile edges; the buffer inverts."""
-    time, line_input, tile = data.time, data["in"], data["tile"]
-    if abs(np.interp(START, time, tile) - vdd) > vdd / 10:
-        raise ValueError("the tile is not high at the first reference edge")
-    edges = {}
-    for side, launch in (("rise", "fall"), ("fall", "rise")):
-        launches = measure.crossings(time, line_input, vdd / 2, launch, "line input")
-        arrivals = measure.crossings(time, tile, vdd / 2, side, "tile")
-        delays = paired_delays(launches, arrivals[arrivals > START], PERIOD)
-        lost = lost_edges(launches, delays)
-        if lost.size and not lost_allowed:
-            raise ValueError(f"tile {side} edge lost after the launch near {lost[0] / PS:.1f} ps")
-        edges[side] = {"launches": launches, "arrivals": launches[:delays.size] + delays, "delays": delays}
-    return edges
-
-
-def tile_pulse(time, tile, opposite, arrival, side):
-    """Level the tile leaves and level it reaches at an edge, and the width of the pulse it begins.
-
-    The levels are the far rails of the pulse before the edge and of the pulse after it, each
-    bounded by the tile edges of the other polarity.
-    """
-    before, after = opposite[opposite < arrival], opposite[opposite > arrival]
-    begin = before[-1] if before.size else time[0]
-    end = after[0] if after.size else time[-1]
-    at_edge = [np.interp(arrival, time, tile)]
-    left = np.concatenate([tile[(time >= begin) & (time <= arrival)], at_edge])
-    right = np.concatenate([at_edge, tile[(time >= arrival) & (time <= end)]])
-    if side == "rise":
-        return float(left.min()), float(right.max()), float(end - arrival)
-    return float(left.max()), float(right.min()), float(end - arrival)
-
-
-def collapse_of(side, code, left, reached, width, vdd):
-    """How the tile clock collapsed at a code, or None when the edge is whole."""
-    low, high = (left, reached) if side == "rise" else (reached, left)
-    if low > SWING * vdd or high < (1 - SWING) * vdd:
-        return {"side": side, "code": code, "kind": "swing", "left": left, "reached": reached}
-    if width < NARROWEST:
-        return {"side": side, "code": code, "kind": "width", "width": width}
-    return None
-
-
-def longest_delay(corner, netlist):
-    top = CODES - 1
-    stop = START + PROBE * PERIOD
-    data = run_transient(corner, "probe", netlist, [(0.0, top, top)], stop)
-    edges = edge_delays(data, CORNERS[corner]["vdd"])
-    return max(float(edges[side]["delays"][-1]) for side in SIDES)
+def timed(job, work):
+    """Python time of one analysis, booked to its part."""
+    begun = time.thread_time()
+    try:
+        return work()
+    finally:
+        LEDGER.add(job.corner, job.part, time.thread_time() - begun)
 
 
 # ------------------------------------------------------------------------------
-# Every-code delay
+# Runs
 # ------------------------------------------------------------------------------
 
-def sweep_schedule(window):
-    """Rise codes 0 to 127 with fall at 64, then the reverse, one window a code."""
-    changes, windows, cycle = [], [], WARMUP
-    for side in SIDES:
-        for code in range(CODES):
-            launch = launch_time(side, cycle)
-            changes.append((launch - SETTLE, *codes_for(side, code)))
-            windows.append({"side": side, "code": code, "launch": launch})
-            cycle += window
-        cycle += 1
-    changes[0] = (0.0, *changes[0][1:])
-    stop = changes[-1][0] + window * PERIOD
-    ends = [change[0] for change in changes[1:]] + [stop]
-    for entry, end in zip(windows, ends):
-        entry["end"] = end
-    return changes, windows, stop
+def probe(job):
+    """Codes 0/0, then 127/127: driver and line delays for the schedules, and the longest delay."""
+    hold = 6
+    schedule = Schedule(0, 0)
+    schedule.move("rise", quiet_time(hold), LINES)
+    schedule.move("fall", quiet_time(hold), LINES)
+    stop = source_edge("rise", 2 * hold + 2) - REF_EDGE / 2
+    plot = simulate(job, line_deck(job, schedule, stop, saved=("in", "line", "tile")), stop)[0]
+    vdd = CORNERS[job.corner]["vdd"]
 
-
-def sweep_delays(edges, windows, time, tile, vdd):
-    """Delay of the measured edge of each window, or the way the tile clock collapsed there."""
-    delays = {side: np.full(CODES, np.nan) for side in SIDES}
-    opposite = {"rise": measure.crossings(time, tile, vdd / 2, "fall", "tile"),
-                "fall": measure.crossings(time, tile, vdd / 2, "rise", "tile")}
-    collapsed, slack = [], math.inf
-    for entry in windows:
-        side, code = entry["side"], entry["code"]
-        found = edges[side]
-        index = nearest_edge(found["launches"], entry["launch"], PERIOD)
-        if index >= found["delays"].size or math.isnan(found["delays"][index]):
-            collapsed.append({"side": side, "code": code, "kind": "edge"})
-            continue
-
-        arrival = found["arrivals"][index]
-        failure = collapse_of(side, code, *tile_pulse(time, tile, opposite[side], arrival, side), vdd)
-        if failure:
-            collapsed.append(failure)
-            continue
-        if arrival > entry["end"]:
-            raise ValueError(f"{side} code {code}: the measured tile edge arrives after the next code change")
-        delays[side][code] = found["delays"][index]
-        slack = min(slack, entry["end"] - arrival)
-    return delays, collapsed, slack
-
-
-def every_code(corner, netlist, window):
-    changes, windows, stop = sweep_schedule(window)
-    data = run_transient(corner, "every_code", netlist, changes, stop)
-    vdd = CORNERS[corner]["vdd"]
-    delays, collapsed, slack = sweep_delays(edge_delays(data, vdd, lost_allowed=True), windows,
-                                            data.time, data["tile"], vdd)
-
-    # A tile edge paired with the wrong launch shows as a step of about a period.
-    for side in SIDES:
-        jumps = np.flatnonzero(np.abs(np.diff(delays[side])) > PERIOD / 4)
-        if jumps.size:
-            raise ValueError(f"{side} delay jumps by {np.diff(delays[side])[jumps[0]] / PS:+.1f} ps at "
-                             f"{jumps[0]}/{jumps[0] + 1}; tile edges paired with the wrong launch")
-
-    def cell(value):
-        return "" if math.isnan(value) else f"{value / PS:.4f}"
-
-    rows = [f"{code},{cell(delays['rise'][code])},{cell(delays['fall'][code])}" for code in range(CODES)]
-    (RUNS / corner / "every_code.csv").write_text("\n".join(["code,rise_ps,fall_ps", *rows, ""]))
-    figures = {side: step_figures(delays[side], [entry["code"] for entry in collapsed if entry["side"] == side])
-               for side in SIDES}
-    return {"delays": delays, "collapsed": collapsed, "slack": slack, "window": window, "figures": figures}
-
-
-# ------------------------------------------------------------------------------
-# Code steps at ten instants
-# ------------------------------------------------------------------------------
-
-def step_schedule(window):
-    """Each boundary crossed up and down at every instant, one window a change."""
-    changes, events, cycle = [(0.0, *codes_for(SIDES[0], BOUNDARIES[0]))], [], WARMUP
-    for side in SIDES:
-        for boundary in BOUNDARIES:
-            wanted = codes_for(side, boundary)
-            if changes[-1][1:] != wanted:
-                changes.append((START + cycle * PERIOD, *wanted))
-                cycle += window
-            for instant in range(INSTANTS):
-                for old, new in ((boundary, boundary + 1), (boundary + 1, boundary)):
-                    moment = START + cycle * PERIOD + instant * PERIOD / INSTANTS
-                    changes.append((moment, *codes_for(side, new)))
-                    events.append({"side": side, "boundary": boundary, "instant": instant,
-                                   "old": old, "new": new, "time": moment})
-                    cycle += window
-            cycle += 1
-    stop = START + cycle * PERIOD
-    times = [change[0] for change in changes] + [stop]
-    for event in events:
-        event["end"] = times[times.index(event["time"]) + 1]
-    return changes, events, stop
-
-
-def change_errors(edges, events, settled):
-    """Edge errors after each change, cycle by cycle, against the settled delays."""
-    results = []
-    for event in events:
-        entry = dict(event)
+    def work():
+        time_, line_input = plot.time, plot["in"]
+        tile_edges = edge_table(time_, line_input, plot["tile"], vdd)
+        line_edges = edge_table(time_, line_input, plot["line"], vdd, inverted=False)
+        # The move to 127 can meet the last edges at code 0, so those are taken a few cycles earlier.
+        early = hold - 3
+        driver = float(tile_edges["rise"]["launches"][early] - source_edge("rise", early))
+        line, longest = {}, 0.0
         for side in SIDES:
-            arrivals, launches, delays = (edges[side][key] for key in ("arrivals", "launches", "delays"))
-            chosen = np.flatnonzero((arrivals >= event["time"]) & (arrivals < event["end"]))
-            if chosen.size == 0:
-                raise ValueError(f"no tile {side} edge after the change at {event['time'] / PS:.1f} ps")
-            code = event["new"] if side == event["side"] else MIDDLE
-            entry[side] = [(float(delays[index] - settled[side][code]),
-                            float(launches[index] - event["time"])) for index in chosen]
-        results.append(entry)
-    return results
+            low = launch_delay(line_edges, side, early, source_edge(side, early) + driver)
+            high = launch_delay(line_edges, side, 2 * hold - 2, source_edge(side, 2 * hold - 2) + driver)
+            line[side] = (low, high)
+            longest = max(longest, launch_delay(tile_edges, side, 2 * hold - 2,
+                                                source_edge(side, 2 * hold - 2) + driver))
+        return Timing(driver, line, longest)
+
+    return timed(job, work)
 
 
-def change_figures(results, settled):
+def line_edges(job, plot, timing, windows):
+    vdd = CORNERS[job.corner]["vdd"]
+    table = edge_table(plot.time, plot["in"], plot["tile"], vdd)
+    delays = {side: np.full(CODES, np.nan) for side in SIDES}
+    other = {side: np.full(CODES, np.nan) for side in SIDES}
+    for window in windows:
+        side = window["side"]
+        delays[side][window["code"]] = launch_delay(table, side, window["cycle"],
+                                                    source_edge(side, window["cycle"]) + timing.driver)
+        if "other" in window:
+            edge = "fall" if side == "rise" else "rise"
+            other[side][window["code"]] = launch_delay(table, edge, window["other"],
+                                                       source_edge(edge, window["other"]) + timing.driver)
+        if "before" in window:
+            for edge, cycle in ((side, window["cycle"]), ("fall" if side == "rise" else "rise", window["other"])):
+                launches = table[edge]["launches"]
+                if launches[cycle] + table[edge]["delays"][cycle] > window["before"]:
+                    raise ValueError(f"the last {edge} edge of the {side} sweep meets the move after it")
+    return table, delays, other
+
+
+def sweep(job, timing):
+    schedule, windows, power, stop = sweep_schedule(timing)
+    plot = simulate(job, line_deck(job, schedule, stop), stop)[0]
+
+    def work():
+        _, delays, other = line_edges(job, plot, timing, windows)
+        vdd = CORNERS[job.corner]["vdd"]
+        current = -average(plot.time, plot["i(vline)"], *power)
+        return {"delays": delays, "other": other, "power": current * vdd, "current": current}
+
+    return timed(job, work)
+
+
+def check_sweep(job, timing):
+    """The first rise codes of the delay-law run at the longer integration step."""
+    schedule, windows, _, _ = sweep_schedule(timing)
+    windows = [dict(window) for window in windows[:CHECK_CODES]]
+    windows[-1].pop("before", None)
+    stop = source_edge("rise", windows[-1]["other"] + 1) + timing.longest + MARGIN
+    plot = simulate(job, line_deck(job, schedule, stop, step=LONG_STEP), stop)[0]
+    return timed(job, lambda: line_edges(job, plot, timing, windows)[1]["rise"][:CHECK_CODES])
+
+
+def mismatch_run(job, timing, offsets):
+    schedule, windows, stop = mismatch_schedule(timing)
+    plot = simulate(job, line_deck(job, schedule, stop, offsets=offsets), stop)[0]
+    return timed(job, lambda: line_edges(job, plot, timing, windows)[1])
+
+
+def changes(job, timing):
+    schedule, events, stop = change_schedule(timing)
+    plot = simulate(job, line_deck(job, schedule, stop), stop)[0]
+
+    def work():
+        vdd = CORNERS[job.corner]["vdd"]
+        return {"table": edge_table(plot.time, plot["in"], plot["tile"], vdd), "events": events}
+
+    return timed(job, work)
+
+
+def extremes(job, timing, frequency, duty):
+    period = 1 / frequency
+    schedule, windows, stop = extreme_schedule(timing, period)
+    plot = simulate(job, line_deck(job, schedule, stop, frequency, duty), stop)[0]
+
+    def work():
+        vdd = CORNERS[job.corner]["vdd"]
+        results = []
+        for window in windows:
+            swings = phase_swings(plot.time, plot["tile"], vdd, window["begin"], window["end"])
+            duty_ = math.nan
+            if swings["phases"]:
+                duty_ = tile_duty(plot.time, plot["tile"], vdd, window["begin"], window["end"])
+            results.append({"frequency": frequency, "duty": duty, "rise": window["rise"], "fall": window["fall"],
+                            **swings, "tile_duty": duty_,
+                            "met": swings["phases"] > 0 and min(swings["high"], swings["low"]) >= FULL_SWING})
+        return results
+
+    return timed(job, work)
+
+
+def static(job):
+    plots = simulate(job, static_deck(job))
+
+    def work():
+        expected = 2 * len(STATIC_CODES)
+        if len(plots) != expected:
+            raise ValueError(f"{len(plots)} operating points, expected {expected}")
+        currents = [-float(plot["i(vline)"][0]) for plot in plots]
+        return {(level, code): currents[level * len(STATIC_CODES) + index]
+                for level in (0, 1) for index, code in enumerate(STATIC_CODES)}
+
+    return timed(job, work)
+
+
+def supply_run(job, vdd):
+    stop = QUIET + SUPPLY_CYCLES * PERIOD
+    plot = simulate(job, supply_deck(job, vdd, stop), stop)[0]
+
+    def work():
+        nominal = CORNERS[job.corner]["vdd"]
+        if np.interp(QUIET, plot.time, plot["tile"]) > vdd / 2:
+            raise ValueError("the tile is not low before the first reference edge")
+        result = {}
+        for side in SIDES:
+            launches = measure.crossings(plot.time, plot["ref"], nominal / 2, side, "reference")
+            arrivals = measure.crossings(plot.time, plot["tile"], vdd / 2, side, "tile")
+            launches, arrivals = launches[launches > QUIET], arrivals[arrivals > QUIET]
+            delays = paired_delays(launches, arrivals, PERIOD)
+            result[side] = steady_delay(delays[np.isfinite(delays)], f"{side} path delay")
+        return result
+
+    return timed(job, work)
+
+
+def delvtrand_check(job, models):
+    plots = simulate(job, check_deck(job, models))
+
+    def work():
+        if len(plots) != 2:
+            raise ValueError(f"{len(plots)} operating points in the DELVTRAND check, expected 2")
+        gains = {}
+        for index, model in enumerate(models):
+            before, after = (abs(float(plot[f"i(vcheck{index})"][0])) for plot in plots)
+            gains[model] = after / before - 1
+        weak = [model for model, gain in gains.items() if abs(gain) < CHECK_GAIN]
+        if weak:
+            raise ValueError(f"{SIGMA_VT * 1e3:g} mV of DELVTRAND moves {', '.join(weak)} "
+                             f"by under {percent(CHECK_GAIN, 0)}")
+        return gains
+
+    return timed(job, work)
+
+
+# ------------------------------------------------------------------------------
+# Parts
+# ------------------------------------------------------------------------------
+
+PARTS = {"codes":    "1 every code and the duty-capture pairs",
+         "power":    "2 static current and switching power",
+         "supply":   "3 supply sensitivity",
+         "changes":  "4 code changes",
+         "mismatch": "5 mismatch",
+         "check":    "integration step check"}
+
+
+def code_figures(corner, result):
     figures = {}
     for side in SIDES:
-        first, later, residue, other = [], [], [], []
-        for entry in results:
-            if entry["side"] != side:
-                other += [(error, entry) for error, _ in entry[side]]
-                continue
-            cycles = entry[side]
-            step = abs(settled[side][entry["boundary"] + 1] - settled[side][entry["boundary"]])
-            first.append((cycles[0][0], entry))
-            later += [(error, entry, number, step)
-                      for number, (error, _) in enumerate(cycles[1:], start=2)]
-            residue += [(error, entry) for error, launch in cycles if launch >= SETTLE]
-        if not later or not residue:
-            raise ValueError(f"{side}: the windows leave no second cycle or no settled edge")
-        figures[side] = {"first": worst(first), "later": worst(later),
-                         "later_met": all(abs(error) <= step for error, _, _, step in later),
-                         "residue": worst(residue), "other": worst(other)}
+        figures[side] = step_figures(result["delays"][side], STEP_LIMIT[corner])
+    figures["insertion"] = {"rise": float(result["delays"]["rise"][MIDDLE]),
+                            "fall": float(result["delays"]["fall"][MIDDLE])}
     return figures
 
 
-def code_steps(corner, netlist, window, settled):
-    needed = sorted({MIDDLE, *(code for boundary in BOUNDARIES for code in (boundary, boundary + 1))})
-    for side in SIDES:
-        missing = [code for code in needed if math.isnan(settled[side][code])]
-        if missing:
-            raise ValueError(f"no settled {side} delay at collapsed codes {code_ranges(missing)}")
-    changes, events, stop = step_schedule(window)
-    data = run_transient(corner, "code_steps", netlist, changes, stop)
-    results = change_errors(edge_delays(data, CORNERS[corner]["vdd"]), events, settled)
-    return {"events": len(events), "figures": change_figures(results, settled)}
+def nominal_steps(delays):
+    return {side: float((delays[side][-1] - delays[side][0]) / LINES) for side in SIDES}
 
 
-# ------------------------------------------------------------------------------
-# DAC DC mismatch
-# ------------------------------------------------------------------------------
+def run_all(corners, pool):
+    """Every run of the record, at most WORKERS at a time, and the figures of each part."""
+    circuits, sums = snapshot()
+    text = "\n".join((circuits / name).read_text() for name in ("fine_stage.sp", "fine_line.sp"))
+    results = {corner: {"failures": {}, "figures": {}} for corner in corners}
+    try:
+        netlist = line_devices(text)
+    except ValueError as error:
+        for corner in corners:
+            results[corner]["failures"] = {part: f"not run: {error}" for part in PARTS}
+        return results, sums, None
 
-PROBES = {"nrise": ("nmos_lvt", "0"), "prise": ("pmos_lvt", "vdd"),
-          "nfall": ("nmos_lvt", "0"), "pfall": ("pmos_lvt", "vdd")}
+    def job(corner, part, name):
+        return Job(corner, part, name, circuits, netlist)
 
+    def fail(corner, part, error):
+        results[corner]["failures"].setdefault(part, f"{type(error).__name__}: {error}")
+        print(f"{corner}: {PARTS[part]} failed: {error}", flush=True)
 
-def mismatch_codes():
-    return sorted({code for boundary in BIT_STEPS for code in (boundary, boundary + 1)})
-
-
-def draws(devices, seed):
-    return np.random.default_rng(seed).normal(0.0, SIGMA_VT, len(devices))
-
-
-def junction(fins):
-    return (f"asej={{{fins}*sd_area}} adej={{{fins}*sd_area}} "
-            f"psej={{{fins}*sd_perim}} pdej={{{fins}*sd_perim}}")
-
-
-def dwell_changes(codes):
-    return [(index * DWELL, code, code) for index, code in enumerate(codes)]
-
-
-def check_deck(corner):
-    """One nominal device of each type, without and with one sigma of DELVTRAND."""
-    devices = [("n", "nmos_lvt", "0"), ("p", "pmos_lvt", "vdd")]
-    control = ["set filetype=binary", "op", "write check.raw i(vcheck_n) i(vcheck_p)", "set appendwrite",
-               *[f"alter @ncheck_{kind}[delvtrand]={SIGMA_VT:g}" for kind, _, _ in devices],
-               "op", "write check.raw i(vcheck_n) i(vcheck_p)"]
-    return "\n".join([
-        header(corner, f"fine_line_records DELVTRAND check at {corner}", stages=False),
-        "Vgate    gate 0  {vdd/2}",
-        *[f"Ncheck_{kind}  drain_{kind} gate {rail} {rail} {model} nfin={PROBE_FINS} {junction(PROBE_FINS)}"
-          for kind, model, rail in devices],
-        *[f"Vcheck_{kind}  drain_{kind} 0 {{vdd/2}}" for kind, _, _ in devices],
-        ".control", *control, ".endc", ".end", ""])
-
-
-def mismatch_deck(corner, netlist, codes, seeds, waves):
-    """Bias nodes and stage probe currents at the end of each code's dwell, once a seed."""
-    changes = dwell_changes(codes)
-    stop = len(codes) * DWELL
-    saved = " ".join([*(f"v(xfine.bias_{name})" for name in PROBES),
-                      *(f"i(vprobe_{name})" for name in PROBES)])
-    control = ["set filetype=binary", "set appendwrite", f"save {saved}"]
-    for seed in seeds:
-        if seed is not None:
-            control += [f"alter @n.xfine.{device.lower()}[delvtrand]={value:.6g}"
-                        for device, value in zip(netlist["devices"], draws(netlist["devices"], seed))]
-        control += [f"tran {ps(CODE_EDGE)} {ps(stop)} 0 {ps(DC_MAXSTEP)} uic", f"write {waves} {saved}"]
-    return "\n".join([
-        header(corner, f"fine_line_records mismatch at {corner}", stages=False),
-        "Vin      in   0  0",
-        line_instance(netlist),
-        "",
-        code_sources(changes),
-        "",
-        "* stage current probes",
-        *[f"Nprobe_{name}  probe_{name} xfine.bias_{name} {rail} {rail} {model} nfin={PROBE_FINS} "
-          f"{junction(PROBE_FINS)}" for name, (model, rail) in PROBES.items()],
-        *[f"Vprobe_{name}  probe_{name} 0 {{vdd/2}}" for name in PROBES],
-        "",
-        "* ngspice's operating point of the DAC fails at ff at some codes and seeds, so",
-        "* each code settles in a transient instead. Gear keeps the long steps of a",
-        "* settled DAC from ringing as the trapezoidal rule does.",
-        ".options method=gear",
-        ".control", *control, ".endc", ".end", ""])
-
-
-def dwell_ends(plot, codes, names):
-    """Values at the end of each dwell, checked to have settled over its last quarter."""
-    time = plot.time
-    if time[-1] < len(codes) * DWELL * (1 - 1e-9):
-        raise ValueError(f"settling run stopped at {time[-1]:.4g} s")
-    ends = np.arange(1, len(codes) + 1) * DWELL - CODE_EDGE
-    table = np.column_stack([np.interp(ends, time, plot[name]) for name in names])
-    before = np.column_stack([np.interp(ends - DWELL / 4, time, plot[name]) for name in names])
-    drift = np.abs(table - before) / np.maximum(np.abs(table), 1e-30)
-    if np.max(drift) > SETTLED:
-        row, column = np.unravel_index(np.argmax(drift), drift.shape)
-        raise ValueError(f"{names[column]} still moves by {drift[row, column]:.1e} at code {codes[row]}")
-    return table
-
-
-def operating_points(path, names, count):
-    plots = raw.read_raw_plots(path)
-    if len(plots) != count:
-        raise ValueError(f"{path.name}: {len(plots)} operating points, expected {count}")
-    return np.array([[float(plot[name][0]) for name in names] for plot in plots])
-
-
-def reciprocal_sum(table, side):
-    """Sum of the reciprocal pull-down and pull-up stage currents of one code."""
-    return 1.0 / np.abs(table[f"n{side}"]) + 1.0 / np.abs(table[f"p{side}"])
-
-
-def delay_fit(delays, sums):
-    """Delay as offset plus scale times the summed reciprocal stage currents."""
-    delays, sums = _series(delays, "delays"), _series(sums, "sums", len(delays))
-    matrix = np.column_stack([np.ones_like(sums), sums])
-    solution, *_ = np.linalg.lstsq(matrix, delays, rcond=None)
-    if solution[1] <= 0:
-        raise ValueError("delay does not grow with the reciprocal stage current")
-    rms = float(np.sqrt(np.mean((matrix @ solution - delays) ** 2)))
-    return float(solution[0]), float(solution[1]), rms
-
-
-def probe_currents(corner, netlist, name, codes, seeds):
-    folder = folder_for(corner)
-    waves = folder / f"{name}.raw"
-    run_batch(corner, name, mismatch_deck(corner, netlist, codes, seeds, waves.name), [waves.name])
-    plots = raw.read_raw_plots(waves)
-    if len(plots) != len(seeds):
-        raise ValueError(f"{waves.name}: {len(plots)} settling runs, expected {len(seeds)}")
-    names = [f"i(vprobe_{probe})" for probe in PROBES]
-    tables = np.array([dwell_ends(plot, codes, names) for plot in plots])
-    return {probe: tables[:, :, column] for column, probe in enumerate(PROBES)}
-
-
-def dac_mismatch(corner, netlist, delays):
-    check = operating_points(run_batch(corner, "check", check_deck(corner), ["check.raw"])[0],
-                             ["i(vcheck_n)", "i(vcheck_p)"], 2)
-    gains = np.abs(check[1]) / np.abs(check[0]) - 1
-    if np.any(np.abs(gains) < CHECK_GAIN):
-        raise ValueError(f"DELVTRAND of {SIGMA_VT * 1e3:g} mV moves the probe currents by only "
-                         f"{gains[0]:+.2%} and {gains[1]:+.2%}")
-
-    codes = mismatch_codes()
-    nominal = {probe: values[0] for probe, values in
-               probe_currents(corner, netlist, "mismatch_nominal", list(range(CODES)), [None]).items()}
-    seeds = probe_currents(corner, netlist, "mismatch_seeds", codes, list(SEEDS))
-    moved = max(float(np.max(np.abs(seeds[probe] / nominal[probe][codes] - 1))) for probe in PROBES)
-    if moved < 1e-4:
-        raise ValueError("the seeds leave the stage currents where they are without mismatch")
-
-    figures = {"gains": [float(gain) for gain in gains]}
-    for side in SIDES:
-        nominal_sums = reciprocal_sum(nominal, side)
-        fitted = np.isfinite(delays[side])
-        offset, scale, rms = delay_fit(delays[side][fitted], nominal_sums[fitted])
-        sums = reciprocal_sum(seeds, side)
-        rows = []
-        for boundary in BIT_STEPS:
-            steps = scale * (sums[:, codes.index(boundary + 1)] - sums[:, codes.index(boundary)])
-            rows.append({"boundary": boundary,
-                         "nominal": float(scale * (nominal_sums[boundary + 1] - nominal_sums[boundary])),
-                         "transient": float(delays[side][boundary + 1] - delays[side][boundary]),
-                         "smallest": float(steps.min()), "smallest_seed": SEEDS[int(steps.argmin())],
-                         "largest": float(steps.max()), "negative": int(np.sum(steps < 0))})
-        figures[side] = {"scale": scale, "offset": offset, "rms": rms, "rows": rows,
-                         "fitted": [int(code) for code in np.flatnonzero(fitted)],
-                         "worst": min(rows, key=lambda row: row["smallest"])}
-    return figures
-
-
-# ------------------------------------------------------------------------------
-# One corner
-# ------------------------------------------------------------------------------
-
-PARTS = {"probe":      "longest-delay probe",
-         "every_code": "every-code delay",
-         "code_steps": "code steps",
-         "mismatch":   "DAC mismatch"}
-
-
-def record_corner(corner):
-    """Run the parts in order and keep what each measured; a part that fails stops those after it."""
-    result = {"corner": corner, "cpu": {}, "failures": {}, "devices": None,
-              "longest": None, "sweep": None, "steps": None, "mismatch": None}
-
-    def attempt(part, work):
-        blocked = [PARTS[earlier] for earlier in result["failures"] if earlier in ("probe", "every_code")]
-        if blocked:
-            result["failures"][part] = f"not run, because the {blocked[0]} did not complete"
-            return None
-        begun = cpu_seconds()
+    # Probes
+    timings = {}
+    for corner, future in [(corner, pool.submit(probe, job(corner, "codes", "probe"))) for corner in corners]:
         try:
-            return work()
+            timings[corner] = future.result()
+            print(f"{corner}: probe done, longest tile delay {timings[corner].longest / PS:.1f} ps", flush=True)
         except Exception as error:  # every failure goes into the record
-            result["failures"][part] = f"{type(error).__name__}: {error}"
-            print(f"{corner}: {PARTS[part]} failed: {error}", flush=True)
-            return None
-        finally:
-            result["cpu"][part] = cpu_seconds() - begun
+            for part in PARTS:
+                fail(corner, part, error)
+    live = [corner for corner in corners if corner in timings]
 
-    def probe():
-        netlist = line_netlist()
-        result["devices"] = len(netlist["devices"])
-        return netlist, longest_delay(corner, netlist)
+    # Every other run
+    futures = {}
 
-    netlist, result["longest"] = attempt("probe", probe) or (None, None)
-    window = None
-    if result["longest"] is not None:
-        window = math.ceil((result["longest"] + SETTLE + MARGIN) / PERIOD)
-        print(f"{corner}: longest delay {result['longest'] / PS:.1f} ps, {window} cycles a window", flush=True)
+    def submit(key, function, *arguments):
+        futures[key] = pool.submit(function, *arguments)
 
-    result["sweep"] = attempt("every_code", lambda: every_code(corner, netlist, window))
-    if result["sweep"]:
-        print(f"{corner}: every-code delay done, {len(result['sweep']['collapsed'])} codes collapsed",
-              flush=True)
-    result["steps"] = attempt("code_steps",
-                              lambda: code_steps(corner, netlist, window, result["sweep"]["delays"]))
-    result["mismatch"] = attempt("mismatch",
-                                 lambda: dac_mismatch(corner, netlist, result["sweep"]["delays"]))
-    print(f"{corner}: done in {sum(result['cpu'].values()):.0f} s of CPU", flush=True)
-    return result
+    for corner in live:
+        submit((corner, "codes", "sweep"), sweep, job(corner, "codes", "sweep"), timings[corner])
+    for corner in live:
+        if corner in CHANGE_CORNERS:
+            submit((corner, "changes", "run"), changes, job(corner, "changes", "changes"), timings[corner])
+    if MISMATCH_CORNER in live:
+        corner = MISMATCH_CORNER
+        for seed in (None, *SEEDS):
+            name = "nominal" if seed is None else f"seed{seed}"
+            offsets = None if seed is None else draws(netlist["devices"], seed)
+            submit((corner, "mismatch", name), mismatch_run, job(corner, "mismatch", name), timings[corner], offsets)
+        submit((corner, "check", "sweep"), check_sweep, job(corner, "check", "long_step"), timings[corner])
+    for corner in live:
+        if corner == EXTREME_CORNER:
+            for frequency, duty in EXTREME_CLOCKS:
+                name = f"pairs_{frequency / 1e9:.1f}g_{duty * 100:.0f}"
+                submit((corner, "codes", name), extremes, job(corner, "codes", name), timings[corner], frequency, duty)
+        submit((corner, "power", "static"), static, job(corner, "power", "static"))
+        settings = CORNERS[corner]
+        for name, vdd in (("supply_low", settings["vdd"]), ("supply_high", settings["vdd"] + SUPPLY_STEP)):
+            submit((corner, "supply", name), supply_run, job(corner, "supply", name), vdd)
+        if corner == MISMATCH_CORNER:
+            models = sorted({model for _, model in netlist["devices"]})
+            submit((corner, "mismatch", "check"), delvtrand_check, job(corner, "mismatch", "delvtrand"), models)
+
+    outcomes = {}
+
+    def outcome(key):
+        if key not in outcomes:
+            try:
+                outcomes[key] = futures[key].result()
+            except Exception as error:  # every failure goes into the record
+                fail(key[0], key[1], error)
+                outcomes[key] = None
+        return outcomes[key]
+
+    # Figures
+    for corner in live:
+        figures = results[corner]["figures"]
+        settled = outcome((corner, "codes", "sweep"))
+        if settled:
+            try:
+                figures["codes"] = code_figures(corner, settled)
+                figures["delays"] = settled["delays"]
+                figures["other"] = settled["other"]
+                figures["switching"] = {"power": settled["power"], "current": settled["current"]}
+            except ValueError as error:
+                fail(corner, "codes", error)
+        if corner == EXTREME_CORNER:
+            pairs = [outcome((corner, "codes", f"pairs_{frequency / 1e9:.1f}g_{duty * 100:.0f}"))
+                     for frequency, duty in EXTREME_CLOCKS]
+            if all(pairs):
+                figures["pairs"] = [entry for pair in pairs for entry in pair]
+        currents = outcome((corner, "power", "static"))
+        if currents:
+            figures["static"] = currents
+        supplies = [outcome((corner, "supply", name)) for name in ("supply_low", "supply_high")]
+        if all(supplies):
+            low, high = supplies
+            figures["supply"] = {"low": low, "high": high,
+                                 "per_mv": {side: (low[side] - high[side]) / (SUPPLY_STEP * 1e3) for side in SIDES}}
+        if corner in CHANGE_CORNERS:
+            run = outcome((corner, "changes", "run"))
+            if run and not settled:
+                fail(corner, "changes", ValueError("no settled places, because the delay-law run did not complete"))
+            if run and settled:
+                try:
+                    settled_both = {side: {side: settled["delays"][side],
+                                           ("fall" if side == "rise" else "rise"): settled["other"][side]}
+                                    for side in SIDES}
+                    figures["changes"] = change_figures(run["table"], run["events"], settled_both,
+                                                        nominal_steps(settled["delays"]))
+                except ValueError as error:
+                    fail(corner, "changes", error)
+        print_part(corner, results[corner], "codes")
+        print_part(corner, results[corner], "power")
+        print_part(corner, results[corner], "supply")
+        if corner in CHANGE_CORNERS:
+            print_part(corner, results[corner], "changes")
+
+    if MISMATCH_CORNER in live:
+        corner = MISMATCH_CORNER
+        figures = results[corner]["figures"]
+        gains = outcome((corner, "mismatch", "check"))
+        nominal = outcome((corner, "mismatch", "nominal"))
+        seeds = {seed: outcome((corner, "mismatch", f"seed{seed}")) for seed in SEEDS}
+        if gains and nominal and all(value is not None for value in seeds.values()):
+            try:
+                found = mismatch_figures(nominal, seeds)
+                moved = max(float(np.max(np.abs(seeds[seed][side] - nominal[side])))
+                            for seed in SEEDS for side in SIDES)
+                if moved < 0.01 * PS:
+                    raise ValueError("the seeds leave every delay where it is without mismatch")
+                found.update({"gains": gains, "nominal": nominal_steps(nominal), "moved": moved})
+                figures["mismatch"] = found
+                write_worst_seed(found["worst_seed"], netlist, sums, found)
+            except ValueError as error:
+                fail(corner, "mismatch", error)
+        fine, coarse = outcome((corner, "codes", "sweep")), outcome((corner, "check", "sweep"))
+        if fine is not None and coarse is not None:
+            try:
+                figures["check"] = step_check(fine["delays"]["rise"][:CHECK_CODES], coarse)
+            except ValueError as error:
+                fail(corner, "check", error)
+        print_part(corner, results[corner], "check")
+        print_part(corner, results[corner], "mismatch")
+    return results, sums, netlist
 
 
-def shortfalls(result):
-    """Plain sentences on what did not complete at a corner."""
-    corner, lines = result["corner"], []
-    if result["sweep"]:
-        for side in SIDES:
-            codes = [entry["code"] for entry in result["sweep"]["collapsed"] if entry["side"] == side]
-            if codes:
-                lines.append(f"At {corner} the tile clock collapsed at {len(codes)} {side} "
-                             f"code{'s' if len(codes) > 1 else ''} ({code_ranges(codes)}).")
-    for part, message in result["failures"].items():
-        lines.append(f"At {corner} the {PARTS[part]} did not complete ({message}).")
-    return lines
+def write_worst_seed(seed, netlist, sums, found):
+    offsets = draws(netlist["devices"], seed)
+    WORST_SEED.parent.mkdir(parents=True, exist_ok=True)
+    WORST_SEED.write_text(json.dumps({
+        "generator": f"{SCRIPT} via `{COMMAND}`",
+        "seed": seed,
+        "sigma_v": SIGMA_VT,
+        "draw": "numpy.random.default_rng(seed).normal(0, sigma_v, count), in the order of devices",
+        "instance": "fine_line",
+        "apply": "alter @n.<path of the fine_line instance>.<device>[delvtrand]=<delvtrand_v>",
+        "limit_use": found["use"],
+        "circuits_sha256": {name: sums[name] for name in ("fine_stage.sp", "fine_line.sp")},
+        "devices": [{"device": ".".join(path), "model": model, "delvtrand_v": float(value)}
+                    for (path, model), value in zip(netlist["devices"], offsets)],
+    }, indent=1) + "\n")
 
 
 # ------------------------------------------------------------------------------
-# Report
+# Limits and printout
 # ------------------------------------------------------------------------------
 
-NOT_RUN = "not run"
+def ps(value, digits=2):
+    return f"{value / PS:.{digits}f}"
+
+
+def held(entry):
+    return "none, the tile stays " + ("high" if entry["high"] > entry["low"] else "low")
+
+
+def ratio_text(ratio):
+    return "none, a step is not positive" if math.isinf(ratio) else f"{ratio:.2f}"
 
 
 def step_text(step):
     code, value = step
-    return f"{value / PS:.2f} ps at {code - 1}/{code}"
-
-
-def negative_text(negative):
-    if not negative:
-        return "none"
-    return ", ".join(f"{code - 1}/{code} {value / PS:+.3f} ps" for code, value in negative)
-
-
-def change_text(entry):
-    error, event = entry[0], entry[1]
-    where = f"{event['old']} to {event['new']} at {event['instant'] * PERIOD / INSTANTS / PS:.0f} ps"
-    if len(entry) > 2:
-        where = f"cycle {entry[2]}, {where}"
-    return f"{error / PS:+.2f} ps ({where})"
-
-
-def collapse_text(entry):
-    if entry["kind"] == "edge":
-        return "no tile edge"
-    if entry["kind"] == "swing":
-        return f"edge from {entry['left']:.3f} V reaches only {entry['reached']:.3f} V"
-    pulse = "high" if entry["side"] == "rise" else "low"
-    return f"{pulse} pulse of {entry['width'] / PS:.1f} ps"
-
-
-def delay_text(delays, code):
-    return "collapsed" if math.isnan(delays[code]) else f"{delays[code] / PS:.2f}"
+    return f"{ps(value)} ps at {code - 1}/{code}"
 
 
 def met(flag):
     return "met" if flag else "missed"
 
 
-def report(result):
-    corner, sweep, steps, mismatch = (result[key] for key in ("corner", "sweep", "steps", "mismatch"))
+def percent(value, digits, sign=False):
+    return f"{value * 100:{'+' if sign else ''}.{digits}f} %"
+
+
+def current_text(value):
+    return f"under {STATIC_FLOOR * 1e9:g}" if abs(value) < STATIC_FLOOR else f"{value * 1e9:.2f}"
+
+
+def limits(corner, result):
+    """Every limit of a corner as (name, value, met); a part that did not run counts as missed."""
+    figures, failures, rows = result["figures"], result["failures"], []
+    codes = figures.get("codes")
+    for side in SIDES:
+        if codes:
+            entry = codes[side]
+            rows += [(f"Largest {side} step, at most {ps(STEP_LIMIT[corner], 1)} ps", step_text(entry["largest"]),
+                      entry["largest_met"]),
+                     (f"Largest over smallest {side} step, at most {STEP_RATIO:g}", ratio_text(entry["ratio"]),
+                      entry["ratio_met"]),
+                     (f"Negative {side} steps, none", str(len(entry["negative"])), entry["negative_met"])]
+        else:
+            rows.append((f"{side} step limits", "not measured", False))
+    if corner == EXTREME_CORNER:
+        pairs = figures.get("pairs")
+        if pairs:
+            low = min(pairs, key=lambda entry: min(entry["high"], entry["low"]))
+            rows.append((f"Full swing at the duty-capture pairs, at least {percent(FULL_SWING, 0)} of the supply",
+                         percent(min(low["high"], low["low"]), 1), all(entry["met"] for entry in pairs)))
+        else:
+            rows.append(("Full swing at the duty-capture pairs", "not measured", False))
+    if corner in CHANGE_CORNERS:
+        found = figures.get("changes")
+        rows.append((f"Edge outside its settled places after a code change, at most {BAND_STEPS:g} step",
+                     f"{found['worst'][0]:+.2f} steps" if found else "not measured", bool(found and found["met"])))
+    if corner == MISMATCH_CORNER:
+        found = figures.get("mismatch")
+        low, high = MISMATCH_STEPS
+        rows += [(f"Mismatch step, {low:+g} to {high:+g} nominal steps",
+                  f"{found['lowest'][0]:+.2f} to {found['highest'][0]:+.2f}" if found else "not measured",
+                  bool(found and found["steps_met"])),
+                 (f"Mismatch span against nominal, within {percent(SPAN_TOLERANCE, 0)}",
+                  percent(found["span"][0], 1, sign=True) if found else "not measured",
+                  bool(found and found["span_met"]))]
+    for part, message in failures.items():
+        rows.append((f"Part {PARTS[part]} ran", message, False))
+    return rows
+
+
+def print_part(corner, result, part):
+    figures, seconds = result["figures"], LEDGER.get(corner, part)
     lines = []
-    if sweep:
-        lines.append(f"{corner}: every-code delay (schematic), {sweep['window']} cycles a code, "
-                     f"least slack {sweep['slack'] / PS:.1f} ps")
+    if part in result["failures"]:
+        lines.append(f"failed: {result['failures'][part]}")
+    if part == "codes" and "codes" in figures:
+        codes = figures["codes"]
         for side in SIDES:
-            figures, delays = sweep["figures"][side], sweep["delays"][side]
-            lines += [f"  {side}: over codes {code_ranges(figures['codes'])}, "
-                      f"{delays[figures['codes'][0]] / PS:.2f} to {delays[figures['codes'][-1]] / PS:.2f} ps, "
-                      f"largest step {step_text(figures['largest'])}, smallest {step_text(figures['smallest'])}, "
-                      f"ratio {figures['ratio']:.2f}, target {met(figures['met'])}",
-                      f"        negative steps: {negative_text(figures['negative'])}",
-                      f"        collapsed: {code_ranges(figures['collapsed'])}"]
-        for entry in sweep["collapsed"]:
-            lines.append(f"  collapsed {entry['side']} code {entry['code']}: {collapse_text(entry)}")
-    if steps:
-        lines.append(f"{corner}: code steps at {INSTANTS} instants (schematic), {steps['events']} changes")
-        for side in SIDES:
-            figures = steps["figures"][side]
-            lines += [f"  {side}: first cycle {change_text(figures['first'])}",
-                      f"        from the second cycle on {change_text(figures['later'])}, "
-                      f"target {met(figures['later_met'])}",
-                      f"        launched {SETTLE / PS:.0f} ps or more after a change "
-                      f"{change_text(figures['residue'])}",
-                      f"        moved by the other code's changes {change_text(figures['other'])}"]
-    if mismatch:
-        gains = mismatch["gains"]
-        lines.append(f"{corner}: DAC DC mismatch (schematic, converted to delay), {len(SEEDS)} seeds of "
-                     f"{SIGMA_VT * 1e3:g} mV, DELVTRAND check {gains[0]:+.1%} n and {gains[1]:+.1%} p")
-        for side in SIDES:
-            figures = mismatch[side]
-            worst_row = figures["worst"]
-            lines.append(f"  {side}: worst step {worst_row['smallest'] / PS:+.2f} ps at {worst_row['boundary']}/"
-                         f"{worst_row['boundary'] + 1} (seed {worst_row['smallest_seed']}), "
-                         f"{sum(row['negative'] for row in figures['rows'])} negative, "
-                         f"fit rms {figures['rms'] / PS:.2f} ps over codes {code_ranges(figures['fitted'])}")
-    lines += [f"{corner}: {line}" for line in shortfalls(result)]
-    cpu = result["cpu"]
-    lines.append(f"{corner}: CPU " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items())
-                 + f", total {sum(cpu.values()):.0f} s")
-    return "\n".join(lines)
+            entry = codes[side]
+            lines.append(f"{side}: span {ps(entry['span'])} ps, mean step {ps(entry['mean'], 3)} ps, largest "
+                         f"{step_text(entry['largest'])}, smallest {step_text(entry['smallest'])}, ratio "
+                         f"{entry['ratio']:.2f}, negative steps {len(entry['negative'])}")
+        lines.append(f"insertion delay at 64/64, line input to tile: rise {ps(codes['insertion']['rise'])} ps, "
+                     f"fall {ps(codes['insertion']['fall'])} ps")
+        for entry in figures.get("pairs", []):
+            lines.append(f"rise {entry['rise']} / fall {entry['fall']} at {entry['frequency'] / 1e9:.1f} GHz, "
+                         f"{percent(entry['duty'], 0)} input: high phases reach {percent(entry['high'], 1)}, "
+                         f"low phases {percent(entry['low'], 1)}, tile duty {percent(entry['tile_duty'], 1)}, "
+                         f"full swing {met(entry['met'])}")
+    if part == "power":
+        if "static" in figures:
+            lines.append("static current (nA), input low / high: " + ", ".join(
+                f"{code}/{code} {current_text(figures['static'][(0, code)])} / "
+                f"{current_text(figures['static'][(1, code)])}" for code in STATIC_CODES))
+        if "switching" in figures:
+            lines.append(f"5.0 GHz at 64/64: {figures['switching']['current'] * 1e6:.2f} uA, "
+                         f"{figures['switching']['power'] * 1e6:.2f} uW")
+    if part == "supply" and "supply" in figures:
+        supply = figures["supply"]
+        lines.append("path delay at vdd, rise / fall: " + " / ".join(ps(supply["low"][side]) for side in SIDES)
+                     + " ps; delay added per mV of supply drop: "
+                     + " / ".join(f"{supply['per_mv'][side] / PS:.3f}" for side in SIDES) + " ps")
+    if part == "changes" and "changes" in figures:
+        found = figures["changes"]
+        lines.append(f"{found['edges']} tile edges after {len(MOVES) * INSTANTS * 2} changes, worst "
+                     f"{change_text(found['worst'])}, target {met(found['met'])}")
+    if part == "check" and "check" in figures:
+        check = figures["check"]
+        lines.append(f"{ps(LONG_STEP, 0)} ps against {ps(MAXSTEP, 0)} ps over rise codes 0 to {check['codes'] - 1}: "
+                     f"steps move by up to {ps(check['step'], 3)} ps (at {check['code'] - 1}/{check['code']}), "
+                     f"delays by {ps(check['delay'], 3)} ps on average, "
+                     f"{'under' if check['met'] else 'not under'} {ps(STEP_AGREES)} ps")
+    if part == "mismatch" and "mismatch" in figures:
+        found = figures["mismatch"]
+        lines.append(f"lowest step {found['lowest'][0]:+.2f} nominal steps (seed {found['lowest'][1]}, "
+                     f"{found['lowest'][2]} {found['lowest'][3] - 1}/{found['lowest'][3]}), highest "
+                     f"{found['highest'][0]:+.2f} (seed {found['highest'][1]}), span "
+                     f"{percent(found['span'][0], 1, sign=True)} (seed {found['span'][1]}), "
+                     f"worst seed {found['worst_seed']}")
+    cpu = "not run" if seconds is None else f"{seconds:.0f} s"
+    print(f"{corner}: part {PARTS[part]}: CPU {cpu}", flush=True)
+    for line in lines:
+        print(f"{corner}:   {line}", flush=True)
+
+
+def change_text(entry):
+    value, event, edge, launch = entry
+    when = f"{ps(abs(launch), 0)} ps {'after' if launch >= 0 else 'before'}"
+    return (f"{value:+.2f} steps ({edge} edge launched {when} the {event['side']} move "
+            f"{event['old']} to {event['new']} at instant {event['instant']})")
 
 
 # ------------------------------------------------------------------------------
@@ -921,193 +1416,266 @@ def report(result):
 
 def table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "|".join("---" for _ in head) + "|"]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
+    return "\n".join(lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows])
 
 
-def sweep_rows(sweep):
-    figures = sweep["figures"]
-
-    def both(pick):
-        return [pick(side) for side in SIDES]
-
-    return [
-        ["Delay at code 0 (ps)", *both(lambda side: delay_text(sweep["delays"][side], 0)), "", "schematic"],
-        ["Delay at code 127 (ps)", *both(lambda side: delay_text(sweep["delays"][side], CODES - 1)), "",
-         "schematic"],
-        ["Collapsed codes", *both(lambda side: code_ranges(figures[side]["collapsed"])), "none", "schematic"],
-        ["Codes with edges, over which the steps are taken",
-         *both(lambda side: code_ranges(figures[side]["codes"])), "0 to 127", "schematic"],
-        ["Largest step", *both(lambda side: step_text(figures[side]["largest"])), "at most 1.0 ps", "schematic"],
-        ["Smallest step", *both(lambda side: step_text(figures[side]["smallest"])), "", "schematic"],
-        ["Largest over smallest step", *both(lambda side: f"{figures[side]['ratio']:.2f}"), "at most 2",
-         "schematic"],
-        ["Negative steps", *both(lambda side: negative_text(figures[side]["negative"])), "none", "schematic"],
-        ["Step target", *both(lambda side: met(figures[side]["met"])), "", "schematic"],
-    ]
+def cell(result, *keys, form=lambda value: value, missing="not run"):
+    value = result["figures"] if result else None
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            return missing
+        value = value[key]
+    return form(value)
 
 
-def change_rows(steps):
-    changes = steps["figures"]
+def write_record(results, sums, state, started, netlist):
+    rows = {corner: limits(corner, results[corner]) for corner in CORNERS}
+    misses = [(corner, name, value) for corner in CORNERS for name, value, flag in rows[corner] if not flag]
+    circuits = (f"the circuits of commit {state['commit']}" if not state["changed"] else
+                f"the uncommitted circuits of the fine-line work ({', '.join(state['changed'])} changed "
+                f"against commit {state['commit']})")
+    devices = f"The line holds {len(netlist['devices'])} BSIM-CMG devices. " if netlist else ""
+    get = {corner: results[corner] for corner in CORNERS}
 
-    def both(pick):
-        return [pick(side) for side in SIDES]
+    def each(*keys, form=lambda value: value, corners=CORNERS):
+        return [cell(get[corner], *keys, form=form) if corner in corners else "" for corner in CORNERS]
 
-    return [
-        ["Worst edge error, first cycle after a change",
-         *both(lambda side: change_text(changes[side]["first"])), "", "schematic"],
-        ["Worst edge error from the second cycle on",
-         *both(lambda side: change_text(changes[side]["later"])), "one fine step", "schematic"],
-        ["Edge error target from the second cycle on",
-         *both(lambda side: met(changes[side]["later_met"])), "", "schematic"],
-        [f"Worst edge error, edges launched {SETTLE / PS:.0f} ps or more after a change",
-         *both(lambda side: change_text(changes[side]["residue"])), "", "schematic"],
-        ["Worst move of the edge at a change of the other code",
-         *both(lambda side: change_text(changes[side]["other"])), "", "schematic"],
-    ]
-
-
-def mismatch_rows(mismatch):
-    def both(pick):
-        return [pick(side) for side in SIDES]
-
-    rows = []
-    for index, boundary in enumerate(BIT_STEPS):
-        rows.append([f"DC mismatch step at {boundary}/{boundary + 1}, smallest and largest of "
-                     f"{len(SEEDS)} seeds (ps)",
-                     *both(lambda side: "{:.2f} and {:.2f}".format(mismatch[side]["rows"][index]["smallest"] / PS,
-                                                                  mismatch[side]["rows"][index]["largest"] / PS)),
-                     "above 0", "schematic, DC"])
-    rows += [
-        ["Worst DC mismatch step (ps)",
-         *both(lambda side: "{:+.2f} at {}/{}, seed {}".format(
-             mismatch[side]["worst"]["smallest"] / PS, mismatch[side]["worst"]["boundary"],
-             mismatch[side]["worst"]["boundary"] + 1, mismatch[side]["worst"]["smallest_seed"])),
-         "above 0", "schematic, DC"],
-        ["Negative DC mismatch steps (seed and boundary pairs)",
-         *both(lambda side: str(sum(row["negative"] for row in mismatch[side]["rows"]))), "none",
-         "schematic, DC"],
-        ["Delay fit to the reciprocal stage currents, rms (ps)",
-         *both(lambda side: f"{mismatch[side]['rms'] / PS:.2f}"), "", "schematic"],
-        ["Codes in the delay fit", *both(lambda side: code_ranges(mismatch[side]["fitted"])), "", "schematic"],
-    ]
-    return rows
-
-
-def cpu_cells(result):
-    cells = [f"{result['cpu'][part]:.0f}" if part in result["cpu"] and part not in result["failures"]
-             else (f"{result['cpu'][part]:.0f}, failed" if part in result["cpu"] else NOT_RUN)
-             for part in ("every_code", "code_steps", "mismatch")]
-    return [*cells, f"{sum(result['cpu'].values()):.0f}"]
-
-
-def corner_section(number, result):
-    name = result["corner"]
-    settings = CORNERS[name]
-    lines = ["", f"## {number} {name}", "",
-             f"The {name} corner runs {settings['card']} at {settings['vdd']:.3f} V and {settings['temp']} C "
-             f"with cap_scale and res_scale {settings['scale']}."]
-    if result["mismatch"]:
-        gains = result["mismatch"]["gains"]
-        lines[-1] += (f" A DELVTRAND of {SIGMA_VT * 1e3:g} mV moved the probe currents by {gains[0]:+.1%} (n) "
-                      f"and {gains[1]:+.1%} (p).")
-    for part, message in result["failures"].items():
-        lines += ["", f"The {PARTS[part]} did not complete at {name}, so its figures are missing. "
-                      f"The script gave this reason.", "", f"    {message}"]
-
-    sweep = result["sweep"]
-    if sweep and sweep["collapsed"]:
-        lines += ["", f"The tile clock collapsed at {len(sweep['collapsed'])} codes at {name}. These codes "
-                      "have no delay, and the step figures below leave them out. The table lists each code "
-                      "with what the tile showed at its measured edge.", "",
-                  table(["Code swept", "Code", "Tile at the measured edge"],
-                        [[entry["side"], entry["code"], collapse_text(entry)] for entry in sweep["collapsed"]])]
-    elif sweep:
-        lines += ["", f"The tile clock kept a whole edge at every code at {name}."]
-
-    rows = []
-    for part, make in (("every_code", sweep_rows), ("code_steps", change_rows), ("mismatch", mismatch_rows)):
-        if result[{"every_code": "sweep", "code_steps": "steps", "mismatch": "mismatch"}[part]]:
-            rows += make(result[{"every_code": "sweep", "code_steps": "steps", "mismatch": "mismatch"}[part]])
-    if rows:
-        lines += ["", f"The figures of the parts that ran at {name} follow, for the rise and the fall code.", "",
-                  table(["Figure", "Rise", "Fall", "Target", "Source"], rows)]
-    return lines
-
-
-def write_record(results, sums, started):
-    by_corner = {result["corner"]: result for result in results}
-    missing = [line for name in CORNERS for line in shortfalls(by_corner[name])]
-    status = (" ".join(["This run did not complete.", *missing]) if missing
-              else "Every part ran at tt, ss and ff, and no code collapsed.")
-    devices = next((result["devices"] for result in results if result["devices"]), None)
+    status = ("Every limit was met." if not misses else
+              f"{len(misses)} limit{' was' if len(misses) == 1 else 's were'} missed or not measured, "
+              "and the run exited non-zero.")
     lines = [
-        f"Generated by {SCRIPT} via `{COMMAND}`. {status}",
+        f"Generated by {SCRIPT} via `{COMMAND}`. Do not edit.",
         "",
         "# Fine line records",
         "",
-        "The fine line drives the tile buffer into 40 fF times cap_scale, from a 5.0 GHz reference "
-        f"at 50 % duty behind a {SOURCE} ohm source with 15 ps edges. The code bits switch with "
-        "10 ps edges, and the code that is not under test is held at 64. Delays run from the line "
-        "input to the tile at half the supply. ngspice integrates by the trapezoidal rule with a "
-        "1 ps maximum step. Every figure comes from the schematic (transistor-level) simulation.",
+        "The fine line is a chain of 16 digitally starved inverters. Each code reaches it as 127 "
+        "thermometer lines, and each line switches one unit leg of stage k mod 16, so a code change "
+        f"switches only the legs between the old and the new code. {devices}These records measure it at "
+        "tt, ss and ff from the schematic, driven by an inverter "
+        f"({DRIVER_FINS} fins each side) behind the {SOURCE_OHMS} ohm reference source with 15 ps edges, "
+        "on a supply of its own, and loaded by the tile buffer and 40 fF times cap_scale. Each code "
+        "line is driven by a PWL source with 10 ps edges. Delays run from the line input to the tile "
+        "at half the supply, unless the whole path is named.",
         "",
         "## 1 Run",
         "",
-        f"The run below started on {started:%Y-%m-%d} at {started:%H:%M} and simulated the circuit files "
-        "with these SHA-256 checksums.",
+        f"The run started on {started:%Y-%m-%d} at {started:%H:%M} UTC on {circuits}. {status} "
+        "The circuit files were copied at the start, and every deck of the run included the copies, "
+        "whose SHA-256 checksums are listed below.",
         "",
         table(["File", "SHA-256"], [[f"circuits/{name}", f"`{digest}`"] for name, digest in sums.items()]),
         "",
-        "The CPU time of each part, in seconds, is given per corner. The window is the number of "
-        "reference cycles that each code holds in the first two parts.",
+        "The CPU time of each part, ngspice and Python together, is given in seconds. The runs went "
+        f"{WORKERS} at a time, one ngspice thread each.",
         "",
-        table(["Corner", "Window (cycles)", "Longest delay (ps)", "Every-code delay", "Code steps",
-               "DAC mismatch", "Total"],
-              [[name,
-                by_corner[name]["sweep"]["window"] if by_corner[name]["sweep"] else NOT_RUN,
-                f"{by_corner[name]['longest'] / PS:.1f}" if by_corner[name]["longest"] else NOT_RUN,
-                *cpu_cells(by_corner[name])] for name in CORNERS]),
+        table(["Part", *CORNERS],
+              [[PARTS[part], *(f"{LEDGER.get(corner, part):.0f}" if LEDGER.get(corner, part) is not None else ""
+                               for corner in CORNERS)] for part in PARTS]
+              + [["Total", *(f"{sum(seconds for (name, _), seconds in LEDGER.seconds.items() if name == corner):.0f}"
+                             for corner in CORNERS)]]),
         "",
-        "## 2 Method",
+        "## 2 Limits",
         "",
-        "Each code runs from 0 to 127 in one transient, one window a code. The code changes "
-        f"{SETTLE / PS:.0f} ps before the input edge that is measured, and that edge reaches the tile "
-        "before the next change. A step is named by the two codes that it joins.",
+        "Each limit of the records is listed with its figure at each corner where it applies.",
         "",
-        "The tile clock collapses at a code when the measured edge does not reach the tile, when it "
-        f"stops more than {SWING:.0%} of the supply short of either rail, or when the pulse that it "
-        f"begins is narrower than {NARROWEST / PS:.0f} ps at half the supply, a tenth of the period. The "
-        "rail levels are the far levels of the pulses before and after the edge. A collapsed code "
-        "has no delay. The step figures are taken only between neighbouring codes that both have "
-        "edges, and the step target counts as missed when any code collapsed.",
-        "",
-        f"For the code steps, each code crosses {', '.join(f'{b}/{b + 1}' for b in BOUNDARIES)} up and "
-        f"down at {INSTANTS} instants, every {PERIOD / INSTANTS / PS:.0f} ps from the start of a rising "
-        "reference edge. Each tile edge that arrives before the next change is compared with the "
-        "settled delay of the new code from the every-code run. Cycle 1 is the first tile edge after "
-        "the change. The line holds more than one edge at a time, so the first cycles carry part of "
-        "the old delay as well as any transient of the DAC. The target is one fine step, the settled "
-        "step at that boundary.",
-        "",
-        f"For the DAC mismatch, every device of the DACs, their steering and the reference "
-        f"({devices if devices else 'all the'} BSIM-CMG instances) gets DELVTRAND from a normal draw of "
-        f"{SIGMA_VT * 1e3:g} mV sigma, for seeds {SEEDS[0]} to {SEEDS[-1]}. ASAP7 has no mismatch "
-        "models, so a check at each corner first shows that DELVTRAND moves the current of a probe "
-        "device. The stages are left out, because at DC they load the bias nodes only through gate "
-        "leakage. ngspice fails to find the operating point of the DACs at ff for some codes, so each "
-        f"code settles for {DWELL * 1e9:g} ns in a transient by Gear's method instead. Nominal 2-fin "
-        "starving devices with their gates on the four stage bias nodes and their drains at half the "
-        "supply give the stage currents. The delay is taken as an offset plus a scale times the sum of "
-        "the reciprocal pull-down and pull-up currents. The offset and the scale are fitted to the "
-        "every-code delays against the nominal currents at the codes with edges, and the rms of that "
-        "fit is listed. A step of a seed is the scale times the change of that sum across the boundary.",
+        table(["Corner", "Limit", "Figure", "Result"],
+              [[corner, name, value, met(flag)] for corner in CORNERS for name, value, flag in rows[corner]]),
     ]
-    for number, name in enumerate(CORNERS, start=3):
-        lines += corner_section(number, by_corner[name])
+
+    # Delay law
+    def side_cells(key, form):
+        return [cell(get[corner], "codes", side, key, form=form) for corner in CORNERS for side in SIDES]
+
+    lines += [
+        "",
+        "## 3 Delay law",
+        "",
+        "Each code was swept from 0 to 127 with the other code at 64, at 5.0 GHz and 45 % input, in "
+        "one transient a corner. Each code holds for one cycle, and the leg that a step switches is "
+        "moved a quarter period before the measured edge reaches its stage, so that neither that edge "
+        "nor the one before it meets a half-switched leg. A step is named by the two codes that it joins, "
+        "and the mean step is the span over 127. The figures below are schematic figures from the run "
+        "named in section 1.",
+        "",
+        table(["Figure", *(f"{corner} {side}" for corner in CORNERS for side in SIDES)], [
+            ["Insertion delay at 64/64 (ps)",
+             *[cell(get[corner], "codes", "insertion", side, form=ps) for corner in CORNERS for side in SIDES]],
+            ["Span, code 0 to 127 (ps)", *side_cells("span", ps)],
+            ["Mean step (ps)", *side_cells("mean", lambda value: ps(value, 3))],
+            ["Largest step", *side_cells("largest", step_text)],
+            ["Smallest step", *side_cells("smallest", step_text)],
+            ["Largest over smallest", *side_cells("ratio", ratio_text)],
+            ["Negative steps", *side_cells("negative", lambda value: str(len(value)))],
+        ]),
+        "",
+        "The span is set at ff and the step limit at ss, so the two figures are shown side by side.",
+        "",
+        table(["Code", "ff span (ps)", "ss largest step (ps)"],
+              [[side, cell(get["ff"], "codes", side, "span", form=ps),
+                cell(get["ss"], "codes", side, "largest", form=lambda value: ps(value[1]))] for side in SIDES]),
+    ]
+
+    # Duty-capture pairs
+    pairs = cell(get[EXTREME_CORNER], "pairs", missing=None)
+    lines += ["", "## 4 Duty-capture pairs at ss", ""]
+    if pairs:
+        lines += [
+            "The pairs that the duty capture uses were each held for several periods at ss, and every "
+            "whole tile phase after the line had settled was taken. A phase has full swing when the tile "
+            f"comes within {percent(1 - FULL_SWING, 0)} of the supply of its rail. The table gives the lowest "
+            "peak of the high phases and the shallowest low phase as fractions of the supply, and the "
+            "tile duty (schematic). Where the tile no longer crosses half the supply, its highest and "
+            "lowest levels are given instead.",
+            "",
+            table(["Clock", "Input duty", "Rise / fall code", "High phases reach", "Low phases reach",
+                   "Tile duty", "Full swing"],
+                  [[f"{entry['frequency'] / 1e9:.1f} GHz", percent(entry["duty"], 0),
+                    f"{entry['rise']} / {entry['fall']}", percent(entry["high"], 1), percent(entry["low"], 1),
+                    held(entry) if math.isnan(entry["tile_duty"]) else percent(entry["tile_duty"], 1),
+                    met(entry["met"])]
+                   for entry in pairs]),
+        ]
+    else:
+        lines.append("The duty-capture pairs were not measured in this run.")
+
+    # Power
+    lines += [
+        "",
+        "## 5 Static current and switching power",
+        "",
+        "The static current is the current of the line's own supply at operating points with no clock, "
+        "with the line input held low or high. The switching figures are the average current of that "
+        "supply over two whole periods at 5.0 GHz, 45 % input and codes 64/64, from the delay-law run, "
+        "and that current times the supply. All are schematic figures, and a current under "
+        f"{STATIC_FLOOR * 1e9:g} nA lies below the resolution of the operating point.",
+        "",
+        table(["Figure", *CORNERS],
+              [[f"Static current, input {'low' if level == 0 else 'high'}, codes {code}/{code} (nA)",
+                *each("static", (level, code), form=current_text)]
+               for level in (0, 1) for code in STATIC_CODES]
+              + [["Supply current at 5.0 GHz (uA)",
+                  *each("switching", "current", form=lambda value: f"{value * 1e6:.2f}")],
+                 ["Power at 5.0 GHz (uW)", *each("switching", "power", form=lambda value: f"{value * 1e6:.2f}")]]),
+        "",
+        "The fine line's budget at 5.0 GHz at tt is 250 uW of switching power (architecture document, section 4).",
+    ]
+
+    # Supply
+    lines += [
+        "",
+        "## 6 Supply sensitivity",
+        "",
+        "The whole path (ref_select at pol 0, coarse_line at code 8, the fine line at 64/64 and the tile "
+        "buffer) ran on one supply at the corner's voltage and 10 mV above it, at 5.0 GHz and 45 % input. "
+        "Delays run from the reference pin behind the 200 ohm source to the tile, and the reference keeps "
+        "the corner's swing in both runs. The sensitivity is the delay added per mV of supply drop "
+        "(schematic).",
+        "",
+        table(["Figure", *CORNERS],
+              [[f"Path delay, tile {side} edge (ps)", *each("supply", "low", side, form=ps)] for side in SIDES]
+              + [[f"Sensitivity, tile {side} edge (ps per mV)",
+                  *each("supply", "per_mv", side, form=lambda value: f"{value / PS:.3f}")] for side in SIDES]),
+    ]
+
+    # Code changes
+    lines += [
+        "",
+        "## 7 Code changes",
+        "",
+        f"At tt and ss each code made the moves {', '.join(f'{old} to {new}' for old, new in MOVES)} in turn, "
+        f"with the other code at 64, at {INSTANTS} instants spread evenly over a 5.0 GHz period from the "
+        "rising reference edge, the pins moving with 10 ps edges. Each move holds until every edge that it "
+        "can touch has reached the tile. Every tile edge of either sense that arrives between a move and "
+        "the next is compared with its settled places at the old and the new code from the delay-law run, "
+        "and its excursion is its distance outside them in nominal steps (the mean step of its own code). "
+        "The limit is one step (schematic).",
+        "",
+        table(["Figure", *CHANGE_CORNERS],
+              [["Tile edges judged", *(cell(get[corner], "changes", "edges", form=str) for corner in CHANGE_CORNERS)],
+               ["Worst excursion (nominal steps)",
+                *(cell(get[corner], "changes", "worst", form=change_text) for corner in CHANGE_CORNERS)],
+               ["Limit met", *(cell(get[corner], "changes", "met", form=met) for corner in CHANGE_CORNERS)]]),
+    ]
+
+    # Mismatch
+    found = cell(get[MISMATCH_CORNER], "mismatch", missing=None)
+    lines += ["", "## 8 Mismatch at tt", ""]
+    if found:
+        gains = ", ".join(f"{model} {percent(gain, 1, sign=True)}" for model, gain in found["gains"].items())
+        lines += [
+            f"Every device of the fine line took a DELVTRAND drawn from a normal distribution of "
+            f"{SIGMA_VT * 1e3:g} mV sigma, for seeds {SEEDS[0]} to {SEEDS[-1]}. The draws come from "
+            "numpy's default generator seeded with the seed alone, one draw a device in netlist order. ASAP7 "
+            f"has no mismatch models, and a check run showed one sigma moving the current of a one-fin "
+            f"device by {gains}. Each seed ran one transient in which both codes step from 0 to 127 "
+            "together, one cycle a code, each leg timed to its own edges as in section 3. A run without "
+            "mismatch in the same form "
+            "gives the nominal steps, and each step is given in nominal steps, the mean step of its code in "
+            "that run. The figures "
+            "are schematic figures.",
+            "",
+            table(["Figure", "Value", "Seed", "Where"], [
+                ["Lowest step (nominal steps)", f"{found['lowest'][0]:+.2f}", found["lowest"][1],
+                 f"{found['lowest'][2]} {found['lowest'][3] - 1}/{found['lowest'][3]}"],
+                ["Highest step (nominal steps)", f"{found['highest'][0]:+.2f}", found["highest"][1],
+                 f"{found['highest'][2]} {found['highest'][3] - 1}/{found['highest'][3]}"],
+                ["Span against nominal", percent(found["span"][0], 1, sign=True), found["span"][1], found["span"][2]],
+                ["Lowest step against its own nominal step", f"{found['own'][0][0]:.2f}", found["own"][0][1],
+                 f"{found['own'][0][2]} {found['own'][0][3] - 1}/{found['own'][0][3]}"],
+                ["Highest step against its own nominal step", f"{found['own'][1][0]:.2f}", found["own"][1][1],
+                 f"{found['own'][1][2]} {found['own'][1][3] - 1}/{found['own'][1][3]}"],
+                ["Nominal mean step, rise / fall (ps)",
+                 f"{ps(found['nominal']['rise'], 3)} / {ps(found['nominal']['fall'], 3)}", "", ""],
+                ["Worst seed, share of the limits used", f"{found['use']:.2f}", found["worst_seed"], ""],
+            ]),
+            "",
+            "The worst seed is the one whose lowest step, highest step or span error takes the largest "
+            f"share of its limit. Its offsets, one a device by instance path inside fine_line, are "
+            f"written to {WORST_SEED.relative_to(ROOT)} for a transistor-loop run.",
+        ]
+    else:
+        lines.append("The mismatch part did not complete in this run.")
+
+    # Integration
+    check = cell(get[MISMATCH_CORNER], "check", missing=None)
+    lines += [
+        "",
+        "## 9 Integration",
+        "",
+        f"ngspice integrates every run by the trapezoidal rule from power-up with a {ps(MAXSTEP, 0)} ps "
+        "maximum step, and every pin edge starts on the whole-ps grid. A longer step was tried on the "
+        f"first {CHECK_CODES} rise codes of the tt delay-law run at {ps(LONG_STEP, 0)} ps, and it would "
+        f"be taken only if no step moved by {ps(STEP_AGREES)} ps or more.",
+    ]
+    if check:
+        lines += [
+            "",
+            f"In this run the {ps(LONG_STEP, 0)} ps step moved the steps by up to {ps(check['step'], 3)} ps "
+            f"(at {check['code'] - 1}/{check['code']}) and the delays by {ps(check['delay'], 3)} ps on "
+            f"average against {ps(MAXSTEP, 0)} ps (schematic, tt), "
+            + ("so it would be allowed." if check["met"] else f"so every run keeps {ps(MAXSTEP, 0)} ps."),
+        ]
+    else:
+        lines += ["", "The comparison did not complete in this run."]
+
+    # Appendix
+    delays = {corner: cell(get[corner], "delays", missing=None) for corner in CORNERS}
+    lines += ["", "## 10 Delay at every code", ""]
+    if any(value is not None for value in delays.values()):
+        lines += [
+            "Each code's delay from the line input to its own tile edge, in ps, with the other code at "
+            "64, from the runs of section 3 (schematic).",
+            "",
+            table(["Code", *(f"{corner} {side}" for corner in CORNERS for side in SIDES)],
+                  [[code, *("" if delays[corner] is None else ps(delays[corner][side][code])
+                            for corner in CORNERS for side in SIDES)] for code in range(CODES)]),
+        ]
+    else:
+        lines.append("No delay law was measured in this run.")
+
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text("\n".join(lines) + "\n")
-    return missing
+    return misses
 
 
 # ------------------------------------------------------------------------------
@@ -1115,30 +1683,29 @@ def write_record(results, sums, started):
 # ------------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="Record the fine line's steps, code changes and "
-                                                 "DAC mismatch at tt, ss and ff.")
+    parser = argparse.ArgumentParser(description="Record the fine line's delay law, power, supply "
+                                                 "sensitivity, code changes and mismatch at tt, ss and ff.")
     parser.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
-    arguments = parser.parse_args()
-    corners = list(dict.fromkeys(arguments.corners))
+    corners = list(dict.fromkeys(parser.parse_args().corners))
 
-    sums = checksums()
-    started = datetime.datetime.now()
-    with ProcessPoolExecutor(max_workers=len(corners)) as pool:
-        results = list(pool.map(record_corner, corners))
-    if checksums() != sums:
-        sys.exit("a circuit file changed during the runs; run again")
+    started = datetime.datetime.now(datetime.timezone.utc)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results, sums, netlist = run_all(corners, pool)
+    state = circuit_state(sums)
 
-    for result in results:
-        print(report(result))
-    print(f"CPU over the corners: {sum(sum(result['cpu'].values()) for result in results):.0f} s")
-    missing = [line for result in results for line in shortfalls(result)]
-    if corners == list(CORNERS):
-        write_record(results, sums, started)
-        print(f"wrote {RECORD.relative_to(ROOT)}")
-    else:
+    if corners != list(CORNERS):
         print(f"record not written: {RECORD.relative_to(ROOT)} needs tt, ss and ff in one run")
-    if missing:
-        sys.exit("fine line records incomplete: " + " ".join(missing))
+        misses = [(corner, name, value) for corner in corners
+                  for name, value, flag in limits(corner, results[corner]) if not flag]
+    else:
+        misses = write_record(results, sums, state, started, netlist)
+        print(f"wrote {RECORD.relative_to(ROOT)}")
+    total = sum(LEDGER.seconds.values())
+    print(f"CPU over every part and corner: {total:.0f} s")
+    if misses:
+        for corner, name, value in misses:
+            print(f"missed at {corner}: {name} ({value})")
+        sys.exit(f"fine line records: {len(misses)} limit{'' if len(misses) == 1 else 's'} missed or not measured")
 
 
 if __name__ == "__main__":

@@ -37,45 +37,46 @@ The controller now calibrates itself. After reset it holds tile_hold, searches t
 
 ### 2.1 Closed loop on transistors
 
-The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The tile is loaded with 40 fF times cap_scale. The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit e6e6dcc with an empty HOME (2026-12-22), schematic, with the model rows from the behavioural loop of the same runs.
+The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. The controller's thermometer lines reach the fine line through dac_bridge outputs with 10 ps edges. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement, which counts the rising skew alone; the figure that also waits for the duty is printed beside it. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The transistor loop integrates with a 1.9 ps largest step, set from the comparison with 1 ps in runs/loop_time_step.md, and prints the codes of every controller cycle. The figures below come from `signoff sim signoff/lubin_edge.toml loop` at each corner on 2026-12-23, on the circuits of commit e1aab6e with the thermometer fine line (1,506 instances), schematic, with the model rows from the behavioural loop of the same runs.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_tt, lock: settling from cycle 0 (cycles) | at most 224 | 155 | 164 | 169 | schematic |
-| skew (ps) | -4 to 4 | -0.21 | -2.57 | 0.77 | schematic |
-| dither (ps peak to peak) | at most 4 | 1.28 | 0.84 | 0.89 | schematic |
-| duty_45 (points) | -1.5 to 1.5 | 0.16 | 0.33 | 0.18 | schematic |
-| model_agreement, settling from the step (%) | at most 20 | 34.9 (missed) | 12.7 | 13.6 | model against schematic |
-| Step lands at cycle |  | 46 | 46 | 51 | schematic |
-| Settling from the step (cycles) |  | 109 | 118 | 118 | schematic |
-| Settling from the step in the model (cycles) |  | 71 | 103 | 134 | model |
-| Mean skew in the model (ps) |  | 0.01 | -2.23 | 0.71 | model |
+| lock_tt, lock: settling from cycle 0 (cycles) | at most 224 | 156 | 140 | 170 | schematic |
+| skew (ps) | -4 to 4 | 0.20 | -2.36 | 1.41 | schematic |
+| dither (ps peak to peak) | at most 4 | 0.74 | 0.79 | 0.59 | schematic |
+| duty_45 (points) | -1.5 to 1.5 | -0.29 | 0.25 | -0.30 | schematic |
+| model_agreement, skew settling from the step (%) | at most 20 | 22.5 (missed) | 32.4 (missed) | 5.8 | model against schematic |
+| The same with the duty (%) |  | 7.2 | 1.1 | 5.8 | model against schematic |
+| Step lands at cycle |  | 45 | 45 | 50 | schematic |
+| Skew settling from the step, transistors / model (cycles) |  | 111 / 86 | 71 / 94 | 120 / 127 | schematic / model |
+| Rise and fall code values in the last 96 cycles |  | 2 and 2 | 2 and 2 | 2 and 2 | schematic |
+| Mean skew in the model (ps) |  | 0.31 | -2.64 | 1.19 | model |
 | Detector thresholds, rise / fall (ps) |  | 0.19 / -0.07 | -2.17 / -1.66 | 1.03 / 0.96 | schematic |
-| Preset coarse, rise, fall | | 13, 77, 74 | 5, 62, 64 | 10, 74, 70 | bench |
-| Line table and detector thresholds (CPU s) |  | 420 | 406 | 451 | bench |
-| Transistor loop (s, wall) |  | 1,696 | 1,605 | 1,841 | bench |
-| Whole bench (CPU s) |  | 2,095 | 1,986 | 2,270 | bench |
+| Preset coarse, rise, fall | | 9, 30, 32 | 3, 35, 37 | 1, 38, 42 | bench |
+| Line table and detector thresholds (CPU s) |  | 546 | 518 | 591 | bench |
+| Transistor loop (s, wall, beside other jobs) |  | 2,589 | 1,578 | 1,685 | bench |
+| Whole bench (CPU s) | 1,800 (plan) | 2,159 | 1,958 | 2,186 | bench |
 
-The loop meets lock, skew, dither and duty_45 at every corner. At ss and ff the 48 fF and 32 fF tile loads moved the detector thresholds and the skew against the earlier run with a fixed 40 fF. Model agreement misses at tt, where the transistor loop's fall code takes one more four-step move than its rise code at the rise code's first reversal and the duty error stays at +2.75 points for eight cycles, which the model does not show. The four attempts on this row are recorded in runs/model_agreement.md. The lock transient is plotted in doc/plots/lock_transient.png and the line tables in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`) from the loop bench runs of commit d50929d, before the tile load followed cap_scale.
+The loop meets lock, skew, dither and duty_45 at every corner, and each code ends toggling between two values. Model agreement on skew alone misses at tt and ss. At ss the transistor loop's skew settles 23 cycles before the model's, while the figure that waits for the duty agrees within 1 %. The settling figure moved by 15 to 40 cycles between 1 ps and 2 ps steps on the current-starved line, so part of that spread is the integration step's. The attempts on this row are recorded in runs/model_agreement.md. The bench stays above its plan of 30 CPU-minutes a corner (loop_bench_time). The lock transient is plotted in doc/plots/lock_transient.png and the line tables in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`) from the loop bench runs of commit d50929d, with the current-starved fine line.
 
 ### 2.2 Model bench
 
-The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. The figures come from the same sign-off run of commit e6e6dcc. All are model figures.
+The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. The figures come from `signoff sim signoff/lubin_edge.toml model` at each corner on 2026-12-23 with the thermometer fine line (the ss run after its table's crossed setting was narrowed to 48 codes). All are model figures.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time_3g2, lock from reset at 3.2 GHz (cycles) | at most 2,048 | 605 | 741 | 725 |
-| lock_time_5g0, lock from reset at 5.0 GHz (cycles) | at most 2,048 | 669 | 653 | 597 |
-| relock, worst of the six steps (cycles) | at most 256 | 189 (4.0 to 3.2 GHz) | 141 (4.0 to 3.2 GHz) | 101 (5.0 to 4.0 GHz) |
+| lock_time_3g2, lock from reset at 3.2 GHz (cycles) | at most 2,048 | 725 | 613 | 773 |
+| lock_time_5g0, lock from reset at 5.0 GHz (cycles) | at most 2,048 | 725 | 597 | 581 |
+| relock, worst of the six steps (cycles) | at most 256 | 109 (3.2 to 5.0 GHz) | 101 (4.0 to 3.2 GHz) | 125 (3.2 to 4.0 GHz) |
 | Runt pulses over the DVFS runs |  | 0 | 0 | 0 |
-| duty_55, worst of 3.2, 4.0, 5.0 GHz and both polarities (points) | -1.5 to 1.5 | 0.44 | 0.72 | -0.41 |
-| fallback_lock, worse of 3.2 and 5.0 GHz (cycles) | at most 2,048 | 621 | 597 | 613 |
-| Transistor table and detector runs (CPU s) |  | 280 | 268 | 298 |
-| Whole bench (CPU s) | 480 (plan) | 560 | 549 | 603 |
+| duty_55, worst of 3.2, 4.0, 5.0 GHz and both polarities (points) | -1.5 to 1.5 | 0.34 | 0.42 | -0.39 |
+| fallback_lock, worse of 3.2 and 5.0 GHz (cycles) | at most 2,048 | 629 | 720 | 605 |
+| Transistor table and detector runs (CPU s) |  | 387 | 323 | 404 |
+| Whole bench (CPU s) | 480 (plan) | 735 | 641 | 777 |
 
 ### 2.3 Line bench
 
-The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from `signoff sim signoff/lubin_edge.toml line` at each corner on 2026-12-23, on the circuits of commit @COMMIT@ with the thermometer fine line, schematic.
+The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from `signoff sim signoff/lubin_edge.toml line` at each corner on 2026-12-23, on the circuits of commit e1aab6e with the thermometer fine line, schematic.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|

@@ -16,3 +16,5 @@ Attempt 3 moved the model's lock point to the transistor detectors' thresholds (
 A 2 ps step limit in place of 1 ps for the transistor run (tried to cut its time, tt only) changed the transistor settling from 117 to 94 cycles and the agreement at tt to 23.4 %, so the transistor run keeps its 1 ps limit.
 
 Attempt 4 came from the finding that the transistor loop ran 0.3 ps longer than the model at the preset and 1.0 ps longer near code 97 at ss, and up to 5.5 ps longer above code 108 at ff, where five table codes left too few knots for the steepening step. With nine codes the model's lock point at ff lies within 0.07 ps of the transistors' and ss and ff meet the row. The preset changes with the fit, so each corner's transistor run moves too (tt preset rise 77 in place of 76). At tt the rise code's first reversal at cycle 139 again finds the transistor loop's fall code taking one more four-step move, which puts the duty error at +2.75 points for eight cycles and sets the transistor figure (109 cycles from the step against 71 in the model). The same pattern set the ss figure in attempt 2. The model does not reproduce that extra fall move, and the cause is not found yet. The row stays on the pending list with its best figures, 34.9 % at tt in this attempt, or 0.85 % at tt with 28.2 % at ss and 21.6 % at ff in attempts 2 and 3.
+
+Attempt 5 counted the row as it reads, rising-skew settling from the step in both runs, with the duty-inclusive figure printed beside it (design review F11), on the thermometer fine line and with the transistor loop at a 1.9 ps step (runs/loop_time_step.md). The `signoff sim` loop runs of 2026-12-23 on the circuits of commit e1aab6e give 22.5 % at tt (111 against 86 cycles), 32.4 % at ss (71 against 94) and 5.8 % at ff (120 against 127), schematic against model. The duty-inclusive figures are 7.2, 1.1 and 5.8 %. At tt the model still settles early, as before; at ss the transistor loop now settles first. The 1 ps and 2 ps runs on the current-starved line moved the transistor settling by 15 and 40 cycles, so the row's spread at tt and ss is of the same size as the step's own effect.
