@@ -144,7 +144,7 @@ The records also held the extreme code pairs rise 0 / fall 127 and rise 127 / fa
 
 ### 2.7 Doubled wire loads
 
-Nothing analog is drawn on this kit, so the layout step is a run at the slow corner with every wire load doubled (wire_scale = 2). `make wire-loads` (tools/corner_runs.py) runs the line bench, the detector threshold run and the loop bench at ss with the wire loads as drawn and doubled, and writes doc/records/wire_loads.md. The runs started on 2026-12-22 at 22:20 on the circuits of commit e6e6dcc, schematic, with the loop's model figures from the behavioural loop.
+Nothing analog is drawn on this kit, so the layout step is a run at the slow corner with every wire load doubled (wire_scale = 2). This record and the crossings below were made with the current-starved fine line and have not been run again with the thermometer line. `make wire-loads` (tools/corner_runs.py) runs the line bench, the detector threshold run and the loop bench at ss with the wire loads as drawn and doubled, and writes doc/records/wire_loads.md. The runs started on 2026-12-22 at 22:20 on the circuits of commit e6e6dcc, schematic, with the loop's model figures from the behavioural loop.
 
 | Figure | Limit | ss, wires as drawn | ss, wires doubled |
 |---|---|---|---|
