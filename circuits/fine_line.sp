@@ -6,7 +6,9 @@
 * inverting tile buffer turns into the tile's rising edge: the pull-ups of
 * even stages and the pull-downs of odd stages. The fall code takes the
 * other side. Stage 15 has seven legs a side, and its eighth is held off so
-* that every stage is alike.
+* that every stage is alike. Line k carries the thermometer bit code > k in
+* the polarity of its leg, so it is high above k on a PMOS leg and low above
+* k on an NMOS leg, and a higher code only adds delay to its own edge.
 
 .subckt fine_line in out vdd vss rise_t0 rise_t1 rise_t2 rise_t3 rise_t4 rise_t5 rise_t6 rise_t7
 + rise_t8 rise_t9 rise_t10 rise_t11 rise_t12 rise_t13 rise_t14 rise_t15 rise_t16 rise_t17 rise_t18
@@ -37,7 +39,7 @@
 * ------------------------------------------------------------------------------
 * Stages
 * ------------------------------------------------------------------------------
-* pins: pull-up legs p0..p7, then pull-down legs n0..n7
+* leg pins p0 to p7 of the pull-up, then n0 to n7 of the pull-down
 
 Xstage0   in       stage0
 + rise_t0    rise_t16   rise_t32   rise_t48   rise_t64   rise_t80   rise_t96   rise_t112

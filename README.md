@@ -179,16 +179,16 @@ Two line bench runs stopped. At slow and cold no tile edge followed one edge of 
 
 ### 2.9 Simulation cost
 
-The whole `.ci/run` of commit e6e6dcc took 46.0 minutes on eight cores and 208 CPU-minutes (user 207.2, system 1.3 minutes), which is over the project's aim of 150 and stands on the pending list. Each bench at each corner runs as its own job, so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner from the same run, in seconds.
+Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner, in seconds, from the single-bench `signoff sim` runs of 2026-12-23 on the circuits of commit e1aab6e, which ran beside other jobs.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop (transistor loop wall time in brackets) | 2,095 (1,696) | 1,986 (1,605) | 2,270 (1,841) |
-| model | 560 | 549 | 603 |
-| line | 668 | 627 | 693 |
-| mismatch | 243 | 249 | 219 |
+| Bench | tt | ss | ff | Plan |
+|---|---|---|---|---|
+| loop (transistor loop wall time in brackets) | 2,159 (2,589) | 1,958 (1,578) | 2,186 (1,685) | 1,800 |
+| model | 735 | 641 | 777 | 480 |
+| line | 1,208 | 1,187 | 1,218 | 480 |
+| mismatch (sign-off run started on 2026-12-23) | 188 | 195 |  | 300 |
 
-The logic bench took 80 s, and the two planted faults 282 s of wall time together, with the line fault's reruns of the line bench at the three corners side by side. The transistor loops run with nearly every time point at their 1 ps step limit. The line bench and the model bench stay above their plan of 8 CPU-minutes a corner (line_bench_time and model_bench_time).
+The thermometer fine line has 546 instances against 174 for the current-starved line, so the line bench and the tables of the loop and model benches take longer, while the 1.9 ps step of the transistor loop halved its run against 1 ps (runs/loop_time_step.md). Summed with the line fault's three reruns of the line bench, a whole `.ci/run` comes to about 280 CPU-minutes, over the project's aim of 150 (ci_cpu_time on the pending list). The whole `.ci/run` of commit e6e6dcc, with the old line at a 1 ps step, took 208 CPU-minutes.
 
 ### 2.10 From the model to transistors
 

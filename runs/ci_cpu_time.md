@@ -9,5 +9,9 @@ The project's aim is a whole `.ci/run` under 150 CPU-minutes (user plus system t
 | 3 | tt only, not kept | Transistor loop at a 2 ps step in place of 1 ps | Time of the transistor run about halved, but the settling at tt moved from 117 to 94 cycles and the model agreement to 23.4 %, so the step stays at 1 ps |
 | 4 | tt only, not kept | Transistor loop with reltol 2e-3 | Identical figures and identical time points, because every point sits at the 1 ps step limit |
 | 5 | after 06385e1 | Line tables without the decision shift registers, fine settings in the run of the isolated pulse, seven periods from power-up, six after a fine-code change and two measured edges (design note on line tables in fewer and lighter runs) | Loop table 625 to 353 CPU s at tt, 510 to 257 at ss and 661 to 314 at ff on one shared core, fitted delays within 0.07 ps of the old tables. Table and detector runs 275 to 284 CPU s a corner in the model bench and 342 to 386 in the loop bench on a loaded machine, so the aim of 180 is not reached |
+| 6 | e1aab6e | Transistor loop at a 1.9 ps largest step in place of 1 ps, from the comparison in runs/loop_time_step.md | The transistor run took 917 s against 1,696 s at tt and 832 s against 1,605 s at ss on the current-starved line, with skew, dither and duty within 0.6 ps or 0.5 points and settling 15 to 40 cycles off |
+| 7 | e1aab6e | Thermometer fine line (546 instances against 174) with the 1.9 ps loop step; `signoff run -j` set to the core count so that a two-core machine runs two jobs at a time | Single-bench runs on a loaded machine: loop 1,958 to 2,186 CPU s a corner, line 1,187 to 1,218, model 641 to 777, mismatch about 190. With the line fault's three reruns of the line bench that sums to about 280 CPU-minutes for a whole run, so the aim is not reached |
 
 The whole run of commit 68fa838 took 189 CPU-minutes (206 at 6c88dad). The whole run of commit e6e6dcc, with attempt 5 and with the line and mismatch benches and the line fault added, took 208 CPU-minutes (user 207.2, system 1.3) in 46.0 minutes on eight cores. Its three loop benches used 106 CPU-minutes (86 of them in the transistor loops), the model bench 28, the line bench 33 and the mismatch bench 12, and the remaining 28 or so went to the two faults' reruns, the logic bench, the build and the tests. The item stays on the pending list as ci_cpu_time.
+
+The thermometer line costs more than the 1.9 ps step saved: the line bench doubled, and the line fault reruns it at every corner.
