@@ -130,7 +130,7 @@ steps: all
 
 # fine line delay law, duty-capture pairs, power, supply sensitivity, code
 # changes and mismatch at tt, ss and ff, written to doc/records/fine_line.md;
-# about 77 CPU-minutes, 26 minutes on three threads
+# about 156 CPU-minutes, 56 minutes on three threads
 fine-line-records:
 	$(PYTHON) benches/blocks/fine_line_records.py
 

@@ -1365,7 +1365,8 @@ def print_part(corner, result, part):
         for entry in figures.get("pairs", []):
             lines.append(f"rise {entry['rise']} / fall {entry['fall']} at {entry['frequency'] / 1e9:.1f} GHz, "
                          f"{percent(entry['duty'], 0)} input: high phases reach {percent(entry['high'], 1)}, "
-                         f"low phases {percent(entry['low'], 1)}, tile duty {percent(entry['tile_duty'], 1)}, "
+                         f"low phases {percent(entry['low'], 1)}, tile duty "
+                         f"{held(entry) if math.isnan(entry['tile_duty']) else percent(entry['tile_duty'], 1)}, "
                          f"full swing {met(entry['met'])}")
     if part == "power":
         if "static" in figures:

@@ -124,7 +124,7 @@ The first listed miss is case R1 next_transition_after_pin. It sweeps 626 insert
 
 The fine line is a chain of 16 digitally starved inverters with no analog node and no register. Each side of a stage puts an always-on base device (5 fins, slvt on the pull-up and rvt on the pull-down) and eight unit legs in parallel, in series with the inverter device (18 and 15 LVT fins). The legs are graded from two fins down to a stack of two one-fin devices in the order in which the code turns them off, because each step grows as the side current falls, and the grading holds the largest step within 1.8 times the smallest at every corner. Each code arrives as 127 thermometer lines, and line k switches one leg of stage k mod 16 on the side that carries its tile edge, so a move of any size switches only the legs between the old and the new code. The line holds 546 BSIM-CMG instances, and the analog top 1,506.
 
-The fine line records (`make fine-line-records`, doc/records/fine_line.md, schematic) give the figures below. They come from the run that started on 2026-12-23 at 05:57 on copies of the fine-line circuits whose device lines are those committed; only comments and the order of the supply ports have changed since, so the checksums in the record differ from the committed files.
+The fine line records (`make fine-line-records`, doc/records/fine_line.md, schematic) give the figures below. They come from the run that started on 2026-12-23 at 07:05 on copies of the fine-line circuits whose device lines are those committed (an earlier run at 05:57 gave the same figures); only comments and the order of the supply ports have changed since, so the checksums in the record differ from the committed files, and the worst seed's offset file of that run is refused by `make worst-seed-loop` until the records run again.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -221,7 +221,7 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Two planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows). The planted fault that must move a model row is not built yet. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, about 180 CPU-minutes on three threads, most of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, about 40 CPU-minutes), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 65 CPU-minutes), `make wire-loads` (about 120 CPU-minutes) and `make steps`.
+The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Two planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows). The planted fault that must move a model row is not built yet. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, about 156 CPU-minutes, 56 minutes on three threads, 99 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, about 40 CPU-minutes), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 65 CPU-minutes), `make wire-loads` (about 120 CPU-minutes) and `make steps`.
 
 ## 4 Tools
 

@@ -6,12 +6,12 @@ The fine line is a chain of 16 digitally starved inverters. Each code reaches it
 
 ## 1 Run
 
-The run started on 2026-12-23 at 05:57 UTC on the uncommitted circuits of the fine-line work (fine_stage.sp, fine_line.sp changed against commit 3eb0947). 1 limits were missed or not measured, and the run exited non-zero. The circuit files were copied at the start, and every deck of the run included the copies, whose SHA-256 checksums are listed below.
+The run started on 2026-12-23 at 07:05 UTC on the uncommitted circuits of the fine-line work (fine_stage.sp, fine_line.sp changed against commit 3eb0947). 1 limit was missed or not measured, and the run exited non-zero. The circuit files were copied at the start, and every deck of the run included the copies, whose SHA-256 checksums are listed below.
 
 | File | SHA-256 |
 |---|---|
 | circuits/junction.inc | `2671b8a520b32f0224693578cc0e7e6d9a7fcf7beb88be206fbff03968a8c73d` |
-| circuits/fine_stage.sp | `9a3d56c90332cbc2b37cdbe53a84ae284d65937062710196cbc29ff2a400f8e5` |
+| circuits/fine_stage.sp | `51c2996042394647b75593e93d82b06d992e05be1876ffc652c0ea693c9b6dbb` |
 | circuits/fine_line.sp | `f3bdc917bef842fa27d54c97400fd49ad17a2b342ac9240cc6d6c025520e2544` |
 | circuits/tile_buffer.sp | `0e68a79d3d4df9bdc89333ad409e32b13f8e33886c89fb135a7d279e74b8be66` |
 | circuits/ref_select.sp | `4e33e7b44c569040d80dc051cdd26279f598cf93652e009a1e9d47d8fe5caf2e` |
@@ -22,13 +22,13 @@ The CPU time of each part, ngspice and Python together, is given in seconds. The
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| 1 every code and the duty-capture pairs | 809 | 911 | 803 |
-| 2 static current and switching power | 11 | 5 | 12 |
-| 3 supply sensitivity | 142 | 139 | 148 |
-| 4 code changes | 541 | 490 |  |
-| 5 mismatch | 6505 |  |  |
-| integration step check | 83 |  |  |
-| Total | 8090 | 1546 | 963 |
+| 1 every code and the duty-capture pairs | 618 | 711 | 646 |
+| 2 static current and switching power | 8 | 5 | 8 |
+| 3 supply sensitivity | 138 | 117 | 117 |
+| 4 code changes | 509 | 476 |  |
+| 5 mismatch | 5949 |  |  |
+| integration step check | 63 |  |  |
+| Total | 7285 | 1310 | 770 |
 
 ## 2 Limits
 
@@ -83,7 +83,7 @@ The span is set at ff and the step limit at ss, so the two figures are shown sid
 
 ## 4 Duty-capture pairs at ss
 
-The pairs that the duty capture uses were each held for several periods at ss, and every whole tile phase after the line had settled was taken. A phase has full swing when the tile comes within 5 % of the supply of its rail. The table gives the lowest peak of the high phases and the shallowest low phase as fractions of the supply, and the tile duty (schematic).
+The pairs that the duty capture uses were each held for several periods at ss, and every whole tile phase after the line had settled was taken. A phase has full swing when the tile comes within 5 % of the supply of its rail. The table gives the lowest peak of the high phases and the shallowest low phase as fractions of the supply, and the tile duty (schematic). Where the tile no longer crosses half the supply, its highest and lowest levels are given instead.
 
 | Clock | Input duty | Rise / fall code | High phases reach | Low phases reach | Tile duty | Full swing |
 |---|---|---|---|---|---|---|
@@ -91,10 +91,10 @@ The pairs that the duty capture uses were each held for several periods at ss, a
 | 3.2 GHz | 45 % | 127 / 0 | 96.9 % | 101.1 % | 12.9 % | met |
 | 3.2 GHz | 55 % | 0 / 127 | 101.4 % | 99.0 % | 86.7 % | met |
 | 3.2 GHz | 55 % | 127 / 0 | 101.3 % | 101.1 % | 23.9 % | met |
-| 5.0 GHz | 45 % | 0 / 127 | 0.0 % | 0.0 % | none | missed |
-| 5.0 GHz | 45 % | 127 / 0 | 0.0 % | 0.0 % | none | missed |
-| 5.0 GHz | 55 % | 0 / 127 | 0.0 % | 0.0 % | none | missed |
-| 5.0 GHz | 55 % | 127 / 0 | 0.0 % | 0.0 % | none | missed |
+| 5.0 GHz | 45 % | 0 / 127 | 100.0 % | 0.0 % | none, the tile stays high | missed |
+| 5.0 GHz | 45 % | 127 / 0 | 0.0 % | 100.0 % | none, the tile stays low | missed |
+| 5.0 GHz | 55 % | 0 / 127 | 100.0 % | 0.0 % | none, the tile stays high | missed |
+| 5.0 GHz | 55 % | 127 / 0 | 0.0 % | 100.0 % | none, the tile stays low | missed |
 
 ## 5 Static current and switching power
 
@@ -131,7 +131,7 @@ At tt and ss each code made the moves 63 to 64, 64 to 96, 96 to 64, 64 to 60, 60
 | Figure | tt | ss |
 |---|---|---|
 | Tile edges judged | 482 | 484 |
-| Worst excursion (nominal steps) | +0.37 steps (fall edge launched 6 ps after the rise move 64 to 96 at instant 5) | +0.90 steps (fall edge launched -32 ps after the rise move 64 to 96 at instant 7) |
+| Worst excursion (nominal steps) | +0.37 steps (fall edge launched 6 ps after the rise move 64 to 96 at instant 5) | +0.90 steps (fall edge launched 32 ps before the rise move 64 to 96 at instant 7) |
 | Limit met | met | met |
 
 ## 8 Mismatch at tt
