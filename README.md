@@ -179,16 +179,16 @@ Two line bench runs stopped. At slow and cold no tile edge followed one edge of 
 
 ### 2.9 Simulation cost
 
-Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner, in seconds, from the single-bench `signoff sim` runs of 2026-12-23 on the circuits of commit e1aab6e, which ran beside other jobs.
+The whole `.ci/run` of commit 5fb760a (the circuits of e1aab6e) on a clean clone with an empty HOME took 54.4 minutes on eight cores and 238.5 CPU-minutes (user 236.5, system 2.0 minutes), against the project's aim of 150, and ended SIGNOFF OPEN with both planted faults caught. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner from that run, in seconds.
 
 | Bench | tt | ss | ff | Plan |
 |---|---|---|---|---|
-| loop (transistor loop wall time in brackets) | 2,159 (2,589) | 1,958 (1,578) | 2,186 (1,685) | 1,800 |
-| model | 735 | 641 | 777 | 480 |
-| line | 1,208 | 1,187 | 1,218 | 480 |
-| mismatch (sign-off run started on 2026-12-23) | 188 | 195 |  | 300 |
+| loop (transistor loop wall time in brackets) | 1,847 (1,326) | 1,779 (1,327) | 1,957 (1,375) | 1,800 |
+| model | 682 | 588 | 624 | 480 |
+| line | 1,113 | 1,086 | 1,128 | 480 |
+| mismatch | 188 | 195 | 199 | 300 |
 
-The thermometer fine line has 546 instances against 174 for the current-starved line, so the line bench and the tables of the loop and model benches take longer, while the 1.9 ps step of the transistor loop halved its run against 1 ps (runs/loop_time_step.md). Summed with the line fault's three reruns of the line bench, a whole `.ci/run` comes to about 280 CPU-minutes, over the project's aim of 150 (ci_cpu_time on the pending list). The whole `.ci/run` of commit e6e6dcc, with the old line at a 1 ps step, took 208 CPU-minutes.
+The logic bench took 63 s, and the two planted faults 455 s of wall time together, with the line fault's reruns of the line bench at the three corners side by side. The thermometer fine line has 546 instances against 174 for the current-starved line, so the line bench and the tables of the loop and model benches take longer, while the 1.9 ps step of the transistor loop halved its run against 1 ps (runs/loop_time_step.md). The whole `.ci/run` of commit e6e6dcc, with the old line at a 1 ps step, took 208 CPU-minutes. The time stands on the pending list as ci_cpu_time, with the attempts in runs/ci_cpu_time.md.
 
 ### 2.10 From the model to transistors
 

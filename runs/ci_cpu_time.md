@@ -14,4 +14,4 @@ The project's aim is a whole `.ci/run` under 150 CPU-minutes (user plus system t
 
 The whole run of commit 68fa838 took 189 CPU-minutes (206 at 6c88dad). The whole run of commit e6e6dcc, with attempt 5 and with the line and mismatch benches and the line fault added, took 208 CPU-minutes (user 207.2, system 1.3) in 46.0 minutes on eight cores. Its three loop benches used 106 CPU-minutes (86 of them in the transistor loops), the model bench 28, the line bench 33 and the mismatch bench 12, and the remaining 28 or so went to the two faults' reruns, the logic bench, the build and the tests. The item stays on the pending list as ci_cpu_time.
 
-The thermometer line costs more than the 1.9 ps step saved: the line bench doubled, and the line fault reruns it at every corner.
+The whole `.ci/run` of commit 5fb760a, with attempts 6 and 7, took 238.5 CPU-minutes (user 236.5, system 2.0) in 54.4 minutes on eight cores. The thermometer line costs more than the 1.9 ps step saved: the line bench doubled, and the line fault reruns it at every corner.
