@@ -225,10 +225,12 @@ the case is on the pending list until that part and its test exist.
      - Retime the fine bits in matched flops beside the line, clocked while
        the edge that they control is outside it, and apply the remaining
        bit skew in the loop bench with a lock point at 63/64.
-     - Still open. The spikes come from the DAC itself (F3), not from bit
-       skew. A fine line with latched codes and varactor banks was built
-       and measured, but each code loaded the other edge and it was not
-       kept. Listed with F2 to F4 as fine_line_repair.
+     - The spikes came from the DAC itself (F3), not from bit skew. The
+       thermometer fine line has no carry: a move switches only the legs
+       between the old and the new code, so a late line leaves a code
+       between the two. The fine line records move 63 to 64, 60 to 64 and
+       64 to 96 and back at ten instants (worst edge 0.37 nominal steps
+       outside its settled places at tt, 0.90 at ss, schematic).
 
 3 Review of the first loop
 ==========================
@@ -262,11 +264,11 @@ in short, what the project did, and the test or run that covers it.
      - A varactor fine line was built and measured (steps 0.33 to 0.72 ps,
        at most 2.08 to 1), but each code loaded the other edge by 42 to
        58 % of its own span and it was not kept.
-     - Open, on the pending list as fine_line_repair. The fine line
-       records give steps of 0.28 to 1.09 ps at tt, 0.14 to 1.31 ps at ss
-       (codes up to 122 and 126, where the tile clock still swings) and
-       0.21 to 0.90 ps at ff. The controller's four counts carry the
-       hand-off meanwhile.
+     - Met by the thermometer fine line with graded legs. The fine line
+       records (run of 2026-12-23 07:05, schematic) give steps of 0.45 to
+       0.71 ps at tt, 0.62 to 1.09 ps at ss and 0.34 to 0.60 ps at ff, at
+       most 1.77 times the smallest. The controller's four counts still
+       carry the hand-off.
    * - F3
      - Idle DAC legs dump charge into the bias nodes at large carries:
        -4.0, -10.9 and -6.2 ps of skew at ss across 63/64.
@@ -280,16 +282,19 @@ in short, what the project did, and the test or run that covers it.
        records step each code across 31/32, 63/64 and 95/96 at ten
        instants: the worst edge error from the second cycle on is 1.69 to
        2.40 ps at tt and ss and 1.01 to 1.25 ps at ff, over one step, so
-       the target stays open as fine_line_repair. Code retiming (V2) is
-       not built.
+       the current-starved line missed its target. The thermometer fine
+       line has no bias node, and its records give 0.37 (tt) and 0.90 (ss)
+       nominal steps at worst after a change.
    * - F4
      - DAC legs in weak inversion, so 15 mV of threshold mismatch can make
        the 63/64 step negative.
      - The varactor line's DC mismatch run gave every step positive (0.66
        to 1.40 LSB over 20 seeds), but that line was not kept.
-     - Open, as fine_line_repair. The fine line records' DC run of the
-       starved line's DAC over 20 seeds of 15 mV gives negative steps at
-       every boundary from 1/2 up, worst -63 ps at 63/64 at tt.
+     - The current-starved line's DAC gave negative steps (worst -63 ps at
+       63/64 at tt). The thermometer fine line's legs are driven rail to
+       rail, and over 20 seeds of 15 mV on every device its steps stay
+       between +0.71 and +1.48 nominal steps at tt (fine line records, run
+       of 2026-12-23 07:05, schematic).
    * - F5
      - The detectors' offset follows the tile edge rate, and block
        testbenches and the loop deck loaded the tile differently.
