@@ -123,11 +123,33 @@ def test_code_changes_cover_each_move_at_ten_instants():
 
 
 def test_the_duty_pairs_are_judged_after_the_line_has_settled():
-    schedule, windows, stop = records.extreme_schedule(timing(), 1 / 3.2e9)
+    schedule, windows, stop = records.extreme_schedule(timing(), 1 / 3.2e9, [(0, 127), (127, 0)])
     assert [(window["rise"], window["fall"]) for window in windows] == [(0, 127), (127, 0)]
+    assert windows[0]["end"] <= windows[1]["begin"]
     for window in windows:
         assert window["end"] - window["begin"] > 2 / 3.2e9
     assert windows[1]["begin"] > schedule.moves[0][0] + 150 * PS
+
+
+def test_capture_pairs_take_the_fall_code_nearest_the_wanted_change():
+    delays = {"rise": delays_from([0.8] * 127), "fall": delays_from([0.8] * 127, start=302.0)}
+    # 20 ps longer high time from rise code 0: fall delay 320 ps, code (320 - 302) / 0.8 = 22.5
+    pairs = records.capture_pairs(delays, 200 * PS, 0.10, (0,))
+    assert pairs[0][0] == 0 and pairs[0][1] in (22, 23)
+    # 20 ps shorter from rise code 127 (401.6 ps): fall delay 381.6 ps, code 99.5
+    pairs = records.capture_pairs(delays, 200 * PS, -0.10, (127,))
+    assert pairs[0][0] == 127 and pairs[0][1] in (99, 100)
+    # no change at both ends
+    assert records.capture_pairs(delays, 200 * PS, 0.0, (0, 127)) in ([(0, 0), (127, 124)], [(0, 0), (127, 125)])
+
+
+def test_every_capture_case_reaches_its_change_from_its_end():
+    for duty, change, rises in records.EXTREME_CASES:
+        assert 0.4 <= duty + change <= 0.6
+        if change < 0:
+            assert rises == (records.LINES,)
+        if change > 0:
+            assert rises == (0,)
 
 
 # ------------------------------------------------------------------------------

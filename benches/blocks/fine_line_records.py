@@ -79,10 +79,16 @@ BAND_STEPS     = 1.0
 MISMATCH_STEPS = (-0.5, 2.0)
 SPAN_TOLERANCE = 0.10
 
-# duty-capture code pairs at ss
+# duty-capture code pairs at ss. The tile buffer inverts the line, so the tile high time is the
+# reference high time plus the fall delay minus the rise delay. A follower polarity keeps the
+# input duty (no change); an inverting one sends the other phase down the line, which must then
+# move by 10 % of the period. Each case holds the rise code at the end of its span from which the
+# change can be reached, and the fall code from the ss delay law of the same run.
 EXTREME_CORNER = "ss"
-EXTREME_PAIRS  = ((0, LINES), (LINES, 0))
-EXTREME_CLOCKS = ((3.2e9, 0.45), (3.2e9, 0.55), (5.0e9, 0.45), (5.0e9, 0.55))
+EXTREME_FREQUENCIES = (3.2e9, 5.0e9)
+# (reference duty, tile duty change in periods, rise codes)
+EXTREME_CASES  = ((0.45, 0.0, (0, LINES)), (0.55, 0.0, (0, LINES)),
+                  (0.55, -0.10, (LINES,)), (0.45, +0.10, (0,)))
 
 # static current
 STATIC_CODES  = (0, MIDDLE, LINES)
@@ -290,12 +296,22 @@ def change_schedule(timing):
     return schedule, events, stop
 
 
-def extreme_schedule(timing, period):
-    """The two duty-capture pairs one after the other, each held for a few whole periods."""
+def capture_pairs(delays, period, change, rises):
+    """Rise and fall codes whose fall delay minus rise delay lies nearest change periods."""
+    pairs = []
+    for rise in rises:
+        wanted = delays["rise"][rise] + change * period
+        fall = int(np.nanargmin(np.abs(np.asarray(delays["fall"], float) - wanted)))
+        pairs.append((rise, fall))
+    return pairs
+
+
+def extreme_schedule(timing, period, pairs):
+    """Duty-capture pairs one after the other, each held for a few whole periods."""
     hold = math.ceil((timing.longest + MARGIN) / period) + 4
-    schedule = Schedule(*EXTREME_PAIRS[0])
+    schedule = Schedule(*pairs[0])
     windows, cycle = [], 0
-    for index, (rise, fall) in enumerate(EXTREME_PAIRS):
+    for index, (rise, fall) in enumerate(pairs):
         begin = START + cycle * period
         if index:
             begin -= period / 4
@@ -1014,9 +1030,12 @@ def changes(job, timing):
     return timed(job, work)
 
 
-def extremes(job, timing, frequency, duty):
+def extremes(job, timing, frequency, duty, change, rises, sweep_future):
+    """Full swing at the duty-capture pairs of one clock, once the delay law of the corner is in."""
     period = 1 / frequency
-    schedule, windows, stop = extreme_schedule(timing, period)
+    settled = sweep_future.result()
+    pairs = capture_pairs(settled["delays"], period, change, rises)
+    schedule, windows, stop = extreme_schedule(timing, period, pairs)
     plot = simulate(job, line_deck(job, schedule, stop, frequency, duty), stop)[0]
 
     def work():
@@ -1027,7 +1046,8 @@ def extremes(job, timing, frequency, duty):
             duty_ = math.nan
             if swings["phases"]:
                 duty_ = tile_duty(plot.time, plot["tile"], vdd, window["begin"], window["end"])
-            results.append({"frequency": frequency, "duty": duty, "rise": window["rise"], "fall": window["fall"],
+            results.append({"frequency": frequency, "duty": duty, "target": duty + change,
+                            "rise": window["rise"], "fall": window["fall"],
                             **swings, "tile_duty": duty_,
                             "met": swings["phases"] > 0 and min(swings["high"], swings["low"]) >= FULL_SWING})
         return results
@@ -1100,6 +1120,13 @@ PARTS = {"codes":    "1 every code and the duty-capture pairs",
          "check":    "integration step check"}
 
 
+EXTREME_RUNS = [(frequency, case) for frequency in EXTREME_FREQUENCIES for case in EXTREME_CASES]
+
+
+def extreme_name(frequency, duty, change):
+    return f"pairs_{frequency / 1e9:.1f}g_{duty * 100:.0f}_{'follow' if change == 0 else 'invert'}"
+
+
 def code_figures(corner, result):
     figures = {}
     for side in SIDES:
@@ -1163,9 +1190,11 @@ def run_all(corners, pool):
         submit((corner, "check", "sweep"), check_sweep, job(corner, "check", "long_step"), timings[corner])
     for corner in live:
         if corner == EXTREME_CORNER:
-            for frequency, duty in EXTREME_CLOCKS:
-                name = f"pairs_{frequency / 1e9:.1f}g_{duty * 100:.0f}"
-                submit((corner, "codes", name), extremes, job(corner, "codes", name), timings[corner], frequency, duty)
+            # The sweeps were submitted first, so the one that these wait for is already running
+            for frequency, (duty, change, rises) in EXTREME_RUNS:
+                name = extreme_name(frequency, duty, change)
+                submit((corner, "codes", name), extremes, job(corner, "codes", name), timings[corner], frequency,
+                       duty, change, rises, futures[(corner, "codes", "sweep")])
         submit((corner, "power", "static"), static, job(corner, "power", "static"))
         settings = CORNERS[corner]
         for name, vdd in (("supply_low", settings["vdd"]), ("supply_high", settings["vdd"] + SUPPLY_STEP)):
@@ -1198,8 +1227,8 @@ def run_all(corners, pool):
             except ValueError as error:
                 fail(corner, "codes", error)
         if corner == EXTREME_CORNER:
-            pairs = [outcome((corner, "codes", f"pairs_{frequency / 1e9:.1f}g_{duty * 100:.0f}"))
-                     for frequency, duty in EXTREME_CLOCKS]
+            pairs = [outcome((corner, "codes", extreme_name(frequency, duty, change)))
+                     for frequency, (duty, change, _) in EXTREME_RUNS]
             if all(pairs):
                 figures["pairs"] = [entry for pair in pairs for entry in pair]
         currents = outcome((corner, "power", "static"))
@@ -1521,16 +1550,23 @@ def write_record(results, sums, state, started, netlist):
     lines += ["", "## 4 Duty-capture pairs at ss", ""]
     if pairs:
         lines += [
-            "The pairs that the duty capture uses were each held for several periods at ss, and every "
+            "The duty capture's code pairs at 3.2 and 5.0 GHz with 45 and 55 % input: in the follower "
+            "polarity the tile keeps the input duty, with the rise code at 0 and at 127; in the inverting "
+            "one the other reference phase goes down the line, so the tile high time must move by 10 % "
+            "of the period, with the rise code at the end of its span from which that is reachable. The "
+            "fall code is the one of the ss delay law of the same run whose fall delay minus rise delay "
+            "lies nearest that change. The distortion of the coarse line and the select is left out "
+            "here; the line bench adds it. Each pair was held for several periods at ss, and every "
             "whole tile phase after the line had settled was taken. A phase has full swing when the tile "
             f"comes within {percent(1 - FULL_SWING, 0)} of the supply of its rail. The table gives the lowest "
             "peak of the high phases and the shallowest low phase as fractions of the supply, and the "
             "tile duty (schematic). Where the tile no longer crosses half the supply, its highest and "
             "lowest levels are given instead.",
             "",
-            table(["Clock", "Input duty", "Rise / fall code", "High phases reach", "Low phases reach",
-                   "Tile duty", "Full swing"],
+            table(["Clock", "Reference duty", "Tile duty sought", "Rise / fall code", "High phases reach",
+                   "Low phases reach", "Tile duty", "Full swing"],
                   [[f"{entry['frequency'] / 1e9:.1f} GHz", percent(entry["duty"], 0),
+                    percent(entry["target"], 0),
                     f"{entry['rise']} / {entry['fall']}", percent(entry["high"], 1), percent(entry["low"], 1),
                     held(entry) if math.isnan(entry["tile_duty"]) else percent(entry["tile_duty"], 1),
                     met(entry["met"])]
@@ -1687,10 +1723,16 @@ def main():
     parser = argparse.ArgumentParser(description="Record the fine line's delay law, power, supply "
                                                  "sensitivity, code changes and mismatch at tt, ss and ff.")
     parser.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
-    corners = list(dict.fromkeys(parser.parse_args().corners))
+    parser.add_argument("-j", "--jobs", type=int, default=WORKERS,
+                        help=f"ngspice runs at a time, one thread each (default {WORKERS}; at least 3)")
+    arguments = parser.parse_args()
+    corners = list(dict.fromkeys(arguments.corners))
+    if arguments.jobs < 3:
+        # The duty-capture runs wait for the ss sweep, which must then be running beside them
+        parser.error("--jobs must be at least 3")
 
     started = datetime.datetime.now(datetime.timezone.utc)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results, sums, netlist = run_all(corners, pool)
     state = circuit_state(sums)
 
