@@ -130,9 +130,10 @@ steps: all
 
 # fine line delay law, duty-capture pairs, power, supply sensitivity, code
 # changes and mismatch at tt, ss and ff, written to doc/records/fine_line.md;
-# about 156 CPU-minutes, 56 minutes on three threads
+# about 156 CPU-minutes, 56 minutes on three threads (RECORD_JOBS=3)
+RECORD_JOBS ?= 3
 fine-line-records:
-	$(PYTHON) benches/blocks/fine_line_records.py
+	$(PYTHON) benches/blocks/fine_line_records.py -j $(RECORD_JOBS)
 
 # detector thresholds at tt, ss and ff over three tile loads, written to
 # doc/records/detector.md; about 8 minutes on two threads
