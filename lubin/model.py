@@ -37,6 +37,10 @@ MAXSTEP      = 0.5e-12      # s, also the detectors' time resolution
 LOGIC_DELAY  = 0.5e-12      # s, half of each 1 ps XSPICE delay
 START        = 50e-12       # s, reference start
 CODE_EDGE    = 10e-12       # s, code pin edges of the open-loop table
+# s, largest step of the open-loop table's transistor runs, that of the transistor loop. Against
+# 1 ps at tt every delay of the loop's table moved by 0.85 to 1.03 ps, code-to-code differences
+# by at most 0.15 ps (runs/ci_cpu_time.md, attempt 8).
+TABLE_STEP   = 1.9e-12
 
 KNOTS        = (0, 16, 32, 48, 64, 80, 96, 112, 127)   # fine codes of the law's curve
 
@@ -421,7 +425,7 @@ def _quiet_before(data, vdd, moment, quiet):
 
 def shared_table(corner, frequency, duty, groups, cycles: int = 7, hold: int = 6,
                  measured: int = 2, gap: float = 0.8e-9, tail: float = 0.9e-9,
-                 workers: int = 1, step: float = 1e-12) -> dict:
+                 workers: int = 1, step: float = TABLE_STEP) -> dict:
     """Open-loop delays of the analog top at code settings, several settings a run.
 
     The first setting of each run holds for cycles periods from power-up, and each later one for
