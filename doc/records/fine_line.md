@@ -6,13 +6,13 @@ The fine line is a chain of 16 digitally starved inverters. Each code reaches it
 
 ## 1 Run
 
-The run started on 2026-12-23 at 07:05 UTC on the uncommitted circuits of the fine-line work (fine_stage.sp, fine_line.sp changed against commit 3eb0947). 1 limit was missed or not measured, and the run exited non-zero. The circuit files were copied at the start, and every deck of the run included the copies, whose SHA-256 checksums are listed below.
+The run started on 2026-12-23 at 09:34 UTC on the circuits of commit d231313. Every limit was met. The circuit files were copied at the start, and every deck of the run included the copies, whose SHA-256 checksums are listed below.
 
 | File | SHA-256 |
 |---|---|
 | circuits/junction.inc | `2671b8a520b32f0224693578cc0e7e6d9a7fcf7beb88be206fbff03968a8c73d` |
 | circuits/fine_stage.sp | `51c2996042394647b75593e93d82b06d992e05be1876ffc652c0ea693c9b6dbb` |
-| circuits/fine_line.sp | `f3bdc917bef842fa27d54c97400fd49ad17a2b342ac9240cc6d6c025520e2544` |
+| circuits/fine_line.sp | `ce4fc994d42ad0481d18133d8b5e027eb2a01d223b73c3d3f925cb0ca1f85215` |
 | circuits/tile_buffer.sp | `0e68a79d3d4df9bdc89333ad409e32b13f8e33886c89fb135a7d279e74b8be66` |
 | circuits/ref_select.sp | `4e33e7b44c569040d80dc051cdd26279f598cf93652e009a1e9d47d8fe5caf2e` |
 | circuits/coarse_unit.sp | `3d5222e7592e08f15a0519a3125cc7e410c6a043d7da2b03770495208f04e876` |
@@ -22,13 +22,13 @@ The CPU time of each part, ngspice and Python together, is given in seconds. The
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| 1 every code and the duty-capture pairs | 618 | 711 | 646 |
-| 2 static current and switching power | 8 | 5 | 8 |
-| 3 supply sensitivity | 138 | 117 | 117 |
-| 4 code changes | 509 | 476 |  |
-| 5 mismatch | 5949 |  |  |
-| integration step check | 63 |  |  |
-| Total | 7285 | 1310 | 770 |
+| 1 every code and the duty-capture pairs | 560 | 693 | 587 |
+| 2 static current and switching power | 7 | 4 | 8 |
+| 3 supply sensitivity | 121 | 98 | 107 |
+| 4 code changes | 474 | 428 |  |
+| 5 mismatch | 5592 |  |  |
+| integration step check | 69 |  |  |
+| Total | 6823 | 1223 | 702 |
 
 ## 2 Limits
 
@@ -51,7 +51,7 @@ Each limit of the records is listed with its figure at each corner where it appl
 | ss | Largest fall step, at most 1.2 ps | 1.09 ps at 17/18 | met |
 | ss | Largest over smallest fall step, at most 2 | 1.75 | met |
 | ss | Negative fall steps, none | 0 | met |
-| ss | Full swing at the duty-capture pairs, at least 95 % of the supply | 0.0 % | missed |
+| ss | Full swing at the duty-capture pairs, at least 95 % of the supply | 101.1 % | met |
 | ss | Edge outside its settled places after a code change, at most 1 step | +0.90 steps | met |
 | ff | Largest rise step, at most 1.0 ps | 0.58 ps at 77/78 | met |
 | ff | Largest over smallest rise step, at most 2 | 1.57 | met |
@@ -83,18 +83,22 @@ The span is set at ff and the step limit at ss, so the two figures are shown sid
 
 ## 4 Duty-capture pairs at ss
 
-The pairs that the duty capture uses were each held for several periods at ss, and every whole tile phase after the line had settled was taken. A phase has full swing when the tile comes within 5 % of the supply of its rail. The table gives the lowest peak of the high phases and the shallowest low phase as fractions of the supply, and the tile duty (schematic). Where the tile no longer crosses half the supply, its highest and lowest levels are given instead.
+The duty capture's code pairs at 3.2 and 5.0 GHz with 45 and 55 % input: in the follower polarity the tile keeps the input duty, with the rise code at 0 and at 127; in the inverting one the other reference phase goes down the line, so the tile high time must move by 10 % of the period, with the rise code at the end of its span from which that is reachable. The fall code is the one of the ss delay law of the same run whose fall delay minus rise delay lies nearest that change. The distortion of the coarse line and the select is left out here; the line bench adds it. Each pair was held for several periods at ss, and every whole tile phase after the line had settled was taken. A phase has full swing when the tile comes within 5 % of the supply of its rail. The table gives the lowest peak of the high phases and the shallowest low phase as fractions of the supply, and the tile duty (schematic). Where the tile no longer crosses half the supply, its highest and lowest levels are given instead.
 
-| Clock | Input duty | Rise / fall code | High phases reach | Low phases reach | Tile duty | Full swing |
-|---|---|---|---|---|---|---|
-| 3.2 GHz | 45 % | 0 / 127 | 101.4 % | 101.1 % | 75.6 % | met |
-| 3.2 GHz | 45 % | 127 / 0 | 96.9 % | 101.1 % | 12.9 % | met |
-| 3.2 GHz | 55 % | 0 / 127 | 101.4 % | 99.0 % | 86.7 % | met |
-| 3.2 GHz | 55 % | 127 / 0 | 101.3 % | 101.1 % | 23.9 % | met |
-| 5.0 GHz | 45 % | 0 / 127 | 100.0 % | 0.0 % | none, the tile stays high | missed |
-| 5.0 GHz | 45 % | 127 / 0 | 0.0 % | 100.0 % | none, the tile stays low | missed |
-| 5.0 GHz | 55 % | 0 / 127 | 100.0 % | 0.0 % | none, the tile stays high | missed |
-| 5.0 GHz | 55 % | 127 / 0 | 0.0 % | 100.0 % | none, the tile stays low | missed |
+| Clock | Reference duty | Tile duty sought | Rise / fall code | High phases reach | Low phases reach | Tile duty | Full swing |
+|---|---|---|---|---|---|---|---|
+| 3.2 GHz | 45 % | 45 % | 0 / 5 | 101.4 % | 101.1 % | 45.9 % | met |
+| 3.2 GHz | 45 % | 45 % | 127 / 127 | 101.4 % | 101.1 % | 44.6 % | met |
+| 3.2 GHz | 55 % | 55 % | 0 / 5 | 101.4 % | 101.1 % | 55.9 % | met |
+| 3.2 GHz | 55 % | 55 % | 127 / 127 | 101.4 % | 101.1 % | 54.7 % | met |
+| 3.2 GHz | 55 % | 45 % | 127 / 91 | 101.4 % | 101.1 % | 45.9 % | met |
+| 3.2 GHz | 45 % | 55 % | 0 / 43 | 101.4 % | 101.1 % | 55.0 % | met |
+| 5.0 GHz | 45 % | 45 % | 0 / 5 | 101.4 % | 101.1 % | 46.4 % | met |
+| 5.0 GHz | 45 % | 45 % | 127 / 127 | 101.4 % | 101.1 % | 43.4 % | met |
+| 5.0 GHz | 55 % | 55 % | 0 / 5 | 101.4 % | 101.1 % | 56.5 % | met |
+| 5.0 GHz | 55 % | 55 % | 127 / 127 | 101.4 % | 101.1 % | 55.9 % | met |
+| 5.0 GHz | 55 % | 45 % | 127 / 106 | 101.4 % | 101.1 % | 46.5 % | met |
+| 5.0 GHz | 45 % | 55 % | 0 / 28 | 101.4 % | 101.1 % | 55.4 % | met |
 
 ## 5 Static current and switching power
 
