@@ -265,7 +265,7 @@ in short, what the project did, and the test or run that covers it.
        at most 2.08 to 1), but each code loaded the other edge by 42 to
        58 % of its own span and it was not kept.
      - Met by the thermometer fine line with graded legs. The fine line
-       records (run of 2026-12-23 07:05, schematic) give steps of 0.45 to
+       records (run of 2026-12-23 09:34, schematic) give steps of 0.45 to
        0.71 ps at tt, 0.62 to 1.09 ps at ss and 0.34 to 0.60 ps at ff, at
        most 1.77 times the smallest. The controller's four counts still
        carry the hand-off.
@@ -294,7 +294,7 @@ in short, what the project did, and the test or run that covers it.
        63/64 at tt). The thermometer fine line's legs are driven rail to
        rail, and over 20 seeds of 15 mV on every device its steps stay
        between +0.71 and +1.48 nominal steps at tt (fine line records, run
-       of 2026-12-23 07:05, schematic).
+       of 2026-12-23 09:34, schematic).
    * - F5
      - The detectors' offset follows the tile edge rate, and block
        testbenches and the loop deck loaded the tile differently.

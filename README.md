@@ -124,7 +124,7 @@ The first listed miss is case R1 next_transition_after_pin. It sweeps 626 insert
 
 The fine line is a chain of 16 digitally starved inverters with no analog node and no register. Each side of a stage puts an always-on base device (5 fins, slvt on the pull-up and rvt on the pull-down) and eight unit legs in parallel, in series with the inverter device (18 and 15 LVT fins). The legs are graded from two fins down to a stack of two one-fin devices in the order in which the code turns them off, because each step grows as the side current falls, and the grading holds the largest step within 1.8 times the smallest at every corner. Each code arrives as 127 thermometer lines, and line k switches one leg of stage k mod 16 on the side that carries its tile edge, so a move of any size switches only the legs between the old and the new code. The line holds 546 BSIM-CMG instances, and the analog top 1,506.
 
-The fine line records (`make fine-line-records`, doc/records/fine_line.md, schematic) give the figures below. They come from the run that started on 2026-12-23 at 07:05 on copies of the fine-line circuits whose device lines are those committed (an earlier run at 05:57 gave the same figures); only comments and the order of the supply ports have changed since, so the checksums in the record differ from the committed files, and the worst seed's offset file of that run is refused by `make worst-seed-loop` until the records run again.
+The fine line records (`make fine-line-records`, doc/records/fine_line.md, schematic) give the figures below. They come from the run that started on 2026-12-23 at 09:34 on the committed circuits (commit d231313, whose circuits are those of the later commits too), which met every limit of the records in 146 CPU-minutes.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ The fine line records (`make fine-line-records`, doc/records/fine_line.md, schem
 
 The code changes are 63 to 64, 64 to 96 (a hand-off-sized move), 64 to 60 and back, each at ten instants of a 5.0 GHz period. Over 20 fixed seeds of 15 mV threshold offset on every fine-line device at tt, every step of either code stays between +0.71 and +1.48 nominal steps (limit -0.5 to +2), and the span within 2.6 % of nominal (limit 10 %). The worst seed is 16.
 
-The records also held the extreme code pairs rise 0 / fall 127 and rise 127 / fall 0 at ss. At 3.2 GHz both tile edges keep full swing at both input duties. At 5.0 GHz the tile clock does not run at those pairs, because a 102 ps offset between the edges leaves no low phase of a 200 ps period. Those pairs lie far outside what the duty capture needs at 5.0 GHz (a tenth of the period plus distortion, under 30 ps), so the record's full-swing check is set wider than the row it stands for, and the pairs that the capture rows use are still to be held on their own (fine_line_swing on the pending list).
+The records hold the duty capture's code pairs at ss, at 3.2 and 5.0 GHz with 45 and 55 % input: in the follower polarity the tile keeps the input duty with the rise code at 0 and at 127, and in the inverting one the tile high time moves by a tenth of the period from the end of the rise code's span that reaches it (rise 127 with fall 106 and rise 0 with fall 28 at 5.0 GHz, rise 127 / 91 and 0 / 43 at 3.2 GHz), each fall code from the ss delay law of the same run. Every tile phase of all twelve pairs swings to within 5 % of both rails, and the tile duty lands within 1.6 points of the duty sought (43.4 to 56.5 %; the distortion of the coarse line and the select, which the line bench adds, is left out there). The extreme pairs rise 0 / fall 127 and 127 / 0, which no capture uses, leave no low phase of a 200 ps period at ss (design note on the wide-pair collapse).
 
 ### 2.7 Doubled wire loads
 
