@@ -404,7 +404,9 @@ plan answers F8 and F9.
      - Fine line records (make fine-line-records, 20 fixed seeds of 15 mV
        on every fine-line device at tt, every code of each code), and the
        transistor loop at tt with the worst seed (make worst-seed-loop,
-       doc/records/worst_seed_loop.md).
+       doc/records/worst_seed_loop.md, run of 2026-12-23 10:06, schematic:
+       seed 16 settles in 116 cycles with 0.04 ps skew, 0.74 ps dither and
+       0.04 points of duty error).
    * - F9
      - The fine line was current-starved from two analog bias nodes: 194 uA
        at tt with no clock, 1.05 to 1.57 ps per mV, and a tile clock that

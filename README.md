@@ -138,7 +138,7 @@ The fine line records (`make fine-line-records`, doc/records/fine_line.md, schem
 | Supply sensitivity of the whole path, rise / fall (ps per mV) |  | 0.63 / 0.64 | 0.95 / 0.96 | 0.39 / 0.40 |
 | Worst edge after a code change, beyond its settled places (nominal steps) | at most 1 | 0.37 | 0.90 |  |
 
-The code changes are 63 to 64, 64 to 96 (a hand-off-sized move), 64 to 60 and back, each at ten instants of a 5.0 GHz period. Over 20 fixed seeds of 15 mV threshold offset on every fine-line device at tt, every step of either code stays between +0.71 and +1.48 nominal steps (limit -0.5 to +2), and the span within 2.6 % of nominal (limit 10 %). The worst seed is 16.
+The code changes are 63 to 64, 64 to 96 (a hand-off-sized move), 64 to 60 and back, each at ten instants of a 5.0 GHz period. Over 20 fixed seeds of 15 mV threshold offset on every fine-line device at tt, every step of either code stays between +0.71 and +1.48 nominal steps (limit -0.5 to +2), and the span within 2.6 % of nominal (limit 10 %). The worst seed is 16. `make worst-seed-loop` ran the loop bench at tt with every one of the top's 546 fine-line devices offset as in seed 16 (doc/records/worst_seed_loop.md, run of 2026-12-23 10:06 at commit 0701377, schematic, the model without mismatch): settling 116 cycles (limit 224), skew 0.04 ps, dither 0.74 ps, duty error 0.04 points, and each code ends on two values; its skew settled 79 cycles after the step against the model's 72. The bench took 1,416 CPU seconds.
 
 The records hold the duty capture's code pairs at ss, at 3.2 and 5.0 GHz with 45 and 55 % input: in the follower polarity the tile keeps the input duty with the rise code at 0 and at 127, and in the inverting one the tile high time moves by a tenth of the period from the end of the rise code's span that reaches it (rise 127 with fall 106 and rise 0 with fall 28 at 5.0 GHz, rise 127 / 91 and 0 / 43 at 3.2 GHz), each fall code from the ss delay law of the same run. Every tile phase of all twelve pairs swings to within 5 % of both rails, and the tile duty lands within 1.6 points of the duty sought (43.4 to 56.5 %; the distortion of the coarse line and the select, which the line bench adds, is left out there). The extreme pairs rise 0 / fall 127 and 127 / 0, which no capture uses, leave no low phase of a 200 ps period at ss (design note on the wide-pair collapse).
 
