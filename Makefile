@@ -130,7 +130,7 @@ steps: all
 
 # fine line delay law, duty-capture pairs, power, supply sensitivity, code
 # changes and mismatch at tt, ss and ff, written to doc/records/fine_line.md;
-# about 156 CPU-minutes, 56 minutes on three threads (RECORD_JOBS=3)
+# 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7
 RECORD_JOBS ?= 3
 fine-line-records:
 	$(PYTHON) benches/blocks/fine_line_records.py -j $(RECORD_JOBS)
@@ -141,7 +141,7 @@ detector-records:
 	$(PYTHON) benches/blocks/detector_records.py
 
 # transistor loop at tt with the worst seed of the fine line records, written
-# to doc/records/worst_seed_loop.md; about 35 CPU-minutes
+# to doc/records/worst_seed_loop.md; 24 CPU-minutes in the run of 2026-12-23 10:06
 worst-seed-loop: all
 	$(PYTHON) tools/worst_seed_loop.py
 

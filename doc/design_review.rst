@@ -433,7 +433,8 @@ plan answers F8 and F9.
        it (duty_settle_agreement_pct).
      - Known-answer tests on a recorded skew and duty sequence
        (tests/cases/loop_cycles_tt.csv in tests/test_measure.py), and row
-       model_agreement at every corner.
+       model_agreement at every corner: 8.9 % at tt, 32.4 % at ss (missed,
+       pending) and 20.0 % at ff in the whole .ci/run of commit 849aeda.
    * - F12
      - The plan estimated the controller at 800 cells and make synth gives
        over 2,000.
@@ -488,5 +489,7 @@ four cases, all fixed in the plan that the line now follows.
      - A fine line of at most 600 instances with no register, a loop deck
        of at most 1,600, and the loop's largest time step set from a
        recorded comparison of 1 ps and 2 ps (runs/loop_time_step.md).
-     - The loop bench prints its instance count and time at every corner.
+     - The loop bench prints its instance count and time at every corner:
+       1,506 instances and 1,328 to 1,469 CPU seconds a corner in the
+       whole .ci/run of commit 849aeda, under the plan's 1,800.
 
