@@ -179,7 +179,7 @@ Two line bench runs stopped. At slow and cold no tile edge followed one edge of 
 
 ### 2.9 Simulation cost
 
-The whole `.ci/run` of commit 849aeda on a clean clone with an empty HOME took 34.4 minutes on eight cores and 187.8 CPU-minutes (user 185.8, system 2.0 minutes), against the project's aim of 150, and ended SIGNOFF OPEN with both planted faults caught. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), so the jobs share the machine and their times are inflated. Every deck runs with KLU, and the open-loop tables at the transistor loop's 1.9 ps step; the run of commit 5fb760a without those took 238.5 CPU-minutes. The table below gives the CPU time of each bench at each corner from the run of 849aeda, in seconds.
+The whole `.ci/run` of commit 849aeda on a clean clone with an empty HOME took 34.4 minutes on eight cores and 187.8 CPU-minutes (user 185.8, system 2.0 minutes), against the project's aim of 150, and ended SIGNOFF OPEN with both planted faults caught. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), so the jobs share the machine and their times are inflated. Every deck runs with KLU, and the open-loop tables at the transistor loop's 1.9 ps step; the run of commit 5fb760a without those took 238.5 CPU-minutes. A second whole run, of commit d333429 (documents changed), took 193.0 CPU-minutes in 35.5 minutes with the same figures. The table below gives the CPU time of each bench at each corner from the run of 849aeda, in seconds.
 
 | Bench | tt | ss | ff | Plan |
 |---|---|---|---|---|

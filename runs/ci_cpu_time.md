@@ -20,3 +20,5 @@ The whole `.ci/run` of commit 5fb760a, with attempts 6 and 7, took 238.5 CPU-min
 The whole `.ci/run` of commit 849aeda, with attempt 8, took 187.8 CPU-minutes (user 185.8, system 2.0) in 34.4 minutes on eight cores and ended SIGNOFF OPEN with both planted faults caught (414 s). The loop benches took 69 CPU-minutes, the line benches 43 and the line fault's three reruns of the line bench about as much again, the model benches 24 and the mismatch benches 7.
 
 Analysis. The plan's own bench budgets (architecture, section 4) add up to more than the aim: loop 30, line 8, model 10, mismatch 5 and jitter 5 CPU-minutes at each of three corners, power 10 and logic with the flow 15, which is about 200 CPU-minutes before any planted fault, and a fault reruns its bench at every corner (the line fault alone adds the line bench's three corners again). With the benches at their plan the whole run would take about 220 CPU-minutes, so the aim of 150 holds only with every bench well under its plan. Today the loop, model and mismatch benches are under their plans and the line bench is not: its runs all carry the 546-instance fine line, and 93 % of a transistor run's time goes to the matrix loads, where the devices are evaluated (ngspice's own accounting on a 2 ns slice of the transistor loop at tt: 36.4 of 39.2 s, 3.9 Newton iterations a time point), so a smaller bench needs fewer simulated periods, not solver settings. The item stays on the pending list as ci_cpu_time with its best figure, 187.8 CPU-minutes; on two cores that is about 94 minutes of CPU time a core, inside CI's 120-minute stop but with less margin than the aim gives.
+
+A second whole `.ci/run` on a clean clone of commit d333429 (documents and the pending list changed since 849aeda) took 193.0 CPU-minutes (user 191.0, system 2.0) in 35.5 minutes, with every figure as in the run of 849aeda and the loop benches at 1,364 to 1,515 CPU seconds a corner: the same work costs about 3 % more or less from run to run on this machine.
