@@ -1190,7 +1190,8 @@ def run_all(corners, pool):
         submit((corner, "check", "sweep"), check_sweep, job(corner, "check", "long_step"), timings[corner])
     for corner in live:
         if corner == EXTREME_CORNER:
-            # The sweeps were submitted first, so the one that these wait for is already running
+            # These wait for the ss sweep. The pool takes its work in the order submitted and the
+            # sweeps went in first, so a worker has taken that sweep before any of these starts
             for frequency, (duty, change, rises) in EXTREME_RUNS:
                 name = extreme_name(frequency, duty, change)
                 submit((corner, "codes", name), extremes, job(corner, "codes", name), timings[corner], frequency,
@@ -1724,12 +1725,11 @@ def main():
                                                  "sensitivity, code changes and mismatch at tt, ss and ff.")
     parser.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     parser.add_argument("-j", "--jobs", type=int, default=WORKERS,
-                        help=f"ngspice runs at a time, one thread each (default {WORKERS}; at least 3)")
+                        help=f"ngspice runs at a time, one thread each (default {WORKERS})")
     arguments = parser.parse_args()
     corners = list(dict.fromkeys(arguments.corners))
-    if arguments.jobs < 3:
-        # The duty-capture runs wait for the ss sweep, which must then be running beside them
-        parser.error("--jobs must be at least 3")
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     started = datetime.datetime.now(datetime.timezone.utc)
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
