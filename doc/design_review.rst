@@ -1,6 +1,6 @@
-.. ------------------------------------------------------------------------------
+.. -----------------------------------------------------------------------------
 .. design_review.rst   review findings of the lubin-edge plan
-.. ------------------------------------------------------------------------------
+.. -----------------------------------------------------------------------------
 
 =========================
 lubin-edge design review

@@ -77,9 +77,9 @@ module lubin_search #(
   // delay. A probe therefore waits two edges and votes at the third.
   assign vote     = busy && settle == 2'd2 && !hold && !abort;
 
-  // ---------------------------------------------------------------
+  // ---------------------------------------------------------------------------
   // Probe points
-  // ---------------------------------------------------------------
+  // ---------------------------------------------------------------------------
 
   // Probe k of the coarse search and its neighbours (side -1 and +1) on
   // the grid of its level. Probes 0 and 1 are the ends of the inner span,
@@ -120,9 +120,9 @@ module lubin_search #(
   assign below_point = below_rom[probe];
   assign above_point = above_rom[probe];
 
-  // ---------------------------------------------------------------
+  // ---------------------------------------------------------------------------
   // Decision at each vote
-  // ---------------------------------------------------------------
+  // ---------------------------------------------------------------------------
 
   logic          probe_load;
   logic [CW-1:0] probe_coarse;
@@ -270,9 +270,9 @@ module lubin_search #(
   assign coarse_next = start ? COARSE_LOW : probe_coarse;
   assign rise_next   = start ? FINE_MID : probe_rise;
 
-  // ---------------------------------------------------------------
+  // ---------------------------------------------------------------------------
   // State
-  // ---------------------------------------------------------------
+  // ---------------------------------------------------------------------------
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
