@@ -83,10 +83,12 @@ RECORDS = {"crossings": ROOT / "doc" / "records" / "crossings.md",
 # ------------------------------------------------------------------------------
 
 def header_text(corner):
+    """The header that sign-off writes, with the configuration's [spice] options on the seed line."""
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / f"7nm_{corner.process.upper()}.pm"
     if not models.is_file():
         raise FileNotFoundError(f"model file missing: {models}")
-    return "\n".join([f"* {corner.name}", f".include {models}", ".option seed=1", f".temp {corner.temp:g}",
+    options = " ".join(["seed=1", tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")]).strip()
+    return "\n".join([f"* {corner.name}", f".include {models}", f".option {options}", f".temp {corner.temp:g}",
                       f".param vdd={corner.vdd:g}", f".param cap_scale={corner.cap_scale:g}",
                       f".param res_scale={corner.res_scale:g}", f".param wire_scale={corner.wire_scale:g}",
                       f'.include "{ROOT / "circuits" / "junction.inc"}"', ""])
