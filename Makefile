@@ -146,12 +146,13 @@ worst-seed-loop: all
 	$(PYTHON) tools/worst_seed_loop.py
 
 # line, detector and divider benches at the four crossings, written to
-# doc/records/crossings.md; about 65 CPU-minutes
+# doc/records/crossings.md; about 67 CPU-minutes in the runs of 2026-12-23 14:50
 crossings: all
 	$(PYTHON) tools/corner_runs.py crossings -j 4
 
 # line, detector and loop benches at ss with the wire loads as drawn and
-# doubled, written to doc/records/wire_loads.md; about 120 CPU-minutes
+# doubled, written to doc/records/wire_loads.md; about 80 CPU-minutes in the runs of
+# 2026-12-23 14:50
 wire-loads: all
 	$(PYTHON) tools/corner_runs.py wire-loads -j 6
 

@@ -125,8 +125,24 @@ def segment_figures(data, sequence, vdd, fallback=False):
             index = int(np.searchsorted(data.time, segment.end)) - 1
             entry.update(pol_at_end=int(data["pol"][index] > vdd / 2),
                          lock_at_end=int(data["lock"][index] > vdd / 2))
+            if not fallback:
+                entry.update(at_rest(data, segment, vdd, period))
         results.append(entry)
     return results, errors
+
+
+def at_rest(data, segment, vdd, period):
+    """A segment whose duty does not stay within its band to the end, though lock is set and the
+    rising skew has settled for a whole window: the loop rests there, so the window's duty error
+    is its figure, and lock by the row's definition, which holds the duty too, is not reached."""
+    try:
+        _, settled = model.lock_cycles(data.time, data["ref"], data["tile"], data["lock"], vdd, period,
+                                       segment.count_from, segment.end, WINDOW, duty_limit=None)
+    except ValueError:
+        return {}
+    index = int(np.searchsorted(data.time, segment.end)) - 1
+    return {"rest_duty_error_pts": settled["duty_error_pts"], "rest_skew_ps": settled["skew_ps"],
+            "pol": int(data["pol"][index] > vdd / 2)}
 
 
 def run_figures(name, data, sequence, vdd):
@@ -142,8 +158,9 @@ def run_figures(name, data, sequence, vdd):
 
 
 def summarize(results):
-    """Row figures from the segments of the runs, and what could not be measured."""
-    figures, errors = {}, []
+    """Row figures from the segments of the runs, what could not be measured, and the rows left
+    unprinted because the loop rests outside the duty band (signoff fails a row with no value)."""
+    figures, errors, notes = {}, [], []
 
     # Lock from reset, relock and runts in the two DVFS runs
     relocks, duty = {}, {}
@@ -160,6 +177,15 @@ def summarize(results):
             # took longer than the segment allows, which is past the relock limit
             if number >= 3 and "cycles" not in segment:
                 relocks[segment["label"]] = RELOCK_CYCLES - WINDOW + 1
+            if "rest_duty_error_pts" in segment:
+                duty[(segment["freq_hz"], segment["pol"])] = max(
+                    duty.get((segment["freq_hz"], segment["pol"]), 0.0), segment["rest_duty_error_pts"],
+                    key=abs)
+                if number == 0:
+                    notes.append(f"lock_cycles_{GHZ[segment['freq_hz']]} not printed: in {segment['label']} the "
+                                 f"loop rests with lock set and the skew settled, but its duty error "
+                                 f"({segment['rest_duty_error_pts']:+.2f} points over the window) does not "
+                                 f"stay within its band, so the lock that the row asks for is not reached")
             if "cycles" not in segment:
                 continue
             if number >= 3:
@@ -170,7 +196,7 @@ def summarize(results):
         if results[name]["runts"] is not None:
             runts += results[name]["runts"]
     for key in ("lock_cycles_3g2", "lock_cycles_5g0"):
-        if key not in figures:
+        if key not in figures and not any(note.startswith(key) for note in notes):
             errors.append(f"{key} not measured")
     if len(relocks) == 6:
         label = max(relocks, key=relocks.get)
@@ -201,7 +227,7 @@ def summarize(results):
             figures["fallback_lock_cycles"] = max(cycles)
         else:
             errors.append("fallback lock measured at fewer than both frequencies")
-    return figures, errors
+    return figures, errors, notes
 
 
 # ------------------------------------------------------------------------------
@@ -275,16 +301,19 @@ def main():
     for result in results.values():
         for error in result["errors"]:
             # A relock segment that does not settle is counted below, past the limit
-            relock = any(segment["label"] == error.split(":")[0] and segment["label"].startswith("relock")
-                         for segment in result["segments"])
-            (notes if relock else errors).append(f"{result['name']} {error}")
+            # and a segment that rests outside the duty band gives its duty, not its lock
+            counted = any(segment["label"] == error.split(":")[0] and
+                          (segment["label"].startswith("relock") or "rest_duty_error_pts" in segment)
+                          for segment in result["segments"])
+            (notes if counted else errors).append(f"{result['name']} {error}")
         figures[f"{result['name']}_seconds"] = result["seconds"]
         figures[f"{result['name']}_cells"] = result["cells"]
         figures[f"{result['name']}_extra_ps"] = result["extra_ps"]
 
-    summary, summary_errors = summarize(results)
+    summary, summary_errors, summary_notes = summarize(results)
     figures.update(summary)
     errors += summary_errors
+    notes += summary_notes
 
     figures["seconds"] = time.monotonic() - started
     figures["python_cpu_seconds"] = cpu_seconds(resource.RUSAGE_SELF)

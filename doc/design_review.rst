@@ -75,9 +75,9 @@ that will add it while that part is not built.
      - A reload that changes pol walks fall to rise, flips pol, walks the
        coarse code, then walks fall to its stored value.
      - Row glitch_free (line bench, every corner), whose glitch runs walk
-       this reload in the controller's order: open at ss, where one-unit
-       coarse steps down leave high phases of 44.6 to 44.9 ps against
-       45 ps. Logic-bench case
+       this reload in the controller's order: no runt at tt, ss or ff in the
+       whole .ci/run of commit 849aeda, nor at the four crossings (make
+       crossings, runs of 2026-12-23 14:50). Logic-bench case
        reload_flips_pol with a runt watch (row logic_bench, and the planted
        fault logic_early_pol_flip). Runt count of the model's DVFS sequence
        (model bench).

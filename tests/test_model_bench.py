@@ -40,7 +40,7 @@ def results():
 
 
 def test_summary_picks_the_worst_of_each_row():
-    figures, errors = bench.summarize(results())
+    figures, errors, _ = bench.summarize(results())
     assert errors == []
     assert figures["lock_cycles_3g2"] == 600 and figures["lock_cycles_5g0"] == 650
     assert figures["relock_cycles"] == 170
@@ -58,7 +58,7 @@ def test_summary_worst_does_not_depend_on_order():
     swapped["dvfs_a"]["segments"][3:] = relocks[::-1]
     swapped["dvfs_b"]["segments"][1:] = swapped["dvfs_b"]["segments"][:0:-1]
     swapped["fallback"]["segments"].reverse()
-    figures, errors = bench.summarize(swapped)
+    figures, errors, _ = bench.summarize(swapped)
     assert errors == []
     assert figures["relock_cycles"] == 170 and figures["duty_error_55_pts"] == -1.1
     assert figures["fallback_lock_cycles"] == 620
@@ -67,7 +67,7 @@ def test_summary_worst_does_not_depend_on_order():
 def test_unsettled_relock_counts_past_the_limit():
     late = results()
     late["dvfs_a"]["segments"][5] = segment("relock 5 to 4", 4e9)
-    figures, errors = bench.summarize(late)
+    figures, errors, _ = bench.summarize(late)
     assert errors == []
     assert figures["relock_cycles"] == bench.RELOCK_CYCLES - bench.WINDOW + 1 > 256
     assert figures["relock_to_ghz"] == 4.0
@@ -83,14 +83,27 @@ def test_unsettled_relock_counts_past_the_limit():
 def test_summary_reports_what_is_missing(change, missing):
     broken = copy.deepcopy(results())
     change(broken)
-    _, errors = bench.summarize(broken)
+    _, errors, _ = bench.summarize(broken)
     assert any(missing in error for error in errors)
+
+
+def test_loop_at_rest_outside_the_duty_band_gives_its_duty_and_no_lock():
+    # The reset segment at 5.0 GHz does not hold the duty within 1.5 points, though lock is set
+    # and the skew has settled: its duty is the row's figure, and its lock is not printed
+    rest = results()
+    rest["dvfs_b"]["segments"][0] = dict(segment("reset 5", 5e9), pol=0, rest_duty_error_pts=1.8,
+                                         rest_skew_ps=0.3)
+    figures, errors, notes = bench.summarize(rest)
+    assert errors == []
+    assert figures["duty_error_55_pts"] == 1.8 and figures["duty_error_55_5g0_pol0_pts"] == 1.8
+    assert "lock_cycles_5g0" not in figures and figures["lock_cycles_3g2"] == 600
+    assert len(notes) == 1 and notes[0].startswith("lock_cycles_5g0 not printed")
 
 
 def test_summary_leaves_out_a_runt_count_that_failed():
     broken = results()
     broken["dvfs_a"]["runts"] = None
-    figures, _ = bench.summarize(broken)
+    figures, _, _ = bench.summarize(broken)
     assert "runt_pulses" not in figures
 
 

@@ -144,38 +144,44 @@ The records hold the duty capture's code pairs at ss, at 3.2 and 5.0 GHz with 45
 
 ### 2.7 Doubled wire loads
 
-Nothing analog is drawn on this kit, so the layout step is a run at the slow corner with every wire load doubled (wire_scale = 2). This record and the crossings below were made with the current-starved fine line and have not been run again with the thermometer line. `make wire-loads` (tools/corner_runs.py) runs the line bench, the detector threshold run and the loop bench at ss with the wire loads as drawn and doubled, and writes doc/records/wire_loads.md. The runs started on 2026-12-22 at 22:20 on the circuits of commit e6e6dcc, schematic, with the loop's model figures from the behavioural loop.
+Nothing analog is drawn on this kit, so the layout step is a run at the slow corner with every wire load doubled (wire_scale = 2). `make wire-loads` (tools/corner_runs.py) runs the line bench, the detector threshold run and the loop bench at ss with the wire loads as drawn and doubled, and writes doc/records/wire_loads.md. The runs started on 2026-12-23 at 14:50 at commit c0910d3, with the thermometer fine line (the circuits of commit d231313), schematic, with the loop's model figures from the behavioural loop.
 
 | Figure | Limit | ss, wires as drawn | ss, wires doubled |
 |---|---|---|---|
 | lock_range_3g2 / lock_range_5g0 (spare steps) | at least 1 | 5 / 6 | 6 / 7 |
-| Inner coarse span (ps) |  | 407.1 | 581.4 |
-| Largest coarse step (ps) |  | 28.3 | 39.9 |
-| fine_overlap (fine codes) | at least 2 | 59 | 48 |
-| duty_capture_low / duty_capture_high (%) | 45 / 55 | 41.33 / 56.92 | 41.54 / 57.00 |
-| glitch_free (runts) | 0 | 3 | 1 |
+| Inner coarse span (ps) |  | 407.0 | 580.4 |
+| Coarse step, smallest to largest (ps) |  | 26.2 to 28.1 | 37.2 to 39.8 |
+| fine_overlap (fine codes) | at least 2 | 90 | 78 |
+| duty_capture_low / duty_capture_high (%) | 45 / 55 | 37.00 / 60.35 | 38.17 / 59.21 |
+| Runts in the glitch runs (select, coarse steps, reload, mode change, hand-offs) | 0 | 0 | 0 |
+| Delay sensitivity to supply (ps per mV) |  | 0.96 | 1.15 |
 | Detector thresholds, rise / fall (ps) |  | -2.17 / -1.66 | -3.08 / -1.82 |
-| Loop settling, skew, dither, duty_45 | 224, 4, 4, 1.5 | 164 cycles, -2.57 ps, 0.84 ps, 0.33 points | not measured |
-| model_agreement (%) | at most 20 | 12.7 | not measured |
+| Loop settling (cycles) | 224 | 140 | 164 |
+| Skew (ps) | -4 to 4 | -2.36 | -3.15 |
+| Dither (ps) | 4 | 0.77 | 0.82 |
+| duty_45 (points) | -1.5 to 1.5 | +0.25 | +0.58 |
+| model_agreement (%) | at most 20 | 32.4 (missed, as in sign-off) | 6.8 |
 
-Doubling the wires lengthens the coarse step by 41 %, so the range margin grows and the fine overlap shrinks from 59 to 48 codes, still far above two. The duty capture margins hardly move. The rise detector's offset grows by 0.9 ps as the tile edge slows. The loop bench stopped in its line table, where the fall delay of one setting had not settled (spread 6.8 ps) within the periods that the table allows, and the line bench stopped before its hand-off figure on a 1.7 ps spread of the coarse output's fall lag at code 7. The skew and duty margins with doubled wires are therefore not measured yet, and the case stands on the pending list (wire_loads_loop).
+With doubled wires the loop still settles within its row and holds every loop row: the skew moves by 0.8 ps towards its limit, mostly because the rise detector's offset grows by 0.9 ps as the tile edge slows, the dither hardly moves, and the duty error grows by 0.3 points. The coarse step lengthens by 41 %, so the range margin grows by a step at each frequency and the fine overlap shrinks from 90 to 78 codes, far above two. The duty capture margins move by about a point. The line bench with doubled wires did not finish cleanly. Its 5.0 GHz spot at coarse 16 measures an edge that meets the move to code 17 inside the line, now four periods long, and gives 996.8 ps against 963.1 ps at code 16 in the sweep, which is the bench's own timing. Its hand-off down from coarse 3 to 2 loses one tile pulse (a missing cycle, no runt), which the same move at ss with the wires as drawn does not, so handoff_error and the runt total are not printed there; each runt group that ran printed 0, and the fall delay at coarse 7 spread by 1.73 ps in the sweep. The case stands on the pending list as wire_loads_line_bench, with the analysis in the design note on the doubled-wire table.
 
 ### 2.8 Crossings
 
-`make crossings` (tools/corner_runs.py) runs each block's shortest bench once outside sign-off at the crossings that the specification's ranges allow: the line bench for the select, lines and tile buffer, the loop bench's detector threshold run for the detectors and decision registers, and a start-up run of the divider. The record is doc/records/crossings.md, from runs started on 2026-12-22 at 22:33 on the circuits of commit e6e6dcc, schematic. Its main figures follow.
+`make crossings` (tools/corner_runs.py) runs each block's shortest bench once outside sign-off at the crossings that the specification's ranges allow: the line bench for the select, lines and tile buffer, the loop bench's detector threshold run for the detectors and decision registers, and a start-up run of the divider. The record is doc/records/crossings.md, from runs started on 2026-12-23 at 14:50 at commit c0910d3, with the thermometer fine line, schematic. Its main figures follow.
 
 | Figure | Limit | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|---|
-| Line bench | runs | stopped | ran | stopped after its figures | ran |
-| lock_range_3g2 / lock_range_5g0 (spare steps) | at least 1 |  | 3 / 5 | 4 / 6 | 2 / 4 |
-| fine_overlap (fine codes) | at least 2 |  | 58 | 62 | 80 |
-| duty_capture_low / duty_capture_high (%) | 45 / 55 |  | 44.90 / 54.38 (missed) | 41.76 / 56.59 | 42.32 / 57.69 |
-| glitch_free (runts) | 0 |  | 0 | 0 | 0 |
-| handoff_error (fine steps) | at most 2 |  | 58.6 (missed) | 57.9 (missed) | 36.5 (missed) |
+| Line bench | runs | ran | ran | stopped after its figures | ran |
+| lock_range_3g2 / lock_range_5g0 (spare steps) | at least 1 | 4 / 6 | 3 / 5 | 4 / 6 | 2 / 4 |
+| Inner coarse span (ps) |  | 356.4 | 247.4 | 349.1 | 221.5 |
+| fine_overlap (fine codes) | at least 2 | 91 | 98 | 94 | 95 |
+| duty_capture_low / duty_capture_high (%) | 45 / 55 | 38.72 / 59.46 | 39.52 / 58.56 | 36.70 / 60.67 | 41.67 / 57.17 |
+| glitch_free (runts) | 0 | 0 | 0 | 0 | 0 |
+| handoff_error (fine steps) | at most 2 | 42.9 (missed) | 35.5 (missed) | 36.1 (missed) | 39.8 (missed) |
+| Delay sensitivity to supply (ps per mV) |  | 1.05 | 0.56 | 0.87 | 0.43 |
 | Detector thresholds, rise / fall (ps) | 0.5 (plan) | -0.96 / -1.33 | +0.46 / +0.26 | -0.37 / -0.09 | +0.44 / +0.18 |
 | Divider ratio after start-up | 8 | 8 | 8 | 8 | 8 |
 
-Two line bench runs stopped. At slow and cold no tile edge followed one edge of the coarse sweep within a quarter period, and with low passives at ss the coarse output's rise lag spread by 1.57 ps at code 12, more than the bench accepts, after every figure had been printed. At fast and hot with low supply the fine span falls to 48 ps and the highest duty that the fall code restores is 54.38 %. None of these is mended yet, and each stands on the pending list (crossing_line_bench, crossing_duty_capture).
+Every row of the specification holds at every crossing, and only the project's own handoff_error misses, as at the sign-off corners. With the thermometer fine line the line bench now runs at slow and cold, where the current-starved line lost an edge, and the fine span at fast and hot with low supply is 78 ps, where the current-starved line's 48 ps left duty_capture_high at 54.38 %. With low passives at ss the bench printed every figure and then stopped, because the rise delay at coarse 12 spread by 1.55 ps over its edges in the sweep, more than the 1 ps that the bench accepts; that case stands on the pending list as crossing_line_bench.
 
 ### 2.9 Simulation cost
 
@@ -221,7 +227,7 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Two planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows). The planted fault that must move a model row is not built yet. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 65 CPU-minutes), `make wire-loads` (about 120 CPU-minutes) and `make steps`.
+The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Two planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows). The planted fault that must move a model row is not built yet. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
 
 ## 4 Tools
 

@@ -6,22 +6,22 @@ Each block's shortest bench runs once at the crossings that the specification's 
 
 ## 1 Run
 
-The runs started on 2026-12-22 22:33 or later and simulated the circuit files with these SHA-256 checksums.
+The runs started on 2026-12-23 14:50 or later and simulated the circuit files with these SHA-256 checksums.
 
 | File | SHA-256 |
 |---|---|
 | circuits/junction.inc | `2671b8a520b32f0224693578cc0e7e6d9a7fcf7beb88be206fbff03968a8c73d` |
 | circuits/ref_select.sp | `4e33e7b44c569040d80dc051cdd26279f598cf93652e009a1e9d47d8fe5caf2e` |
 | circuits/coarse_unit.sp | `3d5222e7592e08f15a0519a3125cc7e410c6a043d7da2b03770495208f04e876` |
-| circuits/fine_stage.sp | `0f897de7eb0772f9ba02a60ce344d67498db942da03b6f777fe460ca8b9a5983` |
+| circuits/fine_stage.sp | `51c2996042394647b75593e93d82b06d992e05be1876ffc652c0ea693c9b6dbb` |
 | circuits/tile_buffer.sp | `0e68a79d3d4df9bdc89333ad409e32b13f8e33886c89fb135a7d279e74b8be66` |
 | circuits/detector_clocks.sp | `3f5b4301e6f6a8db3cfde7819a16f44e1acb5c72f33e6461da3d5519e67acc24` |
 | circuits/sense_flop.sp | `399900e6da311b23b3351eff99fa57d48baeecc975a32f32667a1315011deed2` |
 | circuits/decision_shift.sp | `33bd6f9c40acaf18dbba8fc561b9ec6cf28e4654076a2a45e1436d6843fe81c0` |
 | circuits/tspc_div8.sp | `0f951d9900a0835fe1ceb7ed843678c9cff11065947196e9ee9c3dda267c46f6` |
 | circuits/coarse_line.sp | `bd549d673ff56e749f57a588da9cc6f60688cdf7374562172afdde6836044356` |
-| circuits/fine_line.sp | `60162f71c2f82f325b9842ccf252888d9c4b707330c23a4dac6c690d652876ca` |
-| circuits/lubin_edge.sp | `ff0f1f9644aeaf008100a2e88c76b5aef100f660b38096d7a66d079dbae397cf` |
+| circuits/fine_line.sp | `ce4fc994d42ad0481d18133d8b5e027eb2a01d223b73c3d3f925cb0ca1f85215` |
+| circuits/lubin_edge.sp | `036d3a1d5aa6ae6bfc79677fb55c2329e50b080e3968fab216d9c56f84f15f6c` |
 
 ## 2 Corners
 
@@ -42,72 +42,64 @@ The line bench gave these figures; a row's limit is shown where the specificatio
 
 | Figure | Limit | ss_0p665v_m40c | ff_0p665v_125c | ss_0p665v_125c_rc0p8 | ff_0p735v_m40c_rc1p2 |
 |---|---|---|---|---|---|
-| coarse_step_largest_ps |  | not printed | 17.32 | 24.5 | 15.44 |
-| coarse_step_smallest_ps |  | not printed | 15.8 | 22.19 | 14.08 |
-| cpu_seconds |  | not printed | 751 | 700 | 748 |
-| delay_per_mv_ps |  | not printed | 0.9005 | 1.412 | 1.112 |
-| dist_pol0_3g2_ps |  | not printed | 1.395 | 0.9262 | 2.018 |
-| dist_pol0_5g0_ps |  | not printed | 1.461 | 1.023 | 1.996 |
-| dist_pol1_3g2_ps |  | not printed | -2.763 | -5.546 | -0.4718 |
-| dist_pol1_5g0_ps |  | not printed | -2.615 | -5.545 | -0.3348 |
-| duty_capture_hi_pct | duty_capture_high: at least 55 | not printed | 54.38 (missed) | 56.59 | 57.69 |
-| duty_capture_lo_pct | duty_capture_low: at most 45 | not printed | 44.9 | 41.76 | 42.32 |
-| duty_spot_error_pts |  | not printed | -1.621 | 2.014 | -0.6395 |
-| fine_fall_count_high |  | not printed | 28 | 27 | 18 |
-| fine_fall_count_low |  | not printed | 69 | 63 | 47 |
-| fine_fall_largest_step_ps |  | not printed | 1.472 | 2.066 | 1.88 |
-| fine_fall_smallest_step_ps |  | not printed | -0.7945 | -1.29 | -0.9679 |
-| fine_fall_span_ps |  | not printed | 48 | 72.4 | 64.46 |
-| fine_overlap_fall_lsb |  | not printed | 58 | 64 | 80 |
-| fine_overlap_lsb | fine_overlap: at least 2 | not printed | 58 | 62 | 80 |
-| fine_overlap_rise_lsb |  | not printed | 58 | 62 | 80 |
-| fine_rise_count_high |  | not printed | 28 | 27 | 18 |
-| fine_rise_count_low |  | not printed | 69 | 65 | 47 |
-| fine_rise_largest_step_ps |  | not printed | 1.338 | 2.152 | 1.872 |
-| fine_rise_smallest_step_ps |  | not printed | -0.7323 | -1.312 | -1.099 |
-| fine_rise_span_ps |  | not printed | 47.9 | 71.97 | 64.29 |
-| glitch_entry_fall |  | not printed | 65 | 64 | 64 |
-| glitch_entry_rise |  | not printed | 126 | 111 | 115 |
-| glitch_mode_fall |  | not printed | 0 | 30 | 8 |
-| handoff_down_15_steps |  | not printed | -1.105 | -2.744 | -0.7731 |
-| handoff_down_2_steps |  | not printed | 58.64 | 57.94 | 36.53 |
-| handoff_down_8_steps |  | not printed | 57.45 | 53.3 | 36.39 |
-| handoff_error_steps | handoff_error: at most 2 | not printed | 58.64 (missed) | 57.94 (missed) | 36.53 (missed) |
-| handoff_up_15_steps |  | not printed | -0.1284 | -0.09696 | 0.3186 |
-| handoff_up_2_steps |  | not printed | -15.75 | 8.622 | -11.27 |
-| handoff_up_8_steps |  | not printed | -15.67 | -11.19 | -11.38 |
-| inner_span_ps |  | not printed | 247.5 | 349.2 | 221.7 |
-| reach_high_ps |  | not printed | 30.58 | 47.64 | 48.8 |
-| reach_low_ps |  | not printed | -30.09 | -47.19 | -48.54 |
-| runt_coarse |  | not printed | 0 | 0 | 0 |
-| runt_handoff |  | not printed | 0 | 0 | 0 |
-| runt_mode |  | not printed | 0 | 0 | 0 |
-| runt_pulses | glitch_free: at most 0 | not printed | 0 | 0 | 0 |
-| runt_reload |  | not printed | 0 | 0 | 0 |
-| runt_select |  | not printed | 0 | 0 | 0 |
-| span_steps_3g2 |  | not printed | 11 | 8 | 12 |
-| span_steps_5g0 |  | not printed | 7 | 5 | 8 |
-| spare_steps_3g2 | lock_range_3g2: at least 1 | not printed | 3 | 4 | 2 |
-| spare_steps_5g0 | lock_range_5g0: at least 1 | not printed | 5 | 6 | 4 |
-| spot_5g0_error_ps |  | not printed | 0.06874 | 0.04556 | 0.123 |
-| wall_seconds |  | not printed | 471 | 428 | 469 |
-| exit status | 0 | 1 | 0 | 1 | 0 |
-| wall time (s) |  | 427 | 472 | 429 | 469 |
-
-The line bench failed at ss_0p665v_m40c. The end of its log reads:
-
-```
-  File "/work/main/lubin/line.py", line 225, in nearest_delays
-    raise ValueError(f"no tile edge within a quarter period of {targets[where] * 1e12:.1f} ps")
-ValueError: no tile edge within a quarter period of 1806.4 ps
-```
+| coarse_step_largest_ps |  | 24.37 | 17.4 | 24.42 | 15.45 |
+| coarse_step_smallest_ps |  | 23.06 | 15.79 | 22.21 | 14.18 |
+| cpu_seconds |  | 899 | 898 | 888 | 885 |
+| delay_per_mv_ps |  | 1.05 | 0.5608 | 0.8666 | 0.4308 |
+| dist_pol0_3g2_ps |  | -2.834 | -2.022 | -1.922 | -1.753 |
+| dist_pol0_5g0_ps |  | -2.869 | -2.097 | -2.025 | -1.735 |
+| dist_pol1_3g2_ps |  | -6.654 | -6.197 | -8.449 | -4.21 |
+| dist_pol1_5g0_ps |  | -6.657 | -6.163 | -8.776 | -4.128 |
+| duty_capture_hi_pct | duty_capture_high: at least 55 | 59.46 | 58.56 | 60.67 | 57.17 |
+| duty_capture_lo_pct | duty_capture_low: at most 45 | 38.72 | 39.52 | 36.7 | 41.67 |
+| duty_spot_error_pts |  | -1.338 | -1.546 | -1.463 | -1.566 |
+| fine_fall_count_high |  | 36 | 29 | 33 | 29 |
+| fine_fall_count_low |  | 34 | 28 | 29 | 32 |
+| fine_fall_largest_step_ps |  | 1.351 | 1.197 | 1.494 | 0.8645 |
+| fine_fall_smallest_step_ps |  | -0.007383 | 0.001538 | 0.007716 | 0.002195 |
+| fine_fall_span_ps |  | 90.01 | 78.33 | 100.5 | 64.82 |
+| fine_overlap_fall_lsb |  | 91 | 98 | 94 | 95 |
+| fine_overlap_lsb | fine_overlap: at least 2 | 91 | 98 | 94 | 95 |
+| fine_overlap_rise_lsb |  | 91 | 98 | 94 | 95 |
+| fine_rise_count_high |  | 36 | 29 | 33 | 29 |
+| fine_rise_count_low |  | 34 | 29 | 29 | 32 |
+| fine_rise_largest_step_ps |  | 1.332 | 1.255 | 1.596 | 0.9809 |
+| fine_rise_smallest_step_ps |  | 0.02721 | 0.03102 | -0.02976 | 0.0373 |
+| fine_rise_span_ps |  | 89.99 | 78.49 | 100.8 | 64.85 |
+| glitch_entry_fall |  | 63 | 63 | 63 | 64 |
+| glitch_entry_rise |  | 106 | 113 | 101 | 121 |
+| glitch_mode_fall |  | 42 | 39 | 49 | 29 |
+| handoff_down_15_steps |  | -0.1066 | -0.08588 | -0.591 | -0.2157 |
+| handoff_down_2_steps |  | 42.93 | 35.47 | 36.05 | 39.77 |
+| handoff_down_8_steps |  | 15.95 | 35.09 | 12.6 | 39.21 |
+| handoff_error_steps | handoff_error: at most 2 | 42.93 (missed) | 35.47 (missed) | 36.05 (missed) | 39.77 (missed) |
+| handoff_up_15_steps |  | 0.3615 | 0.3772 | 1.025 | 0.357 |
+| handoff_up_2_steps |  | -41.32 | -35.39 | -32.32 | -26.7 |
+| handoff_up_8_steps |  | -13.62 | -26.94 | -11.33 | -26.52 |
+| inner_span_ps |  | 356.4 | 247.4 | 349.1 | 221.5 |
+| reach_high_ps |  | 65.47 | 60.05 | 76.02 | 49.16 |
+| reach_low_ps |  | -65.24 | -60.44 | -75.93 | -48.86 |
+| runt_coarse |  | 0 | 0 | 0 | 0 |
+| runt_handoff |  | 0 | 0 | 0 | 0 |
+| runt_mode |  | 0 | 0 | 0 | 0 |
+| runt_pulses | glitch_free: at most 0 | 0 | 0 | 0 | 0 |
+| runt_reload |  | 0 | 0 | 0 | 0 |
+| runt_select |  | 0 | 0 | 0 | 0 |
+| span_steps_3g2 |  | 8 | 11 | 8 | 12 |
+| span_steps_5g0 |  | 5 | 7 | 5 | 8 |
+| spare_steps_3g2 | lock_range_3g2: at least 1 | 4 | 3 | 4 | 2 |
+| spare_steps_5g0 | lock_range_5g0: at least 1 | 6 | 5 | 6 | 4 |
+| spot_5g0_error_ps |  | 0.16 | 0.06533 | 0.1409 | 0.03031 |
+| wall_seconds |  | 674 | 671 | 646 | 421 |
+| exit status | 0 | 0 | 0 | 1 | 0 |
+| wall time (s) |  | 674 | 671 | 647 | 422 |
 
 The line bench failed at ss_0p665v_125c_rc0p8. The end of its log reads:
 
 ```
-line bench: duty spot 5 GHz, 55 %, pol 1, rise 65, fall 104: -0.25 points
-line bench: rise delay at coarse 12: edges spread over 1.46 ps
-line bench: coarse_out rise lag at 12: edges spread over 1.57 ps
+line bench: duty spot 5 GHz, 55 %, pol 1, rise 0, fall 35: -1.46 points
+line bench: duty spot 5 GHz, 55 %, pol 1, rise 29, fall 68: -1.17 points
+line bench: rise delay at coarse 12: edges spread over 1.55 ps
 ```
 
 ### 3.2 detector
@@ -119,7 +111,7 @@ The detector bench gave these figures; a row's limit is shown where the specific
 | detector_fall_ps |  | -1.325 | 0.262 | -0.085 | 0.183 |
 | detector_rise_ps |  | -0.957 | 0.458 | -0.367 | 0.439 |
 | exit status | 0 | 0 | 0 | 0 | 0 |
-| wall time (s) |  | 98 | 95 | 91 | 87 |
+| wall time (s) |  | 64 | 61 | 60 | 60 |
 
 ### 3.3 divider
 
@@ -130,4 +122,4 @@ The divider bench gave these figures; a row's limit is shown where the specifica
 | divider_ratio_max |  | 8 | 8 | 8 | 8 |
 | divider_ratio_min |  | 8 | 8 | 8 | 8 |
 | exit status | 0 | 0 | 0 | 0 | 0 |
-| wall time (s) |  | 120 | 98 | 172 | 181 |
+| wall time (s) |  | 54 | 55 | 56 | 53 |

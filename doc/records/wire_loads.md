@@ -6,22 +6,22 @@ Nothing analog is drawn on this kit, so the layout step is this run: the line be
 
 ## 1 Run
 
-The runs started on 2026-12-22 22:20 or later and simulated the circuit files with these SHA-256 checksums.
+The runs started on 2026-12-23 14:50 or later and simulated the circuit files with these SHA-256 checksums.
 
 | File | SHA-256 |
 |---|---|
 | circuits/junction.inc | `2671b8a520b32f0224693578cc0e7e6d9a7fcf7beb88be206fbff03968a8c73d` |
 | circuits/ref_select.sp | `4e33e7b44c569040d80dc051cdd26279f598cf93652e009a1e9d47d8fe5caf2e` |
 | circuits/coarse_unit.sp | `3d5222e7592e08f15a0519a3125cc7e410c6a043d7da2b03770495208f04e876` |
-| circuits/fine_stage.sp | `0f897de7eb0772f9ba02a60ce344d67498db942da03b6f777fe460ca8b9a5983` |
+| circuits/fine_stage.sp | `51c2996042394647b75593e93d82b06d992e05be1876ffc652c0ea693c9b6dbb` |
 | circuits/tile_buffer.sp | `0e68a79d3d4df9bdc89333ad409e32b13f8e33886c89fb135a7d279e74b8be66` |
 | circuits/detector_clocks.sp | `3f5b4301e6f6a8db3cfde7819a16f44e1acb5c72f33e6461da3d5519e67acc24` |
 | circuits/sense_flop.sp | `399900e6da311b23b3351eff99fa57d48baeecc975a32f32667a1315011deed2` |
 | circuits/decision_shift.sp | `33bd6f9c40acaf18dbba8fc561b9ec6cf28e4654076a2a45e1436d6843fe81c0` |
 | circuits/tspc_div8.sp | `0f951d9900a0835fe1ceb7ed843678c9cff11065947196e9ee9c3dda267c46f6` |
 | circuits/coarse_line.sp | `bd549d673ff56e749f57a588da9cc6f60688cdf7374562172afdde6836044356` |
-| circuits/fine_line.sp | `60162f71c2f82f325b9842ccf252888d9c4b707330c23a4dac6c690d652876ca` |
-| circuits/lubin_edge.sp | `ff0f1f9644aeaf008100a2e88c76b5aef100f660b38096d7a66d079dbae397cf` |
+| circuits/fine_line.sp | `ce4fc994d42ad0481d18133d8b5e027eb2a01d223b73c3d3f925cb0ca1f85215` |
+| circuits/lubin_edge.sp | `036d3a1d5aa6ae6bfc79677fb55c2329e50b080e3968fab216d9c56f84f15f6c` |
 
 ## 2 Corners
 
@@ -40,64 +40,64 @@ The line bench gave these figures; a row's limit is shown where the specificatio
 
 | Figure | Limit | ss_0p665v_125c | ss_0p665v_125c_wire2 |
 |---|---|---|---|
-| coarse_step_largest_ps |  | 28.25 | 39.86 |
-| coarse_step_smallest_ps |  | 26.15 | 36.08 |
-| cpu_seconds |  | 642 | 641 |
-| delay_per_mv_ps |  | 1.567 | 1.948 |
-| dist_pol0_3g2_ps |  | 0.7591 | 0.9055 |
-| dist_pol0_5g0_ps |  | 0.9468 | 2.113 |
-| dist_pol1_3g2_ps |  | -6.156 | -7.205 |
-| dist_pol1_5g0_ps |  | -6.353 | -9.514 |
-| duty_capture_hi_pct | duty_capture_high: at least 55 | 56.92 | 57 |
-| duty_capture_lo_pct | duty_capture_low: at most 45 | 41.33 | 41.54 |
-| duty_spot_error_pts |  | -3.731 | -26.84 |
-| fine_fall_count_high |  | 28 | 36 |
-| fine_fall_count_low |  | 67 | 77 |
-| fine_fall_largest_step_ps |  | 2.104 | 2.721 |
-| fine_fall_smallest_step_ps |  | -1.455 | -1.329 |
-| fine_fall_span_ps |  | 78.79 | 91.2 |
-| fine_overlap_fall_lsb |  | 60 | 50 |
-| fine_overlap_lsb | fine_overlap: at least 2 | 59 | 48 |
-| fine_overlap_rise_lsb |  | 59 | 48 |
-| fine_rise_count_high |  | 28 | 40 |
-| fine_rise_count_low |  | 68 | 79 |
-| fine_rise_largest_step_ps |  | 2.64 | 4.951 |
-| fine_rise_smallest_step_ps |  | -1.418 | -2.486 |
-| fine_rise_span_ps |  | 78.06 | 86.73 |
-| glitch_entry_fall |  | 64 | 65 |
-| glitch_entry_rise |  | 108 | 104 |
-| glitch_mode_fall |  | 36 | 45 |
-| handoff_down_15_steps |  | -5.351 | not printed |
-| handoff_down_2_steps |  | 51.93 | not printed |
-| handoff_down_8_steps |  | 52.91 | not printed |
-| handoff_error_steps | handoff_error: at most 2 | 52.91 (missed) | not printed |
-| handoff_up_15_steps |  | 0.8541 | not printed |
-| handoff_up_2_steps |  | -10.01 | not printed |
-| handoff_up_8_steps |  | -9.943 | not printed |
-| inner_span_ps |  | 407.1 | 581.4 |
-| reach_high_ps |  | 49.98 | 50.08 |
-| reach_low_ps |  | -49.43 | -47.05 |
-| runt_coarse |  | 2 | 1 |
-| runt_handoff |  | 0 | not printed |
+| coarse_step_largest_ps |  | 28.14 | 39.84 |
+| coarse_step_smallest_ps |  | 26.24 | 37.24 |
+| cpu_seconds |  | 890 | 888 |
+| delay_per_mv_ps |  | 0.9583 | 1.152 |
+| dist_pol0_3g2_ps |  | -2.007 | -1.56 |
+| dist_pol0_5g0_ps |  | -2.099 | -1.648 |
+| dist_pol1_3g2_ps |  | -8.882 | -9.483 |
+| dist_pol1_5g0_ps |  | -9.246 | -10.03 |
+| duty_capture_hi_pct | duty_capture_high: at least 55 | 60.35 | 59.21 |
+| duty_capture_lo_pct | duty_capture_low: at most 45 | 37 | 38.17 |
+| duty_spot_error_pts |  | -1.959 | -3.949 |
+| fine_fall_count_high |  | 37 | 49 |
+| fine_fall_count_low |  | 35 | 49 |
+| fine_fall_largest_step_ps |  | 1.653 | 1.632 |
+| fine_fall_smallest_step_ps |  | 0.009523 | 0.01091 |
+| fine_fall_span_ps |  | 102.1 | 107.1 |
+| fine_overlap_fall_lsb |  | 90 | 78 |
+| fine_overlap_lsb | fine_overlap: at least 2 | 90 | 78 |
+| fine_overlap_rise_lsb |  | 90 | 78 |
+| fine_rise_count_high |  | 37 | 49 |
+| fine_rise_count_low |  | 34 | 49 |
+| fine_rise_largest_step_ps |  | 1.621 | 1.723 |
+| fine_rise_smallest_step_ps |  | -0.02807 | -0.03365 |
+| fine_rise_span_ps |  | 102.4 | 106.9 |
+| glitch_entry_fall |  | 64 | 63 |
+| glitch_entry_rise |  | 101 | 99 |
+| glitch_mode_fall |  | 50 | 51 |
+| handoff_down_15_steps |  | -1.662 | -0.01103 |
+| handoff_down_2_steps |  | 41.72 | not printed |
+| handoff_down_8_steps |  | -8.478 | not printed |
+| handoff_error_steps | handoff_error: at most 2 | 41.72 (missed) | not printed |
+| handoff_up_15_steps |  | 0.9127 | 0.007559 |
+| handoff_up_2_steps |  | -34.77 | not printed |
+| handoff_up_8_steps |  | -5.757 | not printed |
+| inner_span_ps |  | 407 | 580.4 |
+| reach_high_ps |  | 74.13 | 66.97 |
+| reach_low_ps |  | -73.67 | -66.38 |
+| runt_coarse |  | 0 | 0 |
+| runt_handoff |  | 0 | 0 |
 | runt_mode |  | 0 | 0 |
-| runt_pulses | glitch_free: at most 0 | 3 (missed) | 1 (missed) |
-| runt_reload |  | 1 | 0 |
+| runt_pulses | glitch_free: at most 0 | 0 | not printed |
+| runt_reload |  | 0 | 0 |
 | runt_select |  | 0 | 0 |
 | span_steps_3g2 |  | 7 | 5 |
 | span_steps_5g0 |  | 5 | 3 |
 | spare_steps_3g2 | lock_range_3g2: at least 1 | 5 | 6 |
 | spare_steps_5g0 | lock_range_5g0: at least 1 | 6 | 7 |
-| spot_5g0_error_ps |  | 0.5507 | 31.9 |
-| wall_seconds |  | 632 | 626 |
+| spot_5g0_error_ps |  | 0.3116 | 34.7 |
+| wall_seconds |  | 646 | 625 |
 | exit status | 0 | 0 | 1 |
-| wall time (s) |  | 632 | 626 |
+| wall time (s) |  | 646 | 626 |
 
 The line bench failed at ss_0p665v_125c_wire2. The end of its log reads:
 
 ```
-line bench: fall delay at coarse 14: edges spread over 1.67 ps
-line bench: fall delay at coarse 16: edges spread over 1.66 ps
-line bench: coarse_out fall lag at 7: edges spread over 1.72 ps
+line bench: 5.0 GHz coarse delays differ from 3.2 GHz by 34.70 ps
+line bench: hand-off run failed: no tile edge within a quarter period of 4422.8 ps
+line bench: fall delay at coarse 7: edges spread over 1.73 ps
 ```
 
 ### 3.2 detector
@@ -109,7 +109,7 @@ The detector bench gave these figures; a row's limit is shown where the specific
 | detector_fall_ps |  | -1.655 | -1.816 |
 | detector_rise_ps |  | -2.17 | -3.075 |
 | exit status | 0 | 0 | 0 |
-| wall time (s) |  | 241 | 220 |
+| wall time (s) |  | 75 | 83 |
 
 ### 3.3 loop
 
@@ -117,38 +117,35 @@ The loop bench gave these figures; a row's limit is shown where the specificatio
 
 | Figure | Limit | ss_0p665v_125c | ss_0p665v_125c_wire2 |
 |---|---|---|---|
-| cpu_seconds |  | 2231 | not printed |
-| detector_fall_ps |  | -1.655 | not printed |
-| detector_rise_ps |  | -2.17 | not printed |
-| dither_pp_ps | dither: at most 4 | 0.835 | not printed |
-| duty_error_pts | duty_45: at least -1.5 and at most 1.5 | 0.331 | not printed |
-| initial_skew_ps |  | -19.91 | not printed |
-| instances |  | 1134 | not printed |
-| landing_cycle |  | 46 | not printed |
-| measured_from_cycle |  | 59 | not printed |
-| model_initial_skew_ps |  | -20.36 | not printed |
-| model_landing_cycle |  | 47 | not printed |
-| model_seconds |  | 57 | not printed |
-| model_settle_cycles |  | 150 | not printed |
-| model_settle_from_step |  | 103 | not printed |
-| model_skew_mean_ps |  | -2.23 | not printed |
-| preset_coarse |  | 5 | not printed |
-| preset_fall |  | 64 | not printed |
-| preset_rise |  | 62 | not printed |
-| settle_agreement_pct | model_agreement: at most 20 | 12.71 | not printed |
-| settle_cycles | lock_tt: at most 224; lock: at most 224 | 164 | not printed |
-| settle_from_step |  | 118 | not printed |
-| skew_mean_ps | skew: at least -4 and at most 4 | -2.566 | not printed |
-| table_cpu_seconds |  | 411 | not printed |
-| table_seconds |  | 627 | not printed |
-| transistor_seconds |  | 2158 | not printed |
-| exit status | 0 | 0 | 1 |
-| wall time (s) |  | 2785 | 583 |
-
-The loop bench failed at ss_0p665v_125c_wire2. The end of its log reads:
-
-```
-  File "/work/main/lubin/path.py", line 143, in edge_delays
-    raise ValueError(f"open-loop {edge} delay not steady: spread {np.ptp(values) * 1e12:.2f} ps")
-ValueError: open-loop fall delay not steady: spread 6.81 ps
-```
+| code_values_fall |  | 2 | 2 |
+| code_values_rise |  | 2 | 2 |
+| cpu_seconds |  | 1450 | 1432 |
+| detector_fall_ps |  | -1.655 | -1.816 |
+| detector_rise_ps |  | -2.17 | -3.075 |
+| dither_pp_ps | dither: at most 4 | 0.77 | 0.819 |
+| duty_error_pts | duty_45: at least -1.5 and at most 1.5 | 0.251 | 0.583 |
+| duty_settle_agreement_pct |  | 1.05 | 6.84 |
+| duty_settle_from_step |  | 95 | 117 |
+| initial_skew_ps |  | -19.5 | -20.43 |
+| instances |  | 1506 | 1506 |
+| landing_cycle |  | 45 | 47 |
+| measured_from_cycle |  | 59 | 59 |
+| model_duty_settle_from_step |  | 94 | 125 |
+| model_initial_skew_ps |  | -20.04 | -20.09 |
+| model_landing_cycle |  | 46 | 48 |
+| model_seconds |  | 69 | 44 |
+| model_settle_cycles |  | 140 | 173 |
+| model_settle_from_step |  | 94 | 125 |
+| model_skew_mean_ps |  | -2.28 | -3.022 |
+| preset_coarse |  | 3 | 12 |
+| preset_fall |  | 37 | 33 |
+| preset_rise |  | 34 | 30 |
+| settle_agreement_pct | model_agreement: at most 20 | 32.39 (missed) | 6.84 |
+| settle_cycles | lock_tt: at most 224; lock: at most 224 | 140 | 164 |
+| settle_from_step |  | 71 | 117 |
+| skew_mean_ps | skew: at least -4 and at most 4 | -2.359 | -3.153 |
+| table_cpu_seconds |  | 287 | 260 |
+| table_seconds |  | 412 | 215 |
+| transistor_seconds |  | 1122 | 1130 |
+| exit status | 0 | 0 | 0 |
+| wall time (s) |  | 1535 | 1345 |
