@@ -132,12 +132,12 @@ def segment_figures(data, sequence, vdd, fallback=False):
 
 
 def at_rest(data, segment, vdd, period):
-    """A segment whose duty does not stay within its band to the end, though lock is set and the
-    rising skew has settled for a whole window: the loop rests there, so the window's duty error
-    is its figure, and lock by the row's definition, which holds the duty too, is not reached."""
+    """A segment that ends with lock set for a whole window, though its rising skew or its duty
+    does not stay within its band: the loop rests there, so the window's duty error is its
+    figure, and lock by the row's definition, which holds both, is not reached."""
     try:
-        _, settled = model.lock_cycles(data.time, data["ref"], data["tile"], data["lock"], vdd, period,
-                                       segment.count_from, segment.end, WINDOW, duty_limit=None)
+        settled = model.locked_window(data.time, data["ref"], data["tile"], data["lock"], vdd, period,
+                                      segment.count_from, segment.end, WINDOW)
     except ValueError:
         return {}
     index = int(np.searchsorted(data.time, segment.end)) - 1
@@ -183,9 +183,10 @@ def summarize(results):
                     key=abs)
                 if number == 0:
                     notes.append(f"lock_cycles_{GHZ[segment['freq_hz']]} not printed: in {segment['label']} the "
-                                 f"loop rests with lock set and the skew settled, but its duty error "
-                                 f"({segment['rest_duty_error_pts']:+.2f} points over the window) does not "
-                                 f"stay within its band, so the lock that the row asks for is not reached")
+                                 f"loop rests with lock set ({segment['rest_skew_ps']:+.2f} ps and "
+                                 f"{segment['rest_duty_error_pts']:+.2f} points over the window), but its skew "
+                                 f"or duty does not stay within its band, so the lock that the row asks for "
+                                 f"is not reached")
             if "cycles" not in segment:
                 continue
             if number >= 3:

@@ -119,7 +119,11 @@ that will add it while that part is not built.
        equal stages; the fall detector is disabled at its tail.
      - Rows duty_45 and skew (loop bench); fall_offset (mismatch bench,
        every corner, with both sampling clocks and the tile sense pair
-       under mismatch): open at ss, see the pending list.
+       under mismatch): open at ss, see the pending list. The planted
+       fault circuit_detector_sense_fins (the tile inverter on the sense
+       node at 10 fins against its 6-fin mirror) parts the detectors'
+       thresholds by about 3 ps and fails duty_55 in the model bench, which
+       takes the thresholds from the detector run at its corner.
    * - DR10
      - ff, 5.0 to 3.2 GHz with stored coarse codes 1 and 18: walk and four
        reversals set lock at exactly 256 cycles.
@@ -357,7 +361,10 @@ below gives each case and where it is covered.
        controller's output registers drive them (finding F10). The
        project's own row handoff_error (two fine steps) stays open until
        the change travels behind the boundary edge, which the plan puts
-       after every row of the specification.
+       after every row of the specification. With every wire load doubled
+       at ss the hand-off down from coarse 3 loses a whole tile pulse
+       (make wire-loads, runs of 2026-12-23 14:50), which the same change
+       behind the boundary edge must also prevent.
    * - V3
      - The old reload order took 31 controller cycles in the worst case.
      - The coarse walk starts in the reload's first cycle with the fine

@@ -963,6 +963,28 @@ def last_rise(time, flag, level: float, after: float) -> float:
     return float(measure.crossings(time, flag, level, "rise", "flag")[-1])
 
 
+def locked_window(time, ref, tile, lock, vdd, period, count_from: float, end: float, window: int) -> dict:
+    """Mean rising skew and duty error over the last window cycles before end, which must all
+    lie after lock last rose and stayed set: the loop at rest, whether or not its skew and duty
+    stay within their bands."""
+    time = np.asarray(time, float)
+    waves = [np.asarray(wave, float) for wave in (ref, tile, lock)]
+    if any(wave.shape != time.shape for wave in waves):
+        raise ValueError(f"{time.size} time points but {[wave.size for wave in waves]} values")
+    keep = (time >= count_from) & (time <= end)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"no samples between {count_from * 1e9:.3f} and {end * 1e9:.3f} ns")
+    time, ref, tile, lock = time[keep], *(wave[keep] for wave in waves)
+    locked = last_rise(time, lock, vdd / 2, count_from)
+    table = measure.cycle_table(time, ref, tile, vdd, period, start=locked)
+    if table["cycle"].size < window:
+        raise ValueError(f"only {table['cycle'].size} cycles with lock set before {end * 1e9:.3f} ns, "
+                         f"fewer than {window}")
+    last = slice(table["cycle"].size - window, table["cycle"].size)
+    return {"skew_ps": float(np.mean(table["rise_skew"][last])) * 1e12,
+            "duty_error_pts": float(np.mean(table["duty_error"][last]))}
+
+
 def lock_cycles(time, ref, tile, lock, vdd, period, count_from: float, end: float,
                 window: int, duty_limit: float | None = measure.DUTY_LIMIT) -> tuple[int, dict]:
     """Reference cycles from count_from until lock is set and the rising skew, and the duty

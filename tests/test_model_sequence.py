@@ -287,6 +287,26 @@ def test_lock_cycles_holds_skew_and_duty_to_their_limits():
     assert settled["duty_error_pts"] == pytest.approx(2.0, abs=0.05)
 
 
+def test_locked_window_gives_the_figures_of_a_loop_at_rest_outside_its_bands():
+    # Duty two points high and skew at 5 ps: no lock by the row's definition, but lock is set
+    # from cycle 50 and the last window gives the duty and skew the tile holds
+    skew = np.where(np.arange(160) < 60, -20 * PS, 5 * PS)
+    time, ref, tile, rises = clock_pair(160, PERIOD, 0.5, skew, tile_duty=0.52)
+    lock = step_flag(time, rises[50])
+    with pytest.raises(ValueError):
+        model.lock_cycles(time, ref, tile, lock, VDD, PERIOD, 0.0, time[-1], window=32)
+    rest = model.locked_window(time, ref, tile, lock, VDD, PERIOD, 0.0, time[-1], window=32)
+    assert rest["duty_error_pts"] == pytest.approx(2.0, abs=0.05)
+    assert rest["skew_ps"] == pytest.approx(5.0, abs=0.05)
+
+    # Lock set too late for a whole window, or not set at the end, gives nothing
+    with pytest.raises(ValueError):
+        model.locked_window(time, ref, tile, step_flag(time, rises[140]), VDD, PERIOD, 0.0, time[-1],
+                            window=32)
+    with pytest.raises(ValueError):
+        model.locked_window(time, ref, tile, np.zeros_like(time), VDD, PERIOD, 0.0, time[-1], window=32)
+
+
 def test_lock_cycles_skip_a_lock_left_over_from_before():
     # Lock still high at the freeze release clears, then sets again at cycle 40
     time, ref, tile, rises = settling(settle=30)

@@ -74,6 +74,8 @@ The model bench takes its own sparse line table, detector thresholds and fit at 
 | Transistor table and detector runs (CPU s) |  | 186 | 186 | 183 |
 | Whole bench (CPU s) | 600 (plan) | 488 | 468 | 481 |
 
+A segment counts as locked once lock is set and both the rising skew (within 4 ps) and the duty (within 1.5 points) stay in their bands to its end, for at least a 64-cycle window. A segment that ends with lock set for a whole window, but whose skew or duty does not stay in its band, is a loop at rest: its window's duty error still enters duty_55, and the lock row of that reset is left unprinted with a note, which sign-off fails as not measured (design note on the duty at rest). A segment that ends without a window of lock stops the bench.
+
 ### 2.3 Line bench
 
 The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23), with the thermometer fine line, schematic; they are those of the bench runs of 2026-12-23 on the circuits of e1aab6e to the last digit.
@@ -227,7 +229,7 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Two planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows). The planted fault that must move a model row is not built yet. Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
+The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Three planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows). The third, circuit_detector_sense_fins, gives the tile inverter on the detectors' sense node 10 fins against the 6 of its mirror; it moves the fall detector's threshold from -0.07 to -3.0 ps at tt in the detector run that the model bench fits, and must fail duty_55 (the model bench at every corner; signoff sim runs of a patched copy on 2026-12-23 gave -1.93 points at tt, -1.29 at ss and -1.51 at ff, and relock counted past its limit at all three). Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
 
 ## 4 Tools
 
