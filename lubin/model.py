@@ -963,10 +963,9 @@ def last_rise(time, flag, level: float, after: float) -> float:
     return float(measure.crossings(time, flag, level, "rise", "flag")[-1])
 
 
-def locked_window(time, ref, tile, lock, vdd, period, count_from: float, end: float, window: int) -> dict:
-    """Mean rising skew and duty error over the last window cycles before end, which must all
-    lie after lock last rose and stayed set: the loop at rest, whether or not its skew and duty
-    stay within their bands."""
+def _table_after_lock(time, ref, tile, lock, vdd, period, count_from: float, end: float):
+    """Cycle table from the last rise of lock after count_from up to end, with the waves cut
+    to that span; lock must stay set to end."""
     time = np.asarray(time, float)
     waves = [np.asarray(wave, float) for wave in (ref, tile, lock)]
     if any(wave.shape != time.shape for wave in waves):
@@ -976,7 +975,14 @@ def locked_window(time, ref, tile, lock, vdd, period, count_from: float, end: fl
         raise ValueError(f"no samples between {count_from * 1e9:.3f} and {end * 1e9:.3f} ns")
     time, ref, tile, lock = time[keep], *(wave[keep] for wave in waves)
     locked = last_rise(time, lock, vdd / 2, count_from)
-    table = measure.cycle_table(time, ref, tile, vdd, period, start=locked)
+    return time, ref, measure.cycle_table(time, ref, tile, vdd, period, start=locked)
+
+
+def locked_window(time, ref, tile, lock, vdd, period, count_from: float, end: float, window: int) -> dict:
+    """Mean rising skew and duty error over the last window cycles before end, which must all
+    lie after lock last rose and stayed set: the loop at rest, whether or not its skew and duty
+    stay within their bands."""
+    _, _, table = _table_after_lock(time, ref, tile, lock, vdd, period, count_from, end)
     if table["cycle"].size < window:
         raise ValueError(f"only {table['cycle'].size} cycles with lock set before {end * 1e9:.3f} ns, "
                          f"fewer than {window}")
@@ -990,16 +996,7 @@ def lock_cycles(time, ref, tile, lock, vdd, period, count_from: float, end: floa
     """Reference cycles from count_from until lock is set and the rising skew, and the duty
     unless duty_limit is None, stay inside their limits to end, which must leave window cycles
     of settled record."""
-    time = np.asarray(time, float)
-    waves = [np.asarray(wave, float) for wave in (ref, tile, lock)]
-    if any(wave.shape != time.shape for wave in waves):
-        raise ValueError(f"{time.size} time points but {[wave.size for wave in waves]} values")
-    keep = (time >= count_from) & (time <= end)
-    if np.count_nonzero(keep) < 2:
-        raise ValueError(f"no samples between {count_from * 1e9:.3f} and {end * 1e9:.3f} ns")
-    time, ref, tile, lock = time[keep], *(wave[keep] for wave in waves)
-    locked = last_rise(time, lock, vdd / 2, count_from)
-    table = measure.cycle_table(time, ref, tile, vdd, period, start=locked)
+    time, ref, table = _table_after_lock(time, ref, tile, lock, vdd, period, count_from, end)
     duty = table["duty_error"] if duty_limit is not None else None
     settle = measure.settle_cycle(table["rise_skew"], duty,
                                   duty_limit=duty_limit if duty_limit is not None else 0.0)
