@@ -37,7 +37,7 @@ The controller now calibrates itself. After reset it holds tile_hold, searches t
 
 ### 2.1 Closed loop on transistors
 
-The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. The controller's thermometer lines reach the fine line through dac_bridge outputs with 10 ps edges. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement, which counts the rising skew alone; the figure that also waits for the duty is printed beside it. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The transistor loop integrates with a 1.9 ps largest step, set from the comparison with 1 ps in runs/loop_time_step.md, and prints the codes of every controller cycle. The bench's line table integrates with the same 1.9 ps step, so that the fit sees the delays that the transistor loop integrates. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23), with the thermometer fine line (1,506 instances), schematic, with the model rows from the behavioural loop of the same runs.
+The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. The controller's thermometer lines reach the fine line through dac_bridge outputs with 10 ps edges. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement, which counts the rising skew alone; the figure that also waits for the duty is printed beside it. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The transistor loop integrates with a 1.9 ps largest step, set from the comparison with 1 ps in runs/loop_time_step.md, and prints the codes of every controller cycle. The bench's line table integrates with the same 1.9 ps step, so that the fit sees the delays that the transistor loop integrates. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures), with the thermometer fine line (1,506 instances), schematic, with the model rows from the behavioural loop of the same runs.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The loop meets lock, skew, dither and duty_45 at every corner, and each code end
 
 ### 2.2 Model bench
 
-The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. Its table integrates with a 1.9 ps largest step, as the loop bench's does. The figures come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23), with the thermometer fine line. All are model figures, fitted to schematic tables.
+The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. Its table integrates with a 1.9 ps largest step, as the loop bench's does. The figures come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures), with the thermometer fine line. All are model figures, fitted to schematic tables.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ A segment counts as locked once lock is set and both the rising skew (within 4 p
 
 ### 2.3 Line bench
 
-The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23), with the thermometer fine line, schematic; they are those of the bench runs of 2026-12-23 on the circuits of e1aab6e to the last digit.
+The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures), with the thermometer fine line, schematic; they are those of the bench runs of 2026-12-23 on the circuits of e1aab6e to the last digit.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -187,16 +187,16 @@ Every row of the specification holds at every crossing, and only the project's o
 
 ### 2.9 Simulation cost
 
-The whole `.ci/run` of commit 849aeda on a clean clone with an empty HOME took 34.4 minutes on eight cores and 187.8 CPU-minutes (user 185.8, system 2.0 minutes), against the project's aim of 150, and ended SIGNOFF OPEN with both planted faults caught. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), so the jobs share the machine and their times are inflated. Every deck runs with KLU, and the open-loop tables at the transistor loop's 1.9 ps step; the run of commit 5fb760a without those took 238.5 CPU-minutes. A second whole run, of commit d333429 (documents changed), took 193.0 CPU-minutes in 35.5 minutes with the same figures. The table below gives the CPU time of each bench at each corner from the run of 849aeda, in seconds.
+The whole `.ci/run` of commit 34b3e99 on a clean clone with an empty HOME took 45.4 minutes on eight cores and 231.1 CPU-minutes (user 227.8, system 3.3 minutes), against the project's aim of 150, and ended SIGNOFF OPEN with all three planted faults caught (902 s of wall time). Every bench figure was that of the run of commit 849aeda, which had two planted faults and took 187.8 CPU-minutes in 34.4 minutes. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), so the jobs share the machine and their times are inflated; in the later run more jobs ran at once. Every deck runs with KLU, and the open-loop tables at the transistor loop's 1.9 ps step; the run of commit 5fb760a without those took 238.5 CPU-minutes. The table below gives the CPU time of each bench at each corner, in seconds, from the run of 34b3e99 (that of 849aeda in brackets).
 
 | Bench | tt | ss | ff | Plan |
 |---|---|---|---|---|
-| loop (transistor loop wall time in brackets) | 1,361 (1,214) | 1,328 (1,175) | 1,469 (1,266) | 1,800 |
-| model | 488 | 468 | 481 | 600 |
-| line | 859 | 845 | 872 | 480 |
-| mismatch | 145 | 152 | 134 | 300 |
+| loop | 1,538 (1,361) | 1,500 (1,328) | 1,648 (1,469) | 1,800 |
+| model | 503 (488) | 496 (468) | 521 (481) | 600 |
+| line | 906 (859) | 879 (845) | 918 (872) | 480 |
+| mismatch | 142 (145) | 153 (152) | 142 (134) | 300 |
 
-The logic bench took 58 s, and the two planted faults 414 s of wall time together, with the line fault's reruns of the line bench at the three corners side by side. The line bench misses its plan (line_bench_time), and the line fault reruns it at every corner. The plan's bench budgets add up to about 200 CPU-minutes before any fault, so the aim of 150 holds only with every bench well under its plan; the time stands on the pending list as ci_cpu_time, with eight attempts and that analysis in runs/ci_cpu_time.md.
+The logic bench took 49 s. The line fault reruns the line bench and the detector fault the model bench at the three corners side by side. The line bench misses its plan (line_bench_time). The plan's bench budgets add up to about 200 CPU-minutes before any fault, so the aim of 150 holds only with every bench well under its plan; the time stands on the pending list as ci_cpu_time, with eight attempts and that analysis in runs/ci_cpu_time.md.
 
 ### 2.10 From the model to transistors
 

@@ -22,3 +22,5 @@ The whole `.ci/run` of commit 849aeda, with attempt 8, took 187.8 CPU-minutes (u
 Analysis. The plan's own bench budgets (architecture, section 4) add up to more than the aim: loop 30, line 8, model 10, mismatch 5 and jitter 5 CPU-minutes at each of three corners, power 10 and logic with the flow 15, which is about 200 CPU-minutes before any planted fault, and a fault reruns its bench at every corner (the line fault alone adds the line bench's three corners again). With the benches at their plan the whole run would take about 220 CPU-minutes, so the aim of 150 holds only with every bench well under its plan. Today the loop, model and mismatch benches are under their plans and the line bench is not: its runs all carry the 546-instance fine line, and 93 % of a transistor run's time goes to the matrix loads, where the devices are evaluated (ngspice's own accounting on a 2 ns slice of the transistor loop at tt: 36.4 of 39.2 s, 3.9 Newton iterations a time point), so a smaller bench needs fewer simulated periods, not solver settings. The item stays on the pending list as ci_cpu_time with its best figure, 187.8 CPU-minutes; on two cores that is about 94 minutes of CPU time a core, inside CI's 120-minute stop but with less margin than the aim gives.
 
 A second whole `.ci/run` on a clean clone of commit d333429 (documents and the pending list changed since 849aeda) took 193.0 CPU-minutes (user 191.0, system 2.0) in 35.5 minutes, with every figure as in the run of 849aeda and the loop benches at 1,364 to 1,515 CPU seconds a corner: the same work costs about 3 % more or less from run to run on this machine.
+
+A third whole `.ci/run` on a clean clone of commit 34b3e99 (the model bench's duty at rest and the third planted fault, circuit_detector_sense_fins, which reruns the model bench at the three corners) took 231.1 CPU-minutes (user 227.8, system 3.3) in 45.4 minutes, with every bench figure as in the run of 849aeda and the three faults caught in 902 s of wall time. The machine carried more jobs at once, so every bench took longer than before: loop 1,500 to 1,648 CPU seconds a corner, line 879 to 918, model 496 to 521, mismatch 142 to 153, logic 49 s. The model fault adds about 25 CPU-minutes by itself. This run is not an attempt on the time: nothing was done to shorten it.
