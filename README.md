@@ -37,7 +37,7 @@ The controller now calibrates itself. After reset it holds tile_hold, searches t
 
 ### 2.1 Closed loop on transistors
 
-The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. The controller's thermometer lines reach the fine line through dac_bridge outputs with 10 ps edges. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement, which counts the rising skew alone; the figure that also waits for the duty is printed beside it. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The transistor loop integrates with a 1.9 ps largest step, set from the comparison with 1 ps in runs/loop_time_step.md, and prints the codes of every controller cycle. The bench's line table integrates with the same 1.9 ps step, so that the fit sees the delays that the transistor loop integrates. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures), with the thermometer fine line (1,506 instances), schematic, with the model rows from the behavioural loop of the same runs.
+The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. The controller's thermometer lines reach the fine line through dac_bridge outputs with 10 ps edges. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement, which counts the rising skew alone; the figure that also waits for the duty is printed beside it. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The transistor loop integrates with a 1.9 ps largest step, set from the comparison with 1 ps in runs/loop_time_step.md, and prints the codes of every controller cycle. The bench's line table integrates with the same 1.9 ps step, so that the fit sees the delays that the transistor loop integrates. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures, with the CPU times of section 2.9), with the thermometer fine line (1,506 instances), schematic, with the model rows from the behavioural loop of the same runs.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The loop meets lock, skew, dither and duty_45 at every corner, and each code end
 
 ### 2.2 Model bench
 
-The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. Its table integrates with a 1.9 ps largest step, as the loop bench's does. The figures come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures), with the thermometer fine line. All are model figures, fitted to schematic tables.
+The model bench takes its own sparse line table, detector thresholds and fit at each corner and runs the behavioural loop (Verilog-A line cells, XSPICE detectors and divider, the controller under d_cosim). Lock from reset starts each DVFS sequence, which then relocks from stored codes, and each select polarity is forced in turn by an extra delay in the tile path. Its table integrates with a 1.9 ps largest step, as the loop bench's does. The figures come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures, with the CPU times of section 2.9), with the thermometer fine line. All are model figures, fitted to schematic tables.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ A segment counts as locked once lock is set and both the rising skew (within 4 p
 
 ### 2.3 Line bench
 
-The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures), with the thermometer fine line, schematic; they are those of the bench runs of 2026-12-23 on the circuits of e1aab6e to the last digit.
+The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures, with the CPU times of section 2.9), with the thermometer fine line, schematic; they are those of the bench runs of 2026-12-23 on the circuits of e1aab6e to the last digit.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
