@@ -159,7 +159,8 @@ def run_figures(name, data, sequence, vdd):
 
 def summarize(results):
     """Row figures from the segments of the runs, what could not be measured, and the rows left
-    unprinted because the loop rests outside the duty band (signoff fails a row with no value)."""
+    unprinted because the loop rests with its skew or duty outside its band (signoff fails a row
+    with no value)."""
     figures, errors, notes = {}, [], []
 
     # Lock from reset, relock and runts in the two DVFS runs
@@ -302,7 +303,7 @@ def main():
     for result in results.values():
         for error in result["errors"]:
             # A relock segment that does not settle is counted below, past the limit
-            # and a segment that rests outside the duty band gives its duty, not its lock
+            # and a segment in which the loop rests with lock set gives its duty, not its lock
             counted = any(segment["label"] == error.split(":")[0] and
                           (segment["label"].startswith("relock") or "rest_duty_error_pts" in segment)
                           for segment in result["segments"])
