@@ -986,6 +986,11 @@ def locked_window(time, ref, tile, lock, vdd, period, count_from: float, end: fl
     if table["cycle"].size < window:
         raise ValueError(f"only {table['cycle'].size} cycles with lock set before {end * 1e9:.3f} ns, "
                          f"fewer than {window}")
+    return _window_means(table, window)
+
+
+def _window_means(table, window: int) -> dict:
+    """Mean rising skew (ps) and duty error (points) over the last window cycles of a table."""
     last = slice(table["cycle"].size - window, table["cycle"].size)
     return {"skew_ps": float(np.mean(table["rise_skew"][last])) * 1e12,
             "duty_error_pts": float(np.mean(table["duty_error"][last]))}
@@ -1006,9 +1011,7 @@ def lock_cycles(time, ref, tile, lock, vdd, period, count_from: float, end: floa
     ref_rises = measure.crossings(time, ref, vdd / 2, "rise", "reference")
     settled_at = ref_rises[table["cycle"][settle]]
     count = int(np.count_nonzero((ref_rises > count_from) & (ref_rises <= settled_at)))
-    last = slice(table["cycle"].size - window, table["cycle"].size)
-    return count, {"skew_ps": float(np.mean(table["rise_skew"][last])) * 1e12,
-                   "duty_error_pts": float(np.mean(table["duty_error"][last]))}
+    return count, _window_means(table, window)
 
 
 def phases(time, wave, level: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
