@@ -3,15 +3,16 @@
 # ------------------------------------------------------------------------------
 
 PYTHON      ?= python3
+PYTHON_EXE  ?= /opt/eda/bin/python3
 NGSPICE_SRC := /usr/local/share/ngspice/scripts/src
 COSIM       := build/cosim/lubin_ctrl_cosim.so
 LINE_OSDI   := build/model/lubin_line.osdi
-RTL         := rtl/lubin_sync.sv rtl/lubin_gear.sv rtl/lubin_steps.sv \
-               rtl/lubin_table.sv rtl/lubin_search.sv rtl/lubin_ctrl.sv
+RTL         := rtl/lubin_clock_gate.sv rtl/lubin_sync.sv rtl/lubin_gear.sv \
+               rtl/lubin_steps.sv rtl/lubin_table.sv rtl/lubin_search.sv rtl/lubin_ctrl.sv
 ASAP7_LIB   ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
 
 .PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps fine-line-records \
-        crossings wire-loads detector-records worst-seed-loop clean
+        crossings wire-loads detector-records worst-seed-loop flow layout-plot clean
 
 all: cosim model
 
@@ -51,35 +52,53 @@ $(LINE_OSDI): model/lubin_line.va
 # ------------------------------------------------------------------------------
 # Controller synthesis and reset test
 # ------------------------------------------------------------------------------
-# Synthesis maps onto the slow-corner RVT Liberty of the kit's stock flow and
+# Synthesis maps onto the slow-corner LVT Liberty of the kit's stock flow and
 # keeps out the cells that the flow marks dont_use, so the count matches the
 # cells that the flow will place. Two-input muxes are mapped onto AO22 before
 # the final ABC run, because the kit has no mux cell (rtl/asap7_mux2_map.v).
+# The clock gates come from rtl/asap7_clock_gate.v, which puts the kit's ICG
+# cell in place of the behavioural latch and gate.
 
+SYNTH_RTL   := rtl/asap7_clock_gate.v $(filter-out rtl/lubin_clock_gate.sv,$(RTL))
 SYNTH_LIBS  := $(addprefix $(ASAP7_LIB)/, \
-                 asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz \
-                 asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz \
-                 asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz \
-                 asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz \
-                 asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib)
+                 asap7sc7p5t_SIMPLE_LVT_SS_nldm_211120.lib.gz \
+                 asap7sc7p5t_AO_LVT_SS_nldm_211120.lib.gz \
+                 asap7sc7p5t_OA_LVT_SS_nldm_211120.lib.gz \
+                 asap7sc7p5t_INVBUF_LVT_SS_nldm_220122.lib.gz \
+                 asap7sc7p5t_SEQ_LVT_SS_nldm_220123.lib)
 SYNTH_MAP   := $(addprefix -liberty ,$(SYNTH_LIBS)) \
                -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*
 SYNTH_GATES := AND,NAND,OR,NOR,XOR,XNOR,ANDNOT,ORNOT,MUX
 SYNTH_ABC   := +strash;&get,-n;&fraig,-x;&put;scorr;dc2;strash;&get,-n;&dch,-f;&nf,-R,1000;&put
 
+# cells, flops and clock gates of the mapped controller
 synth: build/synth/lubin_ctrl.v
-	@awk '/Number of cells:/ {n = $$NF} / cells$$/ {n = $$1} END {if (n == "") exit 1; print "cells = " n}' build/synth/stat.txt
+	@awk '/Number of cells:/ && !n {n = $$NF} / cells$$/ && !n {n = $$1} \
+	  /\$$mem/ {m += $$1} /DFF[A-Z]*x[0-9]+_ASAP7/ {f += $$1} /ICGx[0-9]+_ASAP7/ {g += $$1} \
+	  /Chip area/ && !a {a = $$NF} \
+	  END {if (n == "" || a == "" || m) exit 1; print "cells = " n; print "flops = " f + 0; \
+	       print "clock_gates = " g + 0; print "area_um2 = " a}' build/synth/stat.txt
 
-build/synth/lubin_ctrl.v: $(RTL) rtl/asap7_mux2_map.v
+build/synth/lubin_ctrl.v: $(SYNTH_RTL) rtl/asap7_mux2_map.v
 	mkdir -p build/synth
 	yosys -l build/synth/yosys.log -q -p "$(foreach lib,$(SYNTH_LIBS),read_liberty -lib $(lib);) \
-	  read_slang $(RTL) --top lubin_ctrl; \
+	  read_slang $(SYNTH_RTL) --top lubin_ctrl; \
 	  synth -top lubin_ctrl -flatten; opt -full; share -aggressive; opt -full; \
 	  dfflibmap $(SYNTH_MAP); abc -g $(SYNTH_GATES); \
 	  techmap -map rtl/asap7_mux2_map.v; opt_merge; \
 	  abc $(SYNTH_MAP) -script \"$(SYNTH_ABC)\"; opt_clean; \
 	  tee -q -o build/synth/stat.txt stat $(addprefix -liberty ,$(SYNTH_LIBS)); \
 	  write_verilog -noattr $@"
+
+# controller through the kit's stock OpenROAD flow, as the flow bench runs it
+# under sign-off, in build/flow; about 18 minutes on two threads
+flow:
+	$(PYTHON) benches/flow.py
+
+# picture of the routed controller from the last make flow; the klayout module
+# is in $(PYTHON_EXE)
+layout-plot:
+	$(PYTHON_EXE) tools/layout_plot.py --out doc/plots/controller_layout.png
 
 reset-test:
 	mkdir -p build/reset

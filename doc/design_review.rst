@@ -138,8 +138,11 @@ that will add it while that part is not built.
      - medium
      - Sparse tables for the loop and model benches, one job per bench and
        corner, the loop bench under 25 minutes.
-     - The time of each bench at tt and the instance count of the
-       transistor loop deck, recorded in the README.
+     - The time of each bench at every corner and the instance count of
+       the transistor loop deck, recorded in the README from the log of a
+       whole CI run. The flow bench (no corner) and its layout fault are
+       timed in the same run, under the aim of 80 minutes on eight cores
+       (row P3).
    * - DR12
      - The tile buffer with 40 fF takes 230 to 390 uW, and the controller is
        about 700 cells.
@@ -447,8 +450,9 @@ plan answers F8 and F9.
        over 2,000.
      - The controller is held to its power budget, and its cell count and
        area are reported.
-     - make synth (3,047 cells with the thermometer output registers), the
-       flow bench and the power bench once they are built.
+     - make synth (2,640 cells with the clock gates, 3,047 before them),
+       the flow bench (5,216 placed cells with taps, ties and buffers, 616
+       um2) and the power bench once it is built.
 
 6 Review of the digitally starved fine line
 ===========================================
@@ -499,4 +503,69 @@ four cases, all fixed in the plan that the line now follows.
      - The loop bench prints its instance count and time at every corner:
        1,506 instances and 1,328 to 1,469 CPU seconds a corner in the
        whole .ci/run of commit 849aeda, under the plan's 1,800.
+
+7 Review of the plan for the power, jitter and flow benches
+============================================================
+
+One more reading of the remaining plan, for faults between its parts and
+against the budgets, found five cases. The controller's clock gating, the
+word-input constraints and the flow's share of CI answer P2 and P3. The power
+and jitter benches are not built yet, so P1 and P4 stand on the pending list
+with their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - P1
+     - The controller on kit transistors is about 30,000 instances, about
+       105 CPU-minutes for eight controller cycles.
+     - Two decks from one supply, the controller started in the tracking
+       state, and the rarely loading registers behind clock gates.
+     - Power bench, not built yet (row power on the pending list). The
+       clock gates are built (P2).
+   * - P2
+     - Nothing drives the controller's 242 fF of clock pins, the 510
+       flip-flops alone take about 0.26 mW of clock power, and the clock
+       tree's insertion delay sits between the word launch and its capture.
+     - Clock gates on the code table, the thermometer outputs and the step
+       counts; a tree of kit buffers in the power deck; word inputs
+       constrained from decision_shift's clock-to-output at ss and ff
+       against ctl_clk at the controller's port.
+     - make synth: 14 ICGx1 gates in front of 366 flip-flops, 2,640 cells
+       against 3,047. Row flow_hold: the flow bench run of 2026-12-23
+       (signoff sim) took the word delays from its own transistor run
+       (82.2 ps at ss, 33.1 ps at ff) and closed with 8.4 ps of worst hold
+       slack, 18.4 ps on the word inputs, through a clock tree of 87 to
+       204 ps. ctl_clk's swing at the tree's leaves comes with the power
+       bench.
+   * - P3
+     - CI takes 230 to 256 CPU-minutes before the flow, and a flow threaded
+       to the whole machine slows the ss loop job.
+     - The whole CI under 80 minutes on eight cores, longest jobs first;
+       the flow on two threads, both Liberty corners in one run; the layout
+       fault fails before detailed routing; the flow bench fails when
+       ctl_clk is missing or an endpoint is unconstrained.
+     - The flow bench took 1,064 s of wall time and 1,912 CPU-seconds in
+       the run of 2026-12-23, and the layout fault layout_port_output_budget
+       stopped after global routing with -529.1 ps of setup slack in 281 s.
+       check_setup and the clock section of each report are read by the
+       bench (tests/test_flow.py). The whole CI's time is in the README.
+   * - P4
+     - The jitter plan had no band and no check of its noise path.
+     - Tracking bandwidth stated with the figure, thermal and flicker apart,
+       known answers in the same run, ps per mV beside it.
+     - Jitter bench, not built yet (stretch row random_jitter on the
+       pending list).
+   * - P5
+     - A search that locks wherever the line has a point would never raise
+       out_of_range at 2.5 GHz.
+     - The search looks only inside the inner span with both fine codes
+       inside their windows.
+     - Row logic_out_of_range; the combined R1 and 2.5 GHz sweep comes with
+       the repair of the listed miss R1.
 

@@ -16,7 +16,7 @@ module \$_MUX_ (
 
   \$_NOT_ invert (.A(S), .Y(select_n));
 
-  AO22x1_ASAP7_75t_R mux (
+  AO22x1_ASAP7_75t_L mux (
     .A1 (S),
     .A2 (B),
     .B1 (select_n),

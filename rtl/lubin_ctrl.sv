@@ -557,21 +557,41 @@ module lubin_ctrl #(
 
   logic [126:0] rise_t_n;
   logic [126:0] fall_t_n;
+  logic         rise_t_clk;
+  logic         fall_t_clk;
+
+  // Each group is clocked only in a cycle that moves its code, so it needs
+  // no hold multiplexer and draws no clock power while the code rests. It is
+  // also clocked during reset, so that a simulator that starts every flop at
+  // zero, and so sees no falling edge of reset_n, still loads the reset lines.
+  lubin_clock_gate rise_t_gate (
+    .clk       (ctl_clk),
+    .enable    (rise_next != rise || !reset_n),
+    .gated_clk (rise_t_clk)
+  );
+
+  lubin_clock_gate fall_t_gate (
+    .clk       (ctl_clk),
+    .enable    (fall_next != fall || !reset_n),
+    .gated_clk (fall_t_clk)
+  );
 
   // Decoded from the next codes, so the lines move at the same edge as the
   // binary codes and the loop latency is unchanged. The lines are held
   // inverted, as the coarse thermometer is, so the kit's inverting flop
   // drives each pin without an inverter.
-  always_ff @(posedge ctl_clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge rise_t_clk or negedge reset_n) begin
+    if (!reset_n)
       rise_t_n <= ~(thermometer(RESET_FINE) ^ RISE_NMOS_LEGS);
+    else
+      rise_t_n <= ~(thermometer(rise_next) ^ RISE_NMOS_LEGS);
+  end
+
+  always_ff @(posedge fall_t_clk or negedge reset_n) begin
+    if (!reset_n)
       fall_t_n <= ~(thermometer(RESET_FINE) ^ FALL_NMOS_LEGS);
-    end else begin
-      if (rise_next != rise)
-        rise_t_n <= ~(thermometer(rise_next) ^ RISE_NMOS_LEGS);
-      if (fall_next != fall)
-        fall_t_n <= ~(thermometer(fall_next) ^ FALL_NMOS_LEGS);
-    end
+    else
+      fall_t_n <= ~(thermometer(fall_next) ^ FALL_NMOS_LEGS);
   end
 
   assign rise_t = ~rise_t_n;

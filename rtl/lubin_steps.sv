@@ -67,34 +67,58 @@ module lubin_steps (
   // Counts
   // ---------------------------------------------------------------------------
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  logic correct;
+  logic lower_load;
+  logic upper_load;
+  logic lower_clk;
+  logic upper_clk;
+
+  assign correct    = !write && !seed && !clear && !handoff && correcting && move && moved
+                   && raise != moved_up;
+  assign lower_load = !rst_n || write || seed || (correct && !upper_end);
+  assign upper_load = !rst_n || write || seed || (correct && upper_end);
+
+  // The counts load only on a write, a seed or a correction, so each sits
+  // behind a clock gate of its own and needs no hold multiplexer. Each gate
+  // is open during reset too, so that a simulator that starts every flop at
+  // zero, and so sees no falling edge of rst_n, still loads the reset count.
+  lubin_clock_gate lower_gate (
+    .clk       (clk),
+    .enable    (lower_load),
+    .gated_clk (lower_clk)
+  );
+
+  lubin_clock_gate upper_gate (
+    .clk       (clk),
+    .enable    (upper_load),
+    .gated_clk (upper_clk)
+  );
+
+  always_ff @(posedge lower_clk or negedge rst_n) begin
+    if (!rst_n)
       lower_count <= RESET_COUNT;
+    else
+      lower_count <= write ? wdata[6:0] : seed ? seed_count : count_next;
+  end
+
+  always_ff @(posedge upper_clk or negedge rst_n) begin
+    if (!rst_n)
       upper_count <= RESET_COUNT;
-      correcting  <= 1'b0;
-    end else if (write) begin
-      lower_count <= wdata[6:0];
-      upper_count <= wdata[13:7];
-      correcting  <= 1'b0;
-    end else if (seed) begin
-      lower_count <= seed_count;
-      upper_count <= seed_count;
-      correcting  <= 1'b0;
-    end else if (clear) begin
-      correcting  <= 1'b0;
-    end else if (handoff) begin
-      correcting  <= 1'b1;
-    end else if (correcting && move && moved) begin
-      if (raise != moved_up) begin
+    else
+      upper_count <= write ? wdata[13:7] : seed ? seed_count : count_next;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      correcting <= 1'b0;
+    else if (write || seed || clear)
+      correcting <= 1'b0;
+    else if (handoff)
+      correcting <= 1'b1;
+    else if (correcting && move && moved) begin
+      // A run this long is tracking, not a landing error
+      if (raise != moved_up || drift_next[6])
         correcting <= 1'b0;
-        if (upper_end)
-          upper_count <= count_next;
-        else
-          lower_count <= count_next;
-      end else if (drift_next[6]) begin
-        // A run this long is tracking, not a landing error
-        correcting <= 1'b0;
-      end
     end
   end
 

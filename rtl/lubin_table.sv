@@ -64,14 +64,42 @@ module lubin_table #(
 
   // Entry fields carry no reset, so they map onto the kit's non-inverting
   // flop with no inverter. Reads of an entry that is not valid return zero.
-  always_ff @(posedge clk) begin
-    if (store) begin
-      coarse_entry[store_point] <= coarse_code;
-      pol_entry[store_point]    <= pol;
-      rise_entry[store_point]   <= rise;
-      if (double_edge)
-        offset_entry[store_point] <= offset;
+  // Each entry and each fall offset is a register group of its own behind
+  // a clock gate, because an entry loads only when lock rises at its point.
+  for (genvar k = 0; k < 4; k++) begin : entry
+    logic entry_clk;
+    logic offset_clk;
+
+    lubin_clock_gate entry_gate (
+      .clk       (clk),
+      .enable    (store && store_point == 2'(k)),
+      .gated_clk (entry_clk)
+    );
+
+    lubin_clock_gate offset_gate (
+      .clk       (clk),
+      .enable    (store && store_point == 2'(k) && double_edge),
+      .gated_clk (offset_clk)
+    );
+
+    logic [CW-1:0] coarse_field;
+    logic          pol_field;
+    logic [6:0]    rise_field;
+    logic [7:0]    offset_field;
+
+    always_ff @(posedge entry_clk) begin
+      coarse_field <= coarse_code;
+      pol_field    <= pol;
+      rise_field   <= rise;
     end
+
+    always_ff @(posedge offset_clk)
+      offset_field <= offset;
+
+    assign coarse_entry[k] = coarse_field;
+    assign pol_entry[k]    = pol_field;
+    assign rise_entry[k]   = rise_field;
+    assign offset_entry[k] = offset_field;
   end
 
   // ---------------------------------------------------------------------------

@@ -13,8 +13,8 @@ ROOT    = Path(__file__).resolve().parents[1]
 BUILD   = ROOT / "build" / "tests" / "rtl"
 COSIM   = ROOT / "build" / "cosim" / "lubin_ctrl_cosim.so"
 DECK    = ROOT / "benches" / "blocks" / "ctrl_cosim_tb.sp"
-MODULES = ["lubin_sync", "lubin_gear", "lubin_steps", "lubin_table", "lubin_search",
-           "lubin_ctrl"]
+MODULES = ["lubin_clock_gate", "lubin_sync", "lubin_gear", "lubin_steps", "lubin_table",
+           "lubin_search", "lubin_ctrl"]
 SOURCES = ([ROOT / "rtl" / f"{module}.sv" for module in MODULES]
            + [ROOT / "tests" / "rtl" / "lubin_ctrl_tb.sv"])
 TOP     = "lubin_ctrl_tb"

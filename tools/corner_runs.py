@@ -104,17 +104,23 @@ def cell_files():
     return files
 
 
+def spice_init(folder):
+    """A start-up file as sign-off's: one thread, and the kit's BSIM-CMG model."""
+    init = folder / "spice"
+    init.mkdir(exist_ok=True)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (init / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+                                                 "set numdgt=10", f"osdi {osdi}", ""]))
+    return init
+
+
 def prepare(corner, bench):
     folder = BUILD / corner.name / bench
     subprocess.run(["rm", "-rf", str(folder)], check=True)
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(header_text(corner))
     (folder / "cells.spice").write_text("\n".join(file.read_text() for file in cell_files()))
-    init = folder / "spice"
-    init.mkdir()
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (init / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
-                                                 "set numdgt=10", f"osdi {osdi}", ""]))
+    init = spice_init(folder)
     environment = dict(os.environ, SIGNOFF_CORNER=corner.name, SIGNOFF_PROCESS=corner.process,
                        SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_TEMP=f"{corner.temp:g}",
                        SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),

@@ -27,7 +27,7 @@ The analog blocks are hand-written SPICE subcircuits under circuits/, one block 
 | decision_shift | circuits/decision_shift.sp | 8-bit TSPC shift register at the reference rate and a word register on ctl_clk |
 | tspc_div8 | circuits/tspc_div8.sp | Self-starting divide-by-8, retimed to the reference falling edge |
 | lubin_edge | circuits/lubin_edge.sp | Analog top, included by the decks |
-| lubin_ctrl | rtl/lubin_ctrl.sv and the modules beside it | Calibrating controller (search, step counts, tracking, hand-off, code table, DVFS reloads) with register port, under d_cosim in ngspice. The fine codes are kept in binary and leave as thermometer codes from output registers that load when a code changes |
+| lubin_ctrl | rtl/lubin_ctrl.sv and the modules beside it | Calibrating controller (search, step counts, tracking, hand-off, code table, DVFS reloads) with register port, under d_cosim in ngspice. The fine codes are kept in binary and leave as thermometer codes from output registers that load when a code changes. The registers that load rarely sit behind clock gates (rtl/lubin_clock_gate.sv, the kit's ICG cell in synthesis) |
 
 Every device carries junction geometry from circuits/junction.inc, and every local net carries a 0.15 fF wire load (1 fF on each coarse segment), scaled by cap_scale and wire_scale.
 
@@ -120,7 +120,14 @@ The logic bench closes the controller's loops around a behavioural line with the
 
 The first listed miss is case R1 next_transition_after_pin. It sweeps 626 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and reaches the search's next-transition path at 8 of them. Each ends in out_of_range, because at a hand-off each code moves by the count of the pinned end, so a wide spread between the codes leaves no room, and the search sent on flips back to the polarity of the first search. The second is case L2 toggle_largest_step (ss 1/I law, 1.04 ps steps at rise code 120/121, 5.0 GHz, 45 % input). After lock the rise code holds each of its two values for 24 reference cycles, a 48-cycle toggle against 32. With a tile delay of about three reference periods the first word voted after each move holds four decisions on edges launched with the old code and ties, and a tie makes no move. The fall word, sampled half a cycle later, keeps its majority and toggles every 32 cycles, and case toggle_smallest_step (ff, 0.25 ps steps) toggles every 32 cycles on both codes. Both misses stand on the pending list. The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock to the sixteenth one-way move, and a copy of the controller that trips at eight moves failed both. The planted fault, a reload that flips pol before the fall code has reached the rise code, fails the DR5 case.
 
-`make synth` maps the controller to 3,047 ASAP7 cells (slow-corner Liberty of the stock flow; 2,095 before the thermometer output registers with the same Yosys), 452.7 um2 of cell area, against a budget of 800 cells in the plan. Its 510 flip-flops with their hold and load multiplexers and the table's read ports take most of them.
+ASAP7 has no flip-flop with an enable, so every register that holds its value takes a multiplexer. The registers that load rarely therefore sit behind the kit's clock-gating cell, one gate for each register group: the rise and the fall thermometer outputs (each clocked only in a cycle that moves its code), each table entry and each stored fall offset, and the lower and upper step count of each fine code. That makes 14 gates in front of 366 of the 510 flip-flops. In simulation the gate is a latch and an AND gate (rtl/lubin_clock_gate.sv), and synthesis reads rtl/asap7_clock_gate.v in its place, which instantiates ICGx1 with its scan enable tied low. The logic bench, the reset test and the transistor loop at tt gave the same results with the gated controller: 35 cases pass with the two listed misses, unknown_outputs = 0, and the loop bench run of 2026-12-23 at tt (signoff sim, schematic) settled in 116 cycles with 0.246 ps skew, 0.673 ps dither and -0.212 points of duty error, as in section 2.1.
+
+`make synth` reports the mapped controller on the slow-corner LVT Liberty of the stock flow, the flavour that the flow uses (section 2.11). The table below gives its figures before and after the clock gates, from runs of 2026-12-23 with the same Yosys. The plan's budget of 800 cells stays missed.
+
+| RTL | Cells | Flip-flops | Clock gates | Cell area (um2) |
+|---|---|---|---|---|
+| Before the clock gates | 3,047 | 510 | 0 | 452.7 |
+| With the clock gates | 2,640 | 510 | 14 | 411.9 |
 
 ### 2.6 Fine line
 
@@ -211,6 +218,41 @@ The loop was first closed on behavioural blocks and then moved to transistors bl
 
 In steps 1 to 3 the detectors or the registers and divider are XSPICE blocks with explicit 1 ps or 0.5 ps delays.
 
+### 2.11 Controller layout
+
+The flow bench takes lubin_ctrl through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) from its RTL, with the design configuration in flow/config.mk and the constraints in flow/lubin_ctrl.sdc. ctl_clk is the 5.0 GHz reference divided by 8 (1,600 ps). The flow repairs and reports the kit's slow and fast Liberty corners in one run, and the constraints derate every delay by 5 % (0.95 early, 1.05 late) with 10 ps of clock uncertainty. The flow builds the clock tree through the 14 clock gates.
+
+Before the flow starts, the bench runs tspc_div8 and both decision_shift blocks on transistors at ss and ff, with 1 fF on ctl_clk for the root of the controller's clock tree and 1 fF on each word line, and takes the word register's clock-to-output from those runs. The word inputs are then constrained against ctl_clk at the controller's clock port, ahead of its tree, so the hold check covers the tree's insertion delay between the word launch and its capture. The other ports are constrained as the table below gives.
+
+| Ports | Constraint |
+|---|---|
+| word_rise, word_fall | clock-to-output of decision_shift: latest at ss, earliest at ff, with its output edges |
+| reg_write, reg_addr, reg_wdata, freeze, dvfs_point, rst_n | 100 ps after ctl_clk (a flop of the port's master on the same clock), driven by a BUFx2 |
+| reg_rdata, tile_hold, lock, loss_of_lock, out_of_range | a quarter period left to the tile, 1 fF |
+| pol, coarse, rise, fall, rise_t, fall_t, fall_enable | settled within two 5.0 GHz reference periods of ctl_clk at the port, less 10 ps to the legs, 2 fF |
+
+The flow runs on LVT cells, and synthesis leaves out the kit's adder cells. On the default RVT cells the synthesised controller had a register-to-register path of 2.19 ns at the slow Liberty corner, and the repair after the clock tree stopped on a half adder's second output (design note on the controller timing at the slow Liberty corner). The bench fails when a report is missing or cannot be read, when check_setup finds an unclocked pin or an unconstrained endpoint, or when ctl_clk is missing from the report of the stage. When global routing leaves negative slack, it prints that stage's slack and stops before detailed routing.
+
+The figures below come from `signoff sim signoff/lubin_edge.toml flow` on 2026-12-23 on the committed RTL and constraints, with the flow on two threads.
+
+| Figure | Limit | Value |
+|---|---|---|
+| flow_routing, detailed-route violations | 0 | 0 |
+| flow_setup, worst setup slack over both corners (ps) | at least 0 | 38.9 |
+| flow_hold, worst hold slack over both corners (ps) | at least 0 | 8.4 |
+| Smallest period of ctl_clk (ps) |  | 1,561.1 |
+| Word register clock-to-output, latest at ss / earliest at ff (ps) |  | 82.2 / 33.1 |
+| Standard cells, fill left out (taps, ties and buffers in) |  | 5,216 |
+| Flip-flops / clock gates |  | 510 / 14 |
+| Cell area (um2) |  | 616.0 |
+| Die (um2) |  | 1,594 |
+| Wall time of the bench (s) |  | 1,064 |
+| CPU time (s) |  | 1,912 |
+
+The cells are the 2,640 of synthesis plus 331 taps, 401 tie cells, 153 buffers and inverters of the clock tree and 822 buffers of timing repair. A timing run of OpenSTA on the final database and its extracted parasitics, with both corners loaded, places the worst setup slack on the binary code outputs at the slow corner (fall[0] settles 341 ps after ctl_clk) and the worst hold slack on the reset synchronizer at the fast corner. The words reach their capture with 18.4 ps of hold slack at the fast corner and 384.7 ps of setup slack at the slow one. The clock tree reaches the flip-flops 87 to 204 ps after the clock port. The loop and model decks give the controller 10 ps from clock to output, so at the slow corner each first word after a move holds one or two more stale decisions in silicon than in the decks. That case stands on the pending list as code_output_latency.
+
+The routed layout is shown in doc/plots/controller_layout.png (routing layers M1 to M7), made by tools/layout_plot.py from the GDS of the same run. No DRC of the KLayout deck and no LVS were run on it; the flow's `make lvs` fails as installed.
+
 ## 3 Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints after each run.
@@ -229,8 +271,8 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop, model, line and mismatch (every corner) and logic (no corner). Three planted faults rerun a bench on a patched copy: logic_early_pol_flip (the logic bench) and circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows). The third, circuit_detector_sense_fins, gives the tile inverter on the detectors' sense node 10 fins against the 6 of its mirror; it moves the fall detector's threshold from -0.07 to -3.0 ps at tt in the detector run that the model bench fits, and must fail duty_55 (the model bench at every corner; signoff sim runs of a patched copy on 2026-12-23 gave, as model figures, -1.93 points at tt, -1.29 at ss and -1.51 at ff, and relock counted past its limit at all three). Other make targets record figures outside CI: `make synth` (cell count of the controller), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
+The benches of the sign-off are loop, line, model and mismatch (every corner) and flow and logic (no corner), listed longest first. Four planted faults rerun a bench on a patched copy. The layout fault layout_port_output_budget gives the register port's outputs the whole period as external delay instead of a quarter; global routing then leaves negative setup slack, and the flow bench stops before detailed routing and fails flow_setup (a run of the bench on a patched copy on 2026-12-23 gave -529.1 ps in 281 s). The other three are logic_early_pol_flip (the logic bench), circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows), and circuit_detector_sense_fins, which gives the tile inverter on the detectors' sense node 10 fins against the 6 of its mirror; it moves the fall detector's threshold from -0.07 to -3.0 ps at tt in the detector run that the model bench fits, and must fail duty_55 (the model bench at every corner; signoff sim runs of a patched copy on 2026-12-23 gave, as model figures, -1.93 points at tt, -1.29 at ss and -1.51 at ff, and relock counted past its limit at all three). Other make targets record figures outside CI: `make synth` (cells, flip-flops, clock gates and area of the mapped controller), `make flow` (the flow bench outside sign-off, in build/flow, about 18 minutes on two threads), `make layout-plot` (the picture of the routed controller from the last `make flow`), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
 
 ## 4 Tools
 
-ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test, Yosys with the stock flow's ASAP7 Liberty for the cell count, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, which neither reaches bits above 31 nor compiles for Verilator's wide ports, so the build patches a copy under build/ with bit accessors for plain and wide ports (rtl/verilator_shim.patch; see the design note on d_cosim bits above 31). ngspice 45 fails on an XSPICE bridge of 200 ports or more, so each thermometer code has a dac_bridge of its own (design note on the bridge port limit).
+ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test, Yosys with the stock flow's ASAP7 Liberty for the cell count, OpenROAD-flow-scripts with OpenROAD and Yosys for the controller layout, KLayout's Python module for its picture, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, which neither reaches bits above 31 nor compiles for Verilator's wide ports, so the build patches a copy under build/ with bit accessors for plain and wide ports (rtl/verilator_shim.patch; see the design note on d_cosim bits above 31). ngspice 45 fails on an XSPICE bridge of 200 ports or more, so each thermometer code has a dac_bridge of its own (design note on the bridge port limit).

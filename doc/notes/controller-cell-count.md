@@ -63,3 +63,14 @@ The fine codes now also leave the controller as two 127-line thermometer codes, 
 | Held inverted, loading at every edge (not adopted) | 2,796 | 509 | 424.8 |
 
 The 254 registers have an asynchronous reset, so they map onto the inverting DFFASRHQNx1. Held inverted, as the coarse thermometer is, each register's QN pin drives its port, which saved 202 cells. The load enable still costs a hold multiplexer in front of every flip-flop, because the kit has no enable flop. It changes nothing at the pins, since the next thermometer equals the one held whenever the code does not change, so dropping it would save another 251 cells at the price of clocking all 254 registers every cycle. The enable is kept because the architecture asks for registers that load only on a change. The controller now stands 2,247 cells above the budget of 800.
+
+## 7 Clock gates
+
+The registers that load rarely now sit behind the kit's ICGx1 clock-gating cell, one gate for each group: the two thermometer output groups, each table entry and each stored fall offset, and the lower and upper count of each code's step counts. A gated group loads at every edge that its gate passes, so it needs no hold multiplexer. `make synth` now maps onto the slow-corner LVT Liberty, the flavour that the flow uses, and gives the counts below for runs of 2026-12-23.
+
+| RTL | Cells | Flip-flops | Clock gates | Area (square micrometres) |
+|---|---|---|---|---|
+| Before the clock gates | 3,047 | 510 | 0 | 452.7 |
+| With the clock gates (the RTL as it stands) | 2,640 | 510 | 14 | 411.9 |
+
+The AO22 cells in front of the flip-flops fell from 417 to 184. The controller now stands 1,840 cells above the budget of 800.
