@@ -140,9 +140,8 @@ that will add it while that part is not built.
        corner, the loop bench under 25 minutes.
      - The time of each bench at every corner and the instance count of
        the transistor loop deck, recorded in the README from the log of a
-       whole CI run. The flow bench (no corner) and its layout fault are
-       timed in the same run, under the aim of 80 minutes on eight cores
-       (row P3).
+       whole CI run. The whole .ci/run of commit 09d945e took 55.4 minutes
+       on eight cores with the flow bench and the layout fault (row P3).
    * - DR12
      - The tile buffer with 40 fF takes 230 to 390 uW, and the controller is
        about 700 cells.
@@ -554,7 +553,9 @@ with their rows.
        the run of 2026-12-23, and the layout fault layout_port_output_budget
        stopped after global routing with -529.1 ps of setup slack in 281 s.
        check_setup and the clock section of each report are read by the
-       bench (tests/test_flow.py). The whole CI's time is in the README.
+       bench (tests/test_flow.py). The whole .ci/run of commit 09d945e took
+       55.4 minutes on eight cores (327.5 CPU-minutes) with all four faults
+       caught, under the 80 minutes.
    * - P4
      - The jitter plan had no band and no check of its noise path.
      - Tracking bandwidth stated with the figure, thermal and flicker apart,

@@ -194,16 +194,16 @@ Every row of the specification holds at every crossing, and only the project's o
 
 ### 2.9 Simulation cost
 
-The whole `.ci/run` of commit 34b3e99 on a clean clone with an empty HOME took 45.4 minutes on eight cores and 231.1 CPU-minutes (user 227.8, system 3.3 minutes), against the project's aim of 150, and ended SIGNOFF OPEN with all three planted faults caught (902 s of wall time). Every bench figure was that of the run of commit 849aeda, which had two planted faults and took 187.8 CPU-minutes in 34.4 minutes. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), so the jobs share the machine and their times are inflated; in the later run more jobs ran at once. Every deck runs with KLU, and the open-loop tables at the transistor loop's 1.9 ps step; the run of commit 5fb760a without those took 238.5 CPU-minutes. The table below gives the CPU time of each bench at each corner, in seconds, from the run of 34b3e99 (that of 849aeda in brackets).
+The whole `.ci/run` of commit 09d945e on a clean clone with an empty HOME (2026-12-23) took 55.4 minutes of wall time on eight cores, against the project's limit of 80 minutes, and 327.5 CPU-minutes (user 321.5, system 6.0). It ended SIGNOFF OPEN with every failure on the pending list, and all four planted faults were caught in 1,170 s of wall time. The main sign-off took 2,100 s. Every bench figure of the loop, line, model, mismatch and logic benches was that of the earlier runs of commits 849aeda and 34b3e99. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), and the flow bench runs the stock flow on two threads beside them, so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner, in seconds, from the run of 09d945e (that of 34b3e99 in brackets).
 
 | Bench | tt | ss | ff | Plan |
 |---|---|---|---|---|
-| loop | 1,538 (1,361) | 1,500 (1,328) | 1,648 (1,469) | 1,800 |
-| model | 503 (488) | 496 (468) | 521 (481) | 600 |
-| line | 906 (859) | 879 (845) | 918 (872) | 480 |
-| mismatch | 142 (145) | 153 (152) | 142 (134) | 300 |
+| loop | 1,749 (1,538) | 1,738 (1,500) | 1,906 (1,648) | 1,800 |
+| model | 629 (503) | 609 (496) | 576 (521) | 600 |
+| line | 1,175 (906) | 1,139 (879) | 1,202 (918) | 480 |
+| mismatch | 176 (142) | 182 (153) | 178 (142) | 300 |
 
-The logic bench took 49 s. The line fault reruns the line bench and the detector fault the model bench at the three corners side by side. The line bench misses its plan (line_bench_time). The plan's bench budgets add up to about 200 CPU-minutes before any fault, so the aim of 150 holds only with every bench well under its plan; the time stands on the pending list as ci_cpu_time, with eight attempts and that analysis in runs/ci_cpu_time.md.
+The flow bench took 1,191 s of wall time (1,912 CPU seconds in the signoff sim run of section 2.11) and the logic bench 77 s. The configuration lists the benches longest first, but sign-off started the flow bench 16 minutes into the run, after the line, loop, mismatch and model jobs had started, and the main run ended with it. In the fault runs, the line fault reruns the line bench and the detector fault the model bench at the three corners side by side, and the layout fault reran the flow bench up to global routing in 475 s (-529.1 ps of setup slack). The line bench misses its plan (line_bench_time). The earlier aim of 150 CPU-minutes was replaced by the wall-time limit of 80 minutes on eight cores; the eight attempts on the CPU time and their analysis are in runs/ci_cpu_time.md.
 
 ### 2.10 From the model to transistors
 
@@ -233,7 +233,7 @@ Before the flow starts, the bench runs tspc_div8 and both decision_shift blocks 
 
 The flow runs on LVT cells, and synthesis leaves out the kit's adder cells. On the default RVT cells the synthesised controller had a register-to-register path of 2.19 ns at the slow Liberty corner, and the repair after the clock tree stopped on a half adder's second output (design note on the controller timing at the slow Liberty corner). The bench fails when a report is missing or cannot be read, when check_setup finds an unclocked pin or an unconstrained endpoint, or when ctl_clk is missing from the report of the stage. When global routing leaves negative slack, it prints that stage's slack and stops before detailed routing.
 
-The figures below come from `signoff sim signoff/lubin_edge.toml flow` on 2026-12-23 on the committed RTL and constraints, with the flow on two threads.
+The figures below come from `signoff sim signoff/lubin_edge.toml flow` on 2026-12-23 on the committed RTL and constraints, with the flow on two threads. The whole `.ci/run` of commit 09d945e gave the same figures, in 1,191 s of wall time beside the other jobs.
 
 | Figure | Limit | Value |
 |---|---|---|
