@@ -74,7 +74,6 @@ def word_run(process):
     header.write_text(corner_runs.header_text(corner))
     cells.write_text("\n".join(file.read_text() for file in corner_runs.cell_files()))
     deck_corner = path.Corner(corner.name, corner.vdd, header, cells, folder)
-    os.environ["SPICE_USERINIT_DIR"] = str(corner_runs.spice_init(BUILD / "words"))
 
     frequency = 5.0e9
     period = 1 / frequency
@@ -97,8 +96,7 @@ def word_run(process):
         path.transient(stop, 1e-12, ("ctl_clk", *words)), ".end"])
     data = path.run_ngspice(text, folder, "words", stop)
     waves = {word: data[word] for word in words}
-    return corner, flow.word_timing(data.time, data["ctl_clk"], waves, corner.vdd,
-                                    path.START + flow.SETTLE_CYCLES * period)
+    return flow.word_timing(data.time, data["ctl_clk"], waves, corner.vdd, path.START + flow.SETTLE_CYCLES * period)
 
 
 # ------------------------------------------------------------------------------
@@ -142,8 +140,11 @@ def main():
             shutil.rmtree(WORK)
         WORK.mkdir(parents=True)
 
+        # Sign-off's own start-up file serves where it is set; a run outside sign-off writes one
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            os.environ["SPICE_USERINIT_DIR"] = str(corner_runs.spice_init(BUILD))
         with ThreadPoolExecutor(2) as pool:
-            (slow_corner, slow), (fast_corner, fast) = pool.map(word_run, ["ss", "ff"])
+            slow, fast = pool.map(word_run, ["ss", "ff"])
         delays = BUILD / "word_delay.sdc"
         delays.write_text(flow.word_delay_sdc(slow, fast))
         print(f"word_delay_max_ps = {slow['delay_max'] * 1e12:.1f}")

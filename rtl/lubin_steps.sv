@@ -116,7 +116,8 @@ module lubin_steps (
     else if (handoff)
       correcting <= 1'b1;
     else if (correcting && move && moved) begin
-      // A run this long is tracking, not a landing error
+      // Done at the first reversal, or after a run so long that it is
+      // tracking, not a landing error
       if (raise != moved_up || drift_next[6])
         correcting <= 1'b0;
     end
