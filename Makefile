@@ -14,7 +14,7 @@ ASAP7_LIB   ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
 .PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps fine-line-records \
         crossings wire-loads detector-records worst-seed-loop flow layout-plot clean
 
-all: cosim model
+all: cosim model build/synth/lubin_ctrl.v
 
 # ------------------------------------------------------------------------------
 # Controller under d_cosim

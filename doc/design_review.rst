@@ -147,9 +147,13 @@ that will add it while that part is not built.
        about 700 cells.
      - low
      - Power budget 1.08 mW, controller budget 800 cells.
-     - Row power at tt (power bench, not built yet). make synth gives
-       2,052 cells for the calibrating controller, over the 800 of the
-       budget. The count stands on the pending list.
+     - Row power at tt: the power bench (signoff sim run of 2026-12-24,
+       schematic, the controller on the kit's cells) gave 0.999 mW, with
+       167.1 uW in the tile buffer and its load and 0.467 mW in the
+       controller and its clock tree against the 0.25 mW of the budget;
+       the controller's overrun stands on the pending list. make synth
+       gives 2,640 cells with the clock gates, over the 800 of the budget;
+       the count stands on the pending list.
 
 2 Cases from the second review
 ==============================
@@ -508,9 +512,9 @@ four cases, all fixed in the plan that the line now follows.
 
 One more reading of the remaining plan, for faults between its parts and
 against the budgets, found five cases. The controller's clock gating, the
-word-input constraints and the flow's share of CI answer P2 and P3. The power
-and jitter benches are not built yet, so P1 and P4 stand on the pending list
-with their rows.
+word-input constraints and the flow's share of CI answer P2 and P3, and the
+power bench answers P1. The jitter bench is not built yet, so P4 stands on the
+pending list with its row.
 
 .. list-table::
    :header-rows: 1
@@ -525,8 +529,12 @@ with their rows.
        105 CPU-minutes for eight controller cycles.
      - Two decks from one supply, the controller started in the tracking
        state, and the rarely loading registers behind clock gates.
-     - Power bench, not built yet (row power on the pending list). The
-       clock gates are built (P2).
+     - Rows power and power_ratio (power bench). The signoff sim run of
+       2026-12-24 started the controller deck (31,890 instances) from the
+       gate-level state at the lock codes and held the window to the four
+       controller cycles of one move of each code each way; the bench
+       prints each deck's instance count and CPU time, took 1,424 s of wall
+       time and 3,104 CPU seconds, and gave 0.999 mW and a ratio of 1.145.
    * - P2
      - Nothing drives the controller's 242 fF of clock pins, the 510
        flip-flops alone take about 0.26 mW of clock power, and the clock
@@ -540,8 +548,11 @@ with their rows.
        (signoff sim) took the word delays from its own transistor run
        (82.2 ps at ss, 33.1 ps at ff) and closed with 8.4 ps of worst hold
        slack, 18.4 ps on the word inputs, through a clock tree of 87 to
-       204 ps. ctl_clk's swing at the tree's leaves comes with the power
-       bench.
+       204 ps. The power deck's tree (a BUFx8 root and a BUFx4 for each 16
+       clock pins, also behind each clock gate of more than 16 flip-flops,
+       0.23 fF of routed wire a pin) swings ctl_clk by 0.707 V at its
+       leaves and takes 83.7 uW (power bench, signoff sim run of
+       2026-12-24).
    * - P3
      - CI takes 230 to 256 CPU-minutes before the flow, and a flow threaded
        to the whole machine slows the ss loop job.

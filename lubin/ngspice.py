@@ -2,6 +2,7 @@
 # ngspice.py   batch run with log, waveform and end-time checks
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -12,20 +13,24 @@ FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too
                       r"|no such vector|cannot open|could not|unable to", re.I)
 
 
-def run(deck, log, waves, stop, cwd, environment=None) -> raw.Waveforms:
+def run(deck, log, waves, stop, cwd, environment=None, usage=None) -> raw.Waveforms:
     """Run one deck in batch mode and return its waveforms.
 
     ngspice can exit 0 after an aborted analysis, so the log, the raw file and
-    its end time decide as well.
+    its end time decide as well. A dict given as usage receives the run's CPU seconds.
     """
     deck, log, waves = Path(deck), Path(log), Path(waves)
     waves.unlink(missing_ok=True)
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, env=environment,
-                              stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, env=environment,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, resources = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_seconds"] = resources.ru_utime + resources.ru_stime
     bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:3]}; see {log}")
+    if process.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck.name} (exit {process.returncode}): {bad[:3]}; see {log}")
     if not waves.is_file():
         raise RuntimeError(f"ngspice wrote no waveforms for {deck.name}; see {log}")
     data = raw.read_raw(waves)

@@ -122,12 +122,12 @@ def static_codes(vdd, pol, coarse, rise, fall, fall_enable=1):
 # ngspice runs
 # ------------------------------------------------------------------------------
 
-def run_ngspice(deck_text, folder, name, stop):
+def run_ngspice(deck_text, folder, name, stop, usage=None):
     """Run one deck in its folder; see ngspice.run for what fails."""
     folder.mkdir(parents=True, exist_ok=True)
     deck, log, waves = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
     deck.write_text(deck_text.replace("@RAW@", str(waves)))
-    return ngspice.run(deck, log, waves, stop, folder)
+    return ngspice.run(deck, log, waves, stop, folder, usage=usage)
 
 
 def transient(stop, step=0.5e-12, saved=("ref", "tile")):

@@ -253,6 +253,35 @@ The cells are the 2,640 of synthesis plus 331 taps, 401 tie cells, 153 buffers a
 
 The routed layout is shown in doc/plots/controller_layout.png (routing layers M1 to M7), made by tools/layout_plot.py from the GDS of the same run. No DRC of the KLayout deck and no LVS were run on it; the flow's `make lvs` fails as installed.
 
+### 2.12 Power
+
+The power bench runs two transistor decks at tt, 5.0 GHz and 45 % input from one supply value. Each block has a supply source of its own, and each source's power is averaged over four controller cycles (32 reference cycles), in which each fine code makes one move up and one move down, as it does at lock.
+
+The analog deck holds the blocks of the analog top at their lock codes with the 40 fF tile load. The bench takes the lock codes from its own line table, the loop bench's, through the model's preset law with no early offset (pol 0, coarse 9, rise 64 and fall 67 in this run). tspc_div8 drives the root of the controller's clock tree, whose leaves carry the controller's clock pins as capacitors (0.49 fF for a flip-flop and 2.27 fF for a clock gate, the typical Liberty), and each word output carries the controller's input pins on it. The code lines that move follow the controller's outputs of the gate-level run below through sources with 10 ps edges, and the power of those sources is the code lines' gate charge.
+
+The controller deck holds the synthesised controller on kit transistors. Yosys write_spice puts build/synth/lubin_ctrl.v onto the kit's schematic cell netlist (asap7sc7p5t_28_L.cdl), because the extracted one stops at power-up. Each cell's signal nets carry an even share of that cell's extracted wiring capacitance from the kit's extracted netlist, and every signal net carries 0.23 fF of routed wire for each sink pin, the mean of the routed nets of the flow run of 2026-12-23. A fixed tree of kit buffers drives the clock pins. A BUFx8 root drives one BUFx4 for each 16 clock pins on ctl_clk, and each clock gate with more than 16 flip-flops behind it drives BUFx4 leaves of its own. The root is driven through an inverter of the divider's output size. The words change as decision_shift's register drives them, with the clock-to-output and edge of the bench's own transistor run of tspc_div8 and decision_shift at tt.
+
+The deck starts in the tracking state at the lock codes. An Icarus run of the synthesised netlist, with the cell functions of the kit's Liberty, takes the preset writes of the loop bench and closes a behavioural loop until both codes toggle in the half-rate gear. Its outputs must equal those of the RTL run of the same testbench in every cycle, and it gives the level of every net and flip-flop at the chosen edge. The inner nets of each cell start from an operating point of one instance of that cell at its input setting, and the slave nodes are held by switches until 300 ps (design note on the start of the controller deck). The bench fails unless the transistor controller gives the gate-level run's codes before the first edge and after each of the four. The largest time step is 5 ps.
+
+The table below gives the power of each block from `signoff sim signoff/lubin_edge.toml power` on 2026-12-24 (schematic, the controller on the kit's cells). The fallback mode holds the falling detector's tail off and the fall word at a tie.
+
+| Block | Plan (uW) | Double-edge (uW) | Fallback (uW) |
+|---|---|---|---|
+| fine_line | 250 | 156.0 | 156.0 |
+| coarse_line | 200 | 83.4 | 83.4 |
+| ref_select | 40 with detector_clocks | 9.7 | 9.7 |
+| tile_buffer and 40 fF | 300 | 167.1 | 167.1 |
+| detector_clocks, both sense_flops and both decision_shift | 150, and detector_clocks' part of 40 | 108.5 | 90.4 |
+| tspc_div8, driving the tree's root | 30 | 7.4 | 7.4 |
+| Moving code lines, gate charge | | below 0.1 | below 0.1 |
+| Clock tree of the controller | 250 with the controller | 83.7 | 83.7 |
+| lubin_ctrl, 2,640 cells | 250 with its tree | 383.4 | 275.1 |
+| Total, row power and its limit (mW) | 1.5 | 0.999 | 0.873 |
+
+The row power is met with 0.50 mW to spare, and power_ratio (stretch) is met at 1.145 against 1.15. The analog blocks draw 0.532 mW, as the earlier transistor loop run near lock (0.53 mW over 60 cycles) gave. The controller and its clock tree take 0.467 mW against the plan's 0.25 mW, and the analog blocks, which stay under their budgets, give the margin to the limit. The fallback mode saves 108 uW in the controller and 18 uW in the falling detector. The parts of the controller's power (flip-flops, logic, wiring) were not measured apart. In the controller deck ctl_clk swings 0.707 V at the tree's leaves (the analog deck's lumped leaves 0.712 V), the tree with the real pins takes 83.7 uW, and the inverter that drives the root takes 0.4 uW, which the divider of the analog deck counts.
+
+The analog deck holds 1,550 BSIM-CMG instances and the controller deck 31,890. The bench took 1,424 s of wall time and 3,104 CPU seconds in that run, the two controller decks being the longest part (977 s for one alone in a run outside sign-off the same day). The code-line sources draw under 0.1 uW, because one line of each code moves each way in the window.
+
 ## 3 Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints after each run.
@@ -271,8 +300,8 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop, line, model and mismatch (every corner) and flow and logic (no corner), listed longest first. Four planted faults rerun a bench on a patched copy. The layout fault layout_port_output_budget gives the register port's outputs the whole period as external delay instead of a quarter; global routing then leaves negative setup slack, and the flow bench stops before detailed routing and fails flow_setup (a run of the bench on a patched copy on 2026-12-23 gave -529.1 ps in 281 s). The other three are logic_early_pol_flip (the logic bench), circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows), and circuit_detector_sense_fins, which gives the tile inverter on the detectors' sense node 10 fins against the 6 of its mirror; it moves the fall detector's threshold from -0.07 to -3.0 ps at tt in the detector run that the model bench fits, and must fail duty_55 (the model bench at every corner; signoff sim runs of a patched copy on 2026-12-23 gave, as model figures, -1.93 points at tt, -1.29 at ss and -1.51 at ff, and relock counted past its limit at all three). Other make targets record figures outside CI: `make synth` (cells, flip-flops, clock gates and area of the mapped controller), `make flow` (the flow bench outside sign-off, in build/flow, about 18 minutes on two threads), `make layout-plot` (the picture of the routed controller from the last `make flow`), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
+The benches of the sign-off are loop, line, model and mismatch (every corner) and power, flow and logic (no corner; power runs the typical corner, the only one of its rows), listed longest first. Four planted faults rerun a bench on a patched copy. The layout fault layout_port_output_budget gives the register port's outputs the whole period as external delay instead of a quarter; global routing then leaves negative setup slack, and the flow bench stops before detailed routing and fails flow_setup (a run of the bench on a patched copy on 2026-12-23 gave -529.1 ps in 281 s). The other three are logic_early_pol_flip (the logic bench), circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows), and circuit_detector_sense_fins, which gives the tile inverter on the detectors' sense node 10 fins against the 6 of its mirror; it moves the fall detector's threshold from -0.07 to -3.0 ps at tt in the detector run that the model bench fits, and must fail duty_55 (the model bench at every corner; signoff sim runs of a patched copy on 2026-12-23 gave, as model figures, -1.93 points at tt, -1.29 at ss and -1.51 at ff, and relock counted past its limit at all three). Other make targets record figures outside CI: `make synth` (cells, flip-flops, clock gates and area of the mapped controller), `make flow` (the flow bench outside sign-off, in build/flow, about 18 minutes on two threads), `make layout-plot` (the picture of the routed controller from the last `make flow`), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
 
 ## 4 Tools
 
-ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test, Yosys with the stock flow's ASAP7 Liberty for the cell count, OpenROAD-flow-scripts with OpenROAD and Yosys for the controller layout, KLayout's Python module for its picture, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, which neither reaches bits above 31 nor compiles for Verilator's wide ports, so the build patches a copy under build/ with bit accessors for plain and wide ports (rtl/verilator_shim.patch; see the design note on d_cosim bits above 31). ngspice 45 fails on an XSPICE bridge of 200 ports or more, so each thermometer code has a dac_bridge of its own (design note on the bridge port limit).
+ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test and the power bench's gate-level run, Yosys with the stock flow's ASAP7 Liberty for the cell count, OpenROAD-flow-scripts with OpenROAD and Yosys for the controller layout, KLayout's Python module for its picture, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, which neither reaches bits above 31 nor compiles for Verilator's wide ports, so the build patches a copy under build/ with bit accessors for plain and wide ports (rtl/verilator_shim.patch; see the design note on d_cosim bits above 31). ngspice 45 fails on an XSPICE bridge of 200 ports or more, so each thermometer code has a dac_bridge of its own (design note on the bridge port limit).
