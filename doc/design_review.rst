@@ -140,8 +140,9 @@ that will add it while that part is not built.
        corner, the loop bench under 25 minutes.
      - The time of each bench at every corner and the instance count of
        the transistor loop deck, recorded in the README from the log of a
-       whole CI run. The whole .ci/run of commit 09d945e took 55.4 minutes
-       on eight cores with the flow bench and the layout fault (row P3).
+       whole CI run. The whole .ci/run of commit 9095eea took 61.8 minutes
+       on eight cores with the flow and power benches and the layout fault
+       (row P3).
    * - DR12
      - The tile buffer with 40 fF takes 230 to 390 uW, and the controller is
        about 700 cells.
@@ -535,6 +536,9 @@ pending list with its row.
        controller cycles of one move of each code each way; the bench
        prints each deck's instance count and CPU time, took 1,424 s of wall
        time and 3,104 CPU seconds, and gave 0.999 mW and a ratio of 1.145.
+       The whole .ci/run of commit 9095eea gave the same figures, with
+       1,145 and 1,131 CPU seconds for the two controller decks and 186
+       and 185 for the analog decks.
    * - P2
      - Nothing drives the controller's 242 fF of clock pins, the 510
        flip-flops alone take about 0.26 mW of clock power, and the clock
@@ -566,7 +570,8 @@ pending list with its row.
        check_setup and the clock section of each report are read by the
        bench (tests/test_flow.py). The whole .ci/run of commit 09d945e took
        55.4 minutes on eight cores (327.5 CPU-minutes) with all four faults
-       caught, under the 80 minutes.
+       caught, and that of commit 9095eea, with the power bench, 61.8
+       minutes (395.6 CPU-minutes), both under the 80 minutes.
    * - P4
      - The jitter plan had no band and no check of its noise path.
      - Tracking bandwidth stated with the figure, thermal and flicker apart,

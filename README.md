@@ -37,7 +37,7 @@ The controller now calibrates itself. After reset it holds tile_hold, searches t
 
 ### 2.1 Closed loop on transistors
 
-The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. The controller's thermometer lines reach the fine line through dac_bridge outputs with 10 ps edges. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement, which counts the rising skew alone; the figure that also waits for the duty is printed beside it. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The transistor loop integrates with a 1.9 ps largest step, set from the comparison with 1 ps in runs/loop_time_step.md, and prints the codes of every controller cycle. The bench's line table integrates with the same 1.9 ps step, so that the fit sees the delays that the transistor loop integrates. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures, with the CPU times of section 2.9), with the thermometer fine line (1,506 instances), schematic, with the model rows from the behavioural loop of the same runs.
+The loop bench runs the whole analog top on transistors, with the controller under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from preset codes 20 ps early, beside the behavioural loop from the same preset. The controller's thermometer lines reach the fine line through dac_bridge outputs with 10 ps edges. Settling is counted from the first reference edge for the lock rows, and from the cycle at which the preset step lands for the model agreement, which counts the rising skew alone; the figure that also waits for the duty is printed beside it. The transistor deck's TSPC divider starts at any of its phases, so the landing cycle is read from its code pins. Before the loop runs, the bench takes its own line table at the corner (nine fine codes at coarse 8, its two neighbours and one crossed setting, in a copy of the analog top without the decision registers) and the thresholds of the transistor detectors from a run in which the tile edge slides past the reference, and the model's detectors flip at those thresholds. The transistor loop integrates with a 1.9 ps largest step, set from the comparison with 1 ps in runs/loop_time_step.md, and prints the codes of every controller cycle. The bench's line table integrates with the same 1.9 ps step, so that the fit sees the delays that the transistor loop integrates. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole runs of commits 34b3e99 and 9095eea gave the same figures, with the CPU times of section 2.9), with the thermometer fine line (1,506 instances), schematic, with the model rows from the behavioural loop of the same runs.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ A segment counts as locked once lock is set and both the rising skew (within 4 p
 
 ### 2.3 Line bench
 
-The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole run of commit 34b3e99 gave the same figures, with the CPU times of section 2.9), with the thermometer fine line, schematic; they are those of the bench runs of 2026-12-23 on the circuits of e1aab6e to the last digit.
+The line bench runs ref_select, the coarse and fine lines and the tile buffer open loop on transistors at each corner, with the code pins driven as the controller's output cells drive them. It sweeps the coarse code at 3.2 GHz (with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code a cycle, and then runs the duty spot checks and the glitch runs: pol flips, one-unit coarse steps at ten instants over a period at an odd and an even unit, the reload that flips pol in the controller's order, a change from the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the coarse and fine pins moved together at the controller's edge. The definitions of its figures are in the docstring of benches/line.py. It integrates with a 1.9 ps maximum step. The figures below come from the whole `.ci/run` of commit 849aeda on a clean clone (2026-12-23; the whole runs of commits 34b3e99 and 9095eea gave the same figures, with the CPU times of section 2.9), with the thermometer fine line, schematic; they are those of the bench runs of 2026-12-23 on the circuits of e1aab6e to the last digit.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -194,16 +194,16 @@ Every row of the specification holds at every crossing, and only the project's o
 
 ### 2.9 Simulation cost
 
-The whole `.ci/run` of commit 09d945e on a clean clone with an empty HOME (2026-12-23) took 55.4 minutes of wall time on eight cores, against the project's limit of 80 minutes, and 327.5 CPU-minutes (user 321.5, system 6.0). It ended SIGNOFF OPEN with every failure on the pending list, and all four planted faults were caught in 1,170 s of wall time. The main sign-off took 2,100 s. Every bench figure of the loop, line, model, mismatch and logic benches was that of the earlier runs of commits 849aeda and 34b3e99. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), and the flow bench runs the stock flow on two threads beside them, so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner, in seconds, from the run of 09d945e (that of 34b3e99 in brackets).
+The whole `.ci/run` of commit 9095eea on a clean clone with an empty HOME (2026-12-24) took 61.8 minutes of wall time on eight cores, against the project's limit of 80 minutes, and 395.6 CPU-minutes (user 389.2, system 6.4). It ended SIGNOFF OPEN with every failure on the pending list, and all four planted faults were caught in 1,162 s of wall time. The main sign-off took 2,462 s. Every bench figure of the loop, line, model, mismatch and logic benches was that of the earlier runs of commits 09d945e, 849aeda and 34b3e99. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), the flow bench runs the stock flow on two threads and the power bench runs up to four ngspice decks side by side, so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner, in seconds, from the run of 9095eea (that of 09d945e in brackets).
 
 | Bench | tt | ss | ff | Plan |
 |---|---|---|---|---|
-| loop | 1,749 (1,538) | 1,738 (1,500) | 1,906 (1,648) | 1,800 |
-| model | 629 (503) | 609 (496) | 576 (521) | 600 |
-| line | 1,175 (906) | 1,139 (879) | 1,202 (918) | 480 |
-| mismatch | 176 (142) | 182 (153) | 178 (142) | 300 |
+| loop | 1,962 (1,749) | 1,897 (1,738) | 2,100 (1,906) | 1,800 |
+| model | 656 (629) | 611 (609) | 625 (576) | 600 |
+| line | 1,240 (1,175) | 1,228 (1,139) | 1,247 (1,202) | 480 |
+| mismatch | 199 (176) | 207 (182) | 190 (178) | 300 |
 
-The flow bench took 1,191 s of wall time (1,912 CPU seconds in the signoff sim run of section 2.11) and the logic bench 77 s. The configuration lists the benches longest first, but sign-off started the flow bench 16 minutes into the run, after the line, loop, mismatch and model jobs had started, and the main run ended with it. In the fault runs, the line fault reruns the line bench and the detector fault the model bench at the three corners side by side, and the layout fault reran the flow bench up to global routing in 475 s (-529.1 ps of setup slack). The line bench misses its plan (line_bench_time). The earlier aim of 150 CPU-minutes was replaced by the wall-time limit of 80 minutes on eight cores; the eight attempts on the CPU time and their analysis are in runs/ci_cpu_time.md.
+The power bench took 1,514 s of wall time and 3,096 CPU seconds at tt (section 2.12), the flow bench 1,375 s of wall time (1,912 CPU seconds in the signoff sim run of section 2.11) and the logic bench 89 s. The configuration lists the benches longest first, but sign-off starts the benches that run at every corner before those that run at none, so the power and flow benches started about 15 minutes into the run, and the main run ended with the power bench. In the fault runs, the line fault reruns the line bench and the detector fault the model bench at the three corners side by side, and the layout fault reran the flow bench up to global routing. The line bench misses its plan (line_bench_time). The earlier aim of 150 CPU-minutes was replaced by the wall-time limit of 80 minutes on eight cores; the eight attempts on the CPU time and their analysis are in runs/ci_cpu_time.md.
 
 ### 2.10 From the model to transistors
 
@@ -263,7 +263,7 @@ The controller deck holds the synthesised controller on kit transistors. Yosys w
 
 The deck starts in the tracking state at the lock codes. An Icarus run of the synthesised netlist, with the cell functions of the kit's Liberty, takes the preset writes of the loop bench and closes a behavioural loop until both codes toggle in the half-rate gear. Its outputs must equal those of the RTL run of the same testbench in every cycle, and it gives the level of every net and flip-flop at the chosen edge. The inner nets of each cell start from an operating point of one instance of that cell at its input setting, and the slave nodes are held by switches until 300 ps (design note on the start of the controller deck). The bench fails unless the transistor controller gives the gate-level run's codes before the first edge and after each of the four. The largest time step is 5 ps.
 
-The table below gives the power of each block from `signoff sim signoff/lubin_edge.toml power` on 2026-12-24 (schematic, the controller on the kit's cells). The fallback mode holds the falling detector's tail off and the fall word at a tie.
+The table below gives the power of each block from `signoff sim signoff/lubin_edge.toml power` on 2026-12-24 (schematic, the controller on the kit's cells). The whole `.ci/run` of commit 9095eea gave the same figures for every block in both modes. The fallback mode holds the falling detector's tail off and the fall word at a tie.
 
 | Block | Plan (uW) | Double-edge (uW) | Fallback (uW) |
 |---|---|---|---|
@@ -278,9 +278,9 @@ The table below gives the power of each block from `signoff sim signoff/lubin_ed
 | lubin_ctrl, 2,640 cells | 250 with its tree | 383.4 | 275.1 |
 | Total, row power and its limit (mW) | 1.5 | 0.999 | 0.873 |
 
-The row power is met with 0.50 mW to spare, and power_ratio (stretch) is met at 1.145 against 1.15. The analog blocks draw 0.532 mW, as the earlier transistor loop run near lock (0.53 mW over 60 cycles) gave. The controller and its clock tree take 0.467 mW against the plan's 0.25 mW, and the analog blocks, which stay under their budgets, give the margin to the limit. The fallback mode saves 108 uW in the controller and 18 uW in the falling detector. The parts of the controller's power (flip-flops, logic, wiring) were not measured apart. In the controller deck ctl_clk swings 0.707 V at the tree's leaves (the analog deck's lumped leaves 0.712 V), the tree with the real pins takes 83.7 uW, and the inverter that drives the root takes 0.4 uW, which the divider of the analog deck counts.
+The row power is met with 0.50 mW to spare, and power_ratio (stretch) is met at 1.145 against 1.15. The analog blocks draw 0.532 mW, as the earlier transistor loop run near lock (0.53 mW over 60 cycles) gave. The controller and its clock tree take 0.467 mW against the plan's 0.25 mW, and the analog blocks, which stay under their budgets, give the margin to the limit. The fallback mode saves 108 uW in the controller and 18 uW in the falling detector. The parts of the controller's power (flip-flops, logic, wiring) were not measured apart. In the controller deck ctl_clk swings 0.707 V at the tree's leaves (the analog deck's lumped leaves 0.705 V in the CI run), the tree with the real pins takes 83.7 uW against 58.8 uW with the Liberty pin capacitances alone in the analog deck (CI run), and the inverter that drives the root takes 0.4 uW, which the divider of the analog deck counts.
 
-The analog deck holds 1,550 BSIM-CMG instances and the controller deck 31,890. The bench took 1,424 s of wall time and 3,104 CPU seconds in that run, the two controller decks being the longest part (977 s for one alone in a run outside sign-off the same day). The code-line sources draw under 0.1 uW, because one line of each code moves each way in the window.
+The analog deck holds 1,550 BSIM-CMG instances and the controller deck 31,890. In the whole `.ci/run` of commit 9095eea the analog decks took 186 and 185 CPU seconds and the controller decks 1,145 and 1,131 (double-edge and fallback), and the bench 1,514 s of wall time and 3,096 CPU seconds. The other 449 CPU seconds went to the line table, the detector and word runs, the cell level decks, Yosys and the gate-level runs. The signoff sim run took 1,424 s and 3,104 CPU seconds. The code-line sources draw under 0.1 uW, because one line of each code moves each way in the window.
 
 ## 3 Sign-off
 

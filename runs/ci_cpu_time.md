@@ -26,3 +26,5 @@ A second whole `.ci/run` on a clean clone of commit d333429 (documents and the p
 A third whole `.ci/run` on a clean clone of commit 34b3e99 (the model bench's duty at rest and the third planted fault, circuit_detector_sense_fins, which reruns the model bench at the three corners) took 231.1 CPU-minutes (user 227.8, system 3.3) in 45.4 minutes, with every bench figure as in the run of 849aeda and the three faults caught in 902 s of wall time. The machine carried more jobs at once, so every bench took longer than before: loop 1,500 to 1,648 CPU seconds a corner, line 879 to 918, model 496 to 521, mismatch 142 to 153, logic 49 s. The model fault adds about 25 CPU-minutes by itself. This run is not an attempt on the time: nothing was done to shorten it.
 
 The whole `.ci/run` of commit 09d945e, with the flow bench and the layout fault added, took 55.4 minutes of wall time on eight cores (327.5 CPU-minutes: user 321.5, system 6.0) and caught all four planted faults in 1,170 s. It meets the wall-time limit of 80 minutes, so the item has left the pending list. Every bench took more CPU time than in the run of 34b3e99 (loop 1,738 to 1,906 CPU seconds a corner, line 1,139 to 1,202, model 576 to 629, mismatch 176 to 182), because the flow bench's two threads ran beside eight ngspice jobs.
+
+The whole `.ci/run` of commit 9095eea, with the power bench added, took 61.8 minutes of wall time on eight cores (395.6 CPU-minutes: user 389.2, system 6.4) and caught all four planted faults in 1,162 s. The power bench took 1,514 s of wall time and 3,096 CPU seconds, and the main sign-off ended with it, because sign-off starts the benches without corners after those with corners. The loop bench took 1,897 to 2,100 CPU seconds a corner and the line bench 1,228 to 1,247.
