@@ -2,7 +2,6 @@
 # controller_netlist.py   synthesised controller on kit transistors
 # ------------------------------------------------------------------------------
 
-import gzip
 import math
 import os
 import re
@@ -10,6 +9,8 @@ import subprocess
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from lubin.gate_state import FLOP_PINS
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
@@ -30,12 +31,9 @@ LEAF_FANOUT  = 16          # clock pins a leaf buffer drives
 # pin (6_final.spef: 154 fF over 677 clock sinks, 2,401 fF over 10,595 signal sinks)
 WIRE_PER_SINK = 0.23e-15   # F
 
-# Flip-flops and their output pins; the slave node and its keeper complement are SH and SS
-FLOPS = {
-    "DFFASRHQNx1_ASAP7_75t_L": ("QN",),
-    "DFFHQx4_ASAP7_75t_L":     ("Q",),
-    "DFFHQNx1_ASAP7_75t_L":    ("QN",),
-}
+# Flip-flops by their output pins, as the gate-level run reads them; the slave node and
+# its keeper complement are SH and SS
+FLOPS = FLOP_PINS
 SLAVE, SLAVE_COMPLEMENT = "SH", "SS"
 CLOCK_GATES = {"ICGx1_ASAP7_75t_L": ("CLK", "GCLK")}
 CLOCK_PIN = "CLK"
@@ -182,7 +180,7 @@ def slave_nodes(cell: Cell) -> tuple[str, str, bool]:
     def gates_driving(node):
         return {words[2].upper() for words in devices if words[1].upper() == node}
 
-    output = FLOPS[cell.name][0]
+    output = FLOPS[cell.name]
     first = gates_driving(output)
     if first == {SLAVE}:
         return SLAVE, SLAVE_COMPLEMENT, True
@@ -382,7 +380,7 @@ def state_force(controller: Controller, cells: dict[str, Cell], state: dict[str,
     """
     by_output = {}
     for instance in flops(controller):
-        output = FLOPS[instance.cell][0]
+        output = FLOPS[instance.cell]
         by_output[instance.pins[output]] = instance
     lines = [f".model load_switch sw(vt={{vdd/2}} vh=0 ron={FORCE_OHMS:g} roff=1e12)"]
     seen = set()
@@ -465,7 +463,7 @@ def level_deck(keys, cells, header: Path, library: Path, vdd: float) -> tuple[st
 def slave_levels(controller: Controller, cells: dict[str, Cell], state: dict[str, int],
                  merged: dict[str, str]) -> dict[str, int]:
     """Slave node level of every flip-flop from the state on its output net."""
-    by_output = {instance.pins[FLOPS[instance.cell][0]]: instance for instance in flops(controller)}
+    by_output = {instance.pins[FLOPS[instance.cell]]: instance for instance in flops(controller)}
     levels = {}
     for expression, value in state.items():
         node = verilog_node(expression)
