@@ -38,7 +38,6 @@ GATE_CLOCK   = 2.27e-15    # F, ICGx1 clock pin, typical Liberty
 CODE_WIRE    = "{1f*cap_scale*wire_scale}"
 
 # Controller deck
-LOAD_RELEASE = 300e-12     # s, state switches open
 FIRST_EDGE   = 800e-12     # s, first controller edge at the root
 LEAD         = 400e-12     # s, window starts this far ahead of the first edge
 CONTROL_STEP = 5e-12       # s, largest step; at 10 and 20 ps the run stops at a clock edge
@@ -259,7 +258,7 @@ def start_conditions(corner, controller, kit_library, cells, merged, state, fold
     return lines, unknown
 
 
-def controller_deck(corner, controller, kit_library, cells, merged, state, word_timing, conditions):
+def controller_deck(corner, controller, kit_library, cells, state, word_timing, conditions):
     stop = FIRST_EDGE - LEAD + 4 * CTL
     words = state["words"]
     high = CTL / 2
@@ -277,9 +276,6 @@ def controller_deck(corner, controller, kit_library, cells, merged, state, word_
         "psej={2*sd_perim} pdej={2*sd_perim}",
         "* gate-level state of every net and the cells' inner nets, clock nets low",
         *conditions,
-        "* register state, held until the switches open",
-        f"vload load_state 0 pwl(0 {corner.vdd:g} {LOAD_RELEASE:.6g} {corner.vdd:g} {LOAD_RELEASE + 10e-12:.6g} 0)",
-        *netlist.state_force(controller, cells, state["state"], merged),
         "* inputs",
         *constant_inputs(corner.vdd, state["inputs"]),
         *word_sources(corner.vdd, words, FIRST_EDGE, word_timing["delay"], word_timing["edge"]),
@@ -409,7 +405,7 @@ def main():
         def control(name):
             conditions, _ = start_conditions(corner, controller, library, cells, merged, states[name],
                                              folder / "controller" / name)
-            text, stop = controller_deck(corner, controller, library, cells, merged, states[name], timing,
+            text, stop = controller_deck(corner, controller, library, cells, states[name], timing,
                                          conditions)
             data, seconds, cpu = run(text, folder / "controller" / name, "controller", stop)
             return controller_figures(data, corner.vdd, states[name]), cpu

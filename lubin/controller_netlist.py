@@ -39,7 +39,7 @@ CLOCK_GATES = {"ICGx1_ASAP7_75t_L": ("CLK", "GCLK")}
 CLOCK_PIN = "CLK"
 OUTPUT_PINS = {"Y", "Q", "QN", "GCLK", "CON", "SN"}
 
-FORCE_OHMS = 1e3           # pulls a slave node past its keeper while the state is loaded
+LEVEL_OHMS = 1e3           # holds a slave node past its keeper in the level deck
 
 
 class NetlistError(RuntimeError):
@@ -371,39 +371,6 @@ def flops(controller: Controller) -> list[Instance]:
     return [instance for instance in controller.instances if instance.cell in FLOPS]
 
 
-def state_force(controller: Controller, cells: dict[str, Cell], state: dict[str, int],
-                merged: dict[str, str], control: str = "load_state") -> list[str]:
-    """Switches that hold each slave node and its complement at the state until control falls.
-
-    state is keyed by the Verilog net on each flip-flop's output pin. A flip-flop without a value
-    fails, as does a value for a net that drives no flip-flop.
-    """
-    by_output = {}
-    for instance in flops(controller):
-        output = FLOPS[instance.cell]
-        by_output[instance.pins[output]] = instance
-    lines = [f".model load_switch sw(vt={{vdd/2}} vh=0 ron={FORCE_OHMS:g} roff=1e12)"]
-    seen = set()
-    for expression, value in state.items():
-        node = verilog_node(expression)
-        node = merged.get(node, node)
-        instance = by_output.get(node)
-        if instance is None:
-            raise NetlistError(f"state net {expression!r} ({node}) drives no flip-flop")
-        if value not in (0, 1):
-            raise NetlistError(f"state of {expression!r} is {value!r}, not 0 or 1")
-        slave_node, complement_node, inverted = slave_nodes(cells[instance.cell])
-        slave = value ^ int(inverted)
-        for inner, level in ((slave_node, slave), (complement_node, 1 - slave)):
-            rail = SUPPLY if level else GROUND
-            lines.append(f"sload_{instance.name}_{inner} {instance.name.lower()}_{inner} {rail} {control} 0 load_switch")
-        seen.add(instance.name)
-    missing = [instance.name for instance in flops(controller) if instance.name not in seen]
-    if missing:
-        raise NetlistError(f"{len(missing)} flip-flops have no state, first {missing[:3]}")
-    return lines
-
-
 def net_values(controller: Controller, nets: dict[str, int], merged: dict[str, str], low=()) -> dict[str, int]:
     """Logic level of every cell node that the gate-level run knows, the clock nets low."""
     nodes = {node for instance in controller.instances for node in instance.pins.values()}
@@ -455,8 +422,8 @@ def level_deck(keys, cells, header: Path, library: Path, vdd: float) -> tuple[st
         lines.append(f"xlevel{index} {' '.join(nodes)} {cell}")
         if SLAVE in pins:
             slave = pins[SLAVE]
-            lines.append(f"rslave{index} xlevel{index}.{SLAVE.lower()} {'vdd_cells' if slave else '0'} {FORCE_OHMS:g}")
-            lines.append(f"rkeep{index} xlevel{index}.{SLAVE_COMPLEMENT.lower()} {'0' if slave else 'vdd_cells'} {FORCE_OHMS:g}")
+            lines.append(f"rslave{index} xlevel{index}.{SLAVE.lower()} {'vdd_cells' if slave else '0'} {LEVEL_OHMS:g}")
+            lines.append(f"rkeep{index} xlevel{index}.{SLAVE_COMPLEMENT.lower()} {'0' if slave else 'vdd_cells'} {LEVEL_OHMS:g}")
     return "\n".join(lines) + "\n", order
 
 

@@ -261,7 +261,7 @@ The analog deck holds the blocks of the analog top at their lock codes with the 
 
 The controller deck holds the synthesised controller on kit transistors. Yosys write_spice puts build/synth/lubin_ctrl.v onto the kit's schematic cell netlist (asap7sc7p5t_28_L.cdl), because the extracted one stops at power-up. Each cell's signal nets carry an even share of that cell's extracted wiring capacitance from the kit's extracted netlist, and every signal net carries 0.23 fF of routed wire for each sink pin, the mean of the routed nets of the flow run of 2026-12-23. A fixed tree of kit buffers drives the clock pins. A BUFx8 root drives one BUFx4 for each 16 clock pins on ctl_clk, and each clock gate with more than 16 flip-flops behind it drives BUFx4 leaves of its own. The root is driven through an inverter of the divider's output size. The words change as decision_shift's register drives them, with the clock-to-output and edge of the bench's own transistor run of tspc_div8 and decision_shift at tt.
 
-The deck starts in the tracking state at the lock codes. An Icarus run of the synthesised netlist, with the cell functions of the kit's Liberty, takes the preset writes of the loop bench and closes a behavioural loop until both codes toggle in the half-rate gear. Its outputs must equal those of the RTL run of the same testbench in every cycle, and it gives the level of every net and flip-flop at the chosen edge. The inner nets of each cell start from an operating point of one instance of that cell at its input setting, and the slave nodes are held by switches until 300 ps (design note on the start of the controller deck). The bench fails unless the transistor controller gives the gate-level run's codes before the first edge and after each of the four. The largest time step is 5 ps.
+The deck starts in the tracking state at the lock codes. An Icarus run of the synthesised netlist, with the cell functions of the kit's Liberty, takes the preset writes of the loop bench and closes a behavioural loop until both codes toggle in the half-rate gear. Its outputs must equal those of the RTL run of the same testbench in every cycle, and it gives the level of every net and flip-flop at the chosen edge. The inner nets of each cell, the flip-flops' slave nodes among them, start from an operating point of one instance of that cell at its input setting, with the slave node held at its state in that small deck (design note on the start of the controller deck). The bench fails unless the transistor controller gives the gate-level run's codes before the first edge and after each of the four. The largest time step is 5 ps.
 
 The table below gives the power of each block from `signoff sim signoff/lubin_edge.toml power` on 2026-12-24 (schematic, the controller on the kit's cells). The whole `.ci/run` of commit 9095eea gave the same figures for every block in both modes. The fallback mode holds the falling detector's tail off and the fall word at a tie.
 

@@ -19,6 +19,8 @@ The extracted netlist stops at power-up on a singular matrix at an inner node of
 
 The operating point of the whole controller starts with a singular matrix on the inner nodes of BSIM-CMG devices and falls back to gmin stepping, which takes longer than the run itself. A start from zero switches every cell at once, and one from the net levels alone leaves each cell's inner nets at zero against their inputs. Both stall within the first 50 ps.
 
-The deck now starts from a consistent state. The gate-level run gives the level of every net, the flip-flop slave nodes and their keepers are held by switches until 300 ps, and the inner nets of each cell take their voltages from one operating point of a small deck holding one instance of each cell at each input setting that occurs (about 220 settings, 20 seconds). Every clock net starts low, so the masters are open and the slaves hold. With that start the deck still stopped at the first clock edges with a largest step of 20 ps or 10 ps, and runs with 5 ps.
+The deck now starts from a consistent state. The gate-level run gives the level of every net, and the inner nets of each cell take their voltages from one operating point of a small deck holding one instance of each cell at each input setting that occurs (about 220 settings, 20 seconds), with each flip-flop's slave node held at its state there. Every clock net starts low, so the masters are open and the slaves hold. With that start the deck still stopped at the first clock edges with a largest step of 20 ps or 10 ps, and runs with 5 ps.
 
 The first analog deck wrote the tree's kit buffers with the port order of the extracted netlist (VSS VDD A Y) against the schematic netlist's (A VDD VSS Y), so the leaves swung 0.34 V and the tree drew nothing. Every kit instance is now written from the port order of the cell it names, and the bench prints the swing at the leaves of both decks.
+
+The deck of commit 9095eea also carried switches meant to hold each slave node until 300 ps, but they were written to new nodes beside the cells (x12_SH in place of x12.sh) and held nothing. The state was held by the initial conditions alone, which the check of the codes after every edge confirmed, and the switches were removed. A power bench run without them (signoff sim, 2026-12-24) gave the figures of the CI run.
