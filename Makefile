@@ -95,10 +95,14 @@ build/synth/lubin_ctrl.v: $(SYNTH_RTL) rtl/asap7_mux2_map.v
 flow:
 	$(PYTHON) benches/flow.py
 
-# picture of the routed controller from the last make flow; the klayout module
-# is in $(PYTHON_EXE)
+# picture of the routed controller from the last make flow, or from the GDS
+# named by LAYOUT_GDS (sign-off's is under
+# build/signoff/lubin_edge/spec/flow/tt_0p700v_25c/work/results); the klayout
+# module is in $(PYTHON_EXE)
+LAYOUT_GDS  ?=
+
 layout-plot:
-	$(PYTHON_EXE) tools/layout_plot.py --out doc/plots/controller_layout.png
+	$(PYTHON_EXE) tools/layout_plot.py $(LAYOUT_GDS) --out doc/plots/controller_layout.png
 
 reset-test:
 	mkdir -p build/reset
@@ -136,11 +140,14 @@ loop-tt: all
 # ------------------------------------------------------------------------------
 # Records outside CI
 # ------------------------------------------------------------------------------
-# plots reads the loop runs that the last whole sign-off left; matplotlib is
-# needed here only.
+# plots reads the loop, line and jitter runs that the last whole sign-off
+# left, and needs matplotlib. The jitter figure is drawn by a second call, so
+# the other figures are already written when a jitter run is missing.
+SPEC_RUNS   = build/signoff/lubin_edge/spec
 
 plots:
-	$(PYTHON) tools/plots.py build/signoff/lubin_edge/spec/loop/*_* --out doc/plots
+	$(PYTHON) tools/plots.py $(SPEC_RUNS)/loop/*_* --line $(SPEC_RUNS)/line/*_* --out doc/plots
+	$(PYTHON) tools/plots.py --jitter $(SPEC_RUNS)/jitter/*_* --out doc/plots
 
 # behavioural loop, then the lines, the detectors and the whole top as
 # transistors, at tt; about 45 minutes on two threads

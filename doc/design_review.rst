@@ -514,8 +514,7 @@ four cases, all fixed in the plan that the line now follows.
 One more reading of the remaining plan, for faults between its parts and
 against the budgets, found five cases. The controller's clock gating, the
 word-input constraints and the flow's share of CI answer P2 and P3, and the
-power bench answers P1. The jitter bench is not built yet, so P4 stands on the
-pending list with its row.
+power bench answers P1 and the jitter bench P4.
 
 .. list-table::
    :header-rows: 1
@@ -576,8 +575,20 @@ pending list with its row.
      - The jitter plan had no band and no check of its noise path.
      - Tracking bandwidth stated with the figure, thermal and flicker apart,
        known answers in the same run, ps per mV beside it.
-     - Jitter bench, not built yet (stretch row random_jitter on the
-       pending list).
+     - Stretch row random_jitter (jitter bench). The signoff sim runs of
+       2026-12-24 gave 0.460, 0.637 and 0.225 ps rms at tt, ss and ff,
+       integrated from the tracking bandwidth (15.2, 19.4 and 11.0 MHz,
+       from the fine step at the lock code and one move every 16 reference
+       periods) to 10 THz, at least 100 times the fastest stage pole (27.1
+       GHz at ff). Thermal and flicker are printed apart (0.636 and 0.030
+       ps rms at ss). .noise runs on the sparse solver in every stage deck,
+       and each run checks kT/C of 1 fF (2.0266 mV against 2.0289 mV at tt)
+       and a 4-fin device's drain noise (0.93 to 1.11 times 4kTgm), and
+       fails on a stage whose generators are zero or do not add to its
+       total. The supply adds 0.68, 0.71 and 0.28 ps rms per mV rms.
+       The six failures of the first runs, a missing supply in the stage
+       decks among them, are in the design note on the first runs of the
+       jitter bench.
    * - P5
      - A search that locks wherever the line has a point would never raise
        out_of_range at 2.5 GHz.

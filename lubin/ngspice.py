@@ -37,3 +37,18 @@ def run(deck, log, waves, stop, cwd, environment=None, usage=None) -> raw.Wavefo
     if data.time[-1] < stop * (1 - 1e-9):
         raise RuntimeError(f"{deck.name} stopped at {data.time[-1]:.6g} s of {stop:.6g} s; see {log}")
     return data
+
+
+def run_plain(deck, log, cwd, environment=None, usage=None):
+    """Run one deck in batch mode for what it writes itself; the log and exit status decide."""
+    deck, log = Path(deck), Path(log)
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, env=environment,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, resources = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_seconds"] = resources.ru_utime + resources.ru_stime
+    bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
+    if code != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck.name} (exit {code}): {bad[:3]}; see {log}")

@@ -43,7 +43,9 @@ class Waveforms:
 # Binary raw
 # ------------------------------------------------------------------------------
 
-def read_raw_plots(path: str | Path) -> list[Waveforms]:
+def read_raw_plots(path: str | Path, repeated: bool = False) -> list[Waveforms]:
+    """Every plot of a raw file. With repeated, a name that comes again gets #2, #3 and so on,
+    as the noise generators of an OSDI device can."""
     path = Path(path)
     try:
         blob = path.read_bytes()
@@ -55,7 +57,7 @@ def read_raw_plots(path: str | Path) -> list[Waveforms]:
     plots = []
     offset = 0
     while offset < len(blob):
-        plot, offset = _read_plot(blob, offset, path)
+        plot, offset = _read_plot(blob, offset, path, repeated)
         plots.append(plot)
     return plots
 
@@ -68,7 +70,7 @@ def read_raw(path: str | Path) -> Waveforms:
     return plots[0]
 
 
-def _read_plot(blob: bytes, offset: int, path: Path) -> tuple[Waveforms, int]:
+def _read_plot(blob: bytes, offset: int, path: Path, repeated: bool = False) -> tuple[Waveforms, int]:
     marker = blob.find(b"Binary:\n", offset)
     if marker < 0:
         if b"Values:" in blob[offset:]:
@@ -118,7 +120,11 @@ def _read_plot(blob: bytes, offset: int, path: Path) -> tuple[Waveforms, int]:
         parts = line.split()
         if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
             raise ValueError(f"{path}: garbled variable line {line!r}")
-        names.append(parts[1])
+        name = parts[1]
+        if repeated:
+            seen = sum(1 for known in names if known.split("#")[0].lower() == name.lower())
+            name = f"{name}#{seen + 1}" if seen else name
+        names.append(name)
     if len(names) != count:
         raise ValueError(f"{path}: header lists {len(names)} variables, "
                          f"expected {count}")

@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "work" / "results" / "asap7" / "lubin_ctrl" / "base" / "6_final.gds"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME") or "/opt/orfs/flow")
 LAYERS = FLOW_HOME / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
-PIXELS = 640
+PIXELS = 512            # about 70 kB; 640 gave 111 kB
+CAPTION = "lubin_ctrl, routed layout, M1 to M7"
 
 # Routing layers as drawn, and the die outline; cell interiors and labels would hide them
 SHOWN = {(19, 0), (20, 0), (30, 0), (40, 0), (50, 0), (60, 0), (70, 0), (235, 5)}
@@ -30,7 +31,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "controller_layout.png")
     arguments = parser.parse_args()
     try:
-        from klayout import lay
+        from klayout import db, lay
     except ImportError:
         print("layout_plot: the klayout module is missing; run it with $PYTHON_EXE", file=sys.stderr)
         return 1
@@ -51,6 +52,17 @@ def main():
         properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
         view.set_layer_properties(layer, properties)
         layer.next()
+
+    # Caption as a ruler label just above the die
+    box = view.active_cellview().cell.dbbox()
+    caption = lay.Annotation()
+    caption.p1 = db.DPoint(box.left, box.top + 0.07 * box.height())
+    caption.p2 = db.DPoint(box.left + 0.01, caption.p1.y)
+    caption.fmt = CAPTION
+    caption.style = lay.Annotation.StyleLine
+    caption.outline = lay.Annotation.OutlineDiag
+    caption.main_xalign = lay.Annotation.AlignLeft
+    view.insert_annotation(caption)
     view.zoom_fit()
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(arguments.out), PIXELS, PIXELS)

@@ -57,7 +57,7 @@ The loop bench runs the whole analog top on transistors, with the controller und
 | Transistor loop (s, wall, beside other jobs) |  | 1,214 | 1,175 | 1,266 | bench |
 | Whole bench (CPU s) | 1,800 (plan) | 1,361 | 1,328 | 1,469 | bench |
 
-The loop meets lock, skew, dither and duty_45 at every corner, and each code ends toggling between two values. Model agreement on skew alone meets the row at tt and, at its limit, at ff, and misses at ss, where the transistor loop's skew settles 23 cycles before the model's while the figure that waits for the duty agrees within 1.1 %. The settling figure moved by 15 to 40 cycles between 1 ps and 2 ps steps on the current-starved line, so part of that spread is the integration step's. The attempts on this row are recorded in runs/model_agreement.md. The bench now stays under its plan of 30 CPU-minutes a corner. The lock transient is plotted in doc/plots/lock_transient.png and the line tables in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`) from the loop bench runs of commit d50929d, with the current-starved fine line.
+The loop meets lock, skew, dither and duty_45 at every corner, and each code ends toggling between two values. Model agreement on skew alone meets the row at tt and, at its limit, at ff, and misses at ss, where the transistor loop's skew settles 23 cycles before the model's while the figure that waits for the duty agrees within 1.1 %. The settling figure moved by 15 to 40 cycles between 1 ps and 2 ps steps on the current-starved line, so part of that spread is the integration step's. The attempts on this row are recorded in runs/model_agreement.md. The bench stayed under its plan of 30 CPU-minutes a corner in the run of 849aeda, but took 1,897 to 2,100 CPU seconds in the loaded whole run of 9095eea (section 2.9), over the plan, which stands on the pending list as loop_bench_time. The lock transient of the loop and model runs of the whole `.ci/run` of commit 9095eea is plotted in doc/plots/lock_transient.png, and the tuning curves of that run's line bench fine sweep in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`).
 
 ### 2.2 Model bench
 
@@ -108,11 +108,11 @@ The mismatch bench draws DELVTRAND from a normal distribution of 15 mV sigma for
 |---|---|---|---|---|
 | fall_offset, mean plus three sigma | at most 3 | 2.57 | 5.42 (missed) | 2.39 |
 | Fall offset mean / sigma |  | -0.27 / 0.77 | -2.04 / 1.13 | +0.85 / 0.51 |
-| rise_offset, mean plus three sigma (stretch) | at most 3 | 2.79 | 6.14 | 3.02 |
+| rise_offset, mean plus three sigma (stretch) | at most 3 | 2.79 | 6.14 (missed) | 3.02 (missed) |
 | Rise offset mean / sigma |  | +0.17 / 0.87 | -2.21 / 1.31 | +1.25 / 0.59 |
 | CPU time (s) | 300 (plan) | 243 | 249 | 219 |
 
-At ss the mean offset of both detectors is about -2 ps, because the slower tile edge at 48 fF delays the tile pair's first stage, so fall_offset misses there. Six attempts on this row are recorded in runs/fall_offset.md. The datasheet will add both detectors' offsets to the nominal skew and duty as an estimate (design review DR8).
+At ss the mean offset of both detectors is about -2 ps, because the slower tile edge at 48 fF delays the tile pair's first stage, so fall_offset misses there. Six attempts on this row are recorded in runs/fall_offset.md. The datasheet (doc/datasheet.rst, section 4) adds both detectors' offsets to the nominal skew and duty as an estimate (design review DR8).
 
 ### 2.5 Controller
 
@@ -249,7 +249,7 @@ The figures below come from `signoff sim signoff/lubin_edge.toml flow` on 2026-1
 | Wall time of the bench (s) |  | 1,064 |
 | CPU time (s) |  | 1,912 |
 
-The cells are the 2,640 of synthesis plus 331 taps, 401 tie cells, 153 buffers and inverters of the clock tree and 822 buffers of timing repair. A timing run of OpenSTA on the final database and its extracted parasitics, with both corners loaded, places the worst setup slack on the binary code outputs at the slow corner (fall[0] settles 341 ps after ctl_clk) and the worst hold slack on the reset synchronizer at the fast corner. The words reach their capture with 18.4 ps of hold slack at the fast corner and 384.7 ps of setup slack at the slow one. The clock tree reaches the flip-flops 87 to 204 ps after the clock port. The loop and model decks give the controller 10 ps from clock to output, so at the slow corner each first word after a move holds one or two more stale decisions in silicon than in the decks. That case stands on the pending list as code_output_latency.
+Beyond the cells of synthesis, the flow's logs of that run name 331 tap and end cells, 401 tie cells and 348 port buffers, and the clock tree and timing repair add buffers and inverters, while the floorplan removes 259 buffers, so the counts are given here as the flow reports them rather than as a sum. A timing run of OpenSTA on the final database and its extracted parasitics, with both corners loaded, places the worst setup slack on the binary code outputs at the slow corner (fall[0] settles 341 ps after ctl_clk) and the worst hold slack on the reset synchronizer at the fast corner. The words reach their capture with 18.4 ps of hold slack at the fast corner and 384.7 ps of setup slack at the slow one. The clock tree reaches the flip-flops 87 to 204 ps after the clock port. The loop and model decks give the controller 10 ps from clock to output, so at the slow corner each first word after a move holds one or two more stale decisions in silicon than in the decks. That case stands on the pending list as code_output_latency.
 
 The routed layout is shown in doc/plots/controller_layout.png (routing layers M1 to M7), made by tools/layout_plot.py from the GDS of the same run. No DRC of the KLayout deck and no LVS were run on it; the flow's `make lvs` fails as installed.
 
@@ -282,6 +282,34 @@ The row power is met with 0.50 mW to spare, and power_ratio (stretch) is met at 
 
 The analog deck holds 1,550 BSIM-CMG instances and the controller deck 31,890. In the whole `.ci/run` of commit 9095eea the analog decks took 186 and 185 CPU seconds and the controller decks 1,145 and 1,131 (double-edge and fallback), and the bench 1,514 s of wall time and 3,096 CPU seconds. The other 449 CPU seconds went to the line table, the detector and word runs, the cell level decks, Yosys and the gate-level runs. The signoff sim run took 1,424 s and 3,104 CPU seconds. The code-line sources draw under 0.1 uW, because one line of each code moves each way in the window.
 
+### 2.13 Random jitter (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter that the lines and the tile buffer add is an estimate, and the jitter of a noiseless run is never given as one. The jitter bench takes its own short line table at the corner (fine codes 0, 32, 64, 96 and 127 at coarse 8, and code 64 at coarse 7 and 9) and the lock codes that the model's preset law gives with no early offset at 5.0 GHz and 45 % input. A transient of the select, both lines, the tile buffer, the 40 fF load and the detector clock pair at those codes gives every node. From the tile's rising edge, and from its falling edge, the bench walks back through the stages that carried it to the ref pin, taking at each stage the input that crossed half the supply last. Each stage is then copied into a small deck of its own, with its channel-connected devices, its gate loads and its wiring, and with the supply, its inputs and the far nodes of its loads held at the levels that the transient gives them when the stage output crosses half the supply. The output node is held at that level through a 1 MH inductor, which leaves it free for noise, and .noise on the sparse solver integrates its output noise over the band. That voltage divided by the output's slope at the crossing is the stage's timing error, and the stages add in quadrature. The thermal part is every white generator (channel, gate and series resistance) and the flicker part the 1/f generators.
+
+The band starts at the loop's tracking bandwidth. In the settled gear the controller moves a fine code by one step Δ at most every other controller cycle (T = 16 reference periods), so it follows a wander of amplitude A only up to Δ/(2πAT). With A = 2 ps, half the dither row's 4 ps peak to peak, and Δ the fine step of the line law at the lock code, this is 11 to 19 MHz. The band ends at 10 THz, at least 100 times above the fastest stage pole (the bench fails otherwise). The bench checks two known answers in the same run and fails when they miss: kT/C of 1 fF integrated by the same noise path (within 2 % of the value at the corner's temperature, 2.03 mV at 25 C), and the white drain noise of a 4-fin nmos_lvt at 0.65 VDD on its gate and VDD on its drain, read as a current at 10 GHz, within 0.5 to 2 times 4kTgm at its operating point. It also prints the tile edge's delay change for a 10 mV lower supply on the path, as ps rms of jitter per mV rms of supply noise above the tracking bandwidth.
+
+A second estimate of fine stage 8 stands beside the first. A transient of fine stages 4 to 12 at the lock codes puts 24 charge kicks of 0.02 fC, one a cycle, across the rising transition of stage 8's output, and the shift of stage 11's edge over the charge gives the stage's impulse sensitivity. The white noise current of the stage at each kick's bias point comes from a copy of the stage held at that point, and the two give the stage's timing error. The first estimate holds the bias of one instant, over the whole band, so it is expected to read higher.
+
+The table below gives the figures of `signoff sim signoff/lubin_edge.toml jitter` at each corner on 2026-12-24 (schematic, estimate).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| random_jitter, tile rising edge (ps rms, stretch limit 0.8) | 0.460 | 0.637 | 0.225 |
+| Tile falling edge (ps rms) | 0.452 | 0.624 | 0.219 |
+| Thermal / flicker part (ps rms) | 0.459 / 0.026 | 0.636 / 0.030 | 0.225 / 0.015 |
+| ref_select / coarse_line / fine_line / tile_buffer (ps rms) | 0.158 / 0.343 / 0.242 / 0.100 | 0.261 / 0.403 / 0.383 / 0.167 | 0.101 / 0.126 / 0.145 / 0.059 |
+| Stages on the rising edge's path | 45 | 33 | 31 |
+| Lock codes, coarse / rise / fall | 9 / 64 / 67 | 3 / 61 / 65 | 2 / 52 / 57 |
+| Band (MHz to THz) | 15.2 to 10 | 19.4 to 10 | 11.0 to 10 |
+| Slowest and fastest stage pole (GHz) | 2.7, 18.3 | 2.4, 12.9 | 3.6, 27.1 |
+| Supply (ps rms per mV rms) | 0.68 | 0.71 | 0.28 |
+| kT/C of 1 fF, run against expected (mV) | 2.0266 / 2.0289 | 2.3420 / 2.3446 | 1.7922 / 1.7942 |
+| Drain noise over 4kTgm | 1.01 | 0.93 | 1.11 |
+| Fine stage 8, impulse sensitivity against the first estimate (fs rms, thermal) | 41.9 / 50.4 | 72.1 / 81.1 | 24.4 / 31.4 |
+| Bench time (CPU s, wall s) | 309, 162 | 286, 158 | 294, 162 |
+
+The stretch row is met at every corner. Thermal noise carries nearly all of it, and flicker adds at most 0.03 ps rms above the tracking bandwidth. The three largest single sources are the NMOS of ref_select's output stage and the two NMOS of the first coarse unit's return NAND (0.16, 0.15 and 0.15 ps rms at ss). These stages have the slowest edges, because the select output drives the first coarse unit and that unit's return NAND drives the 18-fin and 15-fin gates of the fine line's first stage. A supply noise of 1 mV rms on the path adds 0.28 to 0.71 ps rms, as much as the whole random part, so the supply of the lines needs its own filtering. The impulse-sensitivity estimate of fine stage 8 is 0.78 to 0.89 times the first. The figures by source are plotted in doc/plots/jitter_by_source.png, made by tools/plots.py from the runs above.
+
 ## 3 Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints after each run.
@@ -300,8 +328,8 @@ make test
 
 `.ci/run` installs what it uses, runs both, and prints signoff/pending.
 
-The benches of the sign-off are loop, line, model and mismatch (every corner) and power, flow and logic (no corner; power runs the typical corner, the only one of its rows), listed longest first. Four planted faults rerun a bench on a patched copy. The layout fault layout_port_output_budget gives the register port's outputs the whole period as external delay instead of a quarter; global routing then leaves negative setup slack, and the flow bench stops before detailed routing and fails flow_setup (a run of the bench on a patched copy on 2026-12-23 gave -529.1 ps in 281 s). The other three are logic_early_pol_flip (the logic bench), circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows), and circuit_detector_sense_fins, which gives the tile inverter on the detectors' sense node 10 fins against the 6 of its mirror; it moves the fall detector's threshold from -0.07 to -3.0 ps at tt in the detector run that the model bench fits, and must fail duty_55 (the model bench at every corner; signoff sim runs of a patched copy on 2026-12-23 gave, as model figures, -1.93 points at tt, -1.29 at ss and -1.51 at ff, and relock counted past its limit at all three). Other make targets record figures outside CI: `make synth` (cells, flip-flops, clock gates and area of the mapped controller), `make flow` (the flow bench outside sign-off, in build/flow, about 18 minutes on two threads), `make layout-plot` (the picture of the routed controller from the last `make flow`), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
+The benches of the sign-off are loop, line, model, jitter and mismatch (every corner) and power, flow and logic (no corner; power runs the typical corner, the only one of its rows), listed longest first. Four planted faults rerun a bench on a patched copy. The layout fault layout_port_output_budget gives the register port's outputs the whole period as external delay instead of a quarter; global routing then leaves negative setup slack, and the flow bench stops before detailed routing and fails flow_setup (a run of the bench on a patched copy on 2026-12-23 gave -529.1 ps in 281 s). The other three are logic_early_pol_flip (the logic bench), circuit_line_pmos_base, a 15-fin PMOS base in every fine stage that shrinks the fine span and must fail duty_capture_high (the line bench at every corner; a run of it at ff gave 45.5 % and 53.1 % for the two capture rows), and circuit_detector_sense_fins, which gives the tile inverter on the detectors' sense node 10 fins against the 6 of its mirror; it moves the fall detector's threshold from -0.07 to -3.0 ps at tt in the detector run that the model bench fits, and must fail duty_55 (the model bench at every corner; signoff sim runs of a patched copy on 2026-12-23 gave, as model figures, -1.93 points at tt, -1.29 at ss and -1.51 at ff, and relock counted past its limit at all three). Other make targets record figures outside CI: `make synth` (cells, flip-flops, clock gates and area of the mapped controller), `make flow` (the flow bench outside sign-off, in build/flow, about 18 minutes on two threads), `make layout-plot` (the picture of the routed controller from the last `make flow`), `make reset-test` (the Icarus reset test that the logic bench also runs), `make line-fit` (the fast-corner line law of the logic bench, about 11 minutes on two threads), `make fine-line-records` (the fine line records at tt, ss and ff, 146 CPU-minutes in the run of 2026-12-23 09:34, 23 minutes with RECORD_JOBS=7 and about 50 on the default three threads, 93 CPU-minutes of them in the 20 mismatch seeds), `make worst-seed-loop` (the transistor loop at tt with the worst seed of those records, 24 CPU-minutes in the run of 2026-12-23 10:06), `make detector-records` (the detector thresholds over three tile loads, about 14 CPU-minutes), `make crossings` (about 67 CPU-minutes in the runs of 2026-12-23 14:50), `make wire-loads` (about 80 CPU-minutes in the same runs) and `make steps`.
 
 ## 4 Tools
 
-ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test and the power bench's gate-level run, Yosys with the stock flow's ASAP7 Liberty for the cell count, OpenROAD-flow-scripts with OpenROAD and Yosys for the controller layout, KLayout's Python module for its picture, and Python 3.11 with numpy and pytest. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, which neither reaches bits above 31 nor compiles for Verilator's wide ports, so the build patches a copy under build/ with bit accessors for plain and wide ports (rtl/verilator_shim.patch; see the design note on d_cosim bits above 31). ngspice 45 fails on an XSPICE bridge of 200 ports or more, so each thermometer code has a dac_bridge of its own (design note on the bridge port limit).
+ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit, OpenVAF for the Verilog-A line of the model, Verilator for the controller under d_cosim, its unit test and the logic bench, Icarus Verilog for the reset test and the power bench's gate-level run, Yosys with the stock flow's ASAP7 Liberty for the cell count, OpenROAD-flow-scripts with OpenROAD and Yosys for the controller layout, KLayout's Python module for its picture, and Python 3.11 with numpy and pytest, and matplotlib for the plots of doc/plots and their test. The d_cosim shim that ngspice's vlnggen compiles selects port bits with a plain integer shift, which neither reaches bits above 31 nor compiles for Verilator's wide ports, so the build patches a copy under build/ with bit accessors for plain and wide ports (rtl/verilator_shim.patch; see the design note on d_cosim bits above 31). ngspice 45 fails on an XSPICE bridge of 200 ports or more, so each thermometer code has a dac_bridge of its own (design note on the bridge port limit).
