@@ -234,6 +234,10 @@ figure computed from simulated ones.
    * - XR
      - Crossings (``make crossings``)
      - 2026-12-23 14:50, commit c0910d3
+   * - JB
+     - The whole ``.ci/run`` of commit 4bffd35 on a clean clone, the first
+       with the jitter bench. Its other figures are those of run CI.
+     - 2026-12-24, commit 4bffd35
    * - AE
      - Area estimate (tools/area.py) on the circuits of run CI and the flow
        bench folder of run CI
@@ -388,10 +392,11 @@ corner that the row does not hold. Every figure comes from run CI.
      - schematic, power bench
    * - random_jitter (stretch)
      - at most 0.8 ps rms
-     - not measured
-     - not measured
-     - not measured
-     - estimate, jitter bench not built (section 3.3)
+     - 0.460
+     - 0.637
+     - 0.225
+     - estimate from .noise and the edge slopes of the schematic, jitter
+       bench, run JB (section 3.3)
    * - logic_bench
      - 0 failures
      - 0
@@ -536,7 +541,8 @@ Where a row has no fallback measurement, the table says so.
      -
      -
      -
-     - Not measured in either mode.
+     - Not run in the fallback mode. The edges cross the same stages, with
+       the fall code equal to the rise code.
    * - logic_bench
      - 0
      -
@@ -591,43 +597,71 @@ duty, the tt run at 5.0 GHz in pol 1 among them.
 3.3 Random jitter
 -----------------
 
-The stretch row random_jitter (at most 0.8 ps rms at 5.0 GHz) is an estimate
-from .noise and the simulated edge slopes of the lines and the tile buffer.
-The jitter bench was not part of run CI, and sign-off printed the row as not
-measured. The table below is left open until that bench runs, and the jitter
-bench figures are entered from its sign-off run.
+The stretch row random_jitter (at most 0.8 ps rms at 5.0 GHz) is an estimate,
+because ngspice has no periodic noise analysis and its devices are silent in a
+transient. Each stage that carries the tile edge, from the ref pin through the
+select, both lines and the tile buffer, is copied at the bias that a
+transient of the path gives it when its output crosses half the supply. Its
+output noise is integrated over the band by .noise on the sparse solver and
+divided by the output slope at the crossing, and the stages add in
+quadrature. The band starts at the loop's tracking bandwidth, the fine step at
+the lock code over 2 pi times 2 ps of wander times the 16 reference periods
+between moves of the settled gear, and it ends at 10 THz, at least 100 times
+the fastest stage pole. The table below gives the figures of run JB.
 
-.. list-table:: Random jitter, left open for the jitter bench
+.. list-table:: Random jitter, estimate (schematic, run JB)
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - Figure (estimate)
+   * - Figure
      - tt
      - ss
      - ff
-   * - jitter.rj_rms_ps (ps rms)
-     -
-     -
-     -
-   * - thermal (ps rms)
-     -
-     -
-     -
-   * - flicker (ps rms)
-     -
-     -
-     -
-   * - band (tracking bandwidth to upper limit)
-     -
-     -
-     -
-   * - supply (ps per mV)
-     -
-     -
-     -
+   * - jitter.rj_rms_ps, tile rising edge (ps rms)
+     - 0.460
+     - 0.637
+     - 0.225
+   * - Tile falling edge (ps rms)
+     - 0.452
+     - 0.624
+     - 0.219
+   * - Thermal part (ps rms)
+     - 0.459
+     - 0.636
+     - 0.225
+   * - Flicker part (ps rms)
+     - 0.026
+     - 0.030
+     - 0.015
+   * - ref_select, coarse_line, fine_line, tile_buffer (ps rms)
+     - 0.158, 0.343, 0.242, 0.100
+     - 0.261, 0.403, 0.383, 0.167
+     - 0.101, 0.126, 0.145, 0.059
+   * - Band, tracking bandwidth to upper end
+     - 15.2 MHz to 10 THz
+     - 19.4 MHz to 10 THz
+     - 11.0 MHz to 10 THz
+   * - Supply (ps rms per mV rms)
+     - 0.68
+     - 0.71
+     - 0.28
+   * - Lock codes, coarse, rise, fall
+     - 9, 64, 67
+     - 3, 61, 65
+     - 2, 52, 57
+   * - Fine stage 8 from 24 charge kicks, against the first estimate
+       (fs rms, thermal)
+     - 41.9, 50.4
+     - 72.1, 81.1
+     - 24.4, 31.4
 
-The dither row gives the edge wander of noiseless transistor runs, which
-holds no random jitter.
+The three largest single sources are the NMOS of ref_select's output stage and
+the two NMOS of the first coarse unit's return NAND (0.16, 0.15 and 0.15 ps rms
+at ss), the stages with the slowest edges. In each run kT/C of 1 fF came out
+within 0.2 % of its value at the corner's temperature, and the drain noise of
+a 4-fin device came out at 0.93 to 1.11 times 4kTgm. The dither row gives the
+edge wander of noiseless transistor runs, which holds no random jitter.
+doc/plots/jitter_by_source.png plots the figures by source.
 
 4 Static skew and duty with the detector offsets
 ================================================
@@ -838,7 +872,8 @@ flip-flops, logic and wiring.
 The table below gives the tile rising-edge delay added per mV of supply drop
 at mid codes, from a 1 % drop at 5.0 GHz (line bench, run CI), and the whole
 path's figure from the fine line records at codes 64/64 (run FR), both
-schematic. The last line is left for the jitter bench.
+schematic. The last line is the jitter bench's, for a 10 mV lower supply on
+the path at the lock codes (run JB).
 
 ========================================================  =======  =======  =======
 Figure                                                    tt       ss       ff
@@ -846,11 +881,12 @@ Figure                                                    tt       ss       ff
 Delay per mV, line bench delay_per_mv_ps (ps per mV)      0.636    0.958    0.384
 Delay per mV, whole path, rise / fall (ps per mV, FR)     0.63 /   0.95 /   0.39 /
                                                           0.64     0.96     0.40
-Random jitter per mV of supply (ps rms per mV)
+Jitter per mV rms of supply noise (ps rms per mV, JB)      0.68     0.71     0.28
 ========================================================  =======  =======  =======
 
-The random jitter per mV of supply is entered from the jitter bench's sign-off
-run. At the crossings of run XR the line bench gives 1.05 ps per mV at ss and
+Supply noise above the tracking bandwidth reaches the tile edge through the
+same sensitivity, so 1 mV rms of it adds about as much as the whole random
+part. At the crossings of run XR the line bench gives 1.05 ps per mV at ss and
 -40 C, and 1.15 ps per mV at ss with doubled wires (run WL).
 
 The loop tracks slow supply drift. loss_of_lock is set at the 16th one-way
@@ -955,7 +991,8 @@ the predictive ASAP7 kit, so the comparison shows scale and approach only.
        0.532 mW of it in the analog blocks (schematic, run CI)
    * - RMS jitter
      - 0.468 ps at 1 GHz
-     - Not measured, because the jitter bench is not built. The dither of
+     - 0.225 to 0.637 ps rms at 5.0 GHz over the corners, an estimate from
+       .noise and the edge slopes of the schematic (run JB). The dither of
        0.55 to 0.77 ps peak to peak comes from noiseless runs and is not
        random jitter.
    * - Duty correction
@@ -980,7 +1017,7 @@ change relocks in about a sixth of that time.
 11 Open items
 =============
 
-The items below stand on the pending list after run CI. No release is cut
+The items below stand on the pending list after run JB. No release is cut
 while a row of the specification stands there.
 
 .. list-table::
@@ -1001,9 +1038,6 @@ while a row of the specification stands there.
    * - fall_offset
      - The falling detector's offset is 5.42 ps (mean plus three sigma) at ss
        against 3 ps, untrimmed.
-   * - stretch_random_jitter
-     - The jitter bench is not built, so the stretch row random_jitter is not
-       measured.
    * - detector_offset
      - The detectors' systematic offsets follow the tile load by up to 3.6 ps
        at ss against the plan's 0.5 ps.
@@ -1021,9 +1055,12 @@ while a row of the specification stands there.
      - A listed miss of the logic bench. With 1.04 ps steps at ss the locked
        rise code toggles every 48 reference cycles instead of 32, because stale
        decisions tie the first vote after each move.
+   * - jitter_bench_time
+     - The jitter bench took up to 322 CPU seconds a corner in run JB against
+       the plan's 300.
    * - line_bench_time
-     - The line bench takes about 1,240 CPU seconds a corner against the
-       plan's 480.
+     - The line bench took 1,006 to 1,035 CPU seconds a corner in run JB
+       against the plan's 480.
    * - wire_loads_line_bench
      - With doubled wires at ss the line bench stops twice, at its 5.0 GHz spot
        and at the hand-off down from coarse 3, which loses a tile pulse. Every
@@ -1045,6 +1082,10 @@ while a row of the specification stands there.
        synchronizer still holds its registers, so its fallback runs may track
        both edges and fallback_lock may be measured in the double-edge mode
        (section 3.2). No ngspice run has confirmed it yet.
+   * - model_rows_source
+     - Sign-off's table marks the model bench's rows as met on the schematic,
+       because that bench is given the schematic netlist. They are model
+       figures, as this datasheet gives them.
 
 The stretch row rise_offset is missed at ss and ff (6.14 and 3.02 ps) and
 takes no pending entry, because a stretch row gates nothing.

@@ -570,13 +570,15 @@ power bench answers P1 and the jitter bench P4.
        bench (tests/test_flow.py). The whole .ci/run of commit 09d945e took
        55.4 minutes on eight cores (327.5 CPU-minutes) with all four faults
        caught, and that of commit 9095eea, with the power bench, 61.8
-       minutes (395.6 CPU-minutes), both under the 80 minutes.
+       minutes (395.6 CPU-minutes), and that of commit 4bffd35, with the
+       jitter bench, 54.1 minutes (347.1 CPU-minutes), all under the 80
+       minutes.
    * - P4
      - The jitter plan had no band and no check of its noise path.
      - Tracking bandwidth stated with the figure, thermal and flicker apart,
        known answers in the same run, ps per mV beside it.
-     - Stretch row random_jitter (jitter bench). The signoff sim runs of
-       2026-12-24 gave 0.460, 0.637 and 0.225 ps rms at tt, ss and ff,
+     - Stretch row random_jitter (jitter bench). The whole .ci/run of
+       commit 4bffd35 and the signoff sim runs of 2026-12-24 gave 0.460, 0.637 and 0.225 ps rms at tt, ss and ff,
        integrated from the tracking bandwidth (15.2, 19.4 and 11.0 MHz,
        from the fine step at the lock code and one move every 16 reference
        periods) to 10 THz, at least 100 times the fastest stage pole (27.1

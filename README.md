@@ -33,6 +33,8 @@ Every device carries junction geometry from circuits/junction.inc, and every loc
 
 ## 2 Results
 
+The datasheet (doc/datasheet.rst) gives every row of the specification in both modes with its source, the area estimate of tools/area.py and the figures by topic. The sections below describe each bench and its runs.
+
 The controller now calibrates itself. After reset it holds tile_hold, searches the coarse code in both select polarities, counts the coarse step in fine codes at each end of each fine code, tracks both edges, hands the coarse code on between units, and stores the codes of each DVFS point for a reload after freeze. Its register map is in the architecture document, section 3.
 
 ### 2.1 Closed loop on transistors
@@ -57,7 +59,7 @@ The loop bench runs the whole analog top on transistors, with the controller und
 | Transistor loop (s, wall, beside other jobs) |  | 1,214 | 1,175 | 1,266 | bench |
 | Whole bench (CPU s) | 1,800 (plan) | 1,361 | 1,328 | 1,469 | bench |
 
-The loop meets lock, skew, dither and duty_45 at every corner, and each code ends toggling between two values. Model agreement on skew alone meets the row at tt and, at its limit, at ff, and misses at ss, where the transistor loop's skew settles 23 cycles before the model's while the figure that waits for the duty agrees within 1.1 %. The settling figure moved by 15 to 40 cycles between 1 ps and 2 ps steps on the current-starved line, so part of that spread is the integration step's. The attempts on this row are recorded in runs/model_agreement.md. The bench stayed under its plan of 30 CPU-minutes a corner in the run of 849aeda, but took 1,897 to 2,100 CPU seconds in the loaded whole run of 9095eea (section 2.9), over the plan, which stands on the pending list as loop_bench_time. The lock transient of the loop and model runs of the whole `.ci/run` of commit 9095eea is plotted in doc/plots/lock_transient.png, and the tuning curves of that run's line bench fine sweep in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`).
+The loop meets lock, skew, dither and duty_45 at every corner, and each code ends toggling between two values. Model agreement on skew alone meets the row at tt and, at its limit, at ff, and misses at ss, where the transistor loop's skew settles 23 cycles before the model's while the figure that waits for the duty agrees within 1.1 %. The settling figure moved by 15 to 40 cycles between 1 ps and 2 ps steps on the current-starved line, so part of that spread is the integration step's. The attempts on this row are recorded in runs/model_agreement.md. The bench took 1,603 to 1,771 CPU seconds a corner in the whole run of commit 4bffd35, under its plan of 30 CPU-minutes, but 1,897 to 2,100 in the whole run of 9095eea (section 2.9), so its margin depends on the load of the machine. The lock transient of the loop and model runs of the whole `.ci/run` of commit 9095eea is plotted in doc/plots/lock_transient.png, and the tuning curves of that run's line bench fine sweep in doc/plots/fine_tuning.png, both made by tools/plots.py (the script behind `make plots`).
 
 ### 2.2 Model bench
 
@@ -194,16 +196,17 @@ Every row of the specification holds at every crossing, and only the project's o
 
 ### 2.9 Simulation cost
 
-The whole `.ci/run` of commit 9095eea on a clean clone with an empty HOME (2026-12-24) took 61.8 minutes of wall time on eight cores, against the project's limit of 80 minutes, and 395.6 CPU-minutes (user 389.2, system 6.4). It ended SIGNOFF OPEN with every failure on the pending list, and all four planted faults were caught in 1,162 s of wall time. The main sign-off took 2,462 s. Every bench figure of the loop, line, model, mismatch and logic benches was that of the earlier runs of commits 09d945e, 849aeda and 34b3e99. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), the flow bench runs the stock flow on two threads and the power bench runs up to four ngspice decks side by side, so the jobs share the machine and their times are inflated. The table below gives the CPU time of each bench at each corner, in seconds, from the run of 9095eea (that of 09d945e in brackets).
+The whole `.ci/run` of commit 4bffd35 on a clean clone with an empty HOME (2026-12-24), the first with the jitter bench, took 54.1 minutes of wall time on eight cores, against the project's limit of 80 minutes, and 347.1 CPU-minutes (user 341.7, system 5.5). It ended SIGNOFF OPEN with 23 of 26 items of the specification passing and every failure on the pending list, and all four planted faults were caught in 967 s of wall time. The main sign-off took 2,214 s. Every figure of the loop, line, model, mismatch, power, flow and logic benches was that of the whole run of commit 9095eea, which took 61.8 minutes and 395.6 CPU-minutes. Each bench at each corner runs as its own job, one job a core (`signoff run -j` takes the core count), the flow bench runs the stock flow on two threads and the power bench runs up to four ngspice decks side by side, so the jobs share the machine and their times are inflated by a varying amount. The table below gives the CPU time of each bench at each corner, in seconds, from the run of 4bffd35 (that of 9095eea in brackets).
 
 | Bench | tt | ss | ff | Plan |
 |---|---|---|---|---|
-| loop | 1,962 (1,749) | 1,897 (1,738) | 2,100 (1,906) | 1,800 |
-| model | 656 (629) | 611 (609) | 625 (576) | 600 |
-| line | 1,240 (1,175) | 1,228 (1,139) | 1,247 (1,202) | 480 |
-| mismatch | 199 (176) | 207 (182) | 190 (178) | 300 |
+| loop | 1,631 (1,962) | 1,603 (1,897) | 1,771 (2,100) | 1,800 |
+| model | 547 (656) | 526 (611) | 554 (625) | 600 |
+| line | 1,029 (1,240) | 1,006 (1,228) | 1,035 (1,247) | 480 |
+| jitter | 318 | 301 | 322 | 300 |
+| mismatch | 165 (199) | 173 (207) | 165 (190) | 300 |
 
-The power bench took 1,514 s of wall time and 3,096 CPU seconds at tt (section 2.12), the flow bench 1,375 s of wall time (1,912 CPU seconds in the signoff sim run of section 2.11) and the logic bench 89 s. The configuration lists the benches longest first, but sign-off starts the benches that run at every corner before those that run at none, so the power and flow benches started about 15 minutes into the run, and the main run ended with the power bench. In the fault runs, the line fault reruns the line bench and the detector fault the model bench at the three corners side by side, and the layout fault reran the flow bench up to global routing. The line bench misses its plan (line_bench_time). The earlier aim of 150 CPU-minutes was replaced by the wall-time limit of 80 minutes on eight cores; the eight attempts on the CPU time and their analysis are in runs/ci_cpu_time.md.
+The power bench took 1,351 s of wall time and 2,600 CPU seconds at tt (1,514 s and 3,096 in the run of 9095eea), the flow bench 1,157 s of wall time and the logic bench 62 s. The configuration lists the benches longest first, but sign-off starts the benches that run at every corner before those that run at none, so the power and flow benches start about 15 minutes into the run. In the fault runs, the line fault reruns the line bench and the detector fault the model bench at the three corners side by side, and the layout fault reruns the flow bench up to global routing. The line bench misses its plan (line_bench_time) and the jitter bench misses its plan by up to 22 s (jitter_bench_time). The loop and model benches met their plans in this run and missed them in that of 9095eea. The earlier aim of 150 CPU-minutes was replaced by the wall-time limit of 80 minutes on eight cores; the eight attempts on the CPU time and their analysis are in runs/ci_cpu_time.md.
 
 ### 2.10 From the model to transistors
 
@@ -290,7 +293,7 @@ The band starts at the loop's tracking bandwidth. In the settled gear the contro
 
 A second estimate of fine stage 8 stands beside the first. A transient of fine stages 4 to 12 at the lock codes puts 24 charge kicks of 0.02 fC, one a cycle, across the rising transition of stage 8's output, and the shift of stage 11's edge over the charge gives the stage's impulse sensitivity. The white noise current of the stage at each kick's bias point comes from a copy of the stage held at that point, and the two give the stage's timing error. The first estimate holds the bias of one instant, over the whole band, so it is expected to read higher.
 
-The table below gives the figures of `signoff sim signoff/lubin_edge.toml jitter` at each corner on 2026-12-24 (schematic, estimate).
+The table below gives the figures of the whole `.ci/run` of commit 4bffd35 (2026-12-24, schematic, estimate). The `signoff sim` runs of the bench at each corner on the same day gave the same figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -306,9 +309,9 @@ The table below gives the figures of `signoff sim signoff/lubin_edge.toml jitter
 | kT/C of 1 fF, run against expected (mV) | 2.0266 / 2.0289 | 2.3420 / 2.3446 | 1.7922 / 1.7942 |
 | Drain noise over 4kTgm | 1.01 | 0.93 | 1.11 |
 | Fine stage 8, impulse sensitivity against the first estimate (fs rms, thermal) | 41.9 / 50.4 | 72.1 / 81.1 | 24.4 / 31.4 |
-| Bench time (CPU s, wall s) | 309, 162 | 286, 158 | 294, 162 |
+| Bench time (CPU s, wall s beside the other jobs) | 318, 254 | 301, 252 | 322, 237 |
 
-The stretch row is met at every corner. Thermal noise carries nearly all of it, and flicker adds at most 0.03 ps rms above the tracking bandwidth. The three largest single sources are the NMOS of ref_select's output stage and the two NMOS of the first coarse unit's return NAND (0.16, 0.15 and 0.15 ps rms at ss). These stages have the slowest edges, because the select output drives the first coarse unit and that unit's return NAND drives the 18-fin and 15-fin gates of the fine line's first stage. A supply noise of 1 mV rms on the path adds 0.28 to 0.71 ps rms, as much as the whole random part, so the supply of the lines needs its own filtering. The impulse-sensitivity estimate of fine stage 8 is 0.78 to 0.89 times the first. The figures by source are plotted in doc/plots/jitter_by_source.png, made by tools/plots.py from the runs above.
+The stretch row is met at every corner. Thermal noise carries nearly all of it, and flicker adds at most 0.03 ps rms above the tracking bandwidth. The three largest single sources are the NMOS of ref_select's output stage and the two NMOS of the first coarse unit's return NAND (0.16, 0.15 and 0.15 ps rms at ss). These stages have the slowest edges, because the select output drives the first coarse unit and that unit's return NAND drives the 18-fin and 15-fin gates of the fine line's first stage. A supply noise of 1 mV rms on the path adds 0.28 to 0.71 ps rms, as much as the whole random part, so the supply of the lines needs its own filtering. The impulse-sensitivity estimate of fine stage 8 is 0.78 to 0.89 times the first. The figures by source are plotted in doc/plots/jitter_by_source.png, made by tools/plots.py from the runs of that CI run. The bench takes 301 to 322 CPU seconds against the plan's 300, which stands on the pending list as jitter_bench_time. The fallback mode was not run by this bench. No planted fault aims at it.
 
 ## 3 Sign-off
 
