@@ -12,6 +12,10 @@ import time
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lubin import deck  # noqa: E402
+
 BENCH   = ROOT / "benches" / "logic"
 PENDING = ROOT / "signoff" / "pending"
 MISS    = "logic_miss_"
@@ -108,6 +112,15 @@ def run(command, log, cwd):
     return done
 
 
+def code_lags():
+    """Testbench parameters that give the codes the routed latency of each corner, in ps.
+
+    The testbench moves every code at once, so it takes the latest group.
+    """
+    return [f"-GCODE_LAG_{process.upper()}={max(deck.code_latency(process).values()) * 1e12:.1f}"
+            for process in ("ss", "tt", "ff")]
+
+
 def build():
     verilator = shutil.which("verilator")
     if not verilator:
@@ -117,7 +130,7 @@ def build():
         shutil.rmtree(objects)
     BUILD.mkdir(parents=True, exist_ok=True)
     command = [verilator, "--binary", "--timing", "--timescale", "1ps/1fs", "-j", "2", "-Wno-fatal",
-               "--Mdir", str(objects), "--top-module", TOP, "-o", TOP, f"-I{BENCH}",
+               "--Mdir", str(objects), "--top-module", TOP, "-o", TOP, f"-I{BENCH}", *code_lags(),
                *map(str, sources())]
     done = run(command, BUILD / "build.log", ROOT)
     binary = objects / TOP
@@ -171,6 +184,9 @@ def main():
     print(f"listed_misses = {len(misses)}")
     print(f"cases = {len(result['cases'])}")
     print(f"out_of_range_raised = {result['out_of_range_raised']}")
+    for parameter in code_lags():
+        name, value = parameter[2:].split("=")
+        print(f"{name.lower()}_ps = {value}")
     try:
         print(f"unknown_outputs = {reset_test()}")
     except BenchError as error:

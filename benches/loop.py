@@ -22,7 +22,7 @@ DUTY      = 0.45
 CYCLES    = 320
 EARLY_PS  = 20.0
 MAXSTEP   = 1.9e-12     # s; against 1 ps it moved skew, dither and duty by under 0.6 ps and halved the time
-LANDING   = 5           # controller edge that takes CODE_COARSE in the model
+LANDING   = deck.PRESET_FIRST + 2     # controller edge that takes CODE_COARSE in the model
 
 # Sparse table at the loop's own frequency and duty: nine fine codes at the
 # middle coarse code, its two neighbours, and one crossed setting that
@@ -82,7 +82,8 @@ def loop_deck(corner, stop, alterations=()):
         f"ctile tile 0 {path.TILE_LOAD}",
         "",
         "* controller and its output cells",
-        deck.controller_block(corner.vdd, deck.COSIM_LIBRARY, rise_t="rise_t", fall_t="fall_t"),
+        deck.controller_block(corner.vdd, deck.COSIM_LIBRARY, rise_t="rise_t", fall_t="fall_t",
+                              latency=deck.code_latency(corner.name)),
         deck.register_stimulus("registers.txt"),
         "",
         path.transient(stop, MAXSTEP, saved).replace("\ntran ", "\n" + "".join(
@@ -91,15 +92,20 @@ def loop_deck(corner, stop, alterations=()):
     ])
 
 
-def expected_landing(start):
-    """When the coarse preset leaves the controller's output cells, with the model's divider phase."""
+def expected_landing(start, corner):
+    """When the coarse preset reaches the line, with the model's divider phase."""
     first_edge = start + model.first_control_edge(FREQUENCY, DUTY) - model.START
-    return first_edge + LANDING * 8 / FREQUENCY + deck.COSIM_DELAY + deck.OUTPUT_EDGE
+    return (first_edge + LANDING * 8 / FREQUENCY + deck.code_latency(corner)["coarse"]
+            + deck.OUTPUT_EDGE)
 
 
-def measured_from(start):
+def after_landing(landing):
+    return landing + 2 * 8 / FREQUENCY
+
+
+def measured_from(start, corner):
     """Start of the measured cycles when the preset lands as the model's divider takes it."""
-    return expected_landing(start) + 2 * 8 / FREQUENCY
+    return after_landing(expected_landing(start, corner))
 
 
 def landed_codes(data, vdd, preset):
@@ -118,7 +124,7 @@ def figures(time_axis, ref, tile, vdd, landing, launch_delay):
     # Measured from two controller cycles after the preset lands, because the preset moves the
     # coarse code by several units at once and can swallow a pulse; cycle numbers still count
     # from the first reference edge
-    start = landing + measured_from(0.0) - expected_landing(0.0)
+    start = after_landing(landing)
     result = measure.loop_figures(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=start)
     table = measure.cycle_table(time_axis, ref, tile, vdd, 1 / FREQUENCY, start=start)
     result["initial_skew_ps"] = float(table["rise_skew"][0] * 1e12)
@@ -181,7 +187,8 @@ def main():
     def run_model():
         started = time.monotonic()
         waves = model.run_model(params, corner.name, FREQUENCY, DUTY, CYCLES, preset, corner.folder / "model")
-        return figures(*waves, corner.vdd, expected_landing(model.START), launch_delay), time.monotonic() - started
+        return (figures(*waves, corner.vdd, expected_landing(model.START, corner.name), launch_delay),
+                time.monotonic() - started)
 
     seed, alterations = None, ()
     if os.environ.get(MISMATCH_FILE):
@@ -225,6 +232,8 @@ def main():
     print(f"detector_rise_ps = {params['detector_rise_ps']:.3f}")
     print(f"detector_fall_ps = {params['detector_fall_ps']:.3f}")
     print(f"instances = {path.device_count(texts)}")
+    for group, value in deck.code_latency(corner.name).items():
+        print(f"code_latency_{group}_ps = {value * 1e12:.1f}")
     if seed is not None:
         print(f"fine_mismatch_seed = {seed}")
         print(f"fine_mismatch_devices = {len(alterations)}")

@@ -24,11 +24,36 @@ STEP_FALL    = 13
 
 BRIDGE_DELAY = 1e-12     # s, adc_bridge
 OUTPUT_EDGE  = 10e-12    # s, dac_bridge edges standing for output cells
-COSIM_DELAY  = 10e-12    # s, controller clock to output
+COSIM_DELAY  = 10e-12    # s, controller clock to output where no latency is given
 REF_EDGE     = 15e-12    # s
 REF_OHMS     = 200
 
 FLAGS = ("tile_hold", "lock", "loss_of_lock", "out_of_range")
+
+# ------------------------------------------------------------------------------
+# Routed code latency
+# ------------------------------------------------------------------------------
+# Latest arrival of each group of line pins after ctl_clk at the controller's
+# clock port, in s, at the slow, typical and fast Liberty corners of the flow
+# bench run of LATENCY_RUN. The loop and model decks give each group its
+# corner's latency; fall_enable travels with pol.
+
+LATENCY_RUN  = "PENDING"
+CODE_LATENCY = {
+    "ss": {"pol": 321e-12, "coarse": 280e-12, "rise": 311e-12, "fall": 311e-12},
+    "tt": {"pol": 321e-12, "coarse": 280e-12, "rise": 311e-12, "fall": 311e-12},
+    "ff": {"pol": 321e-12, "coarse": 280e-12, "rise": 311e-12, "fall": 311e-12},
+}
+LATENCY_GROUPS = ("pol", "coarse", "rise", "fall")
+
+
+def code_latency(corner: str) -> dict:
+    """Latency of each pin group at a corner named by its process (tt, ss, ff) or by a
+    sign-off corner name that starts with it."""
+    process = str(corner).split("_")[0]
+    if process not in CODE_LATENCY:
+        raise ValueError(f"no code latency for corner {corner!r}")
+    return dict(CODE_LATENCY[process])
 
 
 def bus(name: str, width: int) -> list[str]:
@@ -168,11 +193,18 @@ def controller_block(vdd, library=COSIM_LIBRARY, ctl_clk: str = "ctl_clk",
                      digital_inputs: bool = False, pol: str = "pol",
                      coarse: str = "coarse", rise: str = "rise", fall: str = "fall",
                      fall_en: str = "fall_en", rise_t: str | None = None,
-                     fall_t: str | None = None) -> str:
+                     fall_t: str | None = None, latency: dict | None = None) -> str:
+    """Controller under d_cosim with dac_bridge outputs. Without latency every code leaves
+    COSIM_DELAY after ctl_clk; with it, each group of latency (pol, coarse, rise, fall, in s)
+    leaves after its own delay, through a delay element per pin behind the controller."""
     vdd = _positive(vdd, "vdd")
     library = Path(library)
     if rise_t and rise_t == fall_t:
         raise ValueError(f"rise_t and fall_t share the prefix {rise_t!r}")
+    if latency is not None:
+        if set(latency) != set(LATENCY_GROUPS):
+            raise ValueError(f"latency needs the groups {LATENCY_GROUPS}, got {sorted(latency)}")
+        latency = {group: _positive(value, f"latency {group}") for group, value in latency.items()}
 
     # Inputs
     clock = [ctl_clk]
@@ -191,29 +223,49 @@ def controller_block(vdd, library=COSIM_LIBRARY, ctl_clk: str = "ctl_clk",
     inputs = clock + ["rst_n"] + words + registers + ["freeze"] + bus("dvfs_point", 2)
 
     # Outputs, in the wrapper's bit order
-    analog = ([pol] + bus(coarse, COARSE_UNITS) + bus(rise, FINE_BITS)
-              + bus(fall, FINE_BITS) + [fall_en] + list(FLAGS))
+    groups = ([("pol", pol)] + [("coarse", node) for node in bus(coarse, COARSE_UNITS)]
+              + [("rise", node) for node in bus(rise, FINE_BITS)]
+              + [("fall", node) for node in bus(fall, FINE_BITS)] + [("pol", fall_en)]
+              + [(None, node) for node in FLAGS])
+    analog = [node for _, node in groups]
     digital = [f"ctl_{node}" for node in analog]
     outputs = digital + bus("ctl_rdata", DATA_BITS)
 
-    bridges = [("actl_dac", digital, analog)]
+    # With latency the codes leave the controller at once and each pin waits
+    # out its group's latency in a delay element of its own
+    delayed = {}
+    if latency is not None:
+        delayed = {f"ctl_{node}": group for group, node in groups if group}
+    bridges = [("actl_dac", [f"{node}_late" if node in delayed else node for node in digital],
+                analog)]
 
     # Thermometer lines without a name still need their place in the output
     # vector, so they end on digital nodes that nothing reads. Named lines get
     # a bridge of their own for each code, because ngspice 45 fails on a
     # bridge of 200 ports or more.
-    for prefix, default in ((rise_t, "rise_t"), (fall_t, "fall_t")):
+    for prefix, default, group in ((rise_t, "rise_t", "rise"), (fall_t, "fall_t", "fall")):
         nodes = bus(prefix or default, FINE_LINES)
         outputs += [f"ctl_{node}" for node in nodes]
         if prefix:
-            bridges.append((f"actl_dac_{default}", [f"ctl_{node}" for node in nodes], nodes))
+            sources = [f"ctl_{node}" for node in nodes]
+            if latency is not None:
+                delayed.update({source: group for source in sources})
+                sources = [f"{source}_late" for source in sources]
+            bridges.append((f"actl_dac_{default}", sources, nodes))
 
     lines += [
-        f'.model lubin_ctrl d_cosim(simulation="{library}" delay={COSIM_DELAY:g})',
+        f'.model lubin_ctrl d_cosim(simulation="{library}" '
+        f'delay={(BRIDGE_DELAY if latency is not None else COSIM_DELAY):g})',
         *_wrap(["actl", "[", *inputs, "]", "[", *outputs, "]", "lubin_ctrl"]),
         f".model ctl_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         f"t_rise={OUTPUT_EDGE:g} t_fall={OUTPUT_EDGE:g})",
     ]
+    if latency is not None:
+        for group in LATENCY_GROUPS:
+            late = latency[group] - BRIDGE_DELAY
+            lines.append(f".model ctl_late_{group} d_buffer(rise_delay={late:g} fall_delay={late:g})")
+        for source, group in delayed.items():
+            lines.append(f"a{source}_late {source} {source}_late ctl_late_{group}")
     for name, sources, targets in bridges:
         lines += _wrap([name, "[", *sources, "]", "[", *targets, "]", "ctl_dac"])
     return "\n".join(lines)
@@ -263,7 +315,7 @@ class Stimulus:
         self.ctl_period = _positive(ctl_period, "ctl_period")
         if self.first_edge < 0:
             raise ValueError(f"first_edge must not be negative, got {first_edge!r}")
-        self.state = {"rst_n": 0, "reg_write": 0, "reg_addr": 0, "reg_wdata": 0,
+        self.state = {"rst_n": 1, "reg_write": 0, "reg_addr": 0, "reg_wdata": 0,
                       "freeze": 0, "dvfs_point": 0}
         self.rows = [(0.0, dict(self.state))]
 
@@ -304,18 +356,23 @@ class Stimulus:
         return "\n".join(lines) + "\n"
 
 
+RESET_FALL   = 2.25      # controller edges, rst_n low for half a period
+RESET_RISE   = 2.75
+PRESET_FIRST = 5         # controller edge of the first preset write
+
+
 def preset_stimulus(preset, first_edge, ctl_period) -> Stimulus:
-    # Reset covers edges 0 and 1. CODE_FINE is held over edges 2 to 4, so it
-    # lands however long the reset synchronizer is, the coarse code follows
-    # at edge 5, and the step counts, which move no code, come last. Each
-    # later write is held over two edges, because the TSPC divider of the
-    # transistor deck starts at any of its eight phases and its edges can sit
-    # up to a period off the ones assumed here.
-    stimulus = Stimulus(first_edge, ctl_period).at(1.5, rst_n=1)
-    writes = register_words(preset)
-    address, data = writes[0]
-    stimulus.write(2, address, data, last=4)
-    for edge, (address, data) in zip(range(5, 11, 2), writes[1:]):
+    # rst_n starts high and falls after edges 0 to 2, so that the reset
+    # synchronizer has risen and every register, the gated ones too, sees its
+    # reset fall. The synchronizer releases the registers at edge 4, and the
+    # writes start one edge later. Each write is held over two edges, because
+    # the TSPC divider of the transistor deck starts at any of its eight phases
+    # and its edges can sit up to a period off the ones assumed here. The
+    # coarse code follows CODE_FINE, and the step counts, which move no code,
+    # come last.
+    stimulus = Stimulus(first_edge, ctl_period).at(RESET_FALL, rst_n=0).at(RESET_RISE, rst_n=1)
+    for edge, (address, data) in zip(range(PRESET_FIRST, PRESET_FIRST + 8, 2),
+                                     register_words(preset)):
         stimulus.write(edge, address, data, last=edge + 1)
     return stimulus
 

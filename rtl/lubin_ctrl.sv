@@ -103,6 +103,20 @@ module lubin_ctrl #(
 
   assign reset_n = reset_sync[1];
 
+  // A write while the synchronizer still holds the registers cannot land, so
+  // it is flagged in STATUS until a CONTROL write clears it. A write while
+  // rst_n itself is low is not flagged.
+  logic write_refused;
+
+  always_ff @(posedge ctl_clk or negedge rst_n) begin
+    if (!rst_n)
+      write_refused <= 1'b0;
+    else if (reg_write && !reset_n)
+      write_refused <= 1'b1;
+    else if (reg_write && reg_addr == ADDR_CONTROL && reg_wdata[3])
+      write_refused <= 1'b0;
+  end
+
   // ---------------------------------------------------------------------------
   // Register writes
   // ---------------------------------------------------------------------------
@@ -561,18 +575,16 @@ module lubin_ctrl #(
   logic         fall_t_clk;
 
   // Each group is clocked only in a cycle that moves its code, so it needs
-  // no hold multiplexer and draws no clock power while the code rests. It is
-  // also clocked during reset, so that a simulator that starts every flop at
-  // zero, and so sees no falling edge of reset_n, still loads the reset lines.
+  // no hold multiplexer and draws no clock power while the code rests.
   lubin_clock_gate rise_t_gate (
     .clk       (ctl_clk),
-    .enable    (rise_next != rise || !reset_n),
+    .enable    (rise_next != rise),
     .gated_clk (rise_t_clk)
   );
 
   lubin_clock_gate fall_t_gate (
     .clk       (ctl_clk),
-    .enable    (fall_next != fall || !reset_n),
+    .enable    (fall_next != fall),
     .gated_clk (fall_t_clk)
   );
 
@@ -646,7 +658,8 @@ module lubin_ctrl #(
       if (write_control)
         mode <= reg_wdata[0];
 
-      if (seq == SEQ_WAIT || reload_request)
+      // A preset after a frequency step stands for the reload of the new point
+      if (seq == SEQ_WAIT || reload_request || preset)
         point <= point_sync;
     end
   end
@@ -706,8 +719,8 @@ module lubin_ctrl #(
     reg_rdata = '0;
     case (reg_addr)
       ADDR_CONTROL:     reg_rdata[0]     = mode;
-      ADDR_STATUS:      reg_rdata[10:0]  = {point, state, freeze_sync, tile_hold,
-                                            out_of_range, loss_of_lock, lock};
+      ADDR_STATUS:      reg_rdata[12:0]  = {write_refused, reset_n, point, state, freeze_sync,
+                                            tile_hold, out_of_range, loss_of_lock, lock};
       ADDR_CODE_COARSE: reg_rdata        = {pol, 10'd0, 5'(coarse_code)};
       ADDR_CODE_FINE:   reg_rdata        = {1'b0, fall, 1'b0, rise};
       ADDR_STEP_RISE:   reg_rdata        = {1'b0, rise_upper_step, 1'b0, rise_lower_step};

@@ -25,14 +25,26 @@ module lubin_gear (
     GEAR_HALF = 2'd2
   } gear_t;
 
+  // The word taken in the cycle after a move starts with decisions on edges
+  // that left the reference before the new code reached the line: the
+  // line's delay of up to three reference periods plus the routed code
+  // latency of up to 341 ps at the slow corner. Its STALE oldest decisions
+  // (word[0] is the oldest) are not counted.
+  localparam int STALE = 6;
+
   gear_t      gear;
   gear_t      gear_next;
   logic       moved;
   logic       last_up;
   logic       hold;
+  logic       after_move;
+  logic       spans;
   logic [3:0] run;
 
   logic [3:0] ones;
+  logic [3:0] fresh;
+  logic [3:0] counted;
+  logic [3:0] total;
   logic       active;
   logic       move;
   logic       reversal;
@@ -42,16 +54,23 @@ module lubin_gear (
   // ---------------------------------------------------------------------------
 
   always_comb begin
-    ones = '0;
-    for (int k = 0; k < 8; k++)
+    ones  = '0;
+    fresh = '0;
+    for (int k = 0; k < 8; k++) begin
       ones = ones + 4'(word[k]);
+      if (k >= STALE)
+        fresh = fresh + 4'(word[k]);
+    end
   end
+
+  assign counted = spans ? fresh : ones;
+  assign total   = spans ? 4'(8 - STALE) : 4'd8;
 
   // After a move in the half-rate gear the next word is stale, so it is skipped.
   assign active = track && !(gear == GEAR_HALF && hold);
   assign early  = ones >= 4'd5;
-  assign raise  = active && early;
-  assign lower  = active && ones <= 4'd3;
+  assign raise  = active && {counted, 1'b0} > {1'b0, total};
+  assign lower  = active && {counted, 1'b0} < {1'b0, total};
   assign move   = raise || lower;
 
   // ---------------------------------------------------------------------------
@@ -75,22 +94,28 @@ module lubin_gear (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gear    <= GEAR_FOUR;
-      moved   <= 1'b0;
-      last_up <= 1'b0;
-      hold    <= 1'b0;
-      run     <= '0;
+      gear       <= GEAR_FOUR;
+      moved      <= 1'b0;
+      last_up    <= 1'b0;
+      hold       <= 1'b0;
+      after_move <= 1'b0;
+      spans      <= 1'b0;
+      run        <= '0;
     end else if (restart) begin
       if (restart_one)
         gear <= GEAR_ONE;
       else
         gear <= GEAR_FOUR;
-      moved   <= 1'b0;
-      hold    <= 1'b0;
-      run     <= '0;
+      moved      <= 1'b0;
+      hold       <= 1'b0;
+      after_move <= 1'b0;
+      spans      <= 1'b0;
+      run        <= '0;
     end else begin
-      gear <= gear_next;
-      hold <= move && gear_next == GEAR_HALF;
+      gear       <= gear_next;
+      hold       <= move && gear_next == GEAR_HALF;
+      after_move <= move;
+      spans      <= after_move;
 
       if (move) begin
         moved   <= 1'b1;

@@ -75,13 +75,11 @@ module lubin_steps (
 
   assign correct    = !write && !seed && !clear && !handoff && correcting && move && moved
                    && raise != moved_up;
-  assign lower_load = !rst_n || write || seed || (correct && !upper_end);
-  assign upper_load = !rst_n || write || seed || (correct && upper_end);
+  assign lower_load = write || seed || (correct && !upper_end);
+  assign upper_load = write || seed || (correct && upper_end);
 
   // The counts load only on a write, a seed or a correction, so each sits
-  // behind a clock gate of its own and needs no hold multiplexer. Each gate
-  // is open during reset too, so that a simulator that starts every flop at
-  // zero, and so sees no falling edge of rst_n, still loads the reset count.
+  // behind a clock gate of its own and needs no hold multiplexer.
   lubin_clock_gate lower_gate (
     .clk       (clk),
     .enable    (lower_load),

@@ -69,6 +69,42 @@ def test_controller_bridges_carry_named_thermometer_lines():
         deck.controller_block(0.7, rise_t="code_t", fall_t="code_t")
 
 
+def test_controller_latency_delays_each_group():
+    latency = {"pol": 300e-12, "coarse": 250e-12, "rise": 120e-12, "fall": 200e-12}
+    text = deck.controller_block(0.7, rise_t="rise_t", fall_t="fall_t", latency=latency)
+    assert 'delay=1e-12)' in text
+    models = {line.split()[1]: line for line in text.splitlines() if "d_buffer" in line}
+    assert "rise_delay=1.19e-10" in models["ctl_late_rise"]
+    assert "fall_delay=2.99e-10" in models["ctl_late_pol"]
+    assert "rise_delay=2.49e-10" in models["ctl_late_coarse"]
+
+    # Each code pin, binary and thermometer, waits in the element of its group
+    elements = {line.split()[1]: line.split()[3] for line in text.splitlines()
+                if line.startswith("actl_") and line.endswith(tuple(models))}
+    assert elements["ctl_coarse5"] == "ctl_late_coarse" and elements["ctl_pol"] == "ctl_late_pol"
+    assert elements["ctl_fall_en"] == "ctl_late_pol" and elements["ctl_rise3"] == "ctl_late_rise"
+    assert elements["ctl_rise_t126"] == "ctl_late_rise" and elements["ctl_fall_t0"] == "ctl_late_fall"
+    assert len(elements) == 1 + 18 + 7 + 7 + 1 + 2 * 127
+    digital, analog = ports(text, "actl_dac")
+    assert digital[:2] == ["ctl_pol_late", "ctl_coarse0_late"] and digital[34] == "ctl_tile_hold"
+    digital, analog = ports(text, "actl_dac_fall_t")
+    assert digital[0] == "ctl_fall_t0_late" and analog[0] == "fall_t0"
+
+    # Every group is needed, and each latency must be positive
+    with pytest.raises(ValueError):
+        deck.controller_block(0.7, latency={"pol": 1e-10, "coarse": 1e-10, "rise": 1e-10})
+    with pytest.raises(ValueError):
+        deck.controller_block(0.7, latency={**latency, "fall": 0.0})
+
+
+def test_code_latency_by_corner():
+    assert deck.code_latency("ss_0p665v_125c") == deck.CODE_LATENCY["ss"]
+    assert deck.code_latency("ff") == deck.CODE_LATENCY["ff"]
+    assert max(deck.code_latency("ss").values()) >= max(deck.code_latency("ff").values())
+    with pytest.raises(ValueError):
+        deck.code_latency("nokit_0p700v_25c")
+
+
 def test_stimulus_source_drives_every_controller_input():
     inputs, _ = ports(deck.controller_block(0.7, digital_inputs=True), "actl")
     (driven,) = ports(deck.register_stimulus("registers.txt"), "areg")
@@ -122,14 +158,19 @@ def test_preset_vectors_write_each_register_once_reset_is_over():
     assert np.all(np.diff(times) > 0) and times[0] == 0
     assert all(len(row) == 26 for row in rows)
 
+    # rst_n high over edges 0 to 2, low between 2 and 3, so the synchronizer
+    # has risen before rst_n falls; no write before edge 5
     words = deck.register_words(PRESET)
-    assert [state(edge)[0] for edge in range(12)] == [0, 0] + [1] * 10
-    assert [state(edge)[1:4] for edge in (2, 3, 4)] == [(1, *words[0])] * 3
-    assert [state(edge)[1:4] for edge in (5, 6)] == [(1, *words[1])] * 2
-    assert [state(edge)[1:4] for edge in (7, 8)] == [(1, *words[2])] * 2
-    assert [state(edge)[1:4] for edge in (9, 10)] == [(1, *words[3])] * 2
-    assert state(11)[1] == 0
-    assert all(state(edge)[4:] == (0, 0) for edge in range(12))
+    assert state(-0.5)[0] == 1
+    assert [state(edge)[0] for edge in range(14)] == [1, 1, 1] + [1] * 11
+    assert state(2.5)[0] == 0
+    assert [state(edge)[1] for edge in range(5)] == [0] * 5
+    assert [state(edge)[1:4] for edge in (5, 6)] == [(1, *words[0])] * 2
+    assert [state(edge)[1:4] for edge in (7, 8)] == [(1, *words[1])] * 2
+    assert [state(edge)[1:4] for edge in (9, 10)] == [(1, *words[2])] * 2
+    assert [state(edge)[1:4] for edge in (11, 12)] == [(1, *words[3])] * 2
+    assert state(13)[1] == 0
+    assert all(state(edge)[4:] == (0, 0) for edge in range(14))
 
     # A write stays high for at least one and a half controller periods, so
     # it takes at least one edge whatever the divider's phase

@@ -70,7 +70,7 @@ def transistor_start(waves, vdd, folder):
     """Start of the measured cycles as the loop bench took it, from when the preset reached the pins."""
     preset = json.loads((folder / "preset.json").read_text())
     landing = loop.landed_codes(waves, vdd, preset)
-    return landing + loop.measured_from(0.0) - loop.expected_landing(0.0)
+    return loop.after_landing(landing)
 
 
 def lock_transient(folders, out):
@@ -91,7 +91,7 @@ def lock_transient(folders, out):
 
         skew_axis.plot(cycle, skew, "-", color=colour(corner), linewidth=1, label=f"{corner} schematic")
         duty_axis.plot(cycle, duty, "-", color=colour(corner), linewidth=1)
-        cycle, skew, duty = cycles(behavioural, vdd, loop.measured_from(model.START))
+        cycle, skew, duty = cycles(behavioural, vdd, loop.measured_from(model.START, folder.name))
         skew_axis.plot(cycle, skew, ":", color=colour(corner), linewidth=1.2, label=f"{corner} model")
         duty_axis.plot(cycle, duty, ":", color=colour(corner), linewidth=1.2)
 

@@ -254,7 +254,8 @@ def transistor_text(step: Step, preset: dict) -> str:
         *blocks,
         "",
         ruled("Controller"),
-        deck.controller_block(VDD, LIBRARY, digital_inputs=digital, rise_t="rise_t", fall_t="fall_t"),
+        deck.controller_block(VDD, LIBRARY, digital_inputs=digital, rise_t="rise_t", fall_t="fall_t",
+                              latency=deck.code_latency("tt")),
         "",
         "* reset and preset",
         deck.register_stimulus(str(folder / "registers.txt")),
@@ -303,7 +304,7 @@ def run_step(step: Step) -> dict:
         data = ngspice.run(DECKS / f"{step.name}.sp", log_path, waves, stop_time(step), ROOT, environment)
         result["seconds"] = round(time.monotonic() - started)
         figures = measure.loop_figures(data.time, data["ref"], data["tile"], VDD,
-                                       1 / FREQUENCY, start=loop.measured_from(step.start))
+                                       1 / FREQUENCY, start=loop.measured_from(step.start, "tt"))
         result.update({key: figures[key] for key in
                        ("settle_cycles", "skew_mean_ps", "dither_pp_ps", "duty_error_pts",
                         "first_cycle")})

@@ -4,7 +4,13 @@
 
 `timescale 1ps / 1fs
 
-module lubin_logic_tb;
+module lubin_logic_tb #(
+  // ps, routed latency from the controller's clock port to its line pins at
+  // the slow, typical and fast Liberty corners; benches/logic.py sets them
+  parameter real CODE_LAG_SS = 10.0,
+  parameter real CODE_LAG_TT = 10.0,
+  parameter real CODE_LAG_FF = 10.0
+);
 
   `include "line_ff.svh"
 
@@ -13,7 +19,6 @@ module lubin_logic_tb;
   localparam int  INNER_LOW  = 1;
   localparam int  INNER_HIGH = NC - 2;
   localparam real CTL_LAG    = 15.0;      // ps, divider output behind the reference fall
-  localparam real CODE_LAG   = 10.0;      // ps, controller edge to codes at the line
   localparam int  LOCK_LIMIT = 2048;      // reference cycles, lock from reset
   localparam int  RELOCK     = 256;       // reference cycles, relock from a stored entry
   localparam real SKEW_LIMIT = 4.0;       // ps
@@ -37,7 +42,7 @@ module lubin_logic_tb;
   // ---------------------------------------------------------------------------
 
   logic          ctl_clk    = 1'b0;
-  logic          rst_n      = 1'b0;
+  logic          rst_n      = 1'b1;
   logic [7:0]    word_rise  = '0;
   logic [7:0]    word_fall  = '0;
   logic [1:0]    dvfs_point = '0;
@@ -96,6 +101,7 @@ module lubin_logic_tb;
   real fine_rise [128];
   real fine_fall [128];
   real insertion   = 0.0;
+  real code_lag    = CODE_LAG_SS;
   real drift_rate  = 0.0;     // ps per ps
   real drift_start = 0.0;
   real drift_stop  = 0.0;
@@ -145,6 +151,7 @@ module lubin_logic_tb;
   // Corner figures of the 1/I fine line, open-loop at coarse 8
   function automatic void line_tt(real distortion);
     law_name = "tt 1/I";
+    code_lag = CODE_LAG_TT;
     measured_law(70.0, 0.28, 1.09);
     step_rise = 18.4;
     step_fall = 18.4;
@@ -153,6 +160,7 @@ module lubin_logic_tb;
 
   function automatic void line_ff_measured(real distortion);
     law_name = "ff 1/I";
+    code_lag = CODE_LAG_FF;
     measured_law(56.0, 0.23, 0.85);
     step_rise = 12.9;
     step_fall = 12.9;
@@ -161,6 +169,7 @@ module lubin_logic_tb;
 
   function automatic void line_ss(real distortion);
     law_name = "ss 1/I";
+    code_lag = CODE_LAG_SS;
     measured_law(72.0, 0.28, 1.15);
     step_rise = 27.1;
     step_fall = 27.1;
@@ -171,6 +180,7 @@ module lubin_logic_tb;
   // distortion or, where total is set, that distortion in its place
   function automatic void line_ff(bit total, real distortion);
     law_name = "ff fit";
+    code_lag = CODE_LAG_FF;
     reciprocal_law(0, FF_RISE_POLE, FF_RISE_SCALE);
     reciprocal_law(1, FF_FALL_POLE, FF_FALL_SCALE);
     step_rise    = FF_RISE_COARSE_STEP;
@@ -183,6 +193,7 @@ module lubin_logic_tb;
 
   function automatic void line_linear(real fine_step, real coarse_step, real distortion);
     law_name = $sformatf("linear %0.2f ps", fine_step);
+    code_lag = CODE_LAG_SS;
     linear_law(fine_step, fine_step);
     step_rise = coarse_step;
     step_fall = coarse_step;
@@ -369,10 +380,7 @@ module lubin_logic_tb;
       if (falls % 4 == 0) begin
         #(CTL_LAG);
         ctl_clk = ~ctl_clk;
-        #(CODE_LAG);
-        select_check();
-        if (ctl_clk) codes_arrive($realtime);
-        #(length - high - CTL_LAG - CODE_LAG);
+        #(length - high - CTL_LAG);
       end else begin
         #(length - high);
       end
@@ -394,7 +402,7 @@ module lubin_logic_tb;
 
   // Each detector reads 1 (early) when its tile edge has passed at its sample.
   // The shift register takes the rise decision of the cycle before and the
-  // fall decision of the half cycle before, as its flops do.
+  // fall decision of the half cycle before, as its flops do, into bit 7.
   function automatic void reference_edge(bit level);
     real moment;
     moment = $realtime;
@@ -408,8 +416,8 @@ module lubin_logic_tb;
         $display("logic bench: watchdog of %0d reference cycles", WATCHDOG);
         $fatal(1, "watchdog");
       end
-      shift_rise    = {shift_rise[6:0], rise_decision};
-      shift_fall    = {shift_fall[6:0], fall_decision};
+      shift_rise    = {rise_decision, shift_rise[7:1]};
+      shift_fall    = {fall_decision, shift_fall[7:1]};
       rise_decision = tile;
       last_rise_at  = moment;
       settle_watch();
@@ -426,6 +434,13 @@ module lubin_logic_tb;
   // The old path is released while its input is low and the new one is
   // taken while its input is low, so the line input stays low in between.
 
+  // The controller's pins reach the line one routed latency after its clock
+  // edge, so every line function reads these copies, never the outputs.
+  logic          pins_pol    = 1'b0;
+  logic [NC-1:0] pins_coarse = NC'(8'hff);
+  logic [6:0]    pins_rise   = 7'd64;
+  logic [6:0]    pins_fall   = 7'd64;
+
   bit sel_path = 1'b0;
   bit bridging = 1'b0;
   bit line_in  = 1'b0;
@@ -435,10 +450,10 @@ module lubin_logic_tb;
     bit new_value;
     bit next;
     old_value = sel_path ? level : !level;
-    new_value = pol ? level : !level;
+    new_value = pins_pol ? level : !level;
     if (!bridging) begin
       next = old_value;
-      if (pol != sel_path && !old_value) begin
+      if (pins_pol != sel_path && !old_value) begin
         bridging = 1'b1;
         next     = 1'b0;
       end
@@ -446,7 +461,7 @@ module lubin_logic_tb;
       next = 1'b0;
       if (!new_value) begin
         bridging = 1'b0;
-        sel_path = pol;
+        sel_path = pins_pol;
       end
     end
     if (next != line_in)
@@ -456,11 +471,11 @@ module lubin_logic_tb;
   function automatic void select_check();
     bit level;
     level = ref_clk;
-    if (!bridging && pol != sel_path && !line_in)
+    if (!bridging && pins_pol != sel_path && !line_in)
       bridging = 1'b1;
-    if (bridging && !(pol ? level : !level)) begin
+    if (bridging && !(pins_pol ? level : !level)) begin
       bridging = 1'b0;
-      sel_path = pol;
+      sel_path = pins_pol;
     end
   endfunction
 
@@ -513,11 +528,11 @@ module lubin_logic_tb;
     line_in = level;
     if (level) begin
       line_pol     = sel_path;
-      line_coarse  = $countones(coarse);
-      line_rise    = int'(rise);
-      line_fall    = int'(fall);
+      line_coarse  = $countones(pins_coarse);
+      line_rise    = int'(pins_rise);
+      line_fall    = int'(pins_fall);
       line_rise_at = moment;
-      if (!thermometer_ok(coarse)) thermometer_errors++;
+      if (!thermometer_ok(pins_coarse)) thermometer_errors++;
       launch(1'b0, moment, last_fall_at);
     end else begin
       launch(1'b1, moment, last_rise_at);
@@ -538,22 +553,38 @@ module lubin_logic_tb;
   function automatic void codes_arrive(real moment);
     int  changed_at;
     bit  moved;
-    moved = $countones(coarse) != line_coarse;
-    changed_at = moved ? ($countones(coarse) < line_coarse ? $countones(coarse) : line_coarse)
+    moved = $countones(pins_coarse) != line_coarse;
+    changed_at = moved ? ($countones(pins_coarse) < line_coarse ? $countones(pins_coarse) : line_coarse)
                        : line_coarse;
-    if (!moved && int'(rise) == line_rise && int'(fall) == line_fall)
+    if (!moved && int'(pins_rise) == line_rise && int'(pins_fall) == line_fall)
       return;
     for (int k = 0; k < pending_at.size(); k++)
       if (pending_pair[k] + 0.5 * step_rise * changed_at > moment)
         pending_at[k] = arrival_of(pending_to[k], pending_launch[k], pending_pol[k],
-                                   $countones(coarse), int'(rise), int'(fall));
+                                   $countones(pins_coarse), int'(pins_rise), int'(pins_fall));
     if (line_in && line_rise_at + 0.5 * step_rise * changed_at > moment) begin
-      line_coarse = $countones(coarse);
-      line_rise   = int'(rise);
-      line_fall   = int'(fall);
+      line_coarse = $countones(pins_coarse);
+      line_rise   = int'(pins_rise);
+      line_fall   = int'(pins_fall);
     end
     settle_queue();
   endfunction
+
+  // Codes at the line
+  always @(posedge ctl_clk) begin
+    #(code_lag);
+    pins_pol    = pol;
+    pins_coarse = coarse;
+    pins_rise   = rise;
+    pins_fall   = fall;
+    select_check();
+    codes_arrive($realtime);
+  end
+
+  always @(negedge ctl_clk) begin
+    #(code_lag);
+    select_check();
+  end
 
   // Edges cannot pass one another in the line: an edge that would arrive
   // ahead of one launched before it swallows the earlier one.
@@ -1594,6 +1625,7 @@ module lubin_logic_tb;
       2:       line_linear(1.0, 18.4, 0.0);
       default: line_ss(0.0);
     endcase
+    code_lag = CODE_LAG_SS;
     period = 200.0;
     duty   = 0.45;
 
@@ -1642,6 +1674,7 @@ module lubin_logic_tb;
     begin_case("L2", name);
     if (largest) line_ss(2.0);
     else         line_ff_measured(-2.0);
+    code_lag = CODE_LAG_SS;
     period = 200.0;
     duty   = 0.45;
     rise_lock = largest ? 120 : 12;
@@ -2244,11 +2277,130 @@ module lubin_logic_tb;
   endtask
 
   // ---------------------------------------------------------------------------
+  // F16: writes around the reset release
+  // ---------------------------------------------------------------------------
+
+  // A write at the edge that releases the registers is refused and flagged;
+  // the next one lands and clears the flag.
+  task automatic write_before_release();
+    logic [15:0] status;
+    logic [15:0] control;
+    begin_case("F16", "write_before_release");
+    line_tt(2.0);
+    rst_n      = 1'b0;
+    freeze     = 1'b0;
+    dvfs_point = 2'd0;
+    period     = 200.0;
+    duty       = 0.45;
+    drift_rate = 0.0;
+    cycles(3);
+    @(negedge ctl_clk);
+    rst_n = 1'b1;
+    case_start = ref_cycles;
+    read_register(STATUS, status);
+    check(!status[11], "STATUS shows the registers ready while the synchronizer holds them");
+
+    // Presented at the first two edges after rst_n rises, the second of which releases
+    reg_write = 1'b1;
+    reg_addr  = CONTROL;
+    reg_wdata = 16'h0001;
+    cycles(2);
+    reg_write = 1'b0;
+    reg_wdata = '0;
+    read_register(CONTROL, control);
+    read_register(STATUS, status);
+    check(control[0] == 1'b0 && fall_enable,
+          $sformatf("mode %0d after a write at the releasing edge, expected the write refused", control[0]));
+    check(status[11] && status[12],
+          $sformatf("STATUS ready %0d write_refused %0d after a refused write, expected 1 and 1",
+                    status[11], status[12]));
+
+    write_register(CONTROL, 16'h0009);
+    read_register(CONTROL, control);
+    read_register(STATUS, status);
+    check(control[0] == 1'b1 && !fall_enable && !status[12],
+          $sformatf("mode %0d fall_enable %0d write_refused %0d after a write with the flag cleared, expected 1, 0, 0",
+                    control[0], fall_enable, status[12]));
+    write_register(CONTROL, 16'h0000);
+    read_register(CONTROL, control);
+    check(control[0] == 1'b0 && fall_enable, "mode not back to double-edge after a second write");
+    $display("  write at the releasing edge refused and flagged, later writes land");
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // F20: preset after a DVFS step
+  // ---------------------------------------------------------------------------
+
+  // Lock at point 0, step to 4.0 GHz at point 1 under freeze, and preset the
+  // new point's codes right after the release, as the tile's DVFS controller
+  // may. The preset must stand: no search, no reload, lock at the preset.
+  task automatic preset_after_step();
+    logic [15:0] status;
+    bit ok;
+    bit searched;
+    bit found;
+    int taken;
+    int new_coarse;
+    bit new_pol;
+    int rise_at;
+    int fall_at;
+    int coarse_code;
+    begin_case("F20", "preset_after_dvfs_step");
+    line_tt(2.0);
+    period = 200.0;
+    duty   = 0.45;
+    place(1'b0, 8, fine_rise[64]);
+    reset_controller(0, 200.0, 0.45, 1'b0);
+    preset_early(1'b0, 8, 8.0, ok);
+    check(ok, "setup: no preset codes 8 ps early at point 0");
+    wait_lock(LOCK_LIMIT, taken);
+    check(taken >= 0, $sformatf("setup: no lock at point 0 (%s)", codes_text()));
+
+    found = 1'b0;
+    for (int c = INNER_LOW + 1; c < INNER_HIGH && !found; c++)
+      for (int select = 0; select < 2 && !found; select++)
+        if (lock_setting(select[0], c, 250.0, 0.45, 40, TOP - 24, rise_at, fall_at)) begin
+          found      = 1'b1;
+          new_pol    = select[0];
+          new_coarse = c;
+        end
+    check(found, "setup: no lock point at 4.0 GHz inside the inner span");
+
+    dvfs(1, 250.0, 1'b0, 16);
+    preset_early(new_pol, new_coarse, 8.0, ok);
+    check(ok, "setup: no preset codes 8 ps early at point 1");
+
+    // Watch the sequencer for a search or reload over the next cycles
+    searched = 1'b0;
+    for (int k = 0; k < 8; k++) begin
+      cycles(1);
+      read_register(STATUS, status);
+      if (status[8:5] != STATE_TRACK || tile_hold) searched = 1'b1;
+    end
+    coarse_code = $countones(coarse);
+    check(!searched && status[10:9] == 2'd1,
+          $sformatf("after the preset the sequencer left tracking or tile_hold rose (%0d), point %0d, expected tracking at point 1 (%s)",
+                    searched, status[10:9], codes_text()));
+    check(pol == new_pol && (coarse_code - new_coarse <= 1 && new_coarse - coarse_code <= 1),
+          $sformatf("codes %s after the preset of pol %0d coarse %0d", codes_text(), new_pol, new_coarse));
+    wait_lock(LOCK_LIMIT, taken);
+    check(taken >= 0, $sformatf("no lock after the preset at point 1 (%s)", codes_text()));
+    if (taken >= 0) check_locked("after the preset at point 1", 1'b1);
+    $display("  preset of pol %0d coarse %0d after the step held, lock after %0d reference cycles, %s",
+             new_pol, new_coarse, taken, codes_text());
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
 
   initial begin
     void'($value$plusargs("trace=%s", trace_name));
+    // rst_n starts high, so the synchronizer rises before the first reset and
+    // its fall resets the gated registers too
+    cycles(3);
     lock_from_reset(1'b0);
     lock_from_reset(1'b1);
     line_end(1'b0);
@@ -2282,6 +2434,8 @@ module lubin_logic_tb;
     one_way_run("one_way_run_over_limit", 24.0, 0.4, 1'b1);
     mode_in_reload();
     restart_searching();
+    write_before_release();
+    preset_after_step();
     slow_reference();
 
     $display("logic bench: %0d cases, %0d failed, out_of_range_raised %0d, %0d reference cycles",

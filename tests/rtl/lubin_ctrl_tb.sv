@@ -13,7 +13,7 @@ module lubin_ctrl_tb;
 
   logic          ref_clk = 1'b0;
   logic          ctl_clk = 1'b0;
-  logic          rst_n   = 1'b0;
+  logic          rst_n   = 1'b1;
 
   logic [7:0]    shift_rise = '0;
   logic [7:0]    shift_fall = '0;
@@ -902,6 +902,8 @@ module lubin_ctrl_tb;
   // ---------------------------------------------------------------------------
 
   initial begin
+    // rst_n starts high, so the first reset falls on a risen synchronizer
+    cycles(3);
     settle_case("settle_0p5ps",        0.5, 24, -20.0,   8.0, 0.0);
     settle_case("settle_1p0ps",        1.0, 16, -20.0, -14.0, 0.0);
     settle_case("settle_0p5ps_offset", 0.5, 24, -20.3,   8.2, 0.0);
