@@ -25,6 +25,12 @@ by 8. In the fallback mode the falling detector is off and the fall code
 follows the rise code. The design is pre-layout on the kit's predictive models, and no
 analog block is drawn.
 
+The controller calibrates the line itself. After reset it holds tile_hold and
+searches the coarse code in both select polarities. It then counts the coarse
+step in fine codes at each end of each fine code, tracks both edges, hands the
+coarse code on between units, and stores the codes of each DVFS point for a
+reload after freeze.
+
 The analog top (circuits/lubin_edge.sp) has the ports below.
 
 .. list-table::
@@ -192,6 +198,8 @@ The conditions under which the benches run the IP are listed below.
    * - Wire loads
      - 0.15 fF on every local net and 1 fF on each coarse segment, times
        cap_scale and wire_scale
+   * - Junctions
+     - Junction geometry on every device (circuits/junction.inc)
    * - Mismatch
      - Threshold offset of 15 mV sigma on every device, untrimmed
    * - Crossings run outside sign-off
@@ -242,6 +250,25 @@ figure computed from simulated ones.
      - Area estimate (tools/area.py) on the circuits of run CI and the flow
        bench folder of run CI
      - Circuit checksums equal to those of runs CI, WL and XR
+   * - C8
+     - The whole ``.ci/run`` of commit 849aeda on a clean clone. Its loop,
+       model and line figures are those of run CI.
+     - 2026-12-23, commit 849aeda
+   * - LG
+     - The logic bench alone (``python3 benches/logic.py``) with the Icarus
+       reset test, on the controller with the thermometer output registers
+     - 2026-12-23
+   * - FL
+     - The flow bench under ``signoff sim``, on two threads. Its row figures
+       are those of run CI.
+     - 2026-12-23, committed RTL and constraints
+   * - WS
+     - The transistor loop at tt with the worst seed of run FR
+       (``make worst-seed-loop``)
+     - 2026-12-23 10:06, commit 0701377
+   * - ST
+     - The steps from the model to transistors (``make steps``)
+     - 2026-12-21, current-starved fine line
 
 The sign-off table of run CI marks the model bench's rows as met on the
 schematic, the netlist that the bench was given. Those figures come from the
@@ -599,15 +626,52 @@ duty, the tt run at 5.0 GHz in pol 1 among them.
 
 The stretch row random_jitter (at most 0.8 ps rms at 5.0 GHz) is an estimate,
 because ngspice has no periodic noise analysis and its devices are silent in a
-transient. Each stage that carries the tile edge, from the ref pin through the
-select, both lines and the tile buffer, is copied at the bias that a
-transient of the path gives it when its output crosses half the supply. Its
-output noise is integrated over the band by .noise on the sparse solver and
-divided by the output slope at the crossing, and the stages add in
-quadrature. The band starts at the loop's tracking bandwidth, the fine step at
-the lock code over 2 pi times 2 ps of wander times the 16 reference periods
-between moves of the settled gear, and it ends at 10 THz, at least 100 times
-the fastest stage pole. The table below gives the figures of run JB.
+transient. The jitter of a noiseless run is never given as random jitter.
+
+The jitter bench takes its own short line table at the corner (fine codes 0,
+32, 64, 96 and 127 at coarse 8, and code 64 at coarse 7 and 9) and the lock
+codes that the model's preset law gives with no early offset at 5.0 GHz and
+45 % input. A transient of the select, both lines, the tile buffer, the 40 fF
+load and the detector clock pair at those codes gives every node. From the
+tile's rising edge, and from its falling edge, the bench walks back through the
+stages that carried the edge to the ref pin, taking at each stage the input
+that crossed half the supply last. Each stage is then copied into a small deck
+of its own with its channel-connected devices, its gate loads and its wiring.
+The supply, the stage inputs and the far nodes of its loads are held at the
+levels that the transient gives them when the stage output crosses half the
+supply, and the output node is held at that level through a 1 MH inductor,
+which leaves it free for noise. The output noise is integrated over the band
+by .noise on the sparse solver and divided by the output slope at the
+crossing, which gives the stage's timing error, and the stages add in
+quadrature. The thermal part is the sum of every white generator (channel, gate
+and series resistance), and the flicker part that of the 1/f generators.
+
+The band starts at the loop's tracking bandwidth. In the settled gear the
+controller moves a fine code by one step at most every other controller cycle,
+once in T = 16 reference periods, so it follows a wander of amplitude A only up
+to the fine step over 2 pi A T. With A = 2 ps, half the dither row's limit, and
+the fine step of the line law at the lock code, this is 11 to 19 MHz. The band ends at 10 THz, and the bench fails unless that is at least
+100 times the fastest stage pole.
+
+The bench checks two known answers in the same run and fails when either
+misses. kT/C of 1 fF, integrated by the same noise path, must come within 2 %
+of its value at the corner's temperature (2.03 mV at 25 C). The white drain
+noise of a 4-fin nmos_lvt with 0.65 VDD on its gate and VDD on its drain, read
+as a current at 10 GHz, must come within 0.5 to 2 times 4kTgm at its operating
+point. The bench also prints the tile edge's delay change for a 10 mV lower
+supply on the path, as ps rms of jitter per mV rms of supply noise.
+
+A second estimate of fine stage 8 stands beside the first. A transient of fine
+stages 4 to 12 at the lock codes puts 24 charge kicks of 0.02 fC, one a cycle,
+across the rising transition of stage 8's output, and the shift of stage 11's
+edge over the charge gives the stage's impulse sensitivity. The white noise
+current of the stage at each kick's bias point comes from a copy of the stage
+held at that point, and the two give the stage's timing error. The first
+estimate holds the bias of one instant over the whole band, so it is expected
+to read higher.
+
+The table below gives the figures of run JB. The ``signoff sim`` runs of the
+bench at each corner on the same day gave the same figures.
 
 .. list-table:: Random jitter, estimate (schematic, run JB)
    :header-rows: 1
@@ -629,7 +693,7 @@ the fastest stage pole. The table below gives the figures of run JB.
      - 0.459
      - 0.636
      - 0.225
-   * - Flicker part (ps rms)
+   * - Flicker part, BSIM-CMG default noise parameters (ps rms)
      - 0.026
      - 0.030
      - 0.015
@@ -637,10 +701,18 @@ the fastest stage pole. The table below gives the figures of run JB.
      - 0.158, 0.343, 0.242, 0.100
      - 0.261, 0.403, 0.383, 0.167
      - 0.101, 0.126, 0.145, 0.059
+   * - Stages on the rising edge's path
+     - 45
+     - 33
+     - 31
    * - Band, tracking bandwidth to upper end
      - 15.2 MHz to 10 THz
      - 19.4 MHz to 10 THz
      - 11.0 MHz to 10 THz
+   * - Slowest and fastest stage pole (GHz)
+     - 2.7, 18.3
+     - 2.4, 12.9
+     - 3.6, 27.1
    * - Supply (ps rms per mV rms)
      - 0.68
      - 0.71
@@ -649,29 +721,230 @@ the fastest stage pole. The table below gives the figures of run JB.
      - 9, 64, 67
      - 3, 61, 65
      - 2, 52, 57
+   * - kT/C of 1 fF, run against expected (mV)
+     - 2.0266, 2.0289
+     - 2.3420, 2.3446
+     - 1.7922, 1.7942
+   * - Drain noise over 4kTgm
+     - 1.01
+     - 0.93
+     - 1.11
    * - Fine stage 8 from 24 charge kicks, against the first estimate
        (fs rms, thermal)
      - 41.9, 50.4
      - 72.1, 81.1
      - 24.4, 31.4
 
-The three largest single sources are the NMOS of ref_select's output stage and
-the two NMOS of the first coarse unit's return NAND (0.16, 0.15 and 0.15 ps rms
-at ss), the stages with the slowest edges. In each run kT/C of 1 fF came out
-within 0.2 % of its value at the corner's temperature, and the drain noise of
-a 4-fin device came out at 0.93 to 1.11 times 4kTgm. The dither row gives the
-edge wander of noiseless transistor runs, which holds no random jitter.
-doc/plots/jitter_by_source.png plots the figures by source.
+The stretch row is met at every corner, and the thermal part carries nearly
+all of it. At ff the path locks one reference period of delay, where tt and ss
+lock two, which is why the ff figures are lower. The three largest single
+sources are the NMOS of ref_select's output stage and the two NMOS of the first
+coarse unit's return NAND (0.16, 0.15 and 0.15 ps rms at ss). These stages have
+the slowest edges, because the select output drives the first coarse unit, and
+that unit's return NAND drives the 18-fin and 15-fin gates of the fine line's
+first stage. The impulse-sensitivity estimate of fine stage 8 is 0.78 to 0.89
+times the first. The dither row gives the edge wander of noiseless transistor
+runs, which holds no random jitter. doc/plots/jitter_by_source.png plots the
+figures by source, made by tools/plots.py from run JB. The bench does not run
+the fallback mode, and no planted fault aims at it.
+
+The figures above carry the limits of the method, which are stated here.
+
+* The noise section of every model card of the ASAP7 kit is empty (no NOIA,
+  NOIB, NOIC or EF parameter), so the flicker part comes from the default noise
+  parameters of BSIM-CMG, not from the kit. It is not a design result.
+* The held output node of each stage copy gives the stationary noise variance.
+  The falling stages of the stage decks of run JB, with time constants of 29 to
+  47 ps against transitions of 10 to 18 ps, never reach it within an edge. The
+  estimate is therefore an upper bound for edges shorter than a stage's time
+  constant, and the thermal part reads high by about a third (lubin-edge design
+  review, finding F19).
+* The supply figure (ps rms per mV rms) holds for supply noise above the
+  tracking bandwidth and below about 0.4 GHz (lubin-edge design review, finding
+  F19).
+
+3.4 Closed loop on transistors
+------------------------------
+
+The loop bench runs the whole analog top on transistors, with the controller
+under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from
+preset codes 20 ps early, beside the behavioural loop from the same preset.
+The controller's thermometer lines reach the fine line through dac_bridge
+outputs with 10 ps edges. Settling is counted from the first reference edge for
+the lock rows, and from the cycle at which the preset step lands for
+model_agreement, which counts the rising skew alone. The figure that also
+waits for the duty is printed beside it. The transistor deck's TSPC divider
+starts at any of its phases, so the landing cycle is read from its code pins.
+
+Before the loop runs, the bench takes its own line table at the corner (nine
+fine codes at coarse 8, its two neighbours and one crossed setting, in a copy
+of the analog top without the decision registers). It also takes the
+thresholds of the transistor detectors from a run in which the tile edge
+slides past the reference, and the model's detectors flip at those thresholds.
+The transistor loop integrates with a 1.9 ps largest step, set from a
+comparison with 1 ps (lubin-edge run record "Largest time step of the
+transistor loop"), and the line table integrates with the same step, so that
+the fit sees the delays that the transistor loop integrates. The bench prints
+the codes of every controller cycle.
+
+The table below gives the loop bench's figures beside its rows of section 3.1,
+from run CI, with the model figures from the behavioural loop of the same run.
+Run C8 and the whole run of commit 34b3e99 gave the same figures. The nominal
+detector thresholds are in section 4.
+
+==============================================  ==========  ==========  ==========  ===============
+Figure                                          tt          ss          ff          Source
+==============================================  ==========  ==========  ==========  ===============
+Agreement that also waits for the duty (%)      8.9         1.05        20.0        model against
+                                                                                    schematic
+Step lands at cycle, transistors / model        37 / 46     45 / 46     50 / 45     schematic / model
+Skew settling from the step, transistors /      79 / 72     71 / 94     120 / 96    schematic / model
+model (cycles)
+Code values in the last 96 cycles, rise and     2 and 2     2 and 2     2 and 2     schematic
+fall
+Mean skew in the model (ps)                     0.30        -2.28       0.95        model
+Preset coarse, rise, fall                       8, 61, 65   3, 34, 37   1, 36, 40   bench
+==============================================  ==========  ==========  ==========  ===============
+
+The loop meets lock, skew, dither and duty_45 at every corner, and each code
+ends toggling between two values. model_agreement on skew alone meets its row
+at tt and, at its limit, at ff. The settling figure moved by 15 to 40 cycles
+between 1 ps and 2 ps steps on the current-starved line, so part of the spread
+at ss is the integration step's. The attempts on this row are recorded in the
+lubin-edge run record "Attempts on model_agreement". The lock transient of the
+loop and model runs of run CI is plotted in doc/plots/lock_transient.png, and
+the tuning curves of that run's line bench fine sweep in
+doc/plots/fine_tuning.png, both made by tools/plots.py (``make plots``).
+
+3.5 Behavioural loop
+--------------------
+
+The model bench takes its own sparse line table, detector thresholds and fit at
+each corner and runs the behavioural loop (Verilog-A line cells, XSPICE
+detectors and divider, the controller under d_cosim). Lock from reset starts
+each DVFS sequence, which then relocks from stored codes, and each select
+polarity is forced in turn by an extra delay in the tile path. Its table
+integrates with the loop bench's 1.9 ps largest step. Its rows in section 3.1
+are model figures fitted to schematic tables, from run CI. Run C8 and the whole
+run of commit 34b3e99 gave the same figures. The DVFS runs gave no runt pulse
+at any corner (model, run CI).
+
+A segment counts as locked once lock is set and both the rising skew (within
+4 ps) and the duty (within 1.5 points) stay in their bands to its end, for at
+least a 64-cycle window. A segment that ends with lock set for a whole window,
+but whose skew or duty does not stay in its band, is a loop at rest. Its
+window's duty error still enters duty_55, and the lock row of that reset is
+left unprinted with a note, which sign-off fails as not measured (design note
+on the duty at rest). A segment that ends without a window of lock stops the
+bench.
+
+3.6 Line bench
+--------------
+
+The line bench runs ref_select, the coarse and fine lines and the tile buffer
+open loop on transistors at each corner, with the code pins driven as the
+controller's output cells drive them. It sweeps the coarse code at 3.2 GHz
+(with spot codes at 5.0 GHz) and both fine codes together at 5.0 GHz, one code
+a cycle. It then runs the duty spot checks and the glitch runs. These are pol
+flips, one-unit coarse steps at ten instants over a period at an odd and an
+even unit, the reload that flips pol in the controller's order, a change from
+the fallback mode, and hand-offs both ways at coarse 2, 8 and 15 with the
+coarse and fine pins moved together at the controller's edge. The definitions
+of its figures are in the docstring of benches/line.py. It integrates with a
+1.9 ps largest step.
+
+The table below gives the line bench's figures beside its rows of section 3.1,
+from run CI (schematic). Run C8, the whole run of commit 34b3e99 and the bench
+runs of 2026-12-23 on the circuits of commit e1aab6e gave the same figures to
+the last digit. The coarse step is given in section 5 and the supply
+sensitivity in section 8.
+
+======================================  ================  ===============  ===============  ===============
+Figure                                  Plan              tt               ss               ff
+======================================  ================  ===============  ===============  ===============
+Inner coarse span, codes 1 to 16 (ps)   184 to 200 at ff  276.3            407.0            193.4
+Fine span in the sweep, rise / fall                       78.6 / 78.5      102.4 / 102.1    63.8 / 63.9
+(ps)
+======================================  ================  ===============  ===============  ===============
+
+The line covers the lock range with spare coarse steps at every corner, each
+fine code spans a coarse step with wide overlap, and the glitch runs give no
+runt at any corner, where the current-starved line gave three at ss. The duty
+capture rows rest on the swept code law until the spot runs at the capture
+limits settle longer. The bench's largest fine step in the sweep (up to
+1.65 ps at ss) is larger than the fine line records give (section 10), because
+an edge in flight meets the next leg in its later stages, while the records
+measure each code settled.
+
+3.7 Controller logic
+--------------------
+
+The logic bench closes the controller's loops around a behavioural line with
+the measured 1/I law and a detector with the real latency. For the 2.5 GHz
+case it takes the law fitted to the fast-corner line table
+(benches/logic/line_ff.svh, made by ``make line-fit``). On every controller
+cycle of every case it also checks that the 254 thermometer lines carry the
+codes that leave at the same edge. Run LG took 38 s and gave 37 cases, of
+which 35 pass and two are listed misses, so logic.failures = 0,
+logic.listed_misses = 2 and logic.out_of_range_raised = 1. Its Icarus reset
+test gave logic.unknown_outputs = 0 with the thermometer lines included. Run
+CI gave the same figures (RTL).
+
+The first listed miss is case R1 next_transition_after_pin. It sweeps 626
+insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width
+distortion and reaches the search's next-transition path at 8 of them. Each
+ends in out_of_range. At a hand-off each code moves by the count of the pinned
+end, so a wide spread between the codes leaves no room, and the search sent on
+flips back to the polarity of the first search. The second is case L2
+toggle_largest_step (ss 1/I law, 1.04 ps steps at rise code 120/121, 5.0 GHz,
+45 % input). After lock the rise code holds each of its two values for 24
+reference cycles, a 48-cycle toggle against 32. With a tile delay of about
+three reference periods the first word voted after each move holds four
+decisions on edges launched with the old code and ties, and a tie makes no
+move. The fall word, sampled half a cycle later, keeps its majority and
+toggles every 32 cycles, and case toggle_smallest_step (ff, 0.25 ps steps)
+toggles every 32 cycles on both codes. Both misses stand on the pending list.
+The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock
+to the sixteenth one-way move, and a copy of the controller that trips at eight
+moves failed both. The planted fault, a reload that flips pol before the fall
+code has reached the rise code, fails the DR5 case.
+
+ASAP7 has no flip-flop with an enable, so every register that holds its value
+takes a multiplexer. The registers that load rarely therefore sit behind the
+kit's clock-gating cell, one gate for each register group. The groups are the
+rise and the fall thermometer outputs (each clocked only in a cycle that moves
+its code), each table entry and each stored fall offset, and the lower and
+upper step count of each fine code. That makes 14 gates in front of 366 of the
+510 flip-flops. In simulation the gate is a latch and an AND gate
+(rtl/lubin_clock_gate.sv), and synthesis reads rtl/asap7_clock_gate.v in its
+place, which instantiates ICGx1 with its scan enable tied low. The logic bench,
+the reset test and the transistor loop at tt gave the same results with the
+gated controller, and the loop bench run of 2026-12-23 at tt (``signoff sim``,
+schematic) gave the figures of run CI at tt.
+
+``make synth`` reports the mapped controller on the slow-corner LVT Liberty of
+the stock flow, the flavour that the flow uses (section 11). The table below
+gives its figures before and after the clock gates, from runs of 2026-12-23
+with the same Yosys. The plan's budget of 800 cells stays missed.
+
+========================  =======  ==========  ===========  ===============
+RTL                       Cells    Flip-flops  Clock gates  Cell area (um2)
+========================  =======  ==========  ===========  ===============
+Before the clock gates    3,047    510         0            452.7
+With the clock gates      2,640    510         14           411.9
+========================  =======  ==========  ===========  ===============
 
 4 Static skew and duty with the detector offsets
 ================================================
 
 The transistor loop runs with nominal devices, so its skew and duty carry each
-detector's systematic threshold but no mismatch. The mismatch bench draws a
-threshold offset of 15 mV sigma for every device of detector_clocks and both
-sense_flops over 40 fixed seeds and bisects each detector's offset. The table
-below gives its mean and sigma beside the nominal thresholds that the loop
-bench measured, all from run CI, schematic and untrimmed.
+detector's systematic threshold but no mismatch. The mismatch bench draws
+DELVTRAND from a normal distribution of 15 mV sigma for every device of
+detector_clocks and both sense_flops, for 40 fixed seeds, and finds each
+detector's offset by bisecting the tile edge to 0.19 ps, all 40 samples in one
+deck. The table below gives its mean and sigma beside the nominal thresholds
+that the loop bench measured, all from run CI, schematic and untrimmed. The
+sign-off run of commit e6e6dcc gave the same mismatch figures.
 
 =========  ===============  ===============  ====================
 Corner     Rise mean/sigma  Fall mean/sigma  Nominal rise/fall
@@ -681,6 +954,21 @@ tt         +0.17 / 0.87     -0.27 / 0.77     +0.19 / -0.07
 ss         -2.21 / 1.31     -2.04 / 1.13     -2.17 / -1.66
 ff         +1.25 / 0.59     +0.85 / 0.51     +1.03 / +0.96
 =========  ===============  ===============  ====================
+
+At ss the mean offset of both detectors is about -2 ps, because the slower tile
+edge at 48 fF delays the tile pair's first stage, so fall_offset misses there.
+Six attempts on that row are recorded in the lubin-edge run record "Attempts on
+the fall offset".
+
+The detector threshold records (run DT, schematic) slide the tile edge past
+the reference at 5.0 GHz with the tile loaded by 0.5, 1 and 1.5 times 40 fF
+times cap_scale. At the bench load they give the nominal thresholds of the
+table above, and over the load spread the thresholds move by up to 3.6 ps at
+ss, against the plan's 0.5 ps. Identical armed first stages on ref and tile
+held every threshold within 1.2 ps, but they delayed the fall decision at ss so
+much that the transistor loop settled slower than the model and
+model_agreement missed at ss. That design was not kept, and the attempts are
+recorded in the lubin-edge run record "Attempts on the detector offset".
 
 The mean over the seeds lies within 0.4 ps of the nominal threshold for each
 detector at every corner, so the nominal loop figures already hold the mean
@@ -822,22 +1110,57 @@ Clock gates                              14       3.7
 Total, fill left out                     5,216    616.0
 =======================================  =======  ==========
 
-``make synth`` gives 2,640 cells and 411.9 um2 for the mapped controller on the
-slow-corner LVT Liberty (run of 2026-12-23), before the flow's own synthesis,
-placement and repair.
+Section 3.7 gives the mapped controller of ``make synth``, before the flow's
+own synthesis, placement and repair.
 
 7 Power by block
 ================
 
 The power bench runs two transistor decks at tt, 5.0 GHz and 45 % input from
-one supply value, with a supply source for each block, averaged over four
-controller cycles in which each fine code moves once up and once down. The
-analog deck holds the analog top at its lock codes (pol 0, coarse 9, rise 64,
-fall 67) with the 40 fF tile load. The controller deck holds the synthesised
-controller on the kit's cells behind a fixed tree of kit buffers, started from
-its gate-level state at lock. The table below gives the power of each block
-from run CI (schematic). The signoff sim run of the power bench on 2026-12-24
-gave the same figures.
+one supply value, with a supply source for each block. Each source's power is
+averaged over four controller cycles (32 reference cycles), in which each fine
+code moves once up and once down, as it does at lock.
+
+The analog deck holds the analog top at its lock codes (pol 0, coarse 9, rise
+64, fall 67) with the 40 fF tile load. The bench takes those codes from its own
+line table, the loop bench's, through the model's preset law with no early
+offset. tspc_div8 drives the root of the controller's clock tree, whose leaves
+carry the controller's clock pins as capacitors (0.49 fF for a flip-flop and
+2.27 fF for a clock gate, the typical Liberty), and each word output carries
+the controller's input pins. The code lines that move follow the controller's
+outputs of the gate-level run below through sources with 10 ps edges, and the
+power of those sources is the code lines' gate charge.
+
+The controller deck holds the synthesised controller on kit transistors. Yosys
+write_spice puts the synthesised netlist onto the kit's schematic cell netlist
+(asap7sc7p5t_28_L.cdl), because the extracted one stops at power-up. Each
+cell's signal nets carry an even share of that cell's extracted wiring
+capacitance from the kit's extracted netlist, and every signal net carries
+0.23 fF of routed wire for each sink pin, the mean of the routed nets of the
+flow run of 2026-12-23. A fixed tree of kit buffers drives the clock pins. A BUFx8 root drives one
+BUFx4 for each 16 clock pins on ctl_clk, and each clock gate with more than 16
+flip-flops behind it drives BUFx4 leaves of its own. The root is driven through
+an inverter of the divider's output size. The words change as decision_shift's
+register drives them, with the clock-to-output and edge of the bench's own
+transistor run of tspc_div8 and decision_shift at tt.
+
+The controller deck starts in the tracking state at the lock codes. An Icarus
+run of the synthesised netlist, with the cell functions of the kit's Liberty,
+takes the preset writes of the loop bench and closes a behavioural loop until
+both codes toggle in the half-rate gear. Its outputs must equal those of the
+RTL run of the same testbench in every cycle, and it gives the level of every
+net and flip-flop at the chosen edge. The inner nets of each cell, the
+flip-flops' slave nodes among them, start from an operating point of one
+instance of that cell at its input setting, with the slave node held at its
+state in that small deck (design note on the start of the controller deck).
+The bench fails unless the transistor controller gives the gate-level run's
+codes before the first edge and after each of the four. The largest time step
+is 5 ps. The fallback mode holds the falling detector's tail off and the fall
+word at a tie.
+
+The table below gives the power of each block from run CI (schematic, the
+controller on the kit's cells). The ``signoff sim`` run of the power bench on
+2026-12-24 gave the same figures.
 
 ============================================  ==========  ===========  ==========
 Block                                         Plan (uW)   Double-edge  Fallback
@@ -860,20 +1183,37 @@ uW for the two detectors with their shift registers. (2) The plan holds 250 uW
 for the controller and its clock tree together.
 
 The row power is met with 0.50 mW to spare, and power_ratio is 1.145 against
-1.15. The analog blocks draw 0.532 mW and stay under their plan. The
-controller and its tree draw 0.467 mW against the plan's 0.25 mW, which stands
-on the pending list. The fallback mode saves 108 uW in the controller and 18
-uW in the falling detector. The controller's power was not split into
-flip-flops, logic and wiring.
+1.15. The analog blocks draw 0.532 mW and stay under their plan, as an earlier
+transistor loop run near lock gave (0.53 mW over 60 cycles). The controller and
+its tree draw 0.467 mW against the plan's 0.25 mW, which stands on the pending
+list, and the analog blocks give the margin to the limit. The fallback mode
+saves 108 uW in the controller and 18 uW in the falling detector. The
+controller's power was not split into flip-flops, logic and wiring. The
+code-line sources draw under 0.1 uW, because one line of each code moves each
+way in the window.
+
+In the controller deck ctl_clk swings 0.707 V at the tree's leaves, against
+0.705 V at the lumped leaves of the analog deck. The tree with the real pins
+takes 83.7 uW, against 58.8 uW with the Liberty pin capacitances alone in the
+analog deck, and the inverter that drives the root takes 0.4 uW, which the
+divider of the analog deck counts. The controller deck's figures are those of
+the ``signoff sim`` run, and the analog deck's those of run CI (schematic).
+
+The analog deck holds 1,550 BSIM-CMG instances and the controller deck 31,890.
+In run CI the analog decks took 186 and 185 CPU seconds and the controller
+decks 1,145 and 1,131 (double-edge and fallback), and the bench 1,514 s of wall
+time and 3,096 CPU seconds. The other 449 CPU seconds went to the line table,
+the detector and word runs, the cell level decks, Yosys and the gate-level
+runs. The ``signoff sim`` run took 1,424 s of wall time and 3,104 CPU seconds.
 
 8 Supply sensitivity
 ====================
 
-The table below gives the tile rising-edge delay added per mV of supply drop
-at mid codes, from a 1 % drop at 5.0 GHz (line bench, run CI), and the whole
-path's figure from the fine line records at codes 64/64 (run FR), both
-schematic. The last line is the jitter bench's, for a 10 mV lower supply on
-the path at the lock codes (run JB).
+The supply sensitivity of the path is given here for the lubin-edge design
+review, section 3, F7. The table below gives the tile
+rising-edge delay added per mV of supply drop at mid codes, from a 1 % drop at
+5.0 GHz (line bench, run CI), and the whole path's figure from the fine line
+records at codes 64/64 (run FR), both schematic.
 
 ========================================================  =======  =======  =======
 Figure                                                    tt       ss       ff
@@ -881,12 +1221,13 @@ Figure                                                    tt       ss       ff
 Delay per mV, line bench delay_per_mv_ps (ps per mV)      0.636    0.958    0.384
 Delay per mV, whole path, rise / fall (ps per mV, FR)     0.63 /   0.95 /   0.39 /
                                                           0.64     0.96     0.40
-Jitter per mV rms of supply noise (ps rms per mV, JB)      0.68     0.71     0.28
 ========================================================  =======  =======  =======
 
-Supply noise above the tracking bandwidth reaches the tile edge through the
-same sensitivity, so 1 mV rms of it adds about as much as the whole random
-part. At the crossings of run XR the line bench gives 1.05 ps per mV at ss and
+The jitter bench gives the same sensitivity as ps rms of jitter per mV rms of
+supply noise at the lock codes, with the band in which it holds (section 3.3,
+run JB, estimate). In that band 1 mV rms of supply noise on the path adds
+about as much as the whole random part, so the supply of the lines needs its
+own filtering. At the crossings of run XR the line bench gives 1.05 ps per mV at ss and
 -40 C, and 1.15 ps per mV at ss with doubled wires (run WL).
 
 The loop tracks slow supply drift. loss_of_lock is set at the 16th one-way
@@ -900,10 +1241,12 @@ count (run CI, RTL).
 ==================================
 
 Nothing analog is drawn on this kit, so the layout step is a run at the slow
-corner with every wire load doubled (wire_scale = 2). The table below gives
-the line bench, the detector threshold run and the loop bench at ss with the
-wires as drawn and doubled (run WL, schematic, with the loop's model figures
-from the behavioural loop).
+corner with every wire load doubled (wire_scale = 2). ``make wire-loads``
+(tools/corner_runs.py) runs the line bench, the detector threshold run and the
+loop bench at ss with the wire loads as drawn and doubled, and records their
+figures. The table below gives them (run WL, thermometer fine line with the
+circuits of commit d231313, schematic, with the loop's model figures from the
+behavioural loop).
 
 ==============================================  ============  ===============  ===============
 Figure                                          Limit         Wires as drawn   Wires doubled
@@ -925,16 +1268,26 @@ model_agreement (%)                             at most 20    32.4 (missed)    6
 
 With doubled wires every loop row holds. The skew moves 0.8 ps towards its
 limit, mostly because the rising detector's threshold moves by 0.9 ps as the
-tile edge slows, and the duty error grows by 0.3 points. The coarse step grows
-by 41 %, so the range margin grows and the fine overlap shrinks to 78 codes.
-The line bench did not finish cleanly with doubled wires. Its 5.0 GHz spot at
-coarse 16 meets the move to code 17 inside the line, and its hand-off down
-from coarse 3 lost a tile pulse (a missing cycle, no runt), so handoff_error
-and the runt total were not printed. Every runt group that ran printed 0.
+tile edge slows, the dither hardly moves, and the duty error grows by 0.3
+points. The coarse step grows by 41 %, so the range margin grows by a step at
+each frequency and the fine overlap shrinks to 78 codes. The duty capture
+margins move by about a point. The line bench did not finish cleanly with
+doubled wires. Its 5.0 GHz spot at coarse 16 measures an edge that meets the
+move to code 17 inside the line, now four periods long, and gives 996.8 ps
+against 963.1 ps at code 16 in the sweep, which is the bench's own timing. Its
+hand-off down from coarse 3 to 2 lost a tile pulse (a missing cycle, no runt),
+which the same move with the wires as drawn does not, so handoff_error and the
+runt total were not printed. Every runt group that ran printed 0, and the fall
+delay at coarse 7 spread by 1.73 ps in the sweep. The case stands on the
+pending list as wire_loads_line_bench, with the analysis in the design note on
+the doubled-wire table.
 
-The crossings that the specification's ranges allow were run once outside
-sign-off with each block's shortest bench. The table below gives the main
-figures (run XR, schematic).
+``make crossings`` (tools/corner_runs.py) runs each block's shortest bench once
+outside sign-off at the crossings that the specification's ranges allow. The
+line bench covers the select, the lines and the tile buffer, the loop bench's
+detector threshold run covers the detectors and the decision registers, and a
+start-up run covers the divider. The table below gives the main figures (run
+XR, thermometer fine line, schematic).
 
 =========================================  ============  ===============  ===============  ===============  ===============
 Figure                                     Limit         ss, 0.665 V,     ff, 0.665 V,     ss, passives     ff, passives
@@ -949,7 +1302,7 @@ duty_capture_low / duty_capture_high (%)   45 / 55       38.72 / 59.46    39.52 
 glitch_free (runts)                        0             0                0                0                0
 handoff_error (fine steps)                 at most 2     42.9 (missed)    35.5 (missed)    36.1 (missed)    39.8 (missed)
 Delay per mV of supply (ps)                              1.05             0.56             0.87             0.43
-Detector thresholds, rise / fall (ps)                    -0.96 / -1.33    +0.46 / +0.26    -0.37 / -0.09    +0.44 / +0.18
+Detector thresholds, rise / fall (ps)      0.5 (plan)    -0.96 / -1.33    +0.46 / +0.26    -0.37 / -0.09    +0.44 / +0.18
 Divider ratio after start-up               8             8                8                8                8
 =========================================  ============  ===============  ===============  ===============  ===============
 
@@ -957,9 +1310,337 @@ Every row of the specification that these benches measure holds at every
 crossing, and only the project's own handoff_error misses, as at the sign-off
 corners. With low passives at ss the line bench printed every figure and then
 stopped, because the rise delay at coarse 12 spread by 1.55 ps over its edges
-in the sweep, against the 1 ps that the bench accepts.
+in the sweep, against the 1 ps that the bench accepts. That case stands on the
+pending list as crossing_line_bench. With the thermometer fine line the line
+bench runs at slow and cold, where the current-starved line lost an edge, and
+the fine span at fast and hot with low supply is 78 ps, where the
+current-starved line's 48 ps left duty_capture_high at 54.38 %.
 
-10 Comparison with the reference article
+10 Fine line
+============
+
+The fine line is a chain of 16 digitally starved inverters with no analog node
+and no register. Each side of a stage puts an always-on base device (5 fins,
+slvt on the pull-up and rvt on the pull-down) and eight unit legs in parallel,
+in series with the inverter device (18 and 15 LVT fins). The legs are graded
+from two fins down to a stack of two one-fin devices in the order in which the
+code turns them off, because each step grows as the side current falls, and
+the grading holds the largest step within 1.8 times the smallest at every
+corner. Line k of each code switches one leg of stage k mod 16 on the side that
+carries its tile edge, so a move of any size switches only the legs between
+the old and the new code. The line holds 546 BSIM-CMG instances.
+
+The fine line records (``make fine-line-records``, run FR, schematic) met every
+limit of the records. The circuits of commit d231313 are
+those of the later commits too. The table below gives their figures. The
+supply sensitivity of the whole path is in section 8.
+
+=================================================  ===============  =============  ===============  =============
+Figure                                             Limit            tt             ss               ff
+=================================================  ===============  =============  ===============  =============
+Span, rise / fall (ps)                                              75.5 / 75.2    101.6 / 103.4    60.8 / 60.7
+Largest step, rise / fall (ps)                     1.0 (1.2 at ss)  0.71 / 0.71    1.00 / 1.09      0.58 / 0.60
+Largest over smallest step, rise / fall            at most 2        1.47 / 1.60    1.53 / 1.75      1.57 / 1.77
+Negative steps                                                      none           none             none
+Insertion delay at codes 64/64, rise / fall (ps)                    184.1 / 182.8  254.3 / 251.5    140.3 / 139.5
+Static current with no clock (nA)                                   38.9           1,070            2.3
+Switching power at 5.0 GHz, codes 64/64 (uW)       250 (plan, tt)   155.5          137.5            188.8
+Worst edge after a code change, beyond its         at most 1        0.37           0.90
+settled places (nominal steps)
+=================================================  ===============  =============  ===============  =============
+
+The code changes are 63 to 64, 64 to 96 (a hand-off-sized move), and 64 to 60
+and back, each at ten instants of a 5.0 GHz period, run at tt and ss only.
+Over 20 fixed seeds of 15 mV
+threshold offset on every fine-line device at tt, every step of either code
+stays between +0.71 and +1.48 nominal steps (limit -0.5 to +2), and the span
+within 2.6 % of nominal (limit 10 %). The worst seed is 16.
+
+Run WS ran the loop bench at tt with every one of the top's 546 fine-line
+devices offset as in seed 16 (schematic, the model without mismatch). It
+settled in 116 cycles (limit 224) with 0.04 ps of skew, 0.74 ps of dither and
+0.04 points of duty error, and each code ended on two values. Its skew settled
+79 cycles after the step against the model's 72. The bench took 1,416 CPU
+seconds. The run is kept as the lubin-edge record "Transistor loop with the
+worst fine-line seed".
+
+The records hold the duty capture's code pairs at ss, at 3.2 and 5.0 GHz with
+45 and 55 % input. In the follower polarity the tile keeps the input duty with
+the rise code at 0 and at 127. In the inverting one the tile high time moves
+by a tenth of the period from the end of the rise code's span that reaches it
+(rise 127 with fall 106 and rise 0 with fall 28 at 5.0 GHz, rise 127 with fall
+91 and rise 0 with fall 43 at 3.2 GHz), each fall code from the ss delay law
+of the same run. Every tile phase of all twelve pairs swings to within 5 % of
+both rails, and the tile duty lands within 1.6 points of the duty sought (43.4
+to 56.5 %). The distortion of the coarse line and the select, which the line
+bench adds, is left out there. The extreme pairs rise 0 with fall 127 and rise
+127 with fall 0, which no capture uses, leave no low phase of a 200 ps period
+at ss (design note on the wide-pair collapse).
+
+11 Controller layout
+====================
+
+The flow bench takes lubin_ctrl through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts, platform asap7) from its RTL, with the design
+configuration in flow/config.mk and the constraints in flow/lubin_ctrl.sdc.
+ctl_clk is the 5.0 GHz reference divided by 8 (1,600 ps). The flow repairs and
+reports the kit's slow and fast Liberty corners in one run, and the
+constraints derate every delay by 5 % (0.95 early, 1.05 late) with 10 ps of
+clock uncertainty. The flow builds the clock tree through the 14 clock gates.
+
+Before the flow starts, the bench runs tspc_div8 and both decision_shift blocks
+on transistors at ss and ff, with 1 fF on ctl_clk for the root of the
+controller's clock tree and 1 fF on each word line, and takes the word
+register's clock-to-output from those runs. The word inputs are then
+constrained against ctl_clk at the controller's clock port, ahead of its tree,
+so the hold check covers the tree's insertion delay between the word launch
+and its capture. The table below gives the constraint of each port group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Ports
+     - Constraint
+   * - word_rise, word_fall
+     - Clock-to-output of decision_shift, latest at ss and earliest at ff,
+       with its output edges
+   * - reg_write, reg_addr, reg_wdata, freeze, dvfs_point, rst_n
+     - 100 ps after ctl_clk (a flop of the port's master on the same clock),
+       driven by a BUFx2
+   * - reg_rdata, tile_hold, lock, loss_of_lock, out_of_range
+     - A quarter period left to the tile, 1 fF
+   * - pol, coarse, rise, fall, rise_t, fall_t, fall_enable
+     - Settled within two 5.0 GHz reference periods of ctl_clk at the port,
+       less 10 ps to the legs, 2 fF
+
+The flow runs on LVT cells, and synthesis leaves out the kit's adder cells. On
+the default RVT cells the synthesised controller had a register-to-register
+path of 2.19 ns at the slow Liberty corner, and the repair after the clock tree
+stopped on a half adder's second output (design note on the controller timing
+at the slow Liberty corner). The bench fails when a report is missing or cannot
+be read, when check_setup finds an unclocked pin or an unconstrained endpoint,
+or when ctl_clk is missing from the report of the stage. When global routing
+leaves negative slack, it prints that stage's slack and stops before detailed
+routing.
+
+The table below gives the flow figures of run FL beside the rows of section
+3.1 and the areas of section 6 (routed layout). The whole ``.ci/run`` of commit
+09d945e gave the same figures, in 1,191 s of wall time beside the other jobs.
+
+===================================================  ===============
+Figure                                               Value
+===================================================  ===============
+Smallest period of ctl_clk (ps)                      1,561.1
+Word register clock-to-output, latest at ss /        82.2 / 33.1
+earliest at ff (ps)
+Wall time of the bench (s)                           1,064
+CPU time of the bench (s)                            1,912
+===================================================  ===============
+
+Beyond the cells of synthesis, the flow's logs of that run name 331 tap and end
+cells, 401 tie cells and 348 port buffers. The clock tree and the timing repair
+add buffers and inverters, while the floorplan removes 259 buffers, so the
+counts of section 6 are given as the flow reports them rather than as a sum. A
+timing run of OpenSTA on the final database and its extracted parasitics, with
+both corners loaded, places the worst setup slack on the binary code outputs
+at the slow corner (fall[0] settles 341 ps after ctl_clk) and the worst hold
+slack on the reset synchronizer at the fast corner. The words reach their
+capture with 18.4 ps of hold slack at the fast corner and 384.7 ps of setup
+slack at the slow one. The clock tree reaches the flip-flops 87 to 204 ps after
+the clock port. The loop and model decks give the controller 10 ps from clock
+to output, so at the slow corner each first word after a move holds one or two
+more stale decisions in silicon than in the decks. That case stands on the
+pending list as code_output_latency.
+
+The routed layout is shown in doc/plots/controller_layout.png (routing layers
+M1 to M7), made by tools/layout_plot.py from the GDS of the same run. No DRC of
+the KLayout deck and no LVS were run on it, and the flow's ``make lvs`` fails
+as installed.
+
+12 From the model to transistors
+================================
+
+The loop was first closed on behavioural blocks and then moved to transistors
+block by block, at tt from one preset (pol 0, coarse 4, rise 10, fall 3), with
+the tracking-only controller that came before the calibrating one. The decks of
+every step are kept under benches/steps/ and are written and run by
+``make steps``. The table below gives the figures of run ST, one run of
+``python3 tools/step_decks.py --run`` with the current-starved fine line. Step
+1 is the model, step 4 the schematic, and steps 2 and 3 mix the two.
+
+======  ===================================  =========  ========  =====  ======  ========  ========
+Step    Transistor blocks                    Instances  Settling  Skew   Dither  Duty      Run time
+                                                        (cycles)  (ps)   (ps)    (points)  (s)
+======  ===================================  =========  ========  =====  ======  ========  ========
+1       none (model)                         0          188       0.11   0.99    -0.10     55
+2       select, lines, tile buffer           612        237       0.97   3.79    -0.02     655
+3       step 2 and detector clocks, sense    682        213       -0.94  1.88    0.33      717
+        flops
+4       the whole analog top                 1,090      213       -0.12  2.80    -0.08     1,319
+======  ===================================  =========  ========  =====  ======  ========  ========
+
+In steps 1 to 3 the detectors, or the registers and the divider, are XSPICE
+blocks with explicit 1 ps or 0.5 ps delays. These figures were not taken again
+with the calibrating controller. The decks are now written for the thermometer
+fine line (2026-12-23, preset pol 0, coarse 8, rise 61, fall 65) and have not
+been run in that form.
+
+13 Sign-off runs and simulation cost
+====================================
+
+The benches of the sign-off are loop, line, model, jitter and mismatch, which
+run at every corner, and power, flow and logic, which run at no corner (power
+runs the typical corner, the only one of its rows). Each bench at each corner runs as its own job, one job a
+core (``signoff run -j`` takes the core count), the flow bench runs the stock
+flow on two threads, and the power bench runs up to four ngspice decks side by
+side. The jobs share the machine, so their times are inflated by a varying
+amount.
+
+Run JB, with an empty HOME, took 54.1 minutes of wall time on eight cores
+against the project's limit of 80 minutes, and 347.1 CPU-minutes (user 341.7,
+system 5.5). It ended SIGNOFF OPEN with 23 of 26 items of the specification
+passing and every failure on the pending list, and all four planted faults were
+caught in 967 s of wall time. The main sign-off took 2,214 s. Run CI took 61.8
+minutes and 395.6 CPU-minutes. The earlier aim of 150 CPU-minutes was replaced
+by the wall-time limit of 80 minutes on eight cores. The eight attempts on the
+CPU time and their analysis are in the lubin-edge run record "Attempts on the
+CI time".
+
+The table below gives the CPU time of each bench at each corner in seconds,
+from run JB, with that of run CI in brackets. The jitter bench first ran in
+run JB.
+
+=========  ===============  ===============  ===============  =====
+Bench      tt               ss               ff               Plan
+=========  ===============  ===============  ===============  =====
+loop       1,631 (1,962)    1,603 (1,897)    1,771 (2,100)    1,800
+model      547 (656)        526 (611)        554 (625)        600
+line       1,029 (1,240)    1,006 (1,228)    1,035 (1,247)    480
+jitter     318              301              322              300
+mismatch   165 (199)        173 (207)        165 (190)        300
+=========  ===============  ===============  ===============  =====
+
+The jitter bench took 254, 252 and 237 s of wall time. In run JB the power bench
+took 1,351 s of wall time and 2,600 CPU seconds at tt (section 7 gives those of
+run CI), the flow bench 1,157 s of wall time and the logic bench 62 s. The
+configuration lists the benches longest first, but sign-off starts the benches
+that run at every corner before those that run at none, so the power and flow
+benches start about 15 minutes into the run. In the fault runs, the line fault
+reruns the line bench and the detector fault the model bench at the three
+corners side by side, and the layout fault reruns the flow bench up to global
+routing. The line bench misses its plan (line_bench_time), and the jitter bench
+misses its plan by up to 22 s (jitter_bench_time). The loop and model benches
+met their plans in run JB and missed them in run CI, so their margin depends on
+the load of the machine.
+
+The table below gives the times of the earlier runs, in CPU seconds unless the
+line says otherwise. The loop, model and line figures come from run C8, and the
+mismatch figures from the sign-off run of commit e6e6dcc.
+
+======================================================  =====  =====  =====
+Bench or part                                           tt     ss     ff
+======================================================  =====  =====  =====
+Loop bench, whole                                       1,361  1,328  1,469
+Loop bench, line table and detector thresholds          267    265    275
+Loop bench, transistor loop (s of wall time, beside     1,214  1,175  1,266
+other jobs)
+Model bench, whole                                      488    468    481
+Model bench, transistor table and detector runs         186    186    183
+Line bench, whole                                       859    845    872
+Mismatch bench, whole                                   243    249    219
+======================================================  =====  =====  =====
+
+Four planted faults each rerun a bench on a patched copy, and run JB caught all
+four. The table below gives each fault with the figures of its own recorded
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 38 28
+
+   * - Fault
+     - Bench
+     - Slip and the row that must fail
+     - Recorded run
+   * - layout_port_output_budget
+     - flow
+     - The register port's outputs get the whole period as external delay
+       instead of a quarter. Global routing then leaves negative setup slack,
+       and the bench stops before detailed routing and fails flow_setup.
+     - A run of the bench on a patched copy on 2026-12-23 gave -529.1 ps in
+       281 s.
+   * - logic_early_pol_flip
+     - logic
+     - A reload flips pol before the fall code has reached the rise code, and
+       the DR5 case fails.
+     - Run JB
+   * - circuit_line_pmos_base
+     - line, every corner
+     - A 15-fin PMOS base in every fine stage shrinks the fine span and must
+       fail duty_capture_high.
+     - A run of it at ff gave 45.5 % and 53.1 % for the two capture rows.
+   * - circuit_detector_sense_fins
+     - model, every corner
+     - The tile inverter on the detectors' sense node gets 10 fins against the
+       6 of its mirror. It moves the fall detector's threshold from -0.07 to
+       -3.0 ps at tt in the detector run that the model bench fits, and must
+       fail duty_55.
+     - ``signoff sim`` runs of a patched copy on 2026-12-23 gave -1.93 points
+       at tt, -1.29 at ss and -1.51 at ff (model), and relock counted past its
+       limit at all three.
+
+Other make targets record figures outside CI. The table below lists them with
+the time of their recorded runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Target
+     - What it runs
+     - Time
+   * - ``make synth``
+     - Cells, flip-flops, clock gates and area of the mapped controller
+       (section 3.7)
+     -
+   * - ``make flow``
+     - The flow bench outside sign-off, in build/flow
+     - About 18 minutes on two threads
+   * - ``make layout-plot``
+     - The picture of the routed controller from the last ``make flow``
+     -
+   * - ``make reset-test``
+     - The Icarus reset test that the logic bench also runs
+     -
+   * - ``make line-fit``
+     - The fast-corner line law of the logic bench
+     - About 11 minutes on two threads
+   * - ``make fine-line-records``
+     - The fine line records at tt, ss and ff (run FR, section 10)
+     - 146 CPU-minutes in run FR, 93 of them in the 20 mismatch seeds. 23
+       minutes with RECORD_JOBS=7 and about 50 on the default three threads
+   * - ``make worst-seed-loop``
+     - The transistor loop at tt with the worst seed of those records (run
+       WS, section 10)
+     - Section 10
+   * - ``make detector-records``
+     - The detector thresholds over three tile loads (run DT, section 4)
+     - About 14 CPU-minutes
+   * - ``make crossings``
+     - The crossings (run XR, section 9)
+     - About 67 CPU-minutes in run XR
+   * - ``make wire-loads``
+     - The doubled wire loads (run WL, section 9)
+     - About 80 CPU-minutes in run WL
+   * - ``make steps``
+     - The steps from the model to transistors (run ST, section 12)
+     -
+   * - ``make plots``
+     - The plots of doc/plots, by tools/plots.py
+     -
+
+14 Comparison with the reference article
 ========================================
 
 The article "A Fast-Lock Low-Jitter DLL with Double Edge Synchronization in
@@ -1014,7 +1695,7 @@ of its lock time on the coarse search in both polarities and on counting the
 coarse step, and it stores the codes of each DVFS point so that a frequency
 change relocks in about a sixth of that time.
 
-11 Open items
+15 Open items
 =============
 
 The items below stand on the pending list after run JB. No release is cut
