@@ -157,6 +157,24 @@ def run_figures(name, data, sequence, vdd):
     return {"name": name, "segments": segments, "runts": runts, "errors": errors}
 
 
+def read_figures(results, planned):
+    """Mode, ready and write_refused of each run as its segments read them back, the worst
+    segment's value where they differ, and the runs whose read-back fails."""
+    figures, errors, failed = {}, [], set()
+    for name, result in results.items():
+        mode = planned[name][0].mode
+        reads = result["reads"]
+        modes = {entry["mode"] for entry in reads}
+        figures[f"{name}_mode_read"] = 1 - mode if modes - {mode} else mode
+        figures[f"{name}_ready_read"] = min(entry["ready"] for entry in reads)
+        figures[f"{name}_write_refused"] = max(entry["write_refused"] for entry in reads)
+        problems = model.read_errors(reads, mode)
+        if problems:
+            failed.add(name)
+            errors += [f"{name} read-back: {problem}" for problem in problems]
+    return figures, errors, failed
+
+
 def summarize(results):
     """Row figures from the segments of the runs, what could not be measured, and the rows left
     unprinted because the loop rests with its skew or duty outside its band (signoff fails a row
@@ -273,6 +291,8 @@ def main():
     # Behavioural runs side by side
     planned, shortest, presets = runs(params)
     figures["preset_cases"] = len(presets)
+    for group, value in deck.code_latency(corner.name).items():
+        figures[f"code_latency_{group}_ps"] = value * 1e12
     figures["dvfs_input_duty_pct"] = 100 * DUTY
     model.build_line()
     cpu_runs = cpu_seconds()
@@ -285,9 +305,10 @@ def main():
                  f"{100 * sequence.duty:g} % duty")
         data = model.run_sequence(params, title, sequence, corner.folder / name, deck.COSIM_LIBRARY,
                                   cells=cells, maxstep=MAXSTEP, extra_ps=extra,
-                                  boost=model.BOOST, tolerances=TOLERANCES)
+                                  boost=model.BOOST, tolerances=TOLERANCES, corner=corner.name)
+        reads = model.read_back(data, sequence, corner.vdd)
         result = run_figures(name, data, sequence, corner.vdd)
-        result.update(seconds=time.monotonic() - begun, cells=cells, extra_ps=extra)
+        result.update(seconds=time.monotonic() - begun, cells=cells, extra_ps=extra, reads=reads)
         return result
 
     with ThreadPoolExecutor(3) as pool:
@@ -312,7 +333,12 @@ def main():
         figures[f"{result['name']}_cells"] = result["cells"]
         figures[f"{result['name']}_extra_ps"] = result["extra_ps"]
 
-    summary, summary_errors, summary_notes = summarize(results)
+    # A run that reads back another mode, or a held or refused write, gives no row figures
+    read, read_problems, failed = read_figures(results, planned)
+    figures.update(read)
+    errors += read_problems
+    summary, summary_errors, summary_notes = summarize(
+        {name: result for name, result in results.items() if name not in failed})
     figures.update(summary)
     errors += summary_errors
     notes += summary_notes

@@ -56,6 +56,14 @@ SEARCH_FINE  = 64           # fine code of the coarse probes
 SEARCH_ORDER = (1, 16, 8, 4, 12, 2, 6, 10, 14)   # coarse probes after reset
 FORCING_MARGIN = 5.0        # ps between a probe's tile edge and the ref edge
 
+# Register read-back
+STATUS       = 1            # register address
+READY_BIT    = 11           # STATUS, the reset synchronizer has released the registers
+REFUSED_BIT  = 12           # STATUS, set by a write while the registers are held
+MODE_BIT     = 0            # CONTROL, 1 for the fallback mode
+READ_BITS    = (MODE_BIT, READY_BIT, REFUSED_BIT)
+SYNC_EDGES   = 2            # controller edges between rst_n rising and the first write that lands
+
 
 # ------------------------------------------------------------------------------
 # Line table fit
@@ -555,10 +563,10 @@ def _detectors(vdd: float, params: dict) -> str:
 def registers_and_divider(suffix: str = "") -> list[str]:
     """XSPICE shift and word registers and the divide-by-8, reading early_rise, early_fall,
     clk_rise and clk_fall with suffix added (the models flop and toggle must exist)."""
-    lines = ["", "* shift registers at the reference rate"]
+    lines = ["", "* shift registers at the reference rate, newest decision in bit 7 as on transistors"]
     for edge in EDGES:
         source = f"early_{edge}{suffix}"
-        for bit in range(deck.WORD_BITS):
+        for bit in reversed(range(deck.WORD_BITS)):
             lines.append(f"ashift_{edge}{bit} {source} clk_rise{suffix} null null "
                          f"shift_{edge}{bit} null flop")
             source = f"shift_{edge}{bit}"
@@ -597,24 +605,51 @@ def cells_for(params: dict, shortest_phase_ps: float, extra_ps: float = 0.0,
                                                                  "shortest_phase_ps")))
 
 
+def read_node(bit: int) -> str:
+    return f"rdata{bit}"
+
+
 def loop_deck(params: dict, title: str, reference: str, stop: float,
               library=deck.COSIM_LIBRARY, vector_file: str = "registers.txt",
               cells: int = CELLS, maxstep: float = MAXSTEP, raw_file: str = "model.raw",
               saved=SAVED, extra_ps: float = 0.0, boost: float = 1.0,
-              tolerances: str = TOLERANCES) -> str:
-    """Behavioural loop around any reference text that drives node ref."""
+              tolerances: str = TOLERANCES, corner: str | None = None,
+              read_bits=()) -> str:
+    """Behavioural loop around any reference text that drives node ref.
+
+    The code pins take the routed latency of corner, by default the corner of params. Each bit
+    of read_bits brings the controller's read data bit out on an analog node (read_node), which
+    is saved with the others.
+    """
     vdd = deck._positive(params.get("vdd"), "params vdd")
     if isinstance(cells, bool) or int(cells) != cells or cells < 2:
         raise ValueError(f"cells must be a whole number of at least 2, got {cells!r}")
     deck._number(extra_ps, "extra_ps")
     trim, switch = (CELL_TRIM, CELL_SWITCH) if boost == 1 else (BOOST_TRIM, BOOST_SWITCH)
+    if corner is None:
+        corner = params.get("corner")
+        if not corner:
+            raise ValueError("params name no corner for the code latency")
+    latency = deck.code_latency(corner)
+    read_bits = list(read_bits)
+    if any(isinstance(bit, bool) or bit not in range(deck.DATA_BITS) for bit in read_bits):
+        raise ValueError(f"read bits must lie in 0..{deck.DATA_BITS - 1}, got {read_bits!r}")
+    if len(set(read_bits)) != len(read_bits):
+        raise ValueError(f"read bits repeat: {read_bits!r}")
 
     chain = [f"Ncell{index} line{index - 1} line{index} delay_rise delay_fall cell"
              for index in range(1, cells)]
     chain.append(f"Ncell{cells} line{cells - 1} tile delay_rise delay_fall cell_out")
     law_ports = (["pol"] + deck.bus("coarse", COARSE_UNITS) + deck.bus("rise", deck.FINE_BITS)
                  + deck.bus("fall", deck.FINE_BITS) + ["delay_rise", "delay_fall"])
-    nodes = " ".join(f"v({node})" for node in saved)
+    nodes = " ".join(f"v({node})" for node in [*saved, *map(read_node, read_bits)])
+
+    # XSPICE digital nodes cannot be saved, so the read data goes through a bridge
+    readback = []
+    if read_bits:
+        readback = ["", "* register read-back",
+                    *deck._wrap(["aread_dac", "[", *[f"ctl_rdata{bit}" for bit in read_bits], "]",
+                                 "[", *map(read_node, read_bits), "]", "ctl_dac"])]
 
     return "\n".join([
         title,
@@ -636,7 +671,8 @@ def loop_deck(params: dict, title: str, reference: str, stop: float,
         "",
         "* controller",
         deck.controller_block(vdd, library, ctl_clk="ctl_clk", word_rise="word_rise",
-                              word_fall="word_fall", digital_inputs=True),
+                              word_fall="word_fall", digital_inputs=True, latency=latency),
+        *readback,
         "",
         "* reset, registers and DVFS inputs",
         deck.register_stimulus(vector_file),
@@ -666,7 +702,7 @@ def model_deck(params: dict, corner: str, freq_hz, duty, cycles, preset,
     title = (f"lubin-edge behavioural loop, {corner}, {freq_hz / 1e9:.3g} GHz, "
              f"{100 * float(duty):.3g} % duty")
     return loop_deck(params, title, deck.reference_source(vdd, freq_hz, duty, "ref", START),
-                     stop, library, vector_file, cells, maxstep, raw_file)
+                     stop, library, vector_file, cells, maxstep, raw_file, corner=corner)
 
 
 # ------------------------------------------------------------------------------
@@ -701,7 +737,23 @@ def run_deck(text: str, folder, stop: float, files: dict | None = None,
         (folder / file_name).write_text(content)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(text)
-    return ngspice.run(deck_path.name, folder / f"{name}.log", folder / raw_file, stop, folder)
+    return single_times(ngspice.run(deck_path.name, folder / f"{name}.log", folder / raw_file,
+                                    stop, folder))
+
+
+def single_times(data: raw.Waveforms) -> raw.Waveforms:
+    """The record with each repeated time point kept once, the last of its repeats.
+
+    ngspice writes a time point up to three times, with the same values, where a delayed code
+    event meets a corner of the reference source. A time that runs backwards is left for the
+    measurements to reject.
+    """
+    time = np.asarray(data.time)
+    keep = np.append(np.diff(time) != 0, True)
+    if np.all(keep):
+        return data
+    return raw.Waveforms(data.title, data.plotname, list(data.names),
+                         {name: np.asarray(vector)[keep] for name, vector in data.vectors.items()})
 
 
 def run_model(params: dict, corner: str, freq_hz, duty, cycles, preset, folder,
@@ -740,6 +792,8 @@ class Segment:
     count_from: float = 0.0     # s, reset or freeze release
     end: float = 0.0            # s, next freeze or reset, or the end of the run
     preset: dict | None = None  # codes written after the release in place of a search
+    status_at: float = 0.0      # s, STATUS on the read port, after the segment's writes
+    control_at: float = 0.0     # s, CONTROL on the read port
 
 
 @dataclass
@@ -750,6 +804,12 @@ class Sequence:
     and releases it two controller cycles later. A step segment raises freeze three controller
     cycles before the change, moves dvfs_point one cycle after it and releases freeze four cycles
     after it, as the DVFS controller would.
+
+    The first segment starts with rst_n high and pulls it low as the preset stimulus does, because
+    the controller's gated registers take their reset values only when the synchronizer output
+    falls. A write lands no earlier than SYNC_EDGES edges after rst_n rises. Once a segment's
+    writes have landed, STATUS and then CONTROL are put on the read port for one controller
+    cycle each.
     """
     duty: float
     segments: list
@@ -775,14 +835,24 @@ class Sequence:
             return int(np.searchsorted(edges, moment)) + count
 
         def between(index, fraction=0.5):
+            if not 0 <= index < edges.size - 1:
+                raise ValueError(f"the sequence ends before controller edge {index + 1}, "
+                                 "which a write or a read back needs")
             return edges[index] + fraction * (edges[index + 1] - edges[index])
 
         def write(index, address, data, last=None):
             last = index if last is None else last
-            period = edges[index + 1] - edges[index]
+            period = between(index, 1.0) - edges[index]
             self.stimulus.at(edges[index] - 0.5 * period, reg_addr=address, reg_wdata=data)
             self.stimulus.at(edges[index] - 0.25 * period, reg_write=1)
-            self.stimulus.at(edges[last] + 0.25 * (edges[last + 1] - edges[last]), reg_write=0)
+            self.stimulus.at(between(last, 0.25), reg_write=0)
+            return last
+
+        def read(index, segment):
+            self.stimulus.at(between(index, 0.5), reg_addr=STATUS)
+            self.stimulus.at(between(index + 1, 0.5), reg_addr=deck.CONTROL)
+            segment.status_at = between(index, 0.75)
+            segment.control_at = between(index + 1, 0.75)
 
         first = 0
         for number, segment in enumerate(self.segments):
@@ -791,7 +861,9 @@ class Sequence:
             if number == 0:
                 self.stimulus.rows[0][1]["dvfs_point"] = point
                 self.stimulus.state["dvfs_point"] = point
-                release = between(1)
+                fall, rise = deck.RESET_FALL, deck.RESET_RISE
+                self.stimulus.at(between(int(fall), fall % 1), rst_n=0)
+                release = between(int(rise), rise % 1)
                 self.stimulus.at(release, rst_n=1)
             elif segment.kind == "reset":
                 index = edge_after(segment.change)
@@ -808,8 +880,9 @@ class Sequence:
                 release = between(index + FREEZE_HOLD - 1)
                 self.stimulus.at(release, freeze=0)
             segment.count_from = release
+            landed = edge_after(release, SYNC_EDGES) - 1
             if segment.kind == "reset" and self.mode:
-                write(edge_after(release, 1), deck.CONTROL, 1)
+                landed = write(edge_after(release, SYNC_EDGES), deck.CONTROL, 1)
             if segment.preset is not None:
                 if segment.kind == "reset":
                     raise ValueError("a preset replaces the search of a step segment only")
@@ -820,10 +893,15 @@ class Sequence:
                 index = edge_after(release, 1)
                 write(index, *writes[0], last=index + 2)
                 for offset, (address, data) in enumerate(writes[1:], start=3):
-                    write(index + offset, address, data)
+                    landed = write(index + offset, address, data)
+            read(landed + 1, segment)
             first += segment.cycles
         self.stop = rises[-1] - deck.REF_EDGE / 2 + 1 / self.segments[-1].freq_hz
         self.segments[-1].end = self.stop
+        for segment in self.segments:
+            if segment.control_at >= segment.end:
+                raise ValueError(f"segment {segment.label or segment.freq_hz} ends before "
+                                 "its registers are read back")
 
     def reference(self, vdd) -> str:
         return deck.stepped_reference(vdd, self.steps, self.duty, "ref", START)
@@ -926,14 +1004,74 @@ def _product(lists):
 def run_sequence(params: dict, title: str, sequence: Sequence, folder,
                  library=deck.COSIM_LIBRARY, cells: int = CELLS, maxstep: float = MAXSTEP,
                  extra_ps: float = 0.0, boost: float = 1.0,
-                 tolerances: str = TOLERANCES) -> raw.Waveforms:
+                 tolerances: str = TOLERANCES, corner: str | None = None) -> raw.Waveforms:
+    """The sequence in the loop deck, with the read-back bits saved; corner sets the code
+    latency and defaults to that of params."""
     library = Path(library)
     if not library.is_file():
         raise FileNotFoundError(f"controller library {library} is not built")
     text = loop_deck(params, title, sequence.reference(params["vdd"]), sequence.stop, library,
                      cells=cells, maxstep=maxstep, extra_ps=extra_ps, boost=boost,
-                     tolerances=tolerances)
+                     tolerances=tolerances, corner=corner, read_bits=READ_BITS)
     return run_deck(text, folder, sequence.stop, {"registers.txt": sequence.stimulus.text()})
+
+
+# ------------------------------------------------------------------------------
+# Register read-back
+# ------------------------------------------------------------------------------
+
+def register_bit(time, wave, moment: float, vdd: float) -> int:
+    """Logic level of a bridged read data bit at moment; a level between a quarter and three
+    quarters of vdd, or a record that does not reach moment, fails."""
+    time = np.asarray(time, float)
+    wave = np.asarray(wave, float)
+    if time.ndim != 1 or wave.shape != time.shape or time.size < 2:
+        raise ValueError(f"{time.size} time points but {wave.size} read-back values")
+    if not time[0] <= moment <= time[-1]:
+        raise ValueError(f"read at {moment * 1e9:.3f} ns lies outside the record "
+                         f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    level = float(np.interp(moment, time, wave))
+    if not math.isfinite(level):
+        raise ValueError(f"read-back level at {moment * 1e9:.3f} ns is not finite")
+    if 0.25 * vdd < level < 0.75 * vdd:
+        raise ValueError(f"read-back level {level:.3f} V at {moment * 1e9:.3f} ns is neither "
+                         "high nor low")
+    return int(level >= 0.75 * vdd)
+
+
+def read_back(data, sequence: Sequence, vdd: float) -> list[dict]:
+    """Mode, ready and write_refused of every segment, as its read port gives them."""
+    reads = []
+    for segment in sequence.segments:
+        bits = {}
+        for name, bit, moment in (("mode", MODE_BIT, segment.control_at),
+                                  ("ready", READY_BIT, segment.status_at),
+                                  ("write_refused", REFUSED_BIT, segment.status_at)):
+            node = read_node(bit)
+            if node not in data:
+                raise ValueError(f"no read-back node {node} in the record")
+            try:
+                bits[name] = register_bit(data.time, data[node], moment, vdd)
+            except ValueError as error:
+                raise ValueError(f"{segment.label or segment.freq_hz} {name}: {error}") from None
+        reads.append({"label": segment.label, **bits})
+    return reads
+
+
+def read_errors(reads: list[dict], mode: int) -> list[str]:
+    """Segments whose read-back disagrees with the mode asked for, or shows the registers held
+    or a write refused."""
+    errors = []
+    for entry in reads:
+        label = entry["label"]
+        if entry["mode"] != mode:
+            errors.append(f"{label}: CONTROL reads mode {entry['mode']}, the sequence asks for {mode}")
+        if entry["ready"] != 1:
+            errors.append(f"{label}: STATUS reads ready 0, the registers are still held")
+        if entry["write_refused"] != 0:
+            errors.append(f"{label}: STATUS reads write_refused 1, a write came while the "
+                          "registers were held")
+    return errors
 
 
 # ------------------------------------------------------------------------------

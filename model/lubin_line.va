@@ -8,23 +8,37 @@
 // Line signals between the cells are normalised to 0 and 1 V.
 
 // -----------------------------------------------------------------------------
-// Select: line_in = ref xor pol
+// Glitch-free select
 // -----------------------------------------------------------------------------
+//
+// Path a passes ref and path b its inverse, and line_in is the sum of both
+// through their enables. An enable moves only while its path's input is low,
+// and each path is taken only once the other is released, so a change of pol
+// can only lengthen a low phase of line_in, as in ref_select. The leak gives
+// the operating point a solution and moves a held enable by 1e-4 in 100 ps.
 
 module line_select(ref, pol, line_in);
     input ref, pol;
     output line_in;
-    electrical ref, pol, line_in;
+    electrical ref, pol, line_in, a, b;
 
     parameter real vdd   = 0.7;
     parameter real width = 0.005 from (0:inf);    // V, input sigmoid
+    parameter real tau   = 0.5e-12 from (0:inf);  // s, enable switch
+    parameter real leak  = 1e-6 from (0:1);
 
-    real clock, invert;
+    real clock, invert, take_a, take_b;
 
     analog begin
         clock  = 0.5 * (1 + tanh((V(ref) - vdd / 2) / width));
         invert = 0.5 * (1 + tanh((V(pol) - vdd / 2) / width));
-        V(line_in) <+ clock + invert - 2 * clock * invert;
+        take_a = (1 - invert) * (1 - V(b));
+        take_b = invert * (1 - V(a));
+
+        I(a) <+ tau * ddt(V(a)) + (1 - clock + leak) * (V(a) - take_a);
+        I(b) <+ tau * ddt(V(b)) + (clock + leak) * (V(b) - take_b);
+
+        V(line_in) <+ V(a) * clock + V(b) * (1 - clock);
     end
 endmodule
 

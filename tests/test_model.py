@@ -9,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from lubin import deck, measure, model
+from lubin import deck, measure, model, raw
 
 CODES = (0, 32, 64, 96, 127)
 
@@ -226,7 +226,7 @@ def test_every_xspice_model_has_its_delay():
               if line.startswith(".model") and any(kind in line for kind in
               ("adc_bridge", "dac_bridge", "d_dff", "d_tff", "d_and", "d_buffer",
                "d_inverter", "d_cosim"))]
-    assert len(models) == 12
+    assert len(models) == 12 + len(deck.LATENCY_GROUPS)
     for line in models:
         assert "1e-09" not in line
         assert re.search(r"(delay|t_rise)=", line)
@@ -259,6 +259,41 @@ def test_model_deck_nodes_are_driven():
     assert "tran 5e-13 4.05e-09" in text
 
 
+def test_model_deck_gives_the_codes_their_corner_latency():
+    params = model.fit_line(table(corner="ss_0p665v_125c"))
+    preset = model.preset_codes(params, 5e9, 0.45)
+    for corner in ("tt", "ss_0p665v_125c"):
+        text = model.model_deck(params, corner, 5e9, 0.45, 20, preset)
+        delays = dict(re.findall(r"^\.model ctl_late_(\w+) d_buffer\(rise_delay=(\S+) ", text, re.M))
+        expected = deck.code_latency(corner)
+        assert {group: float(value) for group, value in delays.items()} == pytest.approx(
+            {group: value - deck.BRIDGE_DELAY for group, value in expected.items()})
+        assert f"delay={deck.BRIDGE_DELAY:g})" in text
+
+    # Without a corner the loop deck takes that of the line fit, and fails without one
+    text = model.loop_deck(params, "plain", "vref ref 0 0", 1e-9, cells=8)
+    assert text == model.loop_deck(params, "plain", "vref ref 0 0", 1e-9, cells=8,
+                                   corner="ss_0p665v_125c")
+    with pytest.raises(ValueError, match="corner"):
+        model.loop_deck({**params, "corner": ""}, "plain", "vref ref 0 0", 1e-9, cells=8)
+    with pytest.raises(ValueError):
+        model.loop_deck(params, "plain", "vref ref 0 0", 1e-9, cells=8, corner="nokit")
+
+
+def test_read_bits_are_bridged_and_saved():
+    params = model.fit_line(table())
+    text = model.loop_deck(params, "read", "vref ref 0 0", 1e-9, cells=8, read_bits=model.READ_BITS)
+    sources, targets = ports(text, "aread_dac")
+    assert sources == ["ctl_rdata0", "ctl_rdata11", "ctl_rdata12"]
+    assert targets == ["rdata0", "rdata11", "rdata12"]
+    save = next(line for line in text.splitlines() if line.startswith("save "))
+    assert all(f"v({node})" in save.split() for node in targets)
+    assert "aread_dac" not in model.loop_deck(params, "plain", "vref ref 0 0", 1e-9, cells=8)
+    for bits in ((16,), (0, 0), (True,)):
+        with pytest.raises(ValueError):
+            model.loop_deck(params, "read", "vref ref 0 0", 1e-9, cells=8, read_bits=bits)
+
+
 def test_boosted_cells_take_their_own_trim_and_switch():
     params = model.fit_line(table())
     plain = model.loop_deck(params, "plain", "vref ref 0 0", 1e-9, cells=8)
@@ -271,14 +306,17 @@ def test_boosted_cells_take_their_own_trim_and_switch():
 
 
 def test_model_run_lands_preset_early(tmp_path):
-    # The last code word lands at the fifth controller edge (cycle 44) and the
-    # first tracking move reaches the line at cycle 60, so cycles 48 to 58
-    # show the preset alone
+    # The coarse code and polarity are written at the seventh controller edge
+    # (cycle 59.5) and reach the line about 1.5 cycles later with the routed
+    # latency. The select lengthens one low phase at the change of pol, which
+    # reaches the tile near cycle 64, and the first tracking move arrives at
+    # cycle 93, so cycles 66 to 91 show the preset alone
     params = model.fit_line(table(pols=(0, 1)))
     preset = model.preset_codes(params, 5e9, 0.45, early_ps=20, pol=1)
-    time, ref, tile = model.run_model(params, "tt", 5e9, 0.45, 60, preset, tmp_path, cells=32)
-    assert time[-1] >= 50e-12 + 60 * 200e-12 * (1 - 1e-9)
-    cycles = measure.cycle_table(time, ref, tile, 0.7, 200e-12, start=50e-12 + 48 * 200e-12)
+    time, ref, tile = model.run_model(params, "tt", 5e9, 0.45, 92, preset, tmp_path, cells=32)
+    assert time[-1] >= 50e-12 + 92 * 200e-12 * (1 - 1e-9)
+    cycles = measure.cycle_table(time, ref, tile, 0.7, 200e-12, start=50e-12 + 66 * 200e-12)
+    assert cycles["cycle"].size >= 24
     assert np.all(np.abs(cycles["rise_skew"] * 1e12 + 20) < 1.0)
     assert np.all(np.abs(cycles["fall_skew"] * 1e12 + 20) < 1.0)
 
@@ -289,6 +327,34 @@ def test_model_run_fails_on_missing_library(tmp_path):
     with pytest.raises(FileNotFoundError):
         model.run_model(params, "tt", 5e9, 0.45, 8, preset, tmp_path,
                         library=tmp_path / "none.so")
+
+
+@pytest.mark.parametrize("change_ps", [250.0, 340.0])
+def test_select_change_only_lengthens_a_low_phase(tmp_path, change_ps):
+    # 5 GHz, 45 % reference; pol rises inside a low phase (250 ps) and inside
+    # a high phase (340 ps), then falls again two periods later
+    text = "\n".join([
+        "select change", "vref ref 0 pulse(0 0.7 100p 15p 15p 75p 200p)",
+        f"vpol pol 0 pwl(0 0 {change_ps}p 0 {change_ps + 10}p 0.7 {change_ps + 400}p 0.7 "
+        f"{change_ps + 410}p 0)",
+        ".model select line_select vdd=0.7", "Nselect ref pol line select",
+        ".control", "set filetype=binary", "tran 0.2p 1.6n 0 0.2p", "write model.raw v(line) v(ref)",
+        ".endc", ".end", ""])
+    data = model.run_deck(text, tmp_path, 1.6e-9)
+    line = data["line"]
+    rises = measure.crossings(data.time, line, 0.5, "rise", "line")
+    falls = measure.crossings(data.time, line, 0.5, "fall", "line")
+    edges = np.sort(np.concatenate([rises, falls]))
+    assert np.min(np.diff(edges)) > 85e-12
+    assert line.max() < 1.01 and line.min() > -0.01
+
+    # True path before the change, inverted after it, true again at the end
+    ref_rises = measure.crossings(data.time, data["ref"], 0.35, "rise", "ref")
+    assert np.min(np.abs(rises[0] - ref_rises)) < 2e-12
+    assert np.min(np.abs(rises[-1] - ref_rises)) < 2e-12
+    ref_falls = measure.crossings(data.time, data["ref"], 0.35, "fall", "ref")
+    middle = rises[(rises > (change_ps + 150) * 1e-12) & (rises < (change_ps + 400) * 1e-12)]
+    assert middle.size >= 1 and np.min(np.abs(middle[0] - ref_falls)) < 2e-12
 
 
 def test_run_deck_fails_on_early_end(tmp_path):
@@ -369,3 +435,17 @@ def test_quiet_before_the_isolated_pulse():
         model._quiet_before(Tile([100, 800, 1000]), 0.7, 999.75e-12, 400e-12)
     with pytest.raises(ValueError, match="still held edges"):
         model._quiet_before(Tile([100, 1000, 1300]), 0.7, 1299.75e-12, 400e-12)
+
+
+def test_single_times_drops_repeated_points_only():
+    time = np.array([0.0, 1.0, 2.0, 2.0, 2.0, 3.0])
+    data = raw.Waveforms("t", "Transient Analysis", ["time", "v(a)"],
+                         {"time": time, "v(a)": np.array([0.0, 0.1, 0.2, 0.2, 0.3, 0.4])})
+    single = model.single_times(data)
+    assert single.time.tolist() == [0.0, 1.0, 2.0, 3.0]
+    assert single["a"].tolist() == [0.0, 0.1, 0.3, 0.4]
+
+    # A record that runs backwards is passed on as it is
+    backwards = raw.Waveforms("t", "Transient Analysis", ["time", "v(a)"],
+                              {"time": np.array([0.0, 2.0, 1.0]), "v(a)": np.zeros(3)})
+    assert model.single_times(backwards) is backwards

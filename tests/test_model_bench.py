@@ -123,3 +123,45 @@ def test_table_settings_fit_a_starved_line():
     assert max(abs(a - b) for a, b in zip(law, exact)) < 0.5
     assert params["cross_rise"] == pytest.approx(-0.154, abs=0.01)
     assert params["coarse_step_rise"] == pytest.approx(18.3, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Register read-back
+# ------------------------------------------------------------------------------
+
+class Planned:
+    def __init__(self, mode):
+        self.mode = mode
+
+
+def read_results(fallback_mode=1, refused=0):
+    reads = {"dvfs_a": [0, 0, 0], "dvfs_b": [0, 0], "fallback": [1, fallback_mode]}
+    return {name: {"reads": [{"label": f"{name} {number}", "mode": mode, "ready": 1,
+                              "write_refused": refused if name == "fallback" else 0}
+                             for number, mode in enumerate(modes)]}
+            for name, modes in reads.items()}
+
+
+PLANNED = {"dvfs_a": (Planned(0), 0.0), "dvfs_b": (Planned(0), 0.0), "fallback": (Planned(1), 0.0)}
+
+
+def test_read_figures_give_each_run_its_mode():
+    figures, errors, failed = bench.read_figures(read_results(), PLANNED)
+    assert errors == [] and failed == set()
+    assert figures["fallback_mode_read"] == 1
+    assert figures["dvfs_a_mode_read"] == 0 and figures["dvfs_b_mode_read"] == 0
+    assert figures["fallback_ready_read"] == 1 and figures["fallback_write_refused"] == 0
+
+
+def test_lost_mode_write_fails_the_fallback_run():
+    figures, errors, failed = bench.read_figures(read_results(fallback_mode=0, refused=1), PLANNED)
+    assert failed == {"fallback"}
+    assert figures["fallback_mode_read"] == 0 and figures["fallback_write_refused"] == 1
+    assert any("fallback 1: CONTROL reads mode 0" in error for error in errors)
+    assert sum("write_refused" in error for error in errors) == 2
+
+    # The failed run gives no fallback figure
+    kept = {name: result for name, result in results().items() if name not in failed}
+    summary, summary_errors, _ = bench.summarize(kept)
+    assert "fallback_lock_cycles" not in summary
+    assert summary_errors == []

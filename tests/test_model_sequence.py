@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_model_sequence.py   DVFS timing, search forecast and sequence figures
+# test_model_sequence.py   DVFS timing, read-back, search forecast and figures
 # ------------------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
 from lubin import deck, model
+from test_model import table
 
 VDD  = 0.7
 PS   = 1e-12
@@ -95,12 +96,36 @@ def state_at(sequence, moment):
             "reg_wdata": sum(bit << index for index, bit in enumerate(row[6:22]))}
 
 
+def control_edges(sequence):
+    # ctl_clk rises at every eighth falling reference edge from the fourth
+    _, falls = deck.stepped_edges(sequence.steps, sequence.duty, model.START)
+    return np.array(falls[3::8]) + model.CTL_LAG
+
+
+def changes(sequence, field):
+    times, _ = states(sequence)
+    values = [state_at(sequence, moment)[field] for moment in times]
+    return [(moment, after) for moment, before, after in zip(times[1:], values, values[1:])
+            if after != before]
+
+
+def write_edges(sequence):
+    """Controller edges at which reg_write is high, with the address and data they write."""
+    edges = control_edges(sequence)
+    found = []
+    for edge, moment in enumerate(edges):
+        state = state_at(sequence, moment)
+        if state["reg_write"]:
+            found.append((edge, state["reg_addr"], state["reg_wdata"]))
+    return found
+
+
 def test_step_segment_freezes_around_the_frequency_change():
-    sequence = model.Sequence(0.55, [model.Segment("reset", 3.2e9, 60),
-                                     model.Segment("step", 5.0e9, 80)])
+    sequence = model.Sequence(0.55, [model.Segment("reset", 3.2e9, 120),
+                                     model.Segment("step", 5.0e9, 120)])
     first, second = sequence.segments
     change = second.change
-    assert change == pytest.approx(50 * PS + 60 / 3.2e9)
+    assert change == pytest.approx(50 * PS + 120 / 3.2e9)
     assert state_at(sequence, change - 1e-12)["freeze"] == 1
     assert state_at(sequence, first.end - 1e-12)["freeze"] == 0
     assert state_at(sequence, change - 1e-12)["dvfs_point"] == 0
@@ -112,23 +137,74 @@ def test_step_segment_freezes_around_the_frequency_change():
     assert change - first.end > (model.FREEZE_LEAD - 1) * 8 / 3.2e9
     assert second.count_from - change > (model.FREEZE_HOLD - 1) * 8 / 5.0e9
     assert second.count_from - change < (model.FREEZE_HOLD + 1) * 8 / 5.0e9
-    assert sequence.stop == pytest.approx(second.change + 80 / 5.0e9)
+    assert sequence.stop == pytest.approx(second.change + 120 / 5.0e9)
 
 
-def test_reset_segment_writes_fallback_mode_after_each_reset():
-    sequence = model.Sequence(0.5, [model.Segment("reset", 3.2e9, 60),
-                                    model.Segment("reset", 5.0e9, 60)], mode=1)
+def test_first_reset_falls_after_the_synchronizer_has_risen():
+    # rst_n starts high and falls after controller edges 0 to 2, as in the preset stimulus
+    sequence = model.Sequence(0.5, [model.Segment("reset", 3.2e9, 120)])
+    edges = control_edges(sequence)
+    period = edges[1] - edges[0]
+    assert state_at(sequence, 0.0)["rst_n"] == 1
+    assert changes(sequence, "rst_n") == [
+        (pytest.approx(edges[2] + 0.25 * period), 0),
+        (pytest.approx(edges[2] + 0.75 * period), 1)]
+    assert sequence.segments[0].count_from == pytest.approx(edges[2] + 0.75 * period)
+    assert write_edges(sequence) == []
+
+
+def test_fallback_mode_lands_after_the_synchronizer_releases():
+    sequence = model.Sequence(0.5, [model.Segment("reset", 3.2e9, 120),
+                                    model.Segment("reset", 5.0e9, 120)], mode=1)
     first, second = sequence.segments
-    assert state_at(sequence, first.count_from - 1e-12)["rst_n"] == 0
-    assert state_at(sequence, first.count_from + 1e-12)["rst_n"] == 1
+    edges = control_edges(sequence)
+
+    # rst_n rises between edges 2 and 3, the registers leave reset at edge 4 and the
+    # mode write lands at edge 5; the second reset is released between edges 16 and 17
+    # and writes at 19
+    rises = [moment for moment, level in changes(sequence, "rst_n") if level == 1]
+    assert rises == [pytest.approx(first.count_from), pytest.approx(second.count_from)]
+    assert np.searchsorted(edges, rises).tolist() == [3, 17]
+    assert write_edges(sequence) == [(5, deck.CONTROL, 1), (19, deck.CONTROL, 1)]
+    for release, (edge, _, _) in zip(rises, write_edges(sequence)):
+        assert np.count_nonzero((edges > release) & (edges < edges[edge])) == model.SYNC_EDGES
     assert state_at(sequence, second.change)["rst_n"] == 0
-    assert state_at(sequence, second.count_from + 1e-12) == {
-        "rst_n": 1, "reg_write": 0, "freeze": 0, "dvfs_point": 2, "reg_addr": 0,
-        "reg_wdata": 1}
-    times, bits = states(sequence)
-    writes = [moment for moment, row in zip(times, bits) if row[1] == 1]
-    assert len(writes) == 2
-    assert first.count_from < writes[0] < second.change < second.count_from < writes[1]
+    assert state_at(sequence, second.count_from + 1e-12)["dvfs_point"] == 2
+
+
+def test_every_segment_reads_back_after_its_writes():
+    preset = {"pol": 1, "coarse": 6, "rise": 40, "fall": 50, "step": 30}
+    sequence = model.Sequence(0.55, [model.Segment("reset", 3.2e9, 120, "reset"),
+                                     model.Segment("step", 5.0e9, 160, "preset", preset=preset),
+                                     model.Segment("step", 4.0e9, 120, "search")])
+    edges = control_edges(sequence)
+    writes = write_edges(sequence)
+    assert [address for _, address, _ in writes] == [3, 3, 3, 2, 12, 13]
+    for segment in sequence.segments:
+        status = state_at(sequence, segment.status_at)
+        control = state_at(sequence, segment.control_at)
+        assert (status["reg_addr"], status["reg_write"]) == (model.STATUS, 0)
+        assert (control["reg_addr"], control["reg_write"]) == (deck.CONTROL, 0)
+        assert segment.count_from < segment.status_at < segment.control_at < segment.end
+
+        # Each address stays on the port for a whole cycle around its sample
+        for moment, address in ((segment.status_at, model.STATUS),
+                                (segment.control_at, deck.CONTROL)):
+            index = np.searchsorted(edges, moment)
+            period = edges[index] - edges[index - 1]
+            assert state_at(sequence, moment - 0.2 * period)["reg_addr"] == address
+            assert state_at(sequence, moment + 0.2 * period)["reg_addr"] == address
+
+    # The preset's last write lands one edge before STATUS is read
+    last = writes[-1][0]
+    assert sequence.segments[1].status_at == pytest.approx(
+        edges[last + 1] + 0.75 * (edges[last + 2] - edges[last + 1]))
+    assert sequence.segments[0].status_at == pytest.approx(edges[5] + 0.75 * (edges[6] - edges[5]))
+
+
+def test_sequence_fails_when_a_segment_ends_before_its_read():
+    with pytest.raises(ValueError, match="read back"):
+        model.Sequence(0.5, [model.Segment("reset", 3.2e9, 40)], mode=1)
 
 
 @pytest.mark.parametrize("segments", [
@@ -426,3 +502,96 @@ def test_fit_recovers_a_cross_term():
     # Both codes move together at a hand-off, so the counts use the sum of the two slopes
     assert model.step_counts(params, "rise") == (round(18.3 / 0.45), round(18.3 / 0.45))
     assert model.step_counts(params, "fall") == (round(18.6 / 0.55), round(18.6 / 0.55))
+
+
+# ------------------------------------------------------------------------------
+# Register read-back
+# ------------------------------------------------------------------------------
+
+class Record:
+    """Saved vectors under their node names, as raw.Waveforms gives them."""
+
+    def __init__(self, time, **waves):
+        self.time = time
+        self.waves = waves
+
+    def __getitem__(self, name):
+        return self.waves[name]
+
+    def __contains__(self, name):
+        return name in self.waves
+
+
+def read_record(sequence, mode=1, ready=1, refused=0):
+    # Each bit sits at its level from the first read to the end
+    time = np.linspace(0.0, sequence.stop, 20001)
+    first = sequence.segments[0].status_at - 1e-9
+    levels = {model.MODE_BIT: mode, model.READY_BIT: ready, model.REFUSED_BIT: refused}
+    return Record(time, **{model.read_node(bit): np.where(time > first, VDD * level, VDD * (1 - level))
+                           for bit, level in levels.items()})
+
+
+def fallback():
+    return model.Sequence(0.5, [model.Segment("reset", 3.2e9, 120, "fallback 3.2"),
+                                model.Segment("reset", 5.0e9, 120, "fallback 5")], mode=1)
+
+
+def test_register_bit_reads_levels():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    wave = np.array([0.0, 0.05, 0.65, 0.7])
+    assert model.register_bit(time, wave, 0.5e-9, VDD) == 0
+    assert model.register_bit(time, wave, 2.5e-9, VDD) == 1
+
+
+@pytest.mark.parametrize("time, wave, moment", [
+    ([0.0, 1e-9, 2e-9], [0.0, 0.35, 0.7], 1e-9),                 # half way
+    ([0.0, 1e-9, 2e-9], [0.0, np.nan, 0.7], 1e-9),               # not a number
+    ([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.7], 3e-9),                  # after the record
+    ([0.0, 1e-9, 2e-9], [0.0, 0.0], 0.5e-9),                     # lengths differ
+])
+def test_register_bit_fails_on_garbled_levels(time, wave, moment):
+    with pytest.raises(ValueError):
+        model.register_bit(np.array(time), np.array(wave), moment, VDD)
+
+
+def test_read_back_gives_each_segment_its_bits():
+    sequence = fallback()
+    reads = model.read_back(read_record(sequence), sequence, VDD)
+    assert reads == [{"label": "fallback 3.2", "mode": 1, "ready": 1, "write_refused": 0},
+                     {"label": "fallback 5", "mode": 1, "ready": 1, "write_refused": 0}]
+    assert model.read_errors(reads, 1) == []
+
+    # A mode write lost in the synchronizer reads mode 0 and write_refused 1
+    lost = model.read_back(read_record(sequence, mode=0, refused=1), sequence, VDD)
+    errors = model.read_errors(lost, 1)
+    assert len(errors) == 4
+    assert sum("mode 0" in error for error in errors) == 2
+    assert sum("write_refused" in error for error in errors) == 2
+    held = model.read_back(read_record(sequence, ready=0), sequence, VDD)
+    assert all("ready 0" in error for error in model.read_errors(held, 1))
+
+
+def test_read_back_fails_without_a_clean_record():
+    sequence = fallback()
+    record = read_record(sequence)
+    del record.waves[model.read_node(model.REFUSED_BIT)]
+    with pytest.raises(ValueError, match="rdata12"):
+        model.read_back(record, sequence, VDD)
+    record = read_record(sequence)
+    record.waves[model.read_node(model.MODE_BIT)][:] = VDD / 2
+    with pytest.raises(ValueError, match="fallback 3.2 mode"):
+        model.read_back(record, sequence, VDD)
+    short = read_record(sequence)
+    cut = short.time < sequence.segments[1].status_at
+    short = Record(short.time[cut], **{name: wave[cut] for name, wave in short.waves.items()})
+    with pytest.raises(ValueError, match="outside the record"):
+        model.read_back(short, sequence, VDD)
+
+
+def test_fallback_mode_reads_back_in_ngspice(tmp_path):
+    # The controller under d_cosim takes the mode write and shows it on the read port
+    params = model.fit_line(table(pols=(0, 1)))
+    sequence = model.Sequence(0.5, [model.Segment("reset", 3.2e9, 100, "fallback 3.2")], mode=1)
+    data = model.run_sequence(params, "read-back", sequence, tmp_path, cells=12)
+    reads = model.read_back(data, sequence, VDD)
+    assert reads == [{"label": "fallback 3.2", "mode": 1, "ready": 1, "write_refused": 0}]
