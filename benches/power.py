@@ -396,6 +396,10 @@ def main():
             states[name] = gate_state.run(start, targets, folder / "gates" / name, mode=mode)
             states[name]["leaves"] = list(controller.leaves)
 
+        # Mode and status read back through the register port
+        modes_read = power.check_readback({mode: states[name].get("readback")
+                                           for name, mode in MODES.items()})
+
         def analog(name):
             text, begin, end, supplies, moving, leaves = analog_deck(
                 corner, controller, library, states[name]["outputs"][:5], 1 - MODES[name], word_sinks)
@@ -450,6 +454,8 @@ def main():
     print(f"preset_coarse = {preset['coarse']}")
     print(f"lock_rise = {preset['rise_lock']}")
     print(f"lock_fall = {preset['fall_lock']}")
+    print(f"mode_read_double_edge = {modes_read[MODES['double']]}")
+    print(f"mode_read_fallback = {modes_read[MODES['fallback']]}")
     print(f"total_mw = {totals['double'] * 1e3:.4f}")
     print(f"fallback_total_mw = {totals['fallback'] * 1e3:.4f}")
     print(f"double_over_fallback = {totals['double'] / totals['fallback']:.4f}")

@@ -30,14 +30,18 @@ FLOP_PINS = {
 }
 SEQUENTIAL = re.compile(r"^(DFF|SDF|DHL|DLL|ICG)")
 ICG_CELL   = "ICGx1_ASAP7_75t_L"
-NO_RESET   = "t:$_DFF_?_"     # Yosys flip-flops with no set or reset
+FLOP_TYPES = "t:$_DFF_?_ t:$_DFFSR_???_ %u"   # Yosys flip-flops of the Liberty functions
 
 CYCLES       = 64
 SETTLED      = 40      # cycles before the chosen edge
 WINDOW       = 8       # cycles over which the toggling is checked
 AHEAD        = 6       # cycles of words and outputs after the chosen edge
-CONTROL_EDGE = 4       # first edge out of the reset synchronizer
-CODE_SHIFT   = 3       # edges the code writes move behind the CONTROL write
+CONTROL_EDGE = deck.PRESET_FIRST   # first write after the synchronizer releases
+CODE_SHIFT   = 2                   # edges the code writes move behind the CONTROL write
+STALE        = 6                   # oldest decisions left out of the word after a move
+
+STATUS_READY   = 11    # STATUS bits
+STATUS_REFUSED = 12
 
 MODES        = {0: "double-edge", 1: "fallback"}
 INPUT_FIELDS = ("rst_n", "reg_write", "reg_addr", "reg_wdata", "freeze", "dvfs_point")
@@ -233,7 +237,7 @@ def _existing(paths) -> list[Path]:
 def build_gates(folder, netlist=NETLIST) -> tuple[Path, Path]:
     """Functional gate-level Verilog of the mapped controller, from the Liberty cell functions.
 
-    The first file starts every flip-flop unknown, the second starts those without a reset at 0.
+    The first file starts every flip-flop unknown, the second starts every flip-flop at 0.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -248,7 +252,7 @@ def build_gates(folder, netlist=NETLIST) -> tuple[Path, Path]:
     script = [f"read_liberty -ignore_miss_func {library}" for library in libraries]
     script += [f"read_verilog {model}", f"read_verilog {netlist}", "hierarchy -check -top lubin_ctrl",
                "proc", "flatten", f"write_verilog -noattr {unknown}",
-               f"setattr -set init 1'b0 {NO_RESET} %co:+[Q] w:* %i", f"write_verilog -noattr {zero}"]
+               f"setattr -set init 1'b0 {FLOP_TYPES} %co:+[Q] w:* %i", f"write_verilog -noattr {zero}"]
     log = folder / "yosys.log"
     _run([_tool("yosys"), "-q", "-l", str(log), "-p", "; ".join(script)], folder / "yosys.out")
 
@@ -271,18 +275,18 @@ def build_gates(folder, netlist=NETLIST) -> tuple[Path, Path]:
 def stimulus(preset, mode: int = 0) -> deck.Stimulus:
     """Reset and preset writes of the loop bench, times in controller edges from edge 0.
 
-    In the fallback mode CONTROL = 1 goes in at edge 4, ahead of the code writes, which follow
-    three edges later than in the loop bench.
+    In the fallback mode CONTROL = 1 takes the loop bench's first write slot, and the code
+    writes follow two edges later than in the loop bench.
     """
     if mode not in MODES:
         raise GateStateError(f"mode must be 0 or 1, got {mode!r}")
     if mode == 0:
         return deck.preset_stimulus(preset, 0.0, 1.0)
 
-    # A write before edge 4 meets the reset synchronizer, which holds the
-    # controller in reset through edge 3, and is lost.
-    result = deck.Stimulus(0.0, 1.0).at(1.5, rst_n=1)
-    result.write(CONTROL_EDGE, deck.CONTROL, 1)
+    # A write before the synchronizer releases the registers is refused, so
+    # CONTROL goes in no earlier than the loop bench's first write.
+    result = deck.Stimulus(0.0, 1.0).at(deck.RESET_FALL, rst_n=0).at(deck.RESET_RISE, rst_n=1)
+    result.write(CONTROL_EDGE, deck.CONTROL, 1, last=CONTROL_EDGE + 1)
     start = result.rows[-1][0]
     for moment, state in deck.preset_stimulus(preset, float(CODE_SHIFT), 1.0).rows:
         if moment > start:
@@ -296,8 +300,8 @@ def stimulus_text(rows) -> str:
     """Testbench rows: quarter periods from edge 0, then the port state from that time on."""
     lines = []
     for number, (moment, state) in enumerate(rows):
-        # The deck's first row is the state from the start; it goes in half
-        # a period before edge 0, so that rst_n falls there.
+        # The deck's first row is the state from the start, set half a period
+        # before edge 0
         quarter = -2 if number == 0 else round(4 * moment)
         if number and (abs(4 * moment - quarter) > 1e-9 or quarter % 4 == 0):
             raise GateStateError(f"stimulus row at edge {moment} is not a quarter period off an edge")
@@ -310,29 +314,38 @@ def stimulus_text(rows) -> str:
 # Simulation output
 # ------------------------------------------------------------------------------
 
+# Before the reset falls the outputs print as x (X or Z where only some bits are unknown)
 HEX        = "[0-9a-f]"
+HEX_X      = "[0-9a-fxzXZ]"
+DECIMAL_X  = r"(?:\d+|[xzXZ])"
+BIT_X      = "[01xz]"
 CYCLE_LINE = re.compile(
-    rf"^cycle (?P<cycle>\d+) word_rise (?P<word_rise>{HEX}{{2}}) word_fall (?P<word_fall>{HEX}{{2}}) "
-    rf"pol (?P<pol>[01]) coarse (?P<coarse>{HEX}{{5}}) rise (?P<rise>\d+) fall (?P<fall>\d+) "
-    rf"rise_t (?P<rise_t>{HEX}{{32}}) fall_t (?P<fall_t>{HEX}{{32}}) fall_enable (?P<fall_enable>[01]) "
-    rf"lock (?P<lock>[01]) tile_hold (?P<tile_hold>[01]) loss_of_lock (?P<loss_of_lock>[01]) "
-    rf"out_of_range (?P<out_of_range>[01]) reg_rdata (?P<reg_rdata>{HEX}{{4}})$")
-HEX_FIELDS = ("word_rise", "word_fall", "coarse", "rise_t", "fall_t", "reg_rdata")
-TIMING_LINE = re.compile(r"^timing period (\d+) word (\d+) line (\d+)$")
-STATE_MARK  = re.compile(r"^state (\d+) (begin|end)$")
-FLOP_LINE   = re.compile(r"^flop (\d+) (\S+) (.+)$")
-NET_LINE    = re.compile(r"^net (\d+) (\S+) (.+)$")
-DONE_LINE   = re.compile(r"^done (\d+) cycles$")
-FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
+    rf"^cycle (?P<cycle>\d+) word_rise (?P<word_rise>{HEX_X}{{2}}) word_fall (?P<word_fall>{HEX_X}{{2}}) "
+    rf"pol (?P<pol>{BIT_X}) coarse (?P<coarse>{HEX_X}{{5}}) rise (?P<rise>{DECIMAL_X}) "
+    rf"fall (?P<fall>{DECIMAL_X}) rise_t (?P<rise_t>{HEX_X}{{32}}) fall_t (?P<fall_t>{HEX_X}{{32}}) "
+    rf"fall_enable (?P<fall_enable>{BIT_X}) lock (?P<lock>{BIT_X}) tile_hold (?P<tile_hold>{BIT_X}) "
+    rf"loss_of_lock (?P<loss_of_lock>{BIT_X}) out_of_range (?P<out_of_range>{BIT_X}) "
+    rf"reg_rdata (?P<reg_rdata>{HEX_X}{{4}})$")
+HEX_FIELDS    = ("word_rise", "word_fall", "coarse", "rise_t", "fall_t", "reg_rdata")
+TIMING_LINE   = re.compile(r"^timing period (\d+) word (\d+) line (\d+)$")
+STATE_MARK    = re.compile(r"^state (\d+) (begin|end)$")
+FLOP_LINE     = re.compile(r"^flop (\d+) (\S+) (.+)$")
+NET_LINE      = re.compile(r"^net (\d+) (\S+) (.+)$")
+READBACK_LINE = re.compile(rf"^readback control ({HEX}{{4}}) status ({HEX}{{4}})$")
+DONE_LINE     = re.compile(r"^done (\d+) cycles$")
+FINISH_LINE   = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 
 
 def parse_run(text: str, flops: list[Flop] | None = None, state_edge: int | None = None,
-              unknown: bool = False, nets=()) -> dict:
-    """Timing, cycle lines and, when flops are given, the state printed at state_edge.
+              unknown: bool = False, nets=(), known_from: int = 0) -> dict:
+    """Timing, cycle lines, register readback and, when flops are given, the state printed at
+    state_edge.
 
-    An unknown flop raises, or with unknown set reads as None.
+    A cycle line before cycle known_from may hold unknown values, which read as None; from there
+    on one raises. An unknown flop raises, or with unknown set reads as None.
     """
     timing = None
+    readback = None
     lines = []
     raw = {}
     wires = {}
@@ -340,10 +353,15 @@ def parse_run(text: str, flops: list[Flop] | None = None, state_edge: int | None
     done = None
     for number, line in enumerate(text.splitlines(), start=1):
         if match := CYCLE_LINE.match(line):
-            values = {key: int(value, 16) if key in HEX_FIELDS else int(value)
+            values = {key: None if re.search("[xzXZ]", value)
+                      else int(value, 16) if key in HEX_FIELDS else int(value)
                       for key, value in match.groupdict().items()}
             if values["cycle"] != len(lines):
                 raise GateStateError(f"line {number}: cycle {values['cycle']} follows cycle {len(lines) - 1}")
+            if values["cycle"] >= known_from and None in values.values():
+                unknown_fields = sorted(key for key, value in values.items() if value is None)
+                raise GateStateError(f"line {number}: cycle {values['cycle']} holds unknown "
+                                     f"{', '.join(unknown_fields)}")
             lines.append(values)
         elif match := TIMING_LINE.match(line):
             if timing is not None:
@@ -365,6 +383,10 @@ def parse_run(text: str, flops: list[Flop] | None = None, state_edge: int | None
             if index in wires:
                 raise GateStateError(f"line {number}: net {index} printed twice")
             wires[index] = (match[2], match[3])
+        elif match := READBACK_LINE.match(line):
+            if readback is not None or done is not None:
+                raise GateStateError(f"line {number}: readback out of place")
+            readback = read_registers(int(match[1], 16), int(match[2], 16))
         elif match := DONE_LINE.match(line):
             if done is not None:
                 raise GateStateError(f"line {number}: second done line")
@@ -376,7 +398,9 @@ def parse_run(text: str, flops: list[Flop] | None = None, state_edge: int | None
         raise GateStateError("the run printed no timing line")
     if done is None or done != len(lines) or not lines:
         raise GateStateError(f"the run printed {len(lines)} cycle lines against done {done}")
-    result = {"timing": timing, "lines": lines}
+    if readback is None:
+        raise GateStateError("the run printed no register readback")
+    result = {"timing": timing, "lines": lines, "readback": readback}
     if flops is None:
         if marks or raw:
             raise GateStateError("the run printed a state that was not asked for")
@@ -414,6 +438,15 @@ def parse_run(text: str, flops: list[Flop] | None = None, state_edge: int | None
         raise GateStateError(f"state lines for nets {sorted(wires)[:5]} that the netlist does not hold")
     result["nets"] = values
     return result
+
+
+def read_registers(control: int, status: int) -> dict:
+    """Fields of CONTROL and STATUS as reg_rdata gave them."""
+    for name, word in (("CONTROL", control), ("STATUS", status)):
+        if not 0 <= word < 1 << deck.DATA_BITS:
+            raise GateStateError(f"{name} readback {word!r} is not a {deck.DATA_BITS}-bit word")
+    return {"control": control, "status": status, "mode": control & 1,
+            "ready": (status >> STATUS_READY) & 1, "write_refused": (status >> STATUS_REFUSED) & 1}
 
 
 # ------------------------------------------------------------------------------
@@ -465,6 +498,17 @@ def _toggling(lines, edge, code, target, window):
     return moves >= 2 and values[window + 1] == values[window] and values[window + 2] != values[window + 1]
 
 
+def word_kind(word: int) -> str:
+    """Ones or zeros for a word that votes one way whether or not it follows a move, else mixed."""
+    total = 2 * bin(word).count("1") - 8
+    fresh = 2 * bin(word >> STALE).count("1") - (8 - STALE)
+    if total > 0 and fresh > 0:
+        return "ones"
+    if total < 0 and fresh < 0:
+        return "zeros"
+    return "mixed"
+
+
 def raising_words(lines, mode: int = 0, start: int = 0) -> dict:
     """Which word, ones or zeros, raised each tracked code by one or four steps from edge start on."""
     found = {}
@@ -472,9 +516,8 @@ def raising_words(lines, mode: int = 0, start: int = 0) -> dict:
         kinds = set()
         for before, after in zip(lines[max(start - 1, 0):], lines[max(start, 1):]):
             if after[code] - before[code] in (1, 4):
-                ones = bin(before[f"word_{code}"]).count("1")
-                kinds.add("ones" if ones >= 5 else "zeros" if ones <= 3 else "tie")
-        if len(kinds) != 1 or "tie" in kinds:
+                kinds.add(word_kind(before[f"word_{code}"]))
+        if len(kinds) != 1 or "mixed" in kinds:
             raise GateStateError(f"the {code} code rose on words of kinds {sorted(kinds)}")
         found[code] = kinds.pop()
     return found
@@ -496,13 +539,16 @@ def _plain(value):
     return value
 
 
-def _compare(reference, other, name):
+def _compare(reference, other, name, known_from=0):
     if other["timing"] != reference["timing"]:
         raise GateStateError(f"the {name} run printed other timing than the RTL run")
+    if other["readback"] != reference["readback"]:
+        raise GateStateError(f"the {name} run read back {other['readback']}, "
+                             f"the RTL run {reference['readback']}")
     if len(other["lines"]) != len(reference["lines"]):
         raise GateStateError(f"the {name} run printed {len(other['lines'])} cycles, "
                              f"the RTL run {len(reference['lines'])}")
-    for expected, line in zip(reference["lines"], other["lines"]):
+    for expected, line in zip(reference["lines"][known_from:], other["lines"][known_from:]):
         if line != expected:
             changed = sorted(key for key in expected if expected[key] != line[key])
             raise GateStateError(f"{name} and RTL differ at cycle {expected['cycle']} in {', '.join(changed)}")
@@ -545,7 +591,11 @@ def run(preset, targets, folder, mode: int = 0, cycles: int = CYCLES, ahead: int
                 "target_fall": target_fall, "fallback": mode}
 
     # RTL run, which picks the edge
-    reference = parse_run(simulate(rtl, folder, "rtl", plusargs))
+    falls = [moment for moment, state in sequence.rows if not state["rst_n"]]
+    if not falls:
+        raise GateStateError("the stimulus never pulls rst_n low")
+    known_from = math.ceil(falls[0])
+    reference = parse_run(simulate(rtl, folder, "rtl", plusargs), known_from=known_from)
     lines = reference["lines"]
     if len(lines) != cycles:
         raise GateStateError(f"the RTL run printed {len(lines)} cycles of {cycles}")
@@ -557,19 +607,22 @@ def run(preset, targets, folder, mode: int = 0, cycles: int = CYCLES, ahead: int
     raising = raising_words(lines, mode, math.floor(last_moment) + 1)
 
     # Gate-level runs at the same stimulus. The run from unknown flops shows
-    # which flops no edge has loaded by the chosen one, and the run with the
-    # flops without reset started at 0 gives those the value they keep.
+    # which flops no edge has loaded by the chosen one, and the run from flops
+    # at 0 gives those the value they keep. The flops with reset start at 0
+    # in that run too, because the edges ahead of the reset fall would
+    # otherwise load unknowns into the ones without.
     unknown, zero = gates
     runs = {}
     for name, netlist_file in (("gates", unknown), ("gates_zero", zero)):
         output = simulate([netlist_file], folder, name, {**plusargs, "state_edge": edge}, include)
-        runs[name] = parse_run(output, flops, edge, unknown=name == "gates", nets=nets)
-        _compare(reference, runs[name], name)
+        runs[name] = parse_run(output, flops, edge, unknown=name == "gates", nets=nets,
+                               known_from=known_from)
+        _compare(reference, runs[name], name, known_from)
     loaded = {net: value for net, value in runs["gates"]["state"].items() if value is not None}
     state = runs["gates_zero"]["state"]
     moved = sorted(net for net, value in loaded.items() if state[net] != value)
     if moved:
-        raise GateStateError(f"the start value of the flops without reset changes {len(moved)} others, "
+        raise GateStateError(f"the start value of the flops changes {len(moved)} loaded ones, "
                              f"first {moved[0]}")
 
     # Words, outputs and the inputs that hold from the edge on
@@ -597,6 +650,7 @@ def run(preset, targets, folder, mode: int = 0, cycles: int = CYCLES, ahead: int
         "words": words,
         "outputs": outputs,
         "inputs": {field: int(inputs[field]) for field in INPUT_FIELDS},
+        "readback": runs["gates_zero"]["readback"],
     }
     (folder / RESULT).write_text(json.dumps(result, indent=1) + "\n")
     return result

@@ -111,3 +111,42 @@ def read_top(file: Path = TOP) -> str:
     if not file.is_file():
         raise PowerError(f"analog top missing: {file}")
     return file.read_text()
+
+
+# ------------------------------------------------------------------------------
+# Register readback
+# ------------------------------------------------------------------------------
+
+MODE_NAMES = {0: "double-edge", 1: "fallback"}
+READBACK   = {"ready": 1, "write_refused": 0}   # STATUS fields every run must read
+
+
+def check_readback(readbacks: dict) -> dict[int, int]:
+    """The mode each gate-level run read back from CONTROL, keyed by the mode it was set to.
+
+    readbacks holds the CONTROL and STATUS fields of the double-edge run under 0 and of the
+    fallback run under 1. A run that is missing, reads another mode, or reads STATUS without
+    ready or with a refused write raises.
+    """
+    problems = []
+    modes = {}
+    for mode, name in MODE_NAMES.items():
+        readback = readbacks.get(mode)
+        if not isinstance(readback, dict):
+            problems.append(f"the {name} run has no register readback")
+            continue
+        values = {field: readback.get(field) for field in ("mode", *READBACK)}
+        unread = sorted(field for field, value in values.items()
+                        if type(value) is not int or value not in (0, 1))
+        if unread:
+            problems.append(f"the {name} run read no bit for {', '.join(unread)}")
+            continue
+        if values["mode"] != mode:
+            problems.append(f"the {name} run reads mode {values['mode']} from CONTROL")
+        for field, expected in READBACK.items():
+            if values[field] != expected:
+                problems.append(f"the {name} run reads {field} = {values[field]} from STATUS")
+        modes[mode] = values["mode"]
+    if problems:
+        raise PowerError("register readback: " + "; ".join(problems))
+    return modes

@@ -132,22 +132,31 @@ def test_fallback_writes_control_ahead_of_the_codes():
     rows = gs.stimulus(PRESET, 1).rows
     writes = [(moment, state["reg_addr"], state["reg_wdata"]) for moment, state in rows
               if state["reg_write"]]
-    assert writes[0] == (3.75, deck.CONTROL, 1)
+    assert writes[0] == (4.75, deck.CONTROL, 1)
     assert [row[1:] for row in writes[1:]] == deck.register_words(PRESET)
-    assert [moment for moment, *_ in writes] == [3.75, 4.75, 7.75, 9.75, 11.75]
-    assert all(state["rst_n"] for moment, state in rows if moment > 1)
-    assert rows[-1][0] == 13.25
+    assert [moment for moment, *_ in writes] == [4.75, 6.75, 8.75, 10.75, 12.75]
+    assert rows[-1][0] == 14.25
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_reset_falls_after_the_synchronizer_has_risen(mode):
+    rows = gs.stimulus(PRESET, mode).rows
+    levels = [(moment, state["rst_n"]) for moment, state in rows]
+    assert levels[0] == (0.0, 1)
+    low = [moment for moment, level in levels if not level]
+    assert low == [2.25]
+    assert (2.75, 1) in levels
+    assert all(moment > 4 for moment, state in rows if state["reg_write"])
 
 
 def test_stimulus_text_rows():
     lines = gs.stimulus_text(gs.stimulus(PRESET, 0).rows).splitlines()
-    assert lines[0] == "-2 0 0 0 0 0 0"
-    assert lines[1] == "6 1 0 3 16448 0 0"
-    assert lines[-1] == "41 1 0 13 10280 0 0"
+    assert lines[:4] == ["-2 1 0 0 0 0 0", "9 0 0 0 0 0 0", "11 1 0 0 0 0 0", "18 1 0 3 16448 0 0"]
+    assert lines[-1] == "49 1 0 13 10280 0 0"
 
 
 def test_stimulus_on_an_edge_fails():
-    rows = deck.Stimulus(0.0, 1.0).at(1.5, rst_n=1).at(2.0, freeze=1).rows
+    rows = deck.Stimulus(0.0, 1.0).at(1.25, rst_n=0).at(2.0, freeze=1).rows
     with pytest.raises(gs.GateStateError, match="quarter period"):
         gs.stimulus_text(rows)
 
@@ -168,16 +177,24 @@ def cycle_line(cycle, rise=64, fall=66, word_rise=0xff, word_fall=0xff, lock=1):
             f"loss_of_lock 0 out_of_range 0 reg_rdata 2828")
 
 
-def run_text(values="1010", edge=1, cycles=3):
+UNKNOWN_LINE = ("cycle 0 word_rise ff word_fall ff pol x coarse xxxxx rise x fall x rise_t " + "x" * 32
+                + " fall_t " + "x" * 32 + " fall_enable x lock x tile_hold x loss_of_lock x "
+                "out_of_range x reg_rdata 0x0X")
+
+# STATUS with ready and lock set
+READBACK = "readback control 0001 status 0821"
+
+
+def run_text(values="1010", edge=1, cycles=3, first=None):
     lines = ["timing period 1000 word 250 line 500"]
     for cycle in range(cycles):
-        lines.append(cycle_line(cycle))
+        lines.append(first if cycle == 0 and first else cycle_line(cycle))
         if cycle == edge:
             lines.append(f"state {edge} begin")
             for index, (net, value) in enumerate(zip(NETS, values)):
                 lines.append(f"flop {index} {value} {net}")
             lines.append(f"state {edge} end")
-    lines += [f"done {cycles} cycles", "bench.sv:188: $finish called at 3500 (1ps)"]
+    lines += [READBACK, f"done {cycles} cycles", "bench.sv:188: $finish called at 3500 (1ps)"]
     return "\n".join(lines) + "\n"
 
 
@@ -188,6 +205,26 @@ def test_run_read_with_state():
     assert result["lines"][0]["rise_t"] == (1 << 64) - 1 ^ RISE_LEGS
     assert result["lines"][0]["coarse"] == 0xff
     assert result["state"] == dict(zip(NETS, [1, 0, 1, 0]))
+    assert result["readback"] == {"control": 1, "status": 0x821, "mode": 1, "ready": 1,
+                                  "write_refused": 0}
+
+
+def test_readback_fields():
+    assert gs.read_registers(0x0000, 0x1800) == {"control": 0, "status": 0x1800, "mode": 0,
+                                                 "ready": 1, "write_refused": 1}
+    assert gs.read_registers(0xfffe, 0x07ff)["mode"] == 0
+    assert gs.read_registers(0x0001, 0x07ff)["ready"] == 0
+    with pytest.raises(gs.GateStateError, match="16-bit"):
+        gs.read_registers(0x10000, 0)
+
+
+def test_unknown_outputs_read_only_before_the_reset():
+    flops = gs.read_flops(NETLIST)
+    result = gs.parse_run(run_text(first=UNKNOWN_LINE), flops, 1, known_from=1)
+    assert result["lines"][0]["rise"] is None and result["lines"][0]["reg_rdata"] is None
+    assert result["lines"][0]["word_rise"] == 0xff
+    with pytest.raises(gs.GateStateError, match="cycle 0 holds unknown"):
+        gs.parse_run(run_text(first=UNKNOWN_LINE), flops, 1)
 
 
 def test_unknown_flop_read_only_when_asked():
@@ -211,6 +248,12 @@ def test_unknown_flop_read_only_when_asked():
     lambda text: text.replace("done 3 cycles\n", ""),
     lambda text: text.replace("timing period 1000 word 250 line 500\n", ""),
     lambda text: text + "VCD warning: something\n",
+    lambda text: text.replace(READBACK + "\n", ""),
+    lambda text: text.replace(READBACK, "readback control 0001 status 08x1"),
+    lambda text: text.replace(READBACK, "readback control 1 status 0821"),
+    lambda text: text.replace(READBACK, "readback status 0821 control 0001"),
+    lambda text: text.replace(READBACK, READBACK + "\n" + READBACK),
+    lambda text: text.replace(READBACK + "\ndone 3 cycles", "done 3 cycles\n" + READBACK),
 ])
 def test_garbled_run_fails(edit):
     with pytest.raises(gs.GateStateError):
@@ -238,7 +281,7 @@ def toggling(cycles=64, start=12, fall_offset=2, fall_phase=0):
     for line, after in zip(lines, lines[1:]):
         line["word_rise"] = 0xff if after["rise"] > line["rise"] else 0x00
         line["word_fall"] = 0xff if after["fall"] > line["fall"] else 0x00
-    lines[-1]["word_rise"] = lines[-1]["word_fall"] = 0x0f
+    lines[-1]["word_rise"] = lines[-1]["word_fall"] = 0xaa
     return lines
 
 
@@ -280,6 +323,14 @@ def test_short_run_finds_no_edge():
         gs.choose_edge(toggling(cycles=46), TARGETS)
 
 
+@pytest.mark.parametrize("word, kind", [
+    (0xff, "ones"), (0x00, "zeros"), (0xfe, "ones"), (0x01, "zeros"), (0xc7, "ones"),
+    (0xaa, "mixed"), (0x0f, "mixed"), (0x3f, "mixed"), (0xc0, "mixed"), (0x9f, "mixed"),
+])
+def test_word_kind_counts_the_newest_decisions_too(word, kind):
+    assert gs.word_kind(word) == kind
+
+
 def test_raising_word_read_from_the_moves():
     lines = toggling()
     assert gs.raising_words(lines) == {"rise": "ones", "fall": "ones"}
@@ -288,6 +339,9 @@ def test_raising_word_read_from_the_moves():
     assert gs.raising_words(lines) == {"rise": "ones", "fall": "zeros"}
     lines[15]["word_rise"] = 0x0f
     with pytest.raises(gs.GateStateError, match="rise code rose"):
+        gs.raising_words(lines)
+    lines[15]["word_rise"] = 0x3f
+    with pytest.raises(gs.GateStateError, match="mixed"):
         gs.raising_words(lines)
 
 
@@ -332,9 +386,14 @@ def test_state_at_lock(netlist, mode):
     result = gs.run(PRESET, TARGETS if mode == 0 else {"rise": 64}, folder, mode=mode)
     assert json.loads((folder / gs.RESULT).read_text()) == json.loads(json.dumps(result))
 
-    # Every flop of the netlist, with a value
+    # Every flop of the netlist, with a value, and only the clock-gate latches
+    # left to start unknown in the run from 0
+    zero = (folder / gs.GATES_ZERO).read_text()
+    registers = [line.strip() for line in zero.splitlines() if line.startswith("  reg ")]
+    assert len(registers) == 2 * (391 + 124) + 14
+    assert all(line.endswith(" = 1'h0;") or line.endswith(".enable_latched ;") for line in registers)
     flops = gs.read_flops(netlist.read_text())
-    assert len(flops) == 386 + 124
+    assert len(flops) == 391 + 124
     assert set(result["state"]) == {flop.net for flop in flops}
     assert set(result["state"].values()) == {0, 1}
     assert set(result["unloaded"]) <= {flop.net for flop in flops if flop.cell == "DFFHQx4_ASAP7_75t_L"}
@@ -359,11 +418,17 @@ def test_state_at_lock(netlist, mode):
         assert result["raising_word"] == {"rise": "ones", "fall": "ones"}
     else:
         assert all(output["fall"] == output["rise"] for output in outputs)
-        assert all(word["fall"] == 0x0f for word in result["words"])
+        assert all(word["fall"] == 0xaa for word in result["words"])
 
     # Inputs held while the words run
     assert result["inputs"] == {"rst_n": 1, "reg_write": 0, "reg_addr": deck.STEP_FALL,
                                 "reg_wdata": (40 << 8) | 40, "freeze": 0, "dvfs_point": 0}
+
+    # Mode and status through the register port
+    readback = result["readback"]
+    assert readback["control"] == mode and readback["mode"] == mode
+    assert readback["ready"] == 1 and readback["write_refused"] == 0
+    assert readback["status"] & 1 == 1
 
 
 def test_read_nets_and_bits():

@@ -69,3 +69,33 @@ def test_swing():
     time = np.linspace(0, 1e-9, 1001)
     wave = 0.35 + 0.3 * np.sin(2 * np.pi * 2e9 * time)
     assert power.swing(time, wave, 0.0, 1e-9) == pytest.approx(0.6, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Register readback
+# ------------------------------------------------------------------------------
+
+def readback(mode, ready=1, write_refused=0):
+    return {"control": mode, "status": (write_refused << 12) | (ready << 11) | 1, "mode": mode,
+            "ready": ready, "write_refused": write_refused}
+
+
+def test_readback_gives_the_mode_of_each_run():
+    assert power.check_readback({0: readback(0), 1: readback(1)}) == {0: 0, 1: 1}
+
+
+@pytest.mark.parametrize("readbacks, message", [
+    ({0: readback(0), 1: readback(0)}, "fallback run reads mode 0"),
+    ({0: readback(1), 1: readback(1)}, "double-edge run reads mode 1"),
+    ({0: readback(0, ready=0), 1: readback(1)}, "ready = 0"),
+    ({0: readback(0), 1: readback(1, write_refused=1)}, "write_refused = 1"),
+    ({0: readback(0)}, "fallback run has no register readback"),
+    ({0: None, 1: readback(1)}, "double-edge run has no register readback"),
+    ({0: readback(0), 1: dict(readback(1), mode="1")}, "read no bit for mode"),
+    ({0: readback(0), 1: dict(readback(1), ready=None)}, "read no bit for ready"),
+    ({0: {"control": 0}, 1: readback(1)}, "read no bit for mode, ready, write_refused"),
+    ({0: readback(0), 1: dict(readback(1), mode=3)}, "read no bit for mode"),
+])
+def test_wrong_or_garbled_readback_fails(readbacks, message):
+    with pytest.raises(power.PowerError, match=message):
+        power.check_readback(readbacks)

@@ -11,12 +11,15 @@ module lubin_track_tb;
   localparam time WORD_DELAY = CTL_PERIOD / 4;
   localparam time LINE_DELAY = CTL_PERIOD / 2;
 
+  localparam logic [3:0] ADDR_CONTROL = 4'd0;
+  localparam logic [3:0] ADDR_STATUS  = 4'd1;
+
+  // The tie alternates, so that it is a tie both over all eight decisions
+  // and over the two newest, which are all a word counts after a move.
   localparam logic [7:0] WORD_EARLY = 8'hff;
   localparam logic [7:0] WORD_LATE  = 8'h00;
-  localparam logic [7:0] WORD_TIE   = 8'h0f;
+  localparam logic [7:0] WORD_TIE   = 8'haa;
 
-  // rst_n starts high, so that the first stimulus row gives the flops of the
-  // gate-level netlist a falling reset edge.
   logic          ctl_clk    = 1'b0;
   logic          rst_n      = 1'b1;
   logic [7:0]    word_rise  = WORD_TIE;
@@ -168,6 +171,8 @@ module lubin_track_tb;
 `endif
 
   task automatic track();
+    logic [15:0] control;
+
     $display("timing period %0d word %0d line %0d", CTL_PERIOD, WORD_DELAY, LINE_DELAY);
     for (int cycle = 0; cycle < cycles; cycle++) begin
       @(posedge ctl_clk);
@@ -188,6 +193,15 @@ module lubin_track_tb;
       end
 `endif
     end
+
+    // Register readback, between two edges, because reg_rdata follows
+    // reg_addr without a clock
+    reg_addr = ADDR_CONTROL;
+    #1;
+    control = reg_rdata;
+    reg_addr = ADDR_STATUS;
+    #1;
+    $display("readback control %h status %h", control, reg_rdata);
     $display("done %0d cycles", cycles);
     $finish;
   endtask
