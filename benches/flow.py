@@ -9,12 +9,16 @@
     hold_slack_ps      worst hold slack over the same corners
     cells, area_um2    standard cells and their area, fill left out, taps, ties and buffers in
     flops, clock_gates flip-flops and clock-gating cells among them
+    code_arrival_*     earliest and latest arrival of each line-pin group at ss, tt and ff
+    code_skew_*        largest spread between a coarse and a fine pin at each of them
 
-from the flow's own reports. The word inputs take their delay from a transistor run of
-decision_shift at ss and ff made here first. The bench fails when a report is missing or
-unreadable, when ctl_clk is not in the reports, or when check_setup finds an unclocked pin
-or an unconstrained endpoint. When global routing leaves negative slack, it prints the
-global-route figures and stops before detailed routing, so route_violations is not printed.
+from the flow's own reports and from a timing run of the routed design at three Liberty
+corners. The word inputs take their delay from a transistor run of decision_shift at ss and
+ff made here first. The bench fails when a report is missing or unreadable, when ctl_clk is
+not in the reports, when check_setup finds an unclocked pin or an unconstrained endpoint, or
+when a corner's skew exceeds one reference period. When global routing leaves negative slack,
+it prints the global-route figures and stops before detailed routing, so route_violations and
+the arrivals are not printed and their rows fail.
 """
 
 import os
@@ -40,6 +44,10 @@ BUILD     = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
 WORK      = BUILD / "work"
 STAGES    = WORK / "logs" / "asap7" / "lubin_ctrl" / "base"
 REPORTS   = WORK / "reports" / "asap7" / "lubin_ctrl" / "base"
+RESULTS   = WORK / "results" / "asap7" / "lubin_ctrl" / "base"
+LIBERTY   = FLOW_HOME / "platforms" / "asap7" / "lib" / "NLDM"
+ARRIVALS  = ROOT / "flow" / "code_arrival.tcl"
+OPENROAD  = os.environ.get("OPENROAD_EXE") or "openroad"
 HANG      = 3600        # s, guard against a hung tool only; no figure depends on it
 
 # Two threads: the flow runs as one sign-off job beside seven single-threaded ngspice jobs
@@ -133,6 +141,46 @@ def clock_checks(report, when):
     return clocks[flow.CLOCK]
 
 
+# ------------------------------------------------------------------------------
+# Line-code arrivals of the routed design
+# ------------------------------------------------------------------------------
+
+def liberty_files(process):
+    """The LVT NLDM Liberty files of one process corner, the same five families the flow reads."""
+    files = []
+    for family in ("AO", "INVBUF", "OA", "SEQ", "SIMPLE"):
+        found = sorted(LIBERTY.glob(f"asap7sc7p5t_{family}_LVT_{process.upper()}_nldm_*.lib*"))
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} {family} LVT {process} Liberty files in {LIBERTY}, expected 1")
+        files += found
+    return files
+
+
+def code_arrival_run():
+    environment = dict(os.environ, ARRIVAL_REPORT=str(WORK / "code_arrival.rpt"))
+    for key, name in (("FINAL_ODB", "6_final.odb"), ("FINAL_SDC", "6_final.sdc"), ("FINAL_SPEF", "6_final.spef")):
+        if not (RESULTS / name).is_file():
+            raise BenchError(f"the flow wrote no {name} in {RESULTS}")
+        environment[key] = str(RESULTS / name)
+    for corner in flow.ARRIVAL_CORNERS:
+        environment[f"{corner.upper()}_LIBS"] = " ".join(str(file) for file in liberty_files(corner))
+
+    log = BUILD / "code_arrival.log"
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run([OPENROAD, "-no_init", "-exit", str(ARRIVALS)], cwd=WORK, env=environment,
+                                  stdout=out, stderr=subprocess.STDOUT, timeout=HANG)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"arrival run still running after {HANG} s; see {log}") from None
+    if done.returncode != 0:
+        tail = "\n".join(log.read_text(errors="replace").strip().splitlines()[-12:])
+        raise BenchError(f"arrival run failed (exit {done.returncode}):\n{tail}")
+    report = Path(environment["ARRIVAL_REPORT"])
+    if not report.is_file():
+        raise BenchError(f"arrival run wrote no {report.name}; see {log}")
+    return flow.group_arrivals(flow.code_arrivals(report.read_text(errors="replace")))
+
+
 def main():
     started = time.monotonic()
     try:
@@ -155,8 +203,10 @@ def main():
         setup = flow.metric(STAGES / "5_1_grt.json", "globalroute__timing__setup__ws")
         hold = flow.metric(STAGES / "5_1_grt.json", "globalroute__timing__hold__ws")
         if setup < 0 or hold < 0:
+            # The missing figures fail their rows, and the negative slack fails flow_setup
             print(f"note: global route leaves {setup:.1f} ps of setup and {hold:.1f} ps of hold slack, "
-                  "so the flow stops before detailed routing and route_violations is not measured")
+                  "so the flow stops before detailed routing, and route_violations and the line-code "
+                  "arrivals are not measured")
             print(f"setup_slack_ps = {setup:.1f}")
             print(f"hold_slack_ps = {hold:.1f}")
             print(f"seconds = {time.monotonic() - started:.0f}")
@@ -172,19 +222,38 @@ def main():
         area = flow.metric(final, "finish__design__instance__area__stdcell")
         flops = flow.metric(final, "finish__design__instance__count__class:sequential_cell")
         gates = flow.metric(final, "finish__design__instance__count__class:clock_gate_cell")
+
+        print(f"route_violations = {violations:.0f}")
+        print(f"setup_slack_ps = {setup:.1f}")
+        print(f"hold_slack_ps = {hold:.1f}")
+        print(f"min_period_ps = {period:.1f}")
+        print(f"cells = {cells:.0f}")
+        print(f"flops = {flops:.0f}")
+        print(f"clock_gates = {gates:.0f}")
+        print(f"area_um2 = {area:.1f}")
+        sys.stdout.flush()
+
+        arrivals = code_arrival_run()
     except (BenchError, flow.FlowError, OSError, ValueError, RuntimeError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"route_violations = {violations:.0f}")
-    print(f"setup_slack_ps = {setup:.1f}")
-    print(f"hold_slack_ps = {hold:.1f}")
-    print(f"min_period_ps = {period:.1f}")
-    print(f"cells = {cells:.0f}")
-    print(f"flops = {flops:.0f}")
-    print(f"clock_gates = {gates:.0f}")
-    print(f"area_um2 = {area:.1f}")
+    # Line-code arrivals and hand-off skew
+    wide = []
+    for corner in flow.ARRIVAL_CORNERS:
+        for group in flow.LINE_GROUPS:
+            earliest, latest = arrivals[corner][group]
+            print(f"code_arrival_max_{corner}_{group}_ps = {latest:.1f}")
+            print(f"code_arrival_min_{corner}_{group}_ps = {earliest:.1f}")
+        skew = flow.code_skew(arrivals[corner])
+        print(f"code_skew_{corner}_ps = {skew:.1f}")
+        if skew > flow.HANDOFF_SKEW_PS:
+            wide.append(f"{corner} {skew:.1f} ps")
     print(f"seconds = {time.monotonic() - started:.0f}")
+    if wide:
+        print(f"flow bench: coarse-to-fine skew over {flow.HANDOFF_SKEW_PS:.0f} ps at {', '.join(wide)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -65,3 +65,21 @@ set code_outputs [get_ports {pol coarse[*] rise[*] fall[*] rise_t[*] fall_t[*] f
 set_output_delay -clock ctl_clk -max [expr {$ctl_period - 2 * $ref_period + 10}] $code_outputs
 set_output_delay -clock ctl_clk -min 0 $code_outputs
 set_load 2.0 $code_outputs
+
+# ------------------------------------------------------------------------------
+# Coarse and fine hand-off
+# ------------------------------------------------------------------------------
+# A hand-off moves the coarse and the fine codes on one edge, so every coarse
+# pin must arrive within one reference period of every fine pin. Data checks
+# compare the two arrivals at the same corner, so the one value holds at ss
+# and at ff. Both directions are setup checks because a hold data check is
+# taken against the next launch edge.
+
+set coarse_outputs [get_ports {coarse[*]}]
+set fine_outputs   [get_ports {rise_t[*] fall_t[*] pol}]
+foreach coarse $coarse_outputs {
+  foreach fine $fine_outputs {
+    set_data_check -from $coarse -to $fine   -setup [expr {-$ref_period}]
+    set_data_check -from $fine   -to $coarse -setup [expr {-$ref_period}]
+  }
+}

@@ -149,3 +149,89 @@ def clock_periods(report_text, when):
         elif line.strip():
             raise FlowError(f"unread line in report_clock_min_period: {line.strip()!r}")
     return clocks
+
+
+# ------------------------------------------------------------------------------
+# Line-code arrivals of the routed controller
+# ------------------------------------------------------------------------------
+
+ARRIVAL_CORNERS = ("ss", "tt", "ff")
+LINE_GROUPS     = ("coarse", "rise_t", "fall_t", "pol")
+HANDOFF_SKEW_PS = 200.0     # one 5.0 GHz reference period
+TIME_UNIT       = 1e-12
+
+LINE_PORT     = re.compile(r"^([A-Za-z_]\w*)(?:\[\d+\])?$")
+ARRIVAL_ENTRY = re.compile(rf"\((\S+) ([\^v])\) r ({FLOAT}):({FLOAT}) f ({FLOAT}):({FLOAT})")
+ARRIVAL_LINE  = re.compile(rf"^(?:{ARRIVAL_ENTRY.pattern}\s*)+$")
+
+
+def code_arrivals(text):
+    """Earliest and latest arrival of each line pin at each corner, from code_arrival.tcl's report.
+
+    Each line holds a corner, a port and that port's report_arrival entries. Every entry must
+    come from a rising ctl_clk, and the report must start with its time unit and close with end.
+    """
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or lines[-1] != "end":
+        raise FlowError("arrival report is empty or does not close with 'end'")
+    head = lines[0].split()
+    try:
+        unit = float(head[1]) if len(head) == 2 and head[0] == "time_unit" else None
+    except ValueError:
+        unit = None
+    if unit is None or not np.isclose(unit, TIME_UNIT, rtol=1e-3, atol=0):
+        raise FlowError(f"arrival report does not give a time unit of 1 ps: {lines[0]!r}")
+
+    arrivals = {}
+    for line in lines[1:-1]:
+        fields = line.split(maxsplit=2)
+        if len(fields) != 3 or not ARRIVAL_LINE.match(fields[2]):
+            raise FlowError(f"unread line in arrival report: {line!r}")
+        corner, port, rest = fields
+        if corner not in ARRIVAL_CORNERS:
+            raise FlowError(f"arrival report has an unknown corner {corner!r}")
+        name = LINE_PORT.match(port)
+        if not name or name[1] not in LINE_GROUPS:
+            raise FlowError(f"arrival report has a port outside the line groups: {port!r}")
+        if port in arrivals.get(corner, {}):
+            raise FlowError(f"arrival report gives {port} twice at {corner}")
+        earliest, latest = [], []
+        for entry in ARRIVAL_ENTRY.finditer(rest):
+            if (entry[1], entry[2]) != (CLOCK, "^"):
+                raise FlowError(f"{port} at {corner} is timed from ({entry[1]} {entry[2]}), not ({CLOCK} ^)")
+            earliest += [float(entry[3]), float(entry[5])]
+            latest += [float(entry[4]), float(entry[6])]
+        arrivals.setdefault(corner, {})[port] = (min(earliest), max(latest))
+    return arrivals
+
+
+def group_arrivals(arrivals):
+    """Earliest and latest arrival of each line group at each corner.
+
+    Every corner must list the same ports, and every group must hold at least one of them.
+    """
+    missing = [corner for corner in ARRIVAL_CORNERS if corner not in arrivals]
+    if missing:
+        raise FlowError(f"arrival report has no pins at {', '.join(missing)}")
+    ports = set(arrivals[ARRIVAL_CORNERS[0]])
+    groups = {}
+    for corner in ARRIVAL_CORNERS:
+        if set(arrivals[corner]) != ports:
+            odd = sorted(ports ^ set(arrivals[corner]))
+            raise FlowError(f"arrival report lists other pins at {corner} ({', '.join(odd[:4])})")
+        groups[corner] = {}
+        for group in LINE_GROUPS:
+            members = [times for port, times in arrivals[corner].items() if LINE_PORT.match(port)[1] == group]
+            if not members:
+                raise FlowError(f"arrival report has no {group} pin at {corner}")
+            groups[corner][group] = (min(times[0] for times in members), max(times[1] for times in members))
+    return groups
+
+
+def code_skew(groups):
+    """Largest spread between a coarse pin and a fine pin (rise_t, fall_t or pol) at one corner."""
+    fine = [groups[group] for group in LINE_GROUPS if group != "coarse"]
+    fine_earliest = min(times[0] for times in fine)
+    fine_latest = max(times[1] for times in fine)
+    coarse_earliest, coarse_latest = groups["coarse"]
+    return max(coarse_latest - fine_earliest, fine_latest - coarse_earliest)

@@ -166,3 +166,102 @@ def test_setup_section_missing_or_unended_fails():
         flow.setup_warnings("Floorplan check_setup\nnumber instances in verilog is 3155\n")
     with pytest.raises(flow.FlowError):
         flow.setup_warnings(report(("Floorplan check_setup", ["Warning: There are 2 unconstrained endpoints."])))
+
+
+# ------------------------------------------------------------------------------
+# Line-code arrivals
+# ------------------------------------------------------------------------------
+
+def arrival_line(corner, port, rise, fall):
+    return f"{corner} {port} (ctl_clk ^) r {rise[0]:.3f}:{rise[1]:.3f} f {fall[0]:.3f}:{fall[1]:.3f}"
+
+
+def arrival_report(pins, corners=flow.ARRIVAL_CORNERS, unit="1e-12"):
+    """pins maps a port to its (rise, fall) windows; every corner takes the ss figures scaled down."""
+    lines = [f"time_unit {unit}"]
+    for index, corner in enumerate(corners):
+        scale = 1.0 - 0.2 * index
+        for port, (rise, fall) in pins.items():
+            lines.append(arrival_line(corner, port, [value * scale for value in rise],
+                                      [value * scale for value in fall]))
+    return "\n".join(lines + ["end"]) + "\n"
+
+
+PINS = {"coarse[0]": ((230.0, 275.0), (228.0, 280.0)),
+        "coarse[17]": ((236.0, 262.0), (232.0, 270.0)),
+        "rise_t[0]": ((120.0, 290.0), (125.0, 300.0)),
+        "rise_t[126]": ((118.0, 250.0), (121.0, 255.0)),
+        "fall_t[5]": ((130.0, 311.0), (128.0, 305.0)),
+        "pol": ((240.0, 321.0), (238.0, 318.0))}
+
+
+def test_arrivals_known_answer():
+    groups = flow.group_arrivals(flow.code_arrivals(arrival_report(PINS)))
+    assert groups["ss"]["coarse"] == pytest.approx((228.0, 280.0))
+    assert groups["ss"]["rise_t"] == pytest.approx((118.0, 300.0))
+    assert groups["ss"]["fall_t"] == pytest.approx((128.0, 311.0))
+    assert groups["ss"]["pol"] == pytest.approx((238.0, 321.0))
+    assert groups["ff"]["coarse"] == pytest.approx((0.6 * 228.0, 0.6 * 280.0))
+    # coarse latest against rise_t[126] rising, 280 - 118, beats pol latest against coarse earliest
+    assert flow.code_skew(groups["ss"]) == pytest.approx(162.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_skew_takes_worse_direction_in_both_orders(order):
+    early_fine = {"coarse[0]": ((300.0, 320.0), (300.0, 320.0)), "rise_t[0]": ((90.0, 110.0), (90.0, 110.0)),
+                  "fall_t[0]": ((200.0, 210.0), (200.0, 210.0)), "pol": ((250.0, 260.0), (250.0, 260.0))}
+    late_fine = {"coarse[0]": ((90.0, 110.0), (90.0, 110.0)), "rise_t[0]": ((200.0, 210.0), (200.0, 210.0)),
+                 "fall_t[0]": ((300.0, 320.0), (300.0, 320.0)), "pol": ((150.0, 160.0), (150.0, 160.0))}
+    for pins in (early_fine, late_fine):
+        ordered = dict(list(pins.items())[::order])
+        groups = flow.group_arrivals(flow.code_arrivals(arrival_report(ordered)))
+        assert flow.code_skew(groups["ss"]) == pytest.approx(230.0)
+
+
+def test_unequal_rise_and_fall_in_both_orders():
+    for rise, fall in (((100.0, 200.0), (90.0, 210.0)), ((90.0, 210.0), (100.0, 200.0))):
+        pins = dict(PINS, pol=(rise, fall))
+        groups = flow.group_arrivals(flow.code_arrivals(arrival_report(pins)))
+        assert groups["ss"]["pol"] == pytest.approx((90.0, 210.0))
+
+
+@pytest.mark.parametrize("damage", ["no end", "no unit", "nanoseconds", "no arrival", "falling clock",
+                                    "other clock", "unknown corner", "other port", "twice", "cut"])
+def test_garbled_arrival_report_fails(damage):
+    text = arrival_report(PINS)
+    lines = text.splitlines()
+    if damage == "no end":
+        text = "\n".join(lines[:-1])
+    elif damage == "no unit":
+        text = "\n".join(lines[1:])
+    elif damage == "nanoseconds":
+        text = arrival_report(PINS, unit="1e-09")
+    elif damage == "no arrival":
+        text = text.replace("r 230.000:275.000", "r ---:---", 1)
+    elif damage == "falling clock":
+        text = text.replace("(ctl_clk ^)", "(ctl_clk v)", 1)
+    elif damage == "other clock":
+        text = text.replace("(ctl_clk ^)", "(core_clock ^)", 1)
+    elif damage == "unknown corner":
+        text = text.replace("\ntt ", "\nsf ", 1)
+    elif damage == "other port":
+        text = text.replace("coarse[17]", "lock", 1)
+    elif damage == "twice":
+        text = "\n".join(lines[:2] + lines[1:])
+    elif damage == "cut":
+        text = text.replace(" f 228.000:280.000", "", 1)
+    with pytest.raises(flow.FlowError):
+        flow.code_arrivals(text)
+
+
+def test_missing_corner_or_group_fails():
+    with pytest.raises(flow.FlowError, match="tt"):
+        flow.group_arrivals(flow.code_arrivals(arrival_report(PINS, corners=("ss", "ff"))))
+    pins = {port: times for port, times in PINS.items() if port != "pol"}
+    with pytest.raises(flow.FlowError, match="pol"):
+        flow.group_arrivals(flow.code_arrivals(arrival_report(pins)))
+    text = arrival_report(PINS).replace("\nff fall_t[5]", "\nff fall_t[6]")
+    with pytest.raises(flow.FlowError, match="other pins"):
+        flow.group_arrivals(flow.code_arrivals(text))
+    with pytest.raises(flow.FlowError):
+        flow.code_arrivals("")
