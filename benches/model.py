@@ -37,7 +37,7 @@ RESET_CYCLES    = 1100      # the slowest lock from reset, the window and a thir
 SEARCH_CYCLES   = 1024      # the slowest first visit, the window and a third more
 RELOCK_CYCLES   = 336       # the relock limit, the window and two controller cycles
 WINDOW          = 64        # settled cycles averaged, two toggles of a locked code
-MAXSTEP         = 1e-12     # s
+MAXSTEP         = 0.5e-12   # s, the detector samplers need it (design note on the model detectors)
 LOOKBACK        = 1.5e-9    # s, longer than the line at every corner
 PRESET_EARLY_PS = 10.0
 

@@ -35,6 +35,8 @@ TOLERANCES   = "reltol=1e-4 chgtol=1e-18"
 LOOSE        = "reltol=1e-3 chgtol=1e-17"
 MAXSTEP      = 0.5e-12      # s, also the detectors' time resolution
 LOGIC_DELAY  = 0.5e-12      # s, half of each 1 ps XSPICE delay
+SAMPLE_HOLD  = 20e-12       # s, from a detector's sample to the flop that takes it
+SAMPLE_REACH = 0.4          # largest detector threshold, in reference edge times
 START        = 50e-12       # s, reference start
 CODE_EDGE    = 10e-12       # s, code pin edges of the open-loop table
 # s, largest step of the open-loop table's transistor runs, that of the transistor loop. Against
@@ -522,39 +524,46 @@ def _law_model(params: dict, vdd: float, extra_ps: float = 0.0) -> str:
 
 
 def _detectors(vdd: float, params: dict) -> str:
-    # A fit with detector thresholds from the transistor detectors flips each detector at its
-    # own tile skew, by a longer clock or tile path, and one without them flips at zero skew.
-    # XSPICE warns below 1 ps, so these paths start from 1 ps.
+    # Each detector samples the tile in the Verilog-A sampler at the moment that ref crosses a
+    # level on its 15 ps ramp. The level sits the transistor detector's threshold away from
+    # mid-supply, so a fit with thresholds flips each detector at its own tile skew, and one
+    # without them flips at zero skew. A flop takes each decision 20 ps after its sample, while
+    # the sampler still holds it. A sample of the bridged edges in XSPICE was up to a time step
+    # late on either edge, which moved a locked code by a step at ss.
     delay = f"rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g}"
     flop = f"clk_delay={LOGIC_DELAY:g} {delay}"
-    paths = []
+    levels = {}
     for edge in EDGES:
         threshold = deck._number(params.get(f"detector_{edge}_ps", 0.0), f"detector_{edge}_ps") * 1e-12
-        for name, extra in (("clock", max(threshold, 0.0)), ("tile", max(-threshold, 0.0))):
-            late = 1e-12 + extra
-            paths.append(f".model {name}_{edge} d_{'inverter' if (name, edge) == ('clock', 'fall') else 'buffer'}"
-                         f"(rise_delay={late:g} fall_delay={late:g})")
+        if abs(threshold) > SAMPLE_REACH * deck.REF_EDGE:
+            raise ValueError(f"detector_{edge}_ps {threshold * 1e12:g} lies beyond the reference ramp")
+        shift = vdd * threshold / deck.REF_EDGE
+        levels[edge] = vdd / 2 + (shift if edge == "rise" else -shift)
     lines = [
         "* detector inputs",
         f".model edge_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} "
         f"rise_delay=1p fall_delay=1p)",
-        "aedge_adc [ref tile] [ref_d tile_d] edge_adc",
+        "aedge_adc [ref] [ref_d] edge_adc",
         f".model buffer d_buffer({delay})",
         f".model inverter d_inverter({delay})",
-        *paths,
+        f".model take d_buffer(rise_delay={SAMPLE_HOLD:g} fall_delay={SAMPLE_HOLD:g})",
         f".model and2 d_and({delay})",
         f".model flop d_dff({flop} ic=0)",
         f".model toggle d_tff({flop} ic=0)",
+        f".model sample_rise edge_sampler vdd={vdd:g} level={levels['rise']:.9g}",
+        f".model sample_fall edge_sampler vdd={vdd:g} level={levels['fall']:.9g} falling=1",
+        ".model sample_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)",
         "",
         "* rise and fall detectors",
         "aclk_rise ref_d clk_rise buffer",
         "aclk_fall ref_d clk_fall inverter",
-        "asample_rise ref_d sample_rise clock_rise",
-        "asample_fall ref_d sample_fall clock_fall",
-        "atile_rise tile_d tile_rise tile_rise",
-        "atile_fall tile_d tile_fall tile_fall",
-        "adet_rise tile_rise sample_rise null null early_rise null flop",
-        "adet_fall tile_fall sample_fall null null null tile_low flop",
+        "atake_rise clk_rise take_rise take",
+        "atake_fall clk_fall take_fall take",
+        "Nsample_rise ref tile held_rise sample_rise",
+        "Nsample_fall ref tile held_fall sample_fall",
+        "asample_adc [held_rise held_fall] [held_rise_d held_fall_d] sample_adc",
+        "adet_rise held_rise_d take_rise null null early_rise null flop",
+        "adet_fall held_fall_d take_fall null null null tile_low flop",
         "afall_en [tile_low ctl_fall_en] early_fall and2",
     ]
     return "\n".join(lines + registers_and_divider())

@@ -43,6 +43,39 @@ module line_select(ref, pol, line_in);
 endmodule
 
 // -----------------------------------------------------------------------------
+// Detector sampler
+// -----------------------------------------------------------------------------
+//
+// Tracks the tile level and holds it from the instant at which ref crosses
+// level, upwards or, with falling set, downwards, until ref crosses back. The
+// sampling instant is found in continuous time, so the decision does not
+// move with the time step as a digital sample of bridged edges does.
+
+module edge_sampler(ref, tile, out);
+    input ref, tile;
+    output out;
+    electrical ref, tile, out, held;
+
+    parameter real vdd     = 0.7;
+    parameter real level   = 0.35;                  // V, on the ref edge
+    parameter real falling = 0 from [0:1];
+    parameter real width   = 0.005 from (0:inf);    // V, input sigmoid
+    parameter real tau     = 0.05e-12 from (0:inf); // s, tracking
+    parameter real leak    = 1e-9 from [0:1);
+
+    real high, track;
+
+    analog begin
+        high  = 0.5 * (1 + tanh((V(ref) - level) / width));
+        track = falling * high + (1 - falling) * (1 - high);
+
+        I(held) <+ tau * ddt(V(held)) + (track + leak) * (V(held) - V(tile));
+
+        V(out) <+ 0.5 * (1 + tanh((V(held) - vdd / 2) / width));
+    end
+endmodule
+
+// -----------------------------------------------------------------------------
 // Delay law of the whole path
 // -----------------------------------------------------------------------------
 //

@@ -226,22 +226,34 @@ def test_every_xspice_model_has_its_delay():
               if line.startswith(".model") and any(kind in line for kind in
               ("adc_bridge", "dac_bridge", "d_dff", "d_tff", "d_and", "d_buffer",
                "d_inverter", "d_cosim"))]
-    assert len(models) == 12 + len(deck.LATENCY_GROUPS)
+    assert len(models) == 10 + len(deck.LATENCY_GROUPS)
     for line in models:
         assert "1e-09" not in line
         assert re.search(r"(delay|t_rise)=", line)
 
 
-def test_detector_thresholds_set_clock_and_tile_paths():
+def test_detector_thresholds_set_sampling_levels():
+    # 0.7 V over the 15 ps ramp: -2 ps lowers the rising level by 93.3 mV, and
+    # +0.5 ps lowers the falling one by 23.3 mV
     params = model.fit_line(table())
     params.update(detector_rise_ps=-2.0, detector_fall_ps=0.5)
     preset = model.preset_codes(params, 5e9, 0.45)
     text = model.model_deck(params, "tt", 5e9, 0.45, 20, preset)
-    delays = dict(re.findall(r"^\.model (\w+) d_\w+\(rise_delay=(\S+) ", text, re.M))
-    assert float(delays["tile_rise"]) == pytest.approx(3e-12)
-    assert float(delays["clock_rise"]) == pytest.approx(1e-12)
-    assert float(delays["clock_fall"]) == pytest.approx(1.5e-12)
-    assert float(delays["tile_fall"]) == pytest.approx(1e-12)
+    levels = dict(re.findall(r"^\.model (sample_\w+) edge_sampler .*level=(\S+)", text, re.M))
+    assert float(levels["sample_rise"]) == pytest.approx(0.35 - 0.7 * 2 / 15)
+    assert float(levels["sample_fall"]) == pytest.approx(0.35 - 0.7 * 0.5 / 15)
+    assert "falling=1" in next(line for line in text.splitlines() if line.startswith(".model sample_fall"))
+
+    # Each flop takes its decision after the sample, from the sampler's bridge
+    assert re.search(r"^adet_rise held_rise_d take_rise ", text, re.M)
+    assert re.search(r"^adet_fall held_fall_d take_fall ", text, re.M)
+    hold = dict(re.findall(r"^\.model (take) d_buffer\(rise_delay=(\S+) ", text, re.M))
+    assert float(hold["take"]) == pytest.approx(model.SAMPLE_HOLD)
+
+    # A threshold beyond the reference ramp fails
+    params.update(detector_rise_ps=7.0)
+    with pytest.raises(ValueError, match="ramp"):
+        model.model_deck(params, "tt", 5e9, 0.45, 20, preset)
 
 
 def test_model_deck_nodes_are_driven():
@@ -355,6 +367,24 @@ def test_select_change_only_lengthens_a_low_phase(tmp_path, change_ps):
     ref_falls = measure.crossings(data.time, data["ref"], 0.35, "fall", "ref")
     middle = rises[(rises > (change_ps + 150) * 1e-12) & (rises < (change_ps + 400) * 1e-12)]
     assert middle.size >= 1 and np.min(np.abs(middle[0] - ref_falls)) < 2e-12
+
+
+@pytest.mark.parametrize("lead_ps, early", [(0.3, 1), (-0.3, 0)])
+def test_sampler_decides_a_third_of_a_step_at_a_coarse_time_step(tmp_path, lead_ps, early):
+    # ref crosses mid-supply at 107.5 ps; the tile edge (10 ps) crosses lead_ps
+    # earlier. With the model bench's 0.5 ps largest step and loose tolerances
+    # the held level still gives the order.
+    tile = 107.5 + (-lead_ps) - 5.0
+    text = "\n".join([
+        "sampler", "vref ref 0 pulse(0 0.7 100p 15p 15p 75p 200p)",
+        f"vtile tile 0 pwl(0 0 {tile}p 0 {tile + 10}p 0.7)",
+        ".model sampler edge_sampler vdd=0.7 level=0.35", "Nsampler ref tile held sampler",
+        ".options method=trap reltol=2e-3 chgtol=1e-17 xtrtol=3",
+        ".control", "set filetype=binary", "tran 0.5p 180p 0 0.5p", "write model.raw v(held)",
+        ".endc", ".end", ""])
+    data = model.run_deck(text, tmp_path, 180e-12)
+    held = float(np.interp(150e-12, data.time, data["held"]))
+    assert (held > 0.5) == bool(early) and (held < 0.01 or held > 0.99)
 
 
 def test_run_deck_fails_on_early_end(tmp_path):
