@@ -164,6 +164,83 @@ register map is given in the lubin-edge architecture document, section 3.
      - No lock point in the inner span of either polarity, or a locked code
        held at an end with no coarse move left
 
+The bits of the CONTROL and STATUS registers are given below. The other
+registers hold the codes, the step counts and the code table as the
+architecture document lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Register
+     - Bits
+     - Contents
+   * - CONTROL (0)
+     - 0
+     - mode, 0 for double-edge and 1 for fallback
+   * - 
+     - 1, 2
+     - restart, clear loss_of_lock (write only)
+   * - 
+     - 3
+     - clear write_refused (write only)
+   * - STATUS (1)
+     - 0 to 4
+     - lock, loss_of_lock, out_of_range, tile_hold, freeze after its
+       synchronizer
+   * - 
+     - 5 to 8
+     - sequencer state (0 wait, 1 track, 2 search, 3 step count, 4 reload,
+       5 halt)
+   * - 
+     - 9, 10
+     - present DVFS point
+   * - 
+     - 11
+     - ready, set once the reset synchronizer has released the registers
+   * - 
+     - 12
+     - write_refused, set by a write while the registers were held in reset,
+       cleared by rst_n or by CONTROL bit 3
+
+The reset synchronizer releases the registers on the second ctl_clk edge after
+rst_n rises, and a write at or before that edge cannot land. Such a write is
+refused and flagged in write_refused rather than lost without a trace, and the
+master should wait for ready before its first write. A write while rst_n
+itself is low is not flagged. A preset of the codes (CODE_COARSE or CODE_FINE)
+takes the present DVFS point, so a preset written right after a freeze release
+replaces the reload of the new point and is not discarded by it.
+
+The code pins settle some time after ctl_clk, and the controller's vote allows
+for it. The table below gives the latest and earliest arrival of each group of
+line pins after ctl_clk at the controller's clock port, with the 5 % derate,
+from the routed controller at the three Liberty corners (flow bench, signoff
+sim run of 2026-12-24 on the controller of commit 259a209). The data checks of
+the flow's constraints hold every coarse pin within one reference period
+(200 ps) of every fine pin, and the bench fails on a wider spread.
+
+==============================  ===============  ===============  ===============
+Line pins (ps after ctl_clk)    ss               tt               ff
+==============================  ===============  ===============  ===============
+coarse                          251.5 to 302.3   181.9 to 214.9   139.9 to 165.2
+rise_t                          244.6 to 312.1   176.7 to 221.0   135.6 to 167.6
+fall_t                          242.5 to 306.7   175.5 to 217.4   134.2 to 164.6
+pol                             275.3 to 326.6   196.9 to 230.3   150.9 to 174.7
+Coarse to fine skew             75.1             48.4             34.8
+==============================  ===============  ===============  ===============
+
+The loop and model decks give each group its latest arrival at their corner,
+and the logic bench gives every code the latest group of the corner of its line
+law. A decision word is taken at one ctl_clk edge and votes at the next, so the
+first word taken after a code's move starts with decisions on edges that left
+the reference before the new code reached the line. With the line's delay of
+up to three reference periods and 326.6 ps of latency at ss, up to six of its
+eight decisions are stale. The vote of that word therefore counts only its two
+newest decisions (bits 6 and 7), with no move on a tie, so a stale majority
+cannot repeat the move. The word taken at the move's own edge, all of whose
+decisions are stale, still votes in the four-step and one-step gears, which
+keeps the four-step rate, and is skipped in the half-rate gear.
+
 2 Operating conditions
 ======================
 

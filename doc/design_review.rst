@@ -599,3 +599,81 @@ power bench answers P1 and the jitter bench P4.
      - Row logic_out_of_range; the combined R1 and 2.5 GHz sweep comes with
        the repair of the listed miss R1.
 
+
+8 Review of the landed controller, power and jitter benches
+============================================================
+
+A reading of the RTL, the model's stimulus, the flow's reports and the power
+and jitter decks after those benches landed found eight faults between the
+parts. The four below are answered here. F18 and F21 to F23 (the
+controller's power, the register port's constraints, the word-run load and
+the netlist that the power bench runs) stand in the pending list as
+controller_power, controller_cells and flow_word_hold_fault until the
+controller's power work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - F16
+     - The model's fallback sequence wrote CONTROL = 1 at the edge at which
+       the reset synchronizer still held the registers, so the write was lost
+       and fallback_lock (621, 605 and 589 cycles) was measured with the
+       falling loop running.
+     - STATUS shows ready (bit 11) and flags a write refused while the
+       registers were held (bit 12, cleared by CONTROL bit 3). The model's
+       sequences write one edge after the release and read mode, ready and
+       write_refused back in every segment, and the model bench stops when a
+       segment's mode differs from the one it asks for. The power bench
+       checks the same readback in its gate-level runs.
+     - Row fallback_lock, now measured in the fallback mode: 605, 603 and
+       603 cycles at tt, ss and ff (model bench, signoff sim runs of
+       2026-12-24), every fallback segment reading mode 1, ready 1 and
+       write_refused 0. With the old write timing a short run reads mode 0
+       and write_refused 1. Logic-bench case write_before_release (row
+       logic_bench). The power bench's runs read mode 0 and 1 (signoff sim
+       run of 2026-12-24).
+   * - F17
+     - The loop decks gave the code pins 10 ps after ctl_clk, where the
+       routed pins settle by about 280 to 321 ps at ss, and the flow bounded
+       no skew between the coarse and fine pins. Two periods of latency let
+       a stale majority repeat a move.
+     - The flow bench reports each group's arrival at the slow, typical and
+       fast Liberty corners, and data checks hold every coarse pin within one
+       reference period of every fine pin. The decks and the logic bench give
+       the pins that latency as named constants, and the vote of the first
+       word after a move counts only its two newest decisions, which covers
+       up to six stale ones.
+     - Flow bench, signoff sim run of 2026-12-24: latest arrivals 302.3
+       (coarse), 312.1 (rise_t), 306.7 (fall_t) and 326.6 ps (pol) at ss,
+       214.9 to 230.3 ps at tt and 164.6 to 174.7 ps at ff, coarse to fine
+       skew 75.1, 48.4 and 34.8 ps, setup slack 19.9 ps and hold slack 11.1
+       ps. Loop bench at ss with that latency (signoff sim run of
+       2026-12-24): settling 157 cycles, skew -2.36 ps, dither 0.72 ps,
+       duty_45 0.25 points, every loop row met, and likewise at tt and ff.
+       Logic-bench settling cases and both L2 toggle cases run with the
+       slow-corner latency and pass. The listed miss L2 toggle_largest_step
+       now toggles every 32 cycles.
+   * - F19
+     - The flicker part of the jitter estimate came from BSIM-CMG's default
+       noise parameters, and the held node gives the stationary variance.
+     - The datasheet states both beside the figure, with the supply
+       figure's band and the one-period lock at ff.
+     - The datasheet's section on random jitter. The estimate's figures are
+       unchanged.
+   * - F20
+     - A preset written after a DVFS step left the point change pending, and
+       the next register write started a search that discarded the preset.
+       The clock-gate enables carried reset terms that stood in for
+       Verilator's start-up.
+     - A preset takes the present DVFS point. The reset terms are gone, and
+       every bench gives rst_n a falling edge after the synchronizer has
+       risen.
+     - Logic-bench case preset_after_dvfs_step, which fails on the old
+       controller (a search restarts at coarse 4 from a preset at coarse 6).
+       The reset test gives no unknown output, and the logic bench and the
+       controller unit test pass with the falling edge.
