@@ -230,8 +230,8 @@ Coarse to fine skew             75.1             48.4             34.8
 ==============================  ===============  ===============  ===============
 
 The loop and model decks give each group its latest arrival at their corner,
-and the logic bench gives every code the latest group of the corner of its line
-law. A decision word is taken at one ctl_clk edge and votes at the next, so the
+and the logic bench gives every code the latest group of one corner (section
+3.7). A decision word is taken at one ctl_clk edge and votes at the next, so the
 first word taken after a code's move starts with decisions on edges that left
 the reference before the new code reached the line. With the line's delay of
 up to three reference periods and 326.6 ps of latency at ss, up to six of its
@@ -290,7 +290,8 @@ The figures of this section come from the runs below. A source of schematic
 means a transistor bench of the blocks as SPICE, model means the behavioural
 loop (Verilog-A lines fitted to transistor tables of the same corner, XSPICE
 detectors and divider, the controller under d_cosim), and estimate means a
-figure computed from simulated ones.
+figure computed from simulated ones. The model bench of runs S24 has Verilog-A
+detector samplers in place of the XSPICE detectors (section 3.5).
 
 .. list-table::
    :header-rows: 1
@@ -325,19 +326,15 @@ figure computed from simulated ones.
      - 2026-12-24, commit 4bffd35
    * - AE
      - Area estimate (tools/area.py) on the circuits of run CI and the flow
-       bench folder of run CI
+       bench folder of run CI. Section 6 keeps its analog figures.
      - Circuit checksums equal to those of runs CI, WL and XR
    * - C8
      - The whole ``.ci/run`` of commit 849aeda on a clean clone. Its loop,
        model and line figures are those of run CI.
      - 2026-12-23, commit 849aeda
-   * - LG
-     - The logic bench alone (``python3 benches/logic.py``) with the Icarus
-       reset test, on the controller with the thermometer output registers
-     - 2026-12-23
    * - FL
-     - The flow bench under ``signoff sim``, on two threads. Its row figures
-       are those of run CI.
+     - The flow bench under ``signoff sim``, on two threads, on the earlier
+       controller. The layout plot of section 11 comes from it.
      - 2026-12-23, committed RTL and constraints
    * - WS
      - The transistor loop at tt with the worst seed of run FR
@@ -346,6 +343,16 @@ figure computed from simulated ones.
    * - ST
      - The steps from the model to transistors (``make steps``)
      - 2026-12-21, current-starved fine line
+   * - S24
+     - The signoff sim runs of 2026-12-24. Each bench ran alone with
+       ``signoff sim`` at each corner, on the controller with the
+       refused-write flag, the preset at the present DVFS point and the
+       stale-decision vote. The loop bench's model still had its earlier
+       detectors, so none of its model figures is given.
+     - 2026-12-24. Logic and loop on the design of commit ae0fcca (the same
+       controller, decks and code latency), model on commit ae0fcca with the
+       detector samplers, power on commit 7c348af, flow on the controller of
+       commit 259a209
 
 The sign-off table of run CI marks the model bench's rows as met on the
 schematic, the netlist that the bench was given. Those figures come from the
@@ -356,7 +363,10 @@ behavioural loop, and they are given below as model figures.
 
 The table below gives every row of the specification in the double-edge mode,
 with the project's own handoff_error row at its end. A blank cell marks a
-corner that the row does not hold. Every figure comes from run CI.
+corner that the row does not hold. The line and mismatch figures come from
+run CI, the random jitter from run JB, and the loop, model, power, logic and
+flow figures from runs S24. model_agreement is taken from the next whole CI
+run, and the table gives that of run CI until then.
 
 .. list-table::
    :header-rows: 1
@@ -406,94 +416,96 @@ corner that the row does not hold. Every figure comes from run CI.
      - schematic, line bench
    * - lock_tt
      - at most 224 cycles
-     - 116
+     - 133
      -
      -
-     - schematic, loop bench
+     - schematic, loop bench, runs S24
    * - lock
      - at most 224 cycles
-     - 116
-     - 140
-     - 170
-     - schematic, loop bench
+     - 133
+     - 157
+     - 186
+     - schematic, loop bench, runs S24
    * - skew
      - -4 to 4 ps
-     - 0.246
-     - -2.359
-     - 1.409
-     - schematic, loop bench
+     - 0.243
+     - -2.361
+     - 1.407
+     - schematic, loop bench, runs S24
    * - dither
      - at most 4 ps peak to peak
-     - 0.673
-     - 0.770
-     - 0.550
-     - schematic, loop bench
+     - 0.626
+     - 0.721
+     - 0.639
+     - schematic, loop bench, runs S24
    * - duty_45
      - -1.5 to 1.5 points
      - -0.212
-     - 0.251
-     - -0.303
-     - schematic, loop bench
+     - 0.254
+     - -0.307
+     - schematic, loop bench, runs S24
    * - model_agreement
      - at most 20 %
      - 8.86
      - 32.39 (missed)
      - 20.00
-     - model against schematic, loop bench
+     - model against schematic, loop bench, run CI on the earlier controller
+       and model. Taken from the next whole CI run.
    * - fall_offset
      - at most 3 ps
      - 2.565
      - 5.423 (missed)
      - 2.386
-     - schematic, mismatch bench, 40 seeds
+     - schematic, mismatch bench, 40 seeds, run CI
    * - rise_offset (stretch)
      - at most 3 ps
      - 2.786
      - 6.140 (missed)
      - 3.022 (missed)
-     - schematic, mismatch bench, 40 seeds
+     - schematic, mismatch bench, 40 seeds, run CI
    * - lock_time_3g2
      - at most 2,048 cycles
-     - 749
-     - 613
-     - 781
-     - model, model bench
+     - 747
+     - 603
+     - 795
+     - model, model bench, runs S24
    * - lock_time_5g0
      - at most 2,048 cycles
-     - 725
-     - 605
-     - 621
-     - model, model bench
+     - 723
+     - 603
+     - 603
+     - model, model bench, runs S24
    * - relock
      - at most 256 cycles
-     - 125
+     - 117
      - 101
      - 125
-     - model, model bench
+     - model, model bench, runs S24
    * - duty_55
      - -1.5 to 1.5 points
-     - -0.4265
-     - 0.6098
-     - -0.5537
-     - model, model bench
+     - -0.2006
+     - 0.4345
+     - -0.2062
+     - model, model bench, runs S24
    * - fallback_lock
      - at most 2,048 cycles
-     - 621
      - 605
-     - 589
-     - model, model bench, a fallback row (section 3.2)
+     - 603
+     - 603
+     - model, model bench, runs S24, a fallback row measured in the fallback
+       mode (section 3.2)
    * - power
      - at most 1.5 mW
-     - 0.9992
+     - 0.9887
      -
      -
-     - schematic, power bench, controller on kit cells
+     - schematic, power bench, controller on kit cells, runs S24
    * - power_ratio (stretch)
      - at most 1.15
-     - 1.1449
+     - 1.1394
      -
      -
-     - schematic, power bench
+     - schematic, power bench, runs S24
    * - random_jitter (stretch)
      - at most 0.8 ps rms
      - 0.460
@@ -506,37 +518,37 @@ corner that the row does not hold. Every figure comes from run CI.
      - 0
      -
      -
-     - RTL, logic bench, 37 cases with two listed misses
+     - RTL, logic bench, 39 cases with one listed miss, runs S24
    * - logic_out_of_range
      - flag raised
      - 1
      -
      -
-     - RTL, logic bench at 2.5 GHz with the ff line law
+     - RTL, logic bench at 2.5 GHz with the ff line law, runs S24
    * - logic_reset
      - 0 unknown outputs
      - 0
      -
      -
-     - RTL, Icarus reset test
+     - RTL, Icarus reset test, runs S24
    * - flow_routing
      - 0 violations
      - 0
      -
      -
-     - routed controller, stock OpenROAD flow
+     - routed controller, stock OpenROAD flow, runs S24
    * - flow_setup
      - at least 0 ps
-     - 38.9
+     - 19.9
      -
      -
-     - routed controller, slow and fast Liberty, 5 % derate
+     - routed controller, slow and fast Liberty, 5 % derate, runs S24
    * - flow_hold
      - at least 0 ps
-     - 8.4
+     - 11.1
      -
      -
-     - routed controller, slow and fast Liberty, 5 % derate
+     - routed controller, slow and fast Liberty, 5 % derate, runs S24
    * - handoff_error (project)
      - at most 2 fine steps
      - 38.87 (missed)
@@ -544,10 +556,11 @@ corner that the row does not hold. Every figure comes from run CI.
      - 37.26 (missed)
      - schematic, line bench (section 5)
 
-Four rows miss, one of them a stretch row and one the project's own.
-model_agreement misses at ss, where the transistor loop's skew
-settles 71 cycles after the step against the model's 94, while the figure that
-also waits for the duty agrees within 1.05 %. fall_offset misses at ss, where
+Four rows missed in the last whole run, one of them a stretch row and one the
+project's own. model_agreement missed at ss in run CI, where the transistor
+loop's skew settled 71 cycles after the step against the model's 94. Its
+figures with the current controller and the model's detector samplers are
+taken from the next whole CI run (section 3.4). fall_offset misses at ss, where
 both detectors' mean offset is about -2 ps (section 4). The stretch row
 rise_offset misses at ss and, by 0.02 ps, at ff. handoff_error misses at every
 corner (section 5). The duty capture rows rest on the code law of the fine
@@ -558,9 +571,9 @@ duty up to 1.47, 1.96 and 1.72 points (tt, ss, ff) from the input duty.
 -----------------
 
 The table below gives the same rows in the fallback mode. The fallback figures
-come from the model bench of run CI, which locks from reset at 3.2 and then at
-5.0 GHz with a 50 % input and the mode written to 1, and from the power bench.
-Where a row has no fallback measurement, the table says so.
+come from the model bench of runs S24, which locks from reset at 3.2 and then
+at 5.0 GHz with a 50 % input and the mode written to 1, and from the power
+bench of runs S24. Where a row has no fallback measurement, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -607,14 +620,14 @@ Where a row has no fallback measurement, the table says so.
      - Not run in the fallback mode. The rising detector is the same circuit
        in both modes.
    * - lock_time_3g2 (fallback lock from reset at 3.2 GHz)
-     - 605
-     - 605
-     - 589
+     - 603
+     - 603
+     - 603
      - model, model bench
    * - lock_time_5g0 (fallback lock from reset at 5.0 GHz)
-     - 621
      - 605
-     - 589
+     - 573
+     - 549
      - model, model bench
    * - relock
      -
@@ -627,17 +640,17 @@ Where a row has no fallback measurement, the table says so.
      -
      - Not run in the fallback mode.
    * - fallback_lock (at most 2,048 cycles)
-     - 621
      - 605
-     - 589
+     - 603
+     - 603
      - model, model bench, worse of 3.2 and 5.0 GHz
    * - power (mW)
-     - 0.8727
+     - 0.8677
      -
      -
      - schematic, power bench
    * - power_ratio (stretch)
-     - 1.1449
+     - 1.1394
      -
      -
      - schematic, power bench, double-edge over fallback
@@ -652,8 +665,8 @@ Where a row has no fallback measurement, the table says so.
      -
      -
      - RTL. The cases fallback_round_trip, fallback_then_double_edge,
-       fallback_low_end_then_double, mode_change_while_locked and
-       mode_change_during_reload pass.
+       fallback_low_end_then_double, mode_change_while_locked,
+       mode_change_during_reload and write_before_release pass.
    * - logic_out_of_range, logic_reset
      -
      -
@@ -670,33 +683,39 @@ Where a row has no fallback measurement, the table says so.
      -
      - Not run in the fallback mode.
 
+The model bench writes the mode one controller edge after the reset
+synchronizer has released the registers, reads mode, ready and write_refused
+back through the register port in every segment, and stops when a segment
+reads a mode other than the one it asks for. Every fallback segment of runs
+S24 read mode 1, ready 1 and write_refused 0, so the figures above are
+measured in the fallback mode. Run CI and the earlier runs measured the
+fallback rows in the double-edge mode. Their sequences wrote the mode at the
+third controller edge after rst_n rose, while the synchronizer still held the
+registers, so the write was lost and the falling loop kept running (design
+note on the fallback write in reset). A fallback segment counts as locked on
+its rising skew alone, because the mode corrects no duty.
+
 The model bench also prints the duty error of its fallback runs, and writes
-the mean skew of each locked window to its segment record. Both are model
-figures of run CI at a 50 % input, not rows of the specification.
+the mean skew and the select polarity of each locked window to its segment
+record. The table below gives them (model, runs S24, 50 % input). They are not
+rows of the specification.
 
 =================================  =======  =======  =======
-Fallback figure (model, run CI)    tt       ss       ff
+Fallback figure (model, runs S24)  tt       ss       ff
 =================================  =======  =======  =======
-Duty error at 3.2 GHz (points)     -0.006   0.456    -0.432
-Duty error at 5.0 GHz (points)     -0.081   0.494    -0.505
-Mean skew at 3.2 GHz (ps)          -0.14    -2.16    1.99
-Mean skew at 5.0 GHz (ps)          -0.42    -2.75    1.30
+Duty error at 3.2 GHz (points)     -0.758   0.456    -0.122
+Duty error at 5.0 GHz (points)     -4.187   -2.036   -1.679
+Mean skew at 3.2 GHz (ps)          -0.35    -1.98    1.03
+Mean skew at 5.0 GHz (ps)          -0.16    -2.22    0.96
 Select polarity at 3.2 / 5.0 GHz   0 / 1    0 / 0    0 / 0
+Mode, ready, write_refused read    1, 1, 0  1, 1, 0  1, 1, 0
 Runt pulses in the fallback run    0        0        0
 =================================  =======  =======  =======
 
-Note that every fallback figure of the model bench stands under the open item
-model_fallback_mode_write. The bench's fallback sequence writes the mode at the
-third controller edge after rst_n rises, while the controller's reset
-synchronizer still holds its registers, and the same write in the power bench's
-RTL testbench leaves the mode at 0. The model's fallback runs may therefore
-have tracked both edges, and fallback_lock may have been measured in the
-double-edge mode. The duty errors above agree with that reading. With the fall
-code equal to the rise code the tile duty would carry the chain's own
-distortion. The line bench of run CI gives it at 5.0 GHz as -1.9 to -2.1 ps
-in pol 0 over the corners (about -1 point) and -5.7 ps in pol 1 at tt (about
--2.9 points), while the fallback runs land within 0.51 points of the input
-duty, the tt run at 5.0 GHz in pol 1 among them.
+With the fall code equal to the rise code, the tile duty carries the
+pulse-width distortion of the path at the lock codes, which nothing corrects
+in this mode. At 5.0 GHz the tile duty therefore lands 1.7 to 4.2 points below
+the input duty, the most at tt in pol 1.
 
 3.3 Random jitter
 -----------------
@@ -846,65 +865,89 @@ The figures above carry the limits of the method, which are stated here.
 The loop bench runs the whole analog top on transistors, with the controller
 under d_cosim, at 5.0 GHz with a 45 % input for 320 reference cycles from
 preset codes 20 ps early, beside the behavioural loop from the same preset.
-The controller's thermometer lines reach the fine line through dac_bridge
-outputs with 10 ps edges. Settling is counted from the first reference edge for
-the lock rows, and from the cycle at which the preset step lands for
-model_agreement, which counts the rising skew alone. The figure that also
-waits for the duty is printed beside it. The transistor deck's TSPC divider
-starts at any of its phases, so the landing cycle is read from its code pins.
+The stimulus pulls rst_n low between controller edges 2.25 and 2.75, after
+the reset synchronizer has risen, so that every register sees its reset fall.
+The registers are released at edge 4, the first preset write comes at edge 5
+and CODE_COARSE at edge 7. Each group of code pins reaches the line after the
+routed latency of its corner (section 1), through dac_bridge outputs with
+10 ps edges. Settling is counted from the first reference edge for the lock
+rows, and from the cycle at which the preset step lands for model_agreement,
+which counts the rising skew alone. The figure that also waits for the duty is
+printed beside it. The transistor deck's TSPC divider starts at any of its
+phases, so the landing cycle is read from its code pins.
 
 Before the loop runs, the bench takes its own line table at the corner (nine
 fine codes at coarse 8, its two neighbours and one crossed setting, in a copy
 of the analog top without the decision registers). It also takes the
 thresholds of the transistor detectors from a run in which the tile edge
-slides past the reference, and the model's detectors flip at those thresholds.
-The transistor loop integrates with a 1.9 ps largest step, set from a
-comparison with 1 ps (lubin-edge run record "Largest time step of the
-transistor loop"), and the line table integrates with the same step, so that
-the fit sees the delays that the transistor loop integrates. The bench prints
-the codes of every controller cycle.
+slides past the reference. Each of the model's detectors is a Verilog-A
+sampler that holds the tile at the instant at which ref crosses a level on its
+ramp, set by that threshold (design note on the model detectors). The
+transistor loop integrates with a 1.9 ps largest step, set from a comparison
+with 1 ps (lubin-edge run record "Largest time step of the transistor loop"),
+and the line table integrates with the same step, so that the fit sees the
+delays that the transistor loop integrates. The model runs at a 0.5 ps largest
+step. The bench prints the codes of every controller cycle.
 
-The table below gives the loop bench's figures beside its rows of section 3.1,
-from run CI, with the model figures from the behavioural loop of the same run.
-Run C8 and the whole run of commit 34b3e99 gave the same figures. The nominal
-detector thresholds are in section 4.
+The table below gives the loop bench's transistor figures beside its rows of
+section 3.1, from runs S24 (schematic). CODE_COARSE is written two controller
+edges later than in run CI (edge 7 against 5), so the lock rows settle 16 to 17
+cycles later from reset at every corner. The model that ran beside the
+transistors in runs S24 still had its earlier detectors, so the model figures
+and the agreement are taken from the next whole CI run. The nominal detector
+thresholds are in section 4.
 
 ==============================================  ==========  ==========  ==========  ===============
 Figure                                          tt          ss          ff          Source
 ==============================================  ==========  ==========  ==========  ===============
-Agreement that also waits for the duty (%)      8.9         1.05        20.0        model against
-                                                                                    schematic
-Step lands at cycle, transistors / model        37 / 46     45 / 46     50 / 45     schematic / model
-Skew settling from the step, transistors /      79 / 72     71 / 94     120 / 96    schematic / model
-model (cycles)
+Step lands at cycle                             46          63          67          schematic
+Skew settling from the step (cycles)            87          70          119         schematic
+Skew and duty settling from the step (cycles)   87          94          119         schematic
 Code values in the last 96 cycles, rise and     2 and 2     2 and 2     2 and 2     schematic
 fall
-Mean skew in the model (ps)                     0.30        -2.28       0.95        model
 Preset coarse, rise, fall                       8, 61, 65   3, 34, 37   1, 36, 40   bench
 ==============================================  ==========  ==========  ==========  ===============
 
-The loop meets lock, skew, dither and duty_45 at every corner, and each code
-ends toggling between two values. model_agreement on skew alone meets its row
-at tt and, at its limit, at ff. The settling figure moved by 15 to 40 cycles
-between 1 ps and 2 ps steps on the current-starved line, so part of the spread
-at ss is the integration step's. The attempts on this row are recorded in the
-lubin-edge run record "Attempts on model_agreement". The lock transient of the
-loop and model runs of run CI is plotted in doc/plots/lock_transient.png, and
-the tuning curves of that run's line bench fine sweep in
-doc/plots/fine_tuning.png, both made by tools/plots.py (``make plots``).
+The loop meets lock, skew, dither and duty_45 at every corner with the routed
+code latency, and each code ends toggling between two values. In run CI, with
+10 ps from ctl_clk to the pins and the earlier model, model_agreement on skew
+alone met its row at tt and, at its limit, at ff, and missed at ss. The
+settling figure moved by 15 to 40 cycles between 1 ps and 2 ps steps on the
+current-starved line, so part of any spread at ss is the integration step's.
+The attempts on this row are recorded in the lubin-edge run record "Attempts
+on model_agreement". The lock transient of the loop and model runs of run CI
+is plotted in doc/plots/lock_transient.png, and the tuning curves of that
+run's line bench fine sweep in doc/plots/fine_tuning.png, both made by
+tools/plots.py (``make plots``).
 
 3.5 Behavioural loop
 --------------------
 
 The model bench takes its own sparse line table, detector thresholds and fit at
-each corner and runs the behavioural loop (Verilog-A line cells, XSPICE
-detectors and divider, the controller under d_cosim). Lock from reset starts
-each DVFS sequence, which then relocks from stored codes, and each select
-polarity is forced in turn by an extra delay in the tile path. Its table
-integrates with the loop bench's 1.9 ps largest step. Its rows in section 3.1
-are model figures fitted to schematic tables, from run CI. Run C8 and the whole
-run of commit 34b3e99 gave the same figures. The DVFS runs gave no runt pulse
-at any corner (model, run CI).
+each corner and runs the behavioural loop (Verilog-A line cells and detector
+samplers, XSPICE divider and decision registers, the controller under d_cosim).
+Each group of code pins reaches the line after the routed latency of its corner
+(section 1), and the model's select changes each path only while that path's
+input is low, as ref_select does (design note on the model select). Lock from
+reset starts each DVFS sequence, which then relocks from stored codes, and each
+select polarity is forced in turn by an extra delay in the tile path. Every
+sequence writes its registers one controller edge after the reset synchronizer
+has released them, and reads mode, ready and write_refused back in every
+segment. Its table integrates with the loop bench's 1.9 ps largest step, and
+the loop with a 0.5 ps largest step, which the detector samplers need. Runs
+before S24 took 1 ps. Its rows in section 3.1 are model figures fitted to
+schematic tables, from runs S24.
+
+The table below gives the model bench's other figures of runs S24 (model).
+
+=========================================  ============  ============  ============
+Figure                                     tt            ss            ff
+=========================================  ============  ============  ============
+Slowest relock, from and to (GHz)          4.0 to 5.0    5.0 to 3.2    3.2 to 4.0
+Mode, ready, write_refused read back in    0, 1, 0       0, 1, 0       0, 1, 0
+the DVFS runs
+Runt pulses in the DVFS and fallback runs  0             0             0
+=========================================  ============  ============  ============
 
 A segment counts as locked once lock is set and both the rising skew (within
 4 ps) and the duty (within 1.5 points) stay in their bands to its end, for at
@@ -959,28 +1002,43 @@ measure each code settled.
 The logic bench closes the controller's loops around a behavioural line with
 the measured 1/I law and a detector with the real latency. For the 2.5 GHz
 case it takes the law fitted to the fast-corner line table
-(benches/logic/line_ff.svh, made by ``make line-fit``). On every controller
-cycle of every case it also checks that the 254 thermometer lines carry the
-codes that leave at the same edge. Run LG took 38 s and gave 37 cases, of
-which 35 pass and two are listed misses, so logic.failures = 0,
-logic.listed_misses = 2 and logic.out_of_range_raised = 1. Its Icarus reset
-test gave logic.unknown_outputs = 0 with the thermometer lines included. Run
-CI gave the same figures (RTL).
+(benches/logic/line_ff.svh, made by ``make line-fit``). The codes reach the
+line one routed latency after the controller's edge, the latest group of the
+corner (section 1). The settling and toggle cases take the slow-corner
+326.6 ps, and the other cases the latency of the corner of their line law. On
+every controller cycle of every case the bench also checks that the 254
+thermometer lines carry the codes that leave at the same edge. In runs S24 the
+bench took 81 s and gave 39 cases, of which 38 pass and one is a listed miss,
+so logic.failures = 0, logic.listed_misses = 1 and
+logic.out_of_range_raised = 1. Its Icarus reset test gave
+logic.unknown_outputs = 0 with the thermometer lines included (RTL).
 
-The first listed miss is case R1 next_transition_after_pin. It sweeps 626
+The listed miss is case R1 next_transition_after_pin. It sweeps 626
 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width
 distortion and reaches the search's next-transition path at 8 of them. Each
 ends in out_of_range. At a hand-off each code moves by the count of the pinned
 end, so a wide spread between the codes leaves no room, and the search sent on
-flips back to the polarity of the first search. The second is case L2
-toggle_largest_step (ss 1/I law, 1.04 ps steps at rise code 120/121, 5.0 GHz,
-45 % input). After lock the rise code holds each of its two values for 24
-reference cycles, a 48-cycle toggle against 32. With a tile delay of about
-three reference periods the first word voted after each move holds four
-decisions on edges launched with the old code and ties, and a tie makes no
-move. The fall word, sampled half a cycle later, keeps its majority and
-toggles every 32 cycles, and case toggle_smallest_step (ff, 0.25 ps steps)
-toggles every 32 cycles on both codes. Both misses stand on the pending list.
+flips back to the polarity of the first search. The miss stands on the
+pending list.
+
+Case L2 toggle_largest_step (ss 1/I law, 1.04 ps steps at rise code 120/121,
+5.0 GHz, 45 % input) was a listed miss with a 48-cycle toggle, because the
+first word voted after each move held stale decisions and tied. With the vote
+that counts only the two newest decisions of that word (section 1), it locks
+after 88 reference cycles and both codes toggle every 32 cycles (rise
+120/121, fall 118/119, 32 changes each in 64 controller cycles), and it
+passes. Case toggle_smallest_step (ff, 0.25 ps steps) toggles every 32 cycles
+on both codes as before.
+
+Two cases cover the register port after reset and a DVFS step. In
+write_before_release a write at the edge that releases the registers is
+refused and flagged in write_refused, and later writes land (design note on
+the fallback write in reset). In preset_after_dvfs_step a preset of pol 1,
+coarse 6 written right after a freeze release at a new DVFS point holds, and
+the loop locks at the preset codes after 40 reference cycles with no new
+search (design note on the preset after a DVFS step). Run on the earlier
+controller, that case fails with the search restarted at coarse 4.
+
 The cases one_way_run_under_limit and one_way_run_over_limit hold loss_of_lock
 to the sixteenth one-way move, and a copy of the controller that trips at eight
 moves failed both. The planted fault, a reload that flips pol before the fall
@@ -992,23 +1050,26 @@ kit's clock-gating cell, one gate for each register group. The groups are the
 rise and the fall thermometer outputs (each clocked only in a cycle that moves
 its code), each table entry and each stored fall offset, and the lower and
 upper step count of each fine code. That makes 14 gates in front of 366 of the
-510 flip-flops. In simulation the gate is a latch and an AND gate
+515 flip-flops. In simulation the gate is a latch and an AND gate
 (rtl/lubin_clock_gate.sv), and synthesis reads rtl/asap7_clock_gate.v in its
-place, which instantiates ICGx1 with its scan enable tied low. The logic bench,
-the reset test and the transistor loop at tt gave the same results with the
-gated controller, and the loop bench run of 2026-12-23 at tt (``signoff sim``,
-schematic) gave the figures of run CI at tt.
+place, which instantiates ICGx1 with its scan enable tied low. The gate enables
+carry no reset term. Verilator starts every flip-flop at zero, so a gated
+register sees its reset only if reset_n falls, and every bench therefore holds
+rst_n high over at least two ctl_clk edges before it pulls it low (design note
+on the clock-gate reset in simulation).
 
 ``make synth`` reports the mapped controller on the slow-corner LVT Liberty of
 the stock flow, the flavour that the flow uses (section 11). The table below
-gives its figures before and after the clock gates, from runs of 2026-12-23
-with the same Yosys. The plan's budget of 800 cells stays missed.
+gives its figures from runs of 2026-12-23 before and after the clock gates, and
+from a run of 2026-12-24 on the current RTL (commit 259a209), all with the same
+Yosys. The plan's budget of 800 cells stays missed.
 
 ========================  =======  ==========  ===========  ===============
 RTL                       Cells    Flip-flops  Clock gates  Cell area (um2)
 ========================  =======  ==========  ===========  ===============
 Before the clock gates    3,047    510         0            452.7
 With the clock gates      2,640    510         14           411.9
+Current controller        2,673    515         14           414.4
 ========================  =======  ==========  ===========  ===============
 
 4 Static skew and duty with the detector offsets
@@ -1068,6 +1129,10 @@ tt      0.246    2.61       2.62     2.86     -0.212    1.74      1.75     1.95
 ss      -2.359   3.94       4.59     6.29     0.251     2.60      2.61     2.85
 ff      1.409    1.78       2.27     3.18     -0.303    1.18      1.21     1.48
 ======  =======  =========  =======  =======  ========  ========  =======  =======
+
+The loop runs of S24 move the nominal skew by at most 0.002 ps and the duty
+error by at most 0.004 points, which leaves every estimate above within 0.01
+of its value.
 
 With 3-sigma detector offsets the skew estimate stays within 4 ps at tt and ff
 and exceeds it at ss (4.59 ps). The duty estimate exceeds 1.5 points at tt
@@ -1145,8 +1210,9 @@ footprints are doubled for placement and routing, as is usual for hand-placed
 custom analog. The 40 fF tile load is the tile's own clock net and is not part
 of the IP, so it takes no area here. The controller figures are the areas that
 the stock OpenROAD flow reports for the routed lubin_ctrl in the flow bench of
-run CI (LVT cells, 48 % utilization). No DRC and no LVS were run on that
-layout. The table below gives the output of tools/area.py (run AE).
+runs S24 (LVT cells, 48 % utilization). No DRC and no LVS were run on that
+layout. The table below gives the analog output of tools/area.py (run AE) and
+the controller areas of the flow report, with their sum.
 
 ===================================  ===========  ==========================
 Figure                               Value        Source
@@ -1164,27 +1230,27 @@ tspc_div8 (um2)                      0.245        estimate
 Analog device area (um2)             13.33        estimate
 Placement and routing factor         2            estimate
 Analog area (um2)                    26.7         estimate
-Controller cell area (um2)           616.0        flow report, run CI
-Controller core area (um2)           1,277.9      flow report, run CI
-Controller die (um2)                 1,594.2      flow report, run CI
-Total, analog and controller die     1,620.8      estimate
+Controller cell area (um2)           629.4        flow report, runs S24
+Controller core area (um2)           1,299.2      flow report, runs S24
+Controller die (um2)                 1,620.5      flow report, runs S24
+Total, analog and controller die     1,647.1      estimate
 ===================================  ===========  ==========================
 
 The controller takes almost all of the area. The table below splits its
-cell area by the classes of the flow's final report (run CI).
+cell area by the classes of the flow's final report (runs S24).
 
 =======================================  =======  ==========
 Cell class                               Cells    Area (um2)
 =======================================  =======  ==========
-Multi-input gates                        2,693    288.2
-Flip-flops                               510      191.5
-Timing repair buffers                    822      60.6
-Clock tree buffers and inverters         153      31.8
-Tie cells                                401      17.5
-Inverters                                292      13.0
-Tap cells                                331      9.7
+Multi-input gates                        2,726    297.9
+Flip-flops                               515      193.4
+Timing repair buffers                    860      63.6
+Clock tree buffers and inverters         156      32.4
+Tie cells                                406      17.8
+Inverters                                241      11.0
+Tap cells                                333      9.7
 Clock gates                              14       3.7
-Total, fill left out                     5,216    616.0
+Total, fill left out                     5,251    629.4
 =======================================  =======  ==========
 
 Section 3.7 gives the mapped controller of ``make synth``, before the flow's
@@ -1223,21 +1289,22 @@ transistor run of tspc_div8 and decision_shift at tt.
 
 The controller deck starts in the tracking state at the lock codes. An Icarus
 run of the synthesised netlist, with the cell functions of the kit's Liberty,
-takes the preset writes of the loop bench and closes a behavioural loop until
-both codes toggle in the half-rate gear. Its outputs must equal those of the
-RTL run of the same testbench in every cycle, and it gives the level of every
-net and flip-flop at the chosen edge. The inner nets of each cell, the
-flip-flops' slave nodes among them, start from an operating point of one
-instance of that cell at its input setting, with the slave node held at its
-state in that small deck (design note on the start of the controller deck).
-The bench fails unless the transistor controller gives the gate-level run's
-codes before the first edge and after each of the four. The largest time step
-is 5 ps. The fallback mode holds the falling detector's tail off and the fall
-word at a tie.
+follows the reset pulse and the preset writes of the loop bench and closes a
+behavioural loop until both codes toggle in the half-rate gear. Its outputs
+must equal those of the RTL run of the same testbench in every cycle, and it
+gives the level of every net and flip-flop at the chosen edge. Each run reads
+CONTROL and STATUS back through the register port, and the bench fails unless
+the double-edge run reads mode 0 and the fallback run mode 1, both with ready
+set and no refused write. The inner nets of each cell, the flip-flops' slave
+nodes among them, start from an operating point of one instance of that cell at
+its input setting, with the slave node held at its state in that small deck
+(design note on the start of the controller deck). The bench fails unless the
+transistor controller gives the gate-level run's codes before the first edge
+and after each of the four. The largest time step is 5 ps. The fallback mode
+holds the falling detector's tail off and the fall word at a tie.
 
-The table below gives the power of each block from run CI (schematic, the
-controller on the kit's cells). The ``signoff sim`` run of the power bench on
-2026-12-24 gave the same figures.
+The table below gives the power of each block from runs S24 (schematic, the
+controller on the kit's cells).
 
 ============================================  ==========  ===========  ==========
 Block                                         Plan (uW)   Double-edge  Fallback
@@ -1247,41 +1314,40 @@ fine_line                                     250         156.0        156.0
 coarse_line                                   200         83.4         83.4
 ref_select                                    40 (1)      9.7          9.7
 tile_buffer and 40 fF                         300         167.1        167.1
-detector_clocks, sense_flops, decision_shift  150 (1)     108.5        90.4
+detector_clocks, sense_flops, decision_shift  150 (1)     108.5        90.7
 tspc_div8, driving the tree's root            30          7.4          7.4
 Moving code lines, gate charge                            below 0.1    below 0.1
-Clock tree of the controller                  250 (2)     83.7         83.7
-lubin_ctrl, 2,640 cells                       250 (2)     383.4        275.1
-Total (mW)                                    1.5 (row)   0.999        0.873
+Clock tree of the controller                  250 (2)     86.1         86.1
+lubin_ctrl on the kit's cells                 250 (2)     370.5        267.5
+Total (mW)                                    1.5 (row)   0.989        0.868
 ============================================  ==========  ===========  ==========
 
 (1) The plan holds 40 uW for ref_select and detector_clocks together, and 150
 uW for the two detectors with their shift registers. (2) The plan holds 250 uW
 for the controller and its clock tree together.
 
-The row power is met with 0.50 mW to spare, and power_ratio is 1.145 against
+The row power is met with 0.51 mW to spare, and power_ratio is 1.139 against
 1.15. The analog blocks draw 0.532 mW and stay under their plan, as an earlier
 transistor loop run near lock gave (0.53 mW over 60 cycles). The controller and
-its tree draw 0.467 mW against the plan's 0.25 mW, which stands on the pending
+its tree draw 0.457 mW against the plan's 0.25 mW, which stands on the pending
 list, and the analog blocks give the margin to the limit. The fallback mode
-saves 108 uW in the controller and 18 uW in the falling detector. The
+saves 103 uW in the controller and 18 uW in the falling detector. The
 controller's power was not split into flip-flops, logic and wiring. The
 code-line sources draw under 0.1 uW, because one line of each code moves each
 way in the window.
 
-In the controller deck ctl_clk swings 0.707 V at the tree's leaves, against
+In the controller deck ctl_clk swings 0.708 V at the tree's leaves, against
 0.705 V at the lumped leaves of the analog deck. The tree with the real pins
-takes 83.7 uW, against 58.8 uW with the Liberty pin capacitances alone in the
+takes 86.1 uW, against 61.3 uW with the Liberty pin capacitances alone in the
 analog deck, and the inverter that drives the root takes 0.4 uW, which the
-divider of the analog deck counts. The controller deck's figures are those of
-the ``signoff sim`` run, and the analog deck's those of run CI (schematic).
+divider of the analog deck counts (runs S24, schematic).
 
-The analog deck holds 1,550 BSIM-CMG instances and the controller deck 31,890.
-In run CI the analog decks took 186 and 185 CPU seconds and the controller
-decks 1,145 and 1,131 (double-edge and fallback), and the bench 1,514 s of wall
-time and 3,096 CPU seconds. The other 449 CPU seconds went to the line table,
+The analog deck holds 1,554 BSIM-CMG instances and the controller deck 32,040.
+In runs S24 the analog decks took 164 and 160 CPU seconds and the controller
+decks 1,007 and 1,002 (double-edge and fallback), and the bench 1,346 s of wall
+time and 2,719 CPU seconds. The other 386 CPU seconds went to the line table,
 the detector and word runs, the cell level decks, Yosys and the gate-level
-runs. The ``signoff sim`` run took 1,424 s of wall time and 3,104 CPU seconds.
+runs.
 
 8 Supply sensitivity
 ====================
@@ -1312,7 +1378,7 @@ move since the last reversal, so a drift that moves the tile edge by more than
 about 16 fine steps before the loop reverses (about 10 ps at tt, an estimate
 from the mean fine step) is flagged rather than tracked silently. The logic
 bench cases one_way_run_under_limit and one_way_run_over_limit hold that
-count (run CI, RTL).
+count (runs S24, RTL).
 
 9 Doubled wire loads and crossings
 ==================================
@@ -1490,6 +1556,8 @@ and its capture. The table below gives the constraint of each port group.
    * - pol, coarse, rise, fall, rise_t, fall_t, fall_enable
      - Settled within two 5.0 GHz reference periods of ctl_clk at the port,
        less 10 ps to the legs, 2 fF
+   * - coarse against rise_t, fall_t and pol
+     - Data checks in both directions (section 1)
 
 The flow runs on LVT cells, and synthesis leaves out the kit's adder cells. On
 the default RVT cells the synthesised controller had a register-to-register
@@ -1501,39 +1569,34 @@ or when ctl_clk is missing from the report of the stage. When global routing
 leaves negative slack, it prints that stage's slack and stops before detailed
 routing.
 
-The table below gives the flow figures of run FL beside the rows of section
-3.1 and the areas of section 6 (routed layout). The whole ``.ci/run`` of commit
-09d945e gave the same figures, in 1,191 s of wall time beside the other jobs.
+The table below gives the flow figures of runs S24 beside the rows of section
+3.1 and the areas of section 6 (routed layout). The arrival of each group of
+line pins at the three Liberty corners is given in section 1.
 
 ===================================================  ===============
 Figure                                               Value
 ===================================================  ===============
-Smallest period of ctl_clk (ps)                      1,561.1
+Smallest period of ctl_clk (ps)                      1,580.1
 Word register clock-to-output, latest at ss /        82.2 / 33.1
 earliest at ff (ps)
-Wall time of the bench (s)                           1,064
-CPU time of the bench (s)                            1,912
+Wall time of the bench (s)                           1,432
 ===================================================  ===============
 
-Beyond the cells of synthesis, the flow's logs of that run name 331 tap and end
-cells, 401 tie cells and 348 port buffers. The clock tree and the timing repair
-add buffers and inverters, while the floorplan removes 259 buffers, so the
-counts of section 6 are given as the flow reports them rather than as a sum. A
-timing run of OpenSTA on the final database and its extracted parasitics, with
-both corners loaded, places the worst setup slack on the binary code outputs
-at the slow corner (fall[0] settles 341 ps after ctl_clk) and the worst hold
-slack on the reset synchronizer at the fast corner. The words reach their
-capture with 18.4 ps of hold slack at the fast corner and 384.7 ps of setup
-slack at the slow one. The clock tree reaches the flip-flops 87 to 204 ps after
-the clock port. The loop and model decks give the controller 10 ps from clock
-to output, so at the slow corner each first word after a move holds one or two
-more stale decisions in silicon than in the decks. That case stands on the
-pending list as code_output_latency.
+Beyond the cells of synthesis, the flow's logs of that run name 333 tap and end
+cells, 406 tie cells and 348 port buffers. The clock tree and the timing repair
+add buffers and inverters, while the floorplan removes 263 buffers, so the
+counts of section 6 are given as the flow reports them rather than as a sum.
+The flow's final report places the worst setup slack on the binary code output
+rise[3] at the slow corner, and the worst hold slack on the removal check of
+the reset synchronizer's release at the register rise[1] at the fast corner.
+On the routed database of run FL, with the earlier controller, an OpenSTA run
+with both corners loaded gave the words 18.4 ps of hold slack at the fast
+corner and 384.7 ps of setup slack at the slow one.
 
-The routed layout is shown in doc/plots/controller_layout.png (routing layers
-M1 to M7), made by tools/layout_plot.py from the GDS of the same run. No DRC of
-the KLayout deck and no LVS were run on it, and the flow's ``make lvs`` fails
-as installed.
+The routed layout of run FL is shown in doc/plots/controller_layout.png
+(routing layers M1 to M7), made by tools/layout_plot.py from its GDS. No DRC
+of the KLayout deck and no LVS were run on either layout, and the flow's
+``make lvs`` fails as installed.
 
 12 From the model to transistors
 ================================
@@ -1557,11 +1620,12 @@ Step    Transistor blocks                    Instances  Settling  Skew   Dither 
 4       the whole analog top                 1,090      213       -0.12  2.80    -0.08     1,319
 ======  ===================================  =========  ========  =====  ======  ========  ========
 
-In steps 1 to 3 the detectors, or the registers and the divider, are XSPICE
+In steps 1 to 3 the detectors, or the registers and the divider, were XSPICE
 blocks with explicit 1 ps or 0.5 ps delays. These figures were not taken again
 with the calibrating controller. The decks are now written for the thermometer
-fine line (2026-12-23, preset pol 0, coarse 8, rise 61, fall 65) and have not
-been run in that form.
+fine line (preset pol 0, coarse 8, rise 61, fall 65), with the routed code
+latency of tt and the model's detector samplers (commit ae0fcca), and no run
+of them in that form is recorded.
 
 13 Sign-off runs and simulation cost
 ====================================
@@ -1574,15 +1638,19 @@ flow on two threads, and the power bench runs up to four ngspice decks side by
 side. The jobs share the machine, so their times are inflated by a varying
 amount.
 
+The CI figures of the current design follow from the next whole run. The
+figures below are those of run JB, the whole run of commit 4bffd35, and of the
+earlier whole runs, unless a paragraph names runs S24.
+
 Run JB, with an empty HOME, took 54.1 minutes of wall time on eight cores
 against the project's limit of 80 minutes, and 347.1 CPU-minutes (user 341.7,
 system 5.5). It ended SIGNOFF OPEN with 23 of 26 items of the specification
 passing and every failure on the pending list, and all four planted faults were
-caught in 967 s of wall time. The main sign-off took 2,214 s. Run CI took 61.8
-minutes and 395.6 CPU-minutes. The earlier aim of 150 CPU-minutes was replaced
-by the wall-time limit of 80 minutes on eight cores. The eight attempts on the
-CPU time and their analysis are in the lubin-edge run record "Attempts on the
-CI time".
+caught in 967 s of wall time, the detector fault on duty_55, its target then.
+The main sign-off took 2,214 s. Run CI took 61.8 minutes and 395.6 CPU-minutes.
+The earlier aim of 150 CPU-minutes was replaced by the wall-time limit of 80
+minutes on eight cores. The eight attempts on the CPU time and their analysis
+are in the lubin-edge run record "Attempts on the CI time".
 
 The table below gives the CPU time of each bench at each corner in seconds,
 from run JB, with that of run CI in brackets. The jitter bench first ran in
@@ -1600,7 +1668,7 @@ mismatch   165 (199)        173 (207)        165 (190)        300
 
 The jitter bench took 254, 252 and 237 s of wall time. In run JB the power bench
 took 1,351 s of wall time and 2,600 CPU seconds at tt (section 7 gives those of
-run CI), the flow bench 1,157 s of wall time and the logic bench 62 s. The
+runs S24), the flow bench 1,157 s of wall time and the logic bench 62 s. The
 configuration lists the benches longest first, but sign-off starts the benches
 that run at every corner before those that run at none, so the power and flow
 benches start about 15 minutes into the run. In the fault runs, the line fault
@@ -1610,6 +1678,22 @@ routing. The line bench misses its plan (line_bench_time), and the jitter bench
 misses its plan by up to 22 s (jitter_bench_time). The loop and model benches
 met their plans in run JB and missed them in run CI, so their margin depends on
 the load of the machine.
+
+The table below gives the times of runs S24, in which each bench ran alone.
+The model bench now runs at a 0.5 ps largest step and misses its plan at
+every corner (model_bench_time). The loop bench exceeds its plan at ff.
+
+=========================================  ============  ============  ============  =====
+Bench, runs S24                            tt            ss            ff            Plan
+=========================================  ============  ============  ============  =====
+Loop, CPU seconds                          1,765         1,699         1,910         1,800
+Loop, transistor loop (s of wall time)     1,419         1,345         1,521
+Model, CPU seconds                         853           842           867           600
+Model, wall time (s)                       500           489           487
+=========================================  ============  ============  ============  =====
+
+In runs S24 the power bench took 2,719 CPU seconds and 1,346 s of wall time
+at tt, the flow bench 1,432 s of wall time and the logic bench 81 s.
 
 The table below gives the times of the earlier runs, in CPU seconds unless the
 line says otherwise. The loop, model and line figures come from run C8, and the
@@ -1662,10 +1746,14 @@ runs.
      - The tile inverter on the detectors' sense node gets 10 fins against the
        6 of its mirror. It moves the fall detector's threshold from -0.07 to
        -3.0 ps at tt in the detector run that the model bench fits, and must
-       fail duty_55.
-     - ``signoff sim`` runs of a patched copy on 2026-12-23 gave -1.93 points
-       at tt, -1.29 at ss and -1.51 at ff (model), and relock counted past its
-       limit at all three.
+       fail lock_time_5g0. The duty then rests 1.2 to 1.3 points low at
+       5.0 GHz with a 55 % input, and the loop never stays within its bands
+       after the lock from reset at 5.0 GHz.
+     - Runs of the model bench with the detector samplers on a patched copy
+       gave no lock_time_5g0 at any corner, and duty_55 within its band
+       (-1.37, -1.25 and -1.34 points at tt, ss and ff, model), design note on
+       the target of the detector fault. The fault was aimed at duty_55 until
+       the detectors became samplers.
 
 Other make targets record figures outside CI. The table below lists them with
 the time of their recorded runs.
@@ -1745,27 +1833,28 @@ the predictive ASAP7 kit, so the comparison shows scale and approach only.
      - 3.2 to 5.0 GHz
    * - Power
      - 3.4 mW at 1 GHz (2.2 mW at 750 MHz in the text of section 3)
-     - 0.999 mW at 5.0 GHz at tt with the controller and the 40 fF tile load,
-       0.532 mW of it in the analog blocks (schematic, run CI)
+     - 0.989 mW at 5.0 GHz at tt with the controller and the 40 fF tile load,
+       0.532 mW of it in the analog blocks (schematic, runs S24)
    * - RMS jitter
      - 0.468 ps at 1 GHz
      - 0.225 to 0.637 ps rms at 5.0 GHz over the corners, an estimate from
        .noise and the edge slopes of the schematic (run JB). The dither of
-       0.55 to 0.77 ps peak to peak comes from noiseless runs and is not
-       random jitter.
+       0.63 to 0.72 ps peak to peak (schematic, runs S24) comes from
+       noiseless runs and is not random jitter.
    * - Duty correction
      - Duty-cycle error within 0.9 points over its range, double-edge
-     - Duty error -0.30 to +0.25 points at 45 % input (schematic, run CI) and
-       -0.55 to +0.61 points at 55 % input at 3.2, 4.0 and 5.0 GHz (model,
-       run CI). The fall code restores input duties from 41.44 to 57.22 % at
-       the worst corner (schematic code law, run CI).
+     - Duty error -0.31 to +0.25 points at 45 % input (schematic, runs S24)
+       and -0.21 to +0.43 points at 55 % input at 3.2, 4.0 and 5.0 GHz
+       (model, runs S24). The fall code restores input duties from 41.44 to
+       57.22 % at the worst corner (schematic code law, run CI).
    * - Lock time
      - Under 20 ns
-     - From reset 605 to 781 reference cycles (model, run CI), 121 to 145 ns
-       at 5.0 GHz and 192 to 244 ns at 3.2 GHz, including the coarse search
-       and the step counts. Relock from stored codes 101 to 125 cycles
-       (model). From 20 ps off, the transistor loop settles in 116 to 170
-       cycles, 23 to 34 ns (schematic).
+     - From reset 603 to 795 reference cycles (model, runs S24), 121 to
+       145 ns at 5.0 GHz and 188 to 248 ns at 3.2 GHz, including the coarse
+       search and the step counts. Relock from stored codes 101 to 125 cycles
+       (model, runs S24). From reset with codes preset 20 ps off, the
+       transistor loop settles in 133 to 186 cycles, 27 to 37 ns (schematic,
+       runs S24).
 
 The article's analog loop locks faster. This design's digital loop spends most
 of its lock time on the coarse search in both polarities and on counting the
@@ -1775,7 +1864,7 @@ change relocks in about a sixth of that time.
 15 Open items
 =============
 
-The items below stand on the pending list after run JB. No release is cut
+The items below stand on the pending list after runs S24. No release is cut
 while a row of the specification stands there.
 
 .. list-table::
@@ -1785,9 +1874,10 @@ while a row of the specification stands there.
    * - Item
      - State
    * - model_agreement
-     - The model's skew settles 32.4 % later than the transistor loop's at ss,
-       against 20 %. It agrees at tt and ff, and at ss within 1.1 % once the
-       duty is counted too.
+     - The model's skew settled 32.4 % later than the transistor loop's at ss
+       in run C8, against 20 %. The figures of the current controller and of
+       the model with the detector samplers are taken from the next whole CI
+       run.
    * - handoff_error
      - A hand-off moves tile edges by 37 to 42 fine steps against 2 at every
        corner, because the code change meets edges already in the lines. The
@@ -1800,25 +1890,26 @@ while a row of the specification stands there.
      - The detectors' systematic offsets follow the tile load by up to 3.6 ps
        at ss against the plan's 0.5 ps.
    * - controller_power
-     - The controller and its clock tree draw 467 uW at tt against the plan's
-       250 uW. The row power is met.
+     - The controller and its clock tree draw 457 uW at tt against the plan's
+       250 uW (runs S24). The row power is met at 0.989 mW.
    * - controller_cells
-     - Synthesis gives 2,640 cells against the plan's 800, and the flow places
-       5,216 with taps, ties and buffers.
+     - Synthesis gives 2,673 cells with 515 flip-flops and 14 clock gates
+       against the plan's 800, and the flow places 5,251 with taps, ties and
+       buffers (runs S24).
    * - logic_miss_next_transition_after_pin
      - A listed miss of the logic bench. At 8 of 626 insertions on the ff law
        a code pins in pol 1, the search sent on flips back to pol 0 and
        out_of_range is raised although pol 0 could lock.
-   * - logic_miss_toggle_largest_step
-     - A listed miss of the logic bench. With 1.04 ps steps at ss the locked
-       rise code toggles every 48 reference cycles instead of 32, because stale
-       decisions tie the first vote after each move.
    * - jitter_bench_time
      - The jitter bench took up to 322 CPU seconds a corner in run JB against
        the plan's 300.
    * - line_bench_time
      - The line bench took 1,006 to 1,035 CPU seconds a corner in run JB
        against the plan's 480.
+   * - model_bench_time
+     - The model bench took 842 to 867 CPU seconds a corner in runs S24
+       against the plan's 600, because its loop runs at the 0.5 ps largest
+       step that the detector samplers need.
    * - wire_loads_line_bench
      - With doubled wires at ss the line bench stops twice, at its 5.0 GHz spot
        and at the hand-off down from coarse 3, which loses a tile pulse. Every
@@ -1830,20 +1921,15 @@ while a row of the specification stands there.
      - The transistor spot runs at the capture limits leave the tile duty up
        to 1.96 points from the input at ss, so the capture rows rest on the
        code law.
-   * - code_output_latency
-     - The routed controller's codes settle up to 341 ps after ctl_clk at the
-       slow Liberty corner, while the loop and model decks give it 10 ps, so at
-       ss the first word after a move holds one or two more stale decisions in
-       silicon. No bench runs the loop with that latency.
-   * - model_fallback_mode_write
-     - The model bench writes the fallback mode while the controller's reset
-       synchronizer still holds its registers, so its fallback runs may track
-       both edges and fallback_lock may be measured in the double-edge mode
-       (section 3.2). No ngspice run has confirmed it yet.
    * - model_rows_source
      - Sign-off's table marks the model bench's rows as met on the schematic,
        because that bench is given the schematic netlist. They are model
        figures, as this datasheet gives them.
+   * - flow_word_hold_fault
+     - The planted fault that takes the word inputs' minimum delay from the
+       slow-corner run in place of the fast one, so that flow_hold must fail
+       on the word transfer, is not built yet (lubin-edge design review,
+       F22).
 
 The stretch row rise_offset is missed at ss and ff (6.14 and 3.02 ps) and
 takes no pending entry, because a stretch row gates nothing.
