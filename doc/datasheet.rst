@@ -353,6 +353,13 @@ detector samplers in place of the XSPICE detectors (section 3.5).
        controller, decks and code latency), model on commit ae0fcca with the
        detector samplers, power on commit 7c348af, flow on the controller of
        commit 259a209
+   * - C24
+     - The whole ``.ci/run`` of commit b13d364 on a clean clone with an empty
+       HOME, the first on the current controller, decks and model. It ended
+       SIGNOFF OPEN with every failure on the pending list. Its loop, model,
+       power, flow and logic figures equal those of runs S24, and its line,
+       mismatch and jitter figures those of runs CI and JB.
+     - 2026-12-24, commit b13d364
 
 The sign-off table of run CI marks the model bench's rows as met on the
 schematic, the netlist that the bench was given. Those figures come from the
@@ -365,8 +372,8 @@ The table below gives every row of the specification in the double-edge mode,
 with the project's own handoff_error row at its end. A blank cell marks a
 corner that the row does not hold. The line and mismatch figures come from
 run CI, the random jitter from run JB, and the loop, model, power, logic and
-flow figures from runs S24. model_agreement is taken from the next whole CI
-run, and the table gives that of run CI until then.
+flow figures from runs S24, which run C24 repeated exactly, and
+model_agreement from run C24.
 
 .. list-table::
    :header-rows: 1
@@ -446,11 +453,10 @@ run, and the table gives that of run CI until then.
      - schematic, loop bench, runs S24
    * - model_agreement
      - at most 20 %
-     - 8.86
-     - 32.39 (missed)
-     - 20.00
-     - model against schematic, loop bench, run CI on the earlier controller
-       and model. Taken from the next whole CI run.
+     - 17.24
+     - 34.29 (missed)
+     - 20.17 (missed)
+     - model against schematic, loop bench, run C24
    * - fall_offset
      - at most 3 ps
      - 2.565
@@ -556,11 +562,11 @@ run, and the table gives that of run CI until then.
      - 37.26 (missed)
      - schematic, line bench (section 5)
 
-Four rows missed in the last whole run, one of them a stretch row and one the
-project's own. model_agreement missed at ss in run CI, where the transistor
-loop's skew settled 71 cycles after the step against the model's 94. Its
-figures with the current controller and the model's detector samplers are
-taken from the next whole CI run (section 3.4). fall_offset misses at ss, where
+Four rows missed in the last whole run (C24), one of them a stretch row and one
+the project's own. model_agreement misses at ss, where the transistor loop's
+skew settled 70 cycles after the step against the model's 94, and at ff with
+20.17 %, where it settled 119 cycles after the step against the model's 95
+(section 3.4). fall_offset misses at ss, where
 both detectors' mean offset is about -2 ps (section 4). The stretch row
 rise_offset misses at ss and, by 0.02 ps, at ff. handoff_error misses at every
 corner (section 5). The duty capture rows rest on the code law of the fine
@@ -890,19 +896,24 @@ delays that the transistor loop integrates. The model runs at a 0.5 ps largest
 step. The bench prints the codes of every controller cycle.
 
 The table below gives the loop bench's transistor figures beside its rows of
-section 3.1, from runs S24 (schematic). CODE_COARSE is written two controller
-edges later than in run CI (edge 7 against 5), so the lock rows settle 16 to 17
-cycles later from reset at every corner. The model that ran beside the
-transistors in runs S24 still had its earlier detectors, so the model figures
-and the agreement are taken from the next whole CI run. The nominal detector
+section 3.1, from run C24, whose transistor figures equal those of runs S24.
+CODE_COARSE is written two controller edges later than in run CI (edge 7
+against 5), so the lock rows settle 16 to 17 cycles later from reset at every
+corner. The model figures beside them come from the model that ran beside the
+transistors in run C24, with the detector samplers. The nominal detector
 thresholds are in section 4.
 
 ==============================================  ==========  ==========  ==========  ===============
 Figure                                          tt          ss          ff          Source
 ==============================================  ==========  ==========  ==========  ===============
 Step lands at cycle                             46          63          67          schematic
+Step lands at cycle, model                      63          64          62          model
 Skew settling from the step (cycles)            87          70          119         schematic
+Skew settling from the step, model (cycles)     72          94          95          model
 Skew and duty settling from the step (cycles)   87          94          119         schematic
+Skew at the first measured cycle (ps)           -20.14      -19.50      -19.60      schematic
+Skew at the first measured cycle, model (ps)    -20.05      -20.04      -19.84      model
+Mean skew over the last 96 cycles, model (ps)   0.30        -2.28       0.95        model
 Code values in the last 96 cycles, rise and     2 and 2     2 and 2     2 and 2     schematic
 fall
 Preset coarse, rise, fall                       8, 61, 65   3, 34, 37   1, 36, 40   bench
@@ -1638,9 +1649,31 @@ flow on two threads, and the power bench runs up to four ngspice decks side by
 side. The jobs share the machine, so their times are inflated by a varying
 amount.
 
-The CI figures of the current design follow from the next whole run. The
-figures below are those of run JB, the whole run of commit 4bffd35, and of the
-earlier whole runs, unless a paragraph names runs S24.
+Run C24, the whole ``.ci/run`` of commit b13d364 with an empty HOME, took 76.2
+minutes of wall time on eight cores (4,570 s) against the project's limit of
+80 minutes, and 466.7 CPU-minutes (user 457.5, system 9.2). Its 507 tests
+passed, the main sign-off took 3,204 s and ended SIGNOFF OPEN with 23 of 26
+items of the specification passing and every failure on the pending list, and
+all four planted faults were caught in 1,265 s. The flow bench set the length
+of the main sign-off, because sign-off started it 27 minutes into the run and
+it took 1,700 s of wall time beside the other jobs. The table below gives the
+CPU time of each bench at each corner in seconds, from run C24.
+
+=========  ========  ========  ========  =====
+Bench      tt        ss        ff        Plan
+=========  ========  ========  ========  =====
+loop       2,084     2,020     2,228     1,800
+model      876       882       941       600
+line       1,246     1,229     1,247     480
+jitter     434       402       432       300
+mismatch   198       209       191       300
+=========  ========  ========  ========  =====
+
+In run C24 the power bench took 3,290 CPU seconds and 1,750 s of wall time at
+tt, and the logic bench 102 s. The loop, model, line and jitter benches miss
+their plans at every corner (loop_bench_time, model_bench_time,
+line_bench_time, jitter_bench_time). The figures below are those of run JB, the
+whole run of commit 4bffd35, and of the earlier whole runs.
 
 Run JB, with an empty HOME, took 54.1 minutes of wall time on eight cores
 against the project's limit of 80 minutes, and 347.1 CPU-minutes (user 341.7,
@@ -1874,10 +1907,8 @@ while a row of the specification stands there.
    * - Item
      - State
    * - model_agreement
-     - The model's skew settled 32.4 % later than the transistor loop's at ss
-       in run C8, against 20 %. The figures of the current controller and of
-       the model with the detector samplers are taken from the next whole CI
-       run.
+     - Skew settling from the step differs by 34.3 % at ss and 20.2 % at ff in
+       run C24, against 20 % (tt 17.2 %).
    * - handoff_error
      - A hand-off moves tile edges by 37 to 42 fine steps against 2 at every
        corner, because the code change meets edges already in the lines. The
@@ -1891,25 +1922,30 @@ while a row of the specification stands there.
        at ss against the plan's 0.5 ps.
    * - controller_power
      - The controller and its clock tree draw 457 uW at tt against the plan's
-       250 uW (runs S24). The row power is met at 0.989 mW.
+       250 uW (run C24). The row power is met at 0.989 mW.
    * - controller_cells
      - Synthesis gives 2,673 cells with 515 flip-flops and 14 clock gates
        against the plan's 800, and the flow places 5,251 with taps, ties and
-       buffers (runs S24).
+       buffers (run C24).
    * - logic_miss_next_transition_after_pin
      - A listed miss of the logic bench. At 8 of 626 insertions on the ff law
        a code pins in pol 1, the search sent on flips back to pol 0 and
        out_of_range is raised although pol 0 could lock.
    * - jitter_bench_time
-     - The jitter bench took up to 322 CPU seconds a corner in run JB against
-       the plan's 300.
+     - The jitter bench took 402 to 434 CPU seconds a corner in run C24 (up
+       to 322 in run JB) against the plan's 300.
    * - line_bench_time
-     - The line bench took 1,006 to 1,035 CPU seconds a corner in run JB
+     - The line bench took 1,229 to 1,247 CPU seconds a corner in run C24
        against the plan's 480.
    * - model_bench_time
-     - The model bench took 842 to 867 CPU seconds a corner in runs S24
-       against the plan's 600, because its loop runs at the 0.5 ps largest
-       step that the detector samplers need.
+     - The model bench took 876 to 941 CPU seconds a corner in run C24 (842
+       to 867 alone in runs S24) against the plan's 600, because its loops
+       run at the 0.5 ps largest step that the detector samplers need.
+   * - loop_bench_time
+     - The loop bench took 2,020 to 2,228 CPU seconds a corner in run C24
+       (1,699 to 1,910 alone in runs S24) against the plan's 1,800. The
+       routed latency added a delay element for each of the 273 code pins,
+       and what part of the time that costs has not been measured.
    * - wire_loads_line_bench
      - With doubled wires at ss the line bench stops twice, at its 5.0 GHz spot
        and at the hand-off down from coarse 3, which loses a tile pulse. Every

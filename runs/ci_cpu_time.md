@@ -28,3 +28,5 @@ A third whole `.ci/run` on a clean clone of commit 34b3e99 (the model bench's du
 The whole `.ci/run` of commit 09d945e, with the flow bench and the layout fault added, took 55.4 minutes of wall time on eight cores (327.5 CPU-minutes: user 321.5, system 6.0) and caught all four planted faults in 1,170 s. It meets the wall-time limit of 80 minutes, so the item has left the pending list. Every bench took more CPU time than in the run of 34b3e99 (loop 1,738 to 1,906 CPU seconds a corner, line 1,139 to 1,202, model 576 to 629, mismatch 176 to 182), because the flow bench's two threads ran beside eight ngspice jobs.
 
 The whole `.ci/run` of commit 9095eea, with the power bench added, took 61.8 minutes of wall time on eight cores (395.6 CPU-minutes: user 389.2, system 6.4) and caught all four planted faults in 1,162 s. The power bench took 1,514 s of wall time and 3,096 CPU seconds, and the main sign-off ended with it, because sign-off starts the benches without corners after those with corners. The loop bench took 1,897 to 2,100 CPU seconds a corner and the line bench 1,228 to 1,247.
+
+The whole `.ci/run` of commit b13d364, with the routed code latency in the loop and model decks, the model at a 0.5 ps largest step and the flow bench's arrival run, took 76.2 minutes of wall time on eight cores (4,570 s; 466.7 CPU-minutes: user 457.5, system 9.2) and caught all four planted faults in 1,265 s. It meets the 80-minute limit with less margin than the earlier runs. Sign-off started the flow bench 27 minutes into the run, and the bench took 1,700 s of wall time beside the other jobs (1,432 s alone), so the main sign-off (3,204 s) ended with it. The loop bench took 2,020 to 2,228 CPU seconds a corner, the model bench 876 to 941, the line bench 1,229 to 1,247, the jitter bench 402 to 434 and the power bench 3,290. This run is not an attempt on the time.
