@@ -1745,9 +1745,9 @@ Line bench, whole                                       859    845    872
 Mismatch bench, whole                                   243    249    219
 ======================================================  =====  =====  =====
 
-Four planted faults each rerun a bench on a patched copy, and run JB caught all
-four. The table below gives each fault with the figures of its own recorded
-runs.
+Four planted faults each rerun a bench on a patched copy, and runs JB and C24
+caught all four. The table below gives each fault with the figures of its own
+recorded runs.
 
 .. list-table::
    :header-rows: 1
@@ -1762,18 +1762,19 @@ runs.
      - The register port's outputs get the whole period as external delay
        instead of a quarter. Global routing then leaves negative setup slack,
        and the bench stops before detailed routing and fails flow_setup.
-     - A run of the bench on a patched copy on 2026-12-23 gave -529.1 ps in
-       281 s.
+     - Run C24 gave -504.2 ps. A run of the bench on a patched copy on
+       2026-12-23 gave -529.1 ps in 281 s.
    * - logic_early_pol_flip
      - logic
      - A reload flips pol before the fall code has reached the rise code, and
        the DR5 case fails.
-     - Run JB
+     - Runs JB and C24, one failure
    * - circuit_line_pmos_base
      - line, every corner
      - A 15-fin PMOS base in every fine stage shrinks the fine span and must
        fail duty_capture_high.
-     - A run of it at ff gave 45.5 % and 53.1 % for the two capture rows.
+     - Run C24 gave 53.12 to 53.55 % for duty_capture_high. A run of it at ff
+       gave 45.5 % and 53.1 % for the two capture rows.
    * - circuit_detector_sense_fins
      - model, every corner
      - The tile inverter on the detectors' sense node gets 10 fins against the
@@ -1782,11 +1783,12 @@ runs.
        fail lock_time_5g0. The duty then rests 1.2 to 1.3 points low at
        5.0 GHz with a 55 % input, and the loop never stays within its bands
        after the lock from reset at 5.0 GHz.
-     - Runs of the model bench with the detector samplers on a patched copy
-       gave no lock_time_5g0 at any corner, and duty_55 within its band
-       (-1.37, -1.25 and -1.34 points at tt, ss and ff, model), design note on
-       the target of the detector fault. The fault was aimed at duty_55 until
-       the detectors became samplers.
+     - Caught in run C24 on lock_time_5g0, which gave no figure at tt, ss or
+       ff. The signoff sim runs of the model bench on a patched copy on
+       2026-12-24 kept duty_55 within its band (-1.37, -1.25 and -1.34 points
+       at tt, ss and ff, model). The fault was aimed at duty_55 until the
+       detectors became samplers (design note on the target of the detector
+       fault).
 
 Other make targets record figures outside CI. The table below lists them with
 the time of their recorded runs.

@@ -122,8 +122,10 @@ that will add it while that part is not built.
        under mismatch): open at ss, see the pending list. The planted
        fault circuit_detector_sense_fins (the tile inverter on the sense
        node at 10 fins against its 6-fin mirror) parts the detectors'
-       thresholds by about 3 ps and fails duty_55 in the model bench, which
-       takes the thresholds from the detector run at its corner.
+       thresholds by about 3 ps at tt, which the model bench takes from the
+       detector run at its corner. The duty then leaves its band in single
+       cycles at 5.0 GHz and the fault fails lock_time_5g0 at every corner
+       (whole .ci/run of commit b13d364).
    * - DR10
      - ff, 5.0 to 3.2 GHz with stored coarse codes 1 and 18: walk and four
        reversals set lock at exactly 256 cycles.
