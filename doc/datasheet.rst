@@ -288,10 +288,10 @@ The conditions under which the benches run the IP are listed below.
 
 The figures of this section come from the runs below. A source of schematic
 means a transistor bench of the blocks as SPICE, model means the behavioural
-loop (Verilog-A lines fitted to transistor tables of the same corner, XSPICE
-detectors and divider, the controller under d_cosim), and estimate means a
-figure computed from simulated ones. The model bench of runs S24 has Verilog-A
-detector samplers in place of the XSPICE detectors (section 3.5).
+loop (Verilog-A lines fitted to transistor tables of the same corner, Verilog-A
+detector samplers, an XSPICE divider, the controller under d_cosim), and
+estimate means a figure computed from simulated ones. Runs before runs S24 and
+C24 had XSPICE detectors in place of the samplers (section 3.5).
 
 .. list-table::
    :header-rows: 1

@@ -33,7 +33,7 @@ BOOST_SWITCH = 0.05         # wider sigmoid of a boosted inner cell, fewer Newto
 # edges within about 1 ps of the law.
 TOLERANCES   = "reltol=1e-4 chgtol=1e-18"
 LOOSE        = "reltol=1e-3 chgtol=1e-17"
-MAXSTEP      = 0.5e-12      # s, also the detectors' time resolution
+MAXSTEP      = 0.5e-12      # s, resolves the detector samplers' hold
 LOGIC_DELAY  = 0.5e-12      # s, half of each 1 ps XSPICE delay
 SAMPLE_HOLD  = 20e-12       # s, from a detector's sample to the flop that takes it
 SAMPLE_REACH = 0.4          # largest detector threshold, in reference edge times
