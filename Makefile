@@ -12,7 +12,8 @@ RTL         := rtl/lubin_clock_gate.sv rtl/lubin_sync.sv rtl/lubin_gear.sv \
 ASAP7_LIB   ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
 
 .PHONY: all cosim model test synth reset-test tables line-fit signoff loop-tt plots steps fine-line-records \
-        crossings wire-loads detector-records worst-seed-loop flow layout-plot clean
+        crossings wire-loads detector-records detector-contributions worst-seed-loop flow \
+        layout-plot clean
 
 all: cosim model build/synth/lubin_ctrl.v
 
@@ -122,10 +123,10 @@ test: all
 tables:
 	$(PYTHON) tools/device_tables.py --out tables
 
-# fast-corner line law of the logic bench, from transistor line tables;
-# about 11 minutes on two threads
+# fast- and slow-corner line laws of the logic bench, from transistor line
+# tables; about 11 minutes a corner on two threads
 line-fit:
-	$(PYTHON) tools/line_fit.py --corners ff
+	$(PYTHON) tools/line_fit.py --corners ff ss
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -165,6 +166,12 @@ fine-line-records:
 # doc/records/detector.md; about 8 minutes on two threads
 detector-records:
 	$(PYTHON) benches/blocks/detector_records.py
+
+# offset shift of each detector device alone at +15 mV, with the root sum of
+# squares beside the mismatch bench's 40 seeds, at ss; about 9 CPU-minutes in
+# the run of 2026-12-24 22:04
+detector-contributions:
+	$(PYTHON) tools/detector_contributions.py --corner ss
 
 # transistor loop at tt with the worst seed of the fine line records, written
 # to doc/records/worst_seed_loop.md; 24 CPU-minutes in the run of 2026-12-23 10:06

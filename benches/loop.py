@@ -13,6 +13,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lubin import deck, measure, model, path  # noqa: E402
@@ -23,6 +25,7 @@ CYCLES    = 320
 EARLY_PS  = 20.0
 MAXSTEP   = 1.9e-12     # s; against 1 ps it moved skew, dither and duty by under 0.6 ps and halved the time
 LANDING   = deck.PRESET_FIRST + 2     # controller edge that takes CODE_COARSE in the model
+MOVE_SPREAD = 60e-12    # s, pin groups of one move land within this of each other
 
 # Sparse table at the loop's own frequency and duty: nine fine codes at the
 # middle coarse code, its two neighbours, and one crossed setting that
@@ -34,12 +37,21 @@ TABLE_COARSE   = 8
 TABLE_CYCLES   = 7
 TABLE_HOLD     = 6
 TABLE_MEASURED = 2
-TABLE_RUNS     = [[(0, TABLE_COARSE, code, code) for code in (0, 16, 32, 48)]
-                  # A wider cross collapses the shorter tile phase at ss
-                  + [(0, TABLE_COARSE, 48, 80)]
-                  + [(0, TABLE_COARSE, code, code) for code in (80, 96, 112, 127, 64)],
-                  [(0, TABLE_COARSE - 1, 64, 64)],
-                  [(0, TABLE_COARSE + 1, 64, 64)]]
+
+
+def fine_run(coarse):
+    return ([(0, coarse, code, code) for code in (0, 16, 32, 48)]
+            # A wider cross collapses the shorter tile phase at ss
+            + [(0, coarse, 48, 80)]
+            + [(0, coarse, code, code) for code in (80, 96, 112, 127, 64)])
+
+
+TABLE_RUNS     = [fine_run(TABLE_COARSE), [(0, TABLE_COARSE - 1, 64, 64)], [(0, TABLE_COARSE + 1, 64, 64)]]
+
+# The loop's own table: the fine codes at the coarse code where the preset lands, and every coarse
+# unit from a coarse sweep. The fine run starts at the code where the corner's preset landed in
+# the sign-off runs, and is taken again wherever the fit's preset lands instead.
+LANDING_COARSE = {"tt": 8, "ss": 3, "ff": 1}
 
 
 # The fine line records write the offsets of their worst mismatch seed; a
@@ -137,7 +149,37 @@ def figures(time_axis, ref, tile, vdd, landing, launch_delay):
     # beside it
     result["settle_from_step"] = measure.settle_from(result["skew_settle_cycles"], result["landing_cycle"])
     result["duty_settle_from_step"] = measure.settle_from(result["settle_cycles"], result["landing_cycle"])
+    result["peak_after_crossing_ps"] = measure.peak_after_crossing(table["rise_skew"]) * 1e12
+    result["cycle"], result["rise_skew"] = table["cycle"], table["rise_skew"]
     return result
+
+
+def code_errors(data, vdd, params, landing):
+    """Law delay less the transistor delay of the rising tile edge, at every code held from the
+    preset's landing on.
+
+    Each held code is judged at its last tile edge that left the line input after the code
+    arrived and reached the tile before the next move arrived.
+    """
+    nodes = ("pol", *deck.bus("coarse", deck.COARSE_UNITS), *deck.bus("rise", deck.FINE_BITS),
+             *deck.bus("fall", deck.FINE_BITS))
+    spans = measure.held_codes(data.time, {node: data[node] for node in nodes}, vdd, MOVE_SPREAD)
+    refs = measure.crossings(data.time, data["ref"], vdd / 2, "rise", "reference")
+    tiles = measure.crossings(data.time, data["tile"], vdd / 2, "rise", "tile")
+    period, errors = 1 / FREQUENCY, []
+    for span in spans:
+        if span["begin"] < landing - MOVE_SPREAD:
+            continue
+        law = 1e-12 * float(model.line_delay(params, "rise", span["pol"], span["coarse"], span["rise"],
+                                             span["fall"]))
+        settled = tiles[(tiles > span["begin"] + law + period / 2) & (tiles < span["end"])]
+        if settled.size == 0:
+            continue
+        launch = refs[np.argmin(np.abs(refs - (settled[-1] - law)))]
+        errors.append({**span, "error_ps": (law - (settled[-1] - launch)) * 1e12})
+    if not errors:
+        raise ValueError("no code held long enough to judge its delay")
+    return errors
 
 
 def code_sequence(data, vdd):
@@ -160,16 +202,29 @@ def main():
     corner = path.Corner.from_environment()
     started, cpu_started = time.monotonic(), cpu_seconds()
 
-    # Sparse line table, detector thresholds and fit
-    with ThreadPoolExecutor(1) as pool:
+    # Coarse sweep, fine table at the landing code, detector thresholds and fit
+    def fine_table(coarse):
+        return model.shared_table(corner, FREQUENCY, DUTY, [fine_run(coarse)], cycles=TABLE_CYCLES,
+                                  hold=TABLE_HOLD, measured=TABLE_MEASURED)
+
+    table_coarse = LANDING_COARSE[corner.name.split("_")[0]]
+    with ThreadPoolExecutor(2) as pool:
         detectors = pool.submit(path.detector_thresholds, corner, FREQUENCY, DUTY)
-        table = model.shared_table(corner, FREQUENCY, DUTY, TABLE_RUNS, cycles=TABLE_CYCLES,
-                                   hold=TABLE_HOLD, measured=TABLE_MEASURED)
-        thresholds = detectors.result()
-    (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
-    params = model.fit_line(table)
-    params.update(thresholds)
+        sweep_job = pool.submit(model.coarse_sweep, corner, FREQUENCY, DUTY)
+        table = fine_table(table_coarse)
+        sweep, thresholds = sweep_job.result(), detectors.result()
+    params = model.fit_line(table, sweep)
     preset = model.preset_codes(params, FREQUENCY, DUTY, EARLY_PS, pol=0)
+    table_runs = 1
+    if preset["coarse"] != table_coarse:
+        table_coarse = preset["coarse"]
+        table = fine_table(table_coarse)
+        params = model.fit_line(table, sweep)
+        preset = model.preset_codes(params, FREQUENCY, DUTY, EARLY_PS, pol=0)
+        table_runs = 2
+    params.update(thresholds)
+    (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
+    (corner.folder / "coarse_sweep.json").write_text(json.dumps(sweep, indent=1))
     (corner.folder / "preset.json").write_text(json.dumps(preset, indent=1))
     table_seconds = time.monotonic() - started
     table_cpu_seconds = cpu_seconds() - cpu_started
@@ -186,8 +241,10 @@ def main():
 
     def run_model():
         started = time.monotonic()
-        waves = model.run_model(params, corner.name, FREQUENCY, DUTY, CYCLES, preset, corner.folder / "model")
-        return (figures(*waves, corner.vdd, expected_landing(model.START, corner.name), launch_delay),
+        data = model.run_model_waves(params, corner.name, FREQUENCY, DUTY, CYCLES, preset,
+                                     corner.folder / "model")
+        landing = model.codes_landed(data, params, preset)
+        return (figures(data.time, data["ref"], data["tile"], corner.vdd, landing, launch_delay),
                 time.monotonic() - started)
 
     seed, alterations = None, ()
@@ -200,6 +257,11 @@ def main():
         landing = landed_codes(data, corner.vdd, preset)
         result = figures(data.time, data["ref"], data["tile"], corner.vdd, landing, launch_delay)
         result["codes"] = code_sequence(data, corner.vdd)
+        result["code_errors"] = code_errors(data, corner.vdd, params, landing)
+        falls = measure.crossings(data.time, data["ref"], corner.vdd / 2, "fall", "reference")
+        clocks = measure.crossings(data.time, data["ctl_clk"], corner.vdd / 2, "rise", "ctl_clk")[2:]
+        result["ctl_clk_lag_ps"] = 1e12 * float(np.median([clock - falls[falls < clock].max()
+                                                           for clock in clocks]))
         return result, time.monotonic() - started
 
     with ThreadPoolExecutor(2) as pool:
@@ -229,11 +291,39 @@ def main():
     print(f"initial_skew_ps = {loop['initial_skew_ps']:.3f}")
     print(f"model_initial_skew_ps = {model_figures['initial_skew_ps']:.3f}")
     print(f"model_skew_mean_ps = {model_figures['skew_mean_ps']:.3f}")
+    print(f"landing_delay_error_ps = {model_figures['initial_skew_ps'] - loop['initial_skew_ps']:.3f}")
+    # Both runs from their own step, because the TSPC divider powers up in any of its phases
+    difference = measure.largest_difference(model_figures["cycle"], model_figures["rise_skew"], loop["cycle"],
+                                            loop["rise_skew"], loop["landing_cycle"], loop["skew_settle_cycles"],
+                                            shift=model_figures["landing_cycle"] - loop["landing_cycle"])
+    print(f"largest_skew_difference_ps = {1e12 * difference:.3f}")
+    print(f"peak_after_crossing_ps = {loop['peak_after_crossing_ps']:.3f}")
+    print(f"model_peak_after_crossing_ps = {model_figures['peak_after_crossing_ps']:.3f}")
+    errors = loop["code_errors"]
+    worst = max(errors, key=lambda entry: abs(entry["error_ps"]))
+    print(f"law_error_codes = {len(errors)}")
+    landed = [entry for entry in errors
+              if all(entry[key] == preset[key] for key in ("pol", "coarse", "rise", "fall"))]
+    if not landed:
+        raise ValueError("the preset codes were never held long enough to judge their delay")
+    print(f"law_error_landing_ps = {landed[0]['error_ps']:.3f}")
+    print(f"law_error_largest_ps = {worst['error_ps']:.3f}")
+    print("law error at each held code, coarse/rise/fall:ps " + " ".join(
+        f"{entry['coarse']}/{entry['rise']}/{entry['fall']}:{entry['error_ps']:.2f}" for entry in errors))
+    print(f"table_coarse = {table_coarse}")
+    print(f"table_runs = {table_runs}")
+    for edge in ("rise", "fall"):
+        print(f"tail_{edge}_ps = {params[f'tail_{edge}64']:.3f}")
+        print(f"sweep_offset_{edge}_ps = {params[f'sweep_offset_{edge}_ps']:.3f}")
+        print(f"coarse_units_{edge}_ps = " + " ".join(f"{params[f'unit_{edge}{unit}']:.2f}"
+                                                      for unit in range(model.UNITS)))
     print(f"detector_rise_ps = {params['detector_rise_ps']:.3f}")
     print(f"detector_fall_ps = {params['detector_fall_ps']:.3f}")
     print(f"instances = {path.device_count(texts)}")
     for group, value in deck.code_latency(corner.name).items():
         print(f"code_latency_{group}_ps = {value * 1e12:.1f}")
+    print(f"ctl_clk_lag_ps = {loop['ctl_clk_lag_ps']:.1f}")
+    print(f"model_ctl_clk_lag_ps = {1e12 * (model.CTL_LAG + model.DIVIDER_LAG[corner.name.split('_')[0]]):.1f}")
     if seed is not None:
         print(f"fine_mismatch_seed = {seed}")
         print(f"fine_mismatch_devices = {len(alterations)}")
@@ -241,6 +331,9 @@ def main():
     for edge in ("rise", "fall"):
         values = measure.toggle_values(loop["codes"], edge, window)
         print(f"code_values_{edge} = {len(values)}")
+    for name, result in (("transistor", loop), ("model", model_figures)):
+        (corner.folder / f"{name}_cycles.csv").write_text("cycle,rise_skew_ps\n" + "".join(
+            f"{cycle},{1e12 * skew:.4f}\n" for cycle, skew in zip(result["cycle"], result["rise_skew"])))
     (folder / "code_sequence.csv").write_text("cycle,pol,coarse,rise,fall\n" + "".join(
         f"{index},{entry['pol']},{entry['coarse']},{entry['rise']},{entry['fall']}\n"
         for index, entry in enumerate(loop["codes"])))

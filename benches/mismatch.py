@@ -354,10 +354,9 @@ def measured_skews(data, copies, vdd, cycles):
     return skews, early, undecided
 
 
-def bisect(corner, models, loads, lags):
-    """Thresholds of every copy by bisection, in measured skew; see narrowed and inside."""
-    copies = list(range(len(SEEDS)))
-    count = len(copies)
+def bisect(corner, models, loads, lags, count=len(SEEDS), resolution=RESOLUTION):
+    """Thresholds of copies 0 to count - 1 by bisection, in measured skew; see narrowed and inside."""
+    copies = list(range(count))
     folder = corner.folder / "mismatch"
     low = {edge: np.full(count, -SPAN) for edge in EDGES}
     high = {edge: np.full(count, SPAN) for edge in EDGES}
@@ -375,7 +374,7 @@ def bisect(corner, models, loads, lags):
         return early, undecided
 
     step = 0
-    while max(np.max(high[edge] - low[edge]) for edge in EDGES) > RESOLUTION:
+    while max(np.max(high[edge] - low[edge]) for edge in EDGES) > resolution:
         step += 1
         tested = {edge: (low[edge] + high[edge]) / 2 for edge in EDGES}
         early, undecided = run(f"step{step}", {edge: tested[edge][:, None] for edge in EDGES})

@@ -17,9 +17,10 @@ import numpy as np  # noqa: E402
 from lubin import deck, measure, model, path  # noqa: E402
 
 # Sparse table at 5.0 GHz: four matched fine codes, one crossed setting for
-# the pull of the other code, one coarse step and the other polarity. The fine
-# settings share the run that ends with the isolated pulse, and the last of
-# them anchors the whole periods of every other setting within 100 ps of it.
+# the pull of the other code and the other polarity, beside a coarse sweep
+# that gives every coarse unit its own delay. The fine settings share the run
+# that ends with the isolated pulse, and the last of them anchors the whole
+# periods of every other setting within 100 ps of it.
 TABLE_FREQUENCY = 5.0e9
 TABLE_DUTY      = 0.5
 TABLE_CYCLES    = 7         # from power-up
@@ -28,7 +29,6 @@ TABLE_MEASURED  = 2         # last tile edges of each setting
 # The crossed setting spans 48 codes, because a 96-code cross did not settle
 # at ss with the thermometer line (16 ps spread over its last edges).
 TABLE_RUNS      = [[(0, 8, 0, 0), (0, 8, 96, 96), (0, 8, 127, 127), (0, 8, 48, 96), (0, 8, 48, 48)],
-                   [(0, 5, 48, 48)],
                    [(1, 10, 48, 48)]]
 
 DUTY            = 0.55
@@ -265,14 +265,16 @@ def main():
     started, cpu_started = time.monotonic(), cpu_seconds()
     figures, errors, notes = {}, [], []
 
-    # Sparse line table, detector thresholds and fit
-    with ThreadPoolExecutor(1) as pool:
+    # Sparse line table, coarse sweep, detector thresholds and fit
+    with ThreadPoolExecutor(2) as pool:
         detectors = pool.submit(path.detector_thresholds, corner, TABLE_FREQUENCY, DUTY)
+        sweep_job = pool.submit(model.coarse_sweep, corner, TABLE_FREQUENCY, TABLE_DUTY)
         table = model.shared_table(corner, TABLE_FREQUENCY, TABLE_DUTY, TABLE_RUNS,
                                    cycles=TABLE_CYCLES, hold=TABLE_HOLD, measured=TABLE_MEASURED)
-        thresholds = detectors.result()
+        sweep, thresholds = sweep_job.result(), detectors.result()
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
-    params = model.fit_line(table)
+    (corner.folder / "coarse_sweep.json").write_text(json.dumps(sweep, indent=1))
+    params = model.fit_line(table, sweep)
     params.update(thresholds)
     (corner.folder / "line_fit.json").write_text(json.dumps(params, indent=1))
     figures["table_seconds"] = time.monotonic() - started
@@ -282,6 +284,7 @@ def main():
         low, high = model.step_counts(params, edge)
         figures[f"fit_{edge}_rms_ps"] = params[f"{edge}_rms_ps"]
         figures[f"coarse_step_{edge}_ps"] = params[f"coarse_step_{edge}"]
+        figures[f"tail_{edge}_ps"] = params[f"tail_{edge}64"]
         figures[f"cross_{edge}_ps"] = params[f"cross_{edge}"]
         figures[f"fine_step_{edge}_low_ps"] = float(model.fine_step(params, edge, 0))
         figures[f"fine_step_{edge}_high_ps"] = float(model.fine_step(params, edge, model.FINE_TOP - 1))

@@ -6,18 +6,23 @@
 
 * tail and enable
 Ntail         tail         clk          foot         vss  nmos_lvt  nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}   $ 8 fins: shortens the aperture
+Ntail2        tail         clk          foot         vss  nmos_lvt  nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}   $ 8 fins: second instance, halves its offset variance
 Nenable       foot         en           vss          vss  nmos_lvt  nfin=8  asej={8*sd_area} adej={8*sd_area} psej={8*sd_perim} pdej={8*sd_perim}   $ 8 fins: matches the tail above it
 
 * input pair
 Ninput        left         d            tail         vss  nmos_lvt  nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}   $ 4 fins: gain over the aperture
+Ninput2       left         d            tail         vss  nmos_lvt  nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}   $ 4 fins: second instance, halves its offset variance
 Ninputb       right        db           tail         vss  nmos_lvt  nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}   $ 4 fins: mirror of Ninput
+Ninputb2      right        db           tail         vss  nmos_lvt  nfin=4  asej={4*sd_area} adej={4*sd_area} psej={4*sd_perim} pdej={4*sd_perim}   $ 4 fins: mirror of Ninput2
 
 * bridge
 Nbridge       left         vdd          right        vss  nmos_lvt  nfin=1  asej={1*sd_area} adej={1*sd_area} psej={1*sd_perim} pdej={1*sd_perim}   $ 1 fin: path to ground for the side whose input falls
 
 * regenerative pair
 Nregl         outl         outr         left         vss  nmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: regeneration into the latch
+Nregl2        outl         outr         left         vss  nmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: second instance, halves its offset variance
 Nregr         outr         outl         right        vss  nmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: mirror of Nregl
+Nregr2        outr         outl         right        vss  nmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: mirror of Nregl2
 Npregl        outl         outr         vdd          vdd  pmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: restores the losing side
 Npregr        outr         outl         vdd          vdd  pmos_lvt  nfin=2  asej={2*sd_area} adej={2*sd_area} psej={2*sd_perim} pdej={2*sd_perim}   $ 2 fins: mirror of Npregl
 

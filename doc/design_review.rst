@@ -184,16 +184,14 @@ the case is on the pending list until that part and its test exist.
        goes on to the next transition, which has the other polarity.
        out_of_range is raised only when that fails too. The logic bench
        tests lock points at both line ends.
-     - Built in lubin_ctrl. Logic-bench cases lock_point_low_end and
-       lock_point_high_end lock at both line ends. Case
-       next_transition_after_pin sweeps 626 insertions on the ff fit at
-       3.2 GHz with 8 ps of distortion and reaches the next-transition path
-       at 8 of them, all of which end in out_of_range: each code moves by
-       the count of the pinned end at a hand-off, so a wide spread between
-       the codes leaves no room, and the search sent on flips back to the
-       polarity of the first search. The case is a listed miss
-       (logic_miss_next_transition_after_pin). A tracking push that
-       overwrote the codes of the restarted search was fixed.
+     - Built in lubin_search and lubin_ctrl. Logic-bench cases
+       lock_point_low_end and lock_point_high_end lock at both line ends.
+       The search scans the inner span, places both fine codes at each
+       transition and goes on to the next transition when no coarse code
+       holds them (design note on the search repeated after a pinned code).
+       Case next_transition_after_pin locks at all 626 insertions on the ff
+       fit at 3.2 GHz with 8 ps of distortion, and next_transition_ss at all
+       626 on the ss fit (row logic_bench).
    * - R2
      - A first lock in the fallback mode writes a valid entry whose fall
        field keeps its reset value, and a later double-edge reload walks the
@@ -598,8 +596,9 @@ power bench answers P1 and the jitter bench P4.
        out_of_range at 2.5 GHz.
      - The search looks only inside the inner span with both fine codes
        inside their windows.
-     - Row logic_out_of_range; the combined R1 and 2.5 GHz sweep comes with
-       the repair of the listed miss R1.
+     - Row logic_out_of_range. Case next_transition_after_pin also runs
+       the 38 insertions at 2.5 GHz that leave no edge crossing in the inner
+       span, and each raises out_of_range (row logic_bench).
 
 
 8 Review of the landed controller, power and jitter benches

@@ -345,3 +345,55 @@ def agreement_pct(settle_model, settle_transistor) -> float:
         raise ValueError(f"model settling must be finite and not negative, "
                          f"got {settle_model!r}")
     return 100 * abs(model - transistor) / transistor
+
+
+def peak_after_crossing(skew) -> float:
+    """Skew of largest magnitude from the cycle at which the skew first changes sign."""
+    skew = _series(skew, "skew")
+    start = np.sign(skew[0])
+    if start == 0:
+        raise ValueError("skew starts at zero, so it has no first crossing")
+    crossed = np.flatnonzero(np.sign(skew) != start)
+    if crossed.size == 0:
+        raise ValueError("skew never crosses zero")
+    after = skew[crossed[0]:]
+    return float(after[np.argmax(np.abs(after))])
+
+
+def largest_difference(cycles_a, values_a, cycles_b, values_b, first: int, last: int,
+                       shift: int = 0) -> float:
+    """Largest |a - b| over the cycles first..last of b that both records hold, with record a's
+    cycle numbers less shift, so that two runs can be compared from their own steps."""
+    cycles_a, cycles_b = np.asarray(cycles_a, int) - int(shift), np.asarray(cycles_b, int)
+    values_a, values_b = _series(values_a, "values"), _series(values_b, "values")
+    common, where_a, where_b = np.intersect1d(cycles_a, cycles_b, return_indices=True)
+    inside = (common >= int(first)) & (common <= int(last))
+    if not inside.any():
+        raise ValueError(f"the records share no cycle from {first} to {last}")
+    return float(np.max(np.abs(values_a[where_a[inside]] - values_b[where_b[inside]])))
+
+
+def held_codes(time, pins: dict, vdd, merge: float) -> list[dict]:
+    """Spans in which the code pins hold one code, with changes closer than merge taken as one."""
+    codes = _decoded_codes(time, pins, vdd)
+    time = np.asarray(time, dtype=float)
+    names = sorted(codes)
+    stacked = np.column_stack([codes[name] for name in names])
+    changes = np.flatnonzero(np.any(np.diff(stacked, axis=0) != 0, axis=1)) + 1
+
+    # Moves: changes each within merge of the one before
+    moves = []
+    for index in changes:
+        if moves and time[index] - time[moves[-1][1]] < merge:
+            moves[-1][1] = index
+        else:
+            moves.append([index, index])
+
+    spans, begin = [], time[0]
+    for first, last in moves:
+        spans.append({"begin": begin, "end": time[first],
+                      **{name: int(value) for name, value in zip(names, stacked[first - 1])}})
+        begin = time[last]
+    spans.append({"begin": begin, "end": time[-1],
+                  **{name: int(value) for name, value in zip(names, stacked[-1])}})
+    return spans

@@ -45,18 +45,27 @@ CODE_EDGE    = 10e-12       # s, code pin edges of the open-loop table
 TABLE_STEP   = 1.9e-12
 
 KNOTS        = (0, 16, 32, 48, 64, 80, 96, 112, 127)   # fine codes of the law's curve
+UNITS        = COARSE_UNITS - 1                         # coarse units that codes 0..17 switch
+SWEEP_FINE   = 64           # fine codes of the coarse sweep, the law's knot 4
+SWEEP_HOLD   = 6            # periods a coarse code holds, its last two edges launched after the change at ss
 
 START_FLOOR  = 8            # codes an early start keeps from the low end, two four-step moves
 EDGES = ("rise", "fall")
-SAVED = ("ref", "tile", "pol", "delay_rise", "delay_fall") + deck.FLAGS
+SAVED = ("ref", "tile", "pol", "delay_rise", "delay_fall", "tail_rise", "tail_fall") + deck.FLAGS
 
 POINTS       = {3.2e9: 0, 4.0e9: 1, 5.0e9: 2}   # dvfs_point of each frequency
 CTL_LAG      = 1e-12 + 4 * 2 * LOGIC_DELAY      # s, ref fall to ctl_clk rise
+# s, tspc_div8's ctl_clk after the falling reference edge in the transistor loop (loop bench runs of
+# 2026-12-24), less the model divider's CTL_LAG; the model's code pins take it on top of the routed
+# latency, so that a move reaches both lines in the same reference cycle
+DIVIDER_LAG  = {"tt": 22.4e-12 - CTL_LAG, "ss": 30.3e-12 - CTL_LAG, "ff": 17.1e-12 - CTL_LAG}
 FREEZE_LEAD  = 3            # controller cycles of freeze before a frequency change
 FREEZE_HOLD  = 4            # controller cycles at the new frequency before release
 SEARCH_FINE  = 64           # fine code of the coarse probes
-SEARCH_ORDER = (1, 16, 8, 4, 12, 2, 6, 10, 14)   # coarse probes after reset
+SEARCH_SPAN  = (1, 16)      # coarse codes that the search scans and holds
+SEARCH_FITS  = (1, 126)     # fine codes early and late at a held lock point
 FORCING_MARGIN = 5.0        # ps between a probe's tile edge and the ref edge
+FITTING_MARGIN = 2.0        # ps between a lock point and the end of its fine window
 
 # Register read-back
 STATUS       = 1            # register address
@@ -163,7 +172,7 @@ def hermite(codes, values, slopes, code, derivative: bool = False):
                     np.where(above, values[-1] + slopes[-1] * (code - codes[-1]), inside))
 
 
-def _fit_edge(points: list[dict], edge: str) -> dict:
+def _fit_edge(points: list[dict], edge: str, units=None) -> dict:
     other_edge = "fall" if edge == "rise" else "rise"
     pols = sorted({point["pol"] for point in points})
     coarse = np.array([point["coarse"] for point in points], float)
@@ -172,18 +181,22 @@ def _fit_edge(points: list[dict], edge: str) -> dict:
     delay = np.array([point[f"{edge}_delay_ps"] for point in points])
     codes = np.unique(fine)
 
-    if np.unique(coarse).size < 2:
+    if units is None and np.unique(coarse).size < 2:
         raise ValueError(f"line table needs two coarse codes to fit the {edge} step")
     if codes.size < 2:
         raise ValueError(f"line table needs two {edge} codes to fit the fine curve")
 
-    # delay = base[pol] + step * coarse + curve[code] + cross * other code, with the
-    # curve zero at the lowest measured code. The other code moves the delay
-    # through the legs that share each stage's nodes. A table whose rise and fall
-    # codes always match cannot tell the cross term from the curve, so it is
-    # left out there.
+    # delay = base[pol] + coarse part + curve[code] + cross * other code, with the
+    # curve zero at the lowest measured code. The coarse part is step * coarse, or
+    # the sum of the swept units below the code when a coarse sweep is given. The
+    # other code moves the delay through the legs that share each stage's nodes.
+    # A table whose rise and fall codes always match cannot tell the cross term
+    # from the curve, so it is left out there.
+    swept = units is not None
+    if swept:
+        delay = delay - _coarse_sums(units)[coarse.astype(int)]
     columns = [np.array([point["pol"] == pol for point in points], float) for pol in pols]
-    columns += [coarse] + [(fine == code).astype(float) for code in codes[1:]]
+    columns += ([] if swept else [coarse]) + [(fine == code).astype(float) for code in codes[1:]]
     matrix = np.column_stack(columns + [other])
     cross = np.linalg.matrix_rank(matrix) == matrix.shape[1]
     if not cross:
@@ -194,8 +207,9 @@ def _fit_edge(points: list[dict], edge: str) -> dict:
     residual = delay - matrix @ solution
 
     bases = dict(zip(pols, solution[:len(pols)]))
-    step = float(solution[len(pols)])
-    values = np.concatenate([[0.0], solution[len(pols) + 1:len(pols) + codes.size]])
+    first = len(pols) + (0 if swept else 1)
+    step = float(np.mean(units[1:-1])) if swept else float(solution[len(pols)])
+    values = np.concatenate([[0.0], solution[first:first + codes.size - 1]])
     if step <= 0:
         raise ValueError(f"fitted coarse {edge} step {step:.3g} ps is not positive")
     if np.any(np.diff(values) <= 0):
@@ -210,6 +224,8 @@ def _fit_edge(points: list[dict], edge: str) -> dict:
 
     fit = {f"base_{edge}{pol}": float(bases.get(pol, bases[pols[0]])) for pol in (0, 1)}
     fit[f"coarse_step_{edge}"] = step
+    for unit in range(UNITS):
+        fit[f"unit_{edge}{unit}"] = float(units[unit]) if swept else step
     fit[f"cross_{edge}"] = float(solution[-1]) if cross else 0.0
     for index, (value, slope) in enumerate(zip(knot_values, knot_slopes)):
         fit[f"{edge}_ps{index}"] = float(value)
@@ -218,11 +234,46 @@ def _fit_edge(points: list[dict], edge: str) -> dict:
     return fit
 
 
-def fit_line(table) -> dict:
+def _coarse_sums(units) -> np.ndarray:
+    """Delay of each coarse code above code 0, from the units it switches in."""
+    return np.concatenate([[0.0], np.cumsum(np.asarray(units, float))])
+
+
+def sweep_units(sweep, edge: str) -> np.ndarray:
+    """Delay of each coarse unit from a coarse sweep, ps."""
+    delays = {entry["coarse"]: entry[f"{edge}_delay_ps"] for entry in sweep["codes"]}
+    if sorted(delays) != list(range(COARSE_UNITS)):
+        raise ValueError(f"coarse sweep must hold codes 0..{COARSE_UNITS - 1}, has {sorted(delays)}")
+    units = np.diff([delays[code] for code in range(COARSE_UNITS)])
+    if np.any(units <= 0):
+        raise ValueError(f"coarse sweep {edge} delay does not rise with the code: "
+                         f"units {np.round(units, 2).tolist()} ps")
+    return units
+
+
+def fit_line(table, sweep=None) -> dict:
+    """Line law from a table, with each coarse unit's own delay when a coarse sweep is given.
+
+    The sweep's fine codes are the law's knot 4, and its tail (coarse line output to tile) goes to
+    the law as tail_*64, so that the model's fine codes act behind the coarse line.
+    """
     points = _points(table)
     params = {"corner": table["corner"], "vdd": float(table["vdd"])}
     for edge in EDGES:
-        params.update(_fit_edge(points, edge))
+        params.update(_fit_edge(points, edge, None if sweep is None else sweep_units(sweep, edge)))
+    if sweep is not None:
+        if sweep.get("corner") != table["corner"] or sweep.get("fine") != SWEEP_FINE:
+            raise ValueError("coarse sweep is not of the table's corner at the sweep's fine codes")
+        for edge in EDGES:
+            params[f"tail_{edge}64"] = deck._positive(sweep.get(f"tail_{edge}_ps"), f"tail_{edge}_ps")
+            # Where the table holds the sweep's fine codes, the two runs meet there
+            delays = {entry["coarse"]: entry[f"{edge}_delay_ps"] for entry in sweep["codes"]}
+            anchor = [point for point in points if point["pol"] == 0 and point["rise"] == SWEEP_FINE
+                      and point["fall"] == SWEEP_FINE]
+            if anchor:
+                params[f"sweep_offset_{edge}_ps"] = float(
+                    line_delay(params, edge, 0, anchor[0]["coarse"], SWEEP_FINE)
+                    - delays[anchor[0]["coarse"]])
     return params
 
 
@@ -230,6 +281,16 @@ def _curve(params: dict, edge: str) -> tuple[list[float], list[float]]:
     try:
         return ([float(params[f"{edge}_ps{index}"]) for index in range(len(KNOTS))],
                 [float(params[f"{edge}_slope{index}"]) for index in range(len(KNOTS))])
+    except KeyError as missing:
+        raise ValueError(f"line parameters lack {missing}") from None
+
+
+def coarse_units(params: dict, edge: str) -> list[float]:
+    """Each coarse unit's delay, ps; a fit without a sweep gives every unit the mean step."""
+    if all(f"unit_{edge}{unit}" in params for unit in range(UNITS)):
+        return [float(params[f"unit_{edge}{unit}"]) for unit in range(UNITS)]
+    try:
+        return [float(params[f"coarse_step_{edge}"])] * UNITS
     except KeyError as missing:
         raise ValueError(f"line parameters lack {missing}") from None
 
@@ -244,8 +305,11 @@ def line_delay(params: dict, edge: str, pol, coarse, code, other=None):
     values, slopes = _curve(params, edge)
     base = params[f"base_{edge}{int(pol)}"]
     other = code if other is None else other
-    return (base + params[f"coarse_step_{edge}"] * np.asarray(coarse, float)
-            + hermite(KNOTS, values, slopes, code)
+    coarse = np.asarray(coarse)
+    if np.any(coarse != np.round(coarse)) or np.any((coarse < 0) | (coarse >= COARSE_UNITS)):
+        raise ValueError(f"coarse code must be whole in 0..{COARSE_UNITS - 1}, got {coarse!r}")
+    sums = _coarse_sums(coarse_units(params, edge))
+    return (base + sums[coarse.astype(int)] + hermite(KNOTS, values, slopes, code)
             + params.get(f"cross_{edge}", 0.0) * np.asarray(other, float))
 
 
@@ -504,13 +568,80 @@ def shared_table(corner, frequency, duty, groups, cycles: int = 7, hold: int = 6
     return {"corner": corner.name, "vdd": corner.vdd, "points": points}
 
 
+def coarse_sweep(corner, frequency, duty, cycles: int = 7, hold: int = SWEEP_HOLD,
+                 measured: int = 2, gap: float = 0.8e-9, tail: float = 0.9e-9,
+                 step: float = TABLE_STEP) -> dict:
+    """Open-loop delay of every coarse code at fine codes SWEEP_FINE, in one run from code 17 down.
+
+    Code 17 holds cycles periods from power-up and each lower code hold periods, of which the
+    last measured tile edges are used. The run ends with an isolated pulse at code 0, which fixes
+    its whole number of periods, and each code above is unwrapped next to the one below it. The
+    isolated pulse also gives the tail, from the coarse line's output to the tile.
+    """
+    period = 1 / deck._positive(frequency, "frequency")
+    if measured < 2 or hold < measured + 3 or cycles < measured + 3:
+        raise ValueError(f"hold {hold} and cycles {cycles} must leave {measured} (at least two) "
+                         "measured periods after three settling ones")
+    settings = [(0, code, SWEEP_FINE, SWEEP_FINE) for code in reversed(range(COARSE_UNITS))]
+    starts, changes, ends = [], [0.0], []
+    begin = path.START
+    for index in range(len(settings)):
+        count = hold if index else cycles
+        if index:
+            changes.append(begin - period / 2)
+        starts += [begin + k * period for k in range(count)]
+        begin += count * period
+        ends.append(begin - period / 2)
+    lone = begin - period + gap
+    starts.append(lone)
+    ends[-1] = lone - period / 2
+    stop = lone + tail
+
+    inner = "xdll.coarse_out"
+    text = "\n".join([f"* open-loop coarse sweep at fine codes {SWEEP_FINE}", path.includes(corner),
+                      path.supply(corner.vdd), _pulse_source(corner.vdd, starts, duty, period),
+                      _code_sources(corner.vdd, changes, settings), table_top(),
+                      path.top_instance().rsplit(" ", 1)[0] + f" {TABLE_TOP}",
+                      f"ctile tile 0 {path.TILE_LOAD}",
+                      path.transient(stop, step, ("ref", "tile", inner)), ".end"])
+    data = path.run_ngspice(text, corner.folder / "line", "sweep", stop)
+    steady = [path.edge_delays(data, corner.vdd, 0, period, until=until, cycles=measured)
+              for until in ends]
+    first = path.first_delays(data, corner.vdd, 0, lone - period / 2)
+    _quiet_before(data, corner.vdd, lone + min(first), 2 * period)
+
+    # Tail: the isolated pulse's two edges at the coarse line's output and at the tile
+    level = corner.vdd / 2
+    launch = {edge: measure.crossings(data.time, data["ref"], level, edge) for edge in EDGES}
+    launch = {edge: times[times > lone - period / 2][0] for edge, times in launch.items()}
+    inside = np.sort(np.concatenate([measure.crossings(data.time, data[inner], level, direction)
+                                     for direction in EDGES]))
+    inside = inside[inside > launch["rise"]]
+    if inside.size < 2:
+        raise ValueError("the isolated pulse does not reach the coarse line's output twice")
+    tails = {edge: launch[edge] + delay - inside[index]
+             for index, (edge, delay) in enumerate(zip(EDGES, first))}
+    if any(value <= 0 for value in tails.values()):
+        raise ValueError(f"tile edge ahead of its coarse line edge: {tails}")
+
+    # Codes unwrapped upwards from code 0
+    delays, near = {}, first
+    for setting, values in zip(reversed(settings), reversed(steady)):
+        near = tuple(path.unwrap(value, previous, period) for value, previous in zip(values, near))
+        delays[setting[1]] = near
+    return {"corner": corner.name, "vdd": corner.vdd, "fine": SWEEP_FINE,
+            "frequency": float(frequency), "duty": float(duty),
+            "tail_rise_ps": tails["rise"] * 1e12, "tail_fall_ps": tails["fall"] * 1e12,
+            "codes": [{"coarse": code, "rise_delay_ps": delays[code][0] * 1e12,
+                       "fall_delay_ps": delays[code][1] * 1e12} for code in range(COARSE_UNITS)]}
+
+
 # ------------------------------------------------------------------------------
 # Loop deck
 # ------------------------------------------------------------------------------
 
 def _law_model(params: dict, vdd: float, extra_ps: float = 0.0) -> str:
-    names = ["base_rise0", "base_rise1", "base_fall0", "base_fall1",
-             "coarse_step_rise", "coarse_step_fall", "cross_rise", "cross_fall"]
+    names = ["base_rise0", "base_rise1", "base_fall0", "base_fall1", "cross_rise", "cross_fall"]
     names += [f"{edge}_{kind}{index}" for edge in EDGES for kind in ("ps", "slope")
               for index in range(len(KNOTS))]
     missing = [name for name in names if name not in params]
@@ -520,6 +651,11 @@ def _law_model(params: dict, vdd: float, extra_ps: float = 0.0) -> str:
     for name in names:
         value = float(params[name]) + (extra_ps if name.startswith("base_") else 0.0)
         values.append(f"+ {name:<17}= {value:.9g}")
+    for edge in EDGES:
+        values += [f"+ {f'unit_{edge}{unit}':<17}= {value:.9g}"
+                   for unit, value in enumerate(coarse_units(params, edge))]
+    for edge in EDGES:
+        values.append(f"+ {'tail_' + edge + '64':<17}= {float(params.get(f'tail_{edge}64', 0.0)):.9g}")
     return "\n".join([f".model law line_law vdd={vdd:g}", *values])
 
 
@@ -614,6 +750,24 @@ def cells_for(params: dict, shortest_phase_ps: float, extra_ps: float = 0.0,
                                                                  "shortest_phase_ps")))
 
 
+def line_cells(params: dict, cells: int) -> tuple[int, int]:
+    """Cells of the head (select and coarse line) and of the tail (fine line and buffer).
+
+    Each part takes its share of cells at its longest delay, so that no cell is slower than one
+    of a single line of cells. Without a tail in params the whole line is the head.
+    """
+    tails = [float(params.get(f"tail_{edge}64", 0.0)) for edge in EDGES]
+    if not any(tails):
+        return cells, 0
+    longest = max(float(line_delay(params, edge, pol, COARSE_UNITS - 1, FINE_TOP))
+                  for edge in EDGES for pol in (0, 1))
+    tail = max(float(line_delay(params, edge, 0, 0, FINE_TOP) - line_delay(params, edge, 0, 0, SWEEP_FINE))
+               + value for edge, value in zip(EDGES, tails))
+    head = max(float(line_delay(params, edge, pol, COARSE_UNITS - 1, SWEEP_FINE)) - value
+               for edge, value in zip(EDGES, tails) for pol in (0, 1))
+    return max(2, math.ceil(cells * head / longest)), max(2, math.ceil(cells * tail / longest))
+
+
 def read_node(bit: int) -> str:
     return f"rdata{bit}"
 
@@ -639,18 +793,24 @@ def loop_deck(params: dict, title: str, reference: str, stop: float,
         corner = params.get("corner")
         if not corner:
             raise ValueError("params name no corner for the code latency")
-    latency = deck.code_latency(corner)
+    process = str(corner).split("_")[0]
+    latency = {group: value + DIVIDER_LAG.get(process, 0.0)
+               for group, value in deck.code_latency(corner).items()}
     read_bits = list(read_bits)
     if any(isinstance(bit, bool) or bit not in range(deck.DATA_BITS) for bit in read_bits):
         raise ValueError(f"read bits must lie in 0..{deck.DATA_BITS - 1}, got {read_bits!r}")
     if len(set(read_bits)) != len(read_bits):
         raise ValueError(f"read bits repeat: {read_bits!r}")
 
+    head, tail = line_cells(params, cells)
     chain = [f"Ncell{index} line{index - 1} line{index} delay_rise delay_fall cell"
-             for index in range(1, cells)]
-    chain.append(f"Ncell{cells} line{cells - 1} tile delay_rise delay_fall cell_out")
+             for index in range(1, head + 1)]
+    chain += [f"Ncell{index} line{index - 1} line{index} tail_rise tail_fall tail_cell"
+              for index in range(head + 1, head + tail + 1)]
+    last = ("tail_rise tail_fall", tail) if tail else ("delay_rise delay_fall", head)
+    chain[-1] = f"Ncell{head + tail} line{head + tail - 1} tile {last[0]} cell_out"
     law_ports = (["pol"] + deck.bus("coarse", COARSE_UNITS) + deck.bus("rise", deck.FINE_BITS)
-                 + deck.bus("fall", deck.FINE_BITS) + ["delay_rise", "delay_fall"])
+                 + deck.bus("fall", deck.FINE_BITS) + ["delay_rise", "delay_fall", "tail_rise", "tail_fall"])
     nodes = " ".join(f"v({node})" for node in [*saved, *map(read_node, read_bits)])
 
     # XSPICE digital nodes cannot be saved, so the read data goes through a bridge
@@ -669,8 +829,10 @@ def loop_deck(params: dict, title: str, reference: str, stop: float,
         "* line",
         _law_model(params, vdd, extra_ps),
         f".model select line_select vdd={vdd:g}",
-        f".model cell delay_cell cells={cells} trim={trim:g} boost={boost:g} width={switch:g}",
-        f".model cell_out delay_cell cells={cells} trim={trim:g} boost={boost:g} "
+        f".model cell delay_cell cells={head} trim={trim:g} boost={boost:g} width={switch:g}",
+        *([f".model tail_cell delay_cell cells={tail} trim={trim:g} boost={boost:g} width={switch:g}"]
+          if tail else []),
+        f".model cell_out delay_cell cells={last[1]} trim={trim:g} boost={boost:g} "
         f"high={vdd:g} width=0.2",
         *deck._wrap(["Nlaw", *law_ports, "law"]),
         "Nselect ref pol line0 select",
@@ -763,6 +925,22 @@ def single_times(data: raw.Waveforms) -> raw.Waveforms:
         return data
     return raw.Waveforms(data.title, data.plotname, list(data.names),
                          {name: np.asarray(vector)[keep] for name, vector in data.vectors.items()})
+
+
+def codes_landed(data: raw.Waveforms, params: dict, codes: dict, tolerance_ps: float = 0.05) -> float:
+    """First time at which the law's outputs give both edges the delay of codes (pol, coarse,
+    rise, fall), within tolerance_ps; the model's pins are digital and cannot be saved."""
+    held = np.ones(data.time.size, dtype=bool)
+    for edge in EDGES:
+        other = codes["fall" if edge == "rise" else "rise"]
+        wanted = float(line_delay(params, edge, codes["pol"], codes["coarse"], codes[edge], other))
+        delay = 1e3 * (data[f"delay_{edge}"] + data[f"tail_{edge}"])
+        if not any(float(params.get(f"tail_{name}64", 0.0)) for name in EDGES):
+            delay = 1e3 * data[f"delay_{edge}"]
+        held &= np.abs(delay - wanted) < tolerance_ps
+    if not held.any():
+        raise ValueError(f"the model's line never takes the codes {codes}")
+    return float(data.time[int(np.argmax(held))])
 
 
 def run_model(params: dict, corner: str, freq_hz, duty, cycles, preset, folder,
@@ -933,25 +1111,68 @@ def early_decision(params: dict, freq_hz, duty, pol: int, coarse: int,
     return bool(since < high), float(margin)
 
 
+def edge_phase(params: dict, freq_hz, duty, pol: int, edge: str, coarse, code,
+               extra_ps: float = 0.0) -> float:
+    """Delay in ps of one tile edge past the reference edge that it locks to, unwrapped; the
+    edge is at its lock point where this is a whole number of periods."""
+    period = 1e12 / float(freq_hz)
+    delay = float(line_delay(params, edge, pol, coarse, code)) + extra_ps
+    if pol == 0:
+        return delay
+    return delay + (duty if edge == "rise" else 1.0 - duty) * period
+
+
+def search_holds(params: dict, freq_hz, duty, pol: int, coarse: int,
+                 extra_ps: float = 0.0) -> bool | None:
+    """Whether the search holds the lock point of pol that it found next to coarse, at a
+    coarse code of the inner span with both fine codes inside their windows; None when a lock
+    point lies too close to the end of its window to tell."""
+    period = 1e12 / float(freq_hz)
+    turns = {edge: round(edge_phase(params, freq_hz, duty, pol, edge, coarse, SEARCH_FINE,
+                                    extra_ps) / period) for edge in EDGES}
+    unsure = False
+    for code in range(SEARCH_SPAN[0], SEARCH_SPAN[1] + 1):
+        states = []
+        for edge in EDGES:
+            low, high = (edge_phase(params, freq_hz, duty, pol, edge, code, fine, extra_ps)
+                         - turns[edge] * period for fine in SEARCH_FITS)
+            if low < -FITTING_MARGIN and high > FITTING_MARGIN:
+                states.append("in")
+            elif low > FITTING_MARGIN or high < -FITTING_MARGIN:
+                states.append("out")
+            else:
+                states.append("unsure")
+        if states == ["in", "in"]:
+            return True
+        unsure = unsure or "out" not in states
+    return None if unsure else False
+
+
 def search_polarity(params: dict, freq_hz, duty, extra_ps: float = 0.0,
                     margin_ps: float = FORCING_MARGIN, present: int = 0) -> int | None:
-    """Polarity that the coarse search will find from the present one, or None when a probe
-    lies too close to a tile edge to tell.
+    """Polarity that the search will lock in from the present one, or None when a probe lies
+    too close to a tile edge, or a lock point too close to the end of its window, to tell.
 
-    The search probes codes 1 and 16 first. A late decision at 1 with an early one at 16 brackets
-    a lock point of the other polarity, and every other disagreement brackets one of the present
-    polarity.
+    The search scans coarse codes 1 to 16 at mid-span fine codes. An early-to-late step
+    brackets a lock point of the scan's polarity and a late-to-early step one of the other,
+    which only the first pass takes. The first lock point that the search holds wins, and a
+    pass without one repeats in the other polarity. A tile edge near a probe inside the span
+    only moves its bracket by a code, so the margin is kept at the two end probes alone.
     """
-    decisions = []
-    for coarse in SEARCH_ORDER:
-        early, margin = early_decision(params, freq_hz, duty, present, coarse, extra_ps)
-        if margin < margin_ps:
-            return None
-        decisions.append(early)
-        if len(decisions) == 2 and decisions[1] != decisions[0]:
-            return present if decisions[0] else 1 - present
-        if len(decisions) > 2 and decisions[-1] != decisions[0]:
-            return present
+    for scan in (present, 1 - present):
+        previous = None
+        for coarse in range(SEARCH_SPAN[0], SEARCH_SPAN[1] + 1):
+            early, margin = early_decision(params, freq_hz, duty, scan, coarse, extra_ps)
+            if margin < margin_ps and coarse in SEARCH_SPAN:
+                return None
+            if previous is not None and early != previous and (not early or scan == present):
+                pol = scan if not early else 1 - scan
+                held = search_holds(params, freq_hz, duty, pol, coarse - 1, extra_ps)
+                if held is None:
+                    return None
+                if held:
+                    return pol
+            previous = early
     return None
 
 

@@ -79,13 +79,18 @@ endmodule
 // Delay law of the whole path
 // -----------------------------------------------------------------------------
 //
-//   delay_rise = base_rise[pol] + coarse_step_rise * c + H_rise(r) + cross_rise * f
-//   delay_fall = base_fall[pol] + coarse_step_fall * c + H_fall(f) + cross_fall * r
+//   delay_rise = base_rise[pol] + sum_k unit_rise_k * c_k + H_rise(r) + cross_rise * f
+//   delay_fall = base_fall[pol] + sum_k unit_fall_k * c_k + H_fall(f) + cross_fall * r
+//   tail_rise  = tail_rise64 + H_rise(r) - H_rise(64) + cross_rise * (f - 64)
+//   tail_fall  = tail_fall64 + H_fall(f) - H_fall(64) + cross_fall * (r - 64)
+//   head       = delay - tail
 //
-// c counts the ones of coarse0..17, r and f are the binary rise and fall codes.
-// H is a cubic Hermite curve through the delay and slope at fine codes
-// 0, 16, 32, 48, 64, 80, 96, 112, 127, so it follows a starved line and a
-// near-linear one alike. Outputs are in volts at 1 V per ns.
+// c_k is coarse pin k (units 0..16; pin 17 is never set), r and f are the
+// binary rise and fall codes. H is a cubic Hermite curve through the delay and
+// slope at fine codes 0, 16, 32, 48, 64, 80, 96, 112, 127, so it follows a
+// starved line and a near-linear one alike. The tail is the fine line and the
+// tile buffer, behind the coarse line's output; with tail_*64 at zero the
+// whole delay is the head. Outputs are in volts at 1 V per ns.
 
 module line_law(pol,
                 coarse0, coarse1, coarse2, coarse3, coarse4, coarse5,
@@ -93,21 +98,21 @@ module line_law(pol,
                 coarse12, coarse13, coarse14, coarse15, coarse16, coarse17,
                 rise0, rise1, rise2, rise3, rise4, rise5, rise6,
                 fall0, fall1, fall2, fall3, fall4, fall5, fall6,
-                delay_rise, delay_fall);
+                delay_rise, delay_fall, tail_rise, tail_fall);
     input pol;
     input coarse0, coarse1, coarse2, coarse3, coarse4, coarse5;
     input coarse6, coarse7, coarse8, coarse9, coarse10, coarse11;
     input coarse12, coarse13, coarse14, coarse15, coarse16, coarse17;
     input rise0, rise1, rise2, rise3, rise4, rise5, rise6;
     input fall0, fall1, fall2, fall3, fall4, fall5, fall6;
-    output delay_rise, delay_fall;
+    output delay_rise, delay_fall, tail_rise, tail_fall;
     electrical pol;
     electrical coarse0, coarse1, coarse2, coarse3, coarse4, coarse5;
     electrical coarse6, coarse7, coarse8, coarse9, coarse10, coarse11;
     electrical coarse12, coarse13, coarse14, coarse15, coarse16, coarse17;
     electrical rise0, rise1, rise2, rise3, rise4, rise5, rise6;
     electrical fall0, fall1, fall2, fall3, fall4, fall5, fall6;
-    electrical delay_rise, delay_fall;
+    electrical delay_rise, delay_fall, tail_rise, tail_fall;
 
     parameter real vdd              = 0.7;
     parameter real width            = 0.01 from (0:inf);   // V, bit sigmoid
@@ -115,11 +120,45 @@ module line_law(pol,
     parameter real base_rise1       = 250;
     parameter real base_fall0       = 250;
     parameter real base_fall1       = 250;
-    parameter real coarse_step_rise = 19;                   // ps per unit
-    parameter real coarse_step_fall = 19;
+    parameter real unit_rise0       = 19;                   // ps, coarse unit k
+    parameter real unit_rise1       = 19;
+    parameter real unit_rise2       = 19;
+    parameter real unit_rise3       = 19;
+    parameter real unit_rise4       = 19;
+    parameter real unit_rise5       = 19;
+    parameter real unit_rise6       = 19;
+    parameter real unit_rise7       = 19;
+    parameter real unit_rise8       = 19;
+    parameter real unit_rise9       = 19;
+    parameter real unit_rise10      = 19;
+    parameter real unit_rise11      = 19;
+    parameter real unit_rise12      = 19;
+    parameter real unit_rise13      = 19;
+    parameter real unit_rise14      = 19;
+    parameter real unit_rise15      = 19;
+    parameter real unit_rise16      = 19;
+    parameter real unit_fall0       = 19;
+    parameter real unit_fall1       = 19;
+    parameter real unit_fall2       = 19;
+    parameter real unit_fall3       = 19;
+    parameter real unit_fall4       = 19;
+    parameter real unit_fall5       = 19;
+    parameter real unit_fall6       = 19;
+    parameter real unit_fall7       = 19;
+    parameter real unit_fall8       = 19;
+    parameter real unit_fall9       = 19;
+    parameter real unit_fall10      = 19;
+    parameter real unit_fall11      = 19;
+    parameter real unit_fall12      = 19;
+    parameter real unit_fall13      = 19;
+    parameter real unit_fall14      = 19;
+    parameter real unit_fall15      = 19;
+    parameter real unit_fall16      = 19;
     parameter real cross_rise       = 0;                    // ps per code of the other edge
     parameter real cross_fall       = 0;
     parameter real least            = 20 from (0:inf);      // ps
+    parameter real tail_rise64      = 0 from [0:inf);       // ps, fine line and buffer at 64/64
+    parameter real tail_fall64      = 0 from [0:inf);
 
     // Fine curves, ps and ps per code at each knot
     parameter real rise_ps0         = 0;
@@ -159,7 +198,7 @@ module line_law(pol,
     parameter real fall_slope7      = 0.63;
     parameter real fall_slope8      = 0.63;
 
-    real s, c, r, f, rise_curve, fall_curve, d_rise, d_fall;
+    real s, c_rise, c_fall, r, f, rise_curve, fall_curve, d_rise, d_fall, t_rise, t_fall;
 
     analog function real level;
         input v, vdd, width;
@@ -188,15 +227,40 @@ module line_law(pol,
     analog begin
         // Decoded codes
         s = level(V(pol), vdd, width);
-        c = level(V(coarse0), vdd, width) + level(V(coarse1), vdd, width)
-          + level(V(coarse2), vdd, width) + level(V(coarse3), vdd, width)
-          + level(V(coarse4), vdd, width) + level(V(coarse5), vdd, width)
-          + level(V(coarse6), vdd, width) + level(V(coarse7), vdd, width)
-          + level(V(coarse8), vdd, width) + level(V(coarse9), vdd, width)
-          + level(V(coarse10), vdd, width) + level(V(coarse11), vdd, width)
-          + level(V(coarse12), vdd, width) + level(V(coarse13), vdd, width)
-          + level(V(coarse14), vdd, width) + level(V(coarse15), vdd, width)
-          + level(V(coarse16), vdd, width) + level(V(coarse17), vdd, width);
+        c_rise = unit_rise0 * level(V(coarse0), vdd, width)
+               + unit_rise1 * level(V(coarse1), vdd, width)
+               + unit_rise2 * level(V(coarse2), vdd, width)
+               + unit_rise3 * level(V(coarse3), vdd, width)
+               + unit_rise4 * level(V(coarse4), vdd, width)
+               + unit_rise5 * level(V(coarse5), vdd, width)
+               + unit_rise6 * level(V(coarse6), vdd, width)
+               + unit_rise7 * level(V(coarse7), vdd, width)
+               + unit_rise8 * level(V(coarse8), vdd, width)
+               + unit_rise9 * level(V(coarse9), vdd, width)
+               + unit_rise10 * level(V(coarse10), vdd, width)
+               + unit_rise11 * level(V(coarse11), vdd, width)
+               + unit_rise12 * level(V(coarse12), vdd, width)
+               + unit_rise13 * level(V(coarse13), vdd, width)
+               + unit_rise14 * level(V(coarse14), vdd, width)
+               + unit_rise15 * level(V(coarse15), vdd, width)
+               + unit_rise16 * level(V(coarse16), vdd, width);
+        c_fall = unit_fall0 * level(V(coarse0), vdd, width)
+               + unit_fall1 * level(V(coarse1), vdd, width)
+               + unit_fall2 * level(V(coarse2), vdd, width)
+               + unit_fall3 * level(V(coarse3), vdd, width)
+               + unit_fall4 * level(V(coarse4), vdd, width)
+               + unit_fall5 * level(V(coarse5), vdd, width)
+               + unit_fall6 * level(V(coarse6), vdd, width)
+               + unit_fall7 * level(V(coarse7), vdd, width)
+               + unit_fall8 * level(V(coarse8), vdd, width)
+               + unit_fall9 * level(V(coarse9), vdd, width)
+               + unit_fall10 * level(V(coarse10), vdd, width)
+               + unit_fall11 * level(V(coarse11), vdd, width)
+               + unit_fall12 * level(V(coarse12), vdd, width)
+               + unit_fall13 * level(V(coarse13), vdd, width)
+               + unit_fall14 * level(V(coarse14), vdd, width)
+               + unit_fall15 * level(V(coarse15), vdd, width)
+               + unit_fall16 * level(V(coarse16), vdd, width);
         r = level(V(rise0), vdd, width) + 2 * level(V(rise1), vdd, width)
           + 4 * level(V(rise2), vdd, width) + 8 * level(V(rise3), vdd, width)
           + 16 * level(V(rise4), vdd, width) + 32 * level(V(rise5), vdd, width)
@@ -241,13 +305,21 @@ module line_law(pol,
             fall_curve = hermite(f, 112, 127, fall_ps7, fall_ps8, fall_slope7, fall_slope8);
 
         // Delay of each tile edge, ps
-        d_rise = (1 - s) * base_rise0 + s * base_rise1 + coarse_step_rise * c + rise_curve
-               + cross_rise * f;
-        d_fall = (1 - s) * base_fall0 + s * base_fall1 + coarse_step_fall * c + fall_curve
-               + cross_fall * r;
+        d_rise = (1 - s) * base_rise0 + s * base_rise1 + c_rise + rise_curve + cross_rise * f;
+        d_fall = (1 - s) * base_fall0 + s * base_fall1 + c_fall + fall_curve + cross_fall * r;
 
-        V(delay_rise) <+ 1e-3 * at_least(d_rise, least);
-        V(delay_fall) <+ 1e-3 * at_least(d_fall, least);
+        // Tail behind the coarse line
+        t_rise = 0;
+        t_fall = 0;
+        if (tail_rise64 > 0)
+            t_rise = tail_rise64 + rise_curve - rise_ps4 + cross_rise * (f - 64);
+        if (tail_fall64 > 0)
+            t_fall = tail_fall64 + fall_curve - fall_ps4 + cross_fall * (r - 64);
+
+        V(delay_rise) <+ 1e-3 * at_least(d_rise - t_rise, least);
+        V(delay_fall) <+ 1e-3 * at_least(d_fall - t_fall, least);
+        V(tail_rise)  <+ 1e-3 * at_least(t_rise, least);
+        V(tail_fall)  <+ 1e-3 * at_least(t_fall, least);
     end
 endmodule
 

@@ -55,8 +55,9 @@ module lubin_ctrl #(
   localparam logic [126:0]  RISE_NMOS_LEGS = {1'b0, {63{2'b10}}};
   localparam logic [126:0]  FALL_NMOS_LEGS = {1'b1, {63{2'b01}}};
 
-  // SEQ_COUNT is only reported in STATUS while the search counts the coarse
-  // step. The sequencer itself stays in SEQ_SEARCH until the count is done.
+  // SEQ_COUNT is only reported in STATUS while the search places the fine
+  // codes and counts the coarse step. The sequencer itself stays in
+  // SEQ_SEARCH until the search is done.
   typedef enum logic [3:0] {
     SEQ_WAIT   = 4'd0,
     SEQ_TRACK  = 4'd1,
@@ -72,7 +73,6 @@ module lubin_ctrl #(
   seq_t          seq;
   seq_t          seq_next;
   logic [1:0]    wait_count;
-  logic          next_tried;
 
   logic          mode;
   logic [1:0]    point;
@@ -213,44 +213,56 @@ module lubin_ctrl #(
   // ---------------------------------------------------------------------------
 
   logic          rise_early;
+  logic          fall_early;
   logic          search_start;
+  logic          search_resume;
   logic          search_abort;
   logic          search_counting;
+  logic          search_resumable;
   logic          search_load;
   logic [CW-1:0] search_coarse;
   logic [6:0]    search_rise;
+  logic [6:0]    search_fall;
   logic          search_flip;
   logic          search_done;
   logic [6:0]    search_step;
   logic          search_fail;
-  logic          search_pinned;
   logic          wait_done;
   logic          pinned;
-  logic          next_search;
 
-  assign wait_done    = seq == SEQ_WAIT && !freeze_sync && wait_count == 2'd3;
-  assign next_search  = pinned && !next_tried;
-  assign search_start = !restart && !preset && (wait_done || search_restart || next_search);
-  assign search_abort = restart || preset || reload_start;
+  // A code pinned in acquisition sends the search on past the transition
+  // that it was placed at. Without a search to go on with (after a
+  // preset) a new search starts.
+  assign wait_done     = seq == SEQ_WAIT && !freeze_sync && wait_count == 2'd3;
+  assign search_start  = !restart && !preset
+                      && (wait_done || search_restart || (pinned && !search_resumable));
+  assign search_resume = pinned && search_resumable;
+  assign search_abort  = restart || preset || reload_start;
 
   lubin_search #(.NC(NC), .CW(CW)) search (
     .clk         (ctl_clk),
     .rst_n       (reset_n),
     .start       (search_start),
+    .resume      (search_resume),
     .abort       (search_abort),
     .hold        (freeze_sync),
-    .late        (!rise_early),
+    .double_edge (!mode),
+    .pol         (pol),
+    .rise_late   (!rise_early),
+    .fall_late   (!fall_early),
     .coarse_code (coarse_code),
     .rise        (rise),
+    .fall        (fall),
     .counting    (search_counting),
+    .resumable   (search_resumable),
     .load        (search_load),
     .coarse_next (search_coarse),
     .rise_next   (search_rise),
+    .fall_next   (search_fall),
     .flip        (search_flip),
     .done        (search_done),
     .step        (search_step),
-    .fail        (search_fail),
-    .pinned      (search_pinned)
+    .fail        (search_fail)
   );
 
   // ---------------------------------------------------------------------------
@@ -271,7 +283,7 @@ module lubin_ctrl #(
   logic       rise_raise, rise_lower, rise_four, rise_settled, rise_runaway;
   logic       fall_raise, fall_lower, fall_four, fall_settled, fall_runaway;
 
-  assign steps_clear = restart || preset || reload_request || search_start;
+  assign steps_clear = restart || preset || reload_request || search_start || search_resume;
 
   lubin_steps rise_steps (
     .clk         (ctl_clk),
@@ -322,6 +334,7 @@ module lubin_ctrl #(
   logic stuck;
   logic stuck_move;
   logic pushed;
+  logic placed;
 
   assign double_edge = !mode;
   assign tracking    = seq == SEQ_TRACK && !freeze_sync && !restart && !preset
@@ -342,8 +355,8 @@ module lubin_ctrl #(
   assign room_up   = rise > rise_upper_step && (!double_edge || fall > fall_upper_step);
   assign room_down = ~rise > rise_lower_step && (!double_edge || ~fall > fall_lower_step);
 
-  assign shift_up   = want_up   && coarse_code < COARSE_HIGH && room_up;
-  assign shift_down = want_down && coarse_code > COARSE_LOW  && room_down;
+  assign shift_up   = want_up   && coarse_code < COARSE_HIGH && room_up   && !placed;
+  assign shift_down = want_down && coarse_code > COARSE_LOW  && room_down && !placed;
 
   assign handoff = tracking && !blank && (shift_up || shift_down);
   assign stuck   = (at_top || at_bottom) && !shift_up && !shift_down;
@@ -352,10 +365,22 @@ module lubin_ctrl #(
   assign pushed     = stuck && ((rise_top && rise_raise) || (rise_bottom && rise_lower)
                              || (fall_top && fall_raise) || (fall_bottom && fall_lower));
 
-  // A code pinned at an end during acquisition sends the search on to the
-  // next transition, which is in the other polarity. The votes that follow
-  // a four-step move to the end are stale, so the fourth push decides.
-  assign pinned = search_pinned || (tile_hold && pushed && stuck_count >= 3'd3);
+  // The votes that follow a four-step move to the end are stale, so the
+  // fourth push decides.
+  assign pinned = tile_hold && pushed && stuck_count >= 3'd3;
+
+  // Until the first lock after a search, a code at its end does not hand
+  // off. The search left both codes inside their spans, so only the
+  // overshoot of acquisition reaches an end there, and a code pushed on
+  // against it sends the search on.
+  always_ff @(posedge ctl_clk or negedge reset_n) begin
+    if (!reset_n)
+      placed <= 1'b0;
+    else if (search_done)
+      placed <= 1'b1;
+    else if (store || restart || preset || reload_request || search_start || search_resume)
+      placed <= 1'b0;
+  end
 
   // ---------------------------------------------------------------------------
   // Gears
@@ -363,6 +388,7 @@ module lubin_ctrl #(
 
   logic runaway;
   logic clear_gears;
+  logic restart_one;
   logic reload_done;
   logic lock_next;
   logic lock_clear;
@@ -370,9 +396,12 @@ module lubin_ctrl #(
   assign track       = tracking && !blank && !handoff;
   assign runaway     = rise_runaway || fall_runaway;
   // A hand-off before lock lands on a count that may not have been corrected
-  // yet, so both codes acquire again from four steps.
-  assign clear_gears = restart || preset || reload_request || search_start
+  // yet, so both codes acquire again from four steps. The search leaves
+  // each code within one step of its lock point, so tracking after it starts
+  // at one step, as after a reload.
+  assign clear_gears = restart || preset || reload_request || search_start || search_resume
                     || search_done || reload_done || runaway || (handoff && !lock);
+  assign restart_one = search_done || reload_done;
 
   lubin_gear rise_gear (
     .clk         (ctl_clk),
@@ -380,7 +409,7 @@ module lubin_ctrl #(
     .word        (word_rise),
     .track       (track),
     .restart     (clear_gears),
-    .restart_one (reload_done),
+    .restart_one (restart_one),
     .count_runs  (lock),
     .handoff     (handoff),
     .early       (rise_early),
@@ -397,10 +426,10 @@ module lubin_ctrl #(
     .word        (word_fall),
     .track       (track && double_edge),
     .restart     (clear_gears),
-    .restart_one (reload_done),
+    .restart_one (restart_one),
     .count_runs  (lock),
     .handoff     (handoff),
-    .early       (),
+    .early       (fall_early),
     .raise       (fall_raise),
     .lower       (fall_lower),
     .four_step   (fall_four),
@@ -481,7 +510,7 @@ module lubin_ctrl #(
     rise_next   = rise;
     fall_next   = fall;
 
-    if (search_flip || (next_search && search_start))
+    if (search_flip)
       pol_next = !pol;
 
     if (handoff) begin
@@ -500,7 +529,7 @@ module lubin_ctrl #(
     if (search_load) begin
       coarse_next = search_coarse;
       rise_next   = search_rise;
-      fall_next   = search_rise;
+      fall_next   = search_fall;
     end
 
     if (walking && !reload_done) begin
@@ -613,10 +642,6 @@ module lubin_ctrl #(
   // Sequencer
   // ---------------------------------------------------------------------------
 
-  logic halt;
-
-  assign halt = search_fail || (pinned && next_tried);
-
   always_comb begin
     seq_next = seq;
     if (restart)
@@ -629,15 +654,16 @@ module lubin_ctrl #(
       seq_next = SEQ_SEARCH;
     else if (search_done || reload_done)
       seq_next = SEQ_TRACK;
-    else if (search_fail || (search_pinned && next_tried))
+    else if (search_fail)
       seq_next = SEQ_HALT;
+    else if (search_resume)
+      seq_next = SEQ_SEARCH;
   end
 
   always_ff @(posedge ctl_clk or negedge reset_n) begin
     if (!reset_n) begin
       seq        <= SEQ_WAIT;
       wait_count <= '0;
-      next_tried <= 1'b0;
       mode       <= 1'b0;
       point      <= '0;
       frozen     <= 1'b0;
@@ -649,11 +675,6 @@ module lubin_ctrl #(
         wait_count <= '0;
       else if (!freeze_sync)
         wait_count <= wait_count + 2'd1;
-
-      if (restart || search_restart || preset)
-        next_tried <= 1'b0;
-      else if (next_search && search_start)
-        next_tried <= 1'b1;
 
       if (write_control)
         mode <= reg_wdata[0];
@@ -694,7 +715,7 @@ module lubin_ctrl #(
 
       if (restart || search_restart)
         out_of_range <= 1'b0;
-      else if (halt || stuck_full)
+      else if (search_fail || stuck_full)
         out_of_range <= 1'b1;
 
       if (restart || !stuck || !tracking)

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// lubin_search.sv   coarse search and coarse step count
+// lubin_search.sv   coarse scan, fine placement and step count
 // -----------------------------------------------------------------------------
 
 module lubin_search #(
@@ -9,68 +9,76 @@ module lubin_search #(
   input  logic          clk,
   input  logic          rst_n,
   input  logic          start,
+  input  logic          resume,
   input  logic          abort,
   input  logic          hold,
-  input  logic          late,
+  input  logic          double_edge,
+  input  logic          pol,
+  input  logic          rise_late,
+  input  logic          fall_late,
   input  logic [CW-1:0] coarse_code,
   input  logic [6:0]    rise,
+  input  logic [6:0]    fall,
 
   output logic          counting,
+  output logic          resumable,
   output logic          load,
   output logic [CW-1:0] coarse_next,
   output logic [6:0]    rise_next,
+  output logic [6:0]    fall_next,
   output logic          flip,
   output logic          done,
   output logic [6:0]    step,
-  output logic          fail,
-  output logic          pinned
+  output logic          fail
 );
 
-  localparam int            SPAN        = NC - 3;
-  localparam int            LEVELS      = $clog2(SPAN) - 1;
-  localparam int            PROBES      = (1 << LEVELS) + 1;
   localparam logic [CW-1:0] COARSE_LOW  = CW'(1);
   localparam logic [CW-1:0] COARSE_HIGH = CW'(NC - 2);
   localparam logic [CW-1:0] COARSE_LAST = CW'(NC - 1);
   localparam logic [6:0]    FINE_MID    = 7'd64;
-  localparam logic [6:0]    FINE_TOP    = 7'd127;
+  localparam logic [6:0]    FINE_HIGH   = 7'd126;
 
   typedef enum logic [1:0] {
-    SEARCH_IDLE   = 2'd0,
-    SEARCH_COARSE = 2'd1,
-    SEARCH_BISECT = 2'd2,
-    SEARCH_FINE   = 2'd3
+    SEARCH_IDLE = 2'd0,
+    SEARCH_SCAN = 2'd1,
+    SEARCH_FINE = 2'd2
   } search_t;
 
   search_t       state;
   logic [1:0]    settle;
-  logic          other_tried;
-  logic          low_late;
-  logic [3:0]    probe;
-  logic [CW-1:0] low;
-  logic [CW-1:0] high;
+  logic          scan_pol;
+  logic          second_pass;
+  logic          scan_late;
+  logic [CW-1:0] scan_at;
   logic [2:0]    bit_index;
   logic          second;
+  logic          have_first;
+  logic          moved;
   logic          second_up;
   logic [6:0]    first_fine;
+  logic [6:0]    first_fall;
 
-  // Next values, decided at a vote
+  // Next values, decided at a vote or a resume
   search_t       state_next;
-  logic          other_tried_next;
-  logic          low_late_next;
-  logic [3:0]    probe_next;
-  logic [CW-1:0] low_next;
-  logic [CW-1:0] high_next;
+  logic          scan_pol_next;
+  logic          second_pass_next;
+  logic          scan_late_next;
+  logic [CW-1:0] scan_at_next;
   logic [2:0]    bit_index_next;
   logic          second_next;
+  logic          have_first_next;
+  logic          moved_next;
   logic          second_up_next;
   logic [6:0]    first_fine_next;
+  logic [6:0]    first_fall_next;
 
   logic          vote;
   logic          busy;
+  logic          going_on;
 
   assign busy     = state != SEARCH_IDLE;
   assign counting = state == SEARCH_FINE;
+  assign going_on = resume && resumable && !busy && !start && !abort;
 
   // The word that a vote reads was registered one edge after the cycle that
   // it samples, and the first edges through a new code still carry the old
@@ -78,47 +86,57 @@ module lubin_search #(
   assign vote     = busy && settle == 2'd2 && !hold && !abort;
 
   // ---------------------------------------------------------------------------
-  // Probe points
+  // Successive approximation of both fine codes
   // ---------------------------------------------------------------------------
 
-  // Probe k of the coarse search and its neighbours (side -1 and +1) on
-  // the grid of its level. Probes 0 and 1 are the ends of the inner span,
-  // then each level halves the spacing.
-  function automatic int grid_point(input int k, input int side);
-    int j;
-    int level;
-    int offset;
-    if (k == 0)
-      return 1;
-    if (k == 1)
-      return NC - 2;
-    j     = k - 1;
-    level = 1;
-    while ((1 << level) <= j)
-      level++;
-    offset = j - (1 << (level - 1));
-    return 1 + (((2 * offset + 1 + side) * SPAN) >> level);
-  endfunction
+  // Present bit resolved by each detector, next bit set on trial
+  logic [6:0] rise_trial;
+  logic [6:0] fall_trial;
 
-  logic [CW-1:0] probe_rom [PROBES];
-  logic [CW-1:0] below_rom [PROBES];
-  logic [CW-1:0] above_rom [PROBES];
-
-  for (genvar k = 0; k < PROBES; k++) begin : rom
-    assign probe_rom[k] = CW'(grid_point(k, 0));
-    assign below_rom[k] = CW'(grid_point(k, -1));
-    assign above_rom[k] = CW'(grid_point(k, 1));
+  always_comb begin
+    rise_trial = rise;
+    fall_trial = fall;
+    if (rise_late)
+      rise_trial[bit_index] = 1'b0;
+    if (fall_late)
+      fall_trial[bit_index] = 1'b0;
+    if (bit_index != 3'd0) begin
+      rise_trial[bit_index - 3'd1] = 1'b1;
+      fall_trial[bit_index - 3'd1] = 1'b1;
+    end
   end
 
-  logic [CW-1:0] next_point;
-  logic [CW-1:0] below_point;
-  logic [CW-1:0] above_point;
-  logic          last_probe;
+  // A finished code sits just below its lock point. Codes 0, 126 and 127
+  // leave no room for the toggle in lock, so they count as past an end.
+  logic rise_low;
+  logic rise_high;
+  logic fall_low;
+  logic fall_high;
+  logic fits;
+  logic go_up;
+  logic go_down;
+  logic blocked;
 
-  assign last_probe  = probe == 4'(PROBES - 1);
-  assign next_point  = probe_rom[last_probe ? 4'd0 : probe + 4'd1];
-  assign below_point = below_rom[probe];
-  assign above_point = above_rom[probe];
+  assign rise_low  = rise_trial == '0;
+  assign rise_high = rise_trial >= FINE_HIGH;
+  assign fall_low  = double_edge && fall_trial == '0;
+  assign fall_high = double_edge && fall_trial >= FINE_HIGH;
+  assign fits      = !(rise_low || rise_high || fall_low || fall_high);
+  assign go_up     = rise_high || fall_high;
+  assign go_down   = rise_low || fall_low;
+
+  // The codes need opposite coarse moves, the walk would turn back, or it
+  // would leave the inner span
+  assign blocked = (go_up && go_down) || (moved && go_up != second_up)
+                || (go_up && coarse_code == COARSE_HIGH)
+                || (go_down && coarse_code == COARSE_LOW);
+
+  logic [6:0] difference;
+  logic       keep_second;
+
+  assign difference  = first_fine - rise_trial;
+  assign keep_second = fits && rise_trial[6] != rise_trial[5]
+                    && coarse_code != '0 && coarse_code != COARSE_LAST;
 
   // ---------------------------------------------------------------------------
   // Decision at each vote
@@ -127,148 +145,153 @@ module lubin_search #(
   logic          probe_load;
   logic [CW-1:0] probe_coarse;
   logic [6:0]    probe_rise;
-  logic          bracket;
-  logic [6:0]    trial;
-  logic [6:0]    difference;
-  logic          keep_second;
-
-  // Present bit resolved by the vote, next bit set on trial
-  always_comb begin
-    trial = rise;
-    if (late)
-      trial[bit_index] = 1'b0;
-    if (bit_index != 3'd0)
-      trial[bit_index - 3'd1] = 1'b1;
-  end
-
-  assign difference  = first_fine - trial;
-  assign keep_second = trial[6] != trial[5] && coarse_code != '0 && coarse_code != COARSE_LAST;
+  logic [6:0]    probe_fall;
+  logic          want_pol;
+  logic          scan_on;
+  logic [CW-1:0] scan_from;
+  logic          candidate;
 
   always_comb begin
     state_next       = state;
-    other_tried_next = other_tried;
-    low_late_next    = low_late;
-    probe_next       = probe;
-    low_next         = low;
-    high_next        = high;
+    scan_pol_next    = scan_pol;
+    second_pass_next = second_pass;
+    scan_late_next   = scan_late;
+    scan_at_next     = scan_at;
     bit_index_next   = bit_index;
     second_next      = second;
+    have_first_next  = have_first;
+    moved_next       = moved;
     second_up_next   = second_up;
     first_fine_next  = first_fine;
+    first_fall_next  = first_fall;
 
     probe_load   = 1'b0;
     probe_coarse = coarse_code;
-    probe_rise   = rise;
-    flip         = 1'b0;
+    probe_rise   = rise_trial;
+    probe_fall   = fall_trial;
+    want_pol     = pol;
     done         = 1'b0;
     fail         = 1'b0;
-    pinned       = 1'b0;
-    bracket      = 1'b0;
+    scan_on      = 1'b0;
+    scan_from    = scan_at;
+    candidate    = 1'b0;
 
     if (vote) begin
       case (state)
 
-        // Coarse probes, ends first, then halfway points
-        SEARCH_COARSE: begin
-          if (probe == 4'd0)
-            low_late_next = late;
-
-          if (probe != 4'd0 && late != low_late) begin
-            // Keep the early-to-late side, which needs no flip
-            low_next      = probe == 4'd1 ? COARSE_LOW  : low_late ? coarse_code : below_point;
-            high_next     = probe == 4'd1 ? COARSE_HIGH : low_late ? above_point : coarse_code;
-            low_late_next = probe == 4'd1 && low_late;
-            bracket       = 1'b1;
-          end else if (!last_probe || !other_tried) begin
-            probe_next   = last_probe ? 4'd0 : probe + 4'd1;
-            probe_load   = 1'b1;
-            probe_coarse = next_point;
-            if (last_probe) begin
-              other_tried_next = 1'b1;
-              flip             = 1'b1;
-            end
+        // One probe per coarse code at mid-span fine codes
+        SEARCH_SCAN: begin
+          scan_late_next = rise_late;
+          scan_from      = coarse_code;
+          if (coarse_code != COARSE_LOW && rise_late != scan_late
+              && (rise_late || !second_pass)) begin
+            // Early to late is a lock point of the scan's polarity, late to
+            // early one of the other, which only the first pass takes
+            candidate    = 1'b1;
+            scan_at_next = coarse_code;
+            want_pol     = rise_late ? scan_pol : !scan_pol;
           end else begin
-            state_next = SEARCH_IDLE;
-            fail       = 1'b1;
+            scan_on = 1'b1;
           end
         end
 
-        SEARCH_BISECT: begin
-          if (late == low_late)
-            low_next = coarse_code;
-          else
-            high_next = coarse_code;
-          bracket = 1'b1;
-        end
-
-        // Successive approximation of the rise lock point
         SEARCH_FINE: begin
           if (bit_index != 3'd0) begin
             bit_index_next = bit_index - 3'd1;
             probe_load     = 1'b1;
-            probe_rise     = trial;
-          end else if (!second && (trial == FINE_TOP || trial == '0)) begin
-            // The lock point lies beyond this coarse code
-            if ((trial == FINE_TOP && coarse_code == COARSE_HIGH)
-                || (trial == '0 && coarse_code == COARSE_LOW)) begin
-              state_next = SEARCH_IDLE;
-              pinned     = 1'b1;
-            end else begin
-              bit_index_next = 3'd6;
-              probe_load     = 1'b1;
-              probe_rise     = FINE_MID;
-              probe_coarse   = trial == FINE_TOP ? coarse_code + CW'(1)
-                                                 : coarse_code - CW'(1);
-            end
-          end else if (!second) begin
-            first_fine_next = trial;
-            second_up_next  = trial[6];
-            second_next     = 1'b1;
-            bit_index_next  = 3'd6;
-            probe_load      = 1'b1;
-            probe_rise      = FINE_MID;
-            probe_coarse    = trial[6] ? coarse_code + CW'(1) : coarse_code - CW'(1);
-          end else begin
-            // Start where the code sits in the middle half of its span
+          end else if (second) begin
+            // Start where the rise code sits in the middle half of its span
             done       = 1'b1;
             probe_load = 1'b1;
             state_next = SEARCH_IDLE;
-            if (keep_second) begin
-              probe_rise = trial;
-            end else begin
+            if (!keep_second) begin
               probe_rise   = first_fine;
+              probe_fall   = first_fall;
               probe_coarse = second_up ? coarse_code - CW'(1) : coarse_code + CW'(1);
             end
+          end else if (fits && have_first) begin
+            done       = 1'b1;
+            probe_load = 1'b1;
+            state_next = SEARCH_IDLE;
+          end else if (fits) begin
+            // Count the coarse step at the neighbour on the rise code's side
+            first_fine_next = rise_trial;
+            first_fall_next = fall_trial;
+            second_next     = 1'b1;
+            second_up_next  = rise_trial[6];
+            bit_index_next  = 3'd6;
+            probe_load      = 1'b1;
+            probe_rise      = FINE_MID;
+            probe_fall      = FINE_MID;
+            probe_coarse    = rise_trial[6] ? coarse_code + CW'(1) : coarse_code - CW'(1);
+          end else if (blocked) begin
+            scan_on = 1'b1;
+          end else begin
+            // Walk toward the code that is past its end
+            have_first_next = !rise_low && !rise_high;
+            first_fine_next = rise_trial;
+            moved_next      = 1'b1;
+            second_up_next  = go_up;
+            bit_index_next  = 3'd6;
+            probe_load      = 1'b1;
+            probe_rise      = FINE_MID;
+            probe_fall      = FINE_MID;
+            probe_coarse    = go_up ? coarse_code + CW'(1) : coarse_code - CW'(1);
           end
         end
 
         default: state_next = SEARCH_IDLE;
       endcase
+    end else if (going_on) begin
+      scan_on = 1'b1;
+    end
 
-      // Bisect the bracket, then count at its lower code
-      if (bracket) begin
-        if (high_next - low_next > CW'(1)) begin
-          state_next   = SEARCH_BISECT;
-          probe_load   = 1'b1;
-          probe_coarse = CW'(({1'b0, low_next} + {1'b0, high_next}) >> 1);
-        end else begin
-          state_next     = SEARCH_FINE;
-          flip           = low_late_next;
-          low_late_next  = 1'b0;
-          second_next    = 1'b0;
-          bit_index_next = 3'd6;
-          probe_load     = 1'b1;
-          probe_coarse   = low_next;
-          probe_rise     = FINE_MID;
-        end
+    // Fine search at the lower code of a transition
+    if (candidate) begin
+      state_next      = SEARCH_FINE;
+      bit_index_next  = 3'd6;
+      second_next     = 1'b0;
+      have_first_next = 1'b0;
+      moved_next      = 1'b0;
+      probe_load      = 1'b1;
+      probe_coarse    = coarse_code - CW'(1);
+      probe_rise      = FINE_MID;
+      probe_fall      = FINE_MID;
+    end
+
+    // Next scan probe in the scan's polarity, then the second pass in the
+    // other one, then out of range
+    if (scan_on) begin
+      if (scan_from != COARSE_HIGH) begin
+        state_next   = SEARCH_SCAN;
+        want_pol     = scan_pol;
+        probe_load   = 1'b1;
+        probe_coarse = scan_from + CW'(1);
+        probe_rise   = FINE_MID;
+        probe_fall   = FINE_MID;
+      end else if (!second_pass) begin
+        state_next       = SEARCH_SCAN;
+        scan_pol_next    = !scan_pol;
+        second_pass_next = 1'b1;
+        want_pol         = !scan_pol;
+        probe_load       = 1'b1;
+        probe_coarse     = COARSE_LOW;
+        probe_rise       = FINE_MID;
+        probe_fall       = FINE_MID;
+      end else begin
+        state_next = SEARCH_IDLE;
+        fail       = 1'b1;
       end
     end
+
+    flip = !start && probe_load && want_pol != pol;
   end
 
   assign step        = second_up ? difference : 7'd0 - difference;
   assign load        = start || probe_load;
   assign coarse_next = start ? COARSE_LOW : probe_coarse;
   assign rise_next   = start ? FINE_MID : probe_rise;
+  assign fall_next   = start ? FINE_MID : probe_fall;
 
   // ---------------------------------------------------------------------------
   // State
@@ -276,39 +299,44 @@ module lubin_search #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= SEARCH_IDLE;
-      settle      <= '0;
-      other_tried <= 1'b0;
-      probe       <= '0;
+      state     <= SEARCH_IDLE;
+      settle    <= '0;
+      resumable <= 1'b0;
     end else if (start) begin
-      state       <= SEARCH_COARSE;
-      settle      <= '0;
-      other_tried <= 1'b0;
-      probe       <= '0;
+      state     <= SEARCH_SCAN;
+      settle    <= '0;
+      resumable <= 1'b1;
     end else if (abort) begin
-      state  <= SEARCH_IDLE;
-      settle <= '0;
-    end else if (vote) begin
-      state       <= state_next;
-      settle      <= '0;
-      other_tried <= other_tried_next;
-      probe       <= probe_next;
+      state     <= SEARCH_IDLE;
+      settle    <= '0;
+      resumable <= 1'b0;
+    end else if (vote || going_on) begin
+      state     <= state_next;
+      settle    <= '0;
+      resumable <= !fail;
     end else if (busy && !hold && settle != 2'd2) begin
       settle <= settle + 2'd1;
     end
   end
 
-  // Bracket and count registers are written before they are read in every
+  // Scan and count registers are written before they are read in every
   // search, so they carry no reset and map onto the non-inverting flop.
   always_ff @(posedge clk) begin
-    if (vote && !start) begin
-      low_late   <= low_late_next;
-      low        <= low_next;
-      high       <= high_next;
-      bit_index  <= bit_index_next;
-      second     <= second_next;
-      second_up  <= second_up_next;
-      first_fine <= first_fine_next;
+    if (start) begin
+      scan_pol    <= pol;
+      second_pass <= 1'b0;
+    end else if (vote || going_on) begin
+      scan_pol    <= scan_pol_next;
+      second_pass <= second_pass_next;
+      scan_late   <= scan_late_next;
+      scan_at     <= scan_at_next;
+      bit_index   <= bit_index_next;
+      second      <= second_next;
+      have_first  <= have_first_next;
+      moved       <= moved_next;
+      second_up   <= second_up_next;
+      first_fine  <= first_fine_next;
+      first_fall  <= first_fall_next;
     end
   end
 

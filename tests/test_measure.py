@@ -531,3 +531,25 @@ def test_settling_count_fails_on_a_garbled_record():
         measure.settle_cycle(garbled)
     with pytest.raises(ValueError):
         measure.settle_cycle(skew, duty[:-1])
+
+
+def test_peak_after_the_first_crossing():
+    assert measure.peak_after_crossing([-20, -8, -1, 2.5, 3.6, 1.0, -0.4]) == 3.6
+    assert measure.peak_after_crossing([5, 1, -2, -3.9, 0.5]) == -3.9
+    with pytest.raises(ValueError, match="never crosses"):
+        measure.peak_after_crossing([-5, -3, -1])
+
+
+def test_largest_difference_over_shared_cycles():
+    assert measure.largest_difference([1, 2, 3, 4], [0, 1, 2, 3], [2, 3, 4, 5], [1, 1, 9, 9], 2, 3) == 1
+    with pytest.raises(ValueError, match="share no cycle"):
+        measure.largest_difference([1, 2], [0, 0], [3, 4], [0, 0], 1, 4)
+
+
+def test_held_codes_take_close_changes_as_one_move():
+    time = np.arange(10.0)
+    pins = {"pol": np.zeros(10), "coarse0": np.ones(10), "rise0": np.r_[0, 0, 0, 1, 1, 1, 1, 1, 1, 1] * 1.0,
+            "fall0": np.r_[0, 0, 0, 0, 1, 1, 1, 1, 0, 0] * 1.0}
+    spans = measure.held_codes(time, pins, 1.0, 1.5)
+    assert [(span["begin"], span["end"], span["rise"], span["fall"]) for span in spans] == \
+        [(0, 3, 0, 0), (4, 8, 1, 1), (8, 9, 1, 0)]

@@ -53,6 +53,45 @@ def test_fit_recovers_bases_and_steps():
     assert params["rise_rms_ps"] < 1e-6 and params["fall_rms_ps"] < 1e-6
 
 
+def sweep(step=lambda unit: 17.0 + 0.5 * unit, tail=150.0):
+    # Unequal units, as a coarse line's first and last units are
+    sums = np.concatenate([[0.0], np.cumsum([step(unit) for unit in range(17)])])
+    return {"corner": "tt", "fine": model.SWEEP_FINE, "tail_rise_ps": tail, "tail_fall_ps": tail + 2,
+            "codes": [{"coarse": code, "rise_delay_ps": 500 + sums[code], "fall_delay_ps": 490 + sums[code]}
+                      for code in range(18)]}
+
+
+def test_sweep_gives_each_unit_its_delay():
+    source = table(pols=(0, 1))
+    for point in source["points"]:
+        sums = np.concatenate([[0.0], np.cumsum([17.0 + 0.5 * unit for unit in range(17)])])
+        point["rise_delay_ps"] += sums[point["coarse"]] - 19.0 * point["coarse"]
+    params = model.fit_line(source, sweep())
+    assert params["unit_rise0"] == pytest.approx(17.0) and params["unit_rise16"] == pytest.approx(25.0)
+    assert params["base_rise1"] - params["base_rise0"] == pytest.approx(6, abs=1e-6)
+    assert model.line_delay(params, "rise", 0, 14, 96) - model.line_delay(params, "rise", 0, 2, 96) \
+        == pytest.approx(sum(17.0 + 0.5 * unit for unit in range(2, 14)))
+    assert params["tail_rise64"] == 150.0 and params["tail_fall64"] == 152.0
+    # The table's pol 0 point at 64/64 lies off the sweep's code 2 by the made-up bases
+    assert params["sweep_offset_rise_ps"] == pytest.approx(float(starved(64)) - 250, abs=1e-6)
+
+
+def test_sweep_must_rise_with_the_code():
+    with pytest.raises(ValueError, match="does not rise"):
+        model.fit_line(table(), sweep(step=lambda unit: 10.0 - unit))
+
+
+def test_tail_cells_carry_the_fine_codes():
+    params = model.fit_line(table(), sweep())
+    head, tail = model.line_cells(params, 40)
+    assert 2 <= tail < head and head + tail <= 42
+    text = model.loop_deck(params, "split", "vref ref 0 0", 1e-9, cells=40)
+    assert f"Ncell{head + 1} line{head} line{head + 1} tail_rise tail_fall tail_cell" in text
+    assert f"Ncell{head + tail} line{head + tail - 1} tile tail_rise tail_fall cell_out" in text
+    assert [int(number) for number in re.findall(r"^Ncell(\d+) ", text, re.M)] == list(range(1, head + tail + 1))
+    assert model.line_cells(model.fit_line(table()), 40) == (40, 0)
+
+
 def test_law_follows_a_starved_line_between_codes():
     params = model.fit_line(table(pols=(0, 1)))
     codes = np.arange(128)
@@ -278,8 +317,10 @@ def test_model_deck_gives_the_codes_their_corner_latency():
         text = model.model_deck(params, corner, 5e9, 0.45, 20, preset)
         delays = dict(re.findall(r"^\.model ctl_late_(\w+) d_buffer\(rise_delay=(\S+) ", text, re.M))
         expected = deck.code_latency(corner)
+        lag = model.DIVIDER_LAG[corner.split("_")[0]]
+        assert 10e-12 < lag + model.CTL_LAG < 40e-12
         assert {group: float(value) for group, value in delays.items()} == pytest.approx(
-            {group: value - deck.BRIDGE_DELAY for group, value in expected.items()})
+            {group: value + lag - deck.BRIDGE_DELAY for group, value in expected.items()})
         assert f"delay={deck.BRIDGE_DELAY:g})" in text
 
     # Without a corner the loop deck takes that of the line fit, and fails without one

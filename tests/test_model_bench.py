@@ -116,13 +116,17 @@ def test_table_settings_fit_a_starved_line():
     points = [{"pol": pol, "coarse": coarse, "rise": r, "fall": f,
                "rise_delay_ps": rise(pol, coarse, r, f), "fall_delay_ps": 300 + 18.6 * coarse + 0.6 * f}
               for run in bench.TABLE_RUNS for pol, coarse, r, f in run]
-    params = bench.model.fit_line({"corner": "tt", "vdd": 0.7, "points": points})
+    sweep = {"corner": "tt", "fine": 64, "tail_rise_ps": 180.0, "tail_fall_ps": 180.0,
+             "codes": [{"coarse": coarse, "rise_delay_ps": rise(0, coarse, 64, 64),
+                        "fall_delay_ps": 300 + 18.6 * coarse + 0.6 * 64} for coarse in range(18)]}
+    params = bench.model.fit_line({"corner": "tt", "vdd": 0.7, "points": points}, sweep)
     codes = list(range(128))
     law = bench.model.line_delay(params, "rise", 0, 8, codes, 64)
     exact = [rise(0, 8, code, 64) for code in codes]
     assert max(abs(a - b) for a, b in zip(law, exact)) < 0.5
     assert params["cross_rise"] == pytest.approx(-0.154, abs=0.01)
     assert params["coarse_step_rise"] == pytest.approx(18.3, abs=0.05)
+    assert bench.model.line_delay(params, "rise", 1, 10, 48, 48) == pytest.approx(rise(1, 10, 48, 48), abs=0.01)
 
 
 # ------------------------------------------------------------------------------

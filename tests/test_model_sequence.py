@@ -221,13 +221,13 @@ def test_sequence_rejects_bad_segments(segments):
 # Search forecast
 # ------------------------------------------------------------------------------
 
-def flat_law(base, step=20.0):
+def flat_law(base, step=20.0, fine=0.5):
     params = {"vdd": VDD, "coarse_step_rise": step, "coarse_step_fall": step}
     for edge in model.EDGES:
         params[f"base_{edge}0"] = params[f"base_{edge}1"] = base
         for index, knot in enumerate(model.KNOTS):
-            params[f"{edge}_ps{index}"] = 0.5 * knot
-            params[f"{edge}_slope{index}"] = 0.5
+            params[f"{edge}_ps{index}"] = fine * knot
+            params[f"{edge}_slope{index}"] = fine
     return params
 
 
@@ -303,11 +303,10 @@ def test_forcing_delays_reach_both_polarities():
 
 
 def test_forcing_delays_report_cases_out_of_reach():
-    # The same run order twice, with an inner span within 12.5 ps of the 3.2 GHz period,
-    # cannot bracket the other polarity at 3.2 GHz from reset
-    params = flat_law(150.0, step=20.0)
-    _, missed = model.forcing_delays(params, 0.55, [ORDERS[0], ORDERS[0]], margin_ps=7.0)
-    assert (3.2e9, 1) in missed
+    # A fine span of 32 ps cannot hold the 31 ps duty offset of pol 1 at 3.2 GHz and 55 %
+    params = flat_law(150.0, step=20.0, fine=0.25)
+    _, missed = model.forcing_delays(params, 0.55, ORDERS)
+    assert missed == {(3.2e9, 1)}
 
 
 # ------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ module lubin_logic_tb #(
 );
 
   `include "line_ff.svh"
+  `include "line_ss.svh"
 
   localparam int  NC         = 18;
   localparam int  TOP        = 127;
@@ -35,6 +36,7 @@ module lubin_logic_tb #(
   localparam logic [3:0] STEP_FALL    = 4'd13;
 
   localparam logic [3:0] STATE_TRACK  = 4'd1;
+  localparam logic [3:0] STATE_SEARCH = 4'd2;
   localparam logic [3:0] STATE_COUNT  = 4'd3;
 
   // ---------------------------------------------------------------------------
@@ -167,7 +169,7 @@ module lubin_logic_tb #(
     set_bases(100.0, 101.5, distortion);
   endfunction
 
-  function automatic void line_ss(real distortion);
+  function automatic void line_ss_measured(real distortion);
     law_name = "ss 1/I";
     code_lag = CODE_LAG_SS;
     measured_law(72.0, 0.28, 1.15);
@@ -189,6 +191,20 @@ module lubin_logic_tb #(
     base_rise[1] = FF_RISE_BASE1;
     base_fall[0] = total ? FF_RISE_BASE0 + distortion : FF_FALL_BASE0;
     base_fall[1] = total ? FF_RISE_BASE1 + distortion : FF_FALL_BASE1;
+  endfunction
+
+  // The same at ss
+  function automatic void line_ss(bit total, real distortion);
+    law_name = "ss fit";
+    code_lag = CODE_LAG_SS;
+    reciprocal_law(0, SS_RISE_POLE, SS_RISE_SCALE);
+    reciprocal_law(1, SS_FALL_POLE, SS_FALL_SCALE);
+    step_rise    = SS_RISE_COARSE_STEP;
+    step_fall    = SS_FALL_COARSE_STEP;
+    base_rise[0] = SS_RISE_BASE0;
+    base_rise[1] = SS_RISE_BASE1;
+    base_fall[0] = total ? SS_RISE_BASE0 + distortion : SS_FALL_BASE0;
+    base_fall[1] = total ? SS_RISE_BASE1 + distortion : SS_FALL_BASE1;
   endfunction
 
   function automatic void line_linear(real fine_step, real coarse_step, real distortion);
@@ -336,6 +352,27 @@ module lubin_logic_tb #(
       if (lock_setting(select, c, length, ratio, 0, TOP, rise_at, fall_at))
         count++;
     return count;
+  endfunction
+
+  // Coarse code that holds a lock point of one polarity whose rise edge lies
+  // between coarse codes INNER_LOW and INNER_HIGH at mid-span fine codes,
+  // where the search probes, with both fine codes inside codes 2 to TOP - 2
+  // so that the toggle in lock keeps off both ends; -1 if there is none
+  function automatic int inner_point(bit select, real length, real ratio);
+    real start;
+    real position;
+    int  rise_at;
+    int  fall_at;
+    start = line_delay(0, select, 0, 64) + insertion - target(0, select, length, ratio);
+    for (real k = $ceil((start + step_rise * INNER_LOW) / length);
+         k * length <= start + step_rise * INNER_HIGH; k += 1.0) begin
+      position = (k * length - start) / step_rise;
+      for (int c = INNER_LOW; c <= INNER_HIGH; c++)
+        if (lock_setting(select, c, length, ratio, 2, TOP - 2, rise_at, fall_at)
+            && magnitude(c + (fine_rise[rise_at] - fine_rise[64]) / step_rise - position) < 0.5)
+          return c;
+    end
+    return -1;
   endfunction
 
   function automatic void premise(string where);
@@ -750,6 +787,7 @@ module lubin_logic_tb #(
   int    cases        = 0;
   int    failures     = 0;
   bit    case_failed  = 1'b0;
+  int    checks_failed = 0;
   string case_id      = "";
   string case_name    = "";
   int    out_of_range_raised = 0;
@@ -775,6 +813,7 @@ module lubin_logic_tb #(
 
   function automatic void check(bit ok, string why);
     if (ok) return;
+    checks_failed++;
     if (!case_failed)
       $display("FAIL %s %s: %s", case_id, case_name, why);
     else
@@ -1197,82 +1236,105 @@ module lubin_logic_tb #(
     end_case();
   endtask
 
-  // Every insertion on a 1 ps grid, from reset. A code at its end that
-  // sends the search on shows as a change of pol out of tracking or the
-  // count with that code still at the end. The search must then lock in the
-  // other polarity wherever that one has a lock point in the inner span.
-  task automatic next_transition();
-    real distortions [2];
-    real duties [2];
-    int  paths;
-    int  judged;
-    begin_case("R1", "next_transition_after_pin");
+  // Every insertion on a 1 ps grid from reset, with 8 ps of distortion at
+  // 45 % and -8 ps at 55 %. At 3.2 GHz the inner span holds a lock point at
+  // every insertion, and the controller must lock there. At 2.5 GHz (ff fit
+  // only) each insertion that leaves no edge crossing in the inner span, for
+  // either edge or polarity, must raise out_of_range. A search that gives up
+  // a transition shows in STATUS as a return from the count or tracking to
+  // the search; those runs are counted only.
+  task automatic next_transition(input bit slow);
+    real   distortions [2];
+    real   duties [2];
+    real   lengths [2];
+    string fit;
+    int    runs [2];
+    int    judged [2];
+    int    passed [2];
+    int    given_up;
+    int    longest;
+    begin_case("R1", slow ? "next_transition_ss" : "next_transition_after_pin");
     distortions = '{8.0, -8.0};
     duties      = '{0.45, 0.55};
-    paths       = 0;
-    judged      = 0;
-    for (int line = 0; line < 2; line++)
-      for (int ps = 0; ps < 313; ps++) begin
-        int   taken;
-        bit   sent;
-        bit   pinned_pol;
-        int   pinned_coarse;
-        int   pinned_rise;
-        int   pinned_fall;
-        int   other;
-        logic [15:0] status;
-        line_ff(1'b1, distortions[line]);
-        period    = 312.5;
-        duty      = duties[line];
-        insertion = ps;
-        reset_controller(0, period, duty, 1'b0);
-        sent  = 1'b0;
-        taken = -1;
-        for (int k = 0; k < LOCK_LIMIT / 8 && taken < 0; k++) begin
-          bit pol_was;
-          int coarse_was;
-          int rise_was;
-          int fall_was;
-          read_register(STATUS, status);
-          pol_was    = pol;
-          coarse_was = $countones(coarse);
-          rise_was   = rise;
-          fall_was   = fall;
-          @(posedge ctl_clk);
-          #2;
-          if (!sent && pol != pol_was && (status[8:5] == STATE_TRACK || status[8:5] == STATE_COUNT)
-              && (rise_was == 0 || rise_was == TOP || fall_was == 0 || fall_was == TOP)) begin
-            sent          = 1'b1;
-            pinned_pol    = pol_was;
-            pinned_coarse = coarse_was;
-            pinned_rise   = rise_was;
-            pinned_fall   = fall_was;
+    lengths     = '{312.5, 400.0};
+    fit         = slow ? "ss fit" : "ff fit";
+    runs        = '{0, 0};
+    judged      = '{0, 0};
+    passed      = '{0, 0};
+    given_up    = 0;
+    longest     = 0;
+    for (int f = 0; f < (slow ? 1 : 2); f++)
+      for (int line = 0; line < 2; line++)
+        for (int ps = 0; ps < int'(lengths[f]); ps++) begin
+          int   taken;
+          bit   gave_up;
+          int   point [2];
+          bit   ok;
+          logic [15:0] status;
+          if (slow) line_ss(1'b1, distortions[line]);
+          else      line_ff(1'b1, distortions[line]);
+          period    = lengths[f];
+          duty      = duties[line];
+          insertion = ps;
+          runs[f]++;
+          if (f == 1 && crossing_margin(period, duty) <= 0.0)
+            continue;
+          point[0] = inner_point(1'b0, period, duty);
+          point[1] = inner_point(1'b1, period, duty);
+          if (f == 0 && point[0] < 0 && point[1] < 0) begin
+            check(1'b0, $sformatf("setup: %s, insertion %0d ps, %0.0f ps distortion: no lock point in the inner span",
+                                  fit, ps, distortions[line]));
+            continue;
           end
-          if (lock) taken = ref_cycles - case_start;
-        end
-        if (!sent) continue;
+          judged[f]++;
 
-        // Judged only where the other polarity can lock
-        paths++;
-        other = feasible(!pinned_pol, period, duty, INNER_LOW, INNER_HIGH);
-        if (tracing || other > 0)
-          $display("  ff fit %0.0f ps, %0.0f %%, insertion %0d ps: pinned in pol %0d at coarse %0d rise %0d fall %0d, pol %0d can lock at %0d coarse codes, then %0s",
-                   distortions[line], 100.0 * duty, ps, pinned_pol, pinned_coarse, pinned_rise, pinned_fall,
-                   !pinned_pol, other, taken >= 0 ? codes_text() : out_of_range ? "out_of_range" : "no lock");
-        if (other == 0) continue;
-        judged++;
-        check(!out_of_range, $sformatf("insertion %0d ps, %0.0f ps distortion: out_of_range after a code pinned in pol %0d at coarse %0d (rise %0d fall %0d), although pol %0d can lock at %0d coarse codes",
-                                       ps, distortions[line], pinned_pol, pinned_coarse, pinned_rise, pinned_fall,
-                                       !pinned_pol, other));
-        check(taken >= 0 && pol != pinned_pol,
-              $sformatf("insertion %0d ps, %0.0f ps distortion: after the pin in pol %0d, %0s within %0d reference cycles of reset (%s)",
-                        ps, distortions[line], pinned_pol, taken < 0 ? "no lock" : "lock in the same polarity",
-                        LOCK_LIMIT, codes_text()));
-        if (taken >= 0 && pol != pinned_pol)
-          check_locked($sformatf("insertion %0d ps", ps), 1'b1);
-      end
-    $display("  %0d insertions sent the search on, %0d of them with a lock point of the other polarity", paths, judged);
-    check(judged > 0, "setup: no insertion sends the search on where the other polarity can lock");
+          reset_controller(0, period, duty, 1'b0);
+          gave_up  = 1'b0;
+          taken    = -1;
+          for (int k = 0; k < 2 * LOCK_LIMIT / 8 && taken < 0 && !out_of_range; k++) begin
+            logic [3:0] state_was;
+            read_register(STATUS, status);
+            state_was = status[8:5];
+            @(posedge ctl_clk);
+            #2;
+            read_register(STATUS, status);
+            if ((state_was == STATE_TRACK || state_was == STATE_COUNT) && status[8:5] == STATE_SEARCH)
+              gave_up = 1'b1;
+            if (lock) taken = ref_cycles - case_start;
+          end
+          if (gave_up && f == 0) given_up++;
+          if (tracing)
+            $display("  %s %0.1f GHz %0.0f ps, %0.0f %%, insertion %0d ps: points at coarse %0d (pol 0) and %0d (pol 1), %0s",
+                     fit, 1000.0 / period, distortions[line], 100.0 * duty, ps, point[0], point[1],
+                     taken >= 0 ? codes_text() : out_of_range ? "out_of_range" : "no lock");
+
+          if (f == 1) begin
+            ok = out_of_range && taken < 0;
+            check(ok, $sformatf("%s, 2.5 GHz, insertion %0d ps, %0.0f ps distortion: %0s with no lock point in the inner span (%s)",
+                                fit, ps, distortions[line],
+                                taken >= 0 ? "lock" : "no out_of_range", codes_text()));
+          end else begin
+            ok = !out_of_range && taken >= 0 && taken <= LOCK_LIMIT;
+            check(ok, $sformatf("%s, insertion %0d ps, %0.0f ps distortion: %0s, taken %0d reference cycles, although pol 0 can lock at coarse %0d and pol 1 at %0d (-1: none) (%s)",
+                                fit, ps, distortions[line], out_of_range ? "out_of_range" : "no lock in time",
+                                taken, point[0], point[1], codes_text()));
+            if (taken > longest) longest = taken;
+            if (ok) begin
+              int misses_before;
+              misses_before = checks_failed;
+              check_locked($sformatf("%s, insertion %0d ps, %0.0f ps distortion", fit, ps, distortions[line]), 1'b1);
+              ok = checks_failed == misses_before;
+            end
+          end
+          if (ok) passed[f]++;
+        end
+    $display("  %s, 3.2 GHz: %0d insertions, %0d with a lock point in the inner span, %0d locked, %0d with a transition given up, longest lock %0d reference cycles",
+             fit, runs[0], judged[0], passed[0], given_up, longest);
+    if (!slow) begin
+      $display("  %s, 2.5 GHz: %0d insertions, %0d with no edge crossing in the inner span, %0d raised out_of_range",
+               fit, runs[1], judged[1], passed[1]);
+      check(judged[1] > 0, "setup: no 2.5 GHz insertion leaves the inner span without an edge crossing");
+    end
     end_case();
   endtask
 
@@ -1393,7 +1455,7 @@ module lubin_logic_tb #(
     bit cleared;
     bit hold_seen;
     begin_case("DR5", "reload_flips_pol");
-    line_ss(2.0);
+    line_ss_measured(2.0);
     two_points(312.5, 12, 1, 200.0, 4, 0, 0.45, ready);
     if (ready) begin
       for (int leg = 0; leg < 2; leg++) begin
@@ -1623,7 +1685,7 @@ module lubin_logic_tb #(
       0:       line_ff_measured(0.0);
       1:       line_linear(0.5, 18.4, 0.0);
       2:       line_linear(1.0, 18.4, 0.0);
-      default: line_ss(0.0);
+      default: line_ss_measured(0.0);
     endcase
     code_lag = CODE_LAG_SS;
     period = 200.0;
@@ -1672,7 +1734,7 @@ module lubin_logic_tb #(
     int fall_lock;
     int taken;
     begin_case("L2", name);
-    if (largest) line_ss(2.0);
+    if (largest) line_ss_measured(2.0);
     else         line_ff_measured(-2.0);
     code_lag = CODE_LAG_SS;
     period = 200.0;
@@ -1826,7 +1888,7 @@ module lubin_logic_tb #(
     logic [15:0] entry_c, entry_f;
     int offset;
     begin_case("R2", "fallback_then_double_edge");
-    line_ss(3.0);
+    line_ss_measured(3.0);
     period = 200.0;
     duty   = 0.45;
     insertion = 80.0;
@@ -1923,7 +1985,7 @@ module lubin_logic_tb #(
     int count_down;
     bit lost;
     begin_case("V1/F1", "handoffs_both_ends");
-    line_ss(2.0);
+    line_ss_measured(2.0);
     lock_from_preset(64, 6.0, taken);
 
     count_up = 0;
@@ -2405,7 +2467,8 @@ module lubin_logic_tb #(
     lock_from_reset(1'b1);
     line_end(1'b0);
     line_end(1'b1);
-    next_transition();
+    next_transition(1'b0);
+    next_transition(1'b1);
     step_count("count_low_ratio", 0.5, 31.25);
     step_count("count_high_ratio", 0.44, 12.9);
     late_window(8.0, 1'b1);

@@ -445,6 +445,11 @@ module lubin_ctrl_tb;
   // Range limits
   // ---------------------------------------------------------------------------
 
+  // A search without a lock point scans coarse 1 to NC-2 in both
+  // polarities at three cycles a probe. The code pinned after a preset
+  // starts it within 16 cycles.
+  localparam int RANGE_WAIT = 2 * 3 * (NC - 2) + 16;
+
   // A line without a second transition: the pinned code sends the search
   // on, which finds nothing in either polarity.
   task automatic range_top_case();
@@ -452,7 +457,7 @@ module lubin_ctrl_tb;
     line(1.0, 16, NC - 2, 120, 100, -20.0, -2.0, 0.0);
     period_ps = 1.0e6;
     start(NC - 2, 16, 1'b0, 120, 100);
-    cycles(100);
+    cycles(RANGE_WAIT);
     check(out_of_range, "range_top out_of_range set");
     check(tile_hold && !lock, "range_top tile_hold held");
     read_register(STATUS, data);
@@ -471,7 +476,7 @@ module lubin_ctrl_tb;
     line(1.0, 16, 1, 6, 20, 20.0, 2.0, 0.0);
     period_ps = 1.0e6;
     start(1, 16, 1'b0, 6, 20);
-    cycles(100);
+    cycles(RANGE_WAIT);
     check(out_of_range, "range_bottom out_of_range set");
     check(tile_hold, "range_bottom tile_hold held");
   endtask
@@ -792,8 +797,9 @@ module lubin_ctrl_tb;
     bit hold_rose;
     bit cleared;
 
-    // Point 0 at 5.0 GHz in pol 0, point 1 at 3.2 GHz in pol 1
-    search_line(200.0, 12.0, 0.5, 0.0, -16.8, -22.8, 5.0);
+    // Point 0 at 5.0 GHz in pol 0, point 1 at 3.2 GHz in pol 1. Point 0
+    // reads early at probe 1, so the scan meets its pol 0 lock point first.
+    search_line(200.0, 12.0, 0.5, 0.0, -4.8, -10.8, 5.0);
     reset_only();
     cycles(200);
     check(lock && !pol, "reload first point locked");
@@ -818,7 +824,7 @@ module lubin_ctrl_tb;
     // Back to point 0 from its entry, with the order watched
     freeze = 1'b1;
     cycles(3);
-    search_line(200.0, 12.0, 0.5, 0.0, -16.8, -22.8, 5.0);
+    search_line(200.0, 12.0, 0.5, 0.0, -4.8, -10.8, 5.0);
     dvfs_point = 2'd0;
     cycles(3);
     jump_errors   = 0;
@@ -920,7 +926,8 @@ module lubin_ctrl_tb;
     drift_case();
     fallback_case();
     register_case();
-    search_case("search_pol0", 200.0, 12.0, 0.5, -16.8, 5.0, 1'b0);
+    search_case("search_pol0", 200.0, 12.0, 0.5,  -4.8, 5.0, 1'b0);
+    search_case("search_first_pol1", 200.0, 12.0, 0.5, -16.8, 5.0, 1'b1);
     search_case("search_flip", 200.0, 12.0, 0.5,  94.0, 5.0, 1'b1);
     search_case("search_3g2",  312.0, 18.0, 1.0,  40.0, 5.0, 1'b0);
     count_case("count_low_ratio",  31.25, 0.5);

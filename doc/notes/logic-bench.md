@@ -4,7 +4,7 @@
 
 The logic bench closes the controller's loops around a behavioural line and detector pair in SystemVerilog, and runs under Verilator (`python3 benches/logic.py`). It runs every case once, with no corner, because it simulates RTL. The script also runs the Icarus reset test (`make reset-test`) and passes its figure on.
 
-The line is event based. Each reference edge that passes the select launches one tile edge, whose delay behind its launching reference edge is base[pol] + insertion + coarse_step × coarse + fine(code). The rise code sets the tile rising edge and the fall code the tile falling edge, as in the line bench tables. The fine law is a table of 128 delays per code, filled for each case from a 1/(a - code) law, an even or linearly growing step, or the fit of the transistor line at ff. A launched edge can never pass one launched before it: it swallows the earlier one, and the runt watch counts that as a runt.
+The line is event based. Each reference edge that passes the select launches one tile edge, whose delay behind its launching reference edge is base[pol] + insertion + coarse_step × coarse + fine(code). The rise code sets the tile rising edge and the fall code the tile falling edge, as in the line bench tables. The fine law is a table of 128 delays per code, filled for each case from a 1/(a - code) law, an even or linearly growing step, or the fit of the transistor line at ff or ss. A launched edge can never pass one launched before it: it swallows the earlier one, and the runt watch counts that as a runt.
 
 Code changes follow the hardware. A new code set reaches every edge that has not yet passed the coarse unit that changes (the turn-back unit for a fine change), taking half a coarse step per unit as the forward delay. The fine codes travel with the coarse path, so the first edge through a new coarse path is the first to meet the new fine codes. The select releases the old path while its input is low and takes the new one while its input is low, so a change of pol lengthens one line phase.
 
@@ -30,7 +30,7 @@ The figures that the checks use are listed below.
 | Fine thermometer pins | equal to the polarity-adjusted thermometer of the binary codes at every controller edge |
 | Toggle in lock | two adjacent values per code, each held exactly 16 reference cycles, over 64 controller cycles from the lock edge |
 
-Edges within 24 reference cycles of a preset write are not watched for runts, because a preset jumps the codes on a running clock by design. A multi-unit coarse move must leave tile_hold high after the edge that makes it. The search is taken to have gone on to the next transition when pol changes while STATUS shows tracking or the count and a fine code sits at an end, all seen at the ports. Every check that needs a lock point first computes it from the line law, and a case whose premise cannot be met fails as a setup miss rather than passing.
+Edges within 24 reference cycles of a preset write are not watched for runts, because a preset jumps the codes on a running clock by design. A multi-unit coarse move must leave tile_hold high after the edge that makes it. A run is taken to have given up a transition when STATUS returns from the count or from tracking to the search. Every check that needs a lock point first computes it from the line law, and a case whose premise cannot be met fails as a setup miss rather than passing. A lock point lies in the inner span when its rise edge at mid-span fine codes falls between coarse codes 1 and 16, where the search probes, and a coarse code of the inner span holds it with both lock codes between 2 and 125.
 
 ## 3 Cases
 
@@ -40,7 +40,8 @@ Each case is named by the review finding or specification row that it covers.
 |---|---|---|---|
 | spec | lock_from_reset_pol0, _pol1 | ff fit, 3.2 GHz | one polarity's lock point alone in the inner span, lock in that polarity |
 | R1 | lock_point_low_end, _high_end | ff fit, or the narrowest span allowed | inverting point between the end probes with no fall code, lock further in, no out_of_range |
-| R1 | next_transition_after_pin | ff fit, 8 ps at 45 % and -8 ps at 55 %, 3.2 GHz, every 1 ps of insertion | where a pinned code sends the search on and the other polarity has a lock point in the inner span, lock in that polarity with no out_of_range |
+| R1 | next_transition_after_pin | ff fit, 8 ps at 45 % and -8 ps at 55 %, every 1 ps of insertion at 3.2 and 2.5 GHz | at 3.2 GHz a lock point in the inner span at every insertion, and lock from reset within the limit with no out_of_range, skew and duty in their limits; at 2.5 GHz out_of_range and no lock at every insertion that leaves no edge crossing of either edge or polarity in the inner span |
+| R1 | next_transition_ss | ss fit, 8 ps at 45 % and -8 ps at 55 %, 3.2 GHz, every 1 ps of insertion | as next_transition_after_pin at 3.2 GHz |
 | DR3 | count_low_ratio, count_high_ratio | 0.5 ps and 0.44 ps steps | four counts within two steps at five insertions over a coarse step |
 | DR4 | late_window_* | ff fit, ±8 ps distortion, 3.2 GHz, 45 % | late window next to probe 1, lock, no out_of_range |
 | DR4 | late_window_over_all_probes | ff fit with a 172 ps inner span | every probe of the starting polarity late, lock found by the search in the other polarity |
@@ -73,6 +74,6 @@ The script prints the figures below, and exits non-zero when the build, the simu
 
 A failed case stays in the bench. Where its cause is known and not yet mended, the pending list carries it as logic_miss_NAME with the reason, and the case prints MISS (listed) in place of FAIL. Each case prints its id, its name and PASS, FAIL or MISS (listed), and each failed check a line that gives the rule, what the controller did and when. `+trace=NAME` on the testbench binary prints the codes, flags and skews of one case at every controller edge.
 
-## 5 Fast-corner fit
+## 5 Corner fits
 
-`python3 tools/line_fit.py` runs the sparse line table at ff through lubin.path.line_table, with its own header and netlist of the leaf cells, and writes benches/logic/line_ff.svh. The fine law of each edge is fitted as offset + scale / (pole - code), and the coarse step by least squares over the largest set of settings that lie within 10 ps of one line. Settings off that line are named in the file. The file has to be made again whenever the line or the coarse line changes.
+`make line-fit` (`python3 tools/line_fit.py --corners ff ss`) runs the sparse line table at ff and at ss through lubin.path.line_table, with its own header and netlist of the leaf cells, and writes benches/logic/line_ff.svh and line_ss.svh. The fine law of each edge is fitted as offset + scale / (pole - code), and the coarse step by least squares over the largest set of settings that lie within 10 ps of one line. Settings off that line are named in the file. The files have to be made again whenever the line or the coarse line changes. At ss the best pole lies at the end of the searched range (5,000 codes), so the ss law is close to linear (steps 0.79 to 0.83 ps), and its fit leaves 0.9 ps rms against 0.1 ps at ff.
