@@ -882,18 +882,31 @@ which counts the rising skew alone. The figure that also waits for the duty is
 printed beside it. The transistor deck's TSPC divider starts at any of its
 phases, so the landing cycle is read from its code pins.
 
-Before the loop runs, the bench takes its own line table at the corner (nine
-fine codes at coarse 8, its two neighbours and one crossed setting, in a copy
-of the analog top without the decision registers). It also takes the
-thresholds of the transistor detectors from a run in which the tile edge
-slides past the reference. Each of the model's detectors is a Verilog-A
-sampler that holds the tile at the instant at which ref crosses a level on its
-ramp, set by that threshold (design note on the model detectors). The
-transistor loop integrates with a 1.9 ps largest step, set from a comparison
-with 1 ps (lubin-edge run record "Largest time step of the transistor loop"),
-and the line table integrates with the same step, so that the fit sees the
-delays that the transistor loop integrates. The model runs at a 0.5 ps largest
-step. The bench prints the codes of every controller cycle.
+Before the loop runs, the bench takes its own line tables at the corner, in a
+copy of the analog top without the decision registers. A coarse sweep (codes
+17 down to 0 at fine codes 64, six periods a code, ending with an isolated
+pulse) gives the delay of every coarse unit and the tail from the coarse
+line's output to the tile. Nine fine codes are then taken at the coarse code
+where the preset lands, and taken again if the preset that the fit gives lands
+elsewhere, so that the model never extrapolates to its lock codes. The bench
+also takes the thresholds of the transistor detectors from a run in which the
+tile edge slides past the reference. Each of the model's detectors is a
+Verilog-A sampler that holds the tile at the instant at which ref crosses a
+level on its ramp, set by that threshold (design note on the model
+detectors). The model's line is split into a head for the select and the
+coarse units and a tail that carries the fine codes, so a code change meets
+only the edges in the fine line, and its code pins take the divider's lag of
+the corner on top of the routed latency (design notes on the model at the lock
+codes and on the model's code pins). The transistor loop integrates with a
+1.9 ps largest step, set from a comparison with 1 ps (lubin-edge run record
+"Largest time step of the transistor loop"), and the line tables integrate
+with the same step, so that the fit sees the delays that the transistor loop
+integrates. The model runs at a 0.5 ps largest step. The bench prints the
+codes of every controller cycle, and for each run the peak skew after its
+first crossing of zero, the model's delay error at the landing codes, the
+largest difference of the two runs' per-cycle rising skew from the landing to
+the transistors' settling, and the error of the model's law at every code that
+the loop holds.
 
 The table below gives the loop bench's transistor figures beside its rows of
 section 3.1, from run C24, whose transistor figures equal those of runs S24.
@@ -1012,25 +1025,33 @@ measure each code settled.
 
 The logic bench closes the controller's loops around a behavioural line with
 the measured 1/I law and a detector with the real latency. For the 2.5 GHz
-case it takes the law fitted to the fast-corner line table
-(benches/logic/line_ff.svh, made by ``make line-fit``). The codes reach the
-line one routed latency after the controller's edge, the latest group of the
-corner (section 1). The settling and toggle cases take the slow-corner
-326.6 ps, and the other cases the latency of the corner of their line law. On
-every controller cycle of every case the bench also checks that the 254
-thermometer lines carry the codes that leave at the same edge. In runs S24 the
-bench took 81 s and gave 39 cases, of which 38 pass and one is a listed miss,
-so logic.failures = 0, logic.listed_misses = 1 and
+case and the R1 sweeps it takes the laws fitted to the fast- and slow-corner
+line tables (benches/logic/line_ff.svh and line_ss.svh, made by
+``make line-fit``). The codes reach the line one routed latency after the
+controller's edge, the latest group of the corner (section 1). The settling
+and toggle cases take the slow-corner 326.6 ps, and the other cases the
+latency of the corner of their line law. On every controller cycle of every
+case the bench also checks that the 254 thermometer lines carry the codes that
+leave at the same edge. In run C25 the bench gave 40 cases with no failure and
+no listed miss, so logic.failures = 0, logic.listed_misses = 0 and
 logic.out_of_range_raised = 1. Its Icarus reset test gave
 logic.unknown_outputs = 0 with the thermometer lines included (RTL).
 
-The listed miss is case R1 next_transition_after_pin. It sweeps 626
+The search scans coarse codes 1 to 16 at mid-span fine codes. An early-to-late
+step of the rise detector is a lock point of the scan's polarity, and a
+late-to-early step one of the other polarity, which only the first pass takes.
+At each transition both fine codes are found together, and the transition is
+held once both lie between 1 and 125. A pass without a lock point repeats in
+the other polarity, and out_of_range is raised only at the end of the second
+pass, so a line without a lock point in the inner span raises it within two
+passes of 16 probes of three controller cycles (design note on the search
+repeated after a pinned code). Case R1 next_transition_after_pin sweeps 626
 insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width
-distortion and reaches the search's next-transition path at 8 of them. Each
-ends in out_of_range. At a hand-off each code moves by the count of the pinned
-end, so a wide spread between the codes leaves no room, and the search sent on
-flips back to the polarity of the first search. The miss stands on the
-pending list.
+distortion and locks at every one, and raises out_of_range at each of the 38
+insertions at 2.5 GHz that leave no edge crossing in the inner span. Case
+next_transition_ss locks at all 626 insertions on the slow-corner fit. The
+longest lock from reset in these sweeps took 1,124 reference cycles at the ff
+fit and 620 at the ss fit.
 
 Case L2 toggle_largest_step (ss 1/I law, 1.04 ps steps at rise code 120/121,
 5.0 GHz, 45 % input) was a listed miss with a 48-cycle toggle, because the

@@ -119,13 +119,13 @@ that will add it while that part is not built.
        equal stages; the fall detector is disabled at its tail.
      - Rows duty_45 and skew (loop bench); fall_offset (mismatch bench,
        every corner, with both sampling clocks and the tile sense pair
-       under mismatch): open at ss, see the pending list. The planted
-       fault circuit_detector_sense_fins (the tile inverter on the sense
-       node at 10 fins against its 6-fin mirror) parts the detectors'
-       thresholds by about 3 ps at tt, which the model bench takes from the
-       detector run at its corner. The duty then leaves its band in single
-       cycles at 5.0 GHz and the fault fails lock_time_5g0 at every corner
-       (whole .ci/run of commit b13d364).
+       under mismatch), met at every corner since the parallel instances of
+       F14. The planted fault circuit_detector_pull_up_instance leaves out
+       one of the four parallel pull-ups of the tile pass branch and fails
+       fall_offset at ss (4.34 against 3 ps on a patched copy). It replaced
+       circuit_detector_sense_fins, which failed lock_time_5g0 at every
+       corner before the parallel instances (whole .ci/run of commit
+       b13d364) and leaves fall_offset met after them.
    * - DR10
      - ff, 5.0 to 3.2 GHz with stored coarse codes 1 and 18: walk and four
        reversals set lock at exactly 256 cycles.
@@ -678,3 +678,83 @@ controller's power work.
        controller (a search restarts at coarse 4 from a preset at coarse 6).
        The reset test gives no unknown output, and the logic bench and the
        controller unit test pass with the falling edge.
+
+
+9 Review of the loop on the thermometer fine line
+=================================================
+
+A reading of the landed loop's netlists and of the per-cycle skew of both
+loops in a whole clean-clone CI run found three faults. The figures below come
+from the whole ``.ci/run`` of commit c6c8aa3 (schematic for the transistor
+loop and the mismatch bench, model for the behavioural loop, RTL for the logic
+bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - F13
+     - The loop bench took its line table at coarse 7 to 9 and gave the model
+       one mean coarse step, but the preset lands at coarse 3 at ss and 1 at
+       ff, so the model's delay at the landing codes was 0.54 ps off at ss
+       and 0.25 ps at ff, and model_agreement missed at ss (34.29 %) and ff
+       (20.17 %). The model also took a move over three reference cycles
+       where the transistor line takes it in one.
+     - Both benches take every coarse unit's delay from one coarse sweep, and
+       the loop bench takes its fine table at the coarse code where the preset
+       lands. The model's line is split into a head for the select and the
+       coarse part and a tail for the fine codes, its code pins take the
+       divider's lag of the corner, and its landing is read from its own law
+       outputs (design notes on the model at the lock codes and on the model's
+       code pins).
+     - Loop bench, every corner. Delay error at the landing codes -0.22,
+       +0.12 and +0.28 ps at tt, ss and ff. Settling from the step 118
+       against 118, 71 against 71 and 87 against 95 cycles, so
+       model_agreement is 0, 0 and 9.2 % and met. The per-cycle rising skew
+       of the two runs differs by at most 0.81, 1.68 and 2.67 ps from the
+       landing to the transistors' settling. The peak after the first
+       crossing is 4.19, 3.46 and 3.84 ps on transistors and 4.25, 3.41 and
+       3.97 ps in the model, so only ss keeps the 0.5 ps margin inside the
+       4 ps band, and the settled skew at the visited codes differs by up to
+       0.22, 0.31 and 0.30 ps against the 0.2 ps aim. Both stand in the
+       pending list (loop_overshoot, model_code_delay). The model bench's
+       lock and relock rows hold.
+   * - F14
+     - fall_offset missed at ss with 5.42 ps after six attempts on sizes and
+       flavours, none of which measured which devices carry the variance.
+     - A contribution table at ss (make detector-contributions) gives each
+       device's shift alone at +15 mV. Three devices carry 60 % of the fall
+       variance and three 53 % of the rise variance, and their root sum of
+       squares (1.18 and 1.19 ps) matches the 40 seeds. Those devices and the
+       sense flop's tail, input and regenerative devices are built as two or
+       four parallel instances, with gate loads that set the tile path's
+       timing (design note on the detector's parallel instances).
+     - Mismatch bench, every corner: fall_offset 2.08, 2.78 and 2.46 ps at
+       tt, ss and ff, met; rise_offset 2.30, 3.03 and 2.38 ps (stretch, ss
+       missed by 0.03 ps). Run record of the fall offset, attempts 7 and 8.
+       The fall decision at ss settles later than before (106 of 240 tests
+       undecided after a cycle, against 2), which the pending list carries as
+       fall_decision_settling. The planted fault
+       circuit_detector_pull_up_instance leaves out one parallel pull-up and
+       fails fall_offset at ss.
+   * - F15
+     - At 8 of 626 insertions (fast-corner fit, 3.2 GHz, 45 and 55 % input
+       with 8 ps of distortion) the controller raised out_of_range although
+       a pol 0 lock point existed. At the largest step at ss the rise code
+       toggled every 48 cycles, because the first word voted after a move
+       held four stale decisions and tied.
+     - The search scans coarse 1 to 16 in both polarities and holds a
+       transition once both fine codes lie inside their windows (design note
+       on the search repeated after a pinned code). The vote of the first
+       word after a move counts only its two newest decisions.
+     - Logic bench, 40 cases with no failure and no listed miss: case
+       next_transition_after_pin locks at all 626 insertions at the ff fit
+       and raises out_of_range at each of the 38 insertions at 2.5 GHz with
+       no edge crossing in the inner span, next_transition_ss locks at all
+       626 insertions at the ss fit, both L2 toggle cases toggle every 32
+       cycles, and the DR1 settling cases pass. The controller testbench
+       keeps the probe order and the out_of_range cases of the scan.

@@ -497,6 +497,24 @@ def _quiet_before(data, vdd, moment, quiet):
                          f"pulse's edge, so the line still held edges of the train")
 
 
+def _held_settings(count: int, cycles: int, hold: int, period: float):
+    """Clock pulse starts, code change moments and measuring ends of count settings in a row.
+
+    The first setting holds cycles periods from power-up and each later one hold periods; a
+    change comes half a period before the first pulse of its setting.
+    """
+    starts, changes, ends = [], [0.0], []
+    begin = path.START
+    for index in range(count):
+        number = hold if index else cycles
+        if index:
+            changes.append(begin - period / 2)
+        starts += [begin + k * period for k in range(number)]
+        begin += number * period
+        ends.append(begin - period / 2)
+    return starts, changes, ends, begin
+
+
 def shared_table(corner, frequency, duty, groups, cycles: int = 7, hold: int = 6,
                  measured: int = 2, gap: float = 0.8e-9, tail: float = 0.9e-9,
                  workers: int = 1, step: float = TABLE_STEP) -> dict:
@@ -523,15 +541,7 @@ def shared_table(corner, frequency, duty, groups, cycles: int = 7, hold: int = 6
 
     def run(number):
         group = groups[number]
-        starts, changes, ends = [], [0.0], []
-        begin = path.START
-        for index in range(len(group)):
-            count = hold if index else cycles
-            if index:
-                changes.append(begin - period / 2)
-            starts += [begin + k * period for k in range(count)]
-            begin += count * period
-            ends.append(begin - period / 2)
+        starts, changes, ends, begin = _held_settings(len(group), cycles, hold, period)
         stop = begin
         ends[-1] = stop
         if number == 0:
@@ -583,15 +593,7 @@ def coarse_sweep(corner, frequency, duty, cycles: int = 7, hold: int = SWEEP_HOL
         raise ValueError(f"hold {hold} and cycles {cycles} must leave {measured} (at least two) "
                          "measured periods after three settling ones")
     settings = [(0, code, SWEEP_FINE, SWEEP_FINE) for code in reversed(range(COARSE_UNITS))]
-    starts, changes, ends = [], [0.0], []
-    begin = path.START
-    for index in range(len(settings)):
-        count = hold if index else cycles
-        if index:
-            changes.append(begin - period / 2)
-        starts += [begin + k * period for k in range(count)]
-        begin += count * period
-        ends.append(begin - period / 2)
+    starts, changes, ends, begin = _held_settings(len(settings), cycles, hold, period)
     lone = begin - period + gap
     starts.append(lone)
     ends[-1] = lone - period / 2

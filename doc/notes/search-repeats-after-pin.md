@@ -6,12 +6,12 @@ The search now scans coarse codes 1 to 16 one by one at mid-span fine codes. An 
 
 The search leaves each code within one step of its lock point, so tracking after it starts at one step a cycle and lock is set at the first reversal, as after a reload. Acquisition still overshoots by two codes, which carried a rise code placed at 125 to its end and into a hand-off in a 2.5 GHz run (ff fit, 8 ps, 45 %). No hand-off is therefore made until the first lock after a search, and a code pushed on against its end sends the search on from the transition that it was placed at, not from coarse 1.
 
-The sweeps of the logic bench, with its rule for a lock point in the inner span (logic testbench note, section 2), gave the results below.
+The sweeps of the logic bench (run of 2026-12-24 22:04), with its rule for a lock point in the inner span (logic testbench note, section 2), gave the results below.
 
 | Sweep | Insertions judged | Passed | Longest lock |
 |---|---|---|---|
 | ff fit, 3.2 GHz, lock | 626 | 626 | 1,124 reference cycles |
-| ff fit, 2.5 GHz, no edge crossing in the inner span, out_of_range | 38 | 38 | |
+| ff fit, 2.5 GHz, no edge crossing in the inner span, out_of_range | 38 of 800 | 38 | |
 | ss fit, 3.2 GHz, lock | 626 | 626 | 620 reference cycles |
 
-Synthesis gives 2,615 cells with 518 flip-flops and 14 clock gates, against 2,673 cells with 515 flip-flops before.
+Synthesis gives 2,631 cells with 518 flip-flops and 14 clock gates, against 2,673 cells with 515 flip-flops before (make synth, run of 2026-12-24 22:06).
