@@ -214,19 +214,19 @@ replaces the reload of the new point and is not discarded by it.
 The code pins settle some time after ctl_clk, and the controller's vote allows
 for it. The table below gives the latest and earliest arrival of each group of
 line pins after ctl_clk at the controller's clock port, with the 5 % derate,
-from the routed controller at the three Liberty corners (flow bench, signoff
-sim run of 2026-12-24 on the controller of commit 259a209). The data checks of
+from the routed controller at the three Liberty corners (flow bench of run
+C25). The data checks of
 the flow's constraints hold every coarse pin within one reference period
 (200 ps) of every fine pin, and the bench fails on a wider spread.
 
 ==============================  ===============  ===============  ===============
 Line pins (ps after ctl_clk)    ss               tt               ff
 ==============================  ===============  ===============  ===============
-coarse                          251.5 to 302.3   181.9 to 214.9   139.9 to 165.2
-rise_t                          244.6 to 312.1   176.7 to 221.0   135.6 to 167.6
-fall_t                          242.5 to 306.7   175.5 to 217.4   134.2 to 164.6
-pol                             275.3 to 326.6   196.9 to 230.3   150.9 to 174.7
-Coarse to fine skew             75.1             48.4             34.8
+coarse                          239.4 to 289.3   174.4 to 208.0   135.4 to 161.7
+rise_t                          245.0 to 310.7   177.3 to 218.9   136.3 to 167.9
+fall_t                          244.1 to 307.4   177.2 to 218.5   135.5 to 167.1
+pol                             274.2 to 334.0   198.8 to 238.1   154.0 to 182.9
+Coarse to fine skew             94.6             63.6             47.4
 ==============================  ===============  ===============  ===============
 
 The loop and model decks give each group its latest arrival at their corner,
@@ -234,7 +234,7 @@ and the logic bench gives every code the latest group of one corner (section
 3.7). A decision word is taken at one ctl_clk edge and votes at the next, so the
 first word taken after a code's move starts with decisions on edges that left
 the reference before the new code reached the line. With the line's delay of
-up to three reference periods and 326.6 ps of latency at ss, up to six of its
+up to three reference periods and 334.0 ps of latency at ss, up to six of its
 eight decisions are stale. The vote of that word therefore counts only its two
 newest decisions (bits 6 and 7), with no move on a tie, so a stale majority
 cannot repeat the move. The word taken at the move's own edge, all of whose
@@ -360,8 +360,17 @@ C24 had XSPICE detectors in place of the samplers (section 3.5).
        power, flow and logic figures equal those of runs S24, and its line,
        mismatch and jitter figures those of runs CI and JB.
      - 2026-12-24, commit b13d364
+   * - C25
+     - The whole ``.ci/run`` of commit 07edf36 on a clean clone with an empty
+       HOME, the first with the coarse sweep, the detectors' parallel
+       instances, the scanning search and the routed latency of that
+       controller in the decks. It ended SIGNOFF OPEN with every failure on
+       the pending list. The whole run of commit c6c8aa3 before it, with the
+       earlier latency, gave the same settling, peaks, model_agreement,
+       mismatch and line figures.
+     - 2026-12-25, commit 07edf36
 
-The sign-off table of run CI marks the model bench's rows as met on the
+The sign-off table of run C25 marks the model bench's rows as met on the
 schematic, the netlist that the bench was given. Those figures come from the
 behavioural loop, and they are given below as model figures.
 
@@ -370,10 +379,7 @@ behavioural loop, and they are given below as model figures.
 
 The table below gives every row of the specification in the double-edge mode,
 with the project's own handoff_error row at its end. A blank cell marks a
-corner that the row does not hold. The line and mismatch figures come from
-run CI, the random jitter from run JB, and the loop, model, power, logic and
-flow figures from runs S24, which run C24 repeated exactly, and
-model_agreement from run C24.
+corner that the row does not hold. Every figure comes from run C25.
 
 .. list-table::
    :header-rows: 1
@@ -390,196 +396,192 @@ model_agreement from run C24.
      - 3
      - 5
      - 1
-     - schematic, line bench
+     - schematic, line bench, run C25
    * - lock_range_5g0
      - at least 1 coarse step
      - 5
      - 6
      - 4
-     - schematic, line bench
+     - schematic, line bench, run C25
    * - fine_overlap
      - at least 2 fine steps
      - 96
      - 90
      - 98
-     - schematic, line bench
+     - schematic, line bench, run C25
    * - duty_capture_low
      - at most 45 %
-     - 39.83
+     - 39.82
      - 37.00
      - 41.44
-     - schematic, line bench, from the swept code law
+     - schematic, line bench, from the swept code law, run C25
    * - duty_capture_high
      - at least 55 %
-     - 58.42
+     - 58.41
      - 60.35
      - 57.22
-     - schematic, line bench, from the swept code law
+     - schematic, line bench, from the swept code law, run C25
    * - glitch_free
      - 0 runt pulses
      - 0
      - 0
      - 0
-     - schematic, line bench
+     - schematic, line bench, run C25
    * - lock_tt
      - at most 224 cycles
-     - 133
+     - 164
      -
      -
-     - schematic, loop bench, runs S24
+     - schematic, loop bench, run C25
    * - lock
      - at most 224 cycles
-     - 133
-     - 157
-     - 186
-     - schematic, loop bench, runs S24
+     - 164
+     - 134
+     - 154
+     - schematic, loop bench, run C25
    * - skew
      - -4 to 4 ps
-     - 0.243
-     - -2.361
-     - 1.407
-     - schematic, loop bench, runs S24
+     - 0.947
+     - -0.850
+     - 1.475
+     - schematic, loop bench, run C25
    * - dither
      - at most 4 ps peak to peak
-     - 0.626
-     - 0.721
-     - 0.639
-     - schematic, loop bench, runs S24
+     - 0.659
+     - 0.971
+     - 0.581
+     - schematic, loop bench, run C25
    * - duty_45
      - -1.5 to 1.5 points
-     - -0.212
-     - 0.254
-     - -0.307
-     - schematic, loop bench, runs S24
+     - 0.070
+     - 0.381
+     - 0.181
+     - schematic, loop bench, run C25
    * - model_agreement
      - at most 20 %
-     - 17.24
-     - 34.29 (missed)
-     - 20.17 (missed)
-     - model against schematic, loop bench, run C24
+     - 0.00
+     - 0.00
+     - 9.20
+     - model against schematic, loop bench, run C25
    * - fall_offset
      - at most 3 ps
-     - 2.565
-     - 5.423 (missed)
-     - 2.386
-     - schematic, mismatch bench, 40 seeds, run CI
+     - 2.075
+     - 2.776
+     - 2.461
+     - schematic, mismatch bench, 40 seeds, run C25
    * - rise_offset (stretch)
      - at most 3 ps
-     - 2.786
-     - 6.140 (missed)
-     - 3.022 (missed)
-     - schematic, mismatch bench, 40 seeds, run CI
+     - 2.300
+     - 3.026 (missed)
+     - 2.378
+     - schematic, mismatch bench, 40 seeds, run C25
    * - lock_time_3g2
      - at most 2,048 cycles
-     - 747
-     - 603
-     - 795
-     - model, model bench, runs S24
+     - 531
+     - 555
+     - 643
+     - model, model bench, run C25
    * - lock_time_5g0
      - at most 2,048 cycles
-     - 723
-     - 603
-     - 603
-     - model, model bench, runs S24
+     - 507
+     - 483
+     - 595
+     - model, model bench, run C25
    * - relock
      - at most 256 cycles
-     - 117
-     - 101
-     - 125
-     - model, model bench, runs S24
+     - 109
+     - 181
+     - 109
+     - model, model bench, run C25
    * - duty_55
      - -1.5 to 1.5 points
-     - -0.2006
-     - 0.4345
-     - -0.2062
-     - model, model bench, runs S24
+     - 0.1885
+     - 0.7605
+     - 0.2591
+     - model, model bench, run C25
    * - fallback_lock
      - at most 2,048 cycles
-     - 605
-     - 603
-     - 603
-     - model, model bench, runs S24, a fallback row measured in the fallback
+     - 531
+     - 547
+     - 675
+     - model, model bench, run C25, a fallback row measured in the fallback
        mode (section 3.2)
    * - power
      - at most 1.5 mW
-     - 0.9887
+     - 0.9957
      -
      -
-     - schematic, power bench, controller on kit cells, runs S24
+     - schematic, power bench, controller on kit cells, run C25
    * - power_ratio (stretch)
      - at most 1.15
-     - 1.1394
+     - 1.1269
      -
      -
-     - schematic, power bench, runs S24
+     - schematic, power bench, run C25
    * - random_jitter (stretch)
      - at most 0.8 ps rms
      - 0.460
      - 0.637
-     - 0.225
+     - 0.226
      - estimate from .noise and the edge slopes of the schematic, jitter
-       bench, run JB (section 3.3)
+       bench, run C25 (section 3.3)
    * - logic_bench
      - 0 failures
      - 0
      -
      -
-     - RTL, logic bench, 39 cases with one listed miss, runs S24
+     - RTL, logic bench, 40 cases with no listed miss, run C25
    * - logic_out_of_range
      - flag raised
      - 1
      -
      -
-     - RTL, logic bench at 2.5 GHz with the ff line law, runs S24
+     - RTL, logic bench at 2.5 GHz with the ff line law, run C25
    * - logic_reset
      - 0 unknown outputs
      - 0
      -
      -
-     - RTL, Icarus reset test, runs S24
+     - RTL, Icarus reset test, run C25
    * - flow_routing
      - 0 violations
      - 0
      -
      -
-     - routed controller, stock OpenROAD flow, runs S24
+     - routed controller, stock OpenROAD flow, run C25
    * - flow_setup
      - at least 0 ps
-     - 19.9
+     - 38.0
      -
      -
-     - routed controller, slow and fast Liberty, 5 % derate, runs S24
+     - routed controller, slow and fast Liberty, 5 % derate, run C25
    * - flow_hold
      - at least 0 ps
-     - 11.1
+     - 12.0
      -
      -
-     - routed controller, slow and fast Liberty, 5 % derate, runs S24
+     - routed controller, slow and fast Liberty, 5 % derate, run C25
    * - handoff_error (project)
      - at most 2 fine steps
-     - 38.87 (missed)
-     - 41.72 (missed)
-     - 37.26 (missed)
-     - schematic, line bench (section 5)
+     - 38.75 (missed)
+     - 41.69 (missed)
+     - 37.28 (missed)
+     - schematic, line bench, run C25 (section 5)
 
-Four rows missed in the last whole run (C24), one of them a stretch row and one
-the project's own. model_agreement misses at ss, where the transistor loop's
-skew settled 70 cycles after the step against the model's 94, and at ff with
-20.17 %, where it settled 119 cycles after the step against the model's 95
-(section 3.4). fall_offset misses at ss, where
-both detectors' mean offset is about -2 ps (section 4). The stretch row
-rise_offset misses at ss and, by 0.02 ps, at ff. handoff_error misses at every
-corner (section 5). The duty capture rows rest on the code law of the fine
-sweep, because the transistor spot runs at the capture limits leave the tile
-duty up to 1.47, 1.96 and 1.72 points (tt, ss, ff) from the input duty.
+Two rows missed in run C25, the stretch row rise_offset and the project's own
+row handoff_error. rise_offset misses at ss by 0.03 ps (section 4), and
+handoff_error misses at every corner (section 5). The duty capture rows rest on
+the code law of the fine sweep, because the transistor spot runs at the capture
+limits leave the tile duty up to 1.47, 1.96 and 1.72 points (tt, ss, ff) from
+the input duty.
 
 3.2 Fallback mode
 -----------------
 
 The table below gives the same rows in the fallback mode. The fallback figures
-come from the model bench of runs S24, which locks from reset at 3.2 and then
+come from the model bench of run C25, which locks from reset at 3.2 and then
 at 5.0 GHz with a 50 % input and the mode written to 1, and from the power
-bench of runs S24. Where a row has no fallback measurement, the table says so.
+bench of run C25. Where a row has no fallback measurement, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -605,7 +607,7 @@ bench of runs S24. Where a row has no fallback measurement, the table says so.
      -
      -
      -
-     - Not run in the fallback mode. The glitch runs of run CI include one
+     - Not run in the fallback mode. The glitch runs of run C25 include one
        change from the fallback mode to double-edge, with no runt at any
        corner.
    * - lock_tt, lock, skew, dither, duty_45, model_agreement
@@ -626,14 +628,14 @@ bench of runs S24. Where a row has no fallback measurement, the table says so.
      - Not run in the fallback mode. The rising detector is the same circuit
        in both modes.
    * - lock_time_3g2 (fallback lock from reset at 3.2 GHz)
-     - 603
-     - 603
-     - 603
+     - 531
+     - 547
+     - 675
      - model, model bench
    * - lock_time_5g0 (fallback lock from reset at 5.0 GHz)
-     - 605
-     - 573
-     - 549
+     - 501
+     - 485
+     - 453
      - model, model bench
    * - relock
      -
@@ -646,17 +648,17 @@ bench of runs S24. Where a row has no fallback measurement, the table says so.
      -
      - Not run in the fallback mode.
    * - fallback_lock (at most 2,048 cycles)
-     - 605
-     - 603
-     - 603
+     - 531
+     - 547
+     - 675
      - model, model bench, worse of 3.2 and 5.0 GHz
    * - power (mW)
-     - 0.8677
+     - 0.8836
      -
      -
      - schematic, power bench
    * - power_ratio (stretch)
-     - 1.1394
+     - 1.1269
      -
      -
      - schematic, power bench, double-edge over fallback
@@ -692,8 +694,8 @@ bench of runs S24. Where a row has no fallback measurement, the table says so.
 The model bench writes the mode one controller edge after the reset
 synchronizer has released the registers, reads mode, ready and write_refused
 back through the register port in every segment, and stops when a segment
-reads a mode other than the one it asks for. Every fallback segment of runs
-S24 read mode 1, ready 1 and write_refused 0, so the figures above are
+reads a mode other than the one it asks for. Every fallback segment of run
+C25 read mode 1, ready 1 and write_refused 0, so the figures above are
 measured in the fallback mode. Run CI and the earlier runs measured the
 fallback rows in the double-edge mode. Their sequences wrote the mode at the
 third controller edge after rst_n rose, while the synchronizer still held the
@@ -703,25 +705,25 @@ its rising skew alone, because the mode corrects no duty.
 
 The model bench also prints the duty error of its fallback runs, and writes
 the mean skew and the select polarity of each locked window to its segment
-record. The table below gives them (model, runs S24, 50 % input). They are not
+record. The table below gives them (model, run C25, 50 % input). They are not
 rows of the specification.
 
 =================================  =======  =======  =======
-Fallback figure (model, runs S24)  tt       ss       ff
+Fallback figure (model, run C25)   tt       ss       ff
 =================================  =======  =======  =======
-Duty error at 3.2 GHz (points)     -0.758   0.456    -0.122
-Duty error at 5.0 GHz (points)     -4.187   -2.036   -1.679
-Mean skew at 3.2 GHz (ps)          -0.35    -1.98    1.03
-Mean skew at 5.0 GHz (ps)          -0.16    -2.22    0.96
-Select polarity at 3.2 / 5.0 GHz   0 / 1    0 / 0    0 / 0
+Duty error at 3.2 GHz (points)     -0.660   -2.804   -0.744
+Duty error at 5.0 GHz (points)     -2.552   -1.397   -0.648
+Mean skew at 3.2 GHz (ps)          0.80     -0.30    1.13
+Mean skew at 5.0 GHz (ps)          0.78     -0.61    1.28
+Select polarity at 3.2 / 5.0 GHz   0 / 1    1 / 0    0 / 0
 Mode, ready, write_refused read    1, 1, 0  1, 1, 0  1, 1, 0
 Runt pulses in the fallback run    0        0        0
 =================================  =======  =======  =======
 
 With the fall code equal to the rise code, the tile duty carries the
 pulse-width distortion of the path at the lock codes, which nothing corrects
-in this mode. At 5.0 GHz the tile duty therefore lands 1.7 to 4.2 points below
-the input duty, the most at tt in pol 1.
+in this mode. The tile duty therefore lands up to 2.8 points below the input
+duty, the most in pol 1 (ss at 3.2 GHz and tt at 5.0 GHz).
 
 3.3 Random jitter
 -----------------
@@ -908,41 +910,55 @@ largest difference of the two runs' per-cycle rising skew from the landing to
 the transistors' settling, and the error of the model's law at every code that
 the loop holds.
 
-The table below gives the loop bench's transistor figures beside its rows of
-section 3.1, from run C24, whose transistor figures equal those of runs S24.
-CODE_COARSE is written two controller edges later than in run CI (edge 7
-against 5), so the lock rows settle 16 to 17 cycles later from reset at every
-corner. The model figures beside them come from the model that ran beside the
-transistors in run C24, with the detector samplers. The nominal detector
-thresholds are in section 4.
+The table below gives the loop bench's transistor and model figures beside its
+rows of section 3.1, from run C25. The nominal detector thresholds are in
+section 4.
 
 ==============================================  ==========  ==========  ==========  ===============
 Figure                                          tt          ss          ff          Source
 ==============================================  ==========  ==========  ==========  ===============
 Step lands at cycle                             46          63          67          schematic
-Step lands at cycle, model                      63          64          62          model
-Skew settling from the step (cycles)            87          70          119         schematic
-Skew settling from the step, model (cycles)     72          94          95          model
-Skew and duty settling from the step (cycles)   87          94          119         schematic
-Skew at the first measured cycle (ps)           -20.14      -19.50      -19.60      schematic
-Skew at the first measured cycle, model (ps)    -20.05      -20.04      -19.84      model
-Mean skew over the last 96 cycles, model (ps)   0.30        -2.28       0.95        model
+Step lands at cycle, model                      47          64          62          model
+Skew settling from the step (cycles)            118         71          87          schematic
+Skew settling from the step, model (cycles)     118         71          95          model
+Skew and duty settling from the step (cycles)   118         71          87          schematic
+Skew at the first measured cycle (ps)           -19.55      -20.10      -19.98      schematic
+Skew at the first measured cycle, model (ps)    -19.77      -19.98      -19.70      model
+Delay error at the landing codes (ps)           -0.22       +0.12       +0.28       model less
+                                                                                    schematic
+Largest per-cycle skew difference, landing to   0.81        1.70        2.66        model against
+settling (ps)                                                                       schematic
+Peak skew after the first crossing (ps)         4.19        3.46        3.84        schematic
+Peak skew after the first crossing, model (ps)  4.25        3.41        3.97        model
+Largest law error at a held code (ps)           0.22        0.31        0.30        model against
+                                                                                    schematic
+Mean skew over the last 96 cycles, model (ps)   0.97        -0.34       1.47        model
 Code values in the last 96 cycles, rise and     2 and 2     2 and 2     2 and 2     schematic
 fall
-Preset coarse, rise, fall                       8, 61, 65   3, 34, 37   1, 36, 40   bench
+Preset coarse, rise, fall                       8, 62, 64   3, 33, 38   1, 35, 41   bench
+Coarse units, least and largest (ps)            17.84 to    26.17 to    12.35 to    schematic,
+                                                18.99       28.14       13.47       rise edge
+Tail from the coarse line to the tile, rise     188.4 /     259.3 /     144.2 /     schematic
+/ fall (ps)                                     185.4       255.0       141.6
 ==============================================  ==========  ==========  ==========  ===============
 
 The loop meets lock, skew, dither and duty_45 at every corner with the routed
-code latency, and each code ends toggling between two values. In run CI, with
-10 ps from ctl_clk to the pins and the earlier model, model_agreement on skew
-alone met its row at tt and, at its limit, at ff, and missed at ss. The
-settling figure moved by 15 to 40 cycles between 1 ps and 2 ps steps on the
-current-starved line, so part of any spread at ss is the integration step's.
-The attempts on this row are recorded in the lubin-edge run record "Attempts
-on model_agreement". The lock transient of the loop and model runs of run CI
-is plotted in doc/plots/lock_transient.png, and the tuning curves of that
-run's line bench fine sweep in doc/plots/fine_tuning.png, both made by
-tools/plots.py (``make plots``).
+code latency, and each code ends toggling between two values. model_agreement
+is met at every corner: the two loops settle in the same cycle at tt and ss,
+and at ff the model settles 8 cycles later. The law error is the delay that
+the model's fitted law gives at each code that the loop holds, less the
+transistor line's delay of the rising edge at that code, taken at its last
+tile edge before the next move. It stays within 0.31 ps,
+which misses the aim of 0.2 ps at ss and ff (model_code_delay on the pending
+list). The peak after the first crossing stays 0.5 ps inside the 4 ps band
+only at ss, because the move after the crossing is voted on decisions taken
+before it. At tt both loops peak just outside the band, which puts their
+settling at 118 cycles from the step, and the overshoot stands on the pending
+list as loop_overshoot. The attempts on model_agreement are recorded in the
+lubin-edge run record "Attempts on model_agreement". The lock transient of the
+loop and model runs of run C25 is plotted in doc/plots/lock_transient.png, and
+the tuning curves of that run's line bench fine sweep in
+doc/plots/fine_tuning.png, both made by tools/plots.py (``make plots``).
 
 3.5 Behavioural loop
 --------------------
@@ -959,15 +975,18 @@ sequence writes its registers one controller edge after the reset synchronizer
 has released them, and reads mode, ready and write_refused back in every
 segment. Its table integrates with the loop bench's 1.9 ps largest step, and
 the loop with a 0.5 ps largest step, which the detector samplers need. Runs
-before S24 took 1 ps. Its rows in section 3.1 are model figures fitted to
-schematic tables, from runs S24.
+before S24 took 1 ps. Like the loop bench, it takes every coarse unit's delay
+from a coarse sweep, which runs beside its table. Its rows in section 3.1 are
+model figures fitted to schematic tables, from run C25.
 
-The table below gives the model bench's other figures of runs S24 (model).
+The table below gives the model bench's other figures of run C25 (model).
+The slowest relock at ss, 181 cycles, is the step from 5.0 to 3.2 GHz, which
+also flips the select polarity.
 
 =========================================  ============  ============  ============
 Figure                                     tt            ss            ff
 =========================================  ============  ============  ============
-Slowest relock, from and to (GHz)          4.0 to 5.0    5.0 to 3.2    3.2 to 4.0
+Slowest relock, from and to (GHz)          3.2 to 5.0    5.0 to 3.2    5.0 to 4.0
 Mode, ready, write_refused read back in    0, 1, 0       0, 1, 0       0, 1, 0
 the DVFS runs
 Runt pulses in the DVFS and fallback runs  0             0             0
@@ -1029,7 +1048,7 @@ case and the R1 sweeps it takes the laws fitted to the fast- and slow-corner
 line tables (benches/logic/line_ff.svh and line_ss.svh, made by
 ``make line-fit``). The codes reach the line one routed latency after the
 controller's edge, the latest group of the corner (section 1). The settling
-and toggle cases take the slow-corner 326.6 ps, and the other cases the
+and toggle cases take the slow-corner 334.0 ps, and the other cases the
 latency of the corner of their line law. On every controller cycle of every
 case the bench also checks that the 254 thermometer lines carry the codes that
 leave at the same edge. In run C25 the bench gave 40 cases with no failure and
@@ -1082,7 +1101,7 @@ kit's clock-gating cell, one gate for each register group. The groups are the
 rise and the fall thermometer outputs (each clocked only in a cycle that moves
 its code), each table entry and each stored fall offset, and the lower and
 upper step count of each fine code. That makes 14 gates in front of 366 of the
-515 flip-flops. In simulation the gate is a latch and an AND gate
+518 flip-flops. In simulation the gate is a latch and an AND gate
 (rtl/lubin_clock_gate.sv), and synthesis reads rtl/asap7_clock_gate.v in its
 place, which instantiates ICGx1 with its scan enable tied low. The gate enables
 carry no reset term. Verilator starts every flip-flop at zero, so a gated
@@ -1093,15 +1112,16 @@ on the clock-gate reset in simulation).
 ``make synth`` reports the mapped controller on the slow-corner LVT Liberty of
 the stock flow, the flavour that the flow uses (section 11). The table below
 gives its figures from runs of 2026-12-23 before and after the clock gates, and
-from a run of 2026-12-24 on the current RTL (commit 259a209), all with the same
-Yosys. The plan's budget of 800 cells stays missed.
+from runs of 2026-12-24 on the RTL of commit 259a209 and on the current RTL
+with the scanning search (run C25), all with the same Yosys. The plan's budget of 800 cells stays missed.
 
 ========================  =======  ==========  ===========  ===============
 RTL                       Cells    Flip-flops  Clock gates  Cell area (um2)
 ========================  =======  ==========  ===========  ===============
 Before the clock gates    3,047    510         0            452.7
 With the clock gates      2,640    510         14           411.9
-Current controller        2,673    515         14           414.4
+Commit 259a209            2,673    515         14           414.4
+Scanning search           2,631    518         14           411.5
 ========================  =======  ==========  ===========  ===============
 
 4 Static skew and duty with the detector offsets
@@ -1113,28 +1133,32 @@ DELVTRAND from a normal distribution of 15 mV sigma for every device of
 detector_clocks and both sense_flops, for 40 fixed seeds, and finds each
 detector's offset by bisecting the tile edge to 0.19 ps, all 40 samples in one
 deck. The table below gives its mean and sigma beside the nominal thresholds
-that the loop bench measured, all from run CI, schematic and untrimmed. The
-sign-off run of commit e6e6dcc gave the same mismatch figures.
+that the loop bench measured, all from run C25, schematic and untrimmed, on
+the detectors with the parallel instances (design note on the detector's
+parallel instances).
 
 =========  ===============  ===============  ====================
 Corner     Rise mean/sigma  Fall mean/sigma  Nominal rise/fall
            (ps)             (ps)             (ps, loop bench)
 =========  ===============  ===============  ====================
-tt         +0.17 / 0.87     -0.27 / 0.77     +0.19 / -0.07
-ss         -2.21 / 1.31     -2.04 / 1.13     -2.17 / -1.66
-ff         +1.25 / 0.59     +0.85 / 0.51     +1.03 / +0.96
+tt         +0.65 / 0.55     +0.84 / 0.41     +0.71 / +1.08
+ss         -0.62 / 0.80     +0.42 / 0.79     -0.44 / +0.09
+ff         +1.16 / 0.41     +1.51 / 0.32     +1.23 / +1.49
 =========  ===============  ===============  ====================
 
-At ss the mean offset of both detectors is about -2 ps, because the slower tile
-edge at 48 fF delays the tile pair's first stage, so fall_offset misses there.
-Six attempts on that row are recorded in the lubin-edge run record "Attempts on
-the fall offset".
+fall_offset is met at every corner with the largest figure at ss (2.78 ps),
+and the stretch row rise_offset misses at ss by 0.03 ps. Before the parallel
+instances both detectors' mean offset at ss was about -2 ps and fall_offset
+was 5.42 ps there. A contribution table at ss (``make
+detector-contributions``) found three devices carrying 60 % of the fall
+variance, and the eight attempts on the row are recorded in the lubin-edge run
+record "Attempts on the fall offset".
 
 The detector threshold records (run DT, schematic) slide the tile edge past
 the reference at 5.0 GHz with the tile loaded by 0.5, 1 and 1.5 times 40 fF
-times cap_scale. At the bench load they give the nominal thresholds of the
-table above, and over the load spread the thresholds move by up to 3.6 ps at
-ss, against the plan's 0.5 ps. Identical armed first stages on ref and tile
+times cap_scale. Run on the detectors before the parallel instances, they
+gave thresholds that move by up to 3.6 ps at ss over the load spread, against
+the plan's 0.5 ps, and they were not run again on the present detectors. Identical armed first stages on ref and tile
 held every threshold within 1.2 ps, but they delayed the fall decision at ss so
 much that the transistor loop settled slower than the model and
 model_agreement missed at ss. That design was not kept, and the attempts are
@@ -1151,25 +1175,21 @@ spread of the tile high time is 3 sqrt(sigma_r^2 + sigma_f^2), which becomes
 points at 2 ps a point at 5.0 GHz. The duty estimate is
 sqrt(duty^2 + spread^2). The linear sum of the magnitude and the spread is
 given beside each as a bound. Every figure of the next table is an estimate
-from run CI (loop and mismatch benches, schematic).
+from run C25 (loop and mismatch benches, schematic).
 
 ======  =======  =========  =======  =======  ========  ========  =======  =======
 Corner  Skew     3 sigma_r  Skew     Skew     Duty_45   Spread    Duty     Duty
         (ps)     (ps)       quadr.   linear   (points)  (points)  quadr.   linear
 ======  =======  =========  =======  =======  ========  ========  =======  =======
-tt      0.246    2.61       2.62     2.86     -0.212    1.74      1.75     1.95
-ss      -2.359   3.94       4.59     6.29     0.251     2.60      2.61     2.85
-ff      1.409    1.78       2.27     3.18     -0.303    1.18      1.21     1.48
+tt      0.947    1.65       1.90     2.60     0.070     1.03      1.03     1.10
+ss      -0.850   2.41       2.55     3.26     0.381     1.69      1.73     2.07
+ff      1.475    1.22       1.91     2.70     0.181     0.77      0.79     0.95
 ======  =======  =========  =======  =======  ========  ========  =======  =======
 
-The loop runs of S24 move the nominal skew by at most 0.002 ps and the duty
-error by at most 0.004 points, which leaves every estimate above within 0.01
-of its value.
-
-With 3-sigma detector offsets the skew estimate stays within 4 ps at tt and ff
-and exceeds it at ss (4.59 ps). The duty estimate exceeds 1.5 points at tt
-(1.75) and ss (2.61) and stays within it at ff (1.21). The rows skew and
-duty_45 judge the nominal loop alone, and both are met there.
+With 3-sigma detector offsets the skew estimate stays within 4 ps at every
+corner (at most 2.55 ps at ss). The duty estimate stays within 1.5 points at
+tt (1.03) and ff (0.79) and exceeds it at ss (1.73). The rows skew and duty_45
+judge the nominal loop alone, and both are met there.
 
 5 Coarse hand-off edge error
 ============================
@@ -1242,34 +1262,37 @@ footprints are doubled for placement and routing, as is usual for hand-placed
 custom analog. The 40 fF tile load is the tile's own clock net and is not part
 of the IP, so it takes no area here. The controller figures are the areas that
 the stock OpenROAD flow reports for the routed lubin_ctrl in the flow bench of
-runs S24 (LVT cells, 48 % utilization). No DRC and no LVS were run on that
-layout. The table below gives the analog output of tools/area.py (run AE) and
-the controller areas of the flow report, with their sum.
+run C25 (LVT cells, 48 % utilization). No DRC and no LVS were run on that
+layout. The table below gives the output of tools/area.py on the circuits and
+the flow bench folder of run C25, with the analog devices and the controller
+areas of the flow report and their sum.
 
 ===================================  ===========  ==========================
 Figure                               Value        Source
 ===================================  ===========  ==========================
-BSIM-CMG devices of the analog top   1,506        circuits, run AE
-Fins                                 3,065        circuits, run AE
+BSIM-CMG devices of the analog top   1,535        circuits, run C25
+Fins                                 3,176        circuits, run C25
 ref_select (um2)                     0.286        estimate
 coarse_line (um2)                    3.674        estimate
 fine_line (um2)                      5.208        estimate
 tile_buffer (um2)                    0.703        estimate
-detector_clocks (um2)                0.274        estimate
-sense_flop, two (um2)                0.408        estimate
+detector_clocks (um2)                0.537        estimate
+sense_flop, two (um2)                0.554        estimate
 decision_shift, two (um2)            2.531        estimate
 tspc_div8 (um2)                      0.245        estimate
-Analog device area (um2)             13.33        estimate
+Analog device area (um2)             13.74        estimate
 Placement and routing factor         2            estimate
-Analog area (um2)                    26.7         estimate
-Controller cell area (um2)           629.4        flow report, runs S24
-Controller core area (um2)           1,299.2      flow report, runs S24
-Controller die (um2)                 1,620.5      flow report, runs S24
-Total, analog and controller die     1,647.1      estimate
+Analog area (um2)                    27.5         estimate
+Controller cell area (um2)           632.8        flow report, run C25
+Controller core area (um2)           1,316.8      flow report, run C25
+Controller die (um2)                 1,639.3      flow report, run C25
+Total, analog and controller die     1,666.8      estimate
 ===================================  ===========  ==========================
 
 The controller takes almost all of the area. The table below splits its
-cell area by the classes of the flow's final report (runs S24).
+cell area by the classes of the flow's final report on the controller before
+the scanning search (runs S24, 629.4 um2), whose split was not taken again
+for the 5,361 cells of run C25.
 
 =======================================  =======  ==========
 Cell class                               Cells    Area (um2)
@@ -1335,7 +1358,7 @@ transistor controller gives the gate-level run's codes before the first edge
 and after each of the four. The largest time step is 5 ps. The fallback mode
 holds the falling detector's tail off and the fall word at a tie.
 
-The table below gives the power of each block from runs S24 (schematic, the
+The table below gives the power of each block from run C25 (schematic, the
 controller on the kit's cells).
 
 ============================================  ==========  ===========  ==========
@@ -1345,39 +1368,41 @@ Block                                         Plan (uW)   Double-edge  Fallback
 fine_line                                     250         156.0        156.0
 coarse_line                                   200         83.4         83.4
 ref_select                                    40 (1)      9.7          9.7
-tile_buffer and 40 fF                         300         167.1        167.1
-detector_clocks, sense_flops, decision_shift  150 (1)     108.5        90.7
+tile_buffer and 40 fF                         300         167.8        167.8
+detector_clocks, sense_flops, decision_shift  150 (1)     105.8        113.6
 tspc_div8, driving the tree's root            30          7.4          7.4
 Moving code lines, gate charge                            below 0.1    below 0.1
-Clock tree of the controller                  250 (2)     86.1         86.1
-lubin_ctrl on the kit's cells                 250 (2)     370.5        267.5
-Total (mW)                                    1.5 (row)   0.989        0.868
+Clock tree of the controller                  250 (2)     86.8         86.8
+lubin_ctrl on the kit's cells                 250 (2)     378.8        258.9
+Total (mW)                                    1.5 (row)   0.996        0.884
 ============================================  ==========  ===========  ==========
 
 (1) The plan holds 40 uW for ref_select and detector_clocks together, and 150
 uW for the two detectors with their shift registers. (2) The plan holds 250 uW
 for the controller and its clock tree together.
 
-The row power is met with 0.51 mW to spare, and power_ratio is 1.139 against
-1.15. The analog blocks draw 0.532 mW and stay under their plan, as an earlier
+The row power is met with 0.50 mW to spare, and power_ratio is 1.127 against
+1.15. The analog blocks draw 0.530 mW and stay under their plan, as an earlier
 transistor loop run near lock gave (0.53 mW over 60 cycles). The controller and
-its tree draw 0.457 mW against the plan's 0.25 mW, which stands on the pending
+its tree draw 0.466 mW against the plan's 0.25 mW, which stands on the pending
 list, and the analog blocks give the margin to the limit. The fallback mode
-saves 103 uW in the controller and 18 uW in the falling detector. The
+saves 120 uW in the controller, but its detectors draw 7.8 uW more than in the
+double-edge mode, where they drew 17.8 uW less before the parallel instances
+(run C24). That stands on the pending list as fallback_detector_power. The
 controller's power was not split into flip-flops, logic and wiring. The
 code-line sources draw under 0.1 uW, because one line of each code moves each
 way in the window.
 
 In the controller deck ctl_clk swings 0.708 V at the tree's leaves, against
 0.705 V at the lumped leaves of the analog deck. The tree with the real pins
-takes 86.1 uW, against 61.3 uW with the Liberty pin capacitances alone in the
+takes 86.8 uW, against 62.0 uW with the Liberty pin capacitances alone in the
 analog deck, and the inverter that drives the root takes 0.4 uW, which the
-divider of the analog deck counts (runs S24, schematic).
+divider of the analog deck counts (run C25, schematic).
 
-The analog deck holds 1,554 BSIM-CMG instances and the controller deck 32,040.
-In runs S24 the analog decks took 164 and 160 CPU seconds and the controller
-decks 1,007 and 1,002 (double-edge and fallback), and the bench 1,346 s of wall
-time and 2,719 CPU seconds. The other 386 CPU seconds went to the line table,
+The analog deck holds 1,583 BSIM-CMG instances and the controller deck 31,838.
+In run C25 the analog decks took 141 and 137 CPU seconds and the controller
+decks 831 and 793 (double-edge and fallback), and the bench 1,342 s of wall
+time and 2,288 CPU seconds. The other 386 CPU seconds went to the line table,
 the detector and word runs, the cell level decks, Yosys and the gate-level
 runs.
 
@@ -1670,15 +1695,33 @@ flow on two threads, and the power bench runs up to four ngspice decks side by
 side. The jobs share the machine, so their times are inflated by a varying
 amount.
 
-Run C24, the whole ``.ci/run`` of commit b13d364 with an empty HOME, took 76.2
-minutes of wall time on eight cores (4,570 s) against the project's limit of
-80 minutes, and 466.7 CPU-minutes (user 457.5, system 9.2). Its 507 tests
-passed, the main sign-off took 3,204 s and ended SIGNOFF OPEN with 23 of 26
+Run C25, the whole ``.ci/run`` of commit 07edf36 with an empty HOME, took 53.7
+minutes of wall time on eight cores (3,220 s) against the project's limit of
+80 minutes, and 330.5 CPU-minutes (user 324.9, system 5.5). Its 513 tests
+passed, the main sign-off took 2,343 s and ended SIGNOFF OPEN with 25 of 26
 items of the specification passing and every failure on the pending list, and
-all four planted faults were caught in 1,265 s. The flow bench set the length
-of the main sign-off, because sign-off started it 27 minutes into the run and
-it took 1,700 s of wall time beside the other jobs. The table below gives the
-CPU time of each bench at each corner in seconds, from run C24.
+all four planted faults were caught in 803 s. The whole run of commit c6c8aa3
+before it took 48.1 minutes and 308.3 CPU-minutes. The detector fault now
+reruns the mismatch bench, about 200 CPU seconds a corner, in place of the
+model bench. The table below gives the CPU time of
+each bench at each corner in seconds, from run C25.
+
+=========  ========  ========  ========  =====
+Bench      tt        ss        ff        Plan
+=========  ========  ========  ========  =====
+loop       1,709     1,667     1,799     1,800
+model      926       843       899       600
+line       951       944       966       480
+jitter     325       262       270       300
+mismatch   191       210       195       300
+=========  ========  ========  ========  =====
+
+In run C25 the power bench took 2,288 CPU seconds and 1,342 s of wall time at
+tt, the flow bench 938 s and the logic bench 91 s. The model, line and jitter
+benches miss their plans (model_bench_time, line_bench_time,
+jitter_bench_time), and the loop bench meets its plan by 1 s at ff. The table
+below gives the CPU time of run C24, the whole run of commit b13d364, which
+took 76.2 minutes and 466.7 CPU-minutes.
 
 =========  ========  ========  ========  =====
 Bench      tt        ss        ff        Plan
@@ -1691,9 +1734,7 @@ mismatch   198       209       191       300
 =========  ========  ========  ========  =====
 
 In run C24 the power bench took 3,290 CPU seconds and 1,750 s of wall time at
-tt, and the logic bench 102 s. The loop, model, line and jitter benches miss
-their plans at every corner (loop_bench_time, model_bench_time,
-line_bench_time, jitter_bench_time). The figures below are those of run JB, the
+tt, and the logic bench 102 s. The figures below are those of run JB, the
 whole run of commit 4bffd35, and of the earlier whole runs.
 
 Run JB, with an empty HOME, took 54.1 minutes of wall time on eight cores
@@ -1726,7 +1767,7 @@ runs S24), the flow bench 1,157 s of wall time and the logic bench 62 s. The
 configuration lists the benches longest first, but sign-off starts the benches
 that run at every corner before those that run at none, so the power and flow
 benches start about 15 minutes into the run. In the fault runs, the line fault
-reruns the line bench and the detector fault the model bench at the three
+reruns the line bench and the detector fault the mismatch bench at the three
 corners side by side, and the layout fault reruns the flow bench up to global
 routing. The line bench misses its plan (line_bench_time), and the jitter bench
 misses its plan by up to 22 s (jitter_bench_time). The loop and model benches
@@ -1766,7 +1807,7 @@ Line bench, whole                                       859    845    872
 Mismatch bench, whole                                   243    249    219
 ======================================================  =====  =====  =====
 
-Four planted faults each rerun a bench on a patched copy, and runs JB and C24
+Four planted faults each rerun a bench on a patched copy, and runs C24 and C25
 caught all four. The table below gives each fault with the figures of its own
 recorded runs.
 
@@ -1783,33 +1824,30 @@ recorded runs.
      - The register port's outputs get the whole period as external delay
        instead of a quarter. Global routing then leaves negative setup slack,
        and the bench stops before detailed routing and fails flow_setup.
-     - Run C24 gave -504.2 ps. A run of the bench on a patched copy on
-       2026-12-23 gave -529.1 ps in 281 s.
+     - Run C25 gave -493.6 ps and run C24 -504.2 ps. A run of the bench on a
+       patched copy on 2026-12-23 gave -529.1 ps in 281 s.
    * - logic_early_pol_flip
      - logic
      - A reload flips pol before the fall code has reached the rise code, and
        the DR5 case fails.
-     - Runs JB and C24, one failure
+     - Runs JB, C24 and C25, one failure
    * - circuit_line_pmos_base
      - line, every corner
      - A 15-fin PMOS base in every fine stage shrinks the fine span and must
        fail duty_capture_high.
-     - Run C24 gave 53.12 to 53.55 % for duty_capture_high. A run of it at ff
+     - Run C25 gave 53.13 to 53.54 % for duty_capture_high and run C24 53.12
+       to 53.55 %. A run of it at ff
        gave 45.5 % and 53.1 % for the two capture rows.
-   * - circuit_detector_sense_fins
-     - model, every corner
-     - The tile inverter on the detectors' sense node gets 10 fins against the
-       6 of its mirror. It moves the fall detector's threshold from -0.07 to
-       -3.0 ps at tt in the detector run that the model bench fits, and must
-       fail lock_time_5g0. The duty then rests 1.2 to 1.3 points low at
-       5.0 GHz with a 55 % input, and the loop never stays within its bands
-       after the lock from reset at 5.0 GHz.
-     - Caught in run C24 on lock_time_5g0, which gave no figure at tt, ss or
-       ff. The signoff sim runs of the model bench on a patched copy on
-       2026-12-24 kept duty_55 within its band (-1.37, -1.25 and -1.34 points
-       at tt, ss and ff, model). The fault was aimed at duty_55 until the
-       detectors became samplers (design note on the target of the detector
-       fault).
+   * - circuit_detector_pull_up_instance
+     - mismatch, every corner
+     - One of the four parallel pull-ups of the tile pass branch's middle
+       stage is left out, which moves the fall detector's threshold, and
+       fall_offset must fail.
+     - Caught in run C25 at ss with 4.342 ps (mean -1.93 ps, sigma
+       0.80 ps), against 2.776 ps without the fault. It replaced
+       circuit_detector_sense_fins, which failed lock_time_5g0 on the model
+       bench at every corner in run C24 and leaves fall_offset met with the
+       parallel instances (design note on the target of the detector fault).
 
 Other make targets record figures outside CI. The table below lists them with
 the time of their recorded runs.
@@ -1889,38 +1927,38 @@ the predictive ASAP7 kit, so the comparison shows scale and approach only.
      - 3.2 to 5.0 GHz
    * - Power
      - 3.4 mW at 1 GHz (2.2 mW at 750 MHz in the text of section 3)
-     - 0.989 mW at 5.0 GHz at tt with the controller and the 40 fF tile load,
-       0.532 mW of it in the analog blocks (schematic, runs S24)
+     - 0.996 mW at 5.0 GHz at tt with the controller and the 40 fF tile load,
+       0.530 mW of it in the analog blocks (schematic, run C25)
    * - RMS jitter
      - 0.468 ps at 1 GHz
      - 0.225 to 0.637 ps rms at 5.0 GHz over the corners, an estimate from
        .noise and the edge slopes of the schematic (run JB). The dither of
-       0.63 to 0.72 ps peak to peak (schematic, runs S24) comes from
+       0.58 to 0.97 ps peak to peak (schematic, run C25) comes from
        noiseless runs and is not random jitter.
    * - Duty correction
      - Duty-cycle error within 0.9 points over its range, double-edge
-     - Duty error -0.31 to +0.25 points at 45 % input (schematic, runs S24)
-       and -0.21 to +0.43 points at 55 % input at 3.2, 4.0 and 5.0 GHz
-       (model, runs S24). The fall code restores input duties from 41.44 to
-       57.22 % at the worst corner (schematic code law, run CI).
+     - Duty error +0.07 to +0.38 points at 45 % input (schematic, run C25)
+       and +0.19 to +0.76 points at 55 % input at 3.2, 4.0 and 5.0 GHz
+       (model, run C25). The fall code restores input duties from 41.44 to
+       57.22 % at the worst corner (schematic code law, run C25).
    * - Lock time
      - Under 20 ns
-     - From reset 603 to 795 reference cycles (model, runs S24), 121 to
-       145 ns at 5.0 GHz and 188 to 248 ns at 3.2 GHz, including the coarse
-       search and the step counts. Relock from stored codes 101 to 125 cycles
-       (model, runs S24). From reset with codes preset 20 ps off, the
-       transistor loop settles in 133 to 186 cycles, 27 to 37 ns (schematic,
-       runs S24).
+     - From reset 483 to 643 reference cycles (model, run C25), 97 to
+       119 ns at 5.0 GHz and 166 to 201 ns at 3.2 GHz, including the coarse
+       search and the step counts. Relock from stored codes 109 to 181 cycles
+       (model, run C25). From reset with codes preset 20 ps off, the
+       transistor loop settles in 134 to 164 cycles, 27 to 33 ns (schematic,
+       run C25).
 
 The article's analog loop locks faster. This design's digital loop spends most
 of its lock time on the coarse search in both polarities and on counting the
 coarse step, and it stores the codes of each DVFS point so that a frequency
-change relocks in about a sixth of that time.
+change relocks in a fifth to a third of that time.
 
 15 Open items
 =============
 
-The items below stand on the pending list after runs S24. No release is cut
+The items below stand on the pending list after run C25. No release is cut
 while a row of the specification stands there.
 
 .. list-table::
@@ -1929,46 +1967,49 @@ while a row of the specification stands there.
 
    * - Item
      - State
-   * - model_agreement
-     - Skew settling from the step differs by 34.3 % at ss and 20.2 % at ff in
-       run C24, against 20 % (tt 17.2 %).
    * - handoff_error
      - A hand-off moves tile edges by 37 to 42 fine steps against 2 at every
        corner, because the code change meets edges already in the lines. The
        change must travel behind the boundary edge, which comes after every
        row of the specification.
-   * - fall_offset
-     - The falling detector's offset is 5.42 ps (mean plus three sigma) at ss
-       against 3 ps, untrimmed.
+   * - loop_overshoot
+     - The loop's peak skew after its first crossing of zero is 4.19 ps at tt
+       and 3.84 ps at ff on transistors (model 4.25 and 3.97 ps), against the
+       aim of 0.5 ps inside the 4 ps band, which only ss keeps (section 3.4).
+   * - model_code_delay
+     - The model's law at the codes that the loop holds differs from the
+       transistor line's delay by up to 0.31 ps against the aim of 0.2 ps
+       (section 3.4).
+   * - fall_decision_settling
+     - With the parallel instances, 106 of the mismatch bench's 240 fall
+       bisection tests at ss are still undecided a whole cycle after the
+       clock, against 2 before. The loop meets every row, but no bench checks
+       the decision register's settling margin.
+   * - fallback_detector_power
+     - In the fallback mode the detectors draw 113.6 uW against 105.8 uW in
+       the double-edge mode, where the plan has the fallback mode save the
+       falling detector's evaluation. The cause has not been found.
    * - detector_offset
-     - The detectors' systematic offsets follow the tile load by up to 3.6 ps
-       at ss against the plan's 0.5 ps.
+     - The detectors' systematic offsets followed the tile load by up to
+       3.6 ps at ss against the plan's 0.5 ps in the records of the design
+       before the parallel instances, which were not run again.
    * - controller_power
-     - The controller and its clock tree draw 457 uW at tt against the plan's
-       250 uW (run C24). The row power is met at 0.989 mW.
+     - The controller and its clock tree draw 466 uW at tt against the plan's
+       250 uW (run C25). The row power is met at 0.996 mW.
    * - controller_cells
-     - Synthesis gives 2,673 cells with 515 flip-flops and 14 clock gates
-       against the plan's 800, and the flow places 5,251 with taps, ties and
-       buffers (run C24).
-   * - logic_miss_next_transition_after_pin
-     - A listed miss of the logic bench. At 8 of 626 insertions on the ff law
-       a code pins in pol 1, the search sent on flips back to pol 0 and
-       out_of_range is raised although pol 0 could lock.
+     - Synthesis gives 2,631 cells with 518 flip-flops and 14 clock gates
+       against the plan's 800, and the flow places 5,361 with taps, ties and
+       buffers (run C25).
    * - jitter_bench_time
-     - The jitter bench took 402 to 434 CPU seconds a corner in run C24 (up
-       to 322 in run JB) against the plan's 300.
+     - The jitter bench took 243 to 309 CPU seconds a corner in run C25
+       against the plan's 300, over it at ff.
    * - line_bench_time
-     - The line bench took 1,229 to 1,247 CPU seconds a corner in run C24
-       against the plan's 480.
+     - The line bench took 830 to 864 CPU seconds a corner in run C25 against
+       the plan's 480.
    * - model_bench_time
-     - The model bench took 876 to 941 CPU seconds a corner in run C24 (842
-       to 867 alone in runs S24) against the plan's 600, because its loops
-       run at the 0.5 ps largest step that the detector samplers need.
-   * - loop_bench_time
-     - The loop bench took 2,020 to 2,228 CPU seconds a corner in run C24
-       (1,699 to 1,910 alone in runs S24) against the plan's 1,800. The
-       routed latency added a delay element for each of the 273 code pins,
-       and what part of the time that costs has not been measured.
+     - The model bench took 757 to 832 CPU seconds a corner in run C25
+       against the plan's 600, because its loops run at the 0.5 ps largest
+       step that the detector samplers need.
    * - wire_loads_line_bench
      - With doubled wires at ss the line bench stops twice, at its 5.0 GHz spot
        and at the hand-off down from coarse 3, which loses a tile pulse. Every
@@ -1990,5 +2031,5 @@ while a row of the specification stands there.
        on the word transfer, is not built yet (lubin-edge design review,
        F22).
 
-The stretch row rise_offset is missed at ss and ff (6.14 and 3.02 ps) and
-takes no pending entry, because a stretch row gates nothing.
+The stretch row rise_offset is missed at ss by 0.03 ps (3.026 ps) and takes no
+pending entry, because a stretch row gates nothing.

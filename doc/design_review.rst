@@ -685,7 +685,7 @@ controller's power work.
 
 A reading of the landed loop's netlists and of the per-cycle skew of both
 loops in a whole clean-clone CI run found three faults. The figures below come
-from the whole ``.ci/run`` of commit c6c8aa3 (schematic for the transistor
+from the whole ``.ci/run`` of commit 07edf36 (schematic for the transistor
 loop and the mismatch bench, model for the behavioural loop, RTL for the logic
 bench).
 
@@ -715,12 +715,13 @@ bench).
        +0.12 and +0.28 ps at tt, ss and ff. Settling from the step 118
        against 118, 71 against 71 and 87 against 95 cycles, so
        model_agreement is 0, 0 and 9.2 % and met. The per-cycle rising skew
-       of the two runs differs by at most 0.81, 1.68 and 2.67 ps from the
+       of the two runs differs by at most 0.81, 1.70 and 2.66 ps from the
        landing to the transistors' settling. The peak after the first
        crossing is 4.19, 3.46 and 3.84 ps on transistors and 4.25, 3.41 and
        3.97 ps in the model, so only ss keeps the 0.5 ps margin inside the
-       4 ps band, and the settled skew at the visited codes differs by up to
-       0.22, 0.31 and 0.30 ps against the 0.2 ps aim. Both stand in the
+       4 ps band, and the model's law at the codes that the loop holds
+       differs from the transistor line's delay by up to 0.22, 0.31 and
+       0.30 ps against the 0.2 ps aim. Both stand in the
        pending list (loop_overshoot, model_code_delay). The model bench's
        lock and relock rows hold.
    * - F14
@@ -728,8 +729,9 @@ bench).
        flavours, none of which measured which devices carry the variance.
      - A contribution table at ss (make detector-contributions) gives each
        device's shift alone at +15 mV. Three devices carry 60 % of the fall
-       variance and three 53 % of the rise variance, and their root sum of
-       squares (1.18 and 1.19 ps) matches the 40 seeds. Those devices and the
+       variance and three 53 % of the rise variance, and the root sum of
+       squares of all 70 devices (1.18 and 1.19 ps) is close to the 40-seed
+       sigma (1.13 and 1.31 ps). Those devices and the
        sense flop's tail, input and regenerative devices are built as two or
        four parallel instances, with gate loads that set the tile path's
        timing (design note on the detector's parallel instances).

@@ -22,8 +22,8 @@ The analog blocks are hand-written SPICE subcircuits under circuits/, one block 
 | coarse_unit, coarse_line | circuits/coarse_unit.sp, circuits/coarse_line.sp | 18 NAND-NAND units with thermometer control, each control retimed by a latch that is transparent while the unit input is low |
 | fine_stage, fine_line | circuits/fine_stage.sp, circuits/fine_line.sp | 16 digitally starved inverters. Each side of a stage puts an always-on base device and eight unit legs in series with its inverter device. Each code arrives as 127 thermometer lines from the controller's output registers, and line k switches one leg of stage k mod 16 on the side that carries its edge, so the NMOS and PMOS legs take separate codes |
 | tile_buffer | circuits/tile_buffer.sp | Tapered five-stage inverter chain into 40 fF |
-| detector_clocks | circuits/detector_clocks.sp | Matched true and complement sampling clocks from ref, and a matched sense pair from the tile node |
-| sense_flop | circuits/sense_flop.sp | StrongARM sense amplifier and SR latch, disabled at its tail |
+| detector_clocks | circuits/detector_clocks.sp | Matched true and complement sampling clocks from ref, and a matched sense pair from the tile node. The devices that carry most of the offset variance are built as parallel instances |
+| sense_flop | circuits/sense_flop.sp | StrongARM sense amplifier and SR latch, disabled at its tail, with its tail, input and regenerative devices as two parallel instances |
 | decision_shift | circuits/decision_shift.sp | 8-bit TSPC shift register at the reference rate and a word register on ctl_clk |
 | tspc_div8 | circuits/tspc_div8.sp | Self-starting divide-by-8, retimed to the reference falling edge |
 | lubin_edge | circuits/lubin_edge.sp | Analog top, included by the decks |
@@ -31,39 +31,39 @@ The analog blocks are hand-written SPICE subcircuits under circuits/, one block 
 
 ## 2 Results
 
-The table below gives every row of the specification, and the project's own row handoff_error, with its worst figure over the corners that the row holds. Every figure comes from the whole `.ci/run` of commit b13d364 on a clean clone (2026-12-24), whose loop, model, power, flow and logic figures equal those of the signoff sim runs of the same day and whose line, mismatch and jitter figures equal those of the whole run of commit 4bffd35. A source of schematic means a transistor bench of the blocks as SPICE, model means the behavioural loop fitted to transistor tables of the same corner, and estimate means a figure computed from simulated ones. The logic rows simulate the RTL, and the flow rows judge the routed layout of the synthesised RTL at the slow and fast Liberty corners. The figures at each corner, the benches and their runs are in the lubin-edge datasheet.
+The table below gives every row of the specification, and the project's own row handoff_error, with its worst figure over the corners that the row holds. Every figure comes from the whole `.ci/run` of commit 07edf36 on a clean clone (2026-12-25). A source of schematic means a transistor bench of the blocks as SPICE, model means the behavioural loop fitted to transistor tables of the same corner, and estimate means a figure computed from simulated ones. The logic rows simulate the RTL, and the flow rows judge the routed layout of the synthesised RTL at the slow and fast Liberty corners. The figures at each corner, the benches and their runs are in the lubin-edge datasheet.
 
 | Row | What it measures | Limit | Worst | Corner | Source | Run | State |
 |---|---|---|---|---|---|---|---|
-| lock_range_3g2 | spare coarse steps at each end once 55 % of the 3.2 GHz period is covered | at least 1 coarse step | 1 | ff | schematic | whole .ci/run of b13d364 | met |
-| lock_range_5g0 | the same at 5.0 GHz | at least 1 coarse step | 4 | ff | schematic | whole .ci/run of b13d364 | met |
-| fine_overlap | fine span of the rise and of the fall code beyond the largest coarse step | at least 2 fine steps | 90 | ss | schematic | whole .ci/run of b13d364 | met |
-| duty_capture_low | lowest input duty that the fall code restores | at most 45 % | 41.44 % | ff | schematic, from the swept code law | whole .ci/run of b13d364 | met |
-| duty_capture_high | highest input duty that the fall code restores | at least 55 % | 57.22 % | ff | schematic, from the swept code law | whole .ci/run of b13d364 | met |
-| glitch_free | runt tile-clock phases during select changes, coarse steps, reloads and mode changes | 0 pulses | 0 | every corner | schematic | whole .ci/run of b13d364 | met |
-| lock_tt | cycle after which skew and duty stay in their bands, typical corner | at most 224 reference cycles | 133 | tt | schematic | whole .ci/run of b13d364 | met |
-| lock | the same at every corner | at most 224 reference cycles | 186 | ff | schematic | whole .ci/run of b13d364 | met |
-| skew | mean rising skew at the tile load over the last 96 cycles | -4 to 4 ps | -2.361 ps | ss | schematic | whole .ci/run of b13d364 | met |
-| dither | peak-to-peak edge wander, worse of both edges | at most 4 ps | 0.721 ps | ss | schematic | whole .ci/run of b13d364 | met |
-| duty_45 | tile duty minus reference duty for a 45 % input | -1.5 to 1.5 points | -0.307 | ff | schematic | whole .ci/run of b13d364 | met |
-| model_agreement | model against transistors on skew settling after a 20 ps phase step | at most 20 % | 34.29 % | ss | model against schematic | whole .ci/run of b13d364 | missed at ss and ff, pending |
-| fall_offset | falling-edge detector offset, absolute mean plus three sigma | at most 3 ps | 5.423 ps | ss | schematic, untrimmed | whole .ci/run of b13d364 | missed, pending |
-| rise_offset | rising-edge detector offset, absolute mean plus three sigma | at most 3 ps (stretch) | 6.14 ps | ss | schematic, untrimmed | whole .ci/run of b13d364 | missed (a stretch row gates nothing and takes no pending entry) |
-| lock_time_3g2 | lock from reset at 3.2 GHz | at most 2,048 reference cycles | 795 | ff | model | whole .ci/run of b13d364 | met |
-| lock_time_5g0 | lock from reset at 5.0 GHz | at most 2,048 reference cycles | 723 | tt | model | whole .ci/run of b13d364 | met |
-| relock | worst relock from the stored codes over every step among 3.2, 4.0 and 5.0 GHz | at most 256 reference cycles | 125 | ff | model | whole .ci/run of b13d364 | met |
-| duty_55 | tile duty minus reference duty for a 55 % input, worst of 3.2, 4.0 and 5.0 GHz | -1.5 to 1.5 points | 0.4345 | ss | model | whole .ci/run of b13d364 | met |
-| fallback_lock | lock from reset in the fallback mode, worse of 3.2 and 5.0 GHz | at most 2,048 reference cycles | 605 | tt | model, mode read back as 1 | whole .ci/run of b13d364 | met |
-| power | total power at 5.0 GHz, tile load and controller included | at most 1.5 mW | 0.9887 mW | tt | schematic, controller on the kit's cells | whole .ci/run of b13d364 | met |
-| power_ratio | double-edge over fallback power | at most 1.15 (stretch) | 1.1394 | tt | schematic, controller on the kit's cells | whole .ci/run of b13d364 | met |
-| random_jitter | random jitter at 5.0 GHz of the lines and the tile buffer | at most 0.8 ps rms (stretch) | 0.6365 ps rms | ss | estimate from .noise and the edge slopes of the schematic | whole .ci/run of b13d364 | met |
-| logic_bench | failures of the self-checking controller bench | 0 failures | 0 | none | RTL | whole .ci/run of b13d364 | met |
-| logic_out_of_range | out-of-range flag with a 2.5 GHz reference and the fast-corner line model | flag raised (at least 1) | 1 | none | RTL | whole .ci/run of b13d364 | met |
-| logic_reset | outputs that are unknown after reset in Icarus | 0 outputs | 0 | none | RTL | whole .ci/run of b13d364 | met |
-| flow_routing | detailed-route violations of the controller | 0 violations | 0 | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of b13d364 | met |
-| flow_setup | worst setup slack with a 5 % derate | at least 0 ps | 19.9 ps | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of b13d364 | met |
-| flow_hold | worst hold slack with a 5 % derate | at least 0 ps | 11.1 ps | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of b13d364 | met |
-| handoff_error (project) | largest edge error around a coarse hand-off | at most 2 fine steps | 41.72 fine steps | ss | schematic | whole .ci/run of b13d364 | missed, pending |
+| lock_range_3g2 | spare coarse steps at each end once 55 % of the 3.2 GHz period is covered | at least 1 coarse step | 1 | ff | schematic | whole .ci/run of 07edf36 | met |
+| lock_range_5g0 | the same at 5.0 GHz | at least 1 coarse step | 4 | ff | schematic | whole .ci/run of 07edf36 | met |
+| fine_overlap | fine span of the rise and of the fall code beyond the largest coarse step | at least 2 fine steps | 90 | ss | schematic | whole .ci/run of 07edf36 | met |
+| duty_capture_low | lowest input duty that the fall code restores | at most 45 % | 41.44 % | ff | schematic, from the swept code law | whole .ci/run of 07edf36 | met |
+| duty_capture_high | highest input duty that the fall code restores | at least 55 % | 57.22 % | ff | schematic, from the swept code law | whole .ci/run of 07edf36 | met |
+| glitch_free | runt tile-clock phases during select changes, coarse steps, reloads and mode changes | 0 pulses | 0 | every corner | schematic | whole .ci/run of 07edf36 | met |
+| lock_tt | cycle after which skew and duty stay in their bands, typical corner | at most 224 reference cycles | 164 | tt | schematic | whole .ci/run of 07edf36 | met |
+| lock | the same at every corner | at most 224 reference cycles | 164 | tt | schematic | whole .ci/run of 07edf36 | met |
+| skew | mean rising skew at the tile load over the last 96 cycles | -4 to 4 ps | 1.475 ps | ff | schematic | whole .ci/run of 07edf36 | met |
+| dither | peak-to-peak edge wander, worse of both edges | at most 4 ps | 0.971 ps | ss | schematic | whole .ci/run of 07edf36 | met |
+| duty_45 | tile duty minus reference duty for a 45 % input | -1.5 to 1.5 points | 0.381 | ss | schematic | whole .ci/run of 07edf36 | met |
+| model_agreement | model against transistors on skew settling after a 20 ps phase step | at most 20 % | 9.20 % | ff | model against schematic | whole .ci/run of 07edf36 | met |
+| fall_offset | falling-edge detector offset, absolute mean plus three sigma | at most 3 ps | 2.776 ps | ss | schematic, untrimmed | whole .ci/run of 07edf36 | met |
+| rise_offset | rising-edge detector offset, absolute mean plus three sigma | at most 3 ps (stretch) | 3.026 ps | ss | schematic, untrimmed | whole .ci/run of 07edf36 | missed by 0.03 ps (a stretch row gates nothing and takes no pending entry) |
+| lock_time_3g2 | lock from reset at 3.2 GHz | at most 2,048 reference cycles | 643 | ff | model | whole .ci/run of 07edf36 | met |
+| lock_time_5g0 | lock from reset at 5.0 GHz | at most 2,048 reference cycles | 595 | ff | model | whole .ci/run of 07edf36 | met |
+| relock | worst relock from the stored codes over every step among 3.2, 4.0 and 5.0 GHz | at most 256 reference cycles | 181 | ss | model | whole .ci/run of 07edf36 | met |
+| duty_55 | tile duty minus reference duty for a 55 % input, worst of 3.2, 4.0 and 5.0 GHz | -1.5 to 1.5 points | 0.7605 | ss | model | whole .ci/run of 07edf36 | met |
+| fallback_lock | lock from reset in the fallback mode, worse of 3.2 and 5.0 GHz | at most 2,048 reference cycles | 675 | ff | model, mode read back as 1 | whole .ci/run of 07edf36 | met |
+| power | total power at 5.0 GHz, tile load and controller included | at most 1.5 mW | 0.9957 mW | tt | schematic, controller on the kit's cells | whole .ci/run of 07edf36 | met |
+| power_ratio | double-edge over fallback power | at most 1.15 (stretch) | 1.1269 | tt | schematic, controller on the kit's cells | whole .ci/run of 07edf36 | met |
+| random_jitter | random jitter at 5.0 GHz of the lines and the tile buffer | at most 0.8 ps rms (stretch) | 0.6371 ps rms | ss | estimate from .noise and the edge slopes of the schematic | whole .ci/run of 07edf36 | met |
+| logic_bench | failures of the self-checking controller bench | 0 failures | 0 | none | RTL | whole .ci/run of 07edf36 | met |
+| logic_out_of_range | out-of-range flag with a 2.5 GHz reference and the fast-corner line model | flag raised (at least 1) | 1 | none | RTL | whole .ci/run of 07edf36 | met |
+| logic_reset | outputs that are unknown after reset in Icarus | 0 outputs | 0 | none | RTL | whole .ci/run of 07edf36 | met |
+| flow_routing | detailed-route violations of the controller | 0 violations | 0 | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 07edf36 | met |
+| flow_setup | worst setup slack with a 5 % derate | at least 0 ps | 38.0 ps | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 07edf36 | met |
+| flow_hold | worst hold slack with a 5 % derate | at least 0 ps | 12.0 ps | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 07edf36 | met |
+| handoff_error (project) | largest edge error around a coarse hand-off | at most 2 fine steps | 41.69 fine steps | ss | schematic | whole .ci/run of 07edf36 | missed, pending |
 
 fallback_lock was measured in the double-edge mode before the runs of 2026-12-24, because the model bench wrote the fallback mode while the controller's reset synchronizer still held its registers and the write was lost. The bench now writes after the release and reads mode, ready and write_refused back in every segment, so the row is measured in the fallback mode, in which every fallback segment read mode 1.
 
@@ -71,7 +71,7 @@ Sign-off's own table marks the model rows as met on the schematic, because the m
 
 ## 3 Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints after each run. The whole `.ci/run` of commit b13d364 ended SIGNOFF OPEN, with every failure on the pending list and all four planted faults caught, in 76.2 minutes on eight cores.
+The project needs the `signoff` command, which judges every row of the specification at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints after each run. The whole `.ci/run` of commit 07edf36 ended SIGNOFF OPEN, with every failure on the pending list and all four planted faults caught, in 53.7 minutes on eight cores.
 
 The main job builds everything and runs the whole sign-off:
 
