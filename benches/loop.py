@@ -222,6 +222,9 @@ def main():
         params = model.fit_line(table, sweep)
         preset = model.preset_codes(params, FREQUENCY, DUTY, EARLY_PS, pol=0)
         table_runs = 2
+        if preset["coarse"] != table_coarse:
+            raise ValueError(f"the preset moves from coarse {table_coarse} to {preset['coarse']} with the "
+                             "table taken at its landing code, so the model would extrapolate")
     params.update(thresholds)
     (corner.folder / "line_table.json").write_text(json.dumps(table, indent=1))
     (corner.folder / "coarse_sweep.json").write_text(json.dumps(sweep, indent=1))

@@ -796,7 +796,7 @@ def loop_deck(params: dict, title: str, reference: str, stop: float,
         if not corner:
             raise ValueError("params name no corner for the code latency")
     process = str(corner).split("_")[0]
-    latency = {group: value + DIVIDER_LAG.get(process, 0.0)
+    latency = {group: value + DIVIDER_LAG[process]
                for group, value in deck.code_latency(corner).items()}
     read_bits = list(read_bits)
     if any(isinstance(bit, bool) or bit not in range(deck.DATA_BITS) for bit in read_bits):
