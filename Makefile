@@ -124,7 +124,7 @@ tables:
 	$(PYTHON) tools/device_tables.py --out tables
 
 # fast- and slow-corner line laws of the logic bench, from transistor line
-# tables; about 11 minutes a corner on two threads
+# tables; 11 to 14 minutes a corner on three threads
 line-fit:
 	$(PYTHON) tools/line_fit.py --corners ff ss
 

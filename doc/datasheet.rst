@@ -1044,33 +1044,38 @@ measure each code settled.
 
 The logic bench closes the controller's loops around a behavioural line with
 the measured 1/I law and a detector with the real latency. For the 2.5 GHz
-case and the R1 sweeps it takes the laws fitted to the fast- and slow-corner
-line tables (benches/logic/line_ff.svh and line_ss.svh, made by
-``make line-fit``). The codes reach the line one routed latency after the
-controller's edge, the latest group of the corner (section 1). The settling
-and toggle cases take the slow-corner 334.0 ps, and the other cases the
-latency of the corner of their line law. On every controller cycle of every
-case the bench also checks that the 254 thermometer lines carry the codes that
-leave at the same edge. In run C25 the bench gave 40 cases with no failure and
-no listed miss, so logic.failures = 0, logic.listed_misses = 0 and
-logic.out_of_range_raised = 1. Its Icarus reset test gave
-logic.unknown_outputs = 0 with the thermometer lines included (RTL).
+case, the R1 sweeps and the drift cases it takes the laws fitted to the fast-
+and slow-corner line tables of the thermometer fine line (benches/logic/line_ff.svh
+and line_ss.svh, made by ``make line-fit`` on 2026-12-25). The codes reach the
+line one routed latency after the controller's edge, the latest group of the
+corner (section 1). The settling and toggle cases take the slow-corner
+317.4 ps, and the other cases the latency of the corner of their line law. On
+every controller cycle of every case the bench also checks that the 254
+thermometer lines carry the codes that leave at the same edge. In run C26 the
+bench gave 44 cases with no failure and no listed miss, so logic.failures = 0,
+logic.listed_misses = 0 and logic.out_of_range_raised = 1. Its Icarus reset
+test gave logic.unknown_outputs = 0 with the thermometer lines included (RTL).
 
-The search scans coarse codes 1 to 16 at mid-span fine codes. An early-to-late
-step of the rise detector is a lock point of the scan's polarity, and a
-late-to-early step one of the other polarity, which only the first pass takes.
-At each transition both fine codes are found together, and the transition is
-held once both lie between 1 and 125. A pass without a lock point repeats in
-the other polarity, and out_of_range is raised only at the end of the second
-pass, so a line without a lock point in the inner span raises it within two
-passes of 16 probes of three controller cycles (design note on the search
-repeated after a pinned code). Case R1 next_transition_after_pin sweeps 626
-insertions on the fast-corner fit at 3.2 GHz with 8 ps of pulse-width
-distortion and locks at every one, and raises out_of_range at each of the 38
-insertions at 2.5 GHz that leave no edge crossing in the inner span. Case
-next_transition_ss locks at all 626 insertions on the slow-corner fit. The
-longest lock from reset in these sweeps took 1,124 reference cycles at the ff
-fit and 620 at the ss fit.
+The search takes the lock point nearest the middle of the line. Each pass
+starts at coarse code 8 and widens the probed span by one code a probe, the
+upper side first and then the sides in turn (8, 9, 7, 10 and on to 1 and 16),
+with both fine codes at mid-span. A probe that differs from its inner
+neighbour marks a transition. An early-to-late step with rising code is a lock
+point of the scan's polarity, and a late-to-early step one of the other
+polarity, which only the first pass takes. At each transition both fine codes
+are found together, and the transition is held once both lie between 1 and
+125. A pass without a lock point repeats in the other polarity, and
+out_of_range is raised only at the end of the second pass, so a line without
+a lock point in the inner span raises it within two passes of 16 probes of
+three controller cycles. Tracking hands the coarse code on over the whole
+line, codes 0 to 17, so the spare coarse step at each end serves drift
+(section 8). Case R1 next_transition_after_pin sweeps 626 insertions on the
+fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and locks at
+every one, and raises out_of_range at each of the 38 insertions at 2.5 GHz
+that leave no edge crossing in the inner span. Case next_transition_ss locks
+at all 626 insertions on the slow-corner fit. The longest lock from reset in
+these sweeps took 748 reference cycles at the ff fit and 620 at the ss fit
+(run C26).
 
 Case L2 toggle_largest_step (ss 1/I law, 1.04 ps steps at rise code 120/121,
 5.0 GHz, 45 % input) was a listed miss with a 48-cycle toggle, because the
@@ -1436,6 +1441,51 @@ about 16 fine steps before the loop reverses (about 10 ps at tt, an estimate
 from the mean fine step) is flagged rather than tracked silently. The logic
 bench cases one_way_run_under_limit and one_way_run_over_limit hold that
 count (runs S24, RTL).
+
+How far the loop follows a drift depends on the line left on each side of its
+lock point. The search holds the lock point nearest the middle of the line
+(section 3.7), and tracking hands the coarse code on over codes 0 to 17. The
+logic bench's sweeps lock from reset at 3.2, 4.0 and 5.0 GHz, 45, 50 and 55 %
+input and insertions 5 ps apart over one period, then ramp the path delay at
+10 ps per 400 ns by the corner's supply range (70 mV at the delay per mV
+above) up, and by twice that down. The table below gives the line that the
+law leaves at the least favoured lock of each sweep, and the ramps that every
+lock followed with lock held and the tile ending within the skew and duty rows
+(run C26, RTL on the fitted laws).
+
+==================================================  ===============  ===============
+Figure                                              ss fit           ff fit
+==================================================  ===============  ===============
+Locks from reset in the sweep                       459              459
+Coarse position of the locks (mid-span fine codes)  4.4 to 11.2      1.3 to 14.8
+Least line to shorten / lengthen at a lock (ps)     169.4 / 195.1    35.9 / 51.2
+Ramps followed by every lock (ps)                   +67.1, -134.1    +26.9, -53.8
+==================================================  ===============  ===============
+
+The cases supply_drift_ss_rising and supply_drift_ss_falling take the lowest
+and the highest lock from reset over insertions 1 ps apart at 4.35 GHz and
+50 % and at 4.2 GHz and 55 % input on the ss fit, where a lock at coarse 1
+used to be lost after 33 ps (design note on the lock point and supply drift).
+The lowest locks, at coarse 5.3, leave 194.9 and 194.1 ps to shorten and the
+highest, at 10.2 and 10.8, leave 235.4 and 220.9 ps to lengthen, and each
+follows 67.1 ps (run C26).
+
+Temperature moves the path as well. From -40 to 125 C at 0.665 V the inner
+coarse span at ss grows from 356.4 to 407.0 ps (runs XR and CI), 14 %, and
+the supply range moves the path by about 12 %, so both together move a path by
+about 28 %. At ss that is about 175 ps on the longest paths that lock at
+3.2 GHz (two periods), close to the least line at a lock of the sweep. At ff
+the inner span grows from 193.4 ps at 0.735 V and -40 C to 247.4 ps at
+0.665 V and 125 C (runs CI and XR), also 28 %, about 87 ps on a path of one
+3.2 GHz period, which the line cannot follow from every lock. The line spans
+about 283 ps at ff (17 coarse steps and the fine span), and at 3.2 GHz lock
+points of alternate polarity can lie about 180 ps apart, so even the lock
+nearest the middle can leave under 52 ps on one side, and less where the fall
+code holds a duty offset. These drift figures are estimates from the line
+bench and the fitted laws. A drift beyond the line's reach takes a fine code
+to its end at coarse 0 or 17, out_of_range is set after eight moves there, and
+the loop does not search again until a restart. The shortfall at ff stands on
+the pending list as drift_reach.
 
 9 Doubled wire loads and crossings
 ==================================
@@ -1873,8 +1923,8 @@ the time of their recorded runs.
      - The Icarus reset test that the logic bench also runs
      -
    * - ``make line-fit``
-     - The fast-corner line law of the logic bench
-     - About 11 minutes on two threads
+     - The fast- and slow-corner line laws of the logic bench
+     - 14 minutes at ff and 11 at ss on three threads (2026-12-25)
    * - ``make fine-line-records``
      - The fine line records at tt, ss and ff (run FR, section 10)
      - 146 CPU-minutes in run FR, 93 of them in the 20 mismatch seeds. 23

@@ -760,3 +760,23 @@ bench).
        626 insertions at the ss fit, both L2 toggle cases toggle every 32
        cycles, and the DR1 settling cases pass. The controller testbench
        keeps the probe order and the out_of_range cases of the scan.
+
+10 Findings after the scanning search
+=====================================
+
+One fault was found in a logic-bench run around the slow-corner law after the
+scanning search landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - F24
+     - ss, 4.35 GHz: a lock held at coarse 1 lost its codes after 33 ps of a
+       67 ps supply droop.
+     - The search widens from the middle, and hand-offs reach coarse 0 and 17.
+     - Logic-bench supply_drift cases at ss and ff (row logic_bench).

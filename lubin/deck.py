@@ -35,15 +35,15 @@ FLAGS = ("tile_hold", "lock", "loss_of_lock", "out_of_range")
 # ------------------------------------------------------------------------------
 # Latest arrival of each group of line pins after ctl_clk at the controller's
 # clock port, in s, with the 5 % late derate, at the slow, typical and fast
-# Liberty corners (flow bench of the whole .ci/run of commit c6c8aa3, the
-# controller with the scanning search). rise and fall are the thermometer lines
-# of each code. The loop and model decks give each group its corner's latency;
-# fall_enable travels with pol.
+# Liberty corners (flow bench under signoff sim of 2026-12-25, the controller
+# whose search widens from the middle of the line). rise and fall are the
+# thermometer lines of each code. The loop and model decks give each group its
+# corner's latency; fall_enable travels with pol.
 
 CODE_LATENCY = {
-    "ss": {"pol": 334.0e-12, "coarse": 289.3e-12, "rise": 310.7e-12, "fall": 307.4e-12},
-    "tt": {"pol": 238.1e-12, "coarse": 208.0e-12, "rise": 218.9e-12, "fall": 218.5e-12},
-    "ff": {"pol": 182.9e-12, "coarse": 161.7e-12, "rise": 167.9e-12, "fall": 167.1e-12},
+    "ss": {"pol": 317.4e-12, "coarse": 283.7e-12, "rise": 313.6e-12, "fall": 307.7e-12},
+    "tt": {"pol": 227.4e-12, "coarse": 203.7e-12, "rise": 222.9e-12, "fall": 218.9e-12},
+    "ff": {"pol": 174.8e-12, "coarse": 158.2e-12, "rise": 169.0e-12, "fall": 166.7e-12},
 }
 LATENCY_GROUPS = ("pol", "coarse", "rise", "fall")
 

@@ -63,6 +63,7 @@ FREEZE_LEAD  = 3            # controller cycles of freeze before a frequency cha
 FREEZE_HOLD  = 4            # controller cycles at the new frequency before release
 SEARCH_FINE  = 64           # fine code of the coarse probes
 SEARCH_SPAN  = (1, 16)      # coarse codes that the search scans and holds
+SEARCH_MID   = 8            # coarse code of the first probe of each pass
 SEARCH_FITS  = (1, 126)     # fine codes early and late at a held lock point
 FORCING_MARGIN = 5.0        # ps between a probe's tile edge and the ref edge
 FITTING_MARGIN = 2.0        # ps between a lock point and the end of its fine window
@@ -1150,32 +1151,66 @@ def search_holds(params: dict, freq_hz, duty, pol: int, coarse: int,
     return None if unsure else False
 
 
+def scan_order() -> list[tuple[int, int | None]]:
+    """Coarse probes of one search pass in order, each with the probe next to it on the inner
+    side that it is compared with (None for the first).
+
+    The pass starts in the middle of the inner span and widens it by one code a probe, the
+    upper side first and then the sides in turn, so the first transition found is the one
+    nearest the middle.
+    """
+    low, high = SEARCH_SPAN
+    lower = upper = SEARCH_MID
+    probes, up = [(SEARCH_MID, None)], True
+    while lower > low or upper < high:
+        if upper < high and (up or lower == low):
+            upper += 1
+            probes.append((upper, upper - 1))
+            up = False
+        else:
+            lower -= 1
+            probes.append((lower, lower + 1))
+            up = True
+    return probes
+
+
+def _first_hold(params: dict, freq_hz, duty, extra_ps: float, present: int,
+                shift_ps: float) -> int | None:
+    # Probe decisions with the tile edges moved by shift_ps, lock points where they are
+    for scan in (present, 1 - present):
+        early = {}
+        for coarse, neighbour in scan_order():
+            early[coarse] = early_decision(params, freq_hz, duty, scan, coarse,
+                                           extra_ps + shift_ps)[0]
+            if neighbour is None:
+                continue
+            lower, upper = sorted((coarse, neighbour))
+            if early[lower] != early[upper] and (not early[upper] or scan == present):
+                pol = scan if not early[upper] else 1 - scan
+                held = search_holds(params, freq_hz, duty, pol, lower, extra_ps)
+                if held is None:
+                    return None
+                if held:
+                    return pol
+    return None
+
+
 def search_polarity(params: dict, freq_hz, duty, extra_ps: float = 0.0,
                     margin_ps: float = FORCING_MARGIN, present: int = 0) -> int | None:
     """Polarity that the search will lock in from the present one, or None when a probe lies
     too close to a tile edge, or a lock point too close to the end of its window, to tell.
 
-    The search scans coarse codes 1 to 16 at mid-span fine codes. An early-to-late step
+    The search probes coarse codes 1 to 16 at mid-span fine codes in the order of scan_order.
+    Where a probe differs from its inner neighbour, an early-to-late step with rising code
     brackets a lock point of the scan's polarity and a late-to-early step one of the other,
     which only the first pass takes. The first lock point that the search holds wins, and a
-    pass without one repeats in the other polarity. A tile edge near a probe inside the span
-    only moves its bracket by a code, so the margin is kept at the two end probes alone.
+    pass without one repeats in the other polarity. A tile edge within margin_ps of a probe
+    can move a bracket by a code and change which one is met first, so the forecast must
+    stay the same with every tile edge moved by margin_ps either way.
     """
-    for scan in (present, 1 - present):
-        previous = None
-        for coarse in range(SEARCH_SPAN[0], SEARCH_SPAN[1] + 1):
-            early, margin = early_decision(params, freq_hz, duty, scan, coarse, extra_ps)
-            if margin < margin_ps and coarse in SEARCH_SPAN:
-                return None
-            if previous is not None and early != previous and (not early or scan == present):
-                pol = scan if not early else 1 - scan
-                held = search_holds(params, freq_hz, duty, pol, coarse - 1, extra_ps)
-                if held is None:
-                    return None
-                if held:
-                    return pol
-            previous = early
-    return None
+    forecasts = {_first_hold(params, freq_hz, duty, extra_ps, present, shift)
+                 for shift in (-margin_ps, 0.0, margin_ps)}
+    return forecasts.pop() if len(forecasts) == 1 else None
 
 
 def visit_polarities(params: dict, duty, order, extra_ps: float = 0.0,

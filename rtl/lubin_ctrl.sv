@@ -33,8 +33,6 @@ module lubin_ctrl #(
 );
 
   localparam int            CW          = $clog2(NC);
-  localparam logic [CW-1:0] COARSE_LOW  = CW'(1);
-  localparam logic [CW-1:0] COARSE_HIGH = CW'(NC - 2);
   localparam logic [CW-1:0] COARSE_LAST = CW'(NC - 1);
   localparam logic [6:0]    FINE_TOP    = 7'd127;
 
@@ -355,8 +353,10 @@ module lubin_ctrl #(
   assign room_up   = rise > rise_upper_step && (!double_edge || fall > fall_upper_step);
   assign room_down = ~rise > rise_lower_step && (!double_edge || ~fall > fall_lower_step);
 
-  assign shift_up   = want_up   && coarse_code < COARSE_HIGH && room_up   && !placed;
-  assign shift_down = want_down && coarse_code > COARSE_LOW  && room_down && !placed;
+  // Tracking hands off over the whole line. The search holds only the inner
+  // span, so codes 0 and 17 are the spare step at each end for drift.
+  assign shift_up   = want_up   && coarse_code != COARSE_LAST && room_up   && !placed;
+  assign shift_down = want_down && coarse_code != '0          && room_down && !placed;
 
   assign handoff = tracking && !blank && (shift_up || shift_down);
   assign stuck   = (at_top || at_bottom) && !shift_up && !shift_down;

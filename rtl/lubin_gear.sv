@@ -28,7 +28,7 @@ module lubin_gear (
   // The word taken in the cycle after a move starts with decisions on edges
   // that left the reference before the new code reached the line: the
   // line's delay of up to three reference periods plus the routed code
-  // latency of up to 341 ps at the slow corner. Its STALE oldest decisions
+  // latency of up to 317 ps at the slow corner. Its STALE oldest decisions
   // (word[0] is the oldest) are not counted.
   localparam int STALE = 6;
 

@@ -33,6 +33,7 @@ module lubin_search #(
 );
 
   localparam logic [CW-1:0] COARSE_LOW  = CW'(1);
+  localparam logic [CW-1:0] COARSE_MID  = CW'(NC / 2 - 1);
   localparam logic [CW-1:0] COARSE_HIGH = CW'(NC - 2);
   localparam logic [CW-1:0] COARSE_LAST = CW'(NC - 1);
   localparam logic [6:0]    FINE_MID    = 7'd64;
@@ -48,8 +49,11 @@ module lubin_search #(
   logic [1:0]    settle;
   logic          scan_pol;
   logic          second_pass;
-  logic          scan_late;
-  logic [CW-1:0] scan_at;
+  logic [CW-1:0] scan_low;
+  logic [CW-1:0] scan_high;
+  logic          low_late;
+  logic          high_late;
+  logic          scan_up;
   logic [2:0]    bit_index;
   logic          second;
   logic          have_first;
@@ -62,8 +66,11 @@ module lubin_search #(
   search_t       state_next;
   logic          scan_pol_next;
   logic          second_pass_next;
-  logic          scan_late_next;
-  logic [CW-1:0] scan_at_next;
+  logic [CW-1:0] scan_low_next;
+  logic [CW-1:0] scan_high_next;
+  logic          low_late_next;
+  logic          high_late_next;
+  logic          scan_up_next;
   logic [2:0]    bit_index_next;
   logic          second_next;
   logic          have_first_next;
@@ -139,6 +146,25 @@ module lubin_search #(
                     && coarse_code != '0 && coarse_code != COARSE_LAST;
 
   // ---------------------------------------------------------------------------
+  // Scan order
+  // ---------------------------------------------------------------------------
+
+  // The scan starts in the middle of the inner span and widens it by one
+  // code a probe, the sides in turn, so that the first transition found is
+  // the one nearest the middle and leaves the most line for drift. Each new
+  // probe is compared with the probe next to it on the inner side, and the
+  // middle probe, which opens a pass, counts as a lower one.
+  logic first_probe;
+  logic side_up;
+  logic neighbour_late;
+  logic upper_late;
+
+  assign first_probe    = state == SEARCH_SCAN && coarse_code == COARSE_MID;
+  assign side_up        = scan_up && !first_probe;
+  assign neighbour_late = scan_up ? high_late : low_late;
+  assign upper_late     = scan_up ? rise_late : low_late;
+
+  // ---------------------------------------------------------------------------
   // Decision at each vote
   // ---------------------------------------------------------------------------
 
@@ -148,15 +174,21 @@ module lubin_search #(
   logic [6:0]    probe_fall;
   logic          want_pol;
   logic          scan_on;
-  logic [CW-1:0] scan_from;
+  logic          room_low;
+  logic          room_high;
+  logic          widen_up;
   logic          candidate;
+  logic [CW-1:0] candidate_at;
 
   always_comb begin
     state_next       = state;
     scan_pol_next    = scan_pol;
     second_pass_next = second_pass;
-    scan_late_next   = scan_late;
-    scan_at_next     = scan_at;
+    scan_low_next    = scan_low;
+    scan_high_next   = scan_high;
+    low_late_next    = low_late;
+    high_late_next   = high_late;
+    scan_up_next     = scan_up;
     bit_index_next   = bit_index;
     second_next      = second;
     have_first_next  = have_first;
@@ -173,23 +205,36 @@ module lubin_search #(
     done         = 1'b0;
     fail         = 1'b0;
     scan_on      = 1'b0;
-    scan_from    = scan_at;
+    room_low     = 1'b0;
+    room_high    = 1'b0;
+    widen_up     = 1'b0;
     candidate    = 1'b0;
+    candidate_at = scan_up ? coarse_code - CW'(1) : coarse_code;
 
     if (vote) begin
       case (state)
 
         // One probe per coarse code at mid-span fine codes
         SEARCH_SCAN: begin
-          scan_late_next = rise_late;
-          scan_from      = coarse_code;
-          if (coarse_code != COARSE_LOW && rise_late != scan_late
-              && (rise_late || !second_pass)) begin
-            // Early to late is a lock point of the scan's polarity, late to
-            // early one of the other, which only the first pass takes
-            candidate    = 1'b1;
-            scan_at_next = coarse_code;
-            want_pol     = rise_late ? scan_pol : !scan_pol;
+          if (first_probe) begin
+            scan_low_next  = coarse_code;
+            scan_high_next = coarse_code;
+            low_late_next  = rise_late;
+            high_late_next = rise_late;
+          end else if (scan_up) begin
+            scan_high_next = coarse_code;
+            high_late_next = rise_late;
+          end else begin
+            scan_low_next  = coarse_code;
+            low_late_next  = rise_late;
+          end
+          if (!first_probe && rise_late != neighbour_late
+              && (upper_late || !second_pass)) begin
+            // Early to late with rising code is a lock point of the scan's
+            // polarity, late to early one of the other, which only the first
+            // pass takes
+            candidate = 1'b1;
+            want_pol  = upper_late ? scan_pol : !scan_pol;
           end else begin
             scan_on = 1'b1;
           end
@@ -254,30 +299,33 @@ module lubin_search #(
       have_first_next = 1'b0;
       moved_next      = 1'b0;
       probe_load      = 1'b1;
-      probe_coarse    = coarse_code - CW'(1);
+      probe_coarse    = candidate_at;
       probe_rise      = FINE_MID;
       probe_fall      = FINE_MID;
     end
 
     // Next scan probe in the scan's polarity, then the second pass in the
-    // other one, then out of range
+    // other one from the middle again, then out of range. A fine search
+    // leaves the extents of the last scan vote alone.
     if (scan_on) begin
-      if (scan_from != COARSE_HIGH) begin
+      room_low  = scan_low_next != COARSE_LOW;
+      room_high = scan_high_next != COARSE_HIGH;
+      widen_up  = room_high && (!side_up || !room_low);
+      probe_rise = FINE_MID;
+      probe_fall = FINE_MID;
+      if (room_low || room_high) begin
         state_next   = SEARCH_SCAN;
         want_pol     = scan_pol;
         probe_load   = 1'b1;
-        probe_coarse = scan_from + CW'(1);
-        probe_rise   = FINE_MID;
-        probe_fall   = FINE_MID;
+        scan_up_next = widen_up;
+        probe_coarse = widen_up ? scan_high_next + CW'(1) : scan_low_next - CW'(1);
       end else if (!second_pass) begin
         state_next       = SEARCH_SCAN;
         scan_pol_next    = !scan_pol;
         second_pass_next = 1'b1;
         want_pol         = !scan_pol;
         probe_load       = 1'b1;
-        probe_coarse     = COARSE_LOW;
-        probe_rise       = FINE_MID;
-        probe_fall       = FINE_MID;
+        probe_coarse     = COARSE_MID;
       end else begin
         state_next = SEARCH_IDLE;
         fail       = 1'b1;
@@ -289,7 +337,7 @@ module lubin_search #(
 
   assign step        = second_up ? difference : 7'd0 - difference;
   assign load        = start || probe_load;
-  assign coarse_next = start ? COARSE_LOW : probe_coarse;
+  assign coarse_next = start ? COARSE_MID : probe_coarse;
   assign rise_next   = start ? FINE_MID : probe_rise;
   assign fall_next   = start ? FINE_MID : probe_fall;
 
@@ -328,8 +376,11 @@ module lubin_search #(
     end else if (vote || going_on) begin
       scan_pol    <= scan_pol_next;
       second_pass <= second_pass_next;
-      scan_late   <= scan_late_next;
-      scan_at     <= scan_at_next;
+      scan_low    <= scan_low_next;
+      scan_high   <= scan_high_next;
+      low_late    <= low_late_next;
+      high_late   <= high_late_next;
+      scan_up     <= scan_up_next;
       bit_index   <= bit_index_next;
       second      <= second_next;
       have_first  <= have_first_next;

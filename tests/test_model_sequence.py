@@ -244,37 +244,41 @@ def test_early_decision_follows_the_tile_phase():
     assert early
 
 
-def test_search_forecast_picks_polarity_from_first_probes():
-    # Early at code 1 and late at 16 brackets a lock point of the present polarity
-    params = flat_law(100.0)
-    decisions = [model.early_decision(params, 5e9, 0.5, 0, code)[0] for code in (1, 16)]
-    expected = 0 if decisions[0] != decisions[1] and decisions[0] else None
-    forecast = model.search_polarity(params, 5e9, 0.5, margin_ps=1.0)
-    if expected is not None:
-        assert forecast == expected
+def test_scan_order_widens_from_the_middle():
+    assert model.scan_order()[:5] == [(8, None), (9, 8), (7, 8), (10, 9), (6, 7)]
+    codes = [coarse for coarse, _ in model.scan_order()]
+    assert sorted(codes) == list(range(1, 17)) and codes[-2:] == [1, 16]
 
-    # Late at code 1 and early at 16 brackets one of the other polarity
+
+def nearest_bracket(params, freq, extra, scan):
+    """Lower code of the transition nearest the middle probes 8 and 9 in one scan polarity,
+    the lower of two at equal distance, and the decision there; None without one."""
+    early = {code: model.early_decision(params, freq, 0.5, scan, code, extra)[0]
+             for code in range(1, 17)}
+    brackets = [code for code in range(1, 16) if early[code] != early[code + 1]]
+    if not brackets:
+        return None
+    nearest = min(brackets, key=lambda code: (abs(code - 8), code))
+    return nearest, early[nearest]
+
+
+@pytest.mark.parametrize("present", [0, 1])
+def test_search_forecast_takes_the_transition_nearest_the_middle(present):
+    # Early below and late above brackets a lock point of the scan's polarity, the reverse
+    # one of the other polarity
+    params = flat_law(100.0)
+    checked = 0
     for extra in np.arange(0, 200, 2.0):
-        first = model.early_decision(params, 5e9, 0.5, 0, 1, extra)
-        last = model.early_decision(params, 5e9, 0.5, 0, 16, extra)
-        forecast = model.search_polarity(params, 5e9, 0.5, extra, margin_ps=1.0)
-        if min(first[1], last[1]) >= 1.0 and first[0] != last[0]:
-            assert forecast == (0 if first[0] else 1)
+        forecast = model.search_polarity(params, 5e9, 0.5, extra, margin_ps=1.0, present=present)
+        bracket = nearest_bracket(params, 5e9, extra, present)
+        if forecast is None or bracket is None:
+            continue
+        assert forecast == (present if bracket[1] else 1 - present)
+        checked += 1
+    assert checked > 40
 
 
 ORDERS = [(3.2e9, 5.0e9, 4.0e9), (5.0e9, 3.2e9, 4.0e9)]
-
-
-def test_search_forecast_starts_from_the_present_polarity():
-    params = flat_law(100.0)
-    for extra in np.arange(0, 200, 2.0):
-        from_zero = model.search_polarity(params, 4e9, 0.5, extra, 1.0, present=0)
-        from_one = model.search_polarity(params, 4e9, 0.5, extra, 1.0, present=1)
-        if from_zero is not None and from_one is not None:
-            first = model.early_decision(params, 4e9, 0.5, 0, 1, extra)[0]
-            last = model.early_decision(params, 4e9, 0.5, 0, 16, extra)[0]
-            if first != last:
-                assert from_zero == (0 if first else 1)
 
 
 def test_visit_forecast_carries_polarity_from_point_to_point():

@@ -243,8 +243,9 @@ aoutfall
 * ------------------------------------------------------------------------------
 * The search starts at the 12.0 ns edge, after two reset synchronizer
 * cycles and four wait cycles, with both fine codes at 64. Every probe
-* votes early, so the scan steps the coarse code through 1, 2, 3 and 4
-* for three cycles each while tile_hold stays high and lock stays low.
+* votes early, so the scan widens from the middle of the inner span
+* through coarse codes 8, 9, 7 and 10, three cycles each, while tile_hold
+* stays high and lock stays low.
 *
 * During the code sweep every thermometer line is compared, in the low
 * phase of each controller cycle, with the codes read back on CODE_FINE.
@@ -306,16 +307,16 @@ end
 if abs(coarse_reset - 8) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_first - 1) > 0.1
+if abs(coarse_first - 8) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_second - 2) > 0.1
+if abs(coarse_second - 9) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_third - 3) > 0.1
+if abs(coarse_third - 7) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_end - 4) > 0.1
+if abs(coarse_end - 10) > 0.1
   let failures = failures + 1
 end
 if abs(rise_end - 64) > 0.1

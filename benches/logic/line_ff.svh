@@ -4,31 +4,31 @@
 // line_ff.svh   fitted line law at the ff corner
 // -----------------------------------------------------------------------------
 
-localparam real FF_RISE_BASE0       =   223.7475;   // ps, pol 0, coarse 0, code 0
-localparam real FF_RISE_BASE1       =   231.7989;   // ps, pol 1
-localparam real FF_RISE_COARSE_STEP =    12.8690;   // ps, rms 0.01 ps
-localparam real FF_RISE_POLE        =   263.5000;   // codes
-localparam real FF_RISE_SCALE       = 15737.0504;   // ps codes, rms 0.13 ps, span 55.6 ps, steps 0.23 to 0.84 ps
-localparam real FF_FALL_BASE0       =   226.0462;   // ps, pol 0, coarse 0, code 0
-localparam real FF_FALL_BASE1       =   231.6195;   // ps, pol 1
+localparam real FF_RISE_BASE0       =   147.9298;   // ps, pol 0, coarse 0, code 0
+localparam real FF_RISE_BASE1       =   156.0349;   // ps, pol 1
+localparam real FF_RISE_COARSE_STEP =    12.8700;   // ps, rms 0.01 ps
+localparam real FF_RISE_POLE        =  1326.0000;   // codes
+localparam real FF_RISE_SCALE       = 803477.9811;   // ps codes, rms 0.54 ps, span 64.2 ps, steps 0.46 to 0.56 ps
+localparam real FF_FALL_BASE0       =   146.6370;   // ps, pol 0, coarse 0, code 0
+localparam real FF_FALL_BASE1       =   152.1984;   // ps, pol 1
 localparam real FF_FALL_COARSE_STEP =    12.8684;   // ps, rms 0.02 ps
-localparam real FF_FALL_POLE        =   263.3000;   // codes
-localparam real FF_FALL_SCALE       = 15813.2604;   // ps codes, rms 0.12 ps, span 56.0 ps, steps 0.23 to 0.84 ps
+localparam real FF_FALL_POLE        =  1287.0000;   // codes
+localparam real FF_FALL_SCALE       = 754429.7954;   // ps codes, rms 0.53 ps, span 64.2 ps, steps 0.46 to 0.56 ps
 
 // points: pol coarse rise fall rise_delay_ps fall_delay_ps
-//   0  8  64  64   345.847   348.259
-//   0  8  32  32   334.968   337.236
-//   0  8  16  16   330.691   332.927
-//   0  8   0   0   326.986   329.200
-//   0  8  96  96   361.320   363.736
-//   0  8 112 112   370.970   373.470
-//   0  8 127 127   382.357   384.996
-//   0  6  64  64   320.123   322.564
-//   0  4  64  64   294.388   296.810
-//   0  2  64  64   268.646   271.070
-//   0 10  64  64   371.596   374.006
-//   0 12  64  64   397.331   399.756
-//   0 14  64  64   423.081   425.467
-//   0 16  64  64   448.810   451.253
-//   1  8  64  64   353.920   353.857
-//   1 12  64  64   405.376   405.322
+//   0  8  64  64   281.596   280.255
+//   0  8  32  32   267.414   266.063
+//   0  8  16  16   258.296   256.951
+//   0  8   0   0   251.646   250.312
+//   0  8  96  96   299.342   297.951
+//   0  8 112 112   307.148   305.752
+//   0  8 127 127   315.756   314.470
+//   0  6  64  64   255.896   254.537
+//   0  4  64  64   230.145   228.787
+//   0  2  64  64   204.395   203.055
+//   0 10  64  64   307.350   305.979
+//   0 12  64  64   333.100   331.724
+//   0 14  64  64   358.857   357.445
+//   0 16  64  64   384.570   383.243
+//   1  8  64  64   289.723   285.809
+//   1 12  64  64   341.204   337.307

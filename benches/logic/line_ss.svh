@@ -4,31 +4,31 @@
 // line_ss.svh   fitted line law at the ss corner
 // -----------------------------------------------------------------------------
 
-localparam real SS_RISE_BASE0       =   268.4369;   // ps, pol 0, coarse 0, code 0
-localparam real SS_RISE_BASE1       =   286.7415;   // ps, pol 1
+localparam real SS_RISE_BASE0       =   268.4637;   // ps, pol 0, coarse 0, code 0
+localparam real SS_RISE_BASE1       =   286.8252;   // ps, pol 1
 localparam real SS_RISE_COARSE_STEP =    27.1629;   // ps, rms 0.06 ps
 localparam real SS_RISE_POLE        =  5000.0000;   // codes
-localparam real SS_RISE_SCALE       = 19672094.7440;   // ps codes, rms 0.91 ps, span 102.5 ps, steps 0.79 to 0.83 ps
-localparam real SS_FALL_BASE0       =   267.2357;   // ps, pol 0, coarse 0, code 0
-localparam real SS_FALL_BASE1       =   278.2191;   // ps, pol 1
-localparam real SS_FALL_COARSE_STEP =    27.1666;   // ps, rms 0.03 ps
+localparam real SS_RISE_SCALE       = 19671209.1373;   // ps codes, rms 0.91 ps, span 102.5 ps, steps 0.79 to 0.83 ps
+localparam real SS_FALL_BASE0       =   267.3132;   // ps, pol 0, coarse 0, code 0
+localparam real SS_FALL_BASE1       =   278.2343;   // ps, pol 1
+localparam real SS_FALL_COARSE_STEP =    27.1667;   // ps, rms 0.03 ps
 localparam real SS_FALL_POLE        =  5000.0000;   // codes
-localparam real SS_FALL_SCALE       = 19670750.1517;   // ps codes, rms 0.90 ps, span 102.5 ps, steps 0.79 to 0.83 ps
+localparam real SS_FALL_SCALE       = 19671674.6790;   // ps codes, rms 0.90 ps, span 102.5 ps, steps 0.79 to 0.83 ps
 
 // points: pol coarse rise fall rise_delay_ps fall_delay_ps
-//   0  8  64  64   536.736   535.609
-//   0  8  32  32   513.547   512.460
-//   0  8  16  16   498.059   497.026
-//   0  8   0   0   486.578   485.567
-//   0  8  96  96   564.566   563.402
-//   0  8 112 112   576.332   575.207
-//   0  8 127 127   588.883   587.966
-//   0  6  64  64   482.466   481.214
-//   0  4  64  64   428.101   426.858
-//   0  2  64  64   373.805   372.621
-//   0 10  64  64   590.969   589.937
-//   0 12  64  64   645.368   644.242
-//   0 14  64  64   699.821   698.567
-//   0 16  64  64   754.067   752.912
-//   1  8  64  64   555.075   546.597
-//   1 12  64  64   663.694   655.194
+//   0  8  64  64   536.760   535.689
+//   0  8  32  32   513.571   512.539
+//   0  8  16  16   498.084   497.107
+//   0  8   0   0   486.602   485.645
+//   0  8  96  96   564.587   563.483
+//   0  8 112 112   576.353   575.290
+//   0  8 127 127   588.903   588.051
+//   0  6  64  64   482.490   481.295
+//   0  4  64  64   428.126   426.940
+//   0  2  64  64   373.830   372.701
+//   0 10  64  64   590.994   590.018
+//   0 12  64  64   645.392   644.323
+//   0 14  64  64   699.846   698.647
+//   0 16  64  64   754.091   752.994
+//   1  8  64  64   555.156   546.615
+//   1 12  64  64   663.775   655.212

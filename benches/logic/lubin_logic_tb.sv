@@ -19,12 +19,12 @@ module lubin_logic_tb #(
   localparam int  TOP        = 127;
   localparam int  INNER_LOW  = 1;
   localparam int  INNER_HIGH = NC - 2;
-  localparam real CTL_LAG    = 15.0;      // ps, divider output behind the reference fall
-  localparam int  LOCK_LIMIT = 2048;      // reference cycles, lock from reset
-  localparam int  RELOCK     = 256;       // reference cycles, relock from a stored entry
-  localparam real SKEW_LIMIT = 4.0;       // ps
-  localparam real DUTY_LIMIT = 1.5;       // points
-  localparam int  WATCHDOG   = 4_000_000; // reference cycles in the whole run
+  localparam real CTL_LAG    = 15.0;           // ps, divider output behind the reference fall
+  localparam int  LOCK_LIMIT = 2048;           // reference cycles, lock from reset
+  localparam int  RELOCK     = 256;            // reference cycles, relock from a stored entry
+  localparam real SKEW_LIMIT = 4.0;            // ps
+  localparam real DUTY_LIMIT = 1.5;            // points
+  localparam int  WATCHDOG   = 40000000;       // reference cycles in the whole run
 
   localparam logic [3:0] CONTROL      = 4'd0;
   localparam logic [3:0] STATUS       = 4'd1;
@@ -967,19 +967,28 @@ module lubin_logic_tb #(
     return $sformatf("pol %0d coarse %0d rise %0d fall %0d", pol, $countones(coarse), rise, fall);
   endfunction
 
-  // Lock, no flags, and both edges on their reference edges
+  // Lock, no flags, and both edges on their reference edges; the first fault, or empty
+  function automatic string lock_fault(bit double_edge);
+    if (!lock)
+      return $sformatf("lock low at %s (%s)", now_text(), codes_text());
+    if (loss_of_lock)
+      return $sformatf("loss_of_lock set at %s (%s)", now_text(), codes_text());
+    if (out_of_range)
+      return $sformatf("out_of_range set at %s (%s)", now_text(), codes_text());
+    if (magnitude(rise_skew) > SKEW_LIMIT)
+      return $sformatf("rise skew %0.2f ps outside %0.1f ps at %s (%s, %s)", rise_skew, SKEW_LIMIT,
+                       now_text(), codes_text(), law_name);
+    if (double_edge && magnitude(duty_error()) > DUTY_LIMIT)
+      return $sformatf("duty error %0.2f points outside %0.1f at %s (%s)", duty_error(), DUTY_LIMIT,
+                       now_text(), codes_text());
+    return "";
+  endfunction
+
   task automatic check_locked(input string where, input bit double_edge);
+    string fault;
     run_cycles(64);
-    check(lock, $sformatf("%s: lock low at %s (%s)", where, now_text(), codes_text()));
-    check(!loss_of_lock, $sformatf("%s: loss_of_lock set at %s", where, now_text()));
-    check(!out_of_range, $sformatf("%s: out_of_range set at %s", where, now_text()));
-    check(magnitude(rise_skew) <= SKEW_LIMIT,
-          $sformatf("%s: rise skew %0.2f ps outside %0.1f ps at %s (%s, %s)", where, rise_skew,
-                    SKEW_LIMIT, now_text(), codes_text(), law_name));
-    if (double_edge)
-      check(magnitude(duty_error()) <= DUTY_LIMIT,
-            $sformatf("%s: duty error %0.2f points outside %0.1f at %s (%s)", where, duty_error(),
-                      DUTY_LIMIT, now_text(), codes_text()));
+    fault = lock_fault(double_edge);
+    check(fault == "", $sformatf("%s: %s", where, fault));
   endtask
 
   // Freeze, change the point and the frequency in either order, release
@@ -2227,6 +2236,213 @@ module lubin_logic_tb #(
   endtask
 
   // ---------------------------------------------------------------------------
+  // Supply drift after a lock from reset
+  // ---------------------------------------------------------------------------
+  // The path delay moves by the whole supply range, 0.665 to 0.735 V, at the
+  // line bench's delay per mV of supply at the corner of the law (run CI),
+  // and at the rate that tracking must follow, 10 ps over 400 ns.
+
+  localparam real SUPPLY_RANGE_MV = 70.0;
+  localparam real SS_PS_PER_MV    = 0.958;
+  localparam real FF_PS_PER_MV    = 0.384;
+  localparam real TRACKED_RATE    = 10.0 / 400.0e3;   // ps per ps
+  localparam int  DRIFT_HOLD      = 1500;             // reference cycles after a ramp
+  localparam real DRIFT_GRID      = 5.0;              // ps of insertion between sweep runs
+
+  // Position of the present codes in coarse steps, at mid-span fine codes
+  function automatic real code_position();
+    return $countones(coarse) + (fine_rise[rise] - fine_rise[64]) / step_rise;
+  endfunction
+
+  // Delay by which the line can still shorten (or lengthen) from the present
+  // codes, by the law, before the first of its edges meets the end of the
+  // line at coarse 0 and code 0 (or coarse 17 and code 127)
+  function automatic real line_room(bit longer);
+    real rise_room;
+    real fall_room;
+    if (longer) begin
+      rise_room = line_delay(0, pol, NC - 1, TOP) - line_delay(0, pol, $countones(coarse), rise);
+      fall_room = line_delay(1, pol, NC - 1, TOP) - line_delay(1, pol, $countones(coarse), fall);
+    end else begin
+      rise_room = line_delay(0, pol, $countones(coarse), rise) - line_delay(0, pol, 0, 0);
+      fall_room = line_delay(1, pol, $countones(coarse), fall) - line_delay(1, pol, 0, 0);
+    end
+    return rise_room < fall_room ? rise_room : fall_room;
+  endfunction
+
+  // Ramp the path delay by amount at the tracked rate, then hold it. lost is
+  // set if lock dropped or a flag rose on the way, lost_at the drift in ps
+  // at which that first happened.
+  task automatic ramp(input real amount, output bit lost, output real lost_at);
+    real start;
+    real stop;
+    start       = insertion_at($realtime);
+    insertion   = start;
+    drift_start = $realtime;
+    drift_rate  = amount < 0.0 ? -TRACKED_RATE : TRACKED_RATE;
+    drift_stop  = drift_start + magnitude(amount) / TRACKED_RATE;
+    stop        = drift_stop + DRIFT_HOLD * period;
+    lost        = 1'b0;
+    lost_at     = 0.0;
+    while ($realtime < stop) begin
+      @(posedge ctl_clk);
+      #2;
+      if ((!lock || loss_of_lock || out_of_range) && !lost) begin
+        lost    = 1'b1;
+        lost_at = insertion_at($realtime) - start;
+      end
+    end
+    insertion  = insertion_at($realtime);
+    drift_rate = 0.0;
+  endtask
+
+  // Lock from reset at the present law and insertion, then ramps of the path
+  // delay by each amount in turn. ok is set when every ramp was tracked and
+  // the tile ended within the skew and duty rows with lock held, and why
+  // gives the codes or the fault.
+  task automatic drift_from_reset(input real length, input real ratio, input real amounts [],
+                                  output real position, output real shorter, output real longer,
+                                  output bit ok, output string why);
+    int    taken;
+    bit    lost;
+    real   lost_at;
+    string reason;
+    string start;
+    ok = 1'b0;
+    reset_controller(0, length, ratio, 1'b0);
+    wait_lock(LOCK_LIMIT, taken);
+    position = taken < 0 ? -1000.0 : code_position();
+    shorter  = line_room(1'b0);
+    longer   = line_room(1'b1);
+    start    = codes_text();
+    if (taken < 0) begin
+      why = $sformatf("no lock from reset within %0d reference cycles (%s)", LOCK_LIMIT, start);
+      return;
+    end
+    foreach (amounts[k]) begin
+      ramp(amounts[k], lost, lost_at);
+      run_cycles(64);
+      reason = lock_fault(1'b1);
+      if (lost || reason != "") begin
+        why = $sformatf("lock at %s, ramp of %0.1f ps: %s%s", start, amounts[k],
+                        lost ? $sformatf("lock lost or a flag raised after %0.1f ps, ", lost_at) : "",
+                        reason != "" ? reason : $sformatf("ended at %s", codes_text()));
+        return;
+      end
+    end
+    ok  = 1'b1;
+    why = $sformatf("lock at %s, ended at %s", start, codes_text());
+  endtask
+
+  // At 4.35 GHz and 50 % input and at 4.2 GHz and 55 %, on the ss fit, the
+  // lock from reset that lies lowest in the line over insertions on a 1 ps
+  // grid, then the path delay rising as the supply falls over its range; or
+  // the highest lock and the path delay falling
+  task automatic supply_drift(input bit rising);
+    real   lengths [2];
+    real   ratios [2];
+    real   amounts [];
+    real   position;
+    real   shorter;
+    real   longer;
+    real   extreme;
+    real   extreme_insertion;
+    bit    ok;
+    string why;
+    string which;
+    string toward;
+    begin_case("spec", rising ? "supply_drift_ss_rising" : "supply_drift_ss_falling");
+    which   = rising ? "lowest" : "highest";
+    toward  = rising ? "shorten" : "lengthen";
+    lengths = '{1000.0 / 4.35, 1000.0 / 4.2};
+    ratios  = '{0.5, 0.55};
+    amounts = '{(rising ? 1.0 : -1.0) * SUPPLY_RANGE_MV * SS_PS_PER_MV};
+    for (int s = 0; s < 2; s++) begin
+      int taken;
+      line_ss(1'b0, 0.0);
+      extreme = rising ? 100.0 : -100.0;
+      extreme_insertion = 0.0;
+      for (int ps = 0; ps < int'(lengths[s]); ps++) begin
+        insertion = ps;
+        reset_controller(0, lengths[s], ratios[s], 1'b0);
+        wait_lock(LOCK_LIMIT, taken);
+        if (taken >= 0 && (rising ? code_position() < extreme : code_position() > extreme)) begin
+          extreme = code_position();
+          extreme_insertion = insertion;
+        end
+      end
+      check(extreme > -100.0 && extreme < 100.0,
+            $sformatf("setup: no lock from reset at %0.2f GHz", 1000.0 / lengths[s]));
+      insertion = extreme_insertion;
+      drift_from_reset(lengths[s], ratios[s], amounts, position, shorter, longer, ok, why);
+      check(ok, $sformatf("ss fit, %0.2f GHz, %0.0f %%, insertion %0.0f ps: %s",
+                          1000.0 / lengths[s], 100.0 * ratios[s], extreme_insertion, why));
+      $display("  ss fit, %0.2f GHz, %0.0f %%, insertion %0.0f ps, %s lock at coarse %0.1f with %0.1f ps of line to %s, ramp of %0.1f ps: %s",
+               1000.0 / lengths[s], 100.0 * ratios[s], extreme_insertion, which, extreme,
+               rising ? shorter : longer, toward, amounts[0], why);
+    end
+    end_case();
+  endtask
+
+  // Every insertion on a grid over one period at 3.2, 4.0 and 5.0 GHz and
+  // 45, 50 and 55 % input, lock from reset, then the path delay moved up by
+  // the supply range and down by twice that
+  task automatic supply_drift_sweep(input bit slow);
+    real   lengths [3];
+    real   ratios [3];
+    real   amounts [];
+    real   amount;
+    real   position;
+    real   shorter;
+    real   longer;
+    real   least_shorter;
+    real   least_longer;
+    real   lowest;
+    real   highest;
+    int    runs;
+    int    passed;
+    bit    ok;
+    string why;
+    string first_fault;
+    begin_case("spec", slow ? "supply_drift_sweep_ss" : "supply_drift_sweep_ff");
+    lengths = '{312.5, 250.0, 200.0};
+    ratios  = '{0.45, 0.5, 0.55};
+    amount  = SUPPLY_RANGE_MV * (slow ? SS_PS_PER_MV : FF_PS_PER_MV);
+    amounts = '{amount, -2.0 * amount};
+    lowest  = 100.0;
+    highest = -100.0;
+    least_shorter = 1.0e9;
+    least_longer  = 1.0e9;
+    runs    = 0;
+    passed  = 0;
+    first_fault = "";
+    for (int f = 0; f < 3; f++)
+      for (int d = 0; d < 3; d++)
+        for (real ps = 0.0; ps < lengths[f]; ps += DRIFT_GRID) begin
+          if (slow) line_ss(1'b0, 0.0);
+          else      line_ff(1'b0, 0.0);
+          insertion = ps;
+          drift_from_reset(lengths[f], ratios[d], amounts, position, shorter, longer, ok, why);
+          runs++;
+          if (position > -1000.0) begin
+            if (position < lowest) lowest = position;
+            if (position > highest) highest = position;
+            if (shorter < least_shorter) least_shorter = shorter;
+            if (longer < least_longer) least_longer = longer;
+          end
+          if (ok)
+            passed++;
+          else if (first_fault == "")
+            first_fault = $sformatf("%0.1f GHz, %0.0f %%, insertion %0.1f ps: %s",
+                                    1000.0 / lengths[f], 100.0 * ratios[d], ps, why);
+        end
+    check(passed == runs, $sformatf("%0d of %0d runs failed, first at %s", runs - passed, runs, first_fault));
+    $display("  %s, ramps of +%0.1f and -%0.1f ps: %0d runs, %0d tracked, locks from coarse %0.1f to %0.1f at mid-span fine codes, at least %0.1f ps of line to shorten and %0.1f ps to lengthen at lock",
+             law_name, amount, 2.0 * amount, runs, passed, lowest, highest, least_shorter, least_longer);
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Mode change during a reload
   // ---------------------------------------------------------------------------
 
@@ -2495,6 +2711,10 @@ module lubin_logic_tb #(
     drift_case("drift_and_step_1ps", 1'b1);
     one_way_run("one_way_run_under_limit", 11.0, 0.4, 1'b0);
     one_way_run("one_way_run_over_limit", 24.0, 0.4, 1'b1);
+    supply_drift(1'b1);
+    supply_drift(1'b0);
+    supply_drift_sweep(1'b1);
+    supply_drift_sweep(1'b0);
     mode_in_reload();
     restart_searching();
     write_before_release();

@@ -446,17 +446,17 @@ module lubin_ctrl_tb;
   // ---------------------------------------------------------------------------
 
   // A search without a lock point scans coarse 1 to NC-2 in both
-  // polarities at three cycles a probe. The code pinned after a preset
-  // starts it within 16 cycles.
+  // polarities at three cycles a probe. The code pinned after a preset at
+  // an end of the line starts it within 16 cycles.
   localparam int RANGE_WAIT = 2 * 3 * (NC - 2) + 16;
 
   // A line without a second transition: the pinned code sends the search
   // on, which finds nothing in either polarity.
   task automatic range_top_case();
     logic [15:0] data;
-    line(1.0, 16, NC - 2, 120, 100, -20.0, -2.0, 0.0);
+    line(1.0, 16, NC - 1, 120, 100, -20.0, -2.0, 0.0);
     period_ps = 1.0e6;
-    start(NC - 2, 16, 1'b0, 120, 100);
+    start(NC - 1, 16, 1'b0, 120, 100);
     cycles(RANGE_WAIT);
     check(out_of_range, "range_top out_of_range set");
     check(tile_hold && !lock, "range_top tile_hold held");
@@ -473,21 +473,21 @@ module lubin_ctrl_tb;
   endtask
 
   task automatic range_bottom_case();
-    line(1.0, 16, 1, 6, 20, 20.0, 2.0, 0.0);
+    line(1.0, 16, 0, 6, 20, 20.0, 2.0, 0.0);
     period_ps = 1.0e6;
-    start(1, 16, 1'b0, 6, 20);
+    start(0, 16, 1'b0, 6, 20);
     cycles(RANGE_WAIT);
     check(out_of_range, "range_bottom out_of_range set");
     check(tile_hold, "range_bottom tile_hold held");
   endtask
 
-  // Locked at the top coarse code, then a step drives rise to its end.
+  // Locked at the last coarse code, then a step drives rise to its end.
   task automatic range_stuck_case();
     int pinned_cycle;
     int set_cycle;
-    line(1.0, 16, NC - 2, 100, 100, -6.0, -6.0, 0.0);
+    line(1.0, 16, NC - 1, 100, 100, -6.0, -6.0, 0.0);
     period_ps = 1.0e6;
-    start(NC - 2, 16, 1'b0, 100, 100);
+    start(NC - 1, 16, 1'b0, 100, 100);
     cycles(60);
     check(lock && !tile_hold, "range_stuck locked first");
     rise_offset = rise_offset - 60.0;
@@ -505,7 +505,7 @@ module lubin_ctrl_tb;
     check(out_of_range, "range_stuck out_of_range set");
     check(set_cycle - pinned_cycle >= 8 && set_cycle - pinned_cycle <= 9,
           "range_stuck waits for eight moves");
-    check($countones(coarse) == NC - 2, "range_stuck coarse unchanged");
+    check($countones(coarse) == NC - 1, "range_stuck coarse unchanged");
     check(jump_errors == 0, "range_stuck no jump");
   endtask
 
@@ -797,8 +797,9 @@ module lubin_ctrl_tb;
     bit hold_rose;
     bit cleared;
 
-    // Point 0 at 5.0 GHz in pol 0, point 1 at 3.2 GHz in pol 1. Point 0
-    // reads early at probe 1, so the scan meets its pol 0 lock point first.
+    // Point 0 at 5.0 GHz in pol 0, point 1 at 3.2 GHz in pol 1. At point 0
+    // the pol 0 lock point lies next to the middle probe, so the scan meets
+    // it first.
     search_line(200.0, 12.0, 0.5, 0.0, -4.8, -10.8, 5.0);
     reset_only();
     cycles(200);
@@ -927,7 +928,7 @@ module lubin_ctrl_tb;
     fallback_case();
     register_case();
     search_case("search_pol0", 200.0, 12.0, 0.5,  -4.8, 5.0, 1'b0);
-    search_case("search_first_pol1", 200.0, 12.0, 0.5, -16.8, 5.0, 1'b1);
+    search_case("search_first_pol1", 200.0, 12.0, 0.5, -58.8, 5.0, 1'b1);
     search_case("search_flip", 200.0, 12.0, 0.5,  94.0, 5.0, 1'b1);
     search_case("search_3g2",  312.0, 18.0, 1.0,  40.0, 5.0, 1'b0);
     count_case("count_low_ratio",  31.25, 0.5);

@@ -58,6 +58,8 @@ Each case is named by the review finding or specification row that it covers.
 | F7/V5 | drift_and_step_* | tt 1/I, 1.0 ps | no loss_of_lock over the drift, loss_of_lock after 20 ps, cleared by CONTROL |
 | F7/V5 | one_way_run_under_limit, one_way_run_over_limit | 1.0 ps steps, ramps of 11 ps and 24 ps at 0.4 ps/ns, just above the loop's slew | a run of 9 to 15 one-way moves with no loss_of_lock, and loss_of_lock at the 16th move of a longer run |
 | spec | out_of_range_2g5 | ff fit, 2.5 GHz | no lock point in the inner span of either polarity, out_of_range raised |
+| spec | supply_drift_ss_rising, supply_drift_ss_falling | ss fit, 4.35 GHz at 50 % and 4.2 GHz at 55 % | the lowest (highest) lock from reset over insertions 1 ps apart, then the path delay ramped up (down) by 67.1 ps at 10 ps over 400 ns; lock held, no flag, skew and duty in their limits |
+| spec | supply_drift_sweep_ss, supply_drift_sweep_ff | ss and ff fits, 3.2, 4.0 and 5.0 GHz, 45, 50 and 55 %, insertions 5 ps apart | lock from reset, then ramps of the corner's supply range up and twice that down, as above at every insertion |
 
 ## 4 Figures
 
@@ -76,4 +78,4 @@ A failed case stays in the bench. Where its cause is known and not yet mended, t
 
 ## 5 Corner fits
 
-`make line-fit` (`python3 tools/line_fit.py --corners ff ss`) runs the sparse line table at ff and at ss through lubin.path.line_table, with its own header and netlist of the leaf cells, and writes benches/logic/line_ff.svh and line_ss.svh. The fine law of each edge is fitted as offset + scale / (pole - code), and the coarse step by least squares over the largest set of settings that lie within 10 ps of one line. Settings off that line are named in the file. The files have to be made again whenever the line or the coarse line changes. At ss the best pole lies at the end of the searched range (5,000 codes), so the ss law is close to linear (steps 0.79 to 0.83 ps), and its fit leaves 0.9 ps rms against 0.1 ps at ff.
+`make line-fit` (`python3 tools/line_fit.py --corners ff ss`) runs the sparse line table at ff and at ss through lubin.path.line_table, with its own header and netlist of the leaf cells, and writes benches/logic/line_ff.svh and line_ss.svh. The fine law of each edge is fitted as offset + scale / (pole - code), and the coarse step by least squares over the largest set of settings that lie within 10 ps of one line. Settings off that line are named in the file. The files have to be made again whenever the line or the coarse line changes. The present files come from the thermometer fine line (runs of 2026-12-25). The ff law has its best pole at 1,326 codes (steps 0.46 to 0.56 ps, 0.54 ps rms), and at ss the best pole lies at the end of the searched range (5,000 codes), so the ss law is close to linear (steps 0.79 to 0.83 ps, 0.9 ps rms). The earlier ff file, fitted on the current-starved fine line, had steps of 0.23 to 0.84 ps and a base 76 ps above the present one.
