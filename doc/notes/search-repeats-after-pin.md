@@ -15,3 +15,5 @@ The sweeps of the logic bench (run of 2026-12-24 22:04), with its rule for a loc
 | ss fit, 3.2 GHz, lock | 626 | 626 | 620 reference cycles |
 
 Synthesis gives 2,631 cells with 518 flip-flops and 14 clock gates, against 2,673 cells with 515 flip-flops before (make synth, run of 2026-12-24 22:06).
+
+The scan later came to start in the middle of the inner span and widen outward, so that the search holds the lock point nearest the middle (design note on the lock point and supply drift). The rest of this note holds.
