@@ -85,6 +85,22 @@ def split_misses(cases, listed):
     return failures, misses, stale
 
 
+# Cases that run the 2.5 GHz reference on the ff law at the path's own
+# insertion, one for each input duty; each gives a row of its own
+OWN_CASES = {duty: f"out_of_range_2g5_own_{duty}" for duty in (45, 50, 55)}
+
+
+def own_insertion_flags(cases):
+    """1 where the case at that duty raised out_of_range, 0 where it did not; a duty whose case
+    did not run, or ran more than once, is left out, so that its row is not measured."""
+    flags = {}
+    for duty, name in OWN_CASES.items():
+        verdicts = [passed for _, case, passed in cases if case == name]
+        if len(verdicts) == 1:
+            flags[duty] = int(verdicts[0])
+    return flags
+
+
 def parse_reset(text):
     values = [int(match[1]) for match in map(UNKNOWN.match, text.splitlines()) if match]
     if len(values) != 1:
@@ -184,6 +200,8 @@ def main():
     print(f"listed_misses = {len(misses)}")
     print(f"cases = {len(result['cases'])}")
     print(f"out_of_range_raised = {result['out_of_range_raised']}")
+    for duty, flag in own_insertion_flags(result["cases"]).items():
+        print(f"out_of_range_own_{duty} = {flag}")
     for parameter in code_lags():
         name, value = parameter[2:].split("=")
         print(f"{name.lower()}_ps = {value}")

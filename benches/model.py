@@ -33,8 +33,8 @@ TABLE_RUNS      = [[(0, 8, 0, 0), (0, 8, 96, 96), (0, 8, 127, 127), (0, 8, 48, 9
 
 DUTY            = 0.55
 FALLBACK_DUTY   = 0.5
-RESET_CYCLES    = 1100      # the slowest lock from reset, the window and a third more
-SEARCH_CYCLES   = 1024      # the slowest first visit, the window and a third more
+RESET_CYCLES    = 1660      # the logic bench's slowest lock from reset (1,180), the window and a third more
+SEARCH_CYCLES   = 1600      # the slowest first visit, the window and a third more
 RELOCK_CYCLES   = 336       # the relock limit, the window and two controller cycles
 WINDOW          = 64        # settled cycles averaged, two toggles of a locked code
 MAXSTEP         = 0.5e-12   # s, the detector samplers need it (design note on the model detectors)

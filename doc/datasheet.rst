@@ -161,8 +161,9 @@ register map is given in the lubin-edge architecture document, section 3.
    * - out_of_range
      - out
      - 1
-     - No lock point in the inner span of either polarity, or a locked code
-       held at an end with no coarse move left
+     - No lock point in the inner span of either polarity; in the double-edge
+       mode, also a reference phase longer than 13 coarse steps (section
+       3.7); or a locked code held at an end with no coarse move left
 
 The bits of the CONTROL and STATUS registers are given below. The other
 registers hold the codes, the step counts and the code table as the
@@ -387,8 +388,9 @@ behavioural loop, and they are given below as model figures.
 --------------------
 
 The table below gives every row of the specification in the double-edge mode,
-with the project's own handoff_error row at its end. A blank cell marks a
-corner that the row does not hold. Every figure comes from run C26.
+with the project's own rows at its end. A blank cell marks a
+corner that the row does not hold. Every figure comes from run C26, except the
+logic rows, from run C27.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +547,10 @@ corner that the row does not hold. Every figure comes from run C26.
      - 1
      -
      -
-     - RTL, logic bench at 2.5 GHz with the ff line law, run C26
+     - RTL, logic bench at 2.5 GHz with the ff line law: 45, 50 and 55 %
+       input at the path's own insertion (1.60 ps on the fit) and at it
+       moved by -10 to +10 ps, and 55 % input at 0.5 ps, run C27
+       (section 3.7)
    * - logic_reset
      - 0 unknown outputs
      - 0
@@ -570,6 +575,13 @@ corner that the row does not hold. Every figure comes from run C26.
      -
      -
      - routed controller, slow and fast Liberty, 5 % derate, run C26
+   * - out_of_range_2g5_own_45, _50, _55 (project)
+     - flag raised at each
+     - 1, 1, 1
+     -
+     -
+     - RTL, logic bench at 2.5 GHz with the ff line law at the path's own
+       insertion and at it moved by -10 to +10 ps, run C27 (section 3.7)
    * - handoff_error (project)
      - at most 2 fine steps
      - 38.75 (missed)
@@ -694,6 +706,12 @@ bench of run C26. Where a row has no fallback measurement, the table says so.
      -
      -
      - One routed controller serves both modes.
+   * - out_of_range_2g5_own_45, _50, _55 (project)
+     -
+     -
+     -
+     - Not run in the fallback mode, which makes no period check (section
+       3.7).
    * - handoff_error (project)
      -
      -
@@ -1062,10 +1080,25 @@ line one routed latency after the controller's edge, the latest group of the
 corner (section 1). The settling and toggle cases take the slow-corner
 317.4 ps, and the other cases the latency of the corner of their line law. On
 every controller cycle of every case the bench also checks that the 254
-thermometer lines carry the codes that leave at the same edge. In run C26 the
-bench gave 44 cases with no failure and no listed miss, so logic.failures = 0,
+thermometer lines carry the codes that leave at the same edge. In run C27 the
+bench gave 47 cases with no failure and no listed miss, so logic.failures = 0,
 logic.listed_misses = 0 and logic.out_of_range_raised = 1. Its Icarus reset
 test gave logic.unknown_outputs = 0 with the thermometer lines included (RTL).
+
+In the double-edge mode the search opens with a period check. It probes
+coarse codes 0 to 17 in turn, with both fine codes at mid-span, in the
+polarity that the search starts in. The rise detector's vote turns where a
+tile edge crosses the reference rising edge, and the fall detector's where one
+crosses the falling edge, so a run of probes over which neither vote turns
+spans about the shorter phase of the reference, less the path's pulse-width
+distortion. Fourteen such probes, 13 coarse steps or at least 167 ps on the
+fastest line (12.87 ps a step at ff, 0.735 V, -40 C), raise out_of_range at
+once. In range that phase is at most 156 ps (3.2 GHz, 50 % input), and at
+2.5 GHz it is 172 to 200 ps over 45 to 55 % input with up to 8 ps of
+distortion (computed on the ff fit). The check takes 18 probes of three
+controller cycles, 432 reference cycles, before the scan. The fallback mode
+has no fall votes, and the rise votes alone stay equal for up to 172 ps at
+3.2 GHz, so there the search starts with the scan.
 
 The search takes the lock point nearest the middle of the line. Each pass
 starts at coarse code 8 and widens the probed span by one code a probe, the
@@ -1087,6 +1120,25 @@ that leave no edge crossing in the inner span. Case next_transition_ss locks
 at all 626 insertions on the slow-corner fit. The longest lock from reset in
 these sweeps took 748 reference cycles at the ff fit and 620 at the ss fit
 (run C26).
+
+The 2.5 GHz cases take the ff fit. Case out_of_range_2g5 takes the duty and
+the insertion farthest from every edge crossing, 55 % input at 0.5 ps, where no
+lock point lies in the inner span. Cases out_of_range_2g5_own_45, _50 and _55
+take 45, 50 and 55 % input at the path's own insertion, the 1.60 ps that puts
+the rise edge of the ff transistor loop's lock codes at 5.0 GHz (pol 0, coarse
+2, rise 52, section 3.4) on the reference edge, and at that insertion moved by
+-10, -5, +5 and +10 ps. There the line spans path delays of about 180 to
+400 ps at mid-span fine codes and holds the reference's second phase whole, so
+the period check raises out_of_range in each of the 15 runs, after 404 to 476
+reference cycles (run C27). The check sees a long phase only where the line
+holds it whole. Over insertions 5 ps apart across the period, the flag is
+raised at 24, 32 and 26 of 80 insertions at 45, 50 and 55 % input, from about
+10 ps (45 and 55 %) or 27 ps (50 %) below the own insertion to 48 ps above it
+(run OI: a copy of the logic bench with that sweep in place of its cases, on
+the RTL of run C27, outside sign-off). The ff corner is the fastest point of
+the supply and temperature ranges, so there the path only grows, toward the
+larger margin. At the other insertions the line holds a lock point and the
+loop locks at 2.5 GHz.
 
 Case L2 toggle_largest_step (ss 1/I law, 1.04 ps steps at rise code 120/121,
 5.0 GHz, 45 % input) was a listed miss with a 48-cycle toggle, because the

@@ -765,7 +765,8 @@ bench).
 =====================================
 
 One fault was found in a logic-bench run around the slow-corner law after the
-scanning search landed.
+scanning search landed, and one at the fast-corner law's own insertion after
+the search that widens from the middle.
 
 .. list-table::
    :header-rows: 1
@@ -780,3 +781,7 @@ scanning search landed.
        67 ps supply droop.
      - The search widens from the middle, and hand-offs reach coarse 0 and 17.
      - Logic-bench supply_drift cases at ss and ff (row logic_bench).
+   * - F25
+     - ff fit, 2.5 GHz, own insertion: locks at 45 and 50 % input.
+     - Double-edge search opens with a period check: 14 probes without a turn of either vote raise out_of_range.
+     - Logic-bench out_of_range_2g5_own cases (rows out_of_range_2g5_own_*).

@@ -35,15 +35,15 @@ FLAGS = ("tile_hold", "lock", "loss_of_lock", "out_of_range")
 # ------------------------------------------------------------------------------
 # Latest arrival of each group of line pins after ctl_clk at the controller's
 # clock port, in s, with the 5 % late derate, at the slow, typical and fast
-# Liberty corners (flow bench under signoff sim of 2026-12-25, the controller
-# whose search widens from the middle of the line). rise and fall are the
+# Liberty corners (flow bench under signoff sim of 2026-12-25 15:22, the
+# controller whose search opens with the period check). rise and fall are the
 # thermometer lines of each code. The loop and model decks give each group its
 # corner's latency; fall_enable travels with pol.
 
 CODE_LATENCY = {
-    "ss": {"pol": 317.4e-12, "coarse": 283.7e-12, "rise": 313.6e-12, "fall": 307.7e-12},
-    "tt": {"pol": 227.4e-12, "coarse": 203.7e-12, "rise": 222.9e-12, "fall": 218.9e-12},
-    "ff": {"pol": 174.8e-12, "coarse": 158.2e-12, "rise": 169.0e-12, "fall": 166.7e-12},
+    "ss": {"pol": 324.7e-12, "coarse": 282.7e-12, "rise": 306.1e-12, "fall": 310.9e-12},
+    "tt": {"pol": 229.1e-12, "coarse": 202.6e-12, "rise": 214.0e-12, "fall": 220.3e-12},
+    "ff": {"pol": 173.4e-12, "coarse": 157.5e-12, "rise": 165.0e-12, "fall": 167.5e-12},
 }
 LATENCY_GROUPS = ("pol", "coarse", "rise", "fall")
 

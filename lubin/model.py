@@ -1200,7 +1200,9 @@ def search_polarity(params: dict, freq_hz, duty, extra_ps: float = 0.0,
     """Polarity that the search will lock in from the present one, or None when a probe lies
     too close to a tile edge, or a lock point too close to the end of its window, to tell.
 
-    The search probes coarse codes 1 to 16 at mid-span fine codes in the order of scan_order.
+    In the double-edge mode the search opens with a period check over coarse codes 0 to 17,
+    which in range never ends it and leaves the polarity as it is. It then probes coarse codes
+    1 to 16 at mid-span fine codes in the order of scan_order.
     Where a probe differs from its inner neighbour, an early-to-late step with rising code
     brackets a lock point of the scan's polarity and a late-to-early step one of the other,
     which only the first pass takes. The first lock point that the search holds wins, and a

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// lubin_search.sv   coarse scan, fine placement and step count
+// lubin_search.sv   period check, coarse scan, fine placement and step count
 // -----------------------------------------------------------------------------
 
 module lubin_search #(
@@ -39,10 +39,23 @@ module lubin_search #(
   localparam logic [6:0]    FINE_MID    = 7'd64;
   localparam logic [6:0]    FINE_HIGH   = 7'd126;
 
+  // Probes at consecutive coarse codes over which neither detector's vote
+  // changes, that set out_of_range before the scan. The rise detector's vote
+  // turns where a tile edge crosses the reference rising edge and the fall
+  // detector's where one crosses the falling edge, so the longest run with
+  // neither turning is about the shorter phase of the reference, less the
+  // path's pulse-width distortion. 14 probes span 13 coarse steps, at least
+  // 167 ps on the fastest line (12.87 ps a step at ff, 0.735 V, -40 C):
+  // more than that phase anywhere in range (at most 156 ps, at 3.2 GHz and
+  // 50 % input) and less than at 2.5 GHz (172 to 200 ps over 45 to 55 %
+  // input with up to 8 ps of distortion).
+  localparam logic [3:0]    RUN_LIMIT   = 4'd14;
+
   typedef enum logic [1:0] {
-    SEARCH_IDLE = 2'd0,
-    SEARCH_SCAN = 2'd1,
-    SEARCH_FINE = 2'd2
+    SEARCH_IDLE  = 2'd0,
+    SEARCH_SCAN  = 2'd1,
+    SEARCH_FINE  = 2'd2,
+    SEARCH_SWEEP = 2'd3
   } search_t;
 
   search_t       state;
@@ -61,6 +74,9 @@ module lubin_search #(
   logic          second_up;
   logic [6:0]    first_fine;
   logic [6:0]    first_fall;
+  logic [3:0]    run;
+  logic          run_rise;
+  logic          run_fall;
 
   // Next values, decided at a vote or a resume
   search_t       state_next;
@@ -78,6 +94,9 @@ module lubin_search #(
   logic          second_up_next;
   logic [6:0]    first_fine_next;
   logic [6:0]    first_fall_next;
+  logic [3:0]    run_next;
+  logic          run_rise_next;
+  logic          run_fall_next;
 
   logic          vote;
   logic          busy;
@@ -196,6 +215,9 @@ module lubin_search #(
     second_up_next   = second_up;
     first_fine_next  = first_fine;
     first_fall_next  = first_fall;
+    run_next         = run;
+    run_rise_next    = run_rise;
+    run_fall_next    = run_fall;
 
     probe_load   = 1'b0;
     probe_coarse = coarse_code;
@@ -213,6 +235,29 @@ module lubin_search #(
 
     if (vote) begin
       case (state)
+
+        // Period check, in the double-edge mode only: one probe per coarse
+        // code from 0 up at mid-span fine codes, in the polarity that the
+        // search starts in
+        SEARCH_SWEEP: begin
+          run_next      = (coarse_code == '0 || rise_late != run_rise || fall_late != run_fall)
+                        ? 4'd1 : run + 4'd1;
+          run_rise_next = rise_late;
+          run_fall_next = fall_late;
+          probe_rise    = FINE_MID;
+          probe_fall    = FINE_MID;
+          if (run_next == RUN_LIMIT) begin
+            state_next = SEARCH_IDLE;
+            fail       = 1'b1;
+          end else if (coarse_code == COARSE_LAST) begin
+            state_next   = SEARCH_SCAN;
+            probe_load   = 1'b1;
+            probe_coarse = COARSE_MID;
+          end else begin
+            probe_load   = 1'b1;
+            probe_coarse = coarse_code + CW'(1);
+          end
+        end
 
         // One probe per coarse code at mid-span fine codes
         SEARCH_SCAN: begin
@@ -337,7 +382,9 @@ module lubin_search #(
 
   assign step        = second_up ? difference : 7'd0 - difference;
   assign load        = start || probe_load;
-  assign coarse_next = start ? COARSE_MID : probe_coarse;
+  // The fallback mode has no fall votes, and the rise votes alone can stay
+  // equal for 171.9 ps at 3.2 GHz, so the search there starts with the scan
+  assign coarse_next = start ? (double_edge ? '0 : COARSE_MID) : probe_coarse;
   assign rise_next   = start ? FINE_MID : probe_rise;
   assign fall_next   = start ? FINE_MID : probe_fall;
 
@@ -351,7 +398,10 @@ module lubin_search #(
       settle    <= '0;
       resumable <= 1'b0;
     end else if (start) begin
-      state     <= SEARCH_SCAN;
+      if (double_edge)
+        state <= SEARCH_SWEEP;
+      else
+        state <= SEARCH_SCAN;
       settle    <= '0;
       resumable <= 1'b1;
     end else if (abort) begin
@@ -388,6 +438,9 @@ module lubin_search #(
       second_up   <= second_up_next;
       first_fine  <= first_fine_next;
       first_fall  <= first_fall_next;
+      run         <= run_next;
+      run_rise    <= run_rise_next;
+      run_fall    <= run_fall_next;
     end
   end
 

@@ -390,10 +390,10 @@ def test_state_at_lock(netlist, mode):
     # left to start unknown in the run from 0
     zero = (folder / gs.GATES_ZERO).read_text()
     registers = [line.strip() for line in zero.splitlines() if line.startswith("  reg ")]
-    assert len(registers) == 2 * (387 + 138) + 14
+    assert len(registers) == 2 * (387 + 144) + 14
     assert all(line.endswith(" = 1'h0;") or line.endswith(".enable_latched ;") for line in registers)
     flops = gs.read_flops(netlist.read_text())
-    assert len(flops) == 387 + 138
+    assert len(flops) == 387 + 144
     assert set(result["state"]) == {flop.net for flop in flops}
     assert set(result["state"].values()) == {0, 1}
     assert set(result["unloaded"]) <= {flop.net for flop in flops if flop.cell == "DFFHQx4_ASAP7_75t_L"}

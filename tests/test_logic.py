@@ -91,3 +91,14 @@ def test_listed_case_that_passes_or_is_gone_is_stale():
     _, misses, stale = logic.split_misses(cases, {"next_transition_after_pin", "renamed_case"})
     assert misses == []
     assert stale == ["next_transition_after_pin", "renamed_case"]
+
+
+def test_own_insertion_flags_follow_their_cases():
+    cases = [("spec", "out_of_range_2g5_own_50", True), ("spec", "out_of_range_2g5_own_45", False),
+             ("spec", "out_of_range_2g5", True)]
+    assert logic.own_insertion_flags(cases) == {45: 0, 50: 1}
+
+
+def test_own_insertion_flag_of_a_repeated_case_is_left_out():
+    cases = [("spec", "out_of_range_2g5_own_55", True), ("spec", "out_of_range_2g5_own_55", True)]
+    assert logic.own_insertion_flags(cases) == {}

@@ -242,10 +242,11 @@ aoutfall
 * Checks
 * ------------------------------------------------------------------------------
 * The search starts at the 12.0 ns edge, after two reset synchronizer
-* cycles and four wait cycles, with both fine codes at 64. Every probe
-* votes early, so the scan widens from the middle of the inner span
-* through coarse codes 8, 9, 7 and 10, three cycles each, while tile_hold
-* stays high and lock stays low.
+* cycles and four wait cycles, with both fine codes at 64. The search opens
+* with the period check of the double-edge mode, one probe a coarse code
+* from 0 up, so it steps through coarse codes 0, 1, 2 and 3, three cycles
+* each, while tile_hold stays high and lock stays low; the code sweep's
+* first write ends the search before the check has its 14 equal votes.
 *
 * During the code sweep every thermometer line is compared, in the low
 * phase of each controller cycle, with the codes read back on CODE_FINE.
@@ -307,16 +308,16 @@ end
 if abs(coarse_reset - 8) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_first - 8) > 0.1
+if abs(coarse_first - 0) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_second - 9) > 0.1
+if abs(coarse_second - 1) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_third - 7) > 0.1
+if abs(coarse_third - 2) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_end - 10) > 0.1
+if abs(coarse_end - 3) > 0.1
   let failures = failures + 1
 end
 if abs(rise_end - 64) > 0.1

@@ -790,7 +790,7 @@ module lubin_logic_tb #(
   int    checks_failed = 0;
   string case_id      = "";
   string case_name    = "";
-  int    out_of_range_raised = 0;
+  int    out_of_range_raised = 1;   // cleared by any 2.5 GHz case that does not raise the flag
 
   string trace_name = "";
   bit    tracing    = 1'b0;
@@ -2547,10 +2547,53 @@ module lubin_logic_tb #(
         taken = ref_cycles - case_start;
       end
     end
-    out_of_range_raised = raised;
+    if (!raised) out_of_range_raised = 0;
     check(raised, $sformatf("out_of_range not raised within %0d reference cycles (%s)", 2 * LOCK_LIMIT, codes_text()));
     check(!lock, "lock set with no lock point in the inner span");
     $display("  out_of_range %0s after %0d reference cycles", raised ? "raised" : "not raised", taken);
+    end_case();
+  endtask
+
+  // The ff law on the path as built: the insertion that puts the rise edge of
+  // the ff transistor loop's lock codes at 5.0 GHz (pol 0, coarse 2, rise 52;
+  // datasheet, section 3.4) on the reference edge, and that insertion moved
+  // by -10 to +10 ps
+  localparam int OWN_COARSE = 2;
+  localparam int OWN_RISE   = 52;
+
+  task automatic slow_reference_own(input real ratio, input string name);
+    int taken;
+    bit raised;
+    real own;
+    real shifts [5];
+    begin_case("spec", name);
+    line_ff(1'b0, 0.0);
+    own    = 200.0 - line_delay(1'b0, 1'b0, OWN_COARSE, OWN_RISE);
+    period = 400.0;
+    duty   = ratio;
+    shifts = '{0.0, -10.0, -5.0, 5.0, 10.0};
+    foreach (shifts[s]) begin
+      insertion = own + shifts[s];
+      reset_controller(0, 400.0, ratio, 1'b0);
+      raised = 1'b0;
+      taken = -1;
+      for (int k = 0; k < 2 * LOCK_LIMIT / 8 && !raised; k++) begin
+        cycles(1);
+        if (out_of_range) begin
+          raised = 1'b1;
+          taken = ref_cycles - case_start;
+        end
+      end
+      if (!raised) out_of_range_raised = 0;
+      check(raised, $sformatf("out_of_range not raised within %0d reference cycles at insertion %0.2f ps (%s, lock %0d)",
+                              2 * LOCK_LIMIT, insertion, codes_text(), lock));
+      if (raised)
+        $display("  2.5 GHz, %0.0f %% input, insertion %0.2f ps (own plus %0.0f ps): out_of_range raised after %0d reference cycles",
+                 100.0 * ratio, insertion, shifts[s], taken);
+      else
+        $display("  2.5 GHz, %0.0f %% input, insertion %0.2f ps (own plus %0.0f ps): out_of_range not raised in %0d reference cycles",
+                 100.0 * ratio, insertion, shifts[s], 2 * LOCK_LIMIT);
+    end
     end_case();
   endtask
 
@@ -2720,6 +2763,9 @@ module lubin_logic_tb #(
     write_before_release();
     preset_after_step();
     slow_reference();
+    slow_reference_own(0.45, "out_of_range_2g5_own_45");
+    slow_reference_own(0.50, "out_of_range_2g5_own_50");
+    slow_reference_own(0.55, "out_of_range_2g5_own_55");
 
     $display("logic bench: %0d cases, %0d failed, out_of_range_raised %0d, %0d reference cycles",
              cases, failures, out_of_range_raised, ref_cycles);

@@ -58,6 +58,7 @@ Each case is named by the review finding or specification row that it covers.
 | F7/V5 | drift_and_step_* | tt 1/I, 1.0 ps | no loss_of_lock over the drift, loss_of_lock after 20 ps, cleared by CONTROL |
 | F7/V5 | one_way_run_under_limit, one_way_run_over_limit | 1.0 ps steps, ramps of 11 ps and 24 ps at 0.4 ps/ns, just above the loop's slew | a run of 9 to 15 one-way moves with no loss_of_lock, and loss_of_lock at the 16th move of a longer run |
 | spec | out_of_range_2g5 | ff fit, 2.5 GHz | no lock point in the inner span of either polarity, out_of_range raised |
+| spec | out_of_range_2g5_own_45, _50, _55 | ff fit, 2.5 GHz, 45, 50 and 55 % input, the path's own insertion (the ff loop's lock codes at 5.0 GHz on the reference edge) and that insertion moved by -10, -5, +5 and +10 ps | out_of_range raised at each insertion |
 | spec | supply_drift_ss_rising, supply_drift_ss_falling | ss fit, 4.35 GHz at 50 % and 4.2 GHz at 55 % | the lowest (highest) lock from reset over insertions 1 ps apart, then the path delay ramped up (down) by 67.1 ps at 10 ps over 400 ns; lock held, no flag, skew and duty in their limits |
 | spec | supply_drift_sweep_ss, supply_drift_sweep_ff | ss and ff fits, 3.2, 4.0 and 5.0 GHz, 45, 50 and 55 %, insertions 5 ps apart | lock from reset, then ramps of the corner's supply range up and twice that down, as above at every insertion |
 
@@ -70,7 +71,8 @@ The script prints the figures below, and exits non-zero when the build, the simu
 | failures | cases that failed and are not listed as known misses, plus listed misses that no longer fail |
 | listed_misses | failed cases listed on the pending list under logic_miss_NAME |
 | cases | cases run |
-| out_of_range_raised | 1 when the 2.5 GHz case raised out_of_range |
+| out_of_range_raised | 1 when every 2.5 GHz case raised out_of_range |
+| out_of_range_own_45, _50, _55 | 1 when the 2.5 GHz case at the path's own insertion and that duty raised out_of_range, 0 when it did not; left out when the case did not run once |
 | unknown_outputs | from the Icarus reset test |
 | seconds | run time of the script |
 
