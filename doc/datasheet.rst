@@ -216,18 +216,18 @@ The code pins settle some time after ctl_clk, and the controller's vote allows
 for it. The table below gives the latest and earliest arrival of each group of
 line pins after ctl_clk at the controller's clock port, with the 5 % derate,
 from the routed controller at the three Liberty corners (flow bench of run
-C26). The data checks of
+C27). The data checks of
 the flow's constraints hold every coarse pin within one reference period
 (200 ps) of every fine pin, and the bench fails on a wider spread.
 
 ==============================  ===============  ===============  ===============
 Line pins (ps after ctl_clk)    ss               tt               ff
 ==============================  ===============  ===============  ===============
-coarse                          236.0 to 283.7   171.8 to 203.7   132.5 to 158.2
-rise_t                          245.0 to 313.6   177.3 to 222.9   136.8 to 169.0
-fall_t                          244.8 to 307.7   177.5 to 218.9   135.9 to 166.7
-pol                             265.0 to 317.4   191.9 to 227.4   148.8 to 174.8
-Coarse to fine skew             81.4             55.6             42.4
+coarse                          236.6 to 282.7   171.3 to 202.6   132.3 to 157.5
+rise_t                          240.8 to 306.1   172.6 to 214.0   134.1 to 165.0
+fall_t                          243.5 to 310.9   176.3 to 220.3   134.6 to 167.5
+pol                             269.6 to 324.7   192.1 to 229.1   147.0 to 173.4
+Coarse to fine skew             88.1             57.8             41.0
 ==============================  ===============  ===============  ===============
 
 The loop and model decks give each group its latest arrival at their corner,
@@ -235,7 +235,7 @@ and the logic bench gives every code the latest group of one corner (section
 3.7). A decision word is taken at one ctl_clk edge and votes at the next, so the
 first word taken after a code's move starts with decisions on edges that left
 the reference before the new code reached the line. With the line's delay of
-up to three reference periods and 317.4 ps of latency at ss, up to six of its
+up to three reference periods and 324.7 ps of latency at ss, up to six of its
 eight decisions are stale. The vote of that word therefore counts only its two
 newest decisions (bits 6 and 7), with no move on a tie, so a stale majority
 cannot repeat the move. The word taken at the move's own edge, all of whose
@@ -379,8 +379,22 @@ C24 had XSPICE detectors in place of the samplers (section 3.5).
        the pending list. Its line, mismatch and jitter figures equal those of
        run C25.
      - 2026-12-25, commit 1d98e9c
+   * - C27
+     - The whole ``.ci/run`` of commit 4f5ab48 on a clean clone with an empty
+       HOME, the first with the period check of the double-edge search, the
+       logic bench's 2.5 GHz cases at the path's own insertion and the routed
+       latency of that controller in the decks. It ended SIGNOFF OPEN with
+       every failure on the pending list. Its line, mismatch and jitter
+       figures equal those of run C26.
+     - 2026-12-25, commit 4f5ab48
+   * - OI
+     - A copy of the logic testbench in which the 2.5 GHz case at 45, 50 and
+       55 % input over insertions 5 ps apart across the period, on the ff
+       fit, takes the place of the cases; run outside sign-off and not
+       committed.
+     - 2026-12-25, RTL and code latency of commit 4f5ab48
 
-The sign-off table of run C26 marks the model bench's rows as met on the
+The sign-off table of run C27 marks the model bench's rows as met on the
 schematic, the netlist that the bench was given. Those figures come from the
 behavioural loop, and they are given below as model figures.
 
@@ -389,8 +403,7 @@ behavioural loop, and they are given below as model figures.
 
 The table below gives every row of the specification in the double-edge mode,
 with the project's own rows at its end. A blank cell marks a
-corner that the row does not hold. Every figure comes from run C26, except the
-logic rows, from run C27.
+corner that the row does not hold. Every figure comes from run C27.
 
 .. list-table::
    :header-rows: 1
@@ -407,141 +420,141 @@ logic rows, from run C27.
      - 3
      - 5
      - 1
-     - schematic, line bench, run C26
+     - schematic, line bench, run C27
    * - lock_range_5g0
      - at least 1 coarse step
      - 5
      - 6
      - 4
-     - schematic, line bench, run C26
+     - schematic, line bench, run C27
    * - fine_overlap
      - at least 2 fine steps
      - 96
      - 90
      - 98
-     - schematic, line bench, run C26
+     - schematic, line bench, run C27
    * - duty_capture_low
      - at most 45 %
      - 39.82
      - 37.00
      - 41.44
-     - schematic, line bench, from the swept code law, run C26
+     - schematic, line bench, from the swept code law, run C27
    * - duty_capture_high
      - at least 55 %
      - 58.41
      - 60.35
      - 57.22
-     - schematic, line bench, from the swept code law, run C26
+     - schematic, line bench, from the swept code law, run C27
    * - glitch_free
      - 0 runt pulses
      - 0
      - 0
      - 0
-     - schematic, line bench, run C26
+     - schematic, line bench, run C27
    * - lock_tt
      - at most 224 cycles
      - 164
      -
      -
-     - schematic, loop bench, run C26
+     - schematic, loop bench, run C27
    * - lock
      - at most 224 cycles
      - 164
-     - 134
+     - 133
      - 154
-     - schematic, loop bench, run C26
+     - schematic, loop bench, run C27
    * - skew
      - -4 to 4 ps
-     - 0.942
-     - -0.851
-     - 1.475
-     - schematic, loop bench, run C26
+     - 0.948
+     - -0.849
+     - 1.476
+     - schematic, loop bench, run C27
    * - dither
      - at most 4 ps peak to peak
-     - 0.692
-     - 0.972
-     - 0.616
-     - schematic, loop bench, run C26
+     - 0.654
+     - 0.968
+     - 0.635
+     - schematic, loop bench, run C27
    * - duty_45
      - -1.5 to 1.5 points
-     - 0.072
-     - 0.382
-     - 0.181
-     - schematic, loop bench, run C26
+     - 0.069
+     - 0.381
+     - 0.180
+     - schematic, loop bench, run C27
    * - model_agreement
      - at most 20 %
      - 0.00
      - 0.00
      - 9.20
-     - model against schematic, loop bench, run C26
+     - model against schematic, loop bench, run C27
    * - fall_offset
      - at most 3 ps
      - 2.075
      - 2.776
      - 2.461
-     - schematic, mismatch bench, 40 seeds, run C26
+     - schematic, mismatch bench, 40 seeds, run C27
    * - rise_offset (stretch)
      - at most 3 ps
      - 2.300
      - 3.026 (missed)
      - 2.378
-     - schematic, mismatch bench, 40 seeds, run C26
+     - schematic, mismatch bench, 40 seeds, run C27
    * - lock_time_3g2
      - at most 2,048 cycles
-     - 603
-     - 555
-     - 555
-     - model, model bench, run C26
+     - 1,035
+     - 987
+     - 987
+     - model, model bench, run C27
    * - lock_time_5g0
      - at most 2,048 cycles
-     - 579
-     - 475
-     - 507
-     - model, model bench, run C26
+     - 1,011
+     - 907
+     - 939
+     - model, model bench, run C27
    * - relock
      - at most 256 cycles
      - 109
      - 101
      - 109
-     - model, model bench, run C26
+     - model, model bench, run C27
    * - duty_55
      - -1.5 to 1.5 points
-     - 0.1761
-     - 0.6336
-     - 0.1532
-     - model, model bench, run C26
+     - 0.1759
+     - 0.6335
+     - 0.1534
+     - model, model bench, run C27
    * - fallback_lock
      - at most 2,048 cycles
      - 627
      - 571
      - 555
-     - model, model bench, run C26, a fallback row measured in the fallback
+     - model, model bench, run C27, a fallback row measured in the fallback
        mode (section 3.2)
    * - power
      - at most 1.5 mW
-     - 0.9933
+     - 0.9808
      -
      -
-     - schematic, power bench, controller on kit cells, run C26
+     - schematic, power bench, controller on kit cells, run C27
    * - power_ratio (stretch)
      - at most 1.15
-     - 1.0756
+     - 1.0812
      -
      -
-     - schematic, power bench, run C26
+     - schematic, power bench, run C27
    * - random_jitter (stretch)
      - at most 0.8 ps rms
      - 0.460
      - 0.637
      - 0.226
      - estimate from .noise and the edge slopes of the schematic, jitter
-       bench, run C26 (section 3.3)
+       bench, run C27 (section 3.3)
    * - logic_bench
      - 0 failures
      - 0
      -
      -
-     - RTL, logic bench, 44 cases with no listed miss, run C26
+     - RTL, logic bench, 47 cases with no listed miss, run C27
    * - logic_out_of_range
      - flag raised
      - 1
@@ -556,25 +569,25 @@ logic rows, from run C27.
      - 0
      -
      -
-     - RTL, Icarus reset test, run C26
+     - RTL, Icarus reset test, run C27
    * - flow_routing
      - 0 violations
      - 0
      -
      -
-     - routed controller, stock OpenROAD flow, run C26
+     - routed controller, stock OpenROAD flow, run C27
    * - flow_setup
      - at least 0 ps
-     - 32.3
+     - 36.2
      -
      -
-     - routed controller, slow and fast Liberty, 5 % derate, run C26
+     - routed controller, slow and fast Liberty, 5 % derate, run C27
    * - flow_hold
      - at least 0 ps
-     - 11.5
+     - 11.9
      -
      -
-     - routed controller, slow and fast Liberty, 5 % derate, run C26
+     - routed controller, slow and fast Liberty, 5 % derate, run C27
    * - out_of_range_2g5_own_45, _50, _55 (project)
      - flag raised at each
      - 1, 1, 1
@@ -587,9 +600,9 @@ logic rows, from run C27.
      - 38.75 (missed)
      - 41.69 (missed)
      - 37.28 (missed)
-     - schematic, line bench, run C26 (section 5)
+     - schematic, line bench, run C27 (section 5)
 
-Two rows missed in run C26, the stretch row rise_offset and the project's own
+Two rows missed in run C27, the stretch row rise_offset and the project's own
 row handoff_error. rise_offset misses at ss by 0.03 ps (section 4), and
 handoff_error misses at every corner (section 5). The duty capture rows rest on
 the code law of the fine sweep, because the transistor spot runs at the capture
@@ -600,9 +613,9 @@ the input duty.
 -----------------
 
 The table below gives the same rows in the fallback mode. The fallback figures
-come from the model bench of run C26, which locks from reset at 3.2 and then
+come from the model bench of run C27, which locks from reset at 3.2 and then
 at 5.0 GHz with a 50 % input and the mode written to 1, and from the power
-bench of run C26. Where a row has no fallback measurement, the table says so.
+bench of run C27. Where a row has no fallback measurement, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -628,7 +641,7 @@ bench of run C26. Where a row has no fallback measurement, the table says so.
      -
      -
      -
-     - Not run in the fallback mode. The glitch runs of run C26 include one
+     - Not run in the fallback mode. The glitch runs of run C27 include one
        change from the fallback mode to double-edge, with no runt at any
        corner.
    * - lock_tt, lock, skew, dither, duty_45, model_agreement
@@ -674,12 +687,12 @@ bench of run C26. Where a row has no fallback measurement, the table says so.
      - 555
      - model, model bench, worse of 3.2 and 5.0 GHz
    * - power (mW)
-     - 0.9234
+     - 0.9072
      -
      -
      - schematic, power bench
    * - power_ratio (stretch)
-     - 1.0756
+     - 1.0812
      -
      -
      - schematic, power bench, double-edge over fallback
@@ -722,7 +735,7 @@ The model bench writes the mode one controller edge after the reset
 synchronizer has released the registers, reads mode, ready and write_refused
 back through the register port in every segment, and stops when a segment
 reads a mode other than the one it asks for. Every fallback segment of run
-C26 read mode 1, ready 1 and write_refused 0, so the figures above are
+C27 read mode 1, ready 1 and write_refused 0, so the figures above are
 measured in the fallback mode. Run CI and the earlier runs measured the
 fallback rows in the double-edge mode. Their sequences wrote the mode at the
 third controller edge after rst_n rose, while the synchronizer still held the
@@ -732,16 +745,16 @@ its rising skew alone, because the mode corrects no duty.
 
 The model bench also prints the duty error of its fallback runs, and writes
 the mean skew and the select polarity of each locked window to its segment
-record. The table below gives them (model, run C26, 50 % input). They are not
+record. The table below gives them (model, run C27, 50 % input). They are not
 rows of the specification.
 
 =================================  =======  =======  =======
-Fallback figure (model, run C26)   tt       ss       ff
+Fallback figure (model, run C27)   tt       ss       ff
 =================================  =======  =======  =======
-Duty error at 3.2 GHz (points)     -0.657   -2.804   -0.744
-Duty error at 5.0 GHz (points)     -1.064   -5.224   -2.039
+Duty error at 3.2 GHz (points)     -0.663   -2.804   -0.744
+Duty error at 5.0 GHz (points)     -1.064   -5.225   -2.036
 Mean skew at 3.2 GHz (ps)          0.80     -0.30    1.13
-Mean skew at 5.0 GHz (ps)          0.72     -0.71    1.01
+Mean skew at 5.0 GHz (ps)          0.71     -0.71    1.04
 Select polarity at 3.2 / 5.0 GHz   0 / 0    1 / 1    0 / 1
 Mode, ready, write_refused read    1, 1, 0  1, 1, 0  1, 1, 0
 Runt pulses in the fallback run    0        0        0
@@ -940,7 +953,7 @@ the transistors' settling, and the error of the model's law at every code that
 the loop holds.
 
 The table below gives the loop bench's transistor and model figures beside its
-rows of section 3.1, from run C26. The nominal detector thresholds are in
+rows of section 3.1, from run C27. The nominal detector thresholds are in
 section 4.
 
 ==============================================  ==========  ==========  ==========  ===============
@@ -955,9 +968,9 @@ Skew at the first measured cycle (ps)           -19.55      -20.10      -19.98  
 Skew at the first measured cycle, model (ps)    -19.77      -19.98      -19.70      model
 Delay error at the landing codes (ps)           -0.22       +0.12       +0.28       model less
                                                                                     schematic
-Largest per-cycle skew difference, landing to   0.78        1.66        2.57        model against
+Largest per-cycle skew difference, landing to   0.87        1.77        2.76        model against
 settling (ps)                                                                       schematic
-Peak skew after the first crossing (ps)         4.19        3.46        3.83        schematic
+Peak skew after the first crossing (ps)         4.20        3.46        3.83        schematic
 Peak skew after the first crossing, model (ps)  4.25        3.41        3.97        model
 Largest law error at a held code (ps)           0.22        0.31        0.30        model against
                                                                                     schematic
@@ -1006,9 +1019,9 @@ segment. Its table integrates with the loop bench's 1.9 ps largest step, and
 the loop with a 0.5 ps largest step, which the detector samplers need. Runs
 before S24 took 1 ps. Like the loop bench, it takes every coarse unit's delay
 from a coarse sweep, which runs beside its table. Its rows in section 3.1 are
-model figures fitted to schematic tables, from run C26.
+model figures fitted to schematic tables, from run C27.
 
-The table below gives the model bench's other figures of run C26 (model).
+The table below gives the model bench's other figures of run C27 (model).
 Every case of the DVFS runs was reached by the search, with no preset
 (preset_cases = 0 at every corner).
 
@@ -1078,7 +1091,7 @@ and slow-corner line tables of the thermometer fine line (benches/logic/line_ff.
 and line_ss.svh, made by ``make line-fit`` on 2026-12-25). The codes reach the
 line one routed latency after the controller's edge, the latest group of the
 corner (section 1). The settling and toggle cases take the slow-corner
-317.4 ps, and the other cases the latency of the corner of their line law. On
+324.7 ps, and the other cases the latency of the corner of their line law. On
 every controller cycle of every case the bench also checks that the 254
 thermometer lines carry the codes that leave at the same edge. In run C27 the
 bench gave 47 cases with no failure and no listed miss, so logic.failures = 0,
@@ -1110,16 +1123,16 @@ polarity, which only the first pass takes. At each transition both fine codes
 are found together, and the transition is held once both lie between 1 and
 125. A pass without a lock point repeats in the other polarity, and
 out_of_range is raised only at the end of the second pass, so a line without
-a lock point in the inner span raises it within two passes of 16 probes of
-three controller cycles. Tracking hands the coarse code on over the whole
+a lock point in the inner span raises it after the period check and two passes
+of 16 probes of three controller cycles. Tracking hands the coarse code on over the whole
 line, codes 0 to 17, so the spare coarse step at each end serves drift
 (section 8). Case R1 next_transition_after_pin sweeps 626 insertions on the
 fast-corner fit at 3.2 GHz with 8 ps of pulse-width distortion and locks at
 every one, and raises out_of_range at each of the 38 insertions at 2.5 GHz
 that leave no edge crossing in the inner span. Case next_transition_ss locks
 at all 626 insertions on the slow-corner fit. The longest lock from reset in
-these sweeps took 748 reference cycles at the ff fit and 620 at the ss fit
-(run C26).
+these sweeps took 1,180 reference cycles at the ff fit and 1,052 at the ss fit
+(run C27), 432 of them in the period check.
 
 The 2.5 GHz cases take the ff fit. Case out_of_range_2g5 takes the duty and
 the insertion farthest from every edge crossing, 55 % input at 0.5 ps, where no
@@ -1169,7 +1182,7 @@ kit's clock-gating cell, one gate for each register group. The groups are the
 rise and the fall thermometer outputs (each clocked only in a cycle that moves
 its code), each table entry and each stored fall offset, and the lower and
 upper step count of each fine code. That makes 14 gates in front of 366 of the
-525 flip-flops. In simulation the gate is a latch and an AND gate
+531 flip-flops. In simulation the gate is a latch and an AND gate
 (rtl/lubin_clock_gate.sv), and synthesis reads rtl/asap7_clock_gate.v in its
 place, which instantiates ICGx1 with its scan enable tied low. The gate enables
 carry no reset term. Verilator starts every flip-flop at zero, so a gated
@@ -1181,8 +1194,9 @@ on the clock-gate reset in simulation).
 the stock flow, the flavour that the flow uses (section 11). The table below
 gives its figures from runs of 2026-12-23 before and after the clock gates, and
 from runs of 2026-12-24 on the RTL of commit 259a209 and on the RTL with the
-scanning search (run C25), and from the current RTL, whose search widens from
-the middle of the line (run C26), all with the same Yosys. The plan's budget of
+scanning search (run C25), on the RTL whose search widens from the middle of
+the line (run C26), and from the current RTL, whose double-edge search opens
+with the period check (run C27), all with the same Yosys. The plan's budget of
 800 cells stays missed.
 
 ========================  =======  ==========  ===========  ===============
@@ -1193,6 +1207,7 @@ With the clock gates      2,640    510         14           411.9
 Commit 259a209            2,673    515         14           414.4
 Scanning search           2,631    518         14           411.5
 Search from the middle    2,658    525         14           417.3
+With the period check     2,765    531         14           429.8
 ========================  =======  ==========  ===========  ===============
 
 4 Static skew and duty with the detector offsets
@@ -1333,16 +1348,16 @@ footprints are doubled for placement and routing, as is usual for hand-placed
 custom analog. The 40 fF tile load is the tile's own clock net and is not part
 of the IP, so it takes no area here. The controller figures are the areas that
 the stock OpenROAD flow reports for the routed lubin_ctrl in the flow bench of
-run C26 (LVT cells, 48 % utilization). No DRC and no LVS were run on that
+run C27 (LVT cells, 48 % utilization). No DRC and no LVS were run on that
 layout. The table below gives the output of tools/area.py on the circuits and
-the flow bench folder of run C26, with the analog devices and the controller
+the flow bench folder of run C27, with the analog devices and the controller
 areas of the flow report and their sum.
 
 ===================================  ===========  ==========================
 Figure                               Value        Source
 ===================================  ===========  ==========================
-BSIM-CMG devices of the analog top   1,535        circuits, run C26
-Fins                                 3,176        circuits, run C26
+BSIM-CMG devices of the analog top   1,535        circuits, run C27
+Fins                                 3,176        circuits, run C27
 ref_select (um2)                     0.286        estimate
 coarse_line (um2)                    3.674        estimate
 fine_line (um2)                      5.208        estimate
@@ -1354,16 +1369,16 @@ tspc_div8 (um2)                      0.245        estimate
 Analog device area (um2)             13.74        estimate
 Placement and routing factor         2            estimate
 Analog area (um2)                    27.5         estimate
-Controller cell area (um2)           629.2        flow report, run C26
-Controller core area (um2)           1,301.2      flow report, run C26
-Controller die (um2)                 1,623.9      flow report, run C26
-Total, analog and controller die     1,651.4      estimate
+Controller cell area (um2)           631.0        flow report, run C27
+Controller core area (um2)           1,314.8      flow report, run C27
+Controller die (um2)                 1,632.0      flow report, run C27
+Total, analog and controller die     1,659.5      estimate
 ===================================  ===========  ==========================
 
 The controller takes almost all of the area. The table below splits its
 cell area by the classes of the flow's final report on the controller before
 the scanning search (runs S24, 629.4 um2), whose split was not taken again
-for the 5,310 cells of run C26.
+for the 5,306 cells of run C27.
 
 =======================================  =======  ==========
 Cell class                               Cells    Area (um2)
@@ -1429,7 +1444,7 @@ transistor controller gives the gate-level run's codes before the first edge
 and after each of the four. The largest time step is 5 ps. The fallback mode
 holds the falling detector's tail off and the fall word at a tie.
 
-The table below gives the power of each block from run C26 (schematic, the
+The table below gives the power of each block from run C27 (schematic, the
 controller on the kit's cells).
 
 ============================================  ==========  ===========  ==========
@@ -1443,40 +1458,40 @@ tile_buffer and 40 fF                         300         167.8        167.8
 detector_clocks, sense_flops, decision_shift  150 (1)     105.8        113.6
 tspc_div8, driving the tree's root            30          7.4          7.4
 Moving code lines, gate charge                            below 0.1    below 0.1
-Clock tree of the controller                  250 (2)     88.2         88.2
-lubin_ctrl on the kit's cells                 250 (2)     375.0        297.4
-Total (mW)                                    1.5 (row)   0.993        0.923
+Clock tree of the controller                  250 (2)     90.9         90.8
+lubin_ctrl on the kit's cells                 250 (2)     359.9        278.5
+Total (mW)                                    1.5 (row)   0.981        0.907
 ============================================  ==========  ===========  ==========
 
 (1) The plan holds 40 uW for ref_select and detector_clocks together, and 150
 uW for the two detectors with their shift registers. (2) The plan holds 250 uW
 for the controller and its clock tree together.
 
-The row power is met with 0.51 mW to spare, and power_ratio is 1.076 against
+The row power is met with 0.52 mW to spare, and power_ratio is 1.081 against
 1.15. The analog blocks draw 0.530 mW and stay under their plan, as an earlier
 transistor loop run near lock gave (0.53 mW over 60 cycles). The controller and
-its tree draw 0.463 mW against the plan's 0.25 mW, which stands on the pending
+its tree draw 0.451 mW against the plan's 0.25 mW, which stands on the pending
 list, and the analog blocks give the margin to the limit. The fallback mode
-saves 77.6 uW in the controller, but its detectors draw 7.8 uW more than in the
+saves 81.4 uW in the controller, but its detectors draw 7.8 uW more than in the
 double-edge mode, where they drew 17.8 uW less before the parallel instances
 (run C24). That stands on the pending list as fallback_detector_power. With
-the search that widens from the middle, the controller draws 3.8 uW less in the
-double-edge mode and 38.5 uW more in the fallback mode than in run C25
-(378.8 and 258.9 uW). The search is idle in both decks, and the cause of the
-fallback change was not looked for. The controller's power was not split into
+the period check in the search, the controller draws 15.1 uW less in the
+double-edge mode and 18.9 uW less in the fallback mode than in run C26
+(375.0 and 297.4 uW), and its tree 2.7 uW more (88.2 uW). The search is idle
+in both decks, and the cause of these changes was not looked for. The controller's power was not split into
 flip-flops, logic and wiring. The code-line sources draw under 0.1 uW, because
 one line of each code moves each way in the window.
 
-In the controller deck ctl_clk swings 0.708 V at the tree's leaves, against
+In the controller deck ctl_clk swings 0.709 V at the tree's leaves, against
 0.705 V at the lumped leaves of the analog deck. The tree with the real pins
-takes 88.2 uW, against 63.5 uW with the Liberty pin capacitances alone in the
+takes 90.9 uW, against 66.2 uW with the Liberty pin capacitances alone in the
 analog deck, and the inverter that drives the root takes 0.4 uW, which the
-divider of the analog deck counts (run C26, schematic).
+divider of the analog deck counts (run C27, schematic).
 
-The analog deck holds 1,583 BSIM-CMG instances and the controller deck 32,408.
-In run C26 the analog decks took 171 and 179 CPU seconds and the controller
-decks 1,030 and 1,029 (double-edge and fallback), and the bench 1,686 s of
-wall time and 2,912 CPU seconds. The other 503 CPU seconds went to the line table,
+The analog deck holds 1,587 BSIM-CMG instances and the controller deck 33,344.
+In run C27 the analog decks took 175 and 173 CPU seconds and the controller
+decks 1,024 and 999 (double-edge and fallback), and the bench 1,764 s of
+wall time and 2,875 CPU seconds. The other 504 CPU seconds went to the line table,
 the detector and word runs, the cell level decks, Yosys and the gate-level
 runs.
 
@@ -1520,7 +1535,7 @@ input and insertions 5 ps apart over one period, then ramp the path delay at
 above) up, and by twice that down. The table below gives the line that the
 law leaves at the least favoured lock of each sweep, and the ramps that every
 lock followed with lock held and the tile ending within the skew and duty rows
-(run C26, RTL on the fitted laws).
+(run C27, RTL on the fitted laws).
 
 ==================================================  ===============  ===============
 Figure                                              ss fit           ff fit
@@ -1537,7 +1552,7 @@ and the highest lock from reset over insertions 1 ps apart at 4.35 GHz and
 used to be lost after 33 ps (design note on the lock point and supply drift).
 The lowest locks, at coarse 5.3, leave 194.9 and 194.1 ps to shorten and the
 highest, at 10.2 and 10.8, leave 235.4 and 220.9 ps to lengthen, and each
-follows 67.1 ps (run C26).
+follows 67.1 ps (run C27).
 
 Temperature moves the path as well. From -40 to 125 C at 0.665 V the inner
 coarse span at ss grows from 356.4 to 407.0 ps (runs XR and CI), 14 %, and
@@ -1814,33 +1829,32 @@ flow on two threads, and the power bench runs up to four ngspice decks side by
 side. The jobs share the machine, so their times are inflated by a varying
 amount.
 
-Run C26, the whole ``.ci/run`` of commit 1d98e9c with an empty HOME, took 66.6
-minutes of wall time on eight cores (3,996 s) against the project's limit of
-80 minutes, and 411.9 CPU-minutes (user 405.6, system 6.3). Its 514 tests
-passed, the main sign-off took 2,858 s and ended SIGNOFF OPEN with 25 of 26
+Run C27, the whole ``.ci/run`` of commit 4f5ab48 with an empty HOME, took 74.0
+minutes of wall time on eight cores (4,443 s) against the project's limit of
+80 minutes, and 430.5 CPU-minutes (user 420.9, system 9.6). Its 516 tests
+passed, the main sign-off took 3,429 s and ended SIGNOFF OPEN with 28 of 29
 items of the specification passing and every failure on the pending list, and
-all four planted faults were caught in 1,030 s. The table below gives the CPU
-time of each bench at each corner in seconds, from run C26, with that of run
-C25, the whole run of commit 07edf36 (53.7 minutes and 330.5 CPU-minutes), in
+all four planted faults were caught in 890 s. The table below gives the CPU
+time of each bench at each corner in seconds, from run C27, with that of run
+C26, the whole run of commit 1d98e9c (66.6 minutes and 411.9 CPU-minutes), in
 brackets.
 
 =========  ===============  ===============  ===============  =====
 Bench      tt               ss               ff               Plan
 =========  ===============  ===============  ===============  =====
-loop       2,124 (1,709)    2,072 (1,667)    2,245 (1,799)    1,800
-model      1,200 (926)      1,189 (843)      1,249 (899)      600
-line       1,107 (951)      1,103 (944)      1,136 (966)      480
-jitter     408 (325)        319 (262)        346 (270)        300
-mismatch   215 (191)        229 (210)        224 (195)        300
+loop       2,068 (2,124)    2,035 (2,072)    2,188 (2,245)    1,800
+model      1,561 (1,200)    1,497 (1,189)    1,616 (1,249)    600
+line       1,118 (1,107)    1,094 (1,103)    1,121 (1,136)    480
+jitter     378 (408)        346 (319)        350 (346)        300
+mismatch   213 (215)        232 (229)        226 (224)        300
 =========  ===============  ===============  ===============  =====
 
-Every bench took 9 to 41 % more CPU time than in run C25, although only the
-search and the code latency changed. On the same day the loop
-bench of commit 697d10b, the commit before, took 2,552 CPU seconds at ss in a
-signoff sim run beside other jobs, so the machine was slower than for run C25.
-In run C26 the power bench took 2,912 CPU seconds and 1,686 s of wall time at
-tt, the flow bench 1,071 s and the logic bench 207 s (91 s in run C25, before
-the drift cases). The loop, model, line and jitter benches miss their plans
+The model bench took 26 to 30 % more CPU time than in run C26, because its
+reset and first-visit windows grew from 1,100 and 1,024 to 1,660 and 1,600
+reference cycles for the period check; the other benches stayed within 10 %.
+In run C27 the power bench took 2,875 CPU seconds and 1,764 s of wall time at
+tt, the flow bench 1,461 s and the logic bench 203 s (1,071 s and 207 s in run
+C26). The loop, model, line and jitter benches miss their plans
 (loop_bench_time, model_bench_time, line_bench_time, jitter_bench_time). The
 table
 below gives the CPU time of run C24, the whole run of commit b13d364, which
@@ -1930,8 +1944,8 @@ Line bench, whole                                       859    845    872
 Mismatch bench, whole                                   243    249    219
 ======================================================  =====  =====  =====
 
-Four planted faults each rerun a bench on a patched copy, and runs C24, C25
-and C26 caught all four. The table below gives each fault with the figures of its own
+Four planted faults each rerun a bench on a patched copy, and runs C24 to C27
+caught all four. The table below gives each fault with the figures of its own
 recorded runs.
 
 .. list-table::
@@ -1947,18 +1961,19 @@ recorded runs.
      - The register port's outputs get the whole period as external delay
        instead of a quarter. Global routing then leaves negative setup slack,
        and the bench stops before detailed routing and fails flow_setup.
-     - Run C26 gave -522.4 ps, run C25 -493.6 ps and run C24 -504.2 ps. A run
+     - Run C27 gave -512.9 ps, run C26 -522.4 ps, run C25 -493.6 ps and run
+       C24 -504.2 ps. A run
        of the bench on a patched copy on 2026-12-23 gave -529.1 ps in 281 s.
    * - logic_early_pol_flip
      - logic
      - A reload flips pol before the fall code has reached the rise code, and
        the DR5 case fails.
-     - Runs JB, C24, C25 and C26, one failure
+     - Runs JB and C24 to C27, one failure
    * - circuit_line_pmos_base
      - line, every corner
      - A 15-fin PMOS base in every fine stage shrinks the fine span and must
        fail duty_capture_high.
-     - Runs C25 and C26 gave 53.13 to 53.54 % for duty_capture_high and run
+     - Runs C25 to C27 gave 53.13 to 53.54 % for duty_capture_high and run
        C24 53.12 to 53.55 %. A run of it at ff gave 45.5 % and 53.1 % for the
        two capture rows.
    * - circuit_detector_pull_up_instance
@@ -1966,7 +1981,7 @@ recorded runs.
      - One of the four parallel pull-ups of the tile pass branch's middle
        stage is left out, which moves the fall detector's threshold, and
        fall_offset must fail.
-     - Caught in runs C25 and C26 at ss with 4.342 ps (mean -1.93 ps, sigma
+     - Caught in runs C25 to C27 at ss with 4.342 ps (mean -1.93 ps, sigma
        0.80 ps), against 2.776 ps without the fault. It replaced
        circuit_detector_sense_fins, which failed lock_time_5g0 on the model
        bench at every corner in run C24 and leaves fall_offset met with the
@@ -2050,38 +2065,38 @@ the predictive ASAP7 kit, so the comparison shows scale and approach only.
      - 3.2 to 5.0 GHz
    * - Power
      - 3.4 mW at 1 GHz (2.2 mW at 750 MHz in the text of section 3)
-     - 0.993 mW at 5.0 GHz at tt with the controller and the 40 fF tile load,
-       0.530 mW of it in the analog blocks (schematic, run C26)
+     - 0.981 mW at 5.0 GHz at tt with the controller and the 40 fF tile load,
+       0.530 mW of it in the analog blocks (schematic, run C27)
    * - RMS jitter
      - 0.468 ps at 1 GHz
      - 0.225 to 0.637 ps rms at 5.0 GHz over the corners, an estimate from
        .noise and the edge slopes of the schematic (run JB). The dither of
-       0.62 to 0.97 ps peak to peak (schematic, run C26) comes from
+       0.64 to 0.97 ps peak to peak (schematic, run C27) comes from
        noiseless runs and is not random jitter.
    * - Duty correction
      - Duty-cycle error within 0.9 points over its range, double-edge
-     - Duty error +0.07 to +0.38 points at 45 % input (schematic, run C26)
+     - Duty error +0.07 to +0.38 points at 45 % input (schematic, run C27)
        and +0.15 to +0.63 points at 55 % input at 3.2, 4.0 and 5.0 GHz
-       (model, run C26). The fall code restores input duties from 41.44 to
-       57.22 % at the worst corner (schematic code law, run C26).
+       (model, run C27). The fall code restores input duties from 41.44 to
+       57.22 % at the worst corner (schematic code law, run C27).
    * - Lock time
      - Under 20 ns
-     - From reset 475 to 603 reference cycles (model, run C26), 95 to
-       116 ns at 5.0 GHz and 173 to 188 ns at 3.2 GHz, including the coarse
-       search and the step counts. Relock from stored codes 101 to 109 cycles
-       (model, run C26). From reset with codes preset 20 ps off, the
-       transistor loop settles in 134 to 164 cycles, 27 to 33 ns (schematic,
-       run C26).
+     - From reset 907 to 1,035 reference cycles (model, run C27), 181 to
+       202 ns at 5.0 GHz and 308 to 323 ns at 3.2 GHz, including the period
+       check, the coarse search and the step counts. Relock from stored codes
+       101 to 109 cycles (model, run C27). From reset with codes preset 20 ps
+       off, the transistor loop settles in 133 to 164 cycles, 27 to 33 ns
+       (schematic, run C27).
 
 The article's analog loop locks faster. This design's digital loop spends most
-of its lock time on the coarse search in both polarities and on counting the
-coarse step, and it stores the codes of each DVFS point so that a frequency
-change relocks in a fifth to a third of that time.
+of its lock time on the period check, the coarse search in both polarities
+and counting the coarse step, and it stores the codes of each DVFS point so
+that a frequency change relocks in about a tenth of that time.
 
 15 Open items
 =============
 
-The items below stand on the pending list after run C26. No release is cut
+The items below stand on the pending list after run C27. No release is cut
 while a row of the specification stands there.
 
 .. list-table::
@@ -2096,7 +2111,7 @@ while a row of the specification stands there.
        change must travel behind the boundary edge, which comes after every
        row of the specification.
    * - loop_overshoot
-     - The loop's peak skew after its first crossing of zero is 4.19 ps at tt
+     - The loop's peak skew after its first crossing of zero is 4.20 ps at tt
        and 3.83 ps at ff on transistors (model 4.25 and 3.97 ps), against the
        aim of 0.5 ps inside the 4 ps band, which only ss keeps (section 3.4).
    * - model_code_delay
@@ -2117,30 +2132,30 @@ while a row of the specification stands there.
        3.6 ps at ss against the plan's 0.5 ps in the records of the design
        before the parallel instances, which were not run again.
    * - controller_power
-     - The controller and its clock tree draw 463 uW at tt against the plan's
-       250 uW (run C26). The row power is met at 0.993 mW.
+     - The controller and its clock tree draw 451 uW at tt against the plan's
+       250 uW (run C27). The row power is met at 0.981 mW.
    * - controller_cells
-     - Synthesis gives 2,658 cells with 525 flip-flops and 14 clock gates
-       against the plan's 800, and the flow places 5,310 with taps, ties and
-       buffers (run C26).
+     - Synthesis gives 2,765 cells with 531 flip-flops and 14 clock gates
+       against the plan's 800, and the flow places 5,306 with taps, ties and
+       buffers (run C27).
    * - drift_reach
      - From some locks the line cannot follow the supply and temperature
        ranges together at ff, by analysis of the line's range at 3.2 GHz.
        Every lock follows the supply range alone (section 8).
    * - jitter_bench_time
-     - The jitter bench took 319 to 408 CPU seconds a corner in run C26
+     - The jitter bench took 346 to 378 CPU seconds a corner in run C27
        against the plan's 300.
    * - line_bench_time
-     - The line bench took 1,103 to 1,136 CPU seconds a corner in run C26
+     - The line bench took 1,094 to 1,121 CPU seconds a corner in run C27
        against the plan's 480.
    * - model_bench_time
-     - The model bench took 1,189 to 1,249 CPU seconds a corner in run C26
+     - The model bench took 1,497 to 1,616 CPU seconds a corner in run C27
        against the plan's 600, because its loops run at the 0.5 ps largest
-       step that the detector samplers need.
+       step that the detector samplers need, over windows that the period
+       check lengthened.
    * - loop_bench_time
-     - The loop bench took 2,072 to 2,245 CPU seconds a corner in run C26
-       against the plan's 1,800, on a machine on which the bench of the
-       commit before took 2,552 at ss (section 13).
+     - The loop bench took 2,035 to 2,188 CPU seconds a corner in run C27
+       against the plan's 1,800 (section 13).
    * - wire_loads_line_bench
      - With doubled wires at ss the line bench stops twice, at its 5.0 GHz spot
        and at the hand-off down from coarse 3, which loses a tile pulse. Every

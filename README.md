@@ -31,39 +31,42 @@ The analog blocks are hand-written SPICE subcircuits under circuits/, one block 
 
 ## 2 Results
 
-The table below gives every row of the specification, and the project's own row handoff_error, with its worst figure over the corners that the row holds. Every figure comes from the whole `.ci/run` of commit 1d98e9c on a clean clone (2026-12-25). A source of schematic means a transistor bench of the blocks as SPICE, model means the behavioural loop fitted to transistor tables of the same corner, and estimate means a figure computed from simulated ones. The logic rows simulate the RTL, and the flow rows judge the routed layout of the synthesised RTL at the slow and fast Liberty corners. The figures at each corner, the benches and their runs are in the lubin-edge datasheet.
+The table below gives every row of the specification, and the project's own rows (the 2.5 GHz out-of-range flag at the path's own insertion, and handoff_error), with its worst figure over the corners that the row holds. Every figure comes from the whole `.ci/run` of commit 4f5ab48 on a clean clone (2026-12-25). A source of schematic means a transistor bench of the blocks as SPICE, model means the behavioural loop fitted to transistor tables of the same corner, and estimate means a figure computed from simulated ones. The logic rows simulate the RTL, and the flow rows judge the routed layout of the synthesised RTL at the slow and fast Liberty corners. The figures at each corner, the benches and their runs are in the lubin-edge datasheet.
 
 | Row | What it measures | Limit | Worst | Corner | Source | Run | State |
 |---|---|---|---|---|---|---|---|
-| lock_range_3g2 | spare coarse steps at each end once 55 % of the 3.2 GHz period is covered | at least 1 coarse step | 1 | ff | schematic | whole .ci/run of 1d98e9c | met |
-| lock_range_5g0 | the same at 5.0 GHz | at least 1 coarse step | 4 | ff | schematic | whole .ci/run of 1d98e9c | met |
-| fine_overlap | fine span of the rise and of the fall code beyond the largest coarse step | at least 2 fine steps | 90 | ss | schematic | whole .ci/run of 1d98e9c | met |
-| duty_capture_low | lowest input duty that the fall code restores | at most 45 % | 41.44 % | ff | schematic, from the swept code law | whole .ci/run of 1d98e9c | met |
-| duty_capture_high | highest input duty that the fall code restores | at least 55 % | 57.22 % | ff | schematic, from the swept code law | whole .ci/run of 1d98e9c | met |
-| glitch_free | runt tile-clock phases during select changes, coarse steps, reloads and mode changes | 0 pulses | 0 | every corner | schematic | whole .ci/run of 1d98e9c | met |
-| lock_tt | cycle after which skew and duty stay in their bands, typical corner | at most 224 reference cycles | 164 | tt | schematic | whole .ci/run of 1d98e9c | met |
-| lock | the same at every corner | at most 224 reference cycles | 164 | tt | schematic | whole .ci/run of 1d98e9c | met |
-| skew | mean rising skew at the tile load over the last 96 cycles | -4 to 4 ps | 1.475 ps | ff | schematic | whole .ci/run of 1d98e9c | met |
-| dither | peak-to-peak edge wander, worse of both edges | at most 4 ps | 0.972 ps | ss | schematic | whole .ci/run of 1d98e9c | met |
-| duty_45 | tile duty minus reference duty for a 45 % input | -1.5 to 1.5 points | 0.382 | ss | schematic | whole .ci/run of 1d98e9c | met |
-| model_agreement | model against transistors on skew settling after a 20 ps phase step | at most 20 % | 9.20 % | ff | model against schematic | whole .ci/run of 1d98e9c | met |
-| fall_offset | falling-edge detector offset, absolute mean plus three sigma | at most 3 ps | 2.776 ps | ss | schematic, untrimmed | whole .ci/run of 1d98e9c | met |
-| rise_offset | rising-edge detector offset, absolute mean plus three sigma | at most 3 ps (stretch) | 3.026 ps | ss | schematic, untrimmed | whole .ci/run of 1d98e9c | missed by 0.03 ps (a stretch row gates nothing and takes no pending entry) |
-| lock_time_3g2 | lock from reset at 3.2 GHz | at most 2,048 reference cycles | 603 | tt | model | whole .ci/run of 1d98e9c | met |
-| lock_time_5g0 | lock from reset at 5.0 GHz | at most 2,048 reference cycles | 579 | tt | model | whole .ci/run of 1d98e9c | met |
-| relock | worst relock from the stored codes over every step among 3.2, 4.0 and 5.0 GHz | at most 256 reference cycles | 109 | tt and ff | model | whole .ci/run of 1d98e9c | met |
-| duty_55 | tile duty minus reference duty for a 55 % input, worst of 3.2, 4.0 and 5.0 GHz | -1.5 to 1.5 points | 0.6336 | ss | model | whole .ci/run of 1d98e9c | met |
-| fallback_lock | lock from reset in the fallback mode, worse of 3.2 and 5.0 GHz | at most 2,048 reference cycles | 627 | tt | model, mode read back as 1 | whole .ci/run of 1d98e9c | met |
-| power | total power at 5.0 GHz, tile load and controller included | at most 1.5 mW | 0.9933 mW | tt | schematic, controller on the kit's cells | whole .ci/run of 1d98e9c | met |
-| power_ratio | double-edge over fallback power | at most 1.15 (stretch) | 1.0756 | tt | schematic, controller on the kit's cells | whole .ci/run of 1d98e9c | met |
-| random_jitter | random jitter at 5.0 GHz of the lines and the tile buffer | at most 0.8 ps rms (stretch) | 0.6371 ps rms | ss | estimate from .noise and the edge slopes of the schematic | whole .ci/run of 1d98e9c | met |
-| logic_bench | failures of the self-checking controller bench | 0 failures | 0 | none | RTL | whole .ci/run of 1d98e9c | met |
-| logic_out_of_range | out-of-range flag with a 2.5 GHz reference and the fast-corner line model | flag raised (at least 1) | 1 | none | RTL | whole .ci/run of 1d98e9c | met |
-| logic_reset | outputs that are unknown after reset in Icarus | 0 outputs | 0 | none | RTL | whole .ci/run of 1d98e9c | met |
-| flow_routing | detailed-route violations of the controller | 0 violations | 0 | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 1d98e9c | met |
-| flow_setup | worst setup slack with a 5 % derate | at least 0 ps | 32.3 ps | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 1d98e9c | met |
-| flow_hold | worst hold slack with a 5 % derate | at least 0 ps | 11.5 ps | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 1d98e9c | met |
-| handoff_error (project) | largest edge error around a coarse hand-off | at most 2 fine steps | 41.69 fine steps | ss | schematic | whole .ci/run of 1d98e9c | missed, pending |
+| lock_range_3g2 | spare coarse steps at each end once 55 % of the 3.2 GHz period is covered | at least 1 coarse step | 1 | ff | schematic | whole .ci/run of 4f5ab48 | met |
+| lock_range_5g0 | the same at 5.0 GHz | at least 1 coarse step | 4 | ff | schematic | whole .ci/run of 4f5ab48 | met |
+| fine_overlap | fine span of the rise and of the fall code beyond the largest coarse step | at least 2 fine steps | 90 | ss | schematic | whole .ci/run of 4f5ab48 | met |
+| duty_capture_low | lowest input duty that the fall code restores | at most 45 % | 41.44 % | ff | schematic, from the swept code law | whole .ci/run of 4f5ab48 | met |
+| duty_capture_high | highest input duty that the fall code restores | at least 55 % | 57.22 % | ff | schematic, from the swept code law | whole .ci/run of 4f5ab48 | met |
+| glitch_free | runt tile-clock phases during select changes, coarse steps, reloads and mode changes | 0 pulses | 0 | every corner | schematic | whole .ci/run of 4f5ab48 | met |
+| lock_tt | cycle after which skew and duty stay in their bands, typical corner | at most 224 reference cycles | 164 | tt | schematic | whole .ci/run of 4f5ab48 | met |
+| lock | the same at every corner | at most 224 reference cycles | 164 | tt | schematic | whole .ci/run of 4f5ab48 | met |
+| skew | mean rising skew at the tile load over the last 96 cycles | -4 to 4 ps | 1.476 ps | ff | schematic | whole .ci/run of 4f5ab48 | met |
+| dither | peak-to-peak edge wander, worse of both edges | at most 4 ps | 0.968 ps | ss | schematic | whole .ci/run of 4f5ab48 | met |
+| duty_45 | tile duty minus reference duty for a 45 % input | -1.5 to 1.5 points | 0.381 | ss | schematic | whole .ci/run of 4f5ab48 | met |
+| model_agreement | model against transistors on skew settling after a 20 ps phase step | at most 20 % | 9.20 % | ff | model against schematic | whole .ci/run of 4f5ab48 | met |
+| fall_offset | falling-edge detector offset, absolute mean plus three sigma | at most 3 ps | 2.776 ps | ss | schematic, untrimmed | whole .ci/run of 4f5ab48 | met |
+| rise_offset | rising-edge detector offset, absolute mean plus three sigma | at most 3 ps (stretch) | 3.026 ps | ss | schematic, untrimmed | whole .ci/run of 4f5ab48 | missed by 0.03 ps (a stretch row gates nothing and takes no pending entry) |
+| lock_time_3g2 | lock from reset at 3.2 GHz | at most 2,048 reference cycles | 1,035 | tt | model | whole .ci/run of 4f5ab48 | met |
+| lock_time_5g0 | lock from reset at 5.0 GHz | at most 2,048 reference cycles | 1,011 | tt | model | whole .ci/run of 4f5ab48 | met |
+| relock | worst relock from the stored codes over every step among 3.2, 4.0 and 5.0 GHz | at most 256 reference cycles | 109 | tt and ff | model | whole .ci/run of 4f5ab48 | met |
+| duty_55 | tile duty minus reference duty for a 55 % input, worst of 3.2, 4.0 and 5.0 GHz | -1.5 to 1.5 points | 0.6335 | ss | model | whole .ci/run of 4f5ab48 | met |
+| fallback_lock | lock from reset in the fallback mode, worse of 3.2 and 5.0 GHz | at most 2,048 reference cycles | 627 | tt | model, mode read back as 1 | whole .ci/run of 4f5ab48 | met |
+| power | total power at 5.0 GHz, tile load and controller included | at most 1.5 mW | 0.9808 mW | tt | schematic, controller on the kit's cells | whole .ci/run of 4f5ab48 | met |
+| power_ratio | double-edge over fallback power | at most 1.15 (stretch) | 1.0812 | tt | schematic, controller on the kit's cells | whole .ci/run of 4f5ab48 | met |
+| random_jitter | random jitter at 5.0 GHz of the lines and the tile buffer | at most 0.8 ps rms (stretch) | 0.6371 ps rms | ss | estimate from .noise and the edge slopes of the schematic | whole .ci/run of 4f5ab48 | met |
+| logic_bench | failures of the self-checking controller bench | 0 failures | 0 | none | RTL | whole .ci/run of 4f5ab48 | met |
+| logic_out_of_range | out-of-range flag with a 2.5 GHz reference and the fast-corner line model | flag raised (at least 1) | 1 | none | RTL | whole .ci/run of 4f5ab48 | met |
+| logic_reset | outputs that are unknown after reset in Icarus | 0 outputs | 0 | none | RTL | whole .ci/run of 4f5ab48 | met |
+| flow_routing | detailed-route violations of the controller | 0 violations | 0 | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 4f5ab48 | met |
+| flow_setup | worst setup slack with a 5 % derate | at least 0 ps | 36.2 ps | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 4f5ab48 | met |
+| flow_hold | worst hold slack with a 5 % derate | at least 0 ps | 11.9 ps | slow and fast Liberty | routed layout of the synthesised RTL | whole .ci/run of 4f5ab48 | met |
+| out_of_range_2g5_own_45 (project) | out-of-range flag at 2.5 GHz and 45 % input, fast-corner line law at the path's own insertion and at it moved by -10 to +10 ps | flag raised (at least 1) | 1 | none | RTL | whole .ci/run of 4f5ab48 | met |
+| out_of_range_2g5_own_50 (project) | out-of-range flag at 2.5 GHz and 50 % input, fast-corner line law at the path's own insertion and at it moved by -10 to +10 ps | flag raised (at least 1) | 1 | none | RTL | whole .ci/run of 4f5ab48 | met |
+| out_of_range_2g5_own_55 (project) | out-of-range flag at 2.5 GHz and 55 % input, fast-corner line law at the path's own insertion and at it moved by -10 to +10 ps | flag raised (at least 1) | 1 | none | RTL | whole .ci/run of 4f5ab48 | met |
+| handoff_error (project) | largest edge error around a coarse hand-off | at most 2 fine steps | 41.69 fine steps | ss | schematic | whole .ci/run of 4f5ab48 | missed, pending |
 
 fallback_lock was measured in the double-edge mode before the runs of 2026-12-24, because the model bench wrote the fallback mode while the controller's reset synchronizer still held its registers and the write was lost. The bench now writes after the release and reads mode, ready and write_refused back in every segment, so the row is measured in the fallback mode, in which every fallback segment read mode 1.
 
@@ -71,7 +74,7 @@ Sign-off's own table marks the model rows as met on the schematic, because the m
 
 ## 3 Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints after each run. The whole `.ci/run` of commit 1d98e9c ended SIGNOFF OPEN, with every failure on the pending list and all four planted faults caught, in 66.6 minutes on eight cores.
+The project needs the `signoff` command, which judges every row of the specification at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints after each run. The whole `.ci/run` of commit 4f5ab48 ended SIGNOFF OPEN, with every failure on the pending list and all four planted faults caught, in 74.0 minutes on eight cores.
 
 The main job builds everything and runs the whole sign-off:
 
