@@ -2504,6 +2504,21 @@ module lubin_logic_tb #(
     return margin;
   endfunction
 
+  // Run from reset for up to twice the lock limit and stop at out_of_range;
+  // a 2.5 GHz run that never raises it clears out_of_range_raised
+  task automatic wait_out_of_range(output bit raised, output int taken);
+    raised = 1'b0;
+    taken = -1;
+    for (int k = 0; k < 2 * LOCK_LIMIT / 8 && !raised; k++) begin
+      cycles(1);
+      if (out_of_range) begin
+        raised = 1'b1;
+        taken = ref_cycles - case_start;
+      end
+    end
+    if (!raised) out_of_range_raised = 0;
+  endtask
+
   task automatic slow_reference();
     real best;
     real best_insertion;
@@ -2538,16 +2553,7 @@ module lubin_logic_tb #(
              100.0 * duty, insertion, best, (INNER_HIGH - INNER_LOW) * step_rise);
 
     reset_controller(0, 400.0, duty, 1'b0);
-    raised = 1'b0;
-    taken = -1;
-    for (int k = 0; k < 2 * LOCK_LIMIT / 8 && !raised; k++) begin
-      cycles(1);
-      if (out_of_range) begin
-        raised = 1'b1;
-        taken = ref_cycles - case_start;
-      end
-    end
-    if (!raised) out_of_range_raised = 0;
+    wait_out_of_range(raised, taken);
     check(raised, $sformatf("out_of_range not raised within %0d reference cycles (%s)", 2 * LOCK_LIMIT, codes_text()));
     check(!lock, "lock set with no lock point in the inner span");
     $display("  out_of_range %0s after %0d reference cycles", raised ? "raised" : "not raised", taken);
@@ -2575,16 +2581,7 @@ module lubin_logic_tb #(
     foreach (shifts[s]) begin
       insertion = own + shifts[s];
       reset_controller(0, 400.0, ratio, 1'b0);
-      raised = 1'b0;
-      taken = -1;
-      for (int k = 0; k < 2 * LOCK_LIMIT / 8 && !raised; k++) begin
-        cycles(1);
-        if (out_of_range) begin
-          raised = 1'b1;
-          taken = ref_cycles - case_start;
-        end
-      end
-      if (!raised) out_of_range_raised = 0;
+      wait_out_of_range(raised, taken);
       check(raised, $sformatf("out_of_range not raised within %0d reference cycles at insertion %0.2f ps (%s, lock %0d)",
                               2 * LOCK_LIMIT, insertion, codes_text(), lock));
       if (raised)
